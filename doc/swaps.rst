@@ -1,0 +1,54 @@
+Block swaps in the development loop
+===================================
+
+The loop was first closed on behavioural models of every block (``benches/behavioural/``), and
+then one group of blocks at a time was swapped for its transistors, keeping the loop locked at each
+stage. ``make swaps STAGE=N`` runs stage N at the typical corner with the loop bench's own steps: a
+2 ns timing run, a secant preset on the open-loop deck, and 40 reference cycles after a 100 ps step.
+The behavioural oscillator runs at 4.0 GHz at vctrl 0.6 V with 120 MHz/V, so its band code is
+fixed until the oscillator itself is swapped.
+
+Every figure below is from one run of that stage at the typical corner (schematic for the swapped
+blocks, behavioural for the rest). Lock error is the largest phase error over the last 8 of the 40
+cycles, and the settled error is their mean.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Blocks on transistors
+     - Lock error (ps)
+     - Settled error (ps)
+     - CPU (s/ns)
+     - What broke
+   * - 0
+     - none
+     - 15.3
+     - -13.8
+     - 0.74
+     - Nothing. The undershoot after the step decays with the filter zero's time constant.
+   * - 1
+     - loop_filter
+     - 16.3
+     - -14.3
+     - 1.1
+     - Nothing.
+   * - 2
+     - charge_pump, bias_gen
+     - 15.1
+     - -13.8
+     - 1.5
+     - Nothing.
+   * - 3
+     - pfd
+     - 8.5
+     - -7.0
+     - 3.9
+     - Nothing. The kit flip-flops' longer reset pulse changes the damping slightly.
+   * - 4
+     - cml_div2, cml2cmos, tspc_div2
+     - 40.2
+     - -39.2
+     - 7.4
+     - The operating point failed to converge (``doc/failures/loop-operating-point.md``). With the
+       clocks held low through it, the loop locked, with a deeper undershoot after the step.

@@ -1,0 +1,286 @@
+"""Closed-loop bench"""
+
+import argparse
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from shalor import MAX_STEP_S, measure, spice, tuning
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCKS = ("coil", "vco_core", "cml_div2", "cml2cmos", "tspc_div2", "pfd", "charge_pump",
+          "loop_filter", "bias_gen", "postdiv")
+
+REFERENCE_PERIOD = 8e-9
+TARGET_HZ = 4.0e9
+DIVISION = 32
+STEP_S = 100e-12
+CYCLES = 40
+SETTLED_CYCLES = 8
+PRESET_TOLERANCE_HZ = 1e6
+SECANT_RUNS = 6
+
+# Open-loop run: the tank settles from its kick, then the frequency window follows
+OPEN_STOP = 30e-9
+OPEN_WINDOW = (10e-9, 30e-9)
+
+# First divider edge that the step is anchored to
+ANCHOR_AFTER = 12e-9
+EDGE_S = 50e-12
+PIN_LOAD = "100f"
+
+
+class LoopError(RuntimeError):
+    """The loop bench could not produce its figures."""
+
+
+def report(text):
+    # Report progress on stderr, so stdout carries only figures
+    print(f"loop: {text}", file=sys.stderr, flush=True)
+
+
+def buffered(name, node, level):
+    # Drive a static control through a kit buffer
+    return (f"V{name} {name}_source 0 {level}\n"
+            f"Xbuffer_{name} {node} {name}_source vdd_bench 0 sg13g2_buf_1\n")
+
+
+def control_sources(code, pump_enable_time, stop):
+    """Static controls from the logic, each through a kit buffer."""
+    lines = ["* Band code"]
+    for bit in range(6):
+        level = "{vdd}" if (code >> bit) & 1 else "0"
+        lines.append(buffered(f"b{bit}", f"b{bit}", level))
+
+    # Hold the filter free, the output on at 4.0 GHz
+    lines.append("* Sequencer outputs")
+    lines.append(buffered("bias_en", "bias_en", "{vdd}"))
+    lines.append(buffered("precharge", "precharge", "0"))
+    lines.append(buffered("out_en", "out_en", "{vdd}"))
+    lines.append(buffered("sel0", "sel0", "0"))
+    lines.append(buffered("sel1", "sel1", "0"))
+    lines.append(buffered("sel_req", "sel_req", "0"))
+    lines.append("Vrst_n rst_n_source 0 PWL(0 0 1n 0 1.05n {vdd})\n"
+                 "Xbuffer_rst_n rst_n rst_n_source vdd_bench 0 sg13g2_buf_1\n")
+
+    # Enable the pump between two detector pulses
+    if pump_enable_time is None:
+        lines.append(buffered("pump_en", "pump_en", "0"))
+    else:
+        start = pump_enable_time
+        lines.append(f"Vpump_en pump_en_source 0 PWL(0 0 {start:.6e} 0 {start + EDGE_S:.6e} {{vdd}})\n"
+                     "Xbuffer_pump_en pump_en pump_en_source vdd_bench 0 sg13g2_buf_1\n")
+    return "\n".join(lines)
+
+
+def reference_source(edges, stop):
+    """Reference clock as a PWL through a kit buffer, rising at each given time."""
+    points = ["0 0"]
+    for edge in edges:
+        if edge - EDGE_S <= 0 or edge + REFERENCE_PERIOD / 2 > stop + REFERENCE_PERIOD:
+            continue
+        fall = edge + REFERENCE_PERIOD / 2
+        points.append(f"{edge - EDGE_S / 2:.6e} 0 {edge + EDGE_S / 2:.6e} {{vdd}}")
+        points.append(f"{fall - EDGE_S / 2:.6e} {{vdd}} {fall + EDGE_S / 2:.6e} 0")
+    text = "\n+ ".join(points)
+    return (f"Vref ref_source 0 PWL({text})\n"
+            "Xbuffer_ref ref_clk ref_source vdd_bench 0 sg13g2_buf_4\n")
+
+
+def loop_deck(header, netlist, title, code, preset, reference_edges, pump_enable_time, stop,
+              data_file):
+    """Whole loop deck: the analog top with every block, its controls and probes."""
+    kit_cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+        "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    return f"""* {title}
+.include {header}
+.include {netlist}
+.include {ROOT / 'spice/shalor_analog.sp'}
+.include {kit_cells}
+
+* Supplies, the bench's apart from the IP's
+Vsupply vdd 0 {{vdd}}
+Vbench vdd_bench 0 {{vdd}}
+
+Xana ref_clk b0 b1 b2 b3 b4 b5 bias_en precharge pump_en out_en sel0 sel1 sel_req rst_n
++ div_clk clk_out vctrl vdd 0 shalor_analog
+Cpin clk_out 0 {PIN_LOAD}
+
+{reference_source(reference_edges, stop)}
+{control_sources(code, pump_enable_time, stop)}
+
+* Preset the filter and kick the tank
+.ic v(vctrl)={preset:.6f} v(xana.p)={{vdd + 0.02}} v(xana.n)={{vdd - 0.02}}
+
+* Hold the buffered clocks low through the operating point. The self-biased buffers sit at
+* mid-rail there, which leaves the TSPC stages without a stable state to converge to.
+.ic v(xana.c4)=0 v(xana.c2)=0
+.options method=trap
+
+.control
+set num_threads=1
+set numdgt=12
+tran {MAX_STEP_S:.3e} {stop:.6e} 0 {MAX_STEP_S:.3e}
+set wr_singlescale
+set wr_vecnames
+wrdata {data_file} v(xana.p) v(xana.n) v(ref_clk) v(div_clk) v(vctrl) i(vsupply)
+.endc
+.end
+"""
+
+
+def tank_frequency(data, start, stop):
+    # Differential zero crossings of the tank
+    difference = data["v(xana.p)"] - data["v(xana.n)"]
+    return measure.frequency(data["time"], difference, 0.0, start, stop)
+
+
+def run_deck(folder, name, text):
+    # Write, run and read one deck
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    output = spice.run(deck, folder)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+    data = measure.read_wrdata(folder / f"{name}.dat")
+    return data, output, cpu
+
+
+def open_loop(header, netlist, folder, code, preset, index):
+    """Short run of the whole deck with the pump tri-stated; returns frequency and divider edges."""
+    edges = np.arange(1, int(OPEN_STOP / REFERENCE_PERIOD) + 2) * REFERENCE_PERIOD
+    text = loop_deck(header, netlist, f"Shalor loop, open-loop run {index}", code, preset,
+                     edges, None, OPEN_STOP, f"open{index}.dat")
+    data, _, _ = run_deck(folder, f"open{index}", text)
+    frequency = tank_frequency(data, *OPEN_WINDOW)
+    report(f"open-loop run {index}: vctrl {preset:.5f} V gives {frequency / 1e9:.6f} GHz")
+    return frequency, data
+
+
+def find_preset(header, netlist, folder, code, estimate, slope):
+    """Secant on vctrl until the open-loop tank is within tolerance of 4.0 GHz."""
+    points = []
+    voltage = estimate
+    for index in range(SECANT_RUNS):
+        frequency, data = open_loop(header, netlist, folder, code, voltage, index)
+        points.append((voltage, frequency, data))
+        error = frequency - TARGET_HZ
+        if abs(error) <= PRESET_TOLERANCE_HZ:
+            return voltage, frequency, data
+
+        # Step by secant once two points exist, by the measured slope before that
+        if len(points) >= 2:
+            (v0, f0, _), (v1, f1, _) = points[-2], points[-1]
+            if f1 == f0:
+                raise LoopError("secant stalled: two runs gave the same frequency")
+            slope = (f1 - f0) / (v1 - v0)
+        voltage = voltage - error / slope
+        if not 0.2 <= voltage <= 1.0:
+            raise LoopError(f"preset left the varactor's range: {voltage:.3f} V")
+    raise LoopError(f"no preset within {PRESET_TOLERANCE_HZ / 1e6:g} MHz after {SECANT_RUNS} runs")
+
+
+def phase_error_trace(data, first_edge, cycles):
+    """Divider minus reference edge time at the detector's pins, one a reference cycle."""
+    t = data["time"]
+    reference = measure.crossings(t, data["v(ref_clk)"], 0.6, "rise")
+    divider = measure.crossings(t, data["v(div_clk)"], 0.6, "rise")
+    reference = reference[reference >= first_edge - REFERENCE_PERIOD / 4][:cycles + 1]
+    if reference.size < cycles + 1:
+        raise LoopError(f"{reference.size} reference edges after the step, {cycles + 1} needed")
+    return reference, measure.phase_errors(reference, divider)
+
+
+def timing_run(header, netlist, folder, code, preset):
+    """Time 2 ns of the whole deck, for the CPU budget."""
+    text = loop_deck(header, netlist, "Shalor loop, timing run", code, preset, [], None, 2e-9,
+                     "timing.dat")
+    _, _, cpu = run_deck(folder, "timing", text)
+    report(f"2 ns of the whole deck took {cpu:.1f} s of CPU")
+    return cpu / 2.0
+
+
+def run(header, netlist, folder, vdd, code, estimate, slope, cycles=CYCLES):
+    """Preset, step and closed-loop run; returns the figures."""
+    figures = {}
+    folder = Path(folder)
+    cpu_per_ns = timing_run(header, netlist, folder, code, estimate)
+    figures["cpu_s_per_ns"] = cpu_per_ns
+
+    # Preset by secant
+    preset, frequency, data = find_preset(header, netlist, folder, code, estimate, slope)
+    figures["preset_vctrl"] = preset
+    figures["preset_offset_mhz"] = (frequency - TARGET_HZ) / 1e6
+
+    # Anchor the step to a settled divider edge
+    t = data["time"]
+    divider = measure.crossings(t, data["v(div_clk)"], 0.6, "rise")
+    reference = measure.crossings(t, data["v(ref_clk)"], 0.6, "rise")
+    anchors = divider[divider >= ANCHOR_AFTER]
+    if anchors.size == 0 or reference.size == 0:
+        raise LoopError("no divider or reference edge in the open-loop run to anchor the step")
+    nominal = np.arange(1, int(OPEN_STOP / REFERENCE_PERIOD) + 2) * REFERENCE_PERIOD
+    buffer_delay = reference[0] - nominal[0]
+    anchor = anchors[0] - STEP_S
+    report(f"anchor divider edge {anchors[0] * 1e9:.4f} ns, reference buffer delay "
+           f"{buffer_delay * 1e12:.1f} ps")
+
+    # Place every reference edge on the ideal grid through the anchor
+    stop = anchor + cycles * REFERENCE_PERIOD + 2e-9
+    count = int(stop / REFERENCE_PERIOD) + 2
+    first = anchor - int(anchor / REFERENCE_PERIOD) * REFERENCE_PERIOD
+    edges = first + np.arange(count) * REFERENCE_PERIOD - buffer_delay
+    enable = anchor - REFERENCE_PERIOD / 2
+    text = loop_deck(header, netlist, "Shalor loop, closed-loop run", code, preset, edges,
+                     enable, stop, "closed.dat")
+    data, _, cpu = run_deck(folder, "closed", text)
+    report(f"closed-loop run of {stop * 1e9:.1f} ns took {cpu:.0f} s of CPU")
+
+    # Phase error after the step
+    reference, errors = phase_error_trace(data, anchor, cycles)
+    np.savetxt(folder / "phase_error.txt", np.column_stack([reference, errors]),
+               header="reference_edge_s phase_error_s")
+    figures["initial_error_ps"] = errors[0] * 1e12
+    figures["lock_error_ps"] = float(np.max(np.abs(errors[-SETTLED_CYCLES:]))) * 1e12
+    figures["settled_mean_error_ps"] = float(np.mean(errors[-SETTLED_CYCLES:])) * 1e12
+
+    # Power over the settled cycles
+    start, end = reference[-SETTLED_CYCLES - 1], reference[-1]
+    supply = -data["i(vsupply)"]
+    figures["power_mw"] = measure.average_power(data["time"], supply, vdd, start, end) * 1e3
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cycles", type=int, default=CYCLES)
+    arguments = parser.parse_args()
+
+    # Take the corner's header and cells from signoff
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        raise SystemExit(f"loop: {missing} is not set; run this bench through signoff")
+
+    # Choose the band and tuning estimate from the oscillator alone
+    band = tuning.choose_band(header, netlist, folder / "tuning")
+    for key, value in band.figures.items():
+        print(f"{key} = {value:.6g}", flush=True)
+
+    # Run the whole deck
+    figures = run(header, netlist, folder / "loop", vdd, band.code, band.estimate, band.slope,
+                  cycles=arguments.cycles)
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,83 @@
+"""Datasheet plots"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from shalor import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = ROOT / "build/signoff/shalor/spec"
+
+
+def tuning_curves(table_path, output):
+    """Frequency against vctrl for every code, from the blocks bench's table."""
+    table = np.loadtxt(table_path, delimiter=",", skiprows=1)
+    if table.ndim != 2 or table.shape[1] < 4:
+        raise SystemExit(f"plots: {table_path} is not a tuning table")
+    header = table_path.read_text().splitlines()[0].split(",")
+    vctrl = np.array([float(name.split("_")[1]) for name in header[1:]])
+
+    # Draw one line a code
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for row in table:
+        code = int(row[0])
+        axes.plot(vctrl, row[1:] / 1e9, color=plt.cm.viridis(code / 63), linewidth=0.8)
+    axes.axhspan(3.90, 4.10, color="0.85", zorder=0, label="required 3.90 to 4.10 GHz")
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title("Tuning curves, 64 codes, typical corner (schematic)")
+    axes.legend(loc="upper left", fontsize=8)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"plots: wrote {output}")
+
+
+def lock_transient(run_folder, output):
+    """Phase error per reference cycle and vctrl against time, from the loop bench."""
+    errors = np.loadtxt(run_folder / "phase_error.txt")
+    data = measure.read_wrdata(run_folder / "closed.dat")
+    start = errors[0, 0]
+
+    # Draw phase error and vctrl
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
+    cycles = np.arange(len(errors))
+    top.plot((errors[:, 0] - start) * 1e9, errors[:, 1] * 1e12, "o-", markersize=3)
+    top.axhline(50, color="r", linestyle="--", linewidth=0.8, label="limit, last 8 cycles")
+    top.axhline(-50, color="r", linestyle="--", linewidth=0.8)
+    top.axvspan((errors[-8, 0] - start) * 1e9, (errors[-1, 0] - start) * 1e9, color="0.9")
+    top.set_ylabel("phase error (ps)")
+    top.set_title(f"Lock after a 100 ps step, {cycles[-1]} cycles, typical corner (schematic)")
+    top.legend(fontsize=8)
+    top.grid(alpha=0.3)
+    keep = data["time"] >= start - 8e-9
+    bottom.plot((data["time"][keep] - start) * 1e9, data["v(vctrl)"][keep], linewidth=0.8)
+    bottom.set_xlabel("time after the step (ns)")
+    bottom.set_ylabel("vctrl (V)")
+    bottom.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"plots: wrote {output}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--blocks", type=Path, default=RUNS / "blocks/typ/tuning_table.csv")
+    parser.add_argument("--loop", type=Path, default=RUNS / "loop/typ/loop")
+    parser.add_argument("--output", type=Path, default=ROOT / "doc/plots")
+    arguments = parser.parse_args()
+    arguments.output.mkdir(parents=True, exist_ok=True)
+    tuning_curves(arguments.blocks, arguments.output / "tuning_typ.png")
+    lock_transient(arguments.loop, arguments.output / "lock_typ.png")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,157 @@
+"""ngspice runner"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+
+# Match lines that void a run
+ERROR_LINE = re.compile(
+    r"\bError\b|\bERROR\b|\berror:|\bFatal\b|\bfailed!|^\s*\.?meas\S*\s.*\bfailed\b"
+    r"|Timestep too small|simulation\(s\) aborted|interrupted due to error|iteration limit reached"
+    r"|no such vector|no such command|Unable to open|Undefined parameter|can't find model"
+    r"|Too (?:few|many) parameters"
+)
+
+# Flag dropped lines too, since ngspice only warns and then simulates the circuit without them
+DROPPED_LINE = re.compile(r"is not a valid .* line, ignored")
+
+# Match name = number at the start of a line
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.()\[\]#]*)\s*=\s*(\S+)")
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed, printed an error or left out a figure."""
+
+
+def errors(text):
+    """The lines of ngspice output that mark an error."""
+    return [
+        line.strip()
+        for line in text.splitlines()
+        if ERROR_LINE.search(line) or DROPPED_LINE.search(line)
+    ]
+
+
+def run(deck_path, folder, outputs=()):
+    """Run `ngspice -b` on a deck in folder and return its text output.
+
+    outputs names files, relative to folder, that the deck must write. They are removed before the
+    run so that a file left by an earlier run cannot pass for a new one.
+    """
+    deck_path = Path(deck_path).resolve()
+    folder = Path(folder)
+    if not deck_path.is_file():
+        raise SimulationError(f"deck {deck_path} does not exist")
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Copy the kit's start-up file
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    init = Path(root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    if not init.is_file():
+        raise SimulationError(f"kit start-up file {init} does not exist")
+    shutil.copyfile(init, folder / ".spiceinit")
+
+    # Remove stale outputs
+    expected = [folder / name for name in outputs]
+    for path in expected:
+        path.unlink(missing_ok=True)
+
+    # Run ngspice
+    print(f"ngspice {deck_path.name} in {folder}", file=sys.stderr, flush=True)
+    environment = dict(os.environ, PDK=KIT)
+    began = time.monotonic()
+
+    # Capture stdout and stderr apart, because a message on stderr can otherwise land
+    # inside a printed figure
+    try:
+        done = subprocess.run(
+            ["ngspice", "-b", str(deck_path)],
+            cwd=folder,
+            env=environment,
+            stdin=subprocess.DEVNULL,
+            capture_output=True,
+            text=True,
+            errors="replace",
+        )
+    except OSError as error:
+        raise SimulationError(f"cannot start ngspice: {error}") from error
+
+    # Save the log
+    text = done.stdout + done.stderr
+    log = folder / f"{deck_path.stem}.log"
+    log.write_text(text)
+    print(
+        f"ngspice {deck_path.name} exit {done.returncode} after {time.monotonic() - began:.1f} s",
+        file=sys.stderr,
+        flush=True,
+    )
+
+    # Collect every problem
+    problems = []
+    if done.returncode != 0:
+        problems.append(f"exit code {done.returncode}")
+    problems += errors(text)
+    problems += [f"output {path} is missing or empty" for path in expected if not _written(path)]
+    if problems:
+        shown = "; ".join(problems[:6])
+        raise SimulationError(f"ngspice {deck_path.name} failed: {shown} (log in {log})")
+    return text
+
+
+def _written(path):
+    # Check a non-empty file
+    return path.is_file() and path.stat().st_size > 0
+
+
+def figures(text, names=None):
+    """Parse lines of the form `name = number` into a dict.
+
+    With names, returns exactly those and raises when one is missing, printed twice or not a finite
+    number. Without names, every such line counts as requested.
+    """
+    wanted = None if names is None else list(names)
+    if wanted is not None and not wanted:
+        raise SimulationError("no figure names requested")
+
+    # Parse requested lines
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        if wanted is not None and name not in wanted:
+            continue
+        if name in found:
+            raise SimulationError(f"figure {name} is printed twice")
+        found[name] = _finite(name, value)
+
+    # Check every requested figure
+    if wanted is not None:
+        missing = [name for name in wanted if name not in found]
+        if missing:
+            raise SimulationError(f"figures not printed: {', '.join(missing)}")
+        return {name: found[name] for name in wanted}
+    if not found:
+        raise SimulationError("no figures printed")
+    return found
+
+
+def _finite(name, value):
+    # Parse one value
+    try:
+        number = float(value)
+    except ValueError:
+        raise SimulationError(f"figure {name} = {value} is not a number") from None
+    if not math.isfinite(number):
+        raise SimulationError(f"figure {name} = {value} is not finite")
+    return number

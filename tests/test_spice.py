@@ -1,0 +1,136 @@
+"""ngspice runner tests"""
+
+from pathlib import Path
+
+import pytest
+
+from shalor.measure import read_wrdata
+from shalor.spice import SimulationError, errors, figures, run
+
+CASES = Path(__file__).parent / "cases"
+
+
+# run
+
+
+def test_run_divider(tmp_path):
+    text = run(CASES / "divider.sp", tmp_path, outputs=["divider.txt"])
+
+    # Expect a third of the supply and ngspice's negative source current
+    result = figures(text, ["vmid", "supply"])
+    assert result["vmid"] == pytest.approx(1.2 / 3, rel=1e-6)
+    assert result["supply"] == pytest.approx(-1.2 / 3e3, rel=1e-6)
+
+    # Read the sweep it wrote
+    sweep = read_wrdata(tmp_path / "divider.txt")
+    assert sweep["v(mid)"] == pytest.approx(sweep["v-sweep"] / 3, abs=1e-9)
+    assert (tmp_path / ".spiceinit").is_file()
+    assert (tmp_path / "divider.log").read_text() == text
+
+
+@pytest.mark.parametrize(
+    "deck, message",
+    [
+        ("divider_syntax.sp", "not a valid resistor instance line"),
+        ("divider_unknown_cell.sp", "exit code 1"),
+        ("divider_failed_measure.sp", "failed!"),
+    ],
+)
+def test_run_raises_on_bad_deck(tmp_path, deck, message):
+    with pytest.raises(SimulationError, match=message):
+        run(CASES / deck, tmp_path)
+
+
+def test_run_raises_on_missing_output(tmp_path):
+    with pytest.raises(SimulationError, match="absent.txt is missing"):
+        run(CASES / "divider.sp", tmp_path, outputs=["divider.txt", "absent.txt"])
+
+
+def test_run_removes_stale_output(tmp_path):
+    # Leave a file that the deck does not write
+    (tmp_path / "stale.txt").write_text("left by an earlier run\n")
+    with pytest.raises(SimulationError, match="stale.txt is missing"):
+        run(CASES / "divider.sp", tmp_path, outputs=["stale.txt"])
+
+
+def test_run_raises_on_missing_deck(tmp_path):
+    with pytest.raises(SimulationError, match="does not exist"):
+        run(CASES / "absent.sp", tmp_path)
+
+
+def test_run_raises_without_kit(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SimulationError, match="PDK_ROOT"):
+        run(CASES / "divider.sp", tmp_path)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(SimulationError, match="start-up file"):
+        run(CASES / "divider.sp", tmp_path)
+
+
+# errors
+
+
+@pytest.mark.parametrize(
+    "line",
+    [
+        "Error: unknown subckt: x1 mid 0 nosuchcell",
+        "ERROR: fatal error in ngspice, exit(1)",
+        "Error on line 3 or its substitute:",
+        " meas dc never when v(mid)=5 failed!",
+        "doAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 1.25e-22",
+        "run simulation(s) aborted",
+        'Too many parameters for subcircuit type "sg13g2_inv_1" (instance: xx1)',
+        "Warning: 'r1 top mid' is not a valid resistor instance line, ignored!",
+    ],
+)
+def test_errors_found(line):
+    assert errors(f"Circuit: test\n{line}\nNote: done\n") == [line.strip()]
+
+
+@pytest.mark.parametrize(
+    "line",
+    [
+        "phase_error = 1.2e-12",
+        "Warning: Dynamic gmin stepping failed",
+        "Note: Simulation executed from .control section",
+        "tpd                 =  1.263498e-11 targ=  1.226350e-10 trig=  1.100000e-10",
+    ],
+)
+def test_errors_pass_clean_lines(line):
+    assert errors(line) == []
+
+
+# figures
+
+
+def test_figures_measure_line():
+    text = "No. of Data Rows : 13\ntpd                 =  1.26e-11 targ=  1.22e-10 trig=  1.10e-10\n"
+    assert figures(text, ["tpd"]) == {"tpd": pytest.approx(1.26e-11)}
+
+
+def test_figures_all_lines():
+    text = "vmid = 4.0e-01\nv(xdut.out) = -2.5e-3\nDoing analysis at TEMP = 27.0\n"
+    assert figures(text) == {"vmid": pytest.approx(0.4), "v(xdut.out)": pytest.approx(-2.5e-3)}
+
+
+def test_figures_ignores_unrequested():
+    text = "vmid = 0.4\nlabel = some text\nvmid_high = 0.9\n"
+    assert figures(text, ["vmid"]) == {"vmid": pytest.approx(0.4)}
+
+
+@pytest.mark.parametrize(
+    "text, names, message",
+    [
+        ("vmid = 0.4\nvmid = 0.5\n", ["vmid"], "twice"),
+        ("vmid = 0.4\nvmid = 0.5\n", None, "twice"),
+        ("vmid = failed\n", ["vmid"], "not a number"),
+        ("vmid = nan\n", ["vmid"], "not finite"),
+        ("vmid = 0.4\n", ["vmid", "supply"], "not printed: supply"),
+        ("Note: nothing here\n", None, "no figures"),
+        ("", ["vmid"], "not printed"),
+        ("vmid = 0.4\n", [], "no figure names"),
+    ],
+)
+def test_figures_garbled(text, names, message):
+    with pytest.raises(SimulationError, match=message):
+        figures(text, names)

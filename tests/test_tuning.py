@@ -1,0 +1,45 @@
+"""Band choice tests"""
+
+import numpy as np
+import pytest
+
+from shalor import tuning
+
+
+def test_search_keeps_highest_code_at_or_above_target():
+    # Frequency falls as the code rises
+    f_mid = np.array([4.10, 4.05, 4.00, 3.95, 3.90]) * 1e9
+    assert tuning.search_choice(f_mid) == 2
+
+
+def test_search_choice_does_not_depend_on_order_of_slow_codes():
+    f_mid = np.array([4.02, 3.99, 4.01, 3.90]) * 1e9
+    assert tuning.search_choice(f_mid) == 2
+    assert tuning.search_choice(f_mid[::-1]) == 3
+
+
+def test_search_fails_when_no_band_reaches_target():
+    with pytest.raises(ValueError):
+        tuning.search_choice(np.array([3.9, 3.8]) * 1e9)
+
+
+def test_crossing_on_a_straight_curve():
+    # 120 MHz/V through 4.0 GHz at 0.55 V
+    vctrl = np.array(tuning.NINE_POINTS)
+    frequency = 4.0e9 + 120e6 * (vctrl - 0.55)
+    estimate, slope = tuning.crossing(vctrl, frequency)
+    assert estimate == pytest.approx(0.55, abs=1e-9)
+    assert slope == pytest.approx(120e6, rel=1e-9)
+
+
+def test_crossing_rejects_a_falling_curve():
+    vctrl = np.array(tuning.NINE_POINTS)
+    frequency = 4.0e9 - 120e6 * (vctrl - 0.55)
+    with pytest.raises(ValueError):
+        tuning.crossing(vctrl, frequency)
+
+
+def test_crossing_rejects_a_band_that_misses_the_target():
+    vctrl = np.array(tuning.NINE_POINTS)
+    with pytest.raises(ValueError):
+        tuning.crossing(vctrl, 4.2e9 + 120e6 * vctrl)
