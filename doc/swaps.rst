@@ -10,7 +10,10 @@ fixed until the oscillator itself is swapped.
 
 Every figure below is from one run of that stage at the typical corner (schematic for the swapped
 blocks, behavioural for the rest). Lock error is the largest phase error over the last 8 of the 40
-cycles, and the settled error is their mean.
+cycles, and the settled error is their mean. CPU is that of the 2 ns timing run, operating point
+included. Stages 0 to 4 ran with the first pump and filter, sized for the planned 120 MHz/V, and
+stage 5 with the pump and filter resized for the measured gain
+(``doc/failures/loop-kvco-twice-the-plan.md``).
 
 .. list-table::
    :header-rows: 1
@@ -52,3 +55,19 @@ cycles, and the settled error is their mean.
      - 7.4
      - The operating point failed to converge (``doc/failures/loop-operating-point.md``). With the
        clocks held low through it, the loop locked, with a deeper undershoot after the step.
+   * - 5
+     - vco_core, coil
+     - 15.2
+     - -14.4
+     - 9.6
+     - The measured Kvco near 4.0 GHz was 349 MHz/V, about three times the behavioural model's, so
+       the pump and filter were resized before this stage. The tuning deck's preset estimate was
+       7 MHz off in the whole deck, and the secant took two open-loop runs to reach 0.52 MHz.
+   * - 6
+     - postdiv
+     - 15.0
+     - -14.2
+     - 19.5
+     - Nothing. This stage is the loop bench itself, and its figures are from the whole
+       ``signoff run`` (``README.md``). The post-divider's 404 transistors double the time of the
+       2 ns timing run.

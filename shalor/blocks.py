@@ -1,6 +1,5 @@
 """Block bench"""
 
-import os
 import sys
 from pathlib import Path
 
@@ -45,13 +44,7 @@ def locked_vctrl(sweep):
 
 
 def main():
-    try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        raise SystemExit(f"blocks: {missing} is not set; run this bench through signoff")
+    header, netlist, folder, vdd = spice.signoff_inputs("blocks")
 
     # Oscillator figures
     sweep = oscillator_sweep(header, netlist, folder / "oscillator")

@@ -196,20 +196,28 @@ def phase_error_trace(data, first_edge, cycles):
 
 
 def timing_run(header, netlist, folder, code, preset):
-    """Time 2 ns of the whole deck, for the CPU budget."""
-    text = loop_deck(header, netlist, "Shalor loop, timing run", code, preset, [], None, 2e-9,
-                     "timing.dat")
-    _, _, cpu = run_deck(folder, "timing", text)
-    report(f"2 ns of the whole deck took {cpu:.1f} s of CPU")
-    return cpu / 2.0
+    """CPU of the operating point alone and of 2 ns of the whole deck after it."""
+    seconds = {}
+    for name, stop in (("timing_op", MAX_STEP_S), ("timing", 2e-9)):
+        text = loop_deck(header, netlist, f"Shalor loop, {name.replace('_', ' ')} run", code,
+                         preset, [], None, stop, f"{name}.dat")
+        _, _, seconds[name] = run_deck(folder, name, text)
+    rate = (seconds["timing"] - seconds["timing_op"]) / 2.0
+    report(f"2 ns of the whole deck took {seconds['timing']:.1f} s of CPU, "
+           f"{seconds['timing_op']:.1f} s of it the operating point")
+    return seconds["timing"], seconds["timing_op"], rate
 
 
 def run(header, netlist, folder, vdd, code, estimate, slope, cycles=CYCLES):
     """Preset, step and closed-loop run; returns the figures."""
     figures = {}
     folder = Path(folder)
-    cpu_per_ns = timing_run(header, netlist, folder, code, estimate)
-    figures["cpu_s_per_ns"] = cpu_per_ns
+    total, operating_point, rate = timing_run(header, netlist, folder, code, estimate)
+    figures["timing_2ns_cpu_s"] = total
+    figures["timing_op_cpu_s"] = operating_point
+    figures["timing_cpu_s_per_ns"] = rate
+    span_ns = (cycles + 3) * REFERENCE_PERIOD * 1e9
+    figures["projected_closed_minutes"] = (operating_point + rate * span_ns) / 60
 
     # Preset by secant
     preset, frequency, data = find_preset(header, netlist, folder, code, estimate, slope)
@@ -239,6 +247,7 @@ def run(header, netlist, folder, vdd, code, estimate, slope, cycles=CYCLES):
                      enable, stop, "closed.dat")
     data, _, cpu = run_deck(folder, "closed", text)
     report(f"closed-loop run of {stop * 1e9:.1f} ns took {cpu:.0f} s of CPU")
+    figures["closed_cpu_minutes"] = cpu / 60
 
     # Phase error after the step
     reference, errors = phase_error_trace(data, anchor, cycles)
@@ -261,13 +270,7 @@ def main():
     arguments = parser.parse_args()
 
     # Take the corner's header and cells from signoff
-    try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        raise SystemExit(f"loop: {missing} is not set; run this bench through signoff")
+    header, netlist, folder, vdd = spice.signoff_inputs("loop")
 
     # Choose the band and tuning estimate from the oscillator alone
     band = tuning.choose_band(header, netlist, folder / "tuning")

@@ -57,10 +57,15 @@ def lock_transient(run_folder, output):
     top.set_title(f"Lock after a 100 ps step, {cycles[-1]} cycles, typical corner (schematic)")
     top.legend(fontsize=8)
     top.grid(alpha=0.3)
-    keep = data["time"] >= start - 8e-9
-    bottom.plot((data["time"][keep] - start) * 1e9, data["v(vctrl)"][keep], linewidth=0.8)
+
+    # Average vctrl over 1 ns, since the varactor puts a ripple at twice the tank frequency on it
+    grid = np.arange(start - 8e-9, data["time"][-1], 5e-12)
+    vctrl = np.interp(grid, data["time"], data["v(vctrl)"])
+    window = np.ones(200) / 200
+    average = np.convolve(vctrl, window, mode="valid")
+    bottom.plot((grid[:average.size] + 0.5e-9 - start) * 1e9, average, linewidth=0.8)
     bottom.set_xlabel("time after the step (ns)")
-    bottom.set_ylabel("vctrl (V)")
+    bottom.set_ylabel("vctrl, 1 ns mean (V)")
     bottom.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(output)

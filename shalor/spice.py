@@ -155,3 +155,12 @@ def _finite(name, value):
     if not math.isfinite(number):
         raise SimulationError(f"figure {name} = {value} is not finite")
     return number
+
+
+def signoff_inputs(bench):
+    """Header, cells netlist, run folder and supply that signoff gives a command bench."""
+    try:
+        return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
+    except KeyError as missing:
+        raise SystemExit(f"{bench}: {missing} is not set; run this bench through signoff")

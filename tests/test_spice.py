@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from shalor.measure import read_wrdata
+from shalor import spice
 from shalor.spice import SimulationError, errors, figures, run
 
 CASES = Path(__file__).parent / "cases"
@@ -134,3 +135,20 @@ def test_figures_ignores_unrequested():
 def test_figures_garbled(text, names, message):
     with pytest.raises(SimulationError, match=message):
         figures(text, names)
+
+
+def test_signoff_inputs_reads_the_bench_environment(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.14")
+    header, netlist, folder, vdd = spice.signoff_inputs("loop")
+    assert header.name == "header.spice" and netlist.name == "cells.spice"
+    assert folder == tmp_path
+    assert vdd == 1.14
+
+
+def test_signoff_inputs_fails_outside_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(SystemExit):
+        spice.signoff_inputs("blocks")

@@ -14,7 +14,30 @@ bias_gen feeds the oscillator, the CML divider and the pump, and gives the filte
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is schematic, from one whole `signoff run signoff/shalor.toml` of this tree (benches `blocks`, `loop`, `postdiv` and `pump`). Where a row holds at several corners, the figures are given as typical / slow / fast. The run ended `SIGNOFF OPEN`, and every row that it could not meet or measure is in `signoff/pending` with its reason.
+
+| Row | Limit | Figure | Source | State |
+|---|---|---|---|---|
+| tuning_low (fmin_ghz) | at most 3.90 GHz | 3.497 / 3.383 / 3.598 GHz | schematic, bench blocks | met |
+| tuning_high (fmax_ghz) | at least 4.10 GHz | 4.597 / 4.507 / 4.656 GHz | schematic, bench blocks | met |
+| band_overlap | at least 0.333 mean steps | 6.78 / 6.61 / 6.89 | schematic, bench blocks | met |
+| amplitude_flatness (amplitude_spread_pct) | at most 15% | 1.3 / 7.7 / 4.7% | schematic, bench blocks | met |
+| jitter (jitter_rms_ps, slow) | at most 1.5 ps | none | model, not built | pending |
+| reference_spur (ref_spur_dbc) | at most -40 dBc | none | model, not built | pending |
+| phase_noise (pn_1mhz_dbc, typical, stretch) | at most -110 dBc/Hz | none | estimate, not built | not measured |
+| cold_start (lock_time_us) | at most 25 us | none | model and logic, not built | pending |
+| relock (relock_time_us) | at most 5 us | none | model and logic, not built | pending |
+| postdiv_pulse (min_pulse_ratio) | at least 0.45 | 0.471 / **0.410** / 0.482 | schematic, bench postdiv | unmet at slow, pending |
+| pump_mismatch (mismatch_pct, 8 samples at typical) | at most 5% | 0.03 to 1.86% | schematic, bench pump | met |
+| lock_typical (lock_error_ps) | at most 50 ps | 15.0 ps | schematic, bench loop | met |
+| lock (lock_error_ps) | at most 50 ps | 15.0 / 8.6 / 41.0 ps | schematic, bench loop | met |
+| power (power_mw, typical) | at most 36 mW | 13.2 mW | schematic, bench loop | met |
+| model_agreement (agreement_pct) | at most 20% | none | model, not built | pending |
+| static_phase_error (stretch) | at most 15 ps | none | needs the model | not measured |
+| logic_bench, logic_cases, reset_unknowns | 0 failures, at least 5 cases, 0 unknowns | none | logic, not built | pending |
+| logic_setup_slack, logic_hold_slack, logic_routing, logic_period, logic_derate | slack at least 0, no violation, period at most 8 ns, derate at least 5% | none | flow, not built | pending |
+
+The loop bench also prints the figures behind these rows. At the typical corner the band search's code is 26, the secant preset leaves the open-loop tank 0.50 MHz below 4.0 GHz, and the mean phase error over the last 8 cycles is -14.2 ps. At the fast corner that mean is -39.8 ps and still drifting by about 0.4 ps a cycle, which leaves the lock row only 9 ps of margin. Its cause is not yet known. The blocks bench gives a reset pulse of 554 / 790 / 399 ps and a systematic pump mismatch at the locked vctrl of -0.01 / 0.10 / -0.09%.
 
 ## Getting started
 
