@@ -38,5 +38,6 @@ The operating point takes most of the 2 ns timing run, since the closed-loop rat
 transient at about 9 s. The closed-loop run takes about 26 minutes of CPU a corner, under the
 30 minutes that the specification allows before its two-run form is needed, so the bench runs the
 40 cycles on transistors. The oscillator sweep of the blocks bench took 427 s and the detector and
-pump deck 46 s at typical. The whole run took 44 minutes on eight cores, against the 30 minutes
-that CI aims at. The loop bench at the fast corner starts last and sets that time.
+pump deck 46 s at typical. The whole run took 44 minutes on eight cores. The same run in a clean
+clone under ``.ci/run`` spent 31 minutes in its spec check, just over the 30 minutes that CI aims
+at. The loop bench at the fast corner starts last and sets that time.

@@ -29,6 +29,9 @@ OPEN_WINDOW = (10e-9, 30e-9)
 
 # First divider edge that the step is anchored to
 ANCHOR_AFTER = 12e-9
+
+# Time edges at a fixed 0.6 V, within 5% of mid-supply at every corner, on both pins alike
+EDGE_LEVEL_V = 0.6
 EDGE_S = 50e-12
 PIN_LOAD = "100f"
 
@@ -186,13 +189,25 @@ def find_preset(header, netlist, folder, code, estimate, slope):
 
 def phase_error_trace(data, first_edge, cycles):
     """Divider minus reference edge time at the detector's pins, one a reference cycle."""
+    missing = [name for name in ("time", "v(ref_clk)", "v(div_clk)") if name not in data]
+    if missing:
+        raise LoopError(f"the loop waveform lacks {', '.join(missing)}")
     t = data["time"]
-    reference = measure.crossings(t, data["v(ref_clk)"], 0.6, "rise")
-    divider = measure.crossings(t, data["v(div_clk)"], 0.6, "rise")
+    reference = measure.crossings(t, data["v(ref_clk)"], EDGE_LEVEL_V, "rise")
+    divider = measure.crossings(t, data["v(div_clk)"], EDGE_LEVEL_V, "rise")
     reference = reference[reference >= first_edge - REFERENCE_PERIOD / 4][:cycles + 1]
     if reference.size < cycles + 1:
         raise LoopError(f"{reference.size} reference edges after the step, {cycles + 1} needed")
     return reference, measure.phase_errors(reference, divider)
+
+
+def settled_errors(errors, count=SETTLED_CYCLES):
+    """Largest phase error magnitude and mean phase error over the last cycles, in s."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < count or not np.all(np.isfinite(errors)):
+        raise LoopError(f"need {count} finite phase errors, got {errors.size}")
+    last = errors[-count:]
+    return float(np.max(np.abs(last))), float(np.mean(last))
 
 
 def timing_run(header, netlist, folder, code, preset):
@@ -226,8 +241,8 @@ def run(header, netlist, folder, vdd, code, estimate, slope, cycles=CYCLES):
 
     # Anchor the step to a settled divider edge
     t = data["time"]
-    divider = measure.crossings(t, data["v(div_clk)"], 0.6, "rise")
-    reference = measure.crossings(t, data["v(ref_clk)"], 0.6, "rise")
+    divider = measure.crossings(t, data["v(div_clk)"], EDGE_LEVEL_V, "rise")
+    reference = measure.crossings(t, data["v(ref_clk)"], EDGE_LEVEL_V, "rise")
     anchors = divider[divider >= ANCHOR_AFTER]
     if anchors.size == 0 or reference.size == 0:
         raise LoopError("no divider or reference edge in the open-loop run to anchor the step")
@@ -254,8 +269,9 @@ def run(header, netlist, folder, vdd, code, estimate, slope, cycles=CYCLES):
     np.savetxt(folder / "phase_error.txt", np.column_stack([reference, errors]),
                header="reference_edge_s phase_error_s")
     figures["initial_error_ps"] = errors[0] * 1e12
-    figures["lock_error_ps"] = float(np.max(np.abs(errors[-SETTLED_CYCLES:]))) * 1e12
-    figures["settled_mean_error_ps"] = float(np.mean(errors[-SETTLED_CYCLES:])) * 1e12
+    worst, mean = settled_errors(errors)
+    figures["lock_error_ps"] = worst * 1e12
+    figures["settled_mean_error_ps"] = mean * 1e12
 
     # Power over the settled cycles
     start, end = reference[-SETTLED_CYCLES - 1], reference[-1]

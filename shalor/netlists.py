@@ -42,7 +42,7 @@ def subcircuits(text):
     return found
 
 
-def check_file(path, name, ports):
+def check_file(path, name, ports, own):
     # Check title, ports and the m= rule
     text = path.read_text()
     if not text.startswith("*"):
@@ -52,7 +52,6 @@ def check_file(path, name, ports):
         raise NetlistError(f"{path} defines no subcircuit {name}")
     if found[name] != ports:
         raise NetlistError(f"{path}: {name} has ports '{found[name]}', expected '{ports}'")
-    own = set(PORTS) | {"shalor_analog"}
     for line in re.sub(r"\n\+", " ", text).splitlines():
         fields = line.split()
         if not fields or not fields[0].lower().startswith("x"):
@@ -63,13 +62,18 @@ def check_file(path, name, ports):
 
 
 def main():
+    # Gather every subcircuit the project defines
+    own = set()
+    for path in sorted((ROOT / "spice").glob("*.sp")):
+        own.update(subcircuits(path.read_text()))
+
     # Check every block file
     for name, ports in PORTS.items():
         path = ROOT / "spice" / f"{name}.sp"
         print(f"netlists: {path.relative_to(ROOT)}", flush=True)
-        check_file(path, name, ports)
+        check_file(path, name, ports, own)
     print("netlists: spice/shalor_analog.sp", flush=True)
-    check_file(ROOT / "spice/shalor_analog.sp", "shalor_analog", TOP_PORTS)
+    check_file(ROOT / "spice/shalor_analog.sp", "shalor_analog", TOP_PORTS, own)
 
     # Parse the whole analog top in ngspice, with a two-step transient from zero so no operating point is needed
     includes = "\n".join(f".include {ROOT / 'spice' / (name + '.sp')}" for name in PORTS)

@@ -1,0 +1,75 @@
+"""Loop bench measurement tests"""
+
+import numpy as np
+import pytest
+
+from shalor import loop
+
+STEP = 5e-12
+
+
+def clock(time, edges, high=4e-9):
+    # Square wave rising at each edge with 20 ps ramps
+    level = np.zeros_like(time)
+    for edge in edges:
+        rise = np.clip((time - edge) / 20e-12 + 0.5, 0, 1)
+        fall = np.clip((time - edge - high) / 20e-12 + 0.5, 0, 1)
+        level = np.maximum(level, 1.2 * (rise - fall))
+    return level
+
+
+def loop_record(errors, first=2e-9):
+    # Reference on an 8 ns grid, divider late by each known error
+    reference = first + np.arange(len(errors)) * loop.REFERENCE_PERIOD
+    divider = reference + np.asarray(errors)
+    time = np.arange(0.0, reference[-1] + 6e-9, STEP)
+    return {"time": time, "v(ref_clk)": clock(time, reference), "v(div_clk)": clock(time, divider)}
+
+
+def test_phase_errors_follow_a_known_decay():
+    print("measuring a 100 ps step that decays to -15 ps")
+    known = 100e-12 * np.exp(-np.arange(12) / 3.0) - 15e-12
+    reference, errors = loop.phase_error_trace(loop_record(known), 2e-9, 11)
+    assert reference[0] == pytest.approx(2e-9, abs=1e-12)
+    assert errors == pytest.approx(known, abs=0.5e-12)
+
+
+def test_divider_ahead_gives_a_negative_error():
+    print("checking the sign when the divider leads")
+    _, errors = loop.phase_error_trace(loop_record([-40e-12] * 4), 2e-9, 3)
+    assert np.all(errors < -39e-12)
+
+
+def test_too_few_edges_fail():
+    with pytest.raises(loop.LoopError):
+        loop.phase_error_trace(loop_record([0.0] * 4), 2e-9, 10)
+
+
+def test_missing_column_fails():
+    data = loop_record([0.0] * 4)
+    del data["v(div_clk)"]
+    with pytest.raises(loop.LoopError):
+        loop.phase_error_trace(data, 2e-9, 3)
+
+
+def test_settled_errors_take_the_largest_magnitude_in_either_order():
+    print("picking the worst of the last 8 cycles")
+    early = [100e-12, 80e-12]
+    last = [20e-12, -30e-12, 5e-12, 0.0, -10e-12, 10e-12, 2e-12, 1e-12]
+    for order in (last, last[::-1]):
+        worst, mean = loop.settled_errors(early + order)
+        assert worst == pytest.approx(30e-12)
+        assert mean == pytest.approx(np.mean(last))
+
+
+def test_settled_errors_ignore_the_early_cycles():
+    worst, mean = loop.settled_errors([500e-12] + [-12e-12] * 8)
+    assert worst == pytest.approx(12e-12)
+    assert mean == pytest.approx(-12e-12)
+
+
+def test_settled_errors_fail_on_short_or_nan_input():
+    with pytest.raises(loop.LoopError):
+        loop.settled_errors([1e-12] * 7)
+    with pytest.raises(loop.LoopError):
+        loop.settled_errors([1e-12] * 7 + [float("nan")])

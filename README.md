@@ -14,7 +14,7 @@ bias_gen feeds the oscillator, the CML divider and the pump, and gives the filte
 
 ## Results
 
-Every figure below is schematic, from one whole `signoff run signoff/shalor.toml` of this tree (benches `blocks`, `loop`, `postdiv` and `pump`). Where a row holds at several corners, the figures are given as typical / slow / fast. The run ended `SIGNOFF OPEN`, and every row that it could not meet or measure is in `signoff/pending` with its reason.
+Every figure below is schematic, from the whole `signoff run signoff/shalor.toml` that `.ci/run` makes in a clean clone of this tree (benches `blocks`, `loop`, `postdiv` and `pump`). ngspice gave the same figures in an earlier whole run on the same circuits. Where a row holds at several corners, the figures are given as typical / slow / fast. The run ended `SIGNOFF OPEN`, and every row that it could not meet or measure is in `signoff/pending` with its reason.
 
 | Row | Limit | Figure | Source | State |
 |---|---|---|---|---|
@@ -37,7 +37,7 @@ Every figure below is schematic, from one whole `signoff run signoff/shalor.toml
 | logic_bench, logic_cases, reset_unknowns | 0 failures, at least 5 cases, 0 unknowns | none | logic, not built | pending |
 | logic_setup_slack, logic_hold_slack, logic_routing, logic_period, logic_derate | slack at least 0, no violation, period at most 8 ns, derate at least 5% | none | flow, not built | pending |
 
-The loop bench also prints the figures behind these rows. At the typical corner the band search's code is 26, the secant preset leaves the open-loop tank 0.50 MHz below 4.0 GHz, and the mean phase error over the last 8 cycles is -14.2 ps. At the fast corner that mean is -39.8 ps and still drifting by about 0.4 ps a cycle, which leaves the lock row only 9 ps of margin. Its cause is not yet known. The blocks bench gives a reset pulse of 554 / 790 / 399 ps and a systematic pump mismatch at the locked vctrl of -0.01 / 0.10 / -0.09%.
+The loop bench also prints the figures behind these rows. At the typical corner the band search's code is 26, the secant preset leaves the open-loop tank 0.50 MHz below 4.0 GHz, and the mean phase error over the last 8 cycles is -14.2 ps. At the fast corner that mean is -39.8 ps and still drifting by about 0.3 ps a cycle, which leaves the lock row only 9 ps of margin. Its cause is not yet known. The blocks bench gives a reset pulse of 554 / 790 / 399 ps and a systematic pump mismatch at the locked vctrl of -0.01 / 0.10 / -0.09%.
 
 ## Getting started
 
