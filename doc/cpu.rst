@@ -2,42 +2,49 @@ CPU time of the loop bench
 ==========================
 
 The loop bench runs the whole transistor deck, with every block of ``spice/shalor_analog.sp`` and
-the bench's kit buffers, for 40 reference cycles after the step. Before the closed-loop run it times
-the deck: one run stops after the operating point and its first time step, and one runs 2 ns. It
-prints both CPU times, the transient rate from their difference, and the closed-loop run's
-projected and actual CPU.
+the bench's kit buffers, for 40 reference cycles after the step. Before its closed-loop run it
+times the deck: one run stops after the operating point and its first time step, and one runs
+2 ns. It prints both CPU times, the transient rate from their difference, and the closed-loop
+run's projected and actual CPU.
 
-The first whole ``signoff run`` of this tree, with eight to nine ngspice runs sharing eight cores,
-gave these figures. That run's timing step was a single 2 ns run, operating point included.
+These figures are from the whole ``signoff run`` that ``.ci/run`` made in a clean clone of this
+tree, with the benches of all corners sharing eight cores.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Operating point (s)
      - 2 ns with its operating point (s)
-     - Closed-loop run (s)
-     - Simulated (ns)
      - Rate (s/ns)
+     - Projected closed run (min)
+     - Closed run (min)
    * - typ
-     - 38.9
-     - 1536
-     - 338.8
-     - 4.5
+     - 13.9
+     - 19.5
+     - 2.8
+     - 16.1
+     - 17.4
    * - slow
-     - 39.4
-     - 1426
-     - 339.6
-     - 4.2
+     - 15.3
+     - 21.4
+     - 3.1
+     - 17.9
+     - 16.3
    * - fast
-     - 35.0
-     - 1556
-     - 338.5
-     - 4.6
+     - 13.0
+     - 19.7
+     - 3.4
+     - 19.6
+     - 17.9
 
-The operating point takes most of the 2 ns timing run, since the closed-loop rate puts 2 ns of
-transient at about 9 s. The closed-loop run takes about 26 minutes of CPU a corner, under the
-30 minutes that the specification allows before its two-run form is needed, so the bench runs the
-40 cycles on transistors. The oscillator sweep of the blocks bench took 427 s and the detector and
-pump deck 46 s at typical. The whole run took 44 minutes on eight cores. The same run in a clean
-clone under ``.ci/run`` spent 31 minutes in its spec check, just over the 30 minutes that CI aims
-at. The loop bench at the fast corner starts last and sets that time.
+The closed-loop run takes about 17 minutes of CPU a corner, under the 30 minutes that the
+specification allows before its two-run form is needed, so the bench runs the 40 cycles on
+transistors. The band choice before it, one oscillator transient over 64 codes at vmid and one over
+three codes at nine vctrl values, adds about 3 minutes. The spec check of that run took 30 minutes
+on eight cores, at the 30 minutes that CI aims at. The loop bench at the fast corner starts last
+and sets that time.
+
+An earlier whole run, made while other simulations shared the machine, gave 26 minutes of CPU for
+each closed-loop run and took 44 minutes. Its timing step was a single 2 ns run, operating point
+included.

@@ -61,12 +61,14 @@ Pins
 Normal operation
 ----------------
 
-After ``bias_en`` rises, the bias generator settles within about 0.1 us. The sequencer holds the
-filter at vmid with ``precharge`` while it searches the band code. It then releases the precharge
-and raises ``pump_en``, and the loop pulls vctrl to the point where the chosen band runs at
-4.0 GHz. The loop crosses over at about 2.0 MHz at the typical corner, with its zero near 0.5 MHz
-and its ripple pole near 8 MHz. The charge pump delivers about 107 uA, and the filter is 12 kohm in
-series with 26.4 pF, with 1.6 pF across both.
+After ``bias_en`` rises, the bias generator settles to 1% within 84 to 97 ns (schematic, a hand
+run of the bias generator at the three corners). The sequencer holds the filter at vmid with
+``precharge`` while it searches the band code. It then releases the precharge and raises
+``pump_en``, and the loop pulls vctrl to the point where the chosen band runs at 4.0 GHz. The
+charge pump delivers 107.7 uA at the locked vctrl (schematic, blocks bench at typical), and the
+filter is 12 kohm in series with 26.4 pF, with 1.6 pF across both. With the 349 MHz/V that the
+loop bench measures on its band at typical, these values put the crossover at about 2.2 MHz, the
+zero near 0.5 MHz and the ripple pole near 9 MHz (computed from those figures, not simulated).
 
 Change the output frequency by setting ``sel0`` and ``sel1`` and toggling ``sel_req``. The
 post-divider synchronises the toggle on the 1.0 GHz clock, turns the running path off, waits a

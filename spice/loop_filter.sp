@@ -12,7 +12,7 @@ XCint3 zero vss cap_cmim w=66.3u l=66.3u $ same as XCint1
 XCint4 zero vss cap_cmim w=66.3u l=66.3u $ same as XCint1
 
 * Ripple capacitor, 1.6 pF
-XCripple vctrl vss cap_cmim w=32.6u l=32.6u $ 1.6 pF, puts the pole near 8 MHz
+XCripple vctrl vss cap_cmim w=32.6u l=32.6u $ 1.6 pF, puts the pole near 9 MHz
 
 * Precharge switch
 Xprecharge_inv precharge_b precharge vdd vss sg13g2_inv_1 $ minimum size, precharge changes seldom
