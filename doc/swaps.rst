@@ -67,7 +67,7 @@ stage 5 with the pump and filter resized for the measured gain
      - postdiv
      - 15.0
      - -14.2
-     - 19.5
+     - 9.7
      - Nothing. This stage is the loop bench itself, and its figures are from the whole
-       ``signoff run`` (``README.md``). The post-divider's 404 transistors double the time of the
-       2 ns timing run.
+       ``signoff run`` in a clean clone (``README.md``). An earlier whole run on a busier machine
+       gave 19.5 s/ns for the same 2 ns, so this column follows the load as much as the deck.

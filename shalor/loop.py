@@ -30,7 +30,7 @@ OPEN_WINDOW = (10e-9, 30e-9)
 # First divider edge that the step is anchored to
 ANCHOR_AFTER = 12e-9
 
-# Time edges at a fixed 0.6 V, within 5% of mid-supply at every corner, on both pins alike
+# Time edges at a fixed 0.6 V, within 0.03 V of mid-supply at every corner, on both pins alike
 EDGE_LEVEL_V = 0.6
 EDGE_S = 50e-12
 PIN_LOAD = "100f"
@@ -198,6 +198,12 @@ def phase_error_trace(data, first_edge, cycles):
     reference = reference[reference >= first_edge - REFERENCE_PERIOD / 4][:cycles + 1]
     if reference.size < cycles + 1:
         raise LoopError(f"{reference.size} reference edges after the step, {cycles + 1} needed")
+
+    # Count one divider edge a reference period, so a wrong division ratio cannot pass
+    half = REFERENCE_PERIOD / 2
+    inside = divider[(divider >= reference[0] - half) & (divider < reference[-1] + half)]
+    if inside.size != reference.size:
+        raise LoopError(f"{inside.size} divider edges against {reference.size} reference edges")
     return reference, measure.phase_errors(reference, divider)
 
 

@@ -73,3 +73,12 @@ def test_settled_errors_fail_on_short_or_nan_input():
         loop.settled_errors([1e-12] * 7)
     with pytest.raises(loop.LoopError):
         loop.settled_errors([1e-12] * 7 + [float("nan")])
+
+
+def test_a_divider_at_twice_the_rate_fails():
+    print("checking that a divide-by-16 output is refused")
+    data = loop_record([0.0] * 6)
+    fast = 2e-9 + np.arange(12) * loop.REFERENCE_PERIOD / 2
+    data["v(div_clk)"] = clock(data["time"], fast, high=2e-9)
+    with pytest.raises(loop.LoopError):
+        loop.phase_error_trace(data, 2e-9, 5)
