@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: install netlists test check loop swaps plots clean
+.PHONY: install netlists test check loop swaps plots clean rtl reset
 
 # Install Python packages
 install:
@@ -21,11 +21,24 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Build, test, then sign off every configuration
-check: install netlists test
+check: install netlists rtl reset test
 	@for config in $(CONFIGS); do \
 	    echo "check: signoff run $$config"; \
 	    signoff run $$config || exit 1; \
 	done
+
+# Lint and synthesise the control logic, with waivers and their reasons in rtl/lint.vlt
+rtl:
+	verilator --lint-only -Wall --top-module shalor_ctrl rtl/lint.vlt rtl/shalor_*.sv
+	mkdir -p build/logic
+	yosys -q -s rtl/synth.ys
+
+# Reset test of the control logic in Icarus
+reset:
+	mkdir -p build/logic
+	iverilog -g2012 -Wall -Wno-timescale -o build/logic/reset_test.vvp rtl/shalor_*.sv \
+	    tests/logic/reset_test.sv
+	vvp -n build/logic/reset_test.vvp
 
 # Run the transistor loop at the typical corner
 loop: install

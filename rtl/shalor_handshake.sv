@@ -1,0 +1,56 @@
+// Toggle handshake for a bus
+
+module shalor_handshake #(
+    parameter int WIDTH = 8
+) (
+    input  logic             source_clock,
+    input  logic             source_reset_n,
+    input  logic [WIDTH-1:0] source_data,
+    input  logic             destination_clock,
+    input  logic             destination_reset_n,
+    output logic [WIDTH-1:0] destination_data
+);
+
+    logic [WIDTH-1:0] held;
+    logic request;
+    logic acknowledge;
+    logic request_synced;
+    logic acknowledge_synced;
+
+    // Capture a new word once the last one is acknowledged
+    always_ff @(posedge source_clock or negedge source_reset_n) begin
+        if (!source_reset_n) begin
+            held    <= '0;
+            request <= 1'b0;
+        end else if (acknowledge_synced == request) begin
+            held    <= source_data;
+            request <= ~request;
+        end
+    end
+
+    shalor_sync request_sync (
+        .clock(destination_clock),
+        .reset_n(destination_reset_n),
+        .source(request),
+        .synced(request_synced)
+    );
+
+    // Load the held word, which is stable while the request is open
+    always_ff @(posedge destination_clock or negedge destination_reset_n) begin
+        if (!destination_reset_n) begin
+            destination_data <= '0;
+            acknowledge      <= 1'b0;
+        end else if (request_synced != acknowledge) begin
+            destination_data <= held;
+            acknowledge      <= request_synced;
+        end
+    end
+
+    shalor_sync acknowledge_sync (
+        .clock(source_clock),
+        .reset_n(source_reset_n),
+        .source(acknowledge),
+        .synced(acknowledge_synced)
+    );
+
+endmodule
