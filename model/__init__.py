@@ -1,0 +1,8 @@
+"""Shalor loop model"""
+
+from model.parameters import ParameterError, Parameters
+from model.design import DESIGN
+from model.loop import Loop
+from model.transfer import step_response
+
+__all__ = ["DESIGN", "Loop", "ParameterError", "Parameters", "step_response"]
