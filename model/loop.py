@@ -138,7 +138,7 @@ def _solve(function, derivative, low, high):
         return high
     rising = f_high > f_low
     guess = low + (high - low) * f_low / (f_low - f_high)
-    for _ in range(100):
+    for _ in range(200):
         value = function(guess)
         if value == 0.0:
             return guess
@@ -146,12 +146,14 @@ def _solve(function, derivative, low, high):
             high = guess
         else:
             low = guess
-        if high - low <= max(1e-18, 1e-15 * high):
-            break
         gradient = derivative(guess)
-        step = guess - value / gradient if gradient != 0.0 else None
-        guess = step if step is not None and low < step < high else (low + high) / 2.0
-    return high
+        step = guess - value / gradient if gradient != 0.0 else math.nan
+        if not low < step < high:
+            step = (low + high) / 2.0
+        if abs(step - guess) <= 1e-15 * abs(guess) or high - low <= 1e-15 * abs(high):
+            return step
+        guess = step
+    return guess
 
 
 class Loop:

@@ -1,0 +1,320 @@
+"""Loop model tests"""
+
+import dataclasses
+import math
+
+import numpy as np
+import pytest
+
+import model
+from model import DESIGN, Loop, ParameterError, Parameters, transfer
+
+PERIOD = DESIGN.reference_period_s
+
+
+def linear_parameters(pump_a, kvco, resistance, c1, c2, delay=0.0):
+    """One band with a straight tuning line and flat pump currents over a wide vctrl range."""
+    vctrl = (-10.0, 10.0)
+    return dataclasses.replace(
+        DESIGN,
+        tuning_vctrl=vctrl,
+        tuning_codes=(32,),
+        tuning_hz=(tuple(4.0e9 + kvco * (v - 0.6) for v in vctrl),),
+        pump_vctrl=vctrl,
+        pump_up_a=(pump_a, pump_a),
+        pump_dn_a=(pump_a, pump_a),
+        pump_leakage_a=(0.0, 0.0),
+        filter_r_ohm=resistance,
+        filter_c1_f=c1,
+        filter_c2_f=c2,
+        divider_delay_s=delay,
+    )
+
+
+def with_pump(p, up_scale=1.0, dn_scale=1.0, leakage=0.0):
+    """DESIGN with the pump's up and down currents scaled and a flat leakage."""
+    return dataclasses.replace(
+        p,
+        pump_up_a=tuple(up_scale * np.array(p.pump_up_a)),
+        pump_dn_a=tuple(dn_scale * np.array(p.pump_dn_a)),
+        pump_leakage_a=tuple(leakage for _ in p.pump_vctrl),
+    )
+
+
+def locked_loop(p, cycles=20):
+    """A loop run near lock with the pump on, and the time of its next reference edge."""
+    band = p.search_band()
+    loop = transfer.settled_loop(p, band, p.vctrl_for(band, p.target_hz))
+    references = loop.time + PERIOD / 4 + PERIOD * np.arange(cycles)
+    transfer.drive(loop, references, references[-1] + PERIOD / 2, [(loop.time, {"pump_en": True})])
+    return loop, references[-1] + PERIOD
+
+
+# Type-II loop against its closed form
+
+def test_phase_step_follows_the_second_order_closed_form():
+    # A 200 kHz natural frequency with damping 0.5 and a tiny ripple capacitor
+    pump_a, kvco, division = 10e-6, 100e6, 32
+    natural = 2 * math.pi * 200e3
+    damping = 0.5
+    gain = pump_a * kvco / division
+    c1 = gain / natural ** 2
+    resistance = 2 * damping * natural / gain
+    p = linear_parameters(pump_a, kvco, resistance, c1, c1 / 1000, delay=150e-12)
+
+    step = 50e-12
+    errors = model.step_response(p, step, 400, band=32)
+    print(f"model: step response of {errors.size} edges, last {errors[-1] * 1e12:.3f} ps")
+
+    # Compare with step * exp(-zeta wn t) (cos wd t - zeta / sqrt(1 - zeta^2) sin wd t)
+    t = PERIOD * np.arange(errors.size)
+    damped = natural * math.sqrt(1 - damping ** 2)
+    expected = step * np.exp(-damping * natural * t) * (
+        np.cos(damped * t) - damping / math.sqrt(1 - damping ** 2) * np.sin(damped * t))
+    assert np.max(np.abs(errors - expected)) < 0.02 * step
+
+
+def test_phase_step_with_twice_the_pump_current_misses_the_closed_form():
+    natural = 2 * math.pi * 200e3
+    gain = 10e-6 * 100e6 / 32
+    c1 = gain / natural ** 2
+    resistance = natural / gain
+    p = linear_parameters(20e-6, 100e6, resistance, c1, c1 / 1000)
+    step = 50e-12
+    errors = model.step_response(p, step, 400, band=32)
+    t = PERIOD * np.arange(errors.size)
+    damped = natural * math.sqrt(0.75)
+    expected = step * np.exp(-0.5 * natural * t) * (np.cos(damped * t) - 0.5 / math.sqrt(0.75) * np.sin(damped * t))
+    assert np.max(np.abs(errors - expected)) > 0.1 * step
+
+
+def test_step_starts_at_the_step_with_the_divider_lagging():
+    # The up pulse speeds the oscillator a little before the first divider edge arrives
+    errors = model.step_response(DESIGN, 100e-12, 5)
+    assert errors[0] == pytest.approx(100e-12, abs=0.1e-12)
+    assert errors[1] < errors[0]
+
+
+# Event-driven loop against its z-domain reduction
+
+@pytest.mark.parametrize("offset_hz", [0.0, 0.5e6, -0.5e6])
+def test_small_step_agrees_with_the_z_domain_reduction(offset_hz):
+    step = 20e-12
+    event = model.step_response(DESIGN, step, 40, offset_hz=offset_hz)
+    linear = transfer.linear_step_response(DESIGN, step, 40, offset_hz=offset_hz)
+    print(f"model: largest difference {np.max(np.abs(event - linear)) * 1e15:.1f} fs at {offset_hz / 1e6:g} MHz")
+    assert event.shape == linear.shape == (41,)
+    assert np.max(np.abs(event - linear)) < 0.01 * step
+
+
+def test_design_crossover_and_margin():
+    f = np.logspace(5, 7.5, 400)
+    gain = transfer.open_loop(DESIGN, f)
+    crossover = f[np.argmin(np.abs(np.abs(gain) - 1))]
+    margin = 180 + np.degrees(np.angle(transfer.open_loop(DESIGN, crossover)))
+    print(f"model: crossover {crossover / 1e6:.2f} MHz, phase margin {margin:.1f} degrees")
+    assert 1.5e6 < crossover < 2.5e6
+    assert 50 < margin < 75
+
+
+def test_transfer_functions_at_their_limits():
+    assert abs(transfer.from_divider(DESIGN, 1e3)) == pytest.approx(32, rel=1e-3)
+    assert abs(transfer.from_oscillator(DESIGN, 1e3)) < 1e-3
+    assert abs(transfer.from_oscillator(DESIGN, 60e6)) == pytest.approx(1, abs=0.1)
+
+    # Pump noise at low offsets is undone by the loop: divider gain over the pump gain
+    point = transfer.operating_point(DESIGN)
+    expected = 2 * math.pi * DESIGN.division / point.pump_a
+    assert abs(transfer.from_pump_current(DESIGN, 1e3)) == pytest.approx(expected, rel=1e-2)
+    assert abs(transfer.from_resistor(DESIGN, 1e8)) < abs(transfer.from_resistor(DESIGN, 1e6))
+    with pytest.raises(ParameterError):
+        transfer.open_loop(DESIGN, [1e6, float("nan")])
+
+
+# Static offset from pump mismatch and leakage
+
+@pytest.mark.parametrize("up_scale, dn_scale", [(1.0, 1.04), (1.04, 1.0)])
+def test_mismatch_gives_offset_of_mismatch_times_reset_pulse(up_scale, dn_scale):
+    p = with_pump(DESIGN, up_scale, dn_scale)
+    errors = model.step_response(p, 0.0, 1500)
+    settled = float(np.mean(errors[-50:]))
+
+    # Up and down charge balance when the up pulse is longer by the offset
+    band = p.search_band()
+    vctrl = p.vctrl_for(band, p.target_hz)
+    up = np.interp(vctrl, p.pump_vctrl, p.pump_up_a)
+    dn = np.interp(vctrl, p.pump_vctrl, p.pump_dn_a)
+    expected = p.reset_pulse_s * (dn - up) / up
+    print(f"model: settled offset {settled * 1e12:.2f} ps, expected {expected * 1e12:.2f} ps")
+    assert abs(expected) > 20e-12
+    assert settled == pytest.approx(expected, abs=1e-12)
+
+    # Without offsets the same loop settles on zero
+    clean = model.step_response(p.without_offsets(), 0.0, 1500)
+    assert abs(np.mean(clean[-50:])) < 0.2e-12
+
+
+def test_leakage_into_vctrl_makes_the_divider_lead():
+    leakage = 100e-9
+    p = with_pump(DESIGN, leakage=leakage)
+    errors = model.step_response(p, 0.0, 1500)
+    expected = -leakage * PERIOD / DESIGN.pump_current(0.57)
+    assert float(np.mean(errors[-50:])) == pytest.approx(expected, abs=0.5e-12)
+
+
+# Reference that stops
+
+def test_stopped_reference_droops_then_tristates():
+    p = DESIGN
+    loop, last = locked_loop(p)
+    loop.advance(last)
+
+    # Run past the next divider edge with no reference
+    while not loop.dn:
+        loop.advance(loop.next_event())
+    start, v0, v1 = loop.time, loop.vctrl, loop.c1_voltage
+    assert loop.vctrl > 0.35
+
+    # Droop with DN on, against the filter's answer to a constant current
+    # The voltage across R relaxes with the ripple time constant, and the charge falls at I
+    total = p.filter_c1_f + p.filter_c2_f
+    ripple = p.filter_r_ohm * p.filter_c1_f * p.filter_c2_f / total
+    current = p.pump_current(v0)
+    for span in (0.5e-9, 1e-9, 2e-9):
+        loop.advance(start + span)
+        across = -current * ripple / p.filter_c2_f + (v0 - v1 + current * ripple / p.filter_c2_f) * math.exp(-span / ripple)
+        expected = (p.filter_c2_f * v0 + p.filter_c1_f * v1 - current * span + p.filter_c1_f * across) / total
+        assert loop.dn and not loop.up
+        assert loop.vctrl == pytest.approx(expected, abs=1e-6)
+        assert v0 - loop.vctrl > 0.03 * span / 0.5e-9
+
+    # The divider runs on while DN stays on
+    rises = []
+    while loop.time < start + 40e-9:
+        rises += [time for time, _, level in loop.advance(loop.next_event()) if level == 1]
+    print(f"model: vctrl drooped from {v0:.4f} to {loop.vctrl:.4f} V over 40 ns, {len(rises)} divider edges")
+    assert 4 <= len(rises) <= 6
+    assert loop.vctrl < v0 - 0.1
+
+    # Tri-state: the charge on both capacitors stays put
+    loop.set_controls(pump_en=False)
+    charge = p.filter_c1_f * loop.c1_voltage + p.filter_c2_f * loop.vctrl
+    loop.advance(loop.time + 500e-9)
+    assert p.filter_c1_f * loop.c1_voltage + p.filter_c2_f * loop.vctrl == pytest.approx(charge, rel=1e-9)
+    assert loop.vctrl == pytest.approx(charge / total, abs=1e-6)
+    assert loop.dn
+
+
+def test_bias_off_stops_the_oscillator_and_the_divider():
+    loop = Loop(DESIGN)
+    assert loop.next_event() == math.inf
+    assert loop.advance(1e-6) == []
+    loop.set_controls(bias_en=True)
+    assert loop.next_event() == pytest.approx(1e-6 + DESIGN.bias_settle_s)
+    loop.advance(1e-6 + DESIGN.bias_settle_s + 20e-9)
+    assert loop.frequency > 3e9
+    loop.set_controls(bias_en=False)
+    assert loop.frequency == 0.0
+    assert loop.next_event() == math.inf or loop.next_event() <= loop.time + DESIGN.divider_delay_s
+
+
+def test_precharge_settles_on_vmid():
+    loop = Loop(DESIGN)
+    loop.set_controls(bias_en=True, precharge=True)
+    loop.advance(4e-6)
+    print(f"model: vctrl {loop.vctrl:.4f} V after 4 us of precharge")
+    assert loop.vctrl == pytest.approx(DESIGN.vmid_v, abs=1e-3)
+
+
+# Lock-window samplers
+
+@pytest.mark.parametrize("skew, up_wide, dn_wide", [
+    (0.6e-9, 1, 0), (0.3e-9, 0, 0), (-0.3e-9, 0, 0), (-0.6e-9, 0, 1)])
+def test_window_samplers(skew, up_wide, dn_wide):
+    # The reference edge moves early by skew, and the divider stays where it was
+    p = DESIGN
+    loop, last = locked_loop(p)
+    loop.set_controls(pump_en=False)
+    loop.advance(last - skew)
+    loop.reference_edge()
+    loop.advance(last + 2.5e-9)
+    assert (loop.up_wide, loop.dn_wide) == (up_wide, dn_wide)
+
+
+# Post-divider synchronisers
+
+def test_select_loads_two_clocks_after_the_toggle():
+    loop = Loop(DESIGN)
+    loop.set_controls(bias_en=True)
+    loop.advance(DESIGN.bias_settle_s + 10e-9)
+    assert loop.loaded_select == 0 and not loop.output_active
+    loop.set_controls(select=2, sel_req=True, out_en=True)
+
+    # One 1.0 GHz period is not enough, and three are
+    period = 4 / loop.frequency
+    loop.advance(loop.time + 0.9 * period)
+    assert loop.loaded_select == 0 and not loop.output_active
+    loop.advance(loop.time + 2.2 * period)
+    assert loop.loaded_select == 2 and loop.output_active
+
+    # No clock, no load
+    loop.set_controls(bias_en=False, select=1, sel_req=False)
+    loop.advance(loop.time + 10e-9)
+    assert loop.loaded_select == 2 and not loop.output_active
+
+
+def test_tuning_shift_moves_the_frequency():
+    loop = transfer.settled_loop(DESIGN, 27, 0.6)
+    before = loop.frequency
+    loop.shift_tuning(-40e6)
+    assert loop.frequency == pytest.approx(before - 40e6)
+
+
+# Missing and garbled parameters
+
+def test_missing_parameter_fails():
+    fields = {field.name: getattr(DESIGN, field.name) for field in dataclasses.fields(DESIGN)}
+    del fields["filter_c1_f"]
+    with pytest.raises(TypeError):
+        Parameters(**fields)
+
+
+@pytest.mark.parametrize("change", [
+    {"filter_c1_f": "26.4p"},
+    {"filter_r_ohm": float("nan")},
+    {"filter_c2_f": -1.6e-12},
+    {"reset_pulse_s": 0.0},
+    {"division": 16},
+    {"pump_up_a": (1e-4, 1e-4)},
+    {"pump_vctrl": (0.0, 0.9, 0.3, 1.2)},
+    {"tuning_hz": DESIGN.tuning_hz[:10]},
+    {"tuning_hz": tuple(row[::-1] for row in DESIGN.tuning_hz)},
+    {"tuning_codes": tuple(range(1, 65))},
+])
+def test_garbled_parameter_fails(change):
+    with pytest.raises(ParameterError):
+        dataclasses.replace(DESIGN, **change)
+
+
+def test_loop_refuses_bad_input():
+    with pytest.raises(TypeError):
+        Loop({"filter_r_ohm": 12e3})
+    loop = Loop(DESIGN)
+    with pytest.raises(TypeError):
+        loop.set_controls(bogus=True)
+    with pytest.raises(ValueError):
+        loop.set_controls(band=64)
+    loop.advance(1e-9)
+    with pytest.raises(ValueError):
+        loop.advance(0.5e-9)
+
+
+def test_design_values_match_their_sources():
+    f = np.array(DESIGN.tuning_hz)
+    assert f.min() == pytest.approx(3.497e9, rel=1e-6)
+    assert f.max() == pytest.approx(4.597e9, rel=1e-6)
+    band = DESIGN.search_band()
+    slopes = [DESIGN.kvco(band, v) for v in DESIGN.tuning_vctrl[:-1]]
+    assert 240e6 < min(slopes) and max(slopes) < 390e6
+    assert DESIGN.pump_current(0.6) == pytest.approx(107e-6)
+    assert DESIGN.up_sample_delay_s - DESIGN.reset_pulse_s == pytest.approx(446e-12)
