@@ -29,8 +29,9 @@ class ParameterError(ValueError):
 class Parameters:
     """Every figure that the loop model needs, in SI units.
 
-    tuning_hz holds one curve for each code in tuning_codes, at the points in tuning_vctrl. A code
-    that is not listed takes its curve from the nearest listed codes (see Parameters.tuning_curve).
+    tuning_hz holds one curve for each code in tuning_codes, at the points in tuning_vctrl, and
+    bank_hz every code's frequency at vmid_v. A code that is not in tuning_codes takes its curve
+    from bank_hz and the nearest listed code (see Parameters.tuning_curve).
     Pump currents are positive, up into vctrl and down out of it. Leakage is positive into vctrl.
     """
 
@@ -40,6 +41,7 @@ class Parameters:
     tuning_vctrl: tuple
     tuning_codes: tuple
     tuning_hz: tuple
+    bank_hz: tuple
     divider_delay_s: float
     pump_vctrl: tuple
     pump_up_a: tuple
@@ -105,6 +107,12 @@ class Parameters:
         object.__setattr__(self, "tuning_codes", tuple(codes))
         object.__setattr__(self, "tuning_hz", tuple(tuple(row) for row in table))
 
+        # Check the bank at vmid
+        bank = _curve(self.bank_hz, "bank_hz", CODES)
+        if np.any(bank <= 0) or np.any(np.diff(bank) >= 0):
+            raise ParameterError("bank_hz must be positive and fall as the code rises")
+        object.__setattr__(self, "bank_hz", tuple(bank))
+
     @property
     def reference_period_s(self):
         return 1.0 / self.reference_hz
@@ -116,29 +124,21 @@ class Parameters:
     def tuning_curve(self, code):
         """Frequency at each tuning_vctrl point for one code.
 
-        A listed code gives its own curve. Any other takes the varactor's share of 1/f^2 from the
-        nearest listed code, and its bank's share from a straight line in code through the two
-        listed codes nearest it at each vctrl point, since 1/f^2 is proportional to the tank's
-        capacitance.
+        A listed code gives its own curve. Any other adds the varactor's share of 1/f^2 from the
+        nearest listed code to its own 1/f^2 at vmid, since 1/f^2 is proportional to the tank's
+        capacitance and the varactor adds the same capacitance in every band.
         """
         if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < CODES:
             raise ParameterError(f"band code must be an integer from 0 to {CODES - 1}, got {code!r}")
-        codes = np.array(self.tuning_codes)
         table = np.array(self.tuning_hz)
         if code in self.tuning_codes:
             return table[self.tuning_codes.index(code)]
-        if codes.size == 1:
-            raise ParameterError(f"code {code} is not measured and one code cannot extrapolate")
 
-        # Extrapolate 1/f^2 in code from the nearest two codes
-        nearest = np.argsort(np.abs(codes - code), kind="stable")[:2]
-        low, high = sorted(nearest)
-        inverse = 1.0 / table ** 2
-        slope = (inverse[high] - inverse[low]) / (codes[high] - codes[low])
-        estimate = inverse[low] + slope * (code - codes[low])
-        if np.any(estimate <= 0):
-            raise ParameterError(f"code {code} lies too far from the measured codes")
-        return 1.0 / np.sqrt(estimate)
+        # Add the nearest listed code's varactor share
+        nearest = min(self.tuning_codes, key=lambda listed: (abs(listed - code), listed))
+        inverse = 1.0 / table[self.tuning_codes.index(nearest)] ** 2
+        varactor = inverse - np.interp(self.vmid_v, self.tuning_vctrl, inverse)
+        return 1.0 / np.sqrt(1.0 / self.bank_hz[code] ** 2 + varactor)
 
     def frequency(self, code, vctrl):
         """Oscillator frequency in Hz, held at the end values beyond the measured vctrl range."""

@@ -290,6 +290,8 @@ def test_missing_parameter_fails():
     {"tuning_hz": DESIGN.tuning_hz[:10]},
     {"tuning_hz": tuple(row[::-1] for row in DESIGN.tuning_hz)},
     {"tuning_codes": tuple(range(1, 65))},
+    {"bank_hz": DESIGN.bank_hz[:63]},
+    {"bank_hz": DESIGN.bank_hz[::-1]},
 ])
 def test_garbled_parameter_fails(change):
     with pytest.raises(ParameterError):
