@@ -90,6 +90,7 @@ DESIGN = Parameters(
     pump_leakage_a=PUMP_LEAKAGE_A,
     reset_pulse_s=RESET_PULSE_S,
     detector_skew_s=0.0,
+    reset_charge_c=0.0,
     up_sample_delay_s=SAMPLE_DELAY_S,
     dn_sample_delay_s=SAMPLE_DELAY_S,
     filter_r_ohm=FILTER_R_OHM,

@@ -374,6 +374,7 @@ class Loop:
             elif name == "reset":
                 self.up = self.dn = False
                 self.reset_pending = False
+                self._inject()
             elif name == "up_sample":
                 self.up_wide = int(self.up)
             elif name == "dn_sample":
@@ -395,6 +396,12 @@ class Loop:
         if self.up and self.dn and not self.reset_pending:
             self.reset_pending = True
             self._schedule(self.time + self.parameters.reset_pulse_s, "reset")
+
+    def _inject(self):
+        # Put the switches' charge on the ripple capacitor, which alone can take it at once
+        if self.pump_en and self.running and self.parameters.reset_charge_c:
+            self.vctrl_value += self.parameters.reset_charge_c / self.parameters.filter_c2_f
+            self.piece = self._piece_of(self.vctrl_value, 0.0)
 
     def _syncing(self):
         return (self.out_en != self.out_first or self.out_first != self.out_second

@@ -11,7 +11,7 @@ TARGET_HZ = 4.0e9
 
 SCALARS = (
     "reference_hz", "division", "supply_v", "divider_delay_s", "reset_pulse_s", "detector_skew_s",
-    "up_sample_delay_s", "dn_sample_delay_s", "filter_r_ohm", "filter_c1_f", "filter_c2_f",
+    "reset_charge_c", "up_sample_delay_s", "dn_sample_delay_s", "filter_r_ohm", "filter_c1_f", "filter_c2_f",
     "vmid_v", "precharge_ohm", "bias_settle_s",
 )
 POSITIVE = (
@@ -33,6 +33,9 @@ class Parameters:
     bank_hz every code's frequency at vmid_v. A code that is not in tuning_codes takes its curve
     from bank_hz and the nearest listed code (see Parameters.tuning_curve).
     Pump currents are positive, up into vctrl and down out of it. Leakage is positive into vctrl.
+    detector_skew_s is the delay of the down path less that of the up path, from the detector's
+    pins to the pump's switches. reset_charge_c is the charge that the switches inject into vctrl
+    in each detector cycle, positive into vctrl.
     """
 
     reference_hz: float
@@ -49,6 +52,7 @@ class Parameters:
     pump_leakage_a: tuple
     reset_pulse_s: float
     detector_skew_s: float
+    reset_charge_c: float
     up_sample_delay_s: float
     dn_sample_delay_s: float
     filter_r_ohm: float
@@ -174,12 +178,13 @@ class Parameters:
         return float((up + dn) / 2)
 
     def without_offsets(self):
-        """The same loop with no pump mismatch, no leakage and no detector skew."""
+        """The same loop with no pump mismatch, leakage, detector skew or injected charge."""
         up = np.array(self.pump_up_a)
         dn = np.array(self.pump_dn_a)
         mean = tuple((up + dn) / 2)
         return dataclasses.replace(self, pump_up_a=mean, pump_dn_a=mean,
-                                   pump_leakage_a=tuple(np.zeros(up.size)), detector_skew_s=0.0)
+                                   pump_leakage_a=tuple(np.zeros(up.size)), detector_skew_s=0.0,
+                                   reset_charge_c=0.0)
 
     def replace(self, **changes):
         return dataclasses.replace(self, **changes)

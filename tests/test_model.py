@@ -162,6 +162,24 @@ def test_leakage_into_vctrl_makes_the_divider_lead():
     assert float(np.mean(errors[-50:])) == pytest.approx(expected, abs=0.5e-12)
 
 
+@pytest.mark.parametrize("skew", [30e-12, -30e-12])
+def test_detector_skew_moves_the_divider_by_the_skew(skew):
+    p = dataclasses.replace(DESIGN, detector_skew_s=skew, divider_delay_s=100e-12)
+    errors = model.step_response(p, 0.0, 1500)
+    assert float(np.mean(errors[-50:])) == pytest.approx(-skew, abs=0.5e-12)
+
+
+def test_injected_charge_makes_the_divider_lead():
+    charge = 2e-15
+    p = dataclasses.replace(DESIGN, reset_charge_c=charge)
+    errors = model.step_response(p, 0.0, 1500)
+    expected = -charge / DESIGN.pump_current(0.57)
+    print(f"model: injected charge gives {np.mean(errors[-50:]) * 1e12:.2f} ps, expected {expected * 1e12:.2f} ps")
+    assert float(np.mean(errors[-50:])) == pytest.approx(expected, abs=0.5e-12)
+    clean = model.step_response(p.without_offsets(), 0.0, 1500)
+    assert abs(np.mean(clean[-50:])) < 0.2e-12
+
+
 # Reference that stops
 
 def test_stopped_reference_droops_then_tristates():
