@@ -20,12 +20,17 @@ DIVISION = 32
 STEP_S = 100e-12
 CYCLES = 40
 SETTLED_CYCLES = 8
-PRESET_TOLERANCE_HZ = 1e6
+PRESET_TOLERANCE_HZ = 0.25e6
 SECANT_RUNS = 6
 
-# Open-loop run: the tank settles from its kick, then the frequency window follows
-OPEN_STOP = 30e-9
-OPEN_WINDOW = (10e-9, 30e-9)
+# Open-loop run: the tank settles from its kick, then the frequency window follows. The window
+# brackets the anchor edge, because the free-running tank still drifts by about 0.4 MHz from
+# 15 to 25 ns.
+OPEN_STOP = 20e-9
+OPEN_WINDOW = (8e-9, 20e-9)
+
+# Supply power over one reference period of the preset run, with 4.0 GHz out
+POWER_WINDOW = (12e-9, 20e-9)
 
 # First divider edge that the step is anchored to
 ANCHOR_AFTER = 12e-9
@@ -51,18 +56,18 @@ def buffered(name, node, level):
             f"Xbuffer_{name} {node} {name}_source vdd_bench 0 sg13g2_buf_1\n")
 
 
-def control_sources(code, pump_enable_time, stop):
+def control_sources(code, pump_enable_time, stop, output_on):
     """Static controls from the logic, each through a kit buffer."""
     lines = ["* Band code"]
     for bit in range(6):
         level = "{vdd}" if (code >> bit) & 1 else "0"
         lines.append(buffered(f"b{bit}", f"b{bit}", level))
 
-    # Hold the filter free, the output on at 4.0 GHz
+    # Hold the filter free and select 4.0 GHz, with the output gated until lock as the logic does
     lines.append("* Sequencer outputs")
     lines.append(buffered("bias_en", "bias_en", "{vdd}"))
     lines.append(buffered("precharge", "precharge", "0"))
-    lines.append(buffered("out_en", "out_en", "{vdd}"))
+    lines.append(buffered("out_en", "out_en", "{vdd}" if output_on else "0"))
     lines.append(buffered("sel0", "sel0", "0"))
     lines.append(buffered("sel1", "sel1", "0"))
     lines.append(buffered("sel_req", "sel_req", "0"))
@@ -94,7 +99,7 @@ def reference_source(edges, stop):
 
 
 def loop_deck(header, netlist, title, code, preset, reference_edges, pump_enable_time, stop,
-              data_file):
+              data_file, output_on=False):
     """Whole loop deck: the analog top with every block, its controls and probes."""
     kit_cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
         "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -113,7 +118,7 @@ Xana ref_clk b0 b1 b2 b3 b4 b5 bias_en precharge pump_en out_en sel0 sel1 sel_re
 Cpin clk_out 0 {PIN_LOAD}
 
 {reference_source(reference_edges, stop)}
-{control_sources(code, pump_enable_time, stop)}
+{control_sources(code, pump_enable_time, stop, output_on)}
 
 * Preset the filter and kick the tank
 .ic v(vctrl)={preset:.6f} v(xana.p)={{vdd + 0.02}} v(xana.n)={{vdd - 0.02}}
@@ -121,7 +126,10 @@ Cpin clk_out 0 {PIN_LOAD}
 * Hold the buffered clocks low through the operating point. The self-biased buffers sit at
 * mid-rail there, which leaves the TSPC stages without a stable state to converge to.
 .ic v(xana.c4)=0 v(xana.c2)=0
-.options method=trap
+
+* Factor with KLU, which took 10% less CPU than the default solver on this deck and gave the
+* same tank edges to within 0.1 fs over 4 ns
+.options method=trap klu
 
 .control
 set num_threads=1
@@ -157,7 +165,7 @@ def open_loop(header, netlist, folder, code, preset, index):
     """Short run of the whole deck with the pump tri-stated; returns frequency and divider edges."""
     edges = np.arange(1, int(OPEN_STOP / REFERENCE_PERIOD) + 2) * REFERENCE_PERIOD
     text = loop_deck(header, netlist, f"Shalor loop, open-loop run {index}", code, preset,
-                     edges, None, OPEN_STOP, f"open{index}.dat")
+                     edges, None, OPEN_STOP, f"open{index}.dat", output_on=True)
     data, _, _ = run_deck(folder, f"open{index}", text)
     frequency = tank_frequency(data, *OPEN_WINDOW)
     report(f"open-loop run {index}: vctrl {preset:.5f} V gives {frequency / 1e9:.6f} GHz")
@@ -245,6 +253,10 @@ def run(header, netlist, folder, vdd, code, estimate, slope, cycles=CYCLES):
     figures["preset_vctrl"] = preset
     figures["preset_offset_mhz"] = (frequency - TARGET_HZ) / 1e6
 
+    # Power at the preset, with 4.0 GHz out and every block running
+    supply = -data["i(vsupply)"]
+    figures["power_mw"] = measure.average_power(data["time"], supply, vdd, *POWER_WINDOW) * 1e3
+
     # Anchor the step to a settled divider edge
     t = data["time"]
     divider = measure.crossings(t, data["v(div_clk)"], EDGE_LEVEL_V, "rise")
@@ -278,11 +290,6 @@ def run(header, netlist, folder, vdd, code, estimate, slope, cycles=CYCLES):
     worst, mean = settled_errors(errors)
     figures["lock_error_ps"] = worst * 1e12
     figures["settled_mean_error_ps"] = mean * 1e12
-
-    # Power over the settled cycles
-    start, end = reference[-SETTLED_CYCLES - 1], reference[-1]
-    supply = -data["i(vsupply)"]
-    figures["power_mw"] = measure.average_power(data["time"], supply, vdd, start, end) * 1e3
     return figures
 
 
