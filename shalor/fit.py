@@ -1,0 +1,358 @@
+"""Loop model fit"""
+
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import fit as model_fit
+from shalor import MAX_STEP_S, measure as waveform, pump, spice, tuning
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "spice" / "shalor_analog.sp"
+STDCELL_SPICE = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+OSDI_FILES = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+NEIGHBOURS = (-1, 0, 1)
+
+# Filter admittance at a point below the zero, one near it and one above the ripple pole
+FILTER_POINTS_HZ = (20e3, 500e3, 100e6)
+
+# Bias and precharge run, enabled after a short wait
+ENABLE_S = 20e-9
+SETTLE_STOP_S = 5e-6
+SETTLE_STEP_S = 2e-9
+EDGE_S = 50e-12
+
+# Divider run: the tank starts from its kick, then the edges after START_S are timed
+DIVIDER_STOP_S = 30e-9
+DIVIDER_START_S = 12e-9
+EDGE_LEVEL_V = 0.6
+
+# Divider chain nodes inside the analog top, from the tank to div_clk
+CHAIN = (("tank", "xana.p", "xana.n"), ("prescaler", "xana.d2p", "xana.d2n"),
+         ("buffer", "xana.c2", None), ("stage1", "xana.c1", None), ("stage2", "xana.q2", None),
+         ("stage3", "xana.q3", None), ("stage4", "div_clk", None))
+
+# Controls that the bench drives, the rest of the top's ports are left as named nodes
+CONTROLS = ("ref_clk", "b0", "b1", "b2", "b3", "b4", "b5", "bias_en", "precharge", "pump_en",
+            "out_en", "sel0", "sel1", "sel_req", "rst_n")
+
+
+class FitError(RuntimeError):
+    """The fit could not measure a parameter."""
+
+
+def report(text):
+    print(f"fit: {text}", file=sys.stderr, flush=True)
+
+
+def _cpu():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
+def _kit(pdk_root=None):
+    return Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def _preamble(title, header, netlist, extra=()):
+    # Title, the corner's header and cells, then the kit's cells after them
+    lines = [f"* {title}", "", f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"]
+    lines += [f".include {Path(path).resolve()}" for path in extra]
+    lines += [f".include {_kit() / STDCELL_SPICE}", ""]
+    return lines
+
+
+def _control_start():
+    osdi = _kit() / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    return [".control"] + [f"pre_osdi {osdi / name}" for name in OSDI_FILES] + [
+        "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+
+
+# Tuning
+
+def tuning_curves(header, netlist, folder, bank_hz=None, band=None):
+    """Every code at vmid, the search's band and its neighbours at nine vctrl points."""
+    folder = Path(folder)
+    if bank_hz is None:
+        report("sweeping 64 codes at vmid")
+        table = tuning.sweep(header, netlist, folder, "codes", list(range(64)), (tuning.VCTRL_MID,))
+        bank_hz = [table[(code, tuning.VCTRL_MID)] for code in range(64)]
+    bank_hz = np.asarray(bank_hz, dtype=float)
+    code = tuning.search_choice(bank_hz)
+
+    # Reuse the caller's nine-point curves of the same band
+    codes = [code + step for step in NEIGHBOURS if 0 <= code + step < 64]
+    if band is not None and band.code == code and all(other in band.curves for other in codes):
+        curves = {other: np.asarray(band.curves[other], dtype=float) for other in codes}
+    else:
+        report(f"sweeping codes {codes[0]} to {codes[-1]} at nine vctrl points")
+        table = tuning.sweep(header, netlist, folder, "band", codes, tuning.NINE_POINTS)
+        curves = {other: np.array([table[(other, v)] for v in tuning.NINE_POINTS]) for other in codes}
+    vctrl, _ = tuning.crossing(tuning.NINE_POINTS, curves[code])
+    report(f"band {code} meets 4.0 GHz at {vctrl:.4f} V")
+    return code, vctrl, model_fit.tuning(bank_hz, codes, tuning.NINE_POINTS, curves)
+
+
+# Pump
+
+def pump_results(header, netlist, folder, vdd):
+    """The detector and pump deck's sweep and reset pulse."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck, sweep_file, pulse_file = folder / "pump.sp", folder / "sweep.dat", folder / "pulse.dat"
+    pump.write_deck(deck, header, netlist, sweep_file, pulse_file)
+    report("running the detector and pump deck")
+    spice.run(deck, folder, outputs=[sweep_file.name, pulse_file.name])
+    return pump.read_results(sweep_file, pulse_file, vdd)
+
+
+# Filter, bias and precharge
+
+def write_filter_deck(deck, header, netlist, admittance_file, settle_file, vctrl):
+    """Filter admittance at vctrl, then bias and precharge settling from an enable at ENABLE_S."""
+    lines = _preamble("Loop filter, bias and precharge", header, netlist)
+    lines += ["Vdd vdd 0 {vdd}", "Vbench vdd_bench 0 {vdd}", ""]
+
+    # Enable and precharge through kit buffers
+    lines += [f"Venable enable_source 0 PWL(0 0 {ENABLE_S:.6g} 0 {ENABLE_S + EDGE_S:.6g} {{vdd}})",
+              "Xenable_buffer enable enable_source vdd_bench 0 sg13g2_buf_1",
+              "Vprecharge precharge_source 0 {vdd}",
+              "Xprecharge_buffer precharge precharge_source vdd_bench 0 sg13g2_buf_1",
+              "Vhold hold_source 0 0", "Xhold_buffer hold hold_source vdd_bench 0 sg13g2_buf_1", ""]
+
+    # Bias, each output into a copy of the pump's reference diode, the pump's sensed
+    lines += ["Xbias enable ibias_vco ibias_div ibias_cp vmid vdd 0 bias_gen",
+              "Vsense ibias_cp cp_diode 0"]
+    for node in ("cp_diode", "ibias_vco", "ibias_div"):
+        lines.append(f"XM{node} {node} {node} 0 0 sg13_lv_nmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21u ps=21u")
+    lines += [""]
+
+    # Filter precharged from 0 V, with the top's wire load
+    lines += ["Xfilter vctrl precharge vmid vdd 0 loop_filter", "Xwire vctrl 0 cparasitic c=15f"]
+
+    # Second filter held off and driven at vctrl for its admittance
+    lines += ["Xmeasured driven hold vmid vdd 0 loop_filter", "Xwire_driven driven 0 cparasitic c=15f",
+              f"Vdrive driven 0 DC {vctrl:.6f} AC 1", ""]
+    # Use Gear integration, because the trapezoidal rule rings by 4% in the sensed bias current
+    # from step to step
+    lines += [".ic v(vctrl)=0 v(xfilter.zero)=0", ".options method=gear"]
+
+    lines += _control_start()
+    lines += ["ac dec 20 10k 200meg", "let frequency_hz = real(frequency)",
+              "let admittance_real = real(-i(vdrive))", "let admittance_imag = imag(-i(vdrive))",
+              f"wrdata {Path(admittance_file).resolve()} frequency_hz admittance_real admittance_imag"]
+    lines += [f"tran {SETTLE_STEP_S:.6g} {SETTLE_STOP_S:.6g} 0 {SETTLE_STEP_S:.6g}",
+              "let bias_current = i(vsense)", "let vctrl_volts = v(vctrl)", "let vmid_volts = v(vmid)",
+              f"wrdata {Path(settle_file).resolve()} bias_current vctrl_volts vmid_volts"]
+    lines += ["quit", ".endc", ".end", ""]
+    Path(deck).write_text("\n".join(lines))
+
+
+def filter_figures(header, netlist, folder, vctrl):
+    """R, C1 and C2, the bias settling time, vmid and the precharge switch resistance."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck, admittance_file, settle_file = folder / "filter.sp", folder / "admittance.dat", folder / "settle.dat"
+    write_filter_deck(deck, header, netlist, admittance_file, settle_file, vctrl)
+    report("running the filter, bias and precharge deck")
+    spice.run(deck, folder, outputs=[admittance_file.name, settle_file.name])
+    return read_filter_figures(admittance_file, settle_file)
+
+
+def read_filter_figures(admittance_file, settle_file):
+    """Figures of the filter deck's two outputs."""
+    admittance = waveform.read_wrdata(admittance_file)
+    settle = waveform.read_wrdata(settle_file)
+    for name, data, columns in (
+            (admittance_file, admittance, ("frequency_hz", "admittance_real", "admittance_imag")),
+            (settle_file, settle, ("time", "bias_current", "vctrl_volts", "vmid_volts"))):
+        missing = [column for column in columns if column not in data]
+        if missing:
+            raise FitError(f"{name} lacks the columns {missing}")
+
+    # Pick the three points
+    frequency = admittance["frequency_hz"]
+    rows = [int(np.argmin(np.abs(np.log(frequency / point)))) for point in FILTER_POINTS_HZ]
+    for row, point in zip(rows, FILTER_POINTS_HZ):
+        if abs(np.log(frequency[row] / point)) > 0.1:
+            raise FitError(f"the admittance sweep has no point near {point:g} Hz")
+    values = admittance["admittance_real"][rows] + 1j * admittance["admittance_imag"][rows]
+    r, c1, c2 = model_fit.filter_values(frequency[rows], values)
+
+    # Settling from the enable edge
+    t = settle["time"]
+    bias = model_fit.settle_time(t, settle["bias_current"], ENABLE_S)
+    precharge = model_fit.settle_time(t, settle["vctrl_volts"], ENABLE_S)
+    vmid = float(settle["vmid_volts"][-1])
+    resistance = model_fit.precharge_resistance(precharge, vmid, r, c1, c2)
+    return {"filter_r_ohm": r, "filter_c1_f": c1, "filter_c2_f": c2, "bias_settle_s": bias,
+            "precharge_settle_s": precharge, "vmid_v": vmid, "precharge_ohm": resistance}
+
+
+# Divider delay
+
+def top_ports(path=TOP):
+    """Port names of the analog top, in order."""
+    text = Path(path).read_text()
+    match = re.search(r"^\.subckt\s+shalor_analog\s+((?:.*\n\+.*)*.*)$", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise FitError(f"{path} holds no shalor_analog subcircuit")
+    ports = match.group(1).replace("\n+", " ").split()
+    missing = [name for name in CONTROLS + ("div_clk", "vctrl", "vdd", "vss") if name not in ports]
+    if missing:
+        raise FitError(f"the analog top lacks the ports {missing}")
+    return ports
+
+
+def write_divider_deck(deck, header, netlist, data_file, code, vctrl):
+    """The whole analog top open-loop at a band and vctrl, probed along the divider chain."""
+    ports = top_ports()
+    nodes = ["0" if name == "vss" else name for name in ports]
+    lines = _preamble("Divider delay", header, netlist, extra=[TOP])
+    lines += ["Vsupply vdd 0 {vdd}", "Vbench vdd_bench 0 {vdd}", ""]
+    lines += ["Xana " + " ".join(nodes[:12]), "+ " + " ".join(nodes[12:]) + " shalor_analog"]
+    lines += ["Cpin clk_out 0 100f", ""]
+
+    # Controls through kit buffers: band, bias on, pump off, output off, no reference
+    levels = {f"b{bit}": (code >> bit) & 1 for bit in range(6)}
+    levels.update(bias_en=1, precharge=0, pump_en=0, out_en=0, sel0=0, sel1=0, sel_req=0, ref_clk=0)
+    for name, level in levels.items():
+        lines += [f"V{name} {name}_source 0 {'{vdd}' if level else '0'}",
+                  f"Xbuffer_{name} {name} {name}_source vdd_bench 0 sg13g2_buf_1"]
+    lines += ["Vrst_n rst_n_source 0 PWL(0 0 1n 0 1.05n {vdd})",
+              "Xbuffer_rst_n rst_n rst_n_source vdd_bench 0 sg13g2_buf_1", ""]
+
+    # Preset the filter and kick the tank, holding the buffered clocks low through the operating point
+    lines += [f".ic v(vctrl)={vctrl:.6f} v(xana.p)={{vdd + 0.02}} v(xana.n)={{vdd - 0.02}}",
+              ".ic v(xana.c4)=0 v(xana.c2)=0", ".options method=trap"]
+    probes = []
+    for _, first, second in CHAIN:
+        probes.append(f"v({first})" if second is None else f"v({first},{second})")
+    lines += _control_start()
+    lines += [f"tran {MAX_STEP_S:.3e} {DIVIDER_STOP_S:.6e} 0 {MAX_STEP_S:.3e}"]
+    lines += [f"let {name} = {probe}" for (name, _, _), probe in zip(CHAIN, probes)]
+    lines += [f"wrdata {Path(data_file).resolve()} {' '.join(name for name, _, _ in CHAIN)}"]
+    lines += ["quit", ".endc", ".end", ""]
+    Path(deck).write_text("\n".join(lines))
+
+
+def chain_delay(data, start=DIVIDER_START_S):
+    """Delay of each divider stage and their sum, from the tank's crossings to div_clk's edges."""
+    missing = [name for name, _, _ in CHAIN if name not in data]
+    if missing or "time" not in data:
+        raise FitError(f"the divider waveform lacks {missing or ['time']}")
+    t = data["time"]
+    delays = {}
+    previous = None
+    for name, _, second in CHAIN:
+        level = 0.0 if second is not None or name == "tank" else EDGE_LEVEL_V
+        edges = np.sort(np.concatenate([waveform.crossings(t, data[name], level, "rise"),
+                                        waveform.crossings(t, data[name], level, "fall")]))
+        edges = edges[edges >= start]
+        if edges.size < 2:
+            raise FitError(f"{name} makes {edges.size} edges after {start * 1e9:g} ns")
+        if previous is not None:
+            delays[name] = model_fit.stage_delay(previous, edges)
+        previous = edges
+    return delays, sum(delays.values())
+
+
+def divider_delay(header, netlist, folder, code, vctrl):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck, data_file = folder / "divider.sp", folder / "divider.dat"
+    write_divider_deck(deck, header, netlist, data_file, code, vctrl)
+    report("running the divider chain on the analog top")
+    spice.run(deck, folder, outputs=[data_file.name])
+    return chain_delay(waveform.read_wrdata(data_file))
+
+
+# Detector window and offsets
+
+def detector_figures(header, netlist, folder, vdd, vctrl, results):
+    """Window edges and input-path and injection offsets from the detector benches."""
+    from shalor import detector
+
+    up = float(np.interp(vctrl, results.vctrl, results.current_up))
+    dn = float(np.interp(vctrl, results.vctrl, results.current_dn))
+    net = float(np.interp(vctrl, results.vctrl, results.current_net))
+    report("running the detector window and static offset decks")
+    window = detector.window(Path(folder), header, netlist, vctrl, vdd)
+    static = detector.static_offset(Path(folder), header, netlist, vctrl, vdd, up, dn, net)
+    return {"window_early_ps": window.early * 1e12, "window_late_ps": window.late * 1e12,
+            "static_up_delay_ps": static.up_delay * 1e12, "static_dn_delay_ps": static.dn_delay * 1e12,
+            "static_injection_ps": static.as_ps(static.injection),
+            "static_pump_ua": static.pump_current * 1e6}
+
+
+# All together
+
+def measure(header, netlist, folder, vdd, bank_hz=None, band=None, detector=None):
+    """Parameters of the loop model at this corner, and the figures behind them.
+
+    bank_hz (every code's frequency at vmid), band (a tuning.Band of the search's band) and
+    detector (the detector bench's figures) may come from the same bench run, which saves their
+    decks. Returns the Parameters and a dict of figures.
+    """
+    folder = Path(folder)
+    started = _cpu()
+    figures = {}
+
+    # Bands near 4.0 GHz
+    code, vctrl, table = tuning_curves(header, netlist, folder / "tuning", bank_hz, band)
+    figures["fit_band_code"] = code
+    figures["fit_locked_vctrl"] = vctrl
+
+    # Pump currents, leakage and reset pulse
+    results = pump_results(header, netlist, folder / "pump", vdd)
+    curves = model_fit.pump_curves(results.vctrl, results.current_up, results.current_dn,
+                                   results.current_net, results.leakage, vdd)
+
+    # Filter, bias and precharge
+    settled = filter_figures(header, netlist, folder / "filter", vctrl)
+    figures["fit_precharge_settle_ns"] = settled.pop("precharge_settle_s") * 1e9
+
+    # Divider delay along the chain
+    stages, delay = divider_delay(header, netlist, folder / "divider", code, vctrl)
+    for name, value in stages.items():
+        figures[f"fit_delay_{name}_ps"] = value * 1e12
+
+    # Window and offsets
+    if detector is None:
+        detector = detector_figures(header, netlist, folder / "detector", vdd, vctrl, results)
+    up_delay, dn_delay = model_fit.sampler_delays(detector["window_early_ps"] * 1e-12,
+                                                  detector["window_late_ps"] * 1e-12, results.reset_pulse)
+    pump_current = float(np.interp(vctrl, results.vctrl, (results.current_up + results.current_dn) / 2))
+    injection = detector["static_injection_ps"] * 1e-12 * detector.get("static_pump_ua", pump_current * 1e6) * 1e-6
+    skew = (detector["static_dn_delay_ps"] - detector["static_up_delay_ps"]) * 1e-12
+
+    parameters = model_fit.parameters(
+        reference_hz=tuning.TARGET_HZ / 32, supply_v=vdd, divider_delay_s=delay,
+        pump_vctrl=curves[0], pump_up_a=curves[1], pump_dn_a=curves[2], pump_leakage_a=curves[3],
+        reset_pulse_s=results.reset_pulse, detector_skew_s=skew, reset_charge_c=injection,
+        up_sample_delay_s=up_delay, dn_sample_delay_s=dn_delay, **table, **settled)
+    figures["fit_cpu_s"] = _cpu() - started
+    report(f"fit took {figures['fit_cpu_s']:.0f} s of CPU")
+    return parameters, figures
+
+
+def print_figures(parameters, figures):
+    """Print the fitted parameters and the fit's own figures as name = number."""
+    for name, value in parameters.figures():
+        print(f"model_{name} = {value:.6g}", flush=True)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+def main():
+    header, netlist, folder, vdd = spice.signoff_inputs("fit")
+    parameters, figures = measure(header, netlist, folder / "fit", vdd)
+    print_figures(parameters, figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

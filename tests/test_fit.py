@@ -1,0 +1,208 @@
+"""Loop model fit tests"""
+
+import dataclasses
+import math
+
+import numpy as np
+import pytest
+
+from model import DESIGN, ParameterError, fit
+from model.parameters import CODES
+from shalor import fit as bench_fit
+
+R, C1, C2 = 12e3, 26.4e-12, 1.6e-12
+
+
+def admittance(frequency, r=R, c1=C1, c2=C2):
+    omega = 2 * np.pi * np.asarray(frequency)
+    return 1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * r * c1)
+
+
+# Filter
+
+def test_filter_values_from_three_points():
+    points = np.array(bench_fit.FILTER_POINTS_HZ)
+    r, c1, c2 = fit.filter_values(points, admittance(points))
+    print(f"fit: R {r:.1f} ohm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.4f} pF")
+    assert r == pytest.approx(R, rel=1e-6)
+    assert c1 == pytest.approx(C1, rel=1e-6)
+    assert c2 == pytest.approx(C2, rel=1e-6)
+
+
+def test_filter_with_a_quarter_c1_is_seen():
+    points = np.array(bench_fit.FILTER_POINTS_HZ)
+    _, c1, c2 = fit.filter_values(points, admittance(points, c1=C1 / 4))
+    assert c1 == pytest.approx(C1 / 4, rel=1e-6)
+    assert c2 == pytest.approx(C2, rel=1e-6)
+
+
+@pytest.mark.parametrize("frequency, values", [
+    ((20e3, 500e3), admittance((20e3, 500e3))),
+    ((20e3, 500e3, 100e6), admittance((20e3, 500e3))),
+    ((100e6, 500e3, 20e3), admittance((100e6, 500e3, 20e3))),
+    ((20e3, 500e3, 100e6), np.array([1e-3, 1e-3, 1e-3], dtype=complex)),
+    ((20e3, 500e3, 100e6), np.array([np.nan, 1j, 1j])),
+])
+def test_filter_refuses_bad_input(frequency, values):
+    with pytest.raises(ParameterError):
+        fit.filter_values(frequency, values)
+
+
+# Settling
+
+def test_settle_time_of_an_exponential():
+    t = np.linspace(0, 10e-6, 100001)
+    tau = 0.5e-6
+    start = 1e-6
+    signal = np.where(t < start, 0.0, 0.6 * (1 - np.exp(-(t - start) / tau)))
+    settled = fit.settle_time(t, signal, start)
+    expected = tau * math.log(100 * (1 - math.exp(-9e-6 / tau)))
+    assert settled == pytest.approx(expected, abs=2e-10)
+
+
+def test_settle_time_refuses_an_unsettled_or_bad_record():
+    t = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(ParameterError):
+        fit.settle_time(t, np.sin(2 * np.pi * 10e6 * t) + 1, 0.0)
+    with pytest.raises(ParameterError):
+        fit.settle_time(t, np.ones(10), 0.0)
+    with pytest.raises(ParameterError):
+        fit.settle_time(t, np.ones_like(t), 2e-6)
+
+
+def test_precharge_resistance_round_trip():
+    settle = fit._precharge_time(5e3, 0.6, R, C1, C2, 0.01)
+    assert fit.precharge_resistance(settle, 0.6, R, C1, C2) == pytest.approx(5e3, rel=1e-6)
+
+    # Twice the time is not twice the resistance, because R and C1 take their share
+    assert fit.precharge_resistance(2 * settle, 0.6, R, C1, C2) > 2 * 5e3
+    for settle in (0.0, 10.0):
+        with pytest.raises(ParameterError):
+            fit.precharge_resistance(settle, 0.6, R, C1, C2)
+
+
+# Pump and detector
+
+def test_pump_curves_take_down_from_up_less_net():
+    vctrl = np.array([0.3, 0.6, 0.9])
+    up = np.array([110e-6, 107e-6, 100e-6])
+    net = np.array([2e-6, 0.5e-6, -1e-6])
+    points, up_out, dn_out, leak = fit.pump_curves(vctrl, up, up, net, np.zeros(3), 1.2)
+    assert points == (0.0, 0.3, 0.6, 0.9, 1.2)
+    assert dn_out[1:4] == pytest.approx(tuple(up - net))
+    assert up_out[-1] == 0.0 and dn_out[0] == 0.0
+    assert up_out[0] == up[0] and dn_out[-1] == dn_out[-2]
+
+
+@pytest.mark.parametrize("change", [
+    {"vctrl": [0.3, 0.6]}, {"vctrl": [0.6, 0.3, 0.9]}, {"vctrl": [0.0, 0.6, 0.9]},
+    {"net": [200e-6, 0.0, 0.0]}, {"up": [1e-4, -1e-4, 1e-4]}, {"up": "107u"},
+])
+def test_pump_curves_refuse_bad_input(change):
+    values = {"vctrl": [0.3, 0.6, 0.9], "up": [1e-4] * 3, "net": [0.0] * 3}
+    values.update(change)
+    with pytest.raises(ParameterError):
+        fit.pump_curves(values["vctrl"], values["up"], [1e-4] * 3, values["net"], [0.0] * 3, 1.2)
+
+
+def test_sampler_delays_from_the_window():
+    up, dn = fit.sampler_delays(-400e-12, 500e-12, 554e-12)
+    assert up == pytest.approx(1054e-12)
+    assert dn == pytest.approx(954e-12)
+    with pytest.raises(ParameterError):
+        fit.sampler_delays(400e-12, 500e-12, 554e-12)
+
+
+def test_stage_delay_takes_the_latest_input_edge():
+    inputs = np.arange(10) * 125e-12
+    outputs = inputs[1::2] + 40e-12
+    assert fit.stage_delay(inputs, outputs) == pytest.approx(40e-12)
+    with pytest.raises(ParameterError):
+        fit.stage_delay(inputs + 1e-9, outputs)
+    with pytest.raises(ParameterError):
+        fit.stage_delay(inputs[::-1], outputs)
+
+
+# Tuning table
+
+def test_unlisted_bands_follow_from_the_bank_and_one_curve():
+    # The design table is exactly additive in 1/f^2, so three listed codes rebuild it all
+    table = fit.tuning(DESIGN.bank_hz, [26, 27, 28], DESIGN.tuning_vctrl,
+                       {code: DESIGN.tuning_hz[code] for code in (26, 27, 28)})
+    p = dataclasses.replace(DESIGN, **table)
+    for code in (0, 13, 40, 63):
+        assert p.tuning_curve(code) == pytest.approx(DESIGN.tuning_hz[code], rel=1e-9)
+    with pytest.raises(ParameterError):
+        fit.tuning(DESIGN.bank_hz[:32], [27], DESIGN.tuning_vctrl, {27: DESIGN.tuning_hz[27]})
+
+
+# Bench side
+
+def test_chain_delay_sums_the_stages():
+    t = np.arange(0, 30e-9, 1e-12)
+    tank = np.sin(2 * np.pi * 4e9 * t)
+    data = {"time": t, "tank": tank}
+    delay = {"prescaler": 30e-12, "buffer": 60e-12, "stage1": 70e-12, "stage2": 75e-12,
+             "stage3": 80e-12, "stage4": 90e-12}
+    total = 0.0
+    period = 0.25e-9
+    for index, (name, value) in enumerate(delay.items()):
+        total += value
+        divide = 2 ** (index + 1)
+        phase = ((t - total) / (period * divide)) % 1.0
+        high = phase < 0.5
+        if name == "prescaler":
+            data[name] = np.where(high, 0.3, -0.3)
+        else:
+            data[name] = np.where(high, 1.2, 0.0)
+    stages, summed = bench_fit.chain_delay(data)
+    print(f"fit: chain delay {summed * 1e12:.1f} ps")
+    assert summed == pytest.approx(sum(delay.values()), abs=3e-12)
+    assert stages["stage4"] == pytest.approx(90e-12, abs=1.5e-12)
+
+    # A stage that stops fails
+    data["stage3"] = np.zeros_like(t)
+    with pytest.raises(bench_fit.FitError):
+        bench_fit.chain_delay(data)
+
+
+def test_top_ports_read_and_refused(tmp_path):
+    ports = bench_fit.top_ports()
+    assert "div_clk" in ports and "pump_en" in ports
+    garbled = tmp_path / "top.sp"
+    garbled.write_text(".subckt shalor_analog ref_clk b0 vdd vss\n.ends\n")
+    with pytest.raises(bench_fit.FitError):
+        bench_fit.top_ports(garbled)
+    garbled.write_text("* nothing here\n")
+    with pytest.raises(bench_fit.FitError):
+        bench_fit.top_ports(garbled)
+
+
+def test_filter_figures_from_written_files(tmp_path):
+    # Write an admittance sweep and a settling record with known answers
+    frequency = np.logspace(4, np.log10(200e6), 93)
+    values = admittance(frequency)
+    (tmp_path / "admittance.dat").write_text(
+        "frequency frequency_hz admittance_real admittance_imag\n"
+        + "".join(f"{f} {f} {y.real} {y.imag}\n" for f, y in zip(frequency, values)))
+    t = np.linspace(0, 5e-6, 2501)
+    start = bench_fit.ENABLE_S
+    on = t >= start
+    bias = np.where(on, 50e-6 * (1 - np.exp(-(t - start) / 20e-9)), 0.0)
+    vctrl = np.where(on, 0.6 * (1 - np.exp(-(t - start) / 300e-9)), 0.0)
+    (tmp_path / "settle.dat").write_text(
+        "time bias_current vctrl_volts vmid_volts\n"
+        + "".join(f"{a} {b} {c} 0.6\n" for a, b, c in zip(t, bias, vctrl)))
+    figures = bench_fit.read_filter_figures(tmp_path / "admittance.dat", tmp_path / "settle.dat")
+    assert figures["filter_c1_f"] == pytest.approx(C1, rel=1e-4)
+    assert figures["bias_settle_s"] == pytest.approx(20e-9 * math.log(100), abs=3e-9)
+    assert figures["vmid_v"] == 0.6
+
+    # A missing column fails
+    (tmp_path / "settle.dat").write_text("time bias_current\n0 0\n1 1\n")
+    with pytest.raises(bench_fit.FitError):
+        bench_fit.read_filter_figures(tmp_path / "admittance.dat", tmp_path / "settle.dat")
+
+
+def test_bank_needs_every_code():
+    assert len(DESIGN.bank_hz) == CODES
