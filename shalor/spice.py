@@ -7,6 +7,7 @@ import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -105,6 +106,29 @@ def run(deck_path, folder, outputs=()):
         shown = "; ".join(problems[:6])
         raise SimulationError(f"ngspice {deck_path.name} failed: {shown} (log in {log})")
     return text
+
+
+def run_all(tasks, workers=2):
+    """Run independent tasks, each a function that calls run, a few at a time.
+
+    Results come back in the order of tasks. Every task runs to its end, and the first failure is
+    raised after all have finished, so no simulation is left running behind an error.
+    """
+    tasks = list(tasks)
+    if workers < 1:
+        raise ValueError("workers must be at least 1")
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(task) for task in tasks]
+        outcomes = []
+        for future in futures:
+            try:
+                outcomes.append((future.result(), None))
+            except Exception as error:  # re-raised below, after the others have finished
+                outcomes.append((None, error))
+    for _, error in outcomes:
+        if error is not None:
+            raise error
+    return [result for result, _ in outcomes]
 
 
 def _written(path):

@@ -1,5 +1,6 @@
 """ngspice runner tests"""
 
+import time
 from pathlib import Path
 
 import pytest
@@ -152,3 +153,30 @@ def test_signoff_inputs_fails_outside_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(SystemExit):
         spice.signoff_inputs("blocks")
+
+
+def test_run_all_keeps_the_order_of_its_tasks():
+    print("running three tasks two at a time")
+    def task(value, pause):
+        def work():
+            time.sleep(pause)
+            return value
+        return work
+
+    assert spice.run_all([task(1, 0.05), task(2, 0.0), task(3, 0.01)], workers=2) == [1, 2, 3]
+
+
+def test_run_all_raises_a_failure_after_the_rest_finish():
+    print("checking that one failed task fails the set")
+    finished = []
+
+    def good():
+        finished.append(True)
+        return 1
+
+    def bad():
+        raise spice.SimulationError("deck failed")
+
+    with pytest.raises(spice.SimulationError):
+        spice.run_all([bad, good, good], workers=1)
+    assert len(finished) == 2
