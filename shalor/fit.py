@@ -27,14 +27,20 @@ SETTLE_STEP_S = 2e-9
 EDGE_S = 50e-12
 
 # Divider run: the tank starts from its kick, then the edges after START_S are timed
-DIVIDER_STOP_S = 30e-9
-DIVIDER_START_S = 12e-9
+DIVIDER_STOP_S = 22e-9
+DIVIDER_START_S = 8e-9
 EDGE_LEVEL_V = 0.6
 
-# Divider chain nodes inside the analog top, from the tank to div_clk
-CHAIN = (("tank", "xana.p", "xana.n"), ("prescaler", "xana.d2p", "xana.d2n"),
-         ("buffer", "xana.c2", None), ("stage1", "xana.c1", None), ("stage2", "xana.q2", None),
-         ("stage3", "xana.q3", None), ("stage4", "div_clk", None))
+# Divider chain nodes inside the analog top, from the tank to div_clk, with the input edges
+# that move each stage and its own edges that are timed. The buffer is six inversions and so
+# follows its input's rise, and each TSPC stage toggles on its clock's rise.
+CHAIN = (("tank", "xana.p", "xana.n", None, "both"),
+         ("prescaler", "xana.d2p", "xana.d2n", "both", "both"),
+         ("buffer", "xana.c2", None, "rise", "rise"),
+         ("stage1", "xana.c1", None, "rise", "both"),
+         ("stage2", "xana.q2", None, "rise", "both"),
+         ("stage3", "xana.q3", None, "rise", "both"),
+         ("stage4", "div_clk", None, "rise", "both"))
 
 # Controls that the bench drives, the rest of the top's ports are left as named nodes
 CONTROLS = ("ref_clk", "b0", "b1", "b2", "b3", "b4", "b5", "bias_en", "precharge", "pump_en",
@@ -229,34 +235,45 @@ def write_divider_deck(deck, header, netlist, data_file, code, vctrl):
     lines += [f".ic v(vctrl)={vctrl:.6f} v(xana.p)={{vdd + 0.02}} v(xana.n)={{vdd - 0.02}}",
               ".ic v(xana.c4)=0 v(xana.c2)=0", ".options method=trap"]
     probes = []
-    for _, first, second in CHAIN:
+    for _, first, second, _, _ in CHAIN:
         probes.append(f"v({first})" if second is None else f"v({first},{second})")
     lines += _control_start()
     lines += [f"tran {MAX_STEP_S:.3e} {DIVIDER_STOP_S:.6e} 0 {MAX_STEP_S:.3e}"]
-    lines += [f"let {name} = {probe}" for (name, _, _), probe in zip(CHAIN, probes)]
-    lines += [f"wrdata {Path(data_file).resolve()} {' '.join(name for name, _, _ in CHAIN)}"]
+    lines += [f"let {stage[0]} = {probe}" for stage, probe in zip(CHAIN, probes)]
+    lines += [f"wrdata {Path(data_file).resolve()} {' '.join(stage[0] for stage in CHAIN)}"]
     lines += ["quit", ".endc", ".end", ""]
     Path(deck).write_text("\n".join(lines))
 
 
+def _edges(t, wave, level, which):
+    # Rising, falling or both crossings in time order
+    rises = waveform.crossings(t, wave, level, "rise")
+    if which == "rise":
+        return rises
+    return np.sort(np.concatenate([rises, waveform.crossings(t, wave, level, "fall")]))
+
+
 def chain_delay(data, start=DIVIDER_START_S):
     """Delay of each divider stage and their sum, from the tank's crossings to div_clk's edges."""
-    missing = [name for name, _, _ in CHAIN if name not in data]
+    missing = [stage[0] for stage in CHAIN if stage[0] not in data]
     if missing or "time" not in data:
         raise FitError(f"the divider waveform lacks {missing or ['time']}")
     t = data["time"]
     delays = {}
     previous = None
-    for name, _, second in CHAIN:
-        level = 0.0 if second is not None or name == "tank" else EDGE_LEVEL_V
-        edges = np.sort(np.concatenate([waveform.crossings(t, data[name], level, "rise"),
-                                        waveform.crossings(t, data[name], level, "fall")]))
-        edges = edges[edges >= start]
-        if edges.size < 2:
-            raise FitError(f"{name} makes {edges.size} edges after {start * 1e9:g} ns")
+    for name, _, second, trigger, timed in CHAIN:
+        wave = data[name]
+        level = 0.0 if second is not None else EDGE_LEVEL_V
+
+        # Time this stage's edges after start from its input's latest moving edge
         if previous is not None:
-            delays[name] = model_fit.stage_delay(previous, edges)
-        previous = edges
+            inputs = _edges(t, previous[0], previous[1], trigger)
+            outputs = _edges(t, wave, level, timed)
+            outputs = outputs[outputs >= start]
+            if outputs.size < 2:
+                raise FitError(f"{name} makes {outputs.size} edges after {start * 1e9:g} ns")
+            delays[name] = model_fit.stage_delay(inputs, outputs)
+        previous = (wave, level)
     return delays, sum(delays.values())
 
 

@@ -138,30 +138,33 @@ def test_unlisted_bands_follow_from_the_bank_and_one_curve():
 
 # Bench side
 
-def test_chain_delay_sums_the_stages():
+def chain_waveforms(delay):
+    """Tank and divider stages as ideal waves, each stage late on its input by its delay."""
     t = np.arange(0, 30e-9, 1e-12)
-    tank = np.sin(2 * np.pi * 4e9 * t)
-    data = {"time": t, "tank": tank}
-    delay = {"prescaler": 30e-12, "buffer": 60e-12, "stage1": 70e-12, "stage2": 75e-12,
-             "stage3": 80e-12, "stage4": 90e-12}
-    total = 0.0
+    data = {"time": t, "tank": np.sin(2 * np.pi * 4e9 * t)}
     period = 0.25e-9
-    for index, (name, value) in enumerate(delay.items()):
-        total += value
-        divide = 2 ** (index + 1)
-        phase = ((t - total) / (period * divide)) % 1.0
-        high = phase < 0.5
-        if name == "prescaler":
-            data[name] = np.where(high, 0.3, -0.3)
-        else:
-            data[name] = np.where(high, 1.2, 0.0)
-    stages, summed = bench_fit.chain_delay(data)
+    total = 0.0
+    for name, divide in (("prescaler", 2), ("buffer", 2), ("stage1", 4), ("stage2", 8),
+                         ("stage3", 16), ("stage4", 32)):
+        total += delay[name]
+        high = ((t - total) / (period * divide)) % 1.0 < 0.5
+        data[name] = np.where(high, 0.3, -0.3) if name == "prescaler" else np.where(high, 1.2, 0.0)
+    return data
+
+
+def test_chain_delay_sums_the_stages():
+    # The buffer and first stage are slower than half their input period, as at the slow corner
+    delay = {"prescaler": 30e-12, "buffer": 280e-12, "stage1": 260e-12, "stage2": 75e-12,
+             "stage3": 80e-12, "stage4": 90e-12}
+    stages, summed = bench_fit.chain_delay(chain_waveforms(delay))
     print(f"fit: chain delay {summed * 1e12:.1f} ps")
     assert summed == pytest.approx(sum(delay.values()), abs=3e-12)
-    assert stages["stage4"] == pytest.approx(90e-12, abs=1.5e-12)
+    for name in delay:
+        assert stages[name] == pytest.approx(delay[name], abs=1.5e-12)
 
     # A stage that stops fails
-    data["stage3"] = np.zeros_like(t)
+    data = chain_waveforms(delay)
+    data["stage3"] = np.zeros_like(data["time"])
     with pytest.raises(bench_fit.FitError):
         bench_fit.chain_delay(data)
 
