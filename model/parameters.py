@@ -196,6 +196,8 @@ class Parameters:
             rows.append((f"pump_up_a_at_{vctrl:.4f}", self.pump_up_a[index]))
             rows.append((f"pump_dn_a_at_{vctrl:.4f}", self.pump_dn_a[index]))
             rows.append((f"pump_leakage_a_at_{vctrl:.4f}", self.pump_leakage_a[index]))
+        for code, hz in enumerate(self.bank_hz):
+            rows.append((f"bank_hz_code{code:02d}", hz))
         for code, row in zip(self.tuning_codes, self.tuning_hz):
             for vctrl, hz in zip(self.tuning_vctrl, row):
                 rows.append((f"tuning_hz_code{code:02d}_at_{vctrl:.4f}", hz))
