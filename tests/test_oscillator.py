@@ -1,5 +1,8 @@
 """Oscillator sweep reader tests"""
 
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -220,3 +223,217 @@ def test_read_points_on_a_short_schedule(tmp_path):
 def test_read_points_fails_on_a_missing_file(tmp_path):
     with pytest.raises(MeasurementError):
         oscillator.read_points(tmp_path / "absent.txt", oscillator.schedule([0], (0.6,)))
+
+
+# Code schedule
+
+
+def test_release_waits_longer_with_the_released_weight():
+    print("checking the wait after each kind of code change")
+    assert oscillator.code_settle(30, 31) == oscillator.CODE_SETTLE_S
+    assert oscillator.code_settle(1, 2) == oscillator.CODE_SETTLE_S
+    assert oscillator.code_settle(3, 4) > oscillator.CODE_SETTLE_S
+    assert oscillator.code_settle(32, 31) > oscillator.code_settle(3, 4)
+    assert oscillator.code_settle(32, 31) == pytest.approx(
+        oscillator.CODE_SETTLE_S + oscillator.RELEASE_TAU_S * np.log(32))
+
+    # Check the schedule uses it
+    points = oscillator.schedule([31, 32], (0.6,))
+    assert points[1].start - points[1].change == pytest.approx(oscillator.code_settle(31, 32))
+
+
+# Bias network loss
+
+
+def tank_voltage(frequency_hz, conductance, capacitance=1.0e-12, inductance=1.2e-9):
+    # Voltage of a parallel tank fed 1 A
+    omega = 2 * np.pi * frequency_hz
+    return 1.0 / (conductance + 1j * (omega * capacitance - 1.0 / (omega * inductance)))
+
+
+def write_loss_wave(path, built, unbiased, codes=(0, 63), shift=0.02e-12):
+    # Each code's built tank, and the reference with a little less capacitance
+    frequency_hz = np.linspace(oscillator.LOSS_START_HZ, oscillator.LOSS_STOP_HZ, 401)
+    columns, names = [frequency_hz], ["frequency"]
+    for code in codes:
+        capacitance = 1.0e-12 + 0.5e-12 * code / 63
+        for kind, conductance, c in (("built", built[code], capacitance),
+                                     ("unbiased", unbiased[code], capacitance - shift)):
+            voltage = tank_voltage(frequency_hz, conductance, c)
+            columns += [voltage.real, voltage.imag]
+            names += [f"re_{kind}{code}", f"im_{kind}{code}"]
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, np.column_stack(columns), fmt="%.12e")
+    return path
+
+
+def test_loss_of_a_known_tank(tmp_path):
+    print("checking the loss of tanks with known conductances")
+    own = {0: 1 / 400, 63: 1 / 240}
+    built = {0: own[0] * 1.031, 63: own[63] * 1.0025}
+    losses = oscillator.read_loss(write_loss_wave(tmp_path / "loss.txt", built, own))
+    assert losses[0] == pytest.approx(3.1, rel=1e-3)
+    assert losses[63] == pytest.approx(0.25, rel=1e-2)
+
+
+def test_loss_keeps_built_and_reference_apart(tmp_path):
+    print("checking a reference that loses more than the built tank")
+    own = {0: 1 / 400, 63: 1 / 240}
+    built = {0: own[0] / 1.05, 63: own[63]}
+    losses = oscillator.read_loss(write_loss_wave(tmp_path / "loss.txt", built, own))
+    assert losses[0] == pytest.approx(-100 * (1 - 1 / 1.05), rel=1e-3)
+
+
+def test_resonance_of_a_known_tank():
+    print("checking resonance and conductance")
+    frequency_hz = np.linspace(3e9, 5e9, 201)
+    voltage = tank_voltage(frequency_hz, 1 / 300)
+    f0, conductance = oscillator.resonance(frequency_hz, oscillator.admittance(voltage.real, voltage.imag))
+    assert f0 == pytest.approx(1 / (2 * np.pi * np.sqrt(1.2e-9 * 1e-12)), rel=1e-4)
+    assert conductance == pytest.approx(1 / 300, rel=1e-6)
+
+
+def test_resonance_outside_the_sweep_raises():
+    print("checking a resonance outside the sweep")
+    frequency_hz = np.linspace(5e9, 6e9, 101)
+    voltage = tank_voltage(frequency_hz, 1 / 300)
+    with pytest.raises(MeasurementError):
+        oscillator.resonance(frequency_hz, oscillator.admittance(voltage.real, voltage.imag))
+
+
+def test_loss_wave_missing_a_column_raises(tmp_path):
+    print("checking a loss record without the reference tank")
+    path = tmp_path / "loss.txt"
+    path.write_text("frequency re_built0 im_built0\n3e9 1 1\n4e9 1 -1\n5e9 1 -2\n")
+    with pytest.raises(MeasurementError):
+        oscillator.read_loss(path, codes=(0,))
+
+
+def test_loss_wave_missing_file_raises(tmp_path):
+    with pytest.raises(MeasurementError):
+        oscillator.read_loss(tmp_path / "absent.txt")
+
+
+def test_unbiased_core_swaps_only_the_plate_resistors():
+    print("checking the reference copy of the core")
+    text = (Path(__file__).parents[1] / "spice" / "vco_core.sp").read_text()
+    copy, swapped = oscillator.unbiased_core(text)
+    assert swapped == 12
+    assert copy.startswith(".subckt vco_core_unbiased ")
+    assert copy.rstrip().endswith(".ends vco_core_unbiased")
+    assert "Xfeed vctrl tune vss rppd" in copy
+    assert "Rbias_p0 plate_p0 off0 1g" in copy
+    assert not re.search(r"^Xbias_", copy, flags=re.M)
+
+
+def test_unbiased_core_without_the_core_raises():
+    with pytest.raises(MeasurementError):
+        oscillator.unbiased_core(".subckt other a b\nR1 a b 1k\n.ends other\n")
+
+
+def test_unbiased_core_without_bias_resistors_raises():
+    with pytest.raises(MeasurementError):
+        oscillator.unbiased_core(".subckt vco_core p n\nXr p n vss rppd w=1u l=1u\n.ends vco_core\n")
+
+
+def test_loss_deck_holds_both_copies(tmp_path):
+    print("checking the written loss deck")
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text((Path(__file__).parents[1] / "spice" / "vco_core.sp").read_text())
+    header = tmp_path / "header.sp"
+    header.write_text("* header\n")
+    columns = oscillator.write_loss_deck(tmp_path / "loss.sp", header, netlist, tmp_path / "loss.txt")
+    text = (tmp_path / "loss.sp").read_text()
+    assert columns == ["built0", "unbiased0", "built63", "unbiased63"]
+    assert ".subckt vco_core_unbiased" in text
+    assert "Xcore_built0 p_built0 n_built0 vctrl low low low low low low 0 vdd 0 vco_core" in text
+    assert ("Xcore_unbiased63 p_unbiased63 n_unbiased63 vctrl high high high high high high 0 vdd 0 "
+            "vco_core_unbiased") in text
+    assert "Itest_built0 n_built0 p_built0 DC 0 AC 1" in text
+
+
+# Code settling
+
+
+def settling_wave(change, tau, jump_hz, f_final=3.9e9, stop=100e-9, steps=5e-12):
+    # Frequency steps at change and relaxes exponentially to f_final
+    time = np.arange(0.0, stop, steps)
+    offset = np.where(time >= change, jump_hz * np.exp(-(time - change) / tau), jump_hz)
+    f_now = f_final + offset
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(f_now[:-1] * steps)))
+    return time, 0.8 * np.sin(phase)
+
+
+@pytest.mark.parametrize("tau", [5e-9, 10e-9])
+def test_settling_time_of_a_known_relaxation(tau):
+    print(f"checking the settling of a 10 MHz step with a {tau * 1e9:g} ns time constant")
+    time, vdiff = settling_wave(20e-9, tau, 10e6)
+    expected = tau * np.log(10e6 / oscillator.SETTLE_TOLERANCE_HZ)
+    measured = oscillator.settling_time(time, vdiff, 20e-9, 99e-9)
+    assert measured == pytest.approx(expected, abs=1.5e-9)
+
+
+def test_settling_time_of_a_settled_step_is_zero():
+    time, vdiff = settling_wave(20e-9, 1e-9, 0.0)
+    assert oscillator.settling_time(time, vdiff, 20e-9, 99e-9) == 0.0
+
+
+def test_unsettled_frequency_raises():
+    print("checking a frequency that has not settled")
+    time, vdiff = settling_wave(20e-9, 60e-9, 20e6)
+    with pytest.raises(MeasurementError):
+        oscillator.settling_time(time, vdiff, 20e-9, 99e-9)
+
+
+def test_short_record_after_the_change_raises():
+    time, vdiff = settling_wave(20e-9, 5e-9, 10e6)
+    with pytest.raises(MeasurementError):
+        oscillator.settling_time(time, vdiff, 20e-9, 29e-9)
+
+
+def test_settle_schedule_holds_each_code():
+    points = oscillator.settle_schedule()
+    assert [point.code for point in points] == list(oscillator.SETTLE_CODES)
+    for previous, point in zip(points, points[1:]):
+        assert point.change == pytest.approx(previous.stop)
+        assert point.stop - point.change == pytest.approx(oscillator.SETTLE_HOLD_S)
+
+
+# Ripple line
+
+
+def ripple(peak, frequency_hz=8.0e9, other=0.0, stop=20e-9, steps=5e-12):
+    # Mid-rail with a slow ramp, the line and a 4 GHz line beside it
+    time = np.arange(0.0, stop, steps)
+    value = (0.6 + 2e6 * time + peak * np.sin(2 * np.pi * frequency_hz * time + 0.4)
+             + other * np.sin(2 * np.pi * 4.0e9 * time))
+    return time, value
+
+
+@pytest.mark.parametrize("peak", [0.018, 0.036, 0.0007])
+def test_line_amplitude_of_a_known_line(peak):
+    print(f"checking a {peak * 1e3:g} mV line at 8 GHz")
+    time, value = ripple(peak, other=0.01)
+    assert oscillator.line_amplitude(time, value, 8.0e9, 1e-9, 19e-9) == pytest.approx(peak, rel=0.03, abs=2e-4)
+
+
+def test_line_amplitude_ignores_a_line_elsewhere():
+    print("checking that a 4 GHz line does not count at 8 GHz")
+    time, value = ripple(0.0, other=0.018)
+    assert oscillator.line_amplitude(time, value, 8.0e9, 1e-9, 19e-9) < 5e-4
+
+
+def test_line_amplitude_of_a_short_window_raises():
+    time, value = ripple(0.018)
+    with pytest.raises(MeasurementError):
+        oscillator.line_amplitude(time, value, 8.0e9, 1e-9, 1.3e-9)
+
+
+def test_line_amplitude_of_garbled_input_raises():
+    time, value = ripple(0.018)
+    value[100] = np.nan
+    with pytest.raises(MeasurementError):
+        oscillator.line_amplitude(time, value, 8.0e9, 1e-9, 19e-9)
+    with pytest.raises(MeasurementError):
+        oscillator.line_amplitude([], [], 8.0e9, 1e-9, 19e-9)
