@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from shalor import oscillator, pump, spice, tuning
+from shalor import drift, oscillator, pump, spice, tuning
 
 
 def report(text):
@@ -59,6 +59,12 @@ def main():
     code, vctrl = locked_vctrl(sweep)
     figure("locked_code", code)
     figure("locked_vctrl", vctrl)
+
+    # Bank bias loss, code settling and temperature drift
+    for name, value in oscillator.bank_figures(header, netlist, folder / "bank").items():
+        figure(name, value)
+    for name, value in drift.drift_reach(header, netlist, folder / "drift", code).items():
+        figure(name, value)
 
     # Detector and pump figures
     pump_folder = folder / "pump"
