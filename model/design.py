@@ -82,6 +82,7 @@ DESIGN = Parameters(
     tuning_vctrl=TUNING_VCTRL,
     tuning_codes=_CODES,
     tuning_hz=_TABLE,
+    bank_vctrl=VMID_V,
     bank_hz=tuple(np.interp(VMID_V, TUNING_VCTRL, row) for row in _TABLE),
     divider_delay_s=DIVIDER_DELAY_S,
     pump_vctrl=PUMP_VCTRL,

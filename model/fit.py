@@ -184,14 +184,15 @@ def sampler_delays(window_early_s, window_late_s, reset_pulse_s):
     return late + pulse, -early + pulse
 
 
-def tuning(bank_hz, codes, vctrl, curves):
-    """Tuning table entries from every code at vmid and a few codes at several vctrl points."""
+def tuning(bank_vctrl, bank_hz, codes, vctrl, curves):
+    """Tuning table entries from every code at one vctrl and a few codes at several vctrl points."""
     bank = _vector(bank_hz, "bank frequencies", minimum=CODES)
     if bank.size != CODES:
         raise ParameterError(f"bank frequencies need {CODES} codes, got {bank.size}")
     vctrl = _vector(vctrl, "tuning vctrl")
     rows = [tuple(_vector(curves[code], f"curve of code {code}")) for code in codes]
-    return {"bank_hz": tuple(bank), "tuning_codes": tuple(codes), "tuning_vctrl": tuple(vctrl),
+    return {"bank_vctrl": _number(bank_vctrl, "bank vctrl", positive=True), "bank_hz": tuple(bank),
+            "tuning_codes": tuple(codes), "tuning_vctrl": tuple(vctrl),
             "tuning_hz": tuple(rows)}
 
 

@@ -11,7 +11,7 @@ TARGET_HZ = 4.0e9
 
 SCALARS = (
     "reference_hz", "division", "supply_v", "divider_delay_s", "reset_pulse_s", "detector_skew_s",
-    "reset_charge_c", "up_sample_delay_s", "dn_sample_delay_s", "filter_r_ohm", "filter_c1_f", "filter_c2_f",
+    "reset_charge_c", "up_sample_delay_s", "bank_vctrl", "dn_sample_delay_s", "filter_r_ohm", "filter_c1_f", "filter_c2_f",
     "vmid_v", "precharge_ohm", "bias_settle_s",
 )
 POSITIVE = (
@@ -30,8 +30,8 @@ class Parameters:
     """Every figure that the loop model needs, in SI units.
 
     tuning_hz holds one curve for each code in tuning_codes, at the points in tuning_vctrl, and
-    bank_hz every code's frequency at vmid_v. A code that is not in tuning_codes takes its curve
-    from bank_hz and the nearest listed code (see Parameters.tuning_curve).
+    bank_hz every code's frequency at bank_vctrl. A code that is not in tuning_codes takes its
+    curve from bank_hz and the nearest listed code (see Parameters.tuning_curve).
     Pump currents are positive, up into vctrl and down out of it. Leakage is positive into vctrl.
     detector_skew_s is the delay of the down path less that of the up path, from the detector's
     pins to the pump's switches. reset_charge_c is the charge that the switches inject into vctrl
@@ -44,6 +44,7 @@ class Parameters:
     tuning_vctrl: tuple
     tuning_codes: tuple
     tuning_hz: tuple
+    bank_vctrl: float
     bank_hz: tuple
     divider_delay_s: float
     pump_vctrl: tuple
@@ -129,7 +130,7 @@ class Parameters:
         """Frequency at each tuning_vctrl point for one code.
 
         A listed code gives its own curve. Any other adds the varactor's share of 1/f^2 from the
-        nearest listed code to its own 1/f^2 at vmid, since 1/f^2 is proportional to the tank's
+        nearest listed code to its own 1/f^2 at bank_vctrl, since 1/f^2 is proportional to the tank's
         capacitance and the varactor adds the same capacitance in every band.
         """
         if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < CODES:
@@ -141,7 +142,7 @@ class Parameters:
         # Add the nearest listed code's varactor share
         nearest = min(self.tuning_codes, key=lambda listed: (abs(listed - code), listed))
         inverse = 1.0 / table[self.tuning_codes.index(nearest)] ** 2
-        varactor = inverse - np.interp(self.vmid_v, self.tuning_vctrl, inverse)
+        varactor = inverse - np.interp(self.bank_vctrl, self.tuning_vctrl, inverse)
         return 1.0 / np.sqrt(1.0 / self.bank_hz[code] ** 2 + varactor)
 
     def frequency(self, code, vctrl):

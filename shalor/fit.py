@@ -27,8 +27,8 @@ SETTLE_STEP_S = 2e-9
 EDGE_S = 50e-12
 
 # Divider run: the tank starts from its kick, then the edges after START_S are timed
-DIVIDER_STOP_S = 22e-9
-DIVIDER_START_S = 8e-9
+DIVIDER_STOP_S = 17e-9
+DIVIDER_START_S = 6e-9
 EDGE_LEVEL_V = 0.6
 
 # Divider chain nodes inside the analog top, from the tank to div_clk, with the input edges
@@ -80,7 +80,7 @@ def _control_start():
 # Tuning
 
 def tuning_curves(header, netlist, folder, bank_hz=None, band=None):
-    """Every code at vmid, the search's band and its neighbours at nine vctrl points."""
+    """Every code at 0.6 V, the search's band and its neighbours at nine vctrl points."""
     folder = Path(folder)
     if bank_hz is None:
         report("sweeping 64 codes at vmid")
@@ -99,7 +99,7 @@ def tuning_curves(header, netlist, folder, bank_hz=None, band=None):
         curves = {other: np.array([table[(other, v)] for v in tuning.NINE_POINTS]) for other in codes}
     vctrl, _ = tuning.crossing(tuning.NINE_POINTS, curves[code])
     report(f"band {code} meets 4.0 GHz at {vctrl:.4f} V")
-    return code, vctrl, model_fit.tuning(bank_hz, codes, tuning.NINE_POINTS, curves)
+    return code, vctrl, model_fit.tuning(tuning.VCTRL_MID, bank_hz, codes, tuning.NINE_POINTS, curves)
 
 
 # Pump
@@ -307,12 +307,12 @@ def detector_figures(header, netlist, folder, vdd, vctrl, results):
 
 # All together
 
-def measure(header, netlist, folder, vdd, bank_hz=None, band=None, detector=None):
+def measure(header, netlist, folder, vdd, bank_hz=None, band=None, pump_sweep=None, detector=None):
     """Parameters of the loop model at this corner, and the figures behind them.
 
-    bank_hz (every code's frequency at vmid), band (a tuning.Band of the search's band) and
-    detector (the detector bench's figures) may come from the same bench run, which saves their
-    decks. Returns the Parameters and a dict of figures.
+    bank_hz (every code's frequency at vmid), band (a tuning.Band of the search's band),
+    pump_sweep (pump.PumpResults) and detector (the detector bench's figures) may come from the
+    same bench run, which saves their decks. Returns the Parameters and a dict of figures.
     """
     folder = Path(folder)
     started = _cpu()
@@ -324,7 +324,7 @@ def measure(header, netlist, folder, vdd, bank_hz=None, band=None, detector=None
     figures["fit_locked_vctrl"] = vctrl
 
     # Pump currents, leakage and reset pulse
-    results = pump_results(header, netlist, folder / "pump", vdd)
+    results = pump_sweep if pump_sweep is not None else pump_results(header, netlist, folder / "pump", vdd)
     curves = model_fit.pump_curves(results.vctrl, results.current_up, results.current_dn,
                                    results.current_net, results.leakage, vdd)
 

@@ -127,13 +127,13 @@ def test_stage_delay_takes_the_latest_input_edge():
 
 def test_unlisted_bands_follow_from_the_bank_and_one_curve():
     # The design table is exactly additive in 1/f^2, so three listed codes rebuild it all
-    table = fit.tuning(DESIGN.bank_hz, [26, 27, 28], DESIGN.tuning_vctrl,
+    table = fit.tuning(0.6, DESIGN.bank_hz, [26, 27, 28], DESIGN.tuning_vctrl,
                        {code: DESIGN.tuning_hz[code] for code in (26, 27, 28)})
     p = dataclasses.replace(DESIGN, **table)
     for code in (0, 13, 40, 63):
         assert p.tuning_curve(code) == pytest.approx(DESIGN.tuning_hz[code], rel=1e-9)
     with pytest.raises(ParameterError):
-        fit.tuning(DESIGN.bank_hz[:32], [27], DESIGN.tuning_vctrl, {27: DESIGN.tuning_hz[27]})
+        fit.tuning(0.6, DESIGN.bank_hz[:32], [27], DESIGN.tuning_vctrl, {27: DESIGN.tuning_hz[27]})
 
 
 # Bench side

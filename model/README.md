@@ -41,7 +41,7 @@ The model's own events are the oscillator reaching a divider count, the divider 
 | Field | Meaning | Design value |
 |---|---|---|
 | `tuning_vctrl`, `tuning_codes`, `tuning_hz` | Frequency of a few codes at several vctrl points | Every code at nine points from 0.35 to 0.85 V |
-| `bank_hz` | Frequency of every code at vmid | Bank from 3.497 to 4.597 GHz |
+| `bank_vctrl`, `bank_hz` | Frequency of every code at one vctrl | Bank from 3.497 to 4.597 GHz, at 0.6 V |
 | `pump_vctrl`, `pump_up_a`, `pump_dn_a`, `pump_leakage_a` | Pump currents and leakage against vctrl | 107 µA from 0.3 to 0.9 V, falling to zero at the far rail, no leakage |
 | `reset_pulse_s` | Time for which both pump switches conduct | 554 ps |
 | `detector_skew_s`, `reset_charge_c` | Extra delay of the down path, and the charge the switches inject in each cycle | 0 |
@@ -51,13 +51,13 @@ The model's own events are the oscillator reaching a divider count, the divider 
 | `vmid_v`, `precharge_ohm` | Precharge level and switch resistance | 0.6 V, 5 kΩ |
 | `bias_settle_s` | Bias enable to a running oscillator and pump | 1 µs |
 
-`DESIGN` takes these values from the architecture's frequency plan and the README's measured figures at typical, and `model/design.py` names the source of each. A code that is not in `tuning_codes` takes its frequency at vmid from `bank_hz` and its varactor's share of 1/f² from the nearest listed code. Beyond the measured vctrl range the frequency holds its end value, so the model gives the loop no gain there rather than an invented one.
+`DESIGN` takes these values from the architecture's frequency plan and the README's measured figures at typical, and `model/design.py` names the source of each. A code that is not in `tuning_codes` takes its frequency at `bank_vctrl` from `bank_hz` and its varactor's share of 1/f² from the nearest listed code. Beyond the measured vctrl range the frequency holds its end value, so the model gives the loop no gain there rather than an invented one.
 
 `p.without_offsets()` returns the same loop with the up and down currents set to their mean and no leakage, skew or injected charge. The difference between a run with `p` and one with `p.without_offsets()` is the static offset.
 
 ## Fitting a corner
 
-`shalor.fit.measure(header, netlist, folder, vdd)` measures every parameter from short decks at the corner that signoff gives a command bench, and returns the `Parameters` with a dict of figures. It measures the bands near 4.0 GHz at nine vctrl points, the pump currents and leakage against vctrl and the reset pulse (through the pump bench's deck), the filter's admittance and its bias and precharge settling, the divider chain's delay on the analog top, and the window and offsets through the detector bench's decks. A bench that already holds every code's frequency at vmid, the search band's nine-point curves or the detector figures from the same run passes them in, which saves those decks. Nothing is read from a file that another bench wrote.
+`shalor.fit.measure(header, netlist, folder, vdd)` measures every parameter from short decks at the corner that signoff gives a command bench, and returns the `Parameters` with a dict of figures. It measures the bands near 4.0 GHz at nine vctrl points, the pump currents and leakage against vctrl and the reset pulse (through the pump bench's deck), the filter's admittance and its bias and precharge settling, the divider chain's delay on the analog top, and the window and offsets through the detector bench's decks. A bench that already holds every code's frequency at 0.6 V, the pump deck's results, the search band's nine-point curves or the detector figures from the same run passes them in, which saves those decks. Nothing is read from a file that another bench wrote.
 
 | Figure | How it is found |
 |---|---|
