@@ -47,6 +47,11 @@ CONTROLS = ("ref_clk", "b0", "b1", "b2", "b3", "b4", "b5", "bias_en", "precharge
             "out_en", "sel0", "sel1", "sel_req", "rst_n")
 
 
+# Detector figures that the fit takes, in ps
+DETECTOR_FIGURES = ("window_early_ps", "window_late_ps", "static_up_delay_ps", "static_dn_delay_ps",
+                    "static_injection_ps")
+
+
 class FitError(RuntimeError):
     """The fit could not measure a parameter."""
 
@@ -305,6 +310,22 @@ def detector_figures(header, netlist, folder, vdd, vctrl, results):
             "static_pump_ua": static.pump_current * 1e6}
 
 
+def check_detector(figures):
+    """The detector figures that the fit takes, each a finite number."""
+    missing = [name for name in DETECTOR_FIGURES if name not in figures]
+    if missing:
+        raise FitError(f"the detector figures lack {missing}")
+    checked = dict(figures)
+    for name in DETECTOR_FIGURES + tuple(name for name in ("static_pump_ua",) if name in figures):
+        try:
+            checked[name] = float(figures[name])
+        except (TypeError, ValueError):
+            raise FitError(f"detector figure {name} is not a number: {figures[name]!r}") from None
+        if not np.isfinite(checked[name]):
+            raise FitError(f"detector figure {name} is not finite")
+    return checked
+
+
 # All together
 
 def measure(header, netlist, folder, vdd, bank_hz=None, band=None, pump_sweep=None, detector=None):
@@ -317,6 +338,8 @@ def measure(header, netlist, folder, vdd, bank_hz=None, band=None, pump_sweep=No
     folder = Path(folder)
     started = _cpu()
     figures = {}
+    if detector is not None:
+        check_detector(detector)
 
     # Bands near 4.0 GHz
     code, vctrl, table = tuning_curves(header, netlist, folder / "tuning", bank_hz, band)
@@ -340,14 +363,17 @@ def measure(header, netlist, folder, vdd, bank_hz=None, band=None, pump_sweep=No
     # Window and offsets
     if detector is None:
         detector = detector_figures(header, netlist, folder / "detector", vdd, vctrl, results)
+    detector = check_detector(detector)
     up_delay, dn_delay = model_fit.sampler_delays(detector["window_early_ps"] * 1e-12,
                                                   detector["window_late_ps"] * 1e-12, results.reset_pulse)
-    pump_current = float(np.interp(vctrl, results.vctrl, (results.current_up + results.current_dn) / 2))
-    injection = detector["static_injection_ps"] * 1e-12 * detector.get("static_pump_ua", pump_current * 1e6) * 1e-6
     skew = (detector["static_dn_delay_ps"] - detector["static_up_delay_ps"]) * 1e-12
 
+    # Turn the injection back into charge with the pump current that expressed it in ps
+    pump_current = float(np.interp(vctrl, results.vctrl, (results.current_up + results.current_dn) / 2))
+    injection = detector["static_injection_ps"] * 1e-12 * detector.get("static_pump_ua", pump_current * 1e6) * 1e-6
+
     parameters = model_fit.parameters(
-        reference_hz=tuning.TARGET_HZ / 32, supply_v=vdd, divider_delay_s=delay,
+        reference_hz=tuning.TARGET_HZ / model_fit.DIVISION, supply_v=vdd, divider_delay_s=delay,
         pump_vctrl=curves[0], pump_up_a=curves[1], pump_dn_a=curves[2], pump_leakage_a=curves[3],
         reset_pulse_s=results.reset_pulse, detector_skew_s=skew, reset_charge_c=injection,
         up_sample_delay_s=up_delay, dn_sample_delay_s=dn_delay, **table, **settled)

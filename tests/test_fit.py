@@ -207,5 +207,16 @@ def test_filter_figures_from_written_files(tmp_path):
         bench_fit.read_filter_figures(tmp_path / "admittance.dat", tmp_path / "settle.dat")
 
 
+def test_detector_figures_checked():
+    figures = {name: 1.0 for name in bench_fit.DETECTOR_FIGURES}
+    assert bench_fit.check_detector(figures)["window_late_ps"] == 1.0
+    for broken in ({"window_late_ps": "wide"}, {"static_injection_ps": float("nan")}):
+        with pytest.raises(bench_fit.FitError):
+            bench_fit.check_detector({**figures, **broken})
+    del figures["static_dn_delay_ps"]
+    with pytest.raises(bench_fit.FitError):
+        bench_fit.check_detector(figures)
+
+
 def test_bank_needs_every_code():
     assert len(DESIGN.bank_hz) == CODES
