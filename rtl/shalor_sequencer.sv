@@ -147,13 +147,13 @@ module shalor_sequencer (
                     BIAS: begin
                         if (timer == BIAS_CYCLES - 1'b1) begin
                             timer <= '0;
+
+                            // A forced band skips the search but not the final count
+                            state <= SETTLE;
                             if (band_force) begin
-                                state      <= ACQUIRE;
-                                band       <= force_code;
-                                band_found <= force_code;
-                                cal_done   <= 1'b1;
+                                band         <= force_code;
+                                final_window <= 1'b1;
                             end else begin
-                                state        <= SETTLE;
                                 band         <= MIDDLE_BAND;
                                 search_bit   <= 3'd5;
                                 final_window <= 1'b0;

@@ -1,0 +1,382 @@
+"""Logic bench cases around the loop model"""
+
+import dataclasses
+
+import cocotb
+import numpy as np
+
+from harness import (BAND, CAL_DONE, CAL_FAIL, CTRL, ENABLE, ID, IDENTITY, LOCKED, REF_LOST,
+                     REF_LOST_STICKY, STATE_COUNT, STATE_FAIL, STATE_HOLD, STATE_LATE,
+                     STATE_OFF, STATE_RELOCK, STATE_WAIT, STATUS, Harness)
+from model import DESIGN
+
+REFERENCE_PERIOD_S = 8e-9
+COLD_START_LIMIT_S = 25e-6
+SEARCH_LOSS_S = 200e-6
+LOCKED_LOSS_S = 10e-6
+PHASES = 8
+
+# References this far outside the bank's reach
+OUTSIDE_BANK_HZ = 10e6
+
+# Slow corner's band step, and the chosen band's offset above 4.0 GHz at vmid
+SLOW_STEP_HZ = 17.5e6
+ABOVE_TARGET_HZ = 17e6
+
+
+async def cold_start(dut, name, parameters=DESIGN, select=0, **options):
+    harness = Harness(dut, parameters, name, **options)
+    await harness.reset()
+    await harness.enable(select)
+    enabled = harness.time
+    await harness.wait_output(timeout=60e-6)
+    locked = harness.first("locked", 1, enabled)
+    harness.note(f"locked {(locked - enabled) * 1e6:.2f} us after enable, band "
+                 f"{harness.values['band']}, vctrl {harness.loop.vctrl:.3f} V")
+    return harness, enabled, locked
+
+
+async def expect_failure(harness, timeout):
+    # Calibration ends in cal_fail with the output never enabled
+    await harness.run(until=lambda: harness.internal("sequencer.state") == STATE_FAIL,
+                      timeout=timeout, what="cal_fail")
+    await harness.run(duration=2e-6)
+    status = await harness.status()
+    assert status & CAL_FAIL, f"STATUS reads {status:#x} without cal_fail"
+    assert not status & LOCKED, f"STATUS reads {status:#x} with locked"
+    assert harness.out_en_rises == 0, f"out_en rose {harness.out_en_rises} times"
+    assert harness.values["pump_en"] == 0, "the pump is on after cal_fail"
+
+
+def search_bands(parameters):
+    # The search may end one band low, since a count reads one either side of its true value
+    band = parameters.search_band()
+    return {band, band + 1}
+
+
+async def locked_and_enabled(harness):
+    status = await harness.status()
+    assert status & LOCKED and status & CAL_DONE, f"STATUS reads {status:#x}"
+    assert not status & CAL_FAIL, f"STATUS reads {status:#x}"
+    assert harness.values["out_en"] == 1, "out_en is low"
+    return status
+
+
+def stretched(parameters, step_hz):
+    """Tuning table widened about 4.0 GHz so that a band step near it is step_hz."""
+    band = parameters.search_band()
+    vmid = parameters.vmid_v
+    step = parameters.frequency(band, vmid) - parameters.frequency(band + 1, vmid)
+    scale = step_hz / step
+    target = parameters.target_hz
+    table = tuple(tuple(target + (hz - target) * scale for hz in row)
+                  for row in parameters.tuning_hz)
+    return dataclasses.replace(parameters, tuning_hz=table)
+
+
+@cocotb.test()
+async def cold_start_case(dut):
+    harness, enabled, locked = await cold_start(dut, "cold_start")
+    status = await locked_and_enabled(harness)
+    band, _ = await harness.read(BAND)
+    assert locked - enabled <= COLD_START_LIMIT_S, f"lock took {(locked - enabled) * 1e6:.2f} us"
+    assert band & 0x3F in search_bands(DESIGN), f"band {band & 0x3F} found"
+    last_count = (band >> 16) & 0x3FF
+    assert 510 <= last_count <= 515, f"final count {last_count}"
+    assert harness.loop.loaded_select == 0
+    harness.note(f"STATUS {status:#x}, final count {last_count}")
+    harness.finish()
+
+
+@cocotb.test()
+async def mode_change(dut):
+    harness, _, _ = await cold_start(dut, "mode_change")
+    for select in (1, 2, 0):
+        assert await harness.write(CTRL, ENABLE | select << 4) == 0
+        await harness.run(duration=1e-6)
+        control, _ = await harness.read(CTRL)
+        loaded = harness.loop.loaded_select
+        harness.note(f"select {select} written, {loaded} loaded by the post-divider")
+        assert (control >> 4) & 3 == select, f"CTRL reads {control:#x}"
+        assert loaded == select, f"post-divider loaded {loaded}, {select} written"
+    assert harness.out_en_falls == 0, "out_en fell during the select changes"
+    harness.finish()
+
+
+@cocotb.test()
+async def select_writes_while_disabled(dut):
+    harness = Harness(dut, DESIGN, "select_writes_while_disabled")
+    await harness.reset()
+
+    # Two writes with the oscillator off cancel their toggles
+    toggles = harness.values["sel_req"]
+    assert await harness.write(CTRL, 1 << 4) == 0
+    assert await harness.write(CTRL, 2 << 4) == 0
+    await harness.run(duration=0.2e-6)
+    assert harness.values["sel_req"] == toggles, "sel_req did not toggle twice"
+    assert harness.loop.loaded_select == 0
+
+    await harness.enable(select=2)
+    await harness.wait_output(timeout=60e-6)
+    await harness.run(duration=0.5e-6)
+    loaded = harness.loop.loaded_select
+    harness.note(f"select 2 written while disabled, {loaded} loaded at out_en")
+    assert loaded == 2, f"post-divider loaded {loaded}, 2 written"
+    harness.finish()
+
+
+@cocotb.test()
+async def disable_and_reenable(dut):
+    harness, _, _ = await cold_start(dut, "disable_and_reenable")
+    written = harness.time
+    assert await harness.write(CTRL, 0) == 0
+    await harness.run(duration=1e-6)
+    out_off = harness.first("out_en", 0, written)
+    bias_off = harness.first("bias_en", 0, written)
+    assert out_off is not None and bias_off is not None, "out_en or bias_en did not fall"
+    cycles = (bias_off - out_off) / 10e-9
+    harness.note(f"out_en fell {(out_off - written) * 1e9:.1f} ns after the write began, "
+                 f"bias_en {cycles:.2f} pclk cycles later")
+    assert abs(cycles - 8) < 0.01, f"bias_en fell {cycles:.2f} pclk cycles after out_en"
+    assert out_off - written <= 30e-9, "out_en did not fall with the write"
+    assert harness.loop.frequency == 0.0, "the oscillator still runs"
+
+    # Enable again
+    rises = harness.out_en_rises
+    await harness.enable()
+    await harness.wait_output(timeout=60e-6)
+    await locked_and_enabled(harness)
+    assert harness.out_en_rises == rises + 1
+    harness.finish()
+
+
+@cocotb.test()
+async def reference_absent_at_enable(dut):
+    harness = Harness(dut, DESIGN, "reference_absent_at_enable", reference_running=False)
+    await harness.reset()
+    await harness.enable()
+    await harness.run(duration=20e-6)
+    status = await harness.status()
+    harness.note(f"STATUS {status:#x} with no reference")
+    assert status & REF_LOST, "ref_lost is not set"
+    assert not status & (CAL_FAIL | LOCKED | CAL_DONE), f"STATUS reads {status:#x}"
+
+    # The sequencer has no clock, so it has not left its first state
+    state = harness.internal("sequencer.state")
+    assert state in (STATE_OFF, STATE_WAIT), f"state {state}, waiting expected"
+    assert harness.values["bias_en"] == 1 and harness.values["band"] == 32
+    assert harness.loop.frequency > 0, "the oscillator does not run"
+
+    # Reference arrives
+    harness.reference.start(harness.time + 1e-9)
+    await harness.wait_output(timeout=60e-6)
+    await locked_and_enabled(harness)
+    harness.finish()
+
+
+def search_window(harness, window):
+    # In the count of the given window, past its first hundred cycles
+    if harness.internal("sequencer.state") != STATE_COUNT:
+        return False
+    if harness.internal("sequencer.timer") < 100:
+        return False
+    final = harness.internal("sequencer.final_window")
+    if window == 6:
+        return final == 1
+    return final == 0 and harness.internal("sequencer.search_bit") == 5 - window
+
+
+async def loss_in_window(dut, window):
+    name = f"loss_in_search_window_{window}"
+    harness = Harness(dut, DESIGN, name)
+    await harness.reset()
+    await harness.enable()
+    await harness.run(until=lambda: search_window(harness, window), timeout=30e-6,
+                      what=f"search window {window}")
+    band = harness.values["band"]
+    harness.note(f"stopping the reference for 200 us in window {window} at band {band}")
+    await harness.stop_reference()
+    await harness.run(duration=SEARCH_LOSS_S)
+    status = await harness.status()
+    assert status & REF_LOST, f"STATUS reads {status:#x} during the loss"
+    assert harness.values["band"] == band, "the band moved during the loss"
+    assert harness.values["precharge"] == 1, "the precharge was released"
+
+    # Reference returns, and the search restarts once from band 32
+    returned = harness.time + 1e-9
+    harness.reference.start(returned)
+    await harness.run(until=lambda: harness.internal("sequencer.state") == STATE_HOLD,
+                      timeout=1e-6, what="the hold state")
+    await harness.wait_output(timeout=60e-6)
+    await locked_and_enabled(harness)
+    found = harness.values["band"]
+    restarts = harness.internal("sequencer.restarts")
+    harness.note(f"band {found} after {restarts} restart")
+    assert found in search_bands(DESIGN), f"band {found} after the restart"
+    assert restarts == 1, f"{restarts} restarts counted for one loss"
+    if band != 32:
+        assert harness.first("band", 32, returned) is not None, "the search did not restart"
+    harness.finish()
+
+
+def window_case(window):
+    async def case(dut):
+        await loss_in_window(dut, window)
+    case.__name__ = case.__qualname__ = f"loss_in_search_window_{window}"
+    return cocotb.test()(case)
+
+
+for _window in range(7):
+    globals()[f"loss_in_search_window_{_window}"] = window_case(_window)
+
+
+@cocotb.test()
+async def loss_while_locked(dut):
+    harness, _, _ = await cold_start(dut, "loss_while_locked")
+    band = harness.values["band"]
+    last = await harness.stop_reference()
+    await harness.run(duration=100e-9)
+    assert harness.values["out_en"] == 0 and harness.values["pump_en"] == 0, "output or pump on"
+    assert harness.internal("locked") == 0, "locked stays set"
+    await harness.run(duration=LOCKED_LOSS_S)
+    status = await harness.status()
+    assert status & REF_LOST and status & REF_LOST_STICKY, f"STATUS reads {status:#x}"
+    assert harness.values["band"] == band, "the band moved during the loss"
+    assert harness.internal("sequencer.state") == STATE_RELOCK
+
+    # Return on the old grid, then clear the sticky flag
+    returned = last + round((harness.time - last) / REFERENCE_PERIOD_S + 1) * REFERENCE_PERIOD_S
+    harness.reference.start(returned)
+    await harness.wait_output(timeout=20e-6)
+    relock = harness.first("locked", 1, returned) - returned
+    harness.note(f"relocked {relock * 1e6:.2f} us after the reference returned")
+    await locked_and_enabled(harness)
+    assert await harness.write(STATUS, REF_LOST_STICKY) == 0
+    status = await harness.status()
+    assert not status & (REF_LOST | REF_LOST_STICKY), f"STATUS reads {status:#x} after clearing"
+    harness.finish()
+
+
+@cocotb.test()
+async def loss_at_eight_phases(dut):
+    harness, _, _ = await cold_start(dut, "loss_at_eight_phases")
+    worst = 0.0
+    for phase in range(PHASES):
+        last = await harness.stop_reference()
+        await harness.run(duration=LOCKED_LOSS_S)
+        returned = last + LOCKED_LOSS_S + phase * REFERENCE_PERIOD_S / PHASES
+        harness.reference.start(returned)
+        await harness.run(until=lambda: harness.time >= returned, timeout=1e-6)
+        assert harness.values["out_en"] == 0
+        await harness.wait_output(timeout=20e-6)
+        relock = harness.first("locked", 1, returned) - returned
+        harness.note(f"phase {phase}/8: relocked {relock * 1e6:.2f} us after the return")
+        worst = max(worst, relock)
+        await harness.run(duration=1e-6)
+    harness.note(f"worst relock {worst * 1e6:.2f} us")
+    harness.finish()
+
+
+@cocotb.test()
+async def band_above_target(dut):
+    parameters = stretched(DESIGN, SLOW_STEP_HZ)
+    band = parameters.search_band()
+    harness = Harness(dut, parameters, "band_above_target")
+    shift = parameters.target_hz + ABOVE_TARGET_HZ - parameters.frequency(band, parameters.vmid_v)
+    harness.loop.shift_tuning(shift)
+    await harness.reset()
+
+    # Force the band, so that the final count alone judges it
+    await harness.write(CTRL, ENABLE | 1 << 12 | band << 16)
+    await harness.wait_output(timeout=60e-6)
+    await locked_and_enabled(harness)
+    found, _ = await harness.read(BAND)
+    count = (found >> 16) & 0x3FF
+    harness.note(f"band {band} at {ABOVE_TARGET_HZ / 1e6:.0f} MHz above target counts {count}, "
+                 f"locked at vctrl {harness.loop.vctrl:.3f} V")
+    assert found & 0x3F == band
+    assert count >= 514, f"final count {count}, 514 expected for 17 MHz"
+    harness.finish()
+
+
+@cocotb.test()
+async def late_loss_after_warm_up(dut):
+    harness, _, locked = await cold_start(dut, "late_loss_after_warm_up")
+    band = harness.values["band"]
+    await harness.run(duration=40e-6)
+
+    # Drift the bank down until the loop cannot follow
+    shift = 0.0
+    while harness.values["out_en"] == 1:
+        shift -= 5e6
+        assert shift > -400e6, "the loop followed a 400 MHz drift"
+        harness.loop.shift_tuning(shift)
+        await harness.run(duration=0.5e-6)
+    state = harness.internal("sequencer.state")
+    harness.note(f"lock lost at a {shift / 1e6:.0f} MHz drift, vctrl {harness.loop.vctrl:.3f} V")
+    assert state == STATE_LATE, f"state {state} after a late loss, late wait expected"
+
+    # Recalibrate after 1024 cycles with attempts anew
+    await harness.wait_output(timeout=80e-6)
+    await locked_and_enabled(harness)
+    found = harness.values["band"]
+    harness.note(f"band {band} before the drift, {found} after")
+    assert found < band, "the recalibration kept the old band"
+    assert harness.internal("sequencer.attempt") == 0
+    harness.finish()
+
+
+async def outside_bank(dut, name, hz):
+    harness = Harness(dut, DESIGN, name, reference_hz=hz)
+    await harness.reset()
+    harness.note(f"reference {hz / 1e6:.3f} MHz")
+    await harness.enable()
+    await expect_failure(harness, timeout=120e-6)
+    harness.finish()
+
+
+@cocotb.test()
+async def reference_below_bank(dut):
+    lowest = DESIGN.frequency(63, DESIGN.tuning_vctrl[0])
+    await outside_bank(dut, "reference_below_bank", (lowest - OUTSIDE_BANK_HZ) / 32)
+
+
+@cocotb.test()
+async def reference_above_bank(dut):
+    highest = DESIGN.frequency(0, DESIGN.tuning_vctrl[-1])
+    await outside_bank(dut, "reference_above_bank", (highest + OUTSIDE_BANK_HZ) / 32)
+
+
+@cocotb.test()
+async def reference_at_25_mhz(dut):
+    harness = Harness(dut, DESIGN, "reference_at_25_mhz", reference_hz=25e6)
+    await harness.reset()
+    await harness.enable()
+    await expect_failure(harness, timeout=120e-6)
+    restarts = harness.internal("sequencer.restarts")
+    harness.note(f"cal_fail after {restarts + 1} reference losses")
+    assert restarts == 8
+    harness.finish()
+
+
+@cocotb.test()
+async def apb_errors(dut):
+    harness = Harness(dut, DESIGN, "apb_errors")
+    await harness.reset()
+    for address in (0x10, 0x40, 0xFC):
+        _, error = await harness.read(address)
+        assert error == 1, f"read of {address:#x} gave no pslverr"
+        assert await harness.write(address, 0) == 1, f"write of {address:#x} gave no pslverr"
+    identity, error = await harness.read(ID)
+    assert identity == IDENTITY and error == 0, f"ID reads {identity:#x}"
+
+    # Select 3 is refused and toggles nothing
+    toggles = harness.values["sel_req"]
+    assert await harness.write(CTRL, 3 << 4) == 1, "select 3 gave no pslverr"
+    control, error = await harness.read(CTRL)
+    assert control == 0 and error == 0, f"CTRL reads {control:#x} after select 3"
+    assert harness.values["sel_req"] == toggles, "select 3 toggled sel_req"
+    assert await harness.write(CTRL, 1 << 4) == 0
+    control, _ = await harness.read(CTRL)
+    assert control == 1 << 4 and harness.values["sel_req"] != toggles
+    harness.finish()

@@ -1,0 +1,75 @@
+"""Logic bench measurement tests"""
+
+from pathlib import Path
+
+import pytest
+
+from shalor import lock_time, logic
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_lock_and_worst_relock_from_a_known_trace():
+    print("reading a trace with a lock at 18.40 us and relocks of 2.1, 3.3 and 1.5 us")
+    first, worst = lock_time.lock_times(lock_time.read_trace(CASES / "logic_trace.txt"))
+    assert first == pytest.approx(18.40, abs=1e-9)
+    assert worst == pytest.approx(3.30, abs=1e-9)
+
+
+def test_worst_relock_in_either_order():
+    print("taking the worst relock with the longer one first and last")
+    longer_first = [("enable", 0.0), ("lock", 1e-6), ("return", 2e-6), ("lock", 6e-6),
+                    ("return", 7e-6), ("lock", 8e-6)]
+    longer_last = [("enable", 0.0), ("lock", 1e-6), ("return", 2e-6), ("lock", 3e-6),
+                   ("return", 7e-6), ("lock", 11e-6)]
+    assert lock_time.lock_times(longer_first)[1] == pytest.approx(4.0)
+    assert lock_time.lock_times(longer_last)[1] == pytest.approx(4.0)
+
+
+def test_lock_time_is_measured_from_the_enable():
+    print("checking that the lock time starts at the enable, not at zero")
+    events = [("enable", 5e-6), ("lock", 7e-6), ("return", 9e-6), ("lock", 10e-6)]
+    assert lock_time.lock_times(events) == pytest.approx((2.0, 1.0))
+
+
+@pytest.mark.parametrize("name", ["logic_trace_unpaired.txt", "logic_trace_garbled.txt",
+                                  "logic_trace_no_return.txt", "logic_trace_missing.txt"])
+def test_broken_traces_fail(name):
+    print(f"reading {name}")
+    with pytest.raises(lock_time.LockTimeError):
+        lock_time.lock_times(lock_time.read_trace(CASES / name))
+
+
+def test_trace_going_back_in_time_fails(tmp_path):
+    trace = tmp_path / "trace.txt"
+    trace.write_text("enable 2e-6\nlock 1e-6\n")
+    with pytest.raises(lock_time.LockTimeError):
+        lock_time.read_trace(trace)
+
+
+def test_case_results_name_the_failed_case():
+    print("reading a results file with one failed case of three")
+    run, failed = logic.case_results(CASES / "logic_results.xml")
+    assert run == ["cold_start_case", "mode_change", "apb_errors"]
+    assert failed == ["mode_change"]
+
+
+@pytest.mark.parametrize("name", ["logic_results_empty.xml", "logic_results_cut.xml",
+                                  "logic_results_missing.xml"])
+def test_unreadable_results_fail(name):
+    print(f"reading {name}")
+    with pytest.raises(logic.LogicError):
+        logic.case_results(CASES / name)
+
+
+def test_reset_count_is_read():
+    assert logic.unknown_outputs("reset: held\nunknown_outputs = 0\n", 0) == 0
+    assert logic.unknown_outputs("unknown_outputs = 3\n", 1) == 3
+
+
+@pytest.mark.parametrize("text, code", [("reset: held\n", 0), ("unknown_outputs = 0\n", 1),
+                                        ("unknown_outputs = 2\n", 0),
+                                        ("unknown_outputs = 0\nunknown_outputs = 0\n", 0)])
+def test_missing_or_contradicted_reset_count_fails(text, code):
+    with pytest.raises(logic.LogicError):
+        logic.unknown_outputs(text, code)
