@@ -72,15 +72,45 @@ def lock_transient(run_folder, output):
     print(f"plots: wrote {output}")
 
 
+def phase_noise(csv_path, output):
+    """Output phase noise by source through the loop, from the blocks bench's noise estimate."""
+    table = np.genfromtxt(csv_path, delimiter=",", names=True)
+    if table.dtype.names is None or "frequency_hz" not in table.dtype.names or table.size < 2:
+        raise SystemExit(f"plots: {csv_path} is not a phase-noise table")
+    sources = [name for name in table.dtype.names if name not in ("frequency_hz", "free_running_dbc")]
+    frequency = table["frequency_hz"]
+
+    # Draw each source, their sum and the free-running oscillator
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    total = np.zeros(frequency.size)
+    for name in sources:
+        axes.semilogx(frequency, table[name], linewidth=0.9, label=name.removesuffix("_dbc"))
+        total += 10 ** (table[name] / 10)
+    axes.semilogx(frequency, 10 * np.log10(total), color="k", linewidth=1.5, label="total")
+    axes.semilogx(frequency, table["free_running_dbc"], color="k", linestyle="--", linewidth=0.8,
+                  label="free-running oscillator")
+    axes.set_xlabel("offset from 4.0 GHz (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_ylim(max(-200, float(np.min(10 * np.log10(total))) - 40), float(np.max(table["free_running_dbc"])) + 5)
+    axes.set_title("Phase noise by source, slow corner (estimate, schematic)")
+    axes.legend(loc="lower left", fontsize=7, ncol=2)
+    axes.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"plots: wrote {output}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--blocks", type=Path, default=RUNS / "blocks/typ/tuning_table.csv")
     parser.add_argument("--loop", type=Path, default=RUNS / "loop/typ/loop")
+    parser.add_argument("--noise", type=Path, default=RUNS / "blocks/slow/noise/phase_noise.csv")
     parser.add_argument("--output", type=Path, default=ROOT / "doc/plots")
     arguments = parser.parse_args()
     arguments.output.mkdir(parents=True, exist_ok=True)
     tuning_curves(arguments.blocks, arguments.output / "tuning_typ.png")
     lock_transient(arguments.loop, arguments.output / "lock_typ.png")
+    phase_noise(arguments.noise, arguments.output / "phase_noise_slow.png")
     return 0
 
 

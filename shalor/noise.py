@@ -1,0 +1,1124 @@
+"""Jitter and phase-noise estimate"""
+
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from shalor import MAX_STEP_S, measure, spice
+
+# Frequency plan and integration band
+REFERENCE_HZ = 125e6
+OUTPUT_HZ = 4.0e9
+BAND_HZ = (1e4, 62.5e6)
+OFFSET_HZ = 1e6
+BOLTZMANN = 1.380649e-23
+
+# Coil inductance, differential, and Q at 27 C, from the coil's pi model
+COIL_HENRY = 1.2e-9
+COIL_Q = 11.0
+
+# Kicks into the tank
+KICKS = 20
+KICK_CHARGE_C = 20e-15
+KICK_WIDTH_S = 10e-12
+KICK_SPACING_PERIODS = 8
+KICK_SETTLE_S = 1.0e-9
+STARTUP_S = 8e-9
+ISF_HARMONICS = 4
+ISF_LARGEST_GAP = 2 * math.pi / 6
+GOLDEN = (math.sqrt(5) - 1) / 2
+
+# Frozen phases of the tank and the sidebands that fold to baseband
+PHASES = 16
+SIDEBANDS = 3
+WHITE_HZ = 1e9
+NOISE_POINTS_PER_DECADE = 5
+EDGE_POINTS_PER_DECADE = 1
+
+SOURCES = ("oscillator", "pump", "resistor", "pfd", "divider", "bias")
+OSDI_FILES = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+STDCELL_SPICE = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+COIL_PATH = Path(__file__).resolve().parents[1] / "spice" / "coil.sp"
+TOP_PATH = Path(__file__).resolve().parents[1] / "spice" / "shalor_analog.sp"
+
+# Instances of the analog top that make the divider's and the detector's edges
+EDGE_LEAVE_OUT = {"xbias", "xcoil", "xvco", "xbuffer4", "xpostdiv", "xpump", "xfilter"}
+DETECTOR = "xpfd"
+FREE_NODES = {"0", "vdd", "ibias_div", "enable", "pump_out", "vmid", "precharge"}
+SWITCHING_FRACTION = 0.25
+
+# Let the divider output's own edge count although its window threshold differs a little from the record's
+TRIGGER_TOLERANCE_S = 20e-12
+OUTPUT_PINS = {"y", "x", "q", "q_n", "vdd", "vss"}
+
+
+class NoiseError(RuntimeError):
+    """An estimate that cannot be made from its inputs."""
+
+
+def report(text):
+    print(f"noise: {text}", file=sys.stderr, flush=True)
+
+
+# Conversions
+
+def dbc_from_phase_psd(phase_psd):
+    """Single-sideband L(f) in dBc/Hz from a one-sided phase PSD in rad^2/Hz."""
+    phase_psd = measure._vector(np.atleast_1d(phase_psd), "phase PSD")
+    if np.any(phase_psd <= 0):
+        raise measure.MeasurementError("phase PSD must be positive")
+    return 10 * np.log10(phase_psd / 2)
+
+
+def phase_psd_from_dbc(dbc):
+    """One-sided phase PSD in rad^2/Hz from L(f) in dBc/Hz."""
+    dbc = measure._vector(np.atleast_1d(dbc), "L(f)")
+    return 2 * 10 ** (dbc / 10)
+
+
+def integrate_jitter(frequency, phase_psd, carrier_hz=OUTPUT_HZ, band=BAND_HZ):
+    """RMS jitter in s of a one-sided phase PSD over band, log-log interpolated."""
+    frequency = measure._vector(frequency, "frequency", minimum=2)
+    phase_psd = measure._vector(phase_psd, "phase PSD", minimum=2)
+    if frequency.size != phase_psd.size:
+        raise measure.MeasurementError(f"{frequency.size} frequencies but {phase_psd.size} PSD values")
+    if np.any(np.diff(frequency) <= 0):
+        raise measure.MeasurementError("frequencies must rise")
+    if np.any(phase_psd < 0):
+        raise measure.MeasurementError("phase PSD must not be negative")
+    low, high = band
+    if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
+        raise measure.MeasurementError(
+            f"spectrum covers {frequency[0]:g} to {frequency[-1]:g} Hz, not {low:g} to {high:g} Hz"
+        )
+
+    # Resample on a fine log grid, interpolating the logarithm where the PSD is positive
+    grid = np.geomspace(low, high, 2000)
+    floor = np.finfo(float).tiny
+    psd = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(phase_psd, floor))))
+    variance = np.trapezoid(psd, grid)
+    return float(math.sqrt(variance) / (2 * math.pi * carrier_hz))
+
+
+def leeson_dbc(offset_hz, carrier_hz, quality, power_w, temperature_k, excess=1.0):
+    """Leeson's L(f) in dBc/Hz inside the flat tank skirt, without a flicker corner."""
+    values = [offset_hz, carrier_hz, quality, power_w, temperature_k, excess]
+    for value in values:
+        measure._number(value, "Leeson input")
+        if value <= 0:
+            raise measure.MeasurementError("Leeson inputs must be positive")
+    ratio = carrier_hz / (2 * quality * offset_hz)
+    return float(10 * math.log10(2 * excess * BOLTZMANN * temperature_k / power_w * ratio ** 2))
+
+
+# Impulse sensitivity
+
+def phase_shifts(rises, kick_times, settle=KICK_SETTLE_S):
+    """Phase of each kick against the rising crossings and the phase step it leaves.
+
+    The crossing times before, between and after the kicks are fitted together as a line with a
+    slow quadratic drift plus one step at each kick. Crossings within settle of a kick are left out,
+    because the tank amplitude is still recovering there. A kick that makes the crossings earlier
+    advances the phase, which comes out positive.
+    """
+    rises = measure._vector(rises, "crossing times", minimum=8)
+    kicks = measure._vector(kick_times, "kick times")
+    if np.any(np.diff(rises) <= 0) or np.any(np.diff(kicks) <= 0):
+        raise measure.MeasurementError("crossing and kick times must rise")
+    if kicks[0] <= rises[0] or kicks[-1] >= rises[-1]:
+        raise measure.MeasurementError("every kick must lie between crossings")
+
+    # Number the crossings and drop those still settling
+    index = np.arange(rises.size, dtype=float)
+    keep = np.ones(rises.size, dtype=bool)
+    for kick in kicks:
+        keep &= ~((rises > kick) & (rises < kick + settle))
+    period = float(np.median(np.diff(rises)))
+    for kick in kicks:
+        after = (rises > kick + settle) & keep
+        before = (rises < kick) & keep
+        if not after.any() or not before.any():
+            raise measure.MeasurementError(f"kick at {kick:g} s has no settled crossing after it")
+
+    # Fit line, drift and steps together
+    scale = index[-1]
+    columns = [np.ones_like(index), index / scale, (index / scale) ** 2]
+    columns += [(rises > kick).astype(float) for kick in kicks]
+    matrix = np.column_stack(columns)[keep]
+    solution, *_ = np.linalg.lstsq(matrix, rises[keep], rcond=None)
+    steps = solution[3:]
+
+    # Place each kick against the crossing before it
+    previous = np.array([rises[rises < kick][-1] for kick in kicks])
+    phases = 2 * np.pi * ((kicks - previous) / period % 1.0)
+    return phases, -2 * np.pi * steps / period, period
+
+
+def largest_gap(phases):
+    """Widest stretch of the cycle in rad that no phase falls in."""
+    ordered = np.sort(measure._vector(phases, "phases") % (2 * np.pi))
+    return float(np.max(np.diff(np.concatenate([ordered, [ordered[0] + 2 * np.pi]]))))
+
+
+def fit_isf(phases, values, harmonics=ISF_HARMONICS):
+    """Fourier coefficients [a0, a1, b1, a2, b2, ...] of a periodic function sampled at phases."""
+    phases = measure._vector(phases, "phases")
+    values = measure._vector(values, "values")
+    if phases.size != values.size:
+        raise measure.MeasurementError(f"{phases.size} phases but {values.size} values")
+    if phases.size < 2 * harmonics + 1:
+        raise measure.MeasurementError(
+            f"{phases.size} samples cannot fit {harmonics} harmonics, {2 * harmonics + 1} needed"
+        )
+    matrix = _fourier_matrix(phases, harmonics)
+    coefficients, *_ = np.linalg.lstsq(matrix, values, rcond=None)
+    return coefficients
+
+
+def evaluate_isf(coefficients, phases):
+    """Periodic function of fit_isf's coefficients at phases."""
+    harmonics = (len(coefficients) - 1) // 2
+    return _fourier_matrix(np.asarray(phases, dtype=float), harmonics) @ np.asarray(coefficients)
+
+
+def _fourier_matrix(phases, harmonics):
+    # Build cosine and sine columns
+    columns = [np.ones_like(phases)]
+    for n in range(1, harmonics + 1):
+        columns += [np.cos(n * phases), np.sin(n * phases)]
+    return np.column_stack(columns)
+
+
+def charge_swing(amplitude_v, frequency_hz, inductance_h=COIL_HENRY):
+    """Maximum charge swing of a differential tank, its capacitance times its peak voltage."""
+    for value, name in ((amplitude_v, "amplitude"), (frequency_hz, "frequency"), (inductance_h, "inductance")):
+        if measure._number(value, name) <= 0:
+            raise measure.MeasurementError(f"{name} must be positive")
+    capacitance = 1 / ((2 * math.pi * frequency_hz) ** 2 * inductance_h)
+    return capacitance * amplitude_v
+
+
+def normalise_isf(sensitivity, charge_max):
+    """Dimensionless ISF from a phase sensitivity in rad/C and the tank's maximum charge swing."""
+    sensitivity = measure._vector(np.atleast_1d(sensitivity), "sensitivity")
+    if measure._number(charge_max, "charge swing") <= 0:
+        raise measure.MeasurementError("charge swing must be positive")
+    return sensitivity * charge_max
+
+
+# Cyclostationary weighting
+
+def weighted_amplitudes(sensitivity_p, sensitivity_n, psd_p, psd_n, psd_difference):
+    """Signed noise amplitude in rad/s/sqrt(Hz) of one device at each frozen phase.
+
+    psd_p and psd_n are the device's short-circuit noise current PSDs into the two tank nodes and
+    psd_difference that of their difference, which gives their correlation. The device's current into
+    the p node is taken to keep one direction over the cycle, so the sign follows the ISF.
+    """
+    arrays = [measure._vector(np.atleast_1d(value), name) for value, name in (
+        (sensitivity_p, "p sensitivity"), (sensitivity_n, "n sensitivity"), (psd_p, "p PSD"),
+        (psd_n, "n PSD"), (psd_difference, "difference PSD"))]
+    if len({array.size for array in arrays}) != 1:
+        raise measure.MeasurementError("sensitivities and PSDs must have one value a phase")
+    g_p, g_n, s_p, s_n, s_d = arrays
+    if np.any(s_p < 0) or np.any(s_n < 0) or np.any(s_d < 0):
+        raise measure.MeasurementError("noise PSDs must not be negative")
+
+    # Correlate the two node currents
+    sigma_p, sigma_n = np.sqrt(s_p), np.sqrt(s_n)
+    product = sigma_p * sigma_n
+    with np.errstate(invalid="ignore", divide="ignore"):
+        rho = np.where(product > 0, (s_p + s_n - s_d) / (2 * product), 0.0)
+    rho = np.clip(rho, -1.0, 1.0)
+    return g_p * sigma_p + g_n * rho * sigma_n
+
+
+def sideband_power(amplitudes, phases, harmonic):
+    """Power of one harmonic of the weighted noise as it folds to baseband, both sidebands for n > 0."""
+    amplitudes = measure._vector(amplitudes, "amplitudes")
+    phases = measure._vector(phases, "phases")
+    if amplitudes.size != phases.size:
+        raise measure.MeasurementError("one amplitude a phase is needed")
+    coefficient = np.mean(amplitudes * np.exp(-1j * harmonic * phases))
+    return float(abs(coefficient) ** 2 * (1 if harmonic == 0 else 2))
+
+
+def edge_jitter(current_psd, window_s, capacitance_f, slew_v_per_s):
+    """RMS time error of one edge from the white noise current on its node.
+
+    The noise current is integrated on the node capacitance over the window in which the edge
+    charges it, and the voltage error it leaves is divided by the slew at the crossing.
+    """
+    for value, name in ((current_psd, "current PSD"), (window_s, "window"), (capacitance_f, "capacitance"),
+                        (slew_v_per_s, "slew")):
+        measure._number(value, name)
+    if current_psd < 0 or window_s <= 0 or capacitance_f <= 0 or slew_v_per_s <= 0:
+        raise measure.MeasurementError("edge jitter needs a non-negative PSD and a positive window, "
+                                       "capacitance and slew")
+    return math.sqrt(current_psd * window_s / 2) / capacitance_f / slew_v_per_s
+
+
+def detector_phase_psd(frequency, jitter_s, flicker_time_psd, reference_hz=REFERENCE_HZ):
+    """One-sided phase PSD in rad^2/Hz at the detector input from edge time noise.
+
+    Each reference cycle samples an independent white time error of rms jitter_s, so its PSD is
+    2 jitter^2 / f_ref, and slow noise adds its own time PSD.
+    """
+    frequency = measure._vector(frequency, "frequency")
+    flicker_time_psd = measure._vector(np.atleast_1d(flicker_time_psd), "flicker time PSD")
+    measure._number(jitter_s, "jitter")
+    time_psd = 2 * jitter_s ** 2 / reference_hz + flicker_time_psd
+    return (2 * math.pi * reference_hz) ** 2 * time_psd
+
+
+# ngspice files
+
+def read_raw(path):
+    """Read an ASCII rawfile with one or more plots, as a list of (plot name, {vector: array})."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise measure.MeasurementError(f"cannot read {path}: {error}") from error
+    plots = []
+    position = 0
+    while position < len(lines):
+        if not lines[position].startswith("Title:"):
+            position += 1
+            continue
+        header = {}
+        position += 1
+        while position < len(lines) and lines[position] != "Variables:":
+            key, _, value = lines[position].partition(":")
+            header[key.strip()] = value.strip()
+            position += 1
+        try:
+            count, points = int(header["No. Variables"]), int(header["No. Points"])
+        except (KeyError, ValueError) as error:
+            raise measure.MeasurementError(f"{path}: a plot header lacks its counts") from error
+        complex_values = "complex" in header.get("Flags", "")
+
+        # Take each variable line's name, which may hold spaces
+        names = []
+        for line in lines[position + 1:position + 1 + count]:
+            fields = line.split("\t")
+            fields = [field for field in fields if field != ""]
+            if len(fields) < 3:
+                raise measure.MeasurementError(f"{path}: garbled variable line {line!r}")
+            names.append(fields[1])
+        position += 1 + count
+        if position >= len(lines) or lines[position] != "Values:":
+            raise measure.MeasurementError(f"{path}: no Values line after the variables")
+        position += 1
+
+        # Read the values, each point an index and then one value a variable
+        first = position
+        while position < len(lines) and not lines[position].startswith("Title:"):
+            position += 1
+        tokens = " ".join(lines[first:position]).split()
+        needed = points * (count + 1)
+        if len(tokens) != needed:
+            raise measure.MeasurementError(f"{path}: {len(tokens)} value fields, {needed} expected")
+        try:
+            if complex_values:
+                pairs = [text.split(",") for text in tokens]
+                values = np.array([complex(float(pair[0]), float(pair[-1])) for pair in pairs])
+            else:
+                values = np.array(tokens, dtype=float)
+        except (ValueError, TypeError) as error:
+            raise measure.MeasurementError(f"{path}: a value is not a number") from error
+        values = values.reshape(points, count + 1)[:, 1:]
+        plots.append((header.get("Plotname", ""), {name: values[:, i] for i, name in enumerate(names)}))
+    if not plots:
+        raise measure.MeasurementError(f"{path} holds no plot")
+    return plots
+
+
+def device_totals(vectors):
+    """Each device's total output noise density from a noise plot, keyed by device path.
+
+    ngspice writes a total for each device and then its parts under the total's name with a
+    suffix, so a vector whose name is another's plus a suffix is a part and is left out.
+    """
+    names = [name for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"]
+    if "onoise_spectrum" not in vectors or not names:
+        raise measure.MeasurementError("noise plot lacks onoise_spectrum or device vectors")
+    known = set(names)
+    totals = {}
+    for name in names:
+        cuts = [index for index, character in enumerate(name) if character in "_ " and index > len("onoise_")]
+        if any(name[:index] in known for index in cuts):
+            continue
+        totals[name[len("onoise_"):]] = np.real(vectors[name])
+    return totals
+
+
+def top_instance(device):
+    """Top-level instance that a device path from device_totals belongs to."""
+    parts = device.split(".")
+    return parts[1] if len(parts) > 1 else parts[0][1:]
+
+
+def grouped_psd(totals, group_of):
+    """Sum of device noise powers for each group, from output densities in units/sqrt(Hz).
+
+    group_of maps a top-level instance name to its group, or to None for a device left out.
+    """
+    result = {}
+    for device, density in totals.items():
+        group = group_of(top_instance(device))
+        if group is None:
+            continue
+        result[group] = result.get(group, 0.0) + np.asarray(density) ** 2
+    return result
+
+
+# Decks
+
+def _preamble(title, header_path, netlist_path, pdk_root):
+    # Include the kit's cells after the netlist, so the netlist's own definitions come first
+    lines = [f"* {title}", ""]
+    lines += [f".include {Path(header_path).resolve()}", f".include {Path(netlist_path).resolve()}"]
+    lines += [f".include {COIL_PATH}", f".include {pdk_root / STDCELL_SPICE}", ""]
+    lines += ["Vdd vdd 0 {vdd}", "Venable enable 0 {vdd}"]
+    lines += ["Xbias enable ibias_vco ibias_div ibias_cp vmid vdd 0 bias_gen", ""]
+    return lines
+
+
+def _control(pdk_root):
+    # Load the kit's compact models
+    osdi_dir = pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = [".options method=trap", ".control"]
+    lines += [f"pre_osdi {osdi_dir / name}" for name in OSDI_FILES]
+    lines += ["set num_threads=1", "set filetype=ascii"]
+    return lines
+
+
+def _band_bits(code, vdd):
+    # Drive the band bits through kit buffers, as the logic does
+    lines = []
+    for bit in range(6):
+        level = f"{vdd:.6g}" if (code >> bit) & 1 else "0"
+        lines += [f"Vcode{bit} drive{bit} 0 {level}", f"Xdrive{bit} b{bit} drive{bit} vdd 0 sg13g2_buf_1"]
+    return lines
+
+
+def top_instances(keep=None, leave_out=()):
+    """Instance lines of the analog top, wired to this deck's nodes.
+
+    The reference is named ref and the pump drives its own pump_out, so that the oscillator's vctrl
+    stays on its source. keep, when given, lists the only instances taken.
+    """
+    joined = re.sub(r"\n\+", " ", TOP_PATH.read_text())
+    rename = {"vss": "0", "ref_clk": "ref", "vctrl": "pump_out", "pump_en": "enable"}
+    lines = []
+    for line in joined.splitlines():
+        fields = line.split()
+        if not fields or not fields[0].lower().startswith("x"):
+            continue
+        name = fields[0].lower()
+        if (keep is not None and name not in keep) or name in leave_out:
+            continue
+        lines.append(" ".join(rename.get(field, field) for field in fields))
+    if keep is not None and len(lines) != len(keep):
+        raise NoiseError(f"the analog top lacks some of {sorted(keep)}")
+    return lines
+
+
+def _tank(vctrl):
+    # Oscillator on its own vctrl source
+    lines = ["Vcore vdd_core 0 {vdd}", "Xcoil p n vdd_core coil"]
+    lines += ["Xcore p n vctrl b0 b1 b2 b3 b4 b5 ibias_vco vdd_core 0 vco_core"]
+    lines += [f"Vctrl vctrl 0 {vctrl:.6f}"]
+    return lines
+
+
+def _rest_of_loop(leave_out):
+    # Take loads, divider, detector, pump and filter from the analog top, without the post-divider
+    lines = top_instances(leave_out={"xbias", "xcoil", "xvco", "xpostdiv"} | set(leave_out))
+    lines += ["Vprecharge precharge 0 0"]
+    return lines
+
+
+def kick_times(period_s, kicks=KICKS):
+    """Kick instants, eight periods apart plus a fraction of a period.
+
+    The fractions follow the golden ratio, so the kicks still spread over the cycle when the tank
+    runs a little off the period assumed here.
+    """
+    fractions = (np.arange(kicks) * GOLDEN) % 1.0
+    first = STARTUP_S + 2 * period_s
+    spacing = KICK_SPACING_PERIODS * period_s
+    return first + period_s * (KICK_SPACING_PERIODS * np.arange(kicks) + fractions), spacing
+
+
+def subcircuit_nodes(text):
+    """Ports, internal nodes and gate-driving internal nodes of every subcircuit in a netlist, lower case.
+
+    A node drives a gate when it meets a kit MOS gate or an input pin of a cell. The internal nodes of
+    a stack, which meet only sources and drains, drive none.
+    """
+    joined = re.sub(r"\n\+", " ", text)
+    bodies = {}
+    name = None
+    for line in joined.splitlines():
+        fields = line.split("$")[0].split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            name = fields[1].lower()
+            bodies[name] = ([field.lower() for field in fields[2:] if "=" not in field], [])
+        elif keyword == ".ends":
+            name = None
+        elif name is not None and keyword[0] in "xrc":
+            nodes = [field.lower() for field in fields[1:] if "=" not in field]
+            if keyword[0] == "x":
+                bodies[name][1].append((nodes[:-1], nodes[-1]))
+            else:
+                bodies[name][1].append((nodes[:2], ""))
+
+    # Sort each body's nodes
+    found = {}
+    for name, (ports, elements) in bodies.items():
+        internal, gates = [], []
+        for nodes, model in elements:
+            for node in nodes:
+                if node not in ports and node not in internal and node not in ("0", "vss", "vdd"):
+                    internal.append(node)
+            if model.startswith("sg13_") and "mos" in model:
+                driven = [nodes[1]]
+            elif model in bodies:
+                driven = [node for node, pin in zip(nodes, bodies[model][0]) if pin not in OUTPUT_PINS]
+            else:
+                driven = []
+            gates += [node for node in driven if node not in gates]
+        found[name] = (ports, internal, [node for node in internal if node in gates])
+    return found
+
+
+def edge_instances(netlist_text):
+    """Divider and detector instances of the analog top, each with its top nodes and internal nodes."""
+    subcircuits = subcircuit_nodes(netlist_text)
+    result = []
+    for line in top_instances(leave_out=EDGE_LEAVE_OUT):
+        fields = line.split()
+        name, model = fields[0].lower(), fields[-1].lower()
+        if name.startswith("xwire"):
+            continue
+        if model not in subcircuits:
+            raise NoiseError(f"the netlist defines no {model} for {name}")
+        internal = [f"{name}.{node}" for node in subcircuits[model][2]]
+        result.append((name, [node.lower() for node in fields[1:-1]], internal))
+    if not any(name == DETECTOR for name, _, _ in result):
+        raise NoiseError("the analog top has no detector instance")
+    return result
+
+
+def held_nodes(instances):
+    """Every node that the edge deck holds, the tank nodes and the reference first."""
+    nodes = ["p", "n", "ref"]
+    for _, top, internal in instances:
+        for node in top + internal:
+            if node not in nodes and node not in FREE_NODES:
+                nodes.append(node)
+    return nodes
+
+
+def write_isf_deck(deck_path, header_path, netlist_path, wave_path, code, vctrl, vdd, saved, pdk_root=None):
+    """One transient of the locked oscillator with its loads, divider and detector, kicked KICKS times."""
+    pdk_root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
+    times, spacing = kick_times(1 / OUTPUT_HZ)
+    stop = times[-1] + 1.5 * spacing
+    lines = _preamble("Oscillator impulse sensitivity", header_path, netlist_path, pdk_root)
+    lines += _tank(vctrl) + _rest_of_loop(()) + _band_bits(code, vdd) + [""]
+
+    # Reference through a kit buffer, as in the detector bench
+    lines += [f"Vclock clock 0 pulse(0 {vdd:.6g} 2n 30p 30p 3.97n 8n)"]
+    lines += ["Xref_buffer ref clock vdd 0 sg13g2_buf_4", ""]
+
+    # Kick the p node with short triangles of equal charge
+    peak = 2 * KICK_CHARGE_C / KICK_WIDTH_S
+    pairs = ["0 0"]
+    for kick in times:
+        pairs += [f"{kick:.6e} 0", f"{kick + KICK_WIDTH_S / 2:.6e} {peak:.6g}", f"{kick + KICK_WIDTH_S:.6e} 0"]
+    lines += ["Ikick 0 p PWL(\n+ " + "\n+ ".join(pairs) + ")", ""]
+
+    # Start the tank near its full swing, which saves most of the start-up time
+    lines += [".ic v(p)={vdd + 0.3} v(n)={vdd - 0.3}"]
+
+    # Hold the buffered clocks low through the operating point, or the TSPC stages have no stable state
+    lines += [f".ic v(c4)=0 v(c2)=0 v(pump_out)={vctrl:.6f}", ""]
+
+    columns = [f"v({node})" for node in saved]
+    lines += _control(pdk_root)
+    lines += [f"tran {MAX_STEP_S:.6g} {stop:.6e} 0 {MAX_STEP_S:.6g}"]
+    lines += ["set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
+    lines += [f"wrdata {Path(wave_path).resolve()} {' '.join(columns)}"]
+    lines += ["quit", ".endc", ".end", ""]
+    Path(deck_path).write_text("\n".join(lines))
+    return times
+
+
+def _noise_sweeps(output, raw_stem, index, harmonics=True, points=NOISE_POINTS_PER_DECADE):
+    # Sweep the offsets, then the carrier's first harmonics, each written to its own rawfile
+    sweeps = [("offsets", f"dec {points} {BAND_HZ[0]:.6g} {WHITE_HZ:.6g}")]
+    if harmonics:
+        sweeps += [("harmonics", f"lin {SIDEBANDS} {OUTPUT_HZ:.6g} {SIDEBANDS * OUTPUT_HZ:.6g}")]
+    lines = []
+    for name, sweep in sweeps:
+        lines += [f"noise v({output}) vnoise_in {sweep} 1"]
+        lines += ["setplot noise" + str(index), f"write {raw_stem}_{name}.raw", "setplot const"]
+        index += 2
+    return lines, index
+
+
+def write_tank_deck(deck_path, header_path, netlist_path, raw_folder, code, vctrl, vdd, phase_voltages,
+                    pdk_root=None):
+    """Noise of every tank device into the two tank nodes, held at each frozen phase in turn.
+
+    phase_voltages holds (v_p, v_n) for each phase. Each phase writes three pairs of rawfiles, for
+    the current into p, into n and their difference.
+    """
+    pdk_root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
+    raw_folder = Path(raw_folder).resolve()
+    lines = _preamble("Tank noise at frozen phases", header_path, netlist_path, pdk_root)
+    lines += _tank(vctrl) + _band_bits(code, vdd)
+    lines += top_instances(keep={"xbuffer4", "xprescaler", "xwire_p", "xwire_n", "xwire_c4"})
+
+    # Stand in for the divider's own buffer by its input capacitance
+    lines += ["Xload_d2p d2p 0 cparasitic c=10f", "Xload_d2n d2n 0 cparasitic c=10f", ""]
+
+    # Hold the tank nodes and sense their currents without adding noise
+    first_p, first_n = phase_voltages[0]
+    lines += [f"Vhold_p p 0 {first_p:.6f}", f"Vhold_n n 0 {first_n:.6f}"]
+    lines += ["Hsense_p sense_p 0 Vhold_p 1", "Hsense_n sense_n 0 Vhold_n 1"]
+    lines += ["Hsense_d1 sense_d middle Vhold_p 1", "Hsense_d2 middle 0 Vhold_n -1"]
+    lines += ["Vnoise_in noise_in 0 0 ac 1", ""]
+
+    lines += _control(pdk_root)
+    index = 1
+    for phase, (v_p, v_n) in enumerate(phase_voltages):
+        lines += [f"alter vhold_p dc = {v_p:.6f}", f"alter vhold_n dc = {v_n:.6f}"]
+        for output in ("sense_p", "sense_n", "sense_d"):
+            more, index = _noise_sweeps(output, raw_folder / f"tank{phase:02d}_{output}", index)
+            lines += more
+    lines += ["quit", ".endc", ".end", ""]
+    Path(deck_path).write_text("\n".join(lines))
+
+
+def write_edge_deck(deck_path, header_path, netlist_path, raw_folder, vctrl, names, held, edges,
+                    pdk_root=None):
+    """Noise current into each edge node with the divider and detector frozen at that edge's instant.
+
+    names lists the held nodes, held gives their voltages at each edge, and edges names each edge's
+    node. Each edge writes an AC point and a noise rawfile.
+    """
+    pdk_root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
+    raw_folder = Path(raw_folder).resolve()
+    lines = _preamble("Edge noise of the divider and detector", header_path, netlist_path, pdk_root)
+    lines += _rest_of_loop({"xbuffer4", "xwire_c4"})
+    lines += [f"Vhold_out pump_out 0 {vctrl:.6f}", ""]
+
+    # Hold every node at its value in the first edge
+    for number, name in enumerate(names):
+        lines += [f"Vhold{number} {name} 0 {held[0][name]:.6f} ac 0"]
+        lines += [f"Hsense{number} sense{number} 0 Vhold{number} 1"]
+    lines += ["Vnoise_in noise_in 0 0 ac 1", ""]
+
+    lines += _control(pdk_root)
+    index = 1
+    for edge, (node, values) in enumerate(zip(edges, held)):
+        lines += [f"alter vhold{number} dc = {values[name]:.6f}" for number, name in enumerate(names)]
+
+        # Drive the edge node alone to read its capacitance, then take its noise current
+        source = f"@vhold{names.index(node)}[acmag]"
+        lines += [f"alter {source} = 1", f"ac lin 1 {WHITE_HZ:.6g} {WHITE_HZ:.6g}"]
+        lines += [f"write {raw_folder / f'edge{edge:02d}_ac.raw'}", "setplot const", f"alter {source} = 0"]
+        more, index = _noise_sweeps(f"sense{names.index(node)}", raw_folder / f"edge{edge:02d}", index,
+                                    harmonics=False, points=EDGE_POINTS_PER_DECADE)
+        lines += more
+    lines += ["quit", ".endc", ".end", ""]
+    Path(deck_path).write_text("\n".join(lines))
+
+
+def write_pump_deck(deck_path, header_path, netlist_path, raw_folder, vctrl, pdk_root=None):
+    """Output noise of the pump with both switches on at the locked vctrl, and the filter's admittance."""
+    pdk_root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
+    raw_folder = Path(raw_folder).resolve()
+    lines = _preamble("Pump and filter noise", header_path, netlist_path, pdk_root)
+
+    # Sink the other bias outputs
+    lines += ["Xsink_vco ibias_vco ibias_vco 0 0 sg13_lv_nmos w=20u l=0.5u ng=10 ad=3.8p as=4.4p pd=23.8u ps=28.4u"]
+    lines += ["Xsink_div ibias_div ibias_div 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u", ""]
+
+    # Both switches on, as during the reset pulse in lock
+    lines += ["Xon_buffer on vdd vdd 0 sg13g2_buf_4", "Xoff_buffer off vdd vdd 0 sg13g2_inv_4"]
+    lines += ["Xpump on off on off enable out ibias_cp vdd 0 charge_pump"]
+    lines += [f"Vhold out 0 {vctrl:.6f}", "Hsense sense 0 Vhold 1", ""]
+
+    # Filter alone, driven at vctrl with the precharge off
+    lines += ["Xfilter filter precharge vmid vdd 0 loop_filter", "Vprecharge precharge 0 0"]
+    lines += [f"Vfilter filter 0 {vctrl:.6f} ac 1", "Vnoise_in noise_in 0 0 ac 1", ""]
+
+    lines += _control(pdk_root)
+    lines += [f"noise v(sense) vnoise_in dec {2 * NOISE_POINTS_PER_DECADE} {BAND_HZ[0]:.6g} {10 * BAND_HZ[1]:.6g} 1"]
+    lines += ["setplot noise1", f"write {raw_folder / 'pump_offsets.raw'}", "setplot const"]
+    lines += ["ac lin 1 100e6 100e6", f"write {raw_folder / 'filter_ac.raw'}"]
+    lines += ["quit", ".endc", ".end", ""]
+    Path(deck_path).write_text("\n".join(lines))
+
+
+# Analysis of the runs
+
+@dataclass
+class Isf:
+    """Measured phase sensitivity of the locked tank to charge into its p node."""
+
+    phases: np.ndarray
+    shifts: np.ndarray
+    coefficients: np.ndarray
+    period: float
+    amplitude: float
+    charge_max: float
+
+    def sensitivity(self, phases):
+        """Phase step per coulomb into p at the given phases, in rad/C."""
+        return evaluate_isf(self.coefficients, phases)
+
+    @property
+    def rms(self):
+        """RMS of the normalised ISF over a cycle."""
+        grid = np.linspace(0, 2 * np.pi, 256, endpoint=False)
+        return float(np.sqrt(np.mean(normalise_isf(self.sensitivity(grid), self.charge_max) ** 2)))
+
+
+def read_isf(data, kicks):
+    """ISF from the kicked transient's columns."""
+    time, vdiff = data["time"], data["v(p)"] - data["v(n)"]
+    rises = measure.crossings(time, vdiff, 0.0, "rise")
+    rises = rises[(rises > kicks[0] - 6 / OUTPUT_HZ)]
+    phases, shifts, period = phase_shifts(rises, kicks)
+    gap = largest_gap(phases)
+    if gap > ISF_LARGEST_GAP:
+        raise measure.MeasurementError(f"the kicks leave a gap of {gap:.2f} rad in the cycle")
+    sensitivity = shifts / KICK_CHARGE_C
+    coefficients = fit_isf(phases, sensitivity)
+
+    # Tank amplitude and charge swing from the steady cycles before the first kick
+    amplitude = measure.amplitude(time, vdiff, kicks[0] - 6 * period, kicks[0] - period)
+    charge_max = charge_swing(amplitude, 1 / period)
+    return Isf(phases, shifts, coefficients, period, amplitude, charge_max)
+
+
+def frozen_phases(data, kicks, period, count=PHASES):
+    """Tank node voltages at count phases of the steady cycle before the first kick, against the rise of v(p) - v(n)."""
+    time, vdiff = data["time"], data["v(p)"] - data["v(n)"]
+    rises = measure.crossings(time, vdiff, 0.0, "rise")
+    rises = rises[rises < kicks[0] - period]
+    if rises.size == 0:
+        raise measure.MeasurementError("no rising crossing before the first kick")
+    start = rises[-1]
+    phases = 2 * np.pi * np.arange(count) / count
+    instants = start + period * np.arange(count) / count
+    voltages = [(float(np.interp(t, time, data["v(p)"])), float(np.interp(t, time, data["v(n)"])))
+                for t in instants]
+    return phases, voltages
+
+
+def _tank_group(instance):
+    # Group tank devices
+    if instance.startswith(("vhold", "hsense", "vnoise")):
+        return None
+    return "bias" if instance == "xbias" else "oscillator"
+
+
+def _sweep_plot(path):
+    # Read one noise spectrum and split it by device
+    plots = read_raw(path)
+    name, vectors = plots[0]
+    if "Noise Spectral Density" not in name or "frequency" not in vectors:
+        raise measure.MeasurementError(f"{path} is not a noise spectrum")
+    totals = device_totals(vectors)
+    check_totals(totals, vectors["onoise_spectrum"], path)
+    return np.real(vectors["frequency"]), totals
+
+
+def check_totals(totals, spectrum, path):
+    """Fail when the device totals do not add up to the output spectrum."""
+    power = sum(np.asarray(value) ** 2 for value in totals.values())
+    expected = np.real(np.asarray(spectrum)) ** 2
+    if not np.allclose(power, expected, rtol=0.02, atol=1e-60):
+        worst = float(np.max(np.abs(power - expected) / np.maximum(expected, 1e-300)))
+        raise measure.MeasurementError(f"{path}: device noise adds up to the total within {worst:.1%}, not 2%")
+
+
+def tank_spectra(raw_folder, isf, phases, count=PHASES):
+    """Free-running phase PSD in rad^2/Hz of the oscillator and its bias, on the offset grid."""
+    g_p = isf.sensitivity(phases)
+    g_n = isf.sensitivity(phases + np.pi)
+
+    # Read every phase and output
+    offsets = None
+    amplitudes = {}
+    for which in ("offsets", "harmonics"):
+        per_device = {}
+        for phase in range(count):
+            psd = {}
+            for output in ("sense_p", "sense_n", "sense_d"):
+                frequency, totals = _sweep_plot(Path(raw_folder) / f"tank{phase:02d}_{output}_{which}.raw")
+                psd[output] = totals
+            if which == "offsets":
+                offsets = frequency
+            for device in psd["sense_p"]:
+                if _tank_group(top_instance(device)) is None:
+                    continue
+                per_device.setdefault(device, []).append(
+                    weighted_amplitudes(np.full(frequency.size, g_p[phase]), np.full(frequency.size, g_n[phase]),
+                                        psd["sense_p"][device] ** 2, psd["sense_n"][device] ** 2,
+                                        psd["sense_d"][device] ** 2))
+        amplitudes[which] = {device: np.array(rows) for device, rows in per_device.items()}
+
+    # Fold each device's weighted noise to baseband and sum by group
+    weighted = {"oscillator": np.zeros(offsets.size), "bias": np.zeros(offsets.size)}
+    for device, rows in amplitudes["offsets"].items():
+        group = _tank_group(top_instance(device))
+        power = np.array([sideband_power(rows[:, point], phases, 0) for point in range(offsets.size)])
+        high = amplitudes["harmonics"][device]
+        power += sum(sideband_power(high[:, n - 1], phases, n) for n in range(1, SIDEBANDS + 1))
+        weighted[group] += power
+    return offsets, {group: power / (2 * np.pi * offsets) ** 2 for group, power in weighted.items()}
+
+
+def edge_times(time, wave, edge_kind, trigger):
+    """Crossing time at mid-swing of an edge node, its charging window from 10% of the swing and its slew.
+
+    edge_kind 'before' takes the last crossing at or before trigger, 'after' the first after it.
+    """
+    low, high = float(np.min(wave)), float(np.max(wave))
+    if high - low <= 0:
+        raise measure.MeasurementError("edge node does not switch")
+    middle = (low + high) / 2
+    found = []
+    for direction in ("rise", "fall"):
+        for crossing in measure.crossings(time, wave, middle, direction):
+            found.append((crossing, direction))
+    found.sort()
+    if edge_kind == "before":
+        chosen = [item for item in found if item[0] <= trigger * (1 + 1e-12)]
+        if not chosen:
+            raise measure.MeasurementError("no edge before the trigger")
+        crossing, direction = chosen[-1]
+    else:
+        chosen = [item for item in found if item[0] > trigger]
+        if not chosen:
+            raise measure.MeasurementError("no edge after the trigger")
+        crossing, direction = chosen[0]
+
+    # Find where this edge left 10% of its swing
+    start_level = low + 0.1 * (high - low) if direction == "rise" else high - 0.1 * (high - low)
+    starts = measure.crossings(time, wave, start_level, direction)
+    starts = starts[starts <= crossing]
+    if starts.size == 0:
+        raise measure.MeasurementError("edge has no start inside the record")
+
+    # Take the slope of the samples around the crossing
+    after = int(np.searchsorted(time, crossing))
+    after = min(max(after, 1), time.size - 1)
+    slew = abs(wave[after] - wave[after - 1]) / (time[after] - time[after - 1])
+    return crossing, crossing - starts[-1], float(slew)
+
+
+@dataclass(frozen=True)
+class Edge:
+    """One switching node's edge: the path it is on, its crossing instant and its charging window."""
+
+    node: str
+    kind: str
+    instant: float
+    window: float
+    slew: float
+
+
+def find_edges(data, instances, vdd):
+    """Edges of the last full reference and divider cycle that lie on the divider's or the detector's path.
+
+    Every divider node that switches counts with its last edge before the divider's output rises.
+    A detector node counts when its first edge after a reference or divider rise comes no later than
+    the pump switch edges that this rise makes, which leaves out the lock-window delay line.
+    """
+    time = data["time"]
+    margin = 2e-9
+    rises = {}
+    for name in ("ref", "div_clk"):
+        wave = data[f"v({name})"]
+        found = measure.crossings(time, wave, float(wave.max() + wave.min()) / 2, "rise")
+        found = found[found < time[-1] - margin]
+        if found.size < 2:
+            raise measure.MeasurementError(f"{name} rises {found.size} times in the kicked run, at least 2 needed")
+        rises[name] = found[-1]
+
+    # Look only at the last reference period, so each node shows its steady swing
+    inside = time > rises["div_clk"] - 1 / REFERENCE_HZ
+
+    def switching(node):
+        wave = data[f"v({node})"][inside]
+        return float(wave.max() - wave.min()) > SWITCHING_FRACTION * vdd
+
+    edges = []
+    for name, top, internal in instances:
+        if name == DETECTOR:
+            continue
+        for node in _outputs(top, internal):
+            if node in FREE_NODES or any(edge.node == node for edge in edges) or not switching(node):
+                continue
+            timing = edge_times(time[inside], data[f"v({node})"][inside], "before",
+                                rises["div_clk"] + TRIGGER_TOLERANCE_S)
+            edges.append(Edge(node, "divider", *timing))
+
+    # Detector nodes between each input rise and the pump switch edges it makes
+    _, top, internal = next(item for item in instances if item[0] == DETECTOR)
+    candidates = [node for node in _outputs(top, internal) if node not in FREE_NODES and switching(node)]
+    for trigger, outputs in ((rises["ref"], ("up", "upb")), (rises["div_clk"], ("dn", "dnb"))):
+        timed = {}
+        for node in candidates:
+            try:
+                timed[node] = edge_times(time[inside], data[f"v({node})"][inside], "after", trigger)
+            except measure.MeasurementError:
+                if node in outputs:
+                    raise
+
+                # Skip a node that does not switch again before the record ends, since it is off the path
+                continue
+        last = max(timed[node][0] for node in outputs)
+        for node, timing in timed.items():
+            if timing[0] <= last * (1 + 1e-12) and not any(edge.node == node for edge in edges):
+                edges.append(Edge(node, "pfd", *timing))
+    return edges
+
+
+def _outputs(top, internal):
+    # Take the top and internal nodes, leaving out the tank and the reference
+    return [node for node in top if node not in ("p", "n", "ref")] + internal
+
+
+def held_values(data, names, edges):
+    """Value of every held node at each edge's crossing instant."""
+    return [{name: float(np.interp(edge.instant, data["time"], data[f"v({name})"])) for name in names}
+            for edge in edges]
+
+
+def _edge_group(instance, kind):
+    # Group edge devices
+    if instance.startswith(("vhold", "hsense", "vnoise")):
+        return None
+    return "bias" if instance == "xbias" else kind
+
+
+def edge_spectra(raw_folder, names, edges):
+    """Detector-input time PSD in s^2/Hz of the divider, the detector and their bias, on the offset grid."""
+    offsets = None
+    time_psd = {}
+    jitter = {}
+    for number, edge in enumerate(edges):
+
+        # Node capacitance from its admittance with every neighbour held
+        _, ac = read_raw(Path(raw_folder) / f"edge{number:02d}_ac.raw")[0]
+        key = f"i(vhold{names.index(edge.node)})"
+        if key not in ac:
+            raise measure.MeasurementError(f"edge {edge.node}: the AC point lacks {key}")
+        capacitance = float(-np.imag(ac[key][0]) / (2 * np.pi * np.real(ac["frequency"][0])))
+
+        # White part from the top of the sweep, slow part from the excess below it
+        frequency, totals = _sweep_plot(Path(raw_folder) / f"edge{number:02d}_offsets.raw")
+        offsets = frequency
+        for group, psd in grouped_psd(totals, lambda instance: _edge_group(instance, edge.kind)).items():
+            white = float(psd[-1])
+            sigma = edge_jitter(white, edge.window, capacitance, edge.slew)
+            slow = (edge.window / (capacitance * edge.slew)) ** 2 * np.maximum(psd - white, 0.0)
+            time_psd[group] = time_psd.get(group, 0.0) + 2 * sigma ** 2 / REFERENCE_HZ + slow
+            jitter[group] = jitter.get(group, 0.0) + sigma ** 2
+    return offsets, time_psd, {group: math.sqrt(value) for group, value in jitter.items()}
+
+
+def _pump_group(instance):
+    # Group pump devices, leaving out the filter and the diodes that sink the other bias outputs
+    if instance.startswith(("vhold", "hsense", "vnoise", "xfilter", "xsink")):
+        return None
+    return "bias" if instance == "xbias" else "pump"
+
+
+def pump_spectra(raw_folder, duty):
+    """Pump output current PSD in A^2/Hz, scaled by the fraction of each cycle it conducts, and the filter's R."""
+    if not 0 < duty < 1:
+        raise measure.MeasurementError(f"pump duty {duty:g} is not between 0 and 1")
+    frequency, totals = _sweep_plot(Path(raw_folder) / "pump_offsets.raw")
+    grouped = grouped_psd(totals, _pump_group)
+
+    # Filter resistor from the admittance where C1 is a short
+    _, ac = read_raw(Path(raw_folder) / "filter_ac.raw")[0]
+    if "i(vfilter)" not in ac:
+        raise measure.MeasurementError("filter AC run lacks i(vfilter)")
+    conductance = float(np.real(-ac["i(vfilter)"][0]))
+    if conductance <= 0:
+        raise measure.MeasurementError(f"filter conductance {conductance:g} S is not positive")
+    return frequency, {group: psd * duty for group, psd in grouped.items()}, 1 / conductance
+
+
+def header_temperature(header_path):
+    """Simulation temperature in kelvin from the corner header's .temp line."""
+    match = re.search(r"^\s*\.temp\s+(\S+)", Path(header_path).read_text(), re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise measure.MeasurementError(f"{header_path} has no .temp line")
+    return measure._number(match.group(1), ".temp") + 273.15
+
+
+def _transfer():
+    # Take the loop's transfer functions from the model package at the repository root
+    import model.transfer
+    return model.transfer
+
+
+def _default_parameters():
+    # Fall back on the model's design values
+    import model
+    return model.DESIGN
+
+
+def output_spectra(frequency, parameters, oscillator, pump, resistor_volts_psd, detector_time):
+    """Output phase PSD in rad^2/Hz of each source through the loop, on the frequency grid."""
+    transfer = _transfer()
+
+    def gain(function):
+        return np.array([abs(complex(function(parameters, float(f)))) ** 2 for f in frequency])
+
+    to_oscillator = gain(transfer.from_oscillator)
+    to_pump = gain(transfer.from_pump_current)
+    to_resistor = gain(transfer.from_resistor)
+    to_divider = gain(transfer.from_divider)
+    detector = (2 * np.pi * REFERENCE_HZ) ** 2
+    spectra = {
+        "oscillator": oscillator["oscillator"] * to_oscillator,
+        "pump": pump["pump"] * to_pump,
+        "resistor": resistor_volts_psd * to_resistor,
+        "pfd": detector * detector_time["pfd"] * to_divider,
+        "divider": detector * detector_time["divider"] * to_divider,
+        "bias": (oscillator["bias"] * to_oscillator + pump.get("bias", 0.0) * to_pump
+                 + detector * detector_time.get("bias", 0.0) * to_divider),
+    }
+    return spectra
+
+
+def log_interpolate(frequency, values, grid):
+    """Log-log interpolation of a positive spectrum onto grid."""
+    floor = np.finfo(float).tiny
+    return np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(values, floor))))
+
+
+def write_spectra(path, frequency, free_running, spectra):
+    """CSV of L(f) in dBc/Hz by source at the output, and of the free-running oscillator."""
+    names = ["free_running"] + list(SOURCES)
+    columns = [frequency, dbc_from_phase_psd(free_running)]
+    columns += [dbc_from_phase_psd(np.maximum(spectra[name], 1e-300)) for name in SOURCES]
+    header = "frequency_hz," + ",".join(f"{name}_dbc" for name in names)
+    np.savetxt(path, np.column_stack(columns), delimiter=",", header=header, comments="", fmt="%.6g")
+
+
+def _cpu_seconds():
+    # Add this process and its finished ngspice runs
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
+def estimate(header, netlist, folder, vdd, code, vctrl, reset_pulse_s, figure, parameters=None):
+    """Estimate jitter and phase noise at the locked band and vctrl, print the figures and return them.
+
+    The reference is taken as noiseless, and every device noise comes from .noise, because ngspice's
+    devices are silent in a transient.
+    """
+    began = _cpu_seconds()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if parameters is None:
+        parameters = _default_parameters()
+        report("loop transfer functions take the model's design values")
+
+    # Kicked transient
+    instances = edge_instances(Path(netlist).read_text())
+    names = held_nodes(instances)
+    deck, wave = folder / "isf.sp", folder / "isf.dat"
+    kicks = write_isf_deck(deck, header, netlist, wave, code, vctrl, vdd, names)
+    report(f"running the kicked oscillator, {KICKS} kicks of {KICK_CHARGE_C * 1e15:g} fC")
+    spice.run(deck, folder, outputs=[wave.name])
+    data = measure.read_wrdata(wave)
+    isf = read_isf(data, kicks)
+    report(f"ISF rms {isf.rms:.3f}, tank {isf.amplitude:.3f} V at {1e-9 / isf.period:.4f} GHz")
+
+    # Tank noise at frozen phases
+    phases, voltages = frozen_phases(data, kicks, isf.period)
+    raw_folder = folder / "raw"
+    raw_folder.mkdir(exist_ok=True)
+    deck = folder / "tank.sp"
+    write_tank_deck(deck, header, netlist, raw_folder, code, vctrl, vdd, voltages)
+    report(f"running tank noise at {PHASES} frozen phases")
+    spice.run(deck, folder)
+    offsets, free_running = tank_spectra(raw_folder, isf, phases)
+
+    # Divider and detector edges frozen at their crossings
+    edges = find_edges(data, instances, vdd)
+    deck = folder / "edges.sp"
+    write_edge_deck(deck, header, netlist, raw_folder, vctrl, names, held_values(data, names, edges),
+                    [edge.node for edge in edges])
+    counts = {kind: sum(edge.kind == kind for edge in edges) for kind in ("divider", "pfd")}
+    report(f"running edge noise at {counts['divider']} divider and {counts['pfd']} detector edges")
+    spice.run(deck, folder)
+    edge_offsets, detector_time, edge_jitters = edge_spectra(raw_folder, names, edges)
+
+    # Pump and filter
+    deck = folder / "pump.sp"
+    write_pump_deck(deck, header, netlist, raw_folder, vctrl)
+    report("running pump and filter noise")
+    spice.run(deck, folder)
+    duty = reset_pulse_s * REFERENCE_HZ
+    pump_offsets, pump_psd, resistance = pump_spectra(raw_folder, duty)
+    temperature = header_temperature(header)
+
+    # Shape every source by the loop on one grid
+    grid = np.geomspace(BAND_HZ[0], BAND_HZ[1], 121)
+    oscillator = {group: log_interpolate(offsets, psd, grid) for group, psd in free_running.items()}
+    pump = {group: log_interpolate(pump_offsets, psd, grid) for group, psd in pump_psd.items()}
+    detector = {group: log_interpolate(edge_offsets, psd, grid) for group, psd in detector_time.items()}
+    resistor = np.full(grid.size, 4 * BOLTZMANN * temperature * resistance)
+    spectra = output_spectra(grid, parameters, oscillator, pump, resistor, detector)
+    write_spectra(folder / "phase_noise.csv", grid, oscillator["oscillator"] + oscillator["bias"], spectra)
+
+    # Integrate
+    variances = {name: integrate_jitter(grid, spectra[name]) ** 2 for name in SOURCES}
+    total = math.sqrt(sum(variances.values()))
+    at_offset = log_interpolate(offsets, free_running["oscillator"] + free_running["bias"], np.array([OFFSET_HZ]))
+    power = isf.amplitude ** 2 / (2 * COIL_Q * 2 * math.pi / isf.period * COIL_HENRY)
+    results = {
+        "jitter_rms_ps": total * 1e12,
+        "pn_1mhz_dbc": float(dbc_from_phase_psd(at_offset)[0]),
+    }
+    for name in SOURCES:
+        results[f"jitter_share_{name}_pct"] = 100 * variances[name] / total ** 2
+    results.update({
+        "isf_rms": isf.rms,
+        "tank_amplitude_v": isf.amplitude,
+        "pn_leeson_1mhz_dbc": leeson_dbc(OFFSET_HZ, 1 / isf.period, COIL_Q, power, temperature),
+        "edge_jitter_divider_fs": edge_jitters["divider"] * 1e15,
+        "edge_jitter_pfd_fs": edge_jitters["pfd"] * 1e15,
+        "pump_duty_pct": 100 * duty,
+        "filter_resistor_kohm": resistance / 1e3,
+        "noise_cpu_s": _cpu_seconds() - began,
+    })
+    report("figures below are estimates from .noise and the kicked ISF, with the reference noiseless")
+    for name, value in results.items():
+        figure(name, value)
+    return results

@@ -1,0 +1,256 @@
+"""Noise estimate measurements"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from shalor import measure, noise
+
+CASES = Path(__file__).parent / "cases"
+PERIOD = 250e-12
+
+
+def kicked_sine(steps, kick_times, drift=0.0):
+    """Rising crossings of a 4 GHz sine whose phase jumps by steps at kick_times."""
+    print(f"noise test: sine with {len(steps)} kicks, drift {drift:g}")
+    count = int((kick_times[-1] + 3e-9) / PERIOD)
+    index = np.arange(count)
+    ideal = index * PERIOD * (1 + drift * index / count)
+    shifted = ideal.copy()
+    for step, kick in zip(steps, kick_times):
+        shifted[ideal > kick] -= step / (2 * math.pi) * PERIOD
+    return shifted
+
+
+def test_phase_shifts_recover_known_steps_and_signs():
+    kicks = 2e-9 + (0.1 + np.arange(6) * (10 + 1 / 6)) * PERIOD
+    steps = np.array([0.01, -0.02, 0.005, 0.0, -0.01, 0.03])
+    rises = kicked_sine(steps, kicks)
+    phases, found, period = noise.phase_shifts(rises, kicks, settle=0.3e-9)
+    assert period == pytest.approx(PERIOD, rel=1e-6)
+    assert found == pytest.approx(steps, abs=2e-5)
+
+    # Check each kick's phase, a sixth of a cycle apart plus the steps before it
+    expected = 2 * np.pi * (0.1 + np.arange(6) / 6) + np.concatenate([[0], np.cumsum(steps[:-1])])
+    assert phases == pytest.approx(expected, abs=1e-5)
+
+
+def test_phase_shifts_follow_a_slow_drift():
+    kicks = 2e-9 + (0.1 + np.arange(4) * 10.25) * PERIOD
+    steps = np.array([0.01, 0.01, -0.01, 0.02])
+    rises = kicked_sine(steps, kicks, drift=1e-4)
+    _, found, _ = noise.phase_shifts(rises, kicks, settle=0.3e-9)
+    assert found == pytest.approx(steps, abs=1e-4)
+
+
+def test_phase_shifts_refuse_bad_input():
+    kicks = np.array([1e-9, 2e-9])
+    rises = np.arange(20) * PERIOD
+    with pytest.raises(measure.MeasurementError):
+        noise.phase_shifts(rises[:5], kicks)
+    with pytest.raises(measure.MeasurementError):
+        noise.phase_shifts(rises, kicks[::-1])
+    with pytest.raises(measure.MeasurementError):
+        noise.phase_shifts(np.where(rises > 3e-9, np.nan, rises), kicks)
+    with pytest.raises(measure.MeasurementError):
+        noise.phase_shifts(rises, np.array([1e-9, 4.9e-9]), settle=1e-9)
+
+
+def test_isf_fit_recovers_a_known_function():
+    print("noise test: ISF fit on uneven phases")
+    phases = np.sort(np.random.default_rng(3).uniform(0, 2 * np.pi, 30))
+    values = 2.0 * np.sin(phases) - 0.5 * np.cos(2 * phases) + 0.1
+    coefficients = noise.fit_isf(phases, values, harmonics=3)
+    assert coefficients[:5] == pytest.approx([0.1, 0.0, 2.0, -0.5, 0.0], abs=1e-9)
+    assert noise.evaluate_isf(coefficients, [np.pi / 2]) == pytest.approx([2.6], abs=1e-9)
+    with pytest.raises(measure.MeasurementError):
+        noise.fit_isf(phases[:6], values[:6], harmonics=3)
+
+
+def test_charge_swing_and_normalisation():
+    print("noise test: tank charge swing")
+    charge = noise.charge_swing(0.8, 4.0e9, 1.2e-9)
+    assert charge == pytest.approx(1.0555e-12, rel=1e-3)
+    assert noise.normalise_isf([1e11], charge) == pytest.approx([0.10555], rel=1e-3)
+    with pytest.raises(measure.MeasurementError):
+        noise.charge_swing(-0.8, 4.0e9)
+    with pytest.raises(measure.MeasurementError):
+        noise.normalise_isf([1.0], 0.0)
+
+
+def test_flat_phase_noise_gives_known_jitter():
+    print("noise test: flat -100 dBc/Hz over the band")
+    frequency = np.geomspace(1e4, 62.5e6, 30)
+    psd = noise.phase_psd_from_dbc(np.full(frequency.size, -100.0))
+    jitter = noise.integrate_jitter(frequency, psd)
+    expected = math.sqrt(2e-10 * (62.5e6 - 1e4)) / (2 * math.pi * 4e9)
+    assert jitter == pytest.approx(expected, rel=1e-4)
+    assert jitter * 1e12 == pytest.approx(4.448, abs=0.002)
+
+
+def test_falling_phase_noise_gives_known_jitter():
+    print("noise test: 1/f^2 phase noise")
+    frequency = np.geomspace(1e4, 62.5e6, 12)
+    psd = 1e2 / frequency ** 2
+    variance = 1e2 * (1 / 1e4 - 1 / 62.5e6)
+    expected = math.sqrt(variance) / (2 * math.pi * 4e9)
+    assert noise.integrate_jitter(frequency, psd) == pytest.approx(expected, rel=1e-3)
+
+
+def test_integrate_jitter_refuses_bad_spectra():
+    frequency = np.geomspace(1e4, 62.5e6, 10)
+    psd = np.full(10, 1e-12)
+    with pytest.raises(measure.MeasurementError):
+        noise.integrate_jitter(frequency[:-1], psd[:-1])
+    with pytest.raises(measure.MeasurementError):
+        noise.integrate_jitter(frequency[::-1], psd)
+    with pytest.raises(measure.MeasurementError):
+        noise.integrate_jitter(frequency, -psd)
+    with pytest.raises(measure.MeasurementError):
+        noise.integrate_jitter(frequency, psd[:5])
+
+
+def test_dbc_conversions_are_single_sideband():
+    print("noise test: dBc/Hz conversions")
+    assert noise.phase_psd_from_dbc([-100.0]) == pytest.approx([2e-10])
+    assert noise.dbc_from_phase_psd([2e-10]) == pytest.approx([-100.0])
+    with pytest.raises(measure.MeasurementError):
+        noise.dbc_from_phase_psd([0.0])
+
+
+def test_leeson_known_value():
+    print("noise test: Leeson at Q 11 and 1 mW")
+    value = noise.leeson_dbc(1e6, 4e9, 11, 1e-3, 300)
+    ratio = 4e9 / (2 * 11 * 1e6)
+    expected = 10 * math.log10(2 * 1.380649e-23 * 300 / 1e-3 * ratio ** 2)
+    assert value == pytest.approx(expected, abs=1e-9)
+    assert value == pytest.approx(-125.63, abs=0.01)
+    assert noise.leeson_dbc(2e6, 4e9, 11, 1e-3, 300) == pytest.approx(value - 6.02, abs=0.01)
+    with pytest.raises(measure.MeasurementError):
+        noise.leeson_dbc(1e6, 4e9, 0, 1e-3, 300)
+
+
+def test_weighted_amplitudes_follow_correlation():
+    print("noise test: correlation of the two tank currents")
+    ones = np.ones(2)
+    same = noise.weighted_amplitudes([2.0, 2.0], [3.0, -3.0], ones, ones, 0 * ones)
+    assert same == pytest.approx([5.0, -1.0])
+    opposite = noise.weighted_amplitudes([2.0, 2.0], [3.0, -3.0], ones, ones, 4 * ones)
+    assert opposite == pytest.approx([-1.0, 5.0])
+    alone = noise.weighted_amplitudes([2.0], [3.0], [4.0], [0.0], [4.0])
+    assert alone == pytest.approx([4.0])
+    with pytest.raises(measure.MeasurementError):
+        noise.weighted_amplitudes([1.0], [1.0], [-1.0], [1.0], [1.0])
+    with pytest.raises(measure.MeasurementError):
+        noise.weighted_amplitudes([1.0, 1.0], [1.0], [1.0], [1.0], [1.0])
+
+
+def test_sideband_power_of_a_cosine():
+    print("noise test: folding of the weighted noise")
+    phases = 2 * np.pi * np.arange(16) / 16
+    amplitudes = 3.0 * np.cos(phases) + 1.0
+    assert noise.sideband_power(amplitudes, phases, 0) == pytest.approx(1.0)
+    assert noise.sideband_power(amplitudes, phases, 1) == pytest.approx(4.5)
+    assert noise.sideband_power(amplitudes, phases, 2) == pytest.approx(0.0, abs=1e-20)
+    total = sum(noise.sideband_power(amplitudes, phases, n) for n in range(8))
+    assert total == pytest.approx(np.mean(amplitudes ** 2), rel=1e-9)
+
+
+def test_edge_jitter_known_value():
+    print("noise test: edge jitter from a noise current")
+    sigma = noise.edge_jitter(1e-22, 20e-12, 10e-15, 1e10)
+    assert sigma == pytest.approx(math.sqrt(1e-22 * 20e-12 / 2) / 10e-15 / 1e10)
+    assert sigma == pytest.approx(3.162e-13, rel=1e-3)
+    assert noise.edge_jitter(1e-22, 20e-12, 10e-15, 5e9) == pytest.approx(2 * sigma)
+    assert noise.edge_jitter(1e-22, 80e-12, 10e-15, 1e10) == pytest.approx(2 * sigma)
+    with pytest.raises(measure.MeasurementError):
+        noise.edge_jitter(1e-22, 0.0, 10e-15, 1e10)
+    with pytest.raises(measure.MeasurementError):
+        noise.edge_jitter(1e-22, 20e-12, 10e-15, -1e10)
+
+
+def test_detector_phase_psd_known_value():
+    print("noise test: detector phase PSD of 100 fs edges")
+    psd = noise.detector_phase_psd(np.array([1e6]), 100e-15, 0.0)
+    expected = (2 * math.pi * 125e6) ** 2 * 2 * (100e-15) ** 2 / 125e6
+    assert psd == pytest.approx([expected])
+
+
+def test_raw_totals_and_groups():
+    print("noise test: device totals from a noise rawfile")
+    (name, vectors), = noise.read_raw(CASES / "noise_spectrum.raw")
+    assert "Noise" in name
+    totals = noise.device_totals(vectors)
+    assert sorted(totals) == ["n.xpump.xmsource.nsg13_lv_pmos", "r.xbias.xrs.r1"]
+    noise.check_totals(totals, vectors["onoise_spectrum"], "case")
+    groups = noise.grouped_psd(totals, lambda instance: instance)
+    assert groups["xpump"] == pytest.approx([16e-24, 64e-24])
+    assert groups["xbias"] == pytest.approx([9e-24, 36e-24])
+
+
+def test_raw_refuses_garbled_and_missing_files():
+    with pytest.raises(measure.MeasurementError):
+        noise.read_raw(CASES / "noise_garbled.raw")
+    with pytest.raises(measure.MeasurementError):
+        noise.read_raw(CASES / "noise_absent.raw")
+    (_, vectors), = noise.read_raw(CASES / "noise_spectrum.raw")
+    totals = noise.device_totals(vectors)
+    with pytest.raises(measure.MeasurementError):
+        noise.check_totals(totals, 2 * vectors["onoise_spectrum"], "case")
+
+
+def test_edge_times_of_a_ramp():
+    print("noise test: edge crossing, charging window and slew")
+    time = np.linspace(0, 1e-9, 1001)
+    wave = np.clip((time - 0.4e-9) / 0.1e-9, 0, 1) * 1.2
+    crossing, window, slew = noise.edge_times(time, wave, "after", 0.2e-9)
+    assert crossing == pytest.approx(0.45e-9, abs=1e-14)
+    assert window == pytest.approx(0.04e-9, abs=1e-14)
+    assert slew == pytest.approx(1.2e10, rel=1e-6)
+    falling = 1.2 - wave
+    crossing, _, slew = noise.edge_times(time, falling, "before", 0.9e-9)
+    assert crossing == pytest.approx(0.45e-9, abs=1e-14)
+    assert slew == pytest.approx(1.2e10, rel=1e-6)
+    with pytest.raises(measure.MeasurementError):
+        noise.edge_times(time, wave, "before", 0.3e-9)
+    with pytest.raises(measure.MeasurementError):
+        noise.edge_times(time, np.zeros(time.size), "after", 0.2e-9)
+
+
+def test_header_temperature(tmp_path):
+    print("noise test: corner temperature")
+    header = tmp_path / "header.spice"
+    header.write_text("* slow\n.temp 125\n.param vdd=1.14\n")
+    assert noise.header_temperature(header) == pytest.approx(398.15)
+    header.write_text("* slow\n.param vdd=1.14\n")
+    with pytest.raises(measure.MeasurementError):
+        noise.header_temperature(header)
+
+
+def test_largest_gap_wraps_the_cycle():
+    print("noise test: phase coverage of the kicks")
+    assert noise.largest_gap([0.5, 1.0, 6.0]) == pytest.approx(5.0)
+    assert noise.largest_gap([0.1, 3.0, 6.2]) == pytest.approx(6.2 - 3.0)
+    assert noise.largest_gap(2 * np.pi * np.arange(8) / 8 + 7 * np.pi) == pytest.approx(np.pi / 4)
+    with pytest.raises(measure.MeasurementError):
+        noise.largest_gap([])
+
+
+def test_subcircuit_nodes_split_ports_and_internals():
+    print("noise test: internal nodes of a subcircuit")
+    text = """* two stages
+.subckt sg13g2_inv_1 Y A VDD VSS
+.ends sg13g2_inv_1
+.subckt chain in out vdd vss
+xa middle in vdd vss sg13g2_inv_1 $ first
+XB out middle vdd vss sg13_lv_nmos w=1u l=0.13u
++ ng=1
+R1 out tap 1k
+.ends chain
+"""
+    ports, internal, gates = noise.subcircuit_nodes(text)["chain"]
+    assert ports == ["in", "out", "vdd", "vss"]
+    assert internal == ["middle", "tap"]
+    assert gates == ["middle"]
