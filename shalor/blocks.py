@@ -84,6 +84,9 @@ def main():
     for name, current in results.bias_currents.items():
         figure(f"bias_{name}_ua", current * 1e6)
     figure("vmid_v", results.vmid)
+
+    # Jitter and phase-noise estimate
+    noise.estimate(header, netlist, folder / "noise", vdd, code, vctrl, results.reset_pulse, figure)
     return 0
 
 
