@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from shalor import drift, oscillator, pump, spice, tuning
+from shalor import drift, noise, oscillator, pump, spice, tuning
 
 
 def report(text):
