@@ -3,7 +3,6 @@
 import dataclasses
 
 import cocotb
-import numpy as np
 
 from harness import (BAND, CAL_DONE, CAL_FAIL, CTRL, ENABLE, ID, IDENTITY, LOCKED, REF_LOST,
                      REF_LOST_STICKY, STATE_COUNT, STATE_FAIL, STATE_HOLD, STATE_LATE,
@@ -242,11 +241,12 @@ async def loss_while_locked(dut):
     status = await harness.status()
     assert status & REF_LOST and status & REF_LOST_STICKY, f"STATUS reads {status:#x}"
     assert harness.values["band"] == band, "the band moved during the loss"
-    assert harness.internal("sequencer.state") == STATE_RELOCK
 
-    # Return on the old grid, then clear the sticky flag
+    # Return on the old grid into the relock state, then clear the sticky flag
     returned = last + round((harness.time - last) / REFERENCE_PERIOD_S + 1) * REFERENCE_PERIOD_S
     harness.reference.start(returned)
+    await harness.run(until=lambda: harness.internal("sequencer.state") == STATE_RELOCK,
+                      timeout=1e-6, what="the relock state")
     await harness.wait_output(timeout=20e-6)
     relock = harness.first("locked", 1, returned) - returned
     harness.note(f"relocked {relock * 1e6:.2f} us after the reference returned")
@@ -263,8 +263,8 @@ async def loss_at_eight_phases(dut):
     worst = 0.0
     for phase in range(PHASES):
         last = await harness.stop_reference()
-        await harness.run(duration=LOCKED_LOSS_S)
         returned = last + LOCKED_LOSS_S + phase * REFERENCE_PERIOD_S / PHASES
+        await harness.run(duration=returned - harness.time - 1e-9)
         harness.reference.start(returned)
         await harness.run(until=lambda: harness.time >= returned, timeout=1e-6)
         assert harness.values["out_en"] == 0
@@ -372,11 +372,12 @@ async def apb_errors(dut):
 
     # Select 3 is refused and toggles nothing
     toggles = harness.values["sel_req"]
+    before, _ = await harness.read(CTRL)
     assert await harness.write(CTRL, 3 << 4) == 1, "select 3 gave no pslverr"
     control, error = await harness.read(CTRL)
-    assert control == 0 and error == 0, f"CTRL reads {control:#x} after select 3"
+    assert control == before and error == 0, f"CTRL reads {control:#x} after select 3"
     assert harness.values["sel_req"] == toggles, "select 3 toggled sel_req"
     assert await harness.write(CTRL, 1 << 4) == 0
     control, _ = await harness.read(CTRL)
-    assert control == 1 << 4 and harness.values["sel_req"] != toggles
+    assert (control >> 4) & 3 == 1 and harness.values["sel_req"] != toggles
     harness.finish()

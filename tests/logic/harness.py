@@ -66,6 +66,8 @@ class Reference:
         self.next_rise = None
 
     def start(self, at, hz=None):
+        if self.next_fall is not None and at <= self.next_fall:
+            raise ValueError(f"the reference cannot return at {at:.9g} s, before its last fall")
         if hz is not None:
             self.period = 1.0 / hz
         self.next_rise = at

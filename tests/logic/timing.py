@@ -31,8 +31,8 @@ async def lock_and_relock(dut):
     # Losses whose stop and return move over one reference period
     for phase in range(PHASES):
         last = await harness.stop_reference()
-        await harness.run(duration=LOSS_S)
         returned = last + LOSS_S + phase * REFERENCE_PERIOD_S / PHASES
+        await harness.run(duration=returned - harness.time - 1e-9)
         harness.reference.start(returned)
         events.append(("return", returned))
         await harness.run(until=lambda: harness.time > returned and harness.values["locked"] == 1,
