@@ -18,7 +18,7 @@ Xvaractor_p tune p tune vss sg13_lv_nmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=
 Xvaractor_n tune n tune vss sg13_lv_nmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=80 rfmode=1 $ same as xvaractor_p
 
 * Fixed tank capacitance
-Xtank p n cap_cmim w=19.3u l=19.3u $ about 560 fF, puts code 0 near 4.5 GHz at vctrl 0.6 V
+Xtank p n cap_cmim w=18u l=18u $ about 490 fF, puts code 0 near 4.43 GHz at vctrl 0.6 V
 
 * Bank bit 0
 * An off bit's plates are pulled to vdd through the resistors, so the switch stays off on the negative swing.
@@ -86,18 +86,18 @@ Xbias_n5 plate_n5 off5 vss rppd w=0.5u l=20u b=0 $ same as xbias_p5
 * Tail mirror
 Xdiode ibias ibias vss vss sg13_lv_nmos w=20u l=0.5u ng=10 ad=3.8p as=4.4p pd=23.8u ps=28.4u $ 10 fingers share the 50 uA, long for matching and low flicker
 Xtail_fixed tail ibias vss vss sg13_lv_nmos w=1260u l=0.5u ng=630 ad=239.4p as=240p pd=1499u ps=1504u $ 630 fingers, 63 times the diode, sets the current at code 0
-Xtail0 leg0 ibias vss vss sg13_lv_nmos w=10u l=0.5u ng=5 ad=2.2p as=2.2p pd=14.2u ps=14.2u $ 5 fingers, half the diode, a step that holds the amplitude flat over the bank
-Xenable0 tail b0 leg0 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ wide, so it drops only a few mV
-Xtail1 leg1 ibias vss vss sg13_lv_nmos w=20u l=0.5u ng=10 ad=3.8p as=4.4p pd=23.8u ps=28.4u $ 10 fingers, 2 steps
-Xenable1 tail b1 leg1 vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ 2 units
-Xtail2 leg2 ibias vss vss sg13_lv_nmos w=40u l=0.5u ng=20 ad=7.6p as=8.2p pd=47.6u ps=52.2u $ 20 fingers, 4 steps
-Xenable2 tail b2 leg2 vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ 4 units
-Xtail3 leg3 ibias vss vss sg13_lv_nmos w=80u l=0.5u ng=40 ad=15.2p as=15.8p pd=95.2u ps=99.8u $ 40 fingers, 8 steps
-Xenable3 tail b3 leg3 vss sg13_lv_nmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u $ 8 units
-Xtail4 leg4 ibias vss vss sg13_lv_nmos w=160u l=0.5u ng=80 ad=30.4p as=31p pd=190.4u ps=195u $ 80 fingers, 16 steps
-Xenable4 tail b4 leg4 vss sg13_lv_nmos w=64u l=0.13u ng=16 ad=12.16p as=13.36p pd=70.08u ps=78.68u $ 16 units
-Xtail5 leg5 ibias vss vss sg13_lv_nmos w=320u l=0.5u ng=160 ad=60.8p as=61.4p pd=380.8u ps=385.4u $ 160 fingers, 32 steps
-Xenable5 tail b5 leg5 vss sg13_lv_nmos w=128u l=0.13u ng=32 ad=24.32p as=25.52p pd=140.2u ps=148.8u $ 32 units
+Xtail0 leg0 ibias vss vss sg13_lv_nmos w=14u l=0.5u ng=7 ad=2.96p as=2.96p pd=18.96u ps=18.96u $ 7 fingers, 0.7 of the diode, a step that holds the amplitude flat over the bank
+Xenable0 tail b0 leg0 vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ wide, so it drops only a few mV
+Xtail1 leg1 ibias vss vss sg13_lv_nmos w=28u l=0.5u ng=14 ad=5.32p as=5.92p pd=33.32u ps=37.92u $ 14 fingers, 2 steps
+Xenable1 tail b1 leg1 vss sg13_lv_nmos w=12u l=0.13u ng=3 ad=2.88p as=2.88p pd=17.44u ps=17.44u $ 1.5 times xenable0
+Xtail2 leg2 ibias vss vss sg13_lv_nmos w=56u l=0.5u ng=28 ad=10.64p as=11.24p pd=66.64u ps=71.24u $ 28 fingers, 4 steps
+Xenable2 tail b2 leg2 vss sg13_lv_nmos w=24u l=0.13u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u $ 3 times xenable0
+Xtail3 leg3 ibias vss vss sg13_lv_nmos w=112u l=0.5u ng=56 ad=21.28p as=21.88p pd=133.3u ps=137.9u $ 56 fingers, 8 steps
+Xenable3 tail b3 leg3 vss sg13_lv_nmos w=48u l=0.13u ng=12 ad=9.12p as=10.32p pd=52.56u ps=61.16u $ 6 times xenable0
+Xtail4 leg4 ibias vss vss sg13_lv_nmos w=224u l=0.5u ng=112 ad=42.56p as=43.16p pd=266.6u ps=271.2u $ 112 fingers, 16 steps
+Xenable4 tail b4 leg4 vss sg13_lv_nmos w=92u l=0.13u ng=23 ad=18.08p as=18.08p pd=105u ps=105u $ 11.5 times xenable0
+Xtail5 leg5 ibias vss vss sg13_lv_nmos w=448u l=0.5u ng=224 ad=85.12p as=85.72p pd=533.1u ps=537.7u $ 224 fingers, 32 steps
+Xenable5 tail b5 leg5 vss sg13_lv_nmos w=180u l=0.13u ng=45 ad=34.8p as=34.8p pd=201.4u ps=201.4u $ 22.5 times xenable0
 
 * Wire loads
 Xwire_p p vss cparasitic c=10f
