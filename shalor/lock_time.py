@@ -8,7 +8,7 @@ from shalor import logic
 EVENTS = ("enable", "lock", "return")
 
 
-class LockTimeError(RuntimeError):
+class LockTimeError(logic.LogicError):
     """The trace gave no lock or relock time."""
 
 
@@ -58,7 +58,7 @@ def lock_and_relock(parameters, folder):
 
     Returns a dict with lock_time_us and relock_time_us.
     """
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     source = folder / "parameters.pickle"
     trace = folder / "lock_trace.txt"

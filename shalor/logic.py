@@ -83,6 +83,7 @@ def run_cocotb(folder, module, testcase=None, extra_env=None):
     from cocotb_tools.runner import get_runner
 
     reach_cases()
+    folder = Path(folder).resolve()
     results = folder / f"{module}.results.xml"
     if results.exists():
         results.unlink()

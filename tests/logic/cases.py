@@ -27,7 +27,7 @@ async def cold_start(dut, name, parameters=DESIGN, select=0, **options):
     harness = Harness(dut, parameters, name, **options)
     await harness.reset()
     await harness.enable(select)
-    enabled = harness.time
+    enabled = harness.written
     await harness.wait_output(timeout=60e-6)
     locked = harness.first("locked", 1, enabled)
     harness.note(f"locked {(locked - enabled) * 1e6:.2f} us after enable, band "
@@ -127,17 +127,17 @@ async def select_writes_while_disabled(dut):
 @cocotb.test()
 async def disable_and_reenable(dut):
     harness, _, _ = await cold_start(dut, "disable_and_reenable")
-    written = harness.time
     assert await harness.write(CTRL, 0) == 0
+    written = harness.written
     await harness.run(duration=1e-6)
     out_off = harness.first("out_en", 0, written)
     bias_off = harness.first("bias_en", 0, written)
     assert out_off is not None and bias_off is not None, "out_en or bias_en did not fall"
     cycles = (bias_off - out_off) / 10e-9
-    harness.note(f"out_en fell {(out_off - written) * 1e9:.1f} ns after the write began, "
+    harness.note(f"out_en fell {(out_off - written) * 1e9:.1f} ns after the writing edge, "
                  f"bias_en {cycles:.2f} pclk cycles later")
     assert abs(cycles - 8) < 0.01, f"bias_en fell {cycles:.2f} pclk cycles after out_en"
-    assert out_off - written <= 30e-9, "out_en did not fall with the write"
+    assert out_off == written, "out_en did not fall on the writing edge"
     assert harness.loop.frequency == 0.0, "the oscillator still runs"
 
     # Enable again

@@ -101,6 +101,7 @@ class Harness:
         # APB
         self.pending = []
         self.transfer = None
+        self.written = None
         self.apb_phase = "idle"
 
         # Observed outputs and the bench's own lock tracker
@@ -254,6 +255,8 @@ class Harness:
         self.next_pclk += PCLK_PERIOD_S / 2
         self.dut.pclk.value = self.pclk_level
         if self.pclk_level:
+            if self.apb_phase == "access":
+                self.transfer["edge"] = self.time
             return True
         self.apb_falling_edge()
         return False
@@ -333,6 +336,7 @@ class Harness:
 
     async def write(self, address, data):
         transfer = await self.apb(address, data, write=True)
+        self.written = transfer["edge"]
         return transfer["pslverr"]
 
     async def read(self, address):

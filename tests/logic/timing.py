@@ -22,7 +22,7 @@ async def lock_and_relock(dut):
 
     # Cold start
     await harness.enable()
-    events.append(("enable", harness.time))
+    events.append(("enable", harness.written))
     await harness.run(until=lambda: harness.values["locked"] == 1, timeout=100e-6,
                       what="first lock")
     events.append(("lock", harness.first("locked", 1)))
