@@ -4,9 +4,9 @@ import dataclasses
 
 import cocotb
 
-from harness import (BAND, CAL_DONE, CAL_FAIL, CTRL, ENABLE, ID, IDENTITY, LOCKED, REF_LOST,
-                     REF_LOST_STICKY, STATE_COUNT, STATE_FAIL, STATE_HOLD, STATE_LATE,
-                     STATE_OFF, STATE_RELOCK, STATE_WAIT, STATUS, Harness)
+from harness import (BAND, CAL_DONE, CAL_FAIL, CTRL, ENABLE, ID, IDENTITY, LOCK_LOST_STICKY,
+                     LOCKED, REF_LOST, REF_LOST_STICKY, STATE_COUNT, STATE_FAIL, STATE_HOLD,
+                     STATE_LATE, STATE_OFF, STATE_RELOCK, STATE_WAIT, STATUS, Harness)
 from model import DESIGN
 
 REFERENCE_PERIOD_S = 8e-9
@@ -320,8 +320,10 @@ async def late_loss_after_warm_up(dut):
     await harness.wait_output(timeout=80e-6)
     await locked_and_enabled(harness)
     found = harness.values["band"]
-    harness.note(f"band {band} before the drift, {found} after")
+    status = await harness.status()
+    harness.note(f"band {band} before the drift, {found} after, STATUS {status:#x}")
     assert found < band, "the recalibration kept the old band"
+    assert status & LOCK_LOST_STICKY, "the sticky loss of lock is not set"
     assert harness.internal("sequencer.attempt") == 0
     harness.finish()
 

@@ -2,7 +2,6 @@
 
 import math
 
-import cocotb
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import ReadOnly, Timer
 
@@ -15,7 +14,6 @@ BAND = 0x08
 ID = 0x0C
 IDENTITY = 0x5348_4C01
 ENABLE = 1 << 0
-RESTART = 1 << 8
 LOCKED = 1 << 0
 CAL_DONE = 1 << 1
 CAL_FAIL = 1 << 2
@@ -28,7 +26,6 @@ STATE_OFF = 0
 STATE_WAIT = 1
 STATE_COUNT = 4
 STATE_HOLD = 5
-STATE_LOCKED = 8
 STATE_LATE = 9
 STATE_RELOCK = 10
 STATE_FAIL = 11
@@ -57,9 +54,9 @@ def ps(seconds):
 class Reference:
     """Reference clock as a schedule of rising edges, with stops and returns."""
 
-    def __init__(self, hz, first=None):
-        self.period = 1.0 / hz if hz else None
-        self.next_rise = first
+    def __init__(self, hz):
+        self.period = 1.0 / hz
+        self.next_rise = None
         self.next_fall = None
 
     def stop(self):
