@@ -23,14 +23,14 @@ COIL_HENRY = 1.2e-9
 COIL_Q = 11.0
 
 # Kicks into the tank
-KICKS = 20
+KICKS = 24
 KICK_CHARGE_C = 20e-15
 KICK_WIDTH_S = 10e-12
 KICK_SPACING_PERIODS = 8
 KICK_SETTLE_S = 1.0e-9
 STARTUP_S = 8e-9
-ISF_HARMONICS = 4
-ISF_LARGEST_GAP = 2 * math.pi / 6
+ISF_HARMONICS = 3
+ISF_LARGEST_GAP = 2 * math.pi / 5
 GOLDEN = (math.sqrt(5) - 1) / 2
 
 # Frozen phases of the tank and the sidebands that fold to baseband
@@ -218,7 +218,8 @@ def weighted_amplitudes(sensitivity_p, sensitivity_n, psd_p, psd_n, psd_differen
 
     psd_p and psd_n are the device's short-circuit noise current PSDs into the two tank nodes and
     psd_difference that of their difference, which gives their correlation. The device's current into
-    the p node is taken to keep one direction over the cycle, so the sign follows the ISF.
+    the node that carries more of it is taken to keep one direction over the cycle, so the sign
+    follows that node's ISF.
     """
     arrays = [measure._vector(np.atleast_1d(value), name) for value, name in (
         (sensitivity_p, "p sensitivity"), (sensitivity_n, "n sensitivity"), (psd_p, "p PSD"),
@@ -235,7 +236,9 @@ def weighted_amplitudes(sensitivity_p, sensitivity_n, psd_p, psd_n, psd_differen
     with np.errstate(invalid="ignore", divide="ignore"):
         rho = np.where(product > 0, (s_p + s_n - s_d) / (2 * product), 0.0)
     rho = np.clip(rho, -1.0, 1.0)
-    return g_p * sigma_p + g_n * rho * sigma_n
+
+    # Take the sign from the node that carries more of the device's current
+    return np.where(sigma_p >= sigma_n, g_p * sigma_p + g_n * rho * sigma_n, g_n * sigma_n + g_p * rho * sigma_p)
 
 
 def sideband_power(amplitudes, phases, harmonic):
@@ -542,12 +545,14 @@ def write_isf_deck(deck_path, header_path, netlist_path, wave_path, code, vctrl,
     lines += [f"Vclock clock 0 pulse(0 {vdd:.6g} 2n 30p 30p 3.97n 8n)"]
     lines += ["Xref_buffer ref clock vdd 0 sg13g2_buf_4", ""]
 
-    # Kick the p node with short triangles of equal charge
+    # Kick p alone and then both nodes, in turn, with short triangles of equal charge on each node
     peak = 2 * KICK_CHARGE_C / KICK_WIDTH_S
-    pairs = ["0 0"]
-    for kick in times:
-        pairs += [f"{kick:.6e} 0", f"{kick + KICK_WIDTH_S / 2:.6e} {peak:.6g}", f"{kick + KICK_WIDTH_S:.6e} 0"]
-    lines += ["Ikick 0 p PWL(\n+ " + "\n+ ".join(pairs) + ")", ""]
+    for node, chosen in (("p", times), ("n", times[1::2])):
+        pairs = ["0 0"]
+        for kick in chosen:
+            pairs += [f"{kick:.6e} 0", f"{kick + KICK_WIDTH_S / 2:.6e} {peak:.6g}", f"{kick + KICK_WIDTH_S:.6e} 0"]
+        lines += [f"Ikick_{node} 0 {node} PWL(\n+ " + "\n+ ".join(pairs) + ")"]
+    lines += [""]
 
     # Start the tank near its full swing, which saves most of the start-up time
     lines += [".ic v(p)={vdd + 0.3} v(n)={vdd - 0.3}"]
@@ -678,42 +683,50 @@ def write_pump_deck(deck_path, header_path, netlist_path, raw_folder, vctrl, pdk
 
 @dataclass
 class Isf:
-    """Measured phase sensitivity of the locked tank to charge into its p node."""
+    """Measured phase sensitivity of the locked tank to charge into its p node, and into both nodes at once."""
 
     phases: np.ndarray
     shifts: np.ndarray
-    coefficients: np.ndarray
+    coefficients_p: np.ndarray
+    coefficients_both: np.ndarray
     period: float
     amplitude: float
     charge_max: float
 
-    def sensitivity(self, phases):
+    def sensitivity_p(self, phases):
         """Phase step per coulomb into p at the given phases, in rad/C."""
-        return evaluate_isf(self.coefficients, phases)
+        return evaluate_isf(self.coefficients_p, phases)
+
+    def sensitivity_n(self, phases):
+        """Phase step per coulomb into n, the common-mode step less the p step."""
+        return evaluate_isf(self.coefficients_both, phases) - self.sensitivity_p(phases)
 
     @property
     def rms(self):
-        """RMS of the normalised ISF over a cycle."""
+        """RMS of the normalised ISF of the p node over a cycle."""
         grid = np.linspace(0, 2 * np.pi, 256, endpoint=False)
-        return float(np.sqrt(np.mean(normalise_isf(self.sensitivity(grid), self.charge_max) ** 2)))
+        return float(np.sqrt(np.mean(normalise_isf(self.sensitivity_p(grid), self.charge_max) ** 2)))
 
 
 def read_isf(data, kicks):
-    """ISF from the kicked transient's columns."""
+    """ISF from the kicked transient's columns, the even kicks into p and the odd ones into both nodes."""
     time, vdiff = data["time"], data["v(p)"] - data["v(n)"]
     rises = measure.crossings(time, vdiff, 0.0, "rise")
     rises = rises[(rises > kicks[0] - 6 / OUTPUT_HZ)]
     phases, shifts, period = phase_shifts(rises, kicks)
-    gap = largest_gap(phases)
-    if gap > ISF_LARGEST_GAP:
-        raise measure.MeasurementError(f"the kicks leave a gap of {gap:.2f} rad in the cycle")
-    sensitivity = shifts / KICK_CHARGE_C
-    coefficients = fit_isf(phases, sensitivity)
+
+    # Fit each kind of kick on its own
+    coefficients = []
+    for start in (0, 1):
+        gap = largest_gap(phases[start::2])
+        if gap > ISF_LARGEST_GAP:
+            raise measure.MeasurementError(f"the kicks leave a gap of {gap:.2f} rad in the cycle")
+        coefficients.append(fit_isf(phases[start::2], shifts[start::2] / KICK_CHARGE_C))
 
     # Tank amplitude and charge swing from the steady cycles before the first kick
     amplitude = measure.amplitude(time, vdiff, kicks[0] - 6 * period, kicks[0] - period)
     charge_max = charge_swing(amplitude, 1 / period)
-    return Isf(phases, shifts, coefficients, period, amplitude, charge_max)
+    return Isf(phases, shifts, coefficients[0], coefficients[1], period, amplitude, charge_max)
 
 
 def frozen_phases(data, kicks, period, count=PHASES):
@@ -760,8 +773,8 @@ def check_totals(totals, spectrum, path):
 
 def tank_spectra(raw_folder, isf, phases, count=PHASES):
     """Free-running phase PSD in rad^2/Hz of the oscillator and its bias, on the offset grid."""
-    g_p = isf.sensitivity(phases)
-    g_n = isf.sensitivity(phases + np.pi)
+    g_p = isf.sensitivity_p(phases)
+    g_n = isf.sensitivity_n(phases)
 
     # Read every phase and output
     offsets = None
@@ -1053,7 +1066,7 @@ def estimate(header, netlist, folder, vdd, code, vctrl, reset_pulse_s, figure, p
     names = held_nodes(instances)
     deck, wave = folder / "isf.sp", folder / "isf.dat"
     kicks = write_isf_deck(deck, header, netlist, wave, code, vctrl, vdd, names)
-    report(f"running the kicked oscillator, {KICKS} kicks of {KICK_CHARGE_C * 1e15:g} fC")
+    report(f"running the kicked oscillator, {KICKS} kicks of {KICK_CHARGE_C * 1e15:g} fC into p and into both nodes")
     spice.run(deck, folder, outputs=[wave.name])
     data = measure.read_wrdata(wave)
     isf = read_isf(data, kicks)

@@ -141,6 +141,8 @@ def test_weighted_amplitudes_follow_correlation():
     assert opposite == pytest.approx([-1.0, 5.0])
     alone = noise.weighted_amplitudes([2.0], [3.0], [4.0], [0.0], [4.0])
     assert alone == pytest.approx([4.0])
+    other = noise.weighted_amplitudes([2.0], [-3.0], [0.0], [4.0], [4.0])
+    assert other == pytest.approx([-6.0])
     with pytest.raises(measure.MeasurementError):
         noise.weighted_amplitudes([1.0], [1.0], [-1.0], [1.0], [1.0])
     with pytest.raises(measure.MeasurementError):
@@ -254,3 +256,47 @@ R1 out tap 1k
     assert ports == ["in", "out", "vdd", "vss"]
     assert internal == ["middle", "tap"]
     assert gates == ["middle"]
+
+
+def test_read_isf_separates_the_two_kinds_of_kick():
+    print("noise test: ISF of p and of both nodes from a synthetic kicked tank")
+    frequency = 4.0e9
+    kicks, _ = noise.kick_times(1 / frequency)
+    charge = noise.KICK_CHARGE_C
+    time = np.arange(0, kicks[-1] + 3e-9, 1e-12)
+
+    # Step the phase at each kick by the sensitivity of its kind at the phase it lands on
+    def sensitivity_p(phase):
+        return 5e11 * np.sin(phase)
+
+    def sensitivity_both(phase):
+        return 1e11 * np.cos(2 * phase) + 2e10
+
+    offset = np.zeros(time.size)
+    total = 0.0
+    for number, kick in enumerate(kicks):
+        phase = (2 * np.pi * frequency * kick + total) % (2 * np.pi)
+        step = (sensitivity_p if number % 2 == 0 else sensitivity_both)(phase) * charge
+        total += step
+        offset[time > kick] += step
+    vdiff = 0.4 * np.sin(2 * np.pi * frequency * time + offset)
+    data = {"time": time, "v(p)": 1.2 + vdiff / 2, "v(n)": 1.2 - vdiff / 2}
+
+    isf = noise.read_isf(data, kicks)
+    grid = np.linspace(0, 2 * np.pi, 9)
+    assert isf.period == pytest.approx(1 / frequency, rel=1e-4)
+    assert isf.amplitude == pytest.approx(0.4, rel=1e-3)
+    assert isf.sensitivity_p(grid) == pytest.approx(sensitivity_p(grid), abs=1e10)
+    assert isf.sensitivity_n(grid) == pytest.approx(sensitivity_both(grid) - sensitivity_p(grid), abs=1e10)
+    assert isf.rms == pytest.approx(5e11 * isf.charge_max / math.sqrt(2), rel=0.03)
+
+
+def test_read_isf_refuses_kicks_on_one_phase():
+    print("noise test: kicks that leave most of the cycle unmeasured")
+    frequency = 4.0e9
+    kicks = noise.STARTUP_S + (0.3 + 8 * np.arange(noise.KICKS)) / frequency
+    time = np.arange(0, kicks[-1] + 3e-9, 1e-12)
+    vdiff = 0.4 * np.sin(2 * np.pi * frequency * time)
+    data = {"time": time, "v(p)": 1.2 + vdiff / 2, "v(n)": 1.2 - vdiff / 2}
+    with pytest.raises(measure.MeasurementError):
+        noise.read_isf(data, kicks)
