@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from shalor import drift, noise, oscillator, pump, spice, tuning
+from shalor import detector, drift, noise, oscillator, pump, spice, tuning
 
 
 def report(text):
@@ -84,6 +84,9 @@ def main():
     for name, current in results.bias_currents.items():
         figure(f"bias_{name}_ua", current * 1e6)
     figure("vmid_v", results.vmid)
+
+    # Lock window, static offset and reference spur
+    detector.report_figures(header, netlist, folder / "detector", vdd, vctrl, sweep, code, results, figure)
 
     # Jitter and phase-noise estimate
     noise.estimate(header, netlist, folder / "noise", vdd, code, vctrl, results.reset_pulse, figure)

@@ -114,7 +114,7 @@ Vsupply vdd 0 {{vdd}}
 Vbench vdd_bench 0 {{vdd}}
 
 Xana ref_clk b0 b1 b2 b3 b4 b5 bias_en precharge pump_en out_en sel0 sel1 sel_req rst_n
-+ div_clk clk_out vctrl vdd 0 shalor_analog
++ div_clk up_wide dn_wide clk_out vctrl vdd 0 shalor_analog
 Cpin clk_out 0 {PIN_LOAD}
 
 {reference_source(reference_edges, stop)}

@@ -22,6 +22,10 @@ CLOCK_MEASURED = 3
 EDGE_S = 30e-12
 MAX_STEP_S = 5e-12
 
+# Wire loads, as the analog top places them
+SWITCH_LOAD = "5f"
+FLAG_LOAD = "10f"
+
 OSDI_FILES = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 STDCELL_SPICE = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 BIAS_OUTPUTS = ("vco", "div", "cp")
@@ -58,7 +62,9 @@ def write_deck(deck_path, header_path, netlist_path, sweep_path, pulse_path, pdk
     lines += [f"Vclock clock 0 pulse(0 {{vdd}} {CLOCK_FIRST_S:.6g} {edge} {edge} "
               f"{CLOCK_PERIOD_S / 2 - EDGE_S:.6g} {CLOCK_PERIOD_S:.6g})"]
     lines += ["Xref_buffer ref clock vdd 0 sg13g2_buf_4", "Xdiv_buffer div clock vdd 0 sg13g2_buf_4"]
-    lines += ["Xpfd ref div up upb dn dnb vdd 0 pfd"]
+    lines += ["Xpfd ref div up upb dn dnb up_wide dn_wide vdd 0 pfd"]
+    lines += [f"Xwire_{name} {name} 0 cparasitic c={SWITCH_LOAD}" for name in ("up", "upb", "dn", "dnb")]
+    lines += [f"Xwire_{name} {name} 0 cparasitic c={FLAG_LOAD}" for name in ("up_wide", "dn_wide")]
     lines += ["Xpfd_pump up upb dn dnb enable pfd_out ibias_vco vdd 0 charge_pump"]
     lines += [f"Vpfd_out pfd_out 0 {VCTRL_LOCKED}", ""]
 

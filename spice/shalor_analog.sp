@@ -1,7 +1,7 @@
 * Shalor analog top
 
 .subckt shalor_analog ref_clk b0 b1 b2 b3 b4 b5 bias_en precharge pump_en out_en
-+ sel0 sel1 sel_req rst_n div_clk clk_out vctrl vdd vss
++ sel0 sel1 sel_req rst_n div_clk up_wide dn_wide clk_out vctrl vdd vss
 
 * Bias and mid-rail
 Xbias bias_en ibias_vco ibias_div ibias_cp vmid vdd vss bias_gen
@@ -22,7 +22,7 @@ Xstage3 q2 q3 q3b vdd vss tspc_div2
 Xstage4 q3 div_clk div_clkb vdd vss tspc_div2
 
 * Detector, pump and filter
-Xpfd ref_clk div_clk up upb dn dnb vdd vss pfd
+Xpfd ref_clk div_clk up upb dn dnb up_wide dn_wide vdd vss pfd
 Xpump up upb dn dnb pump_en vctrl ibias_cp vdd vss charge_pump
 Xfilter vctrl precharge vmid vdd vss loop_filter
 
@@ -38,5 +38,9 @@ Xwire_c1 c1 vss cparasitic c=15f
 Xwire_div div_clk vss cparasitic c=10f
 Xwire_vctrl vctrl vss cparasitic c=15f
 Xwire_up up vss cparasitic c=5f
+Xwire_upb upb vss cparasitic c=5f
 Xwire_dn dn vss cparasitic c=5f
+Xwire_dnb dnb vss cparasitic c=5f
+Xwire_up_wide up_wide vss cparasitic c=10f
+Xwire_dn_wide dn_wide vss cparasitic c=10f
 .ends shalor_analog

@@ -1,0 +1,286 @@
+"""Detector window, static offset and spur measurements on synthetic records"""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from shalor import detector, measure
+from shalor.measure import MeasurementError
+
+CASES = Path(__file__).resolve().parent / "cases"
+F_REF = 125e6
+PERIOD = 1 / F_REF
+VDD = 1.2
+EDGE = 40e-12
+CURRENT = 100e-6
+
+
+def sine_record(amplitude, frequency=F_REF, drift=0.0, periods=4):
+    # Ripple on 0.6 V with uneven steps, denser near the start of each period
+    base = np.linspace(0, 1, 400, endpoint=False) ** 2
+    t = np.concatenate([(k + base) * PERIOD for k in range(periods)] + [[periods * PERIOD]])
+    v = 0.6 + drift * t + amplitude * np.sin(2 * np.pi * frequency * t + 0.3)
+    return t, v
+
+
+# Harmonic amplitude
+
+def test_harmonic_amplitude_of_a_known_sine():
+    print("harmonic amplitude: 1 mV at 125 MHz with a drift")
+    t, v = sine_record(1e-3, drift=2e3)
+    assert detector.harmonic_amplitude(t, v, F_REF, 0, 4 * PERIOD) == pytest.approx(1e-3, rel=0.01)
+
+
+def test_harmonic_amplitude_scales_by_two():
+    print("harmonic amplitude: twice the ripple reads twice")
+    t, v = sine_record(2e-3)
+    assert detector.harmonic_amplitude(t, v, F_REF, 0, 4 * PERIOD) == pytest.approx(2e-3, rel=0.01)
+
+
+def test_harmonic_amplitude_ignores_the_second_harmonic():
+    print("harmonic amplitude: a 250 MHz ripple has no 125 MHz part")
+    t, v = sine_record(1e-3, frequency=2 * F_REF)
+    assert detector.harmonic_amplitude(t, v, F_REF, 0, 4 * PERIOD) < 5e-5
+
+
+@pytest.mark.parametrize("start, stop", [(0, PERIOD / 2), (-PERIOD, PERIOD), (PERIOD, 0)])
+def test_harmonic_amplitude_rejects_a_bad_window(start, stop):
+    print(f"harmonic amplitude: window {start} to {stop} fails")
+    t, v = sine_record(1e-3)
+    with pytest.raises(MeasurementError):
+        detector.harmonic_amplitude(t, v, F_REF, start, stop)
+
+
+def test_harmonic_amplitude_rejects_missing_samples():
+    print("harmonic amplitude: NaN and empty records fail")
+    t, v = sine_record(1e-3)
+    v[10] = np.nan
+    with pytest.raises(MeasurementError):
+        detector.harmonic_amplitude(t, v, F_REF, 0, 4 * PERIOD)
+    with pytest.raises(MeasurementError):
+        detector.harmonic_amplitude([], [], F_REF, 0, 4 * PERIOD)
+
+
+# Sideband
+
+def test_sideband_of_a_known_ripple():
+    print("sideband: 300 MHz/V and 1 mV give -58.4 dBc")
+    assert detector.sideband_dbc(300e6, 1e-3, F_REF) == pytest.approx(20 * np.log10(1.2e-3), abs=0.01)
+    assert detector.sideband_dbc(300e6, 1e-3, F_REF) == pytest.approx(-58.42, abs=0.01)
+
+
+def test_sideband_moves_six_db_for_a_factor_of_two():
+    print("sideband: twice the ripple or the gain adds 6.02 dB")
+    base = detector.sideband_dbc(300e6, 1e-3, F_REF)
+    assert detector.sideband_dbc(300e6, 2e-3, F_REF) - base == pytest.approx(6.02, abs=0.01)
+    assert detector.sideband_dbc(600e6, 1e-3, F_REF) - base == pytest.approx(6.02, abs=0.01)
+
+
+@pytest.mark.parametrize("kvco, amplitude", [(None, 1e-3), (300e6, None), (0, 1e-3), (300e6, -1e-3),
+                                             (300e6, float("nan")), ("fast", 1e-3)])
+def test_sideband_rejects_a_missing_input(kvco, amplitude):
+    print(f"sideband: Kvco {kvco} and ripple {amplitude} fail")
+    with pytest.raises(MeasurementError):
+        detector.sideband_dbc(kvco, amplitude, F_REF)
+
+
+# Oscillator gain
+
+def test_kvco_of_a_parabola_in_both_orders():
+    print("Kvco: slope of a parabola at 0.5 V, points given in two orders")
+    points = np.array([0.35, 0.6, 0.85])
+    frequency = 4e9 + 300e6 * (points - 0.6) - 200e6 * (points - 0.6) ** 2
+    expected = 300e6 - 400e6 * (0.5 - 0.6)
+    assert detector.kvco_at(points, frequency, 0.5) == pytest.approx(expected, rel=1e-6)
+    assert detector.kvco_at(points[::-1], frequency[::-1], 0.5) == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("points, frequency, vctrl", [
+    ([0.35, 0.6, 0.85], [4.1e9, 4.0e9, 3.9e9], 0.6),
+    ([0.35, 0.6, 0.85], [3.9e9, 4.0e9, 4.1e9], 0.9),
+    ([0.35, 0.6], [3.9e9, 4.0e9], 0.5),
+    ([0.35, 0.6, 0.85], [3.9e9, float("nan"), 4.1e9], 0.5),
+])
+def test_kvco_rejects_a_bad_band(points, frequency, vctrl):
+    print(f"Kvco: band {frequency} at {vctrl} V fails")
+    with pytest.raises(MeasurementError):
+        detector.kvco_at(points, frequency, vctrl)
+
+
+# Window turn-on
+
+def test_turn_on_skew_each_side_in_both_orders():
+    print("window: late turn-on at 450 ps and early at -550 ps, skews in two orders")
+    late = np.array([100, 200, 300, 400, 500, 600]) * 1e-12
+    assert detector.turn_on_skew(late, [0, 0, 0, 0, 1, 1], "late") == pytest.approx(450e-12)
+    assert detector.turn_on_skew(late[::-1], [1, 1, 0, 0, 0, 0], "late") == pytest.approx(450e-12)
+    early = -np.array([100, 200, 300, 400, 500, 600, 700]) * 1e-12
+    assert detector.turn_on_skew(early, [0, 0, 0, 0, 0, 1, 1], "early") == pytest.approx(-550e-12)
+    assert detector.turn_on_skew(early[::-1], [1, 1, 0, 0, 0, 0, 0], "early") == pytest.approx(-550e-12)
+
+
+@pytest.mark.parametrize("flags", [[0, 0, 0, 0], [1, 1, 1, 1], [0, 1, 0, 1], [0, 0, 2, 1]])
+def test_turn_on_skew_rejects_an_unclean_flag(flags):
+    print(f"window: flags {flags} fail")
+    with pytest.raises(MeasurementError):
+        detector.turn_on_skew(np.array([1, 2, 3, 4]) * 1e-10, flags, "late")
+
+
+def test_turn_on_skew_rejects_the_wrong_side():
+    print("window: late skews read as early fail")
+    with pytest.raises(MeasurementError):
+        detector.turn_on_skew(np.array([1, 2, 3, 4]) * 1e-10, [0, 0, 1, 1], "early")
+
+
+# Detector record
+
+def edge(t, at, rise=True):
+    # One 40 ps ramp
+    level = np.clip((t - at) / EDGE + 0.5, 0, 1)
+    return level if rise else 1 - level
+
+
+def detector_record(skews, up_delay=300e-12, dn_delay=340e-12, pulse=600e-12, charge_offset=0.0,
+                    up_wide=None, dn_wide=None, capacitance=0.0, leakage=0.0):
+    """Record of cycles at nominal edges: pins, switch gates, probe charge, vctrl and flags.
+
+    Each cycle's charge lands on 1.6 pF and relaxes with 10 ns, and the probe misses what the pump's
+    own capacitance gives back as vctrl moves.
+    """
+    nominal, _ = detector.reference_edges(np.asarray(skews))
+    t = np.arange(0, nominal[-1] + detector.REFERENCE_PERIOD, 2e-12)
+    ref, div, upb, dn, charge, ripple = (np.zeros_like(t) for _ in range(6))
+    up_flag, dn_flag = np.zeros_like(t), np.zeros_like(t)
+    total = 0.0
+    for index, (centre, skew) in enumerate(zip(nominal, skews)):
+        reference, divider = centre - skew / 2, centre + skew / 2
+        ref += edge(t, reference) - edge(t, reference + PERIOD / 2)
+        div += edge(t, divider) - edge(t, divider + PERIOD / 2)
+        up_close, dn_close = reference + up_delay, divider + dn_delay
+        end = max(up_close, dn_close) + pulse
+        upb += edge(t, up_close) - edge(t, end)
+        dn += edge(t, dn_close) - edge(t, end)
+
+        # Net charge lands at the end of the pulse
+        step = CURRENT * (dn_close - up_close) + charge_offset
+        total += step
+        charge += np.where(t >= end, step, 0.0)
+        ripple += np.where(t >= end, step / 1.6e-12 * np.exp(-np.clip(t - end, 0, None) / 10e-9), 0.0)
+        if up_wide is not None:
+            up_flag += up_wide[index] * (edge(t, centre + 2e-9) - edge(t, centre + 7.9e-9))
+        if dn_wide is not None:
+            dn_flag += dn_wide[index] * (edge(t, centre + 2e-9) - edge(t, centre + 7.9e-9))
+    return nominal, {"time": t, "ref": VDD * ref, "div": VDD * div, "upb": VDD * (1 - upb),
+                     "dn": VDD * dn, "up_wide": VDD * up_flag, "dn_wide": VDD * dn_flag,
+                     "vctrl": 0.6 + ripple, "charge": charge + leakage * t - capacitance * ripple}
+
+
+def test_read_cycles_finds_edges_charge_and_flags():
+    print("cycles: skews, switch delays, charge and flags of a known record")
+    skews = [100e-12, -100e-12, 0.0]
+    nominal, data = detector_record(skews, up_wide=[1, 0, 0], dn_wide=[0, 1, 0])
+    cycles = detector.read_cycles(data, nominal, VDD)
+    assert [cycle.skew for cycle in cycles] == pytest.approx(skews, abs=1e-13)
+    assert cycles[2].up_close - cycles[2].reference == pytest.approx(300e-12, abs=1e-13)
+    assert cycles[2].dn_close - cycles[2].divider == pytest.approx(340e-12, abs=1e-13)
+    assert cycles[0].charge == pytest.approx(CURRENT * 140e-12, rel=1e-6)
+    assert cycles[1].charge == pytest.approx(-CURRENT * 60e-12, rel=1e-6)
+    assert [(cycle.up_wide, cycle.dn_wide) for cycle in cycles] == [(1, 0), (0, 1), (0, 0)]
+
+
+def test_read_cycles_rejects_a_missing_column_or_edge():
+    print("cycles: a record without dn or without divider edges fails")
+    nominal, data = detector_record([0.0, 0.0])
+    del data["dn"]
+    with pytest.raises(MeasurementError):
+        detector.read_cycles(data, nominal, VDD)
+    nominal, data = detector_record([0.0, 0.0])
+    data["div"] = 0 * data["div"]
+    with pytest.raises(MeasurementError):
+        detector.read_cycles(data, nominal, VDD)
+
+
+def test_garbled_record_fails():
+    print("cycles: a garbled wrdata file fails to read")
+    with pytest.raises(MeasurementError):
+        measure.read_wrdata(CASES / "detector_garbled.dat")
+
+
+# Static offset split
+
+def split(up_delay, dn_delay, charge_offset, net=0.0):
+    skews = detector.STATIC_SKEWS
+    nominal, data = detector_record(skews, up_delay=up_delay, dn_delay=dn_delay,
+                                    charge_offset=charge_offset)
+    cycles = detector.read_cycles(data, nominal, VDD)
+    return detector.split_offset(cycles, skews, CURRENT + net / 2, CURRENT - net / 2, net)
+
+
+def test_split_offset_finds_the_skew_part():
+    print("static: a 40 ps slower DN path is +40 ps of skew and nothing else")
+    static = split(300e-12, 340e-12, 0.0)
+    assert static.as_ps(static.skew) == pytest.approx(40, abs=0.5)
+    assert static.as_ps(static.total) == pytest.approx(40, abs=0.5)
+    assert static.as_ps(static.injection) == pytest.approx(0, abs=0.5)
+    assert static.null_skew == pytest.approx(-40e-12, abs=0.5e-12)
+
+
+def test_split_offset_sign_follows_the_slower_path():
+    print("static: a slower UP path gives negative skew")
+    static = split(340e-12, 300e-12, 0.0)
+    assert static.as_ps(static.skew) == pytest.approx(-40, abs=0.5)
+
+
+def test_split_offset_separates_mismatch_and_injection():
+    print("static: 2 fC more a cycle with 1 uA of mismatch splits into both parts")
+    net = 1e-6
+    static = split(300e-12, 300e-12, 2e-15, net=net)
+    assert static.as_ps(static.total) == pytest.approx(20, abs=0.5)
+    assert static.mismatch == pytest.approx(net * static.pulse, rel=1e-9)
+    assert static.pulse == pytest.approx(612.5e-12, abs=1e-12)
+    assert static.as_ps(static.mismatch) == pytest.approx(6.125, abs=0.1)
+    assert static.as_ps(static.injection) == pytest.approx(13.875, abs=0.5)
+
+
+def test_split_offset_rejects_a_wrong_slope_or_count():
+    print("static: a pump current far from the charge slope, or a cycle short, fails")
+    nominal, data = detector_record(detector.STATIC_SKEWS)
+    cycles = detector.read_cycles(data, nominal, VDD)
+    with pytest.raises(MeasurementError):
+        detector.split_offset(cycles, detector.STATIC_SKEWS, 2 * CURRENT, 2 * CURRENT, 0.0)
+    with pytest.raises(MeasurementError):
+        detector.split_offset(cycles[:-1], detector.STATIC_SKEWS, CURRENT, CURRENT, 0.0)
+    with pytest.raises(MeasurementError):
+        detector.split_offset(cycles, detector.STATIC_SKEWS, CURRENT, None, 0.0)
+
+
+# Pump capacitance at the probe
+
+def test_pump_capacitance_is_given_back():
+    print("cycles: 450 fF on the pump's side and 1 nA of leakage are fitted and given back")
+    skews = [200e-12, -150e-12, 100e-12, 0.0]
+    nominal, data = detector_record(skews, capacitance=450e-15, leakage=1e-9)
+    capacitance, leakage = detector.pump_capacitance(data["time"], data["charge"], data["vctrl"], nominal)
+    assert capacitance == pytest.approx(450e-15, rel=0.03)
+    assert leakage == pytest.approx(1e-9, rel=0.1)
+    cycles = detector.read_cycles(data, nominal, VDD)
+    expected = [CURRENT * (skew + 40e-12) + 1e-9 * PERIOD for skew in skews]
+    assert [cycle.charge for cycle in cycles] == pytest.approx(expected, rel=0.02, abs=0.05e-15)
+
+
+def test_pump_capacitance_matters():
+    print("cycles: the probe alone misses the given-back charge by more than 10%")
+    skews = [200e-12, -150e-12, 100e-12, 0.0]
+    nominal, data = detector_record(skews, capacitance=450e-15)
+    t = data["time"]
+    begin, end = nominal[0] - PERIOD / 2, nominal[0] + PERIOD / 2
+    raw = np.interp(end, t, data["charge"]) - np.interp(begin, t, data["charge"])
+    assert abs(raw - CURRENT * 240e-12) > 0.1 * CURRENT * 240e-12
+
+
+def test_pump_capacitance_rejects_a_wrong_sign():
+    print("cycles: a probe that gains charge as vctrl falls fails")
+    nominal, data = detector_record([200e-12, -150e-12, 100e-12], capacitance=-450e-15)
+    with pytest.raises(MeasurementError):
+        detector.pump_capacitance(data["time"], data["charge"], data["vctrl"], nominal)
