@@ -303,7 +303,7 @@ def detector_figures(header, netlist, folder, vdd, vctrl, results):
     net = float(np.interp(vctrl, results.vctrl, results.current_net))
     report("running the detector window and static offset decks")
     window = detector.window(Path(folder), header, netlist, vctrl, vdd)
-    static = detector.static_offset(Path(folder), header, netlist, vctrl, vdd, up, dn, net)
+    static = detector.static_offset(Path(folder), header, netlist, vctrl, vdd, up, dn, net, window.offset)
     return {"window_early_ps": window.early * 1e12, "window_late_ps": window.late * 1e12,
             "static_up_delay_ps": static.up_delay * 1e12, "static_dn_delay_ps": static.dn_delay * 1e12,
             "static_injection_ps": static.as_ps(static.injection),
@@ -348,8 +348,6 @@ def measure(header, netlist, folder, vdd, bank_hz=None, band=None, pump_sweep=No
 
     # Pump currents, leakage and reset pulse
     results = pump_sweep if pump_sweep is not None else pump_results(header, netlist, folder / "pump", vdd)
-    curves = model_fit.pump_curves(results.vctrl, results.current_up, results.current_dn,
-                                   results.current_net, results.leakage, vdd)
 
     # Filter, bias and precharge
     settled = filter_figures(header, netlist, folder / "filter", vctrl)
@@ -363,7 +361,17 @@ def measure(header, netlist, folder, vdd, bank_hz=None, band=None, pump_sweep=No
     # Window and offsets
     if detector is None:
         detector = detector_figures(header, netlist, folder / "detector", vdd, vctrl, results)
+    parameters = build(vdd, vctrl, table, results, settled, delay, detector)
+    figures["fit_cpu_s"] = _cpu() - started
+    report(f"fit took {figures['fit_cpu_s']:.0f} s of CPU")
+    return parameters, figures
+
+
+def build(vdd, vctrl, table, results, settled, delay, detector):
+    """Parameters from the measured parts: tuning table, pump results, filter, delay and detector."""
     detector = check_detector(detector)
+    curves = model_fit.pump_curves(results.vctrl, results.current_up, results.current_dn,
+                                   results.current_net, results.leakage, vdd)
     up_delay, dn_delay = model_fit.sampler_delays(detector["window_early_ps"] * 1e-12,
                                                   detector["window_late_ps"] * 1e-12, results.reset_pulse)
     skew = (detector["static_dn_delay_ps"] - detector["static_up_delay_ps"]) * 1e-12
@@ -372,14 +380,11 @@ def measure(header, netlist, folder, vdd, bank_hz=None, band=None, pump_sweep=No
     pump_current = float(np.interp(vctrl, results.vctrl, (results.current_up + results.current_dn) / 2))
     injection = detector["static_injection_ps"] * 1e-12 * detector.get("static_pump_ua", pump_current * 1e6) * 1e-6
 
-    parameters = model_fit.parameters(
+    return model_fit.parameters(
         reference_hz=tuning.TARGET_HZ / model_fit.DIVISION, supply_v=vdd, divider_delay_s=delay,
         pump_vctrl=curves[0], pump_up_a=curves[1], pump_dn_a=curves[2], pump_leakage_a=curves[3],
         reset_pulse_s=results.reset_pulse, detector_skew_s=skew, reset_charge_c=injection,
         up_sample_delay_s=up_delay, dn_sample_delay_s=dn_delay, **table, **settled)
-    figures["fit_cpu_s"] = _cpu() - started
-    report(f"fit took {figures['fit_cpu_s']:.0f} s of CPU")
-    return parameters, figures
 
 
 def print_figures(parameters, figures):
