@@ -1,24 +1,42 @@
 * Post-divider change bench
 
-* Supplies, the block's own apart from the bench's buffers
+* Supplies, the block's own apart from the divider chain's
 Vdd vdd 0 {vdd}
-Vbench bench 0 {vdd}
+Vchain chain 0 {vdd}
 Vss vss 0 0
 
-* Clocks as the divider chain gives them, each divided edge 65 ps after the rise of its input
-* Each clock is buffered by two equal kit inverters, because a sg13g2_buf_4 cuts the 4.0 GHz high phase to 86 ps at the slow corner.
-Vc4 c4_source 0 PULSE(0 {vdd} 0.1n 20p 20p 105p 250p)
-Vc2 c2_source 0 PULSE(0 {vdd} 0.165n 20p 20p 230p 500p)
-Vc1 c1_source 0 PULSE(0 {vdd} 0.23n 20p 20p 480p 1n)
-Xc4_first c4_middle c4_source bench vss sg13g2_inv_8
-Xc4_second c4 c4_middle bench vss sg13g2_inv_8
-Xc2_first c2_middle c2_source bench vss sg13g2_inv_8
-Xc2_second c2 c2_middle bench vss sg13g2_inv_8
-Xc1_first c1_middle c1_source bench vss sg13g2_inv_8
-Xc1_second c1 c1_middle bench vss sg13g2_inv_8
+* Tank at 4.0 GHz, driven by a current through the real coil
+* The drive current stands in for the oscillator core, so the clocks keep an exact 1.0 ns period
+* and the change instants below walk through it as planned. The coil's own loss sets the source
+* impedance and the amplitude, which is 0.8 V peak differential at typical.
+.param tank_drive=2.45m
+Xcoil p n chain coil
+Ctank p n 1.26p
+Idrive n p SIN(0 {tank_drive} 4e9 0 0 0)
+Xwire_p p vss cparasitic c=5f
+Xwire_n n vss cparasitic c=5f
+
+* Bias for the divider, the oscillator's and the pump's shares sunk in diodes
+Xbias chain ibias_vco ibias_div ibias_cp vmid chain vss bias_gen
+Xsink_vco ibias_vco ibias_vco vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsink_cp ibias_cp ibias_cp vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* Divider chain as the analog top wires it, on its own supply
+Xbuffer4 p n c4 chain vss cml2cmos
+Xprescaler p n d2p d2n ibias_div chain vss cml_div2
+Xbuffer2 d2p d2n c2 chain vss cml2cmos
+Xstage1 c2 c1 c1b chain vss tspc_div2
+Xstage2 c1 q2 q2b chain vss tspc_div2
+Xstage3 q2 q3 q3b chain vss tspc_div2
+Xstage4 q3 div_clk div_clkb chain vss tspc_div2
 Xwire_c4 c4 vss cparasitic c=20f
 Xwire_c2 c2 vss cparasitic c=15f
 Xwire_c1 c1 vss cparasitic c=15f
+Xwire_div div_clk vss cparasitic c=10f
+
+* Hold the buffered clocks low through the operating point
+* The self-biased buffers sit at mid-rail there, which leaves the TSPC stages without a stable state.
+.ic v(c4)=0 v(c2)=0
 
 * Controls, through the output resistance of a logic gate
 Vrst_n rst_n_source 0 PWL(0 0 5.3n 0 5.34n {vdd})
@@ -47,7 +65,7 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata postdiv.dat v(clk_out) v(sel0) v(sel1) v(sel_req) v(out_en) v(c4) v(c2) v(c1) v(vdd) i(vdd) v(xdut.gate4) v(xdut.gate2) v(xdut.gate1) v(xdut.bridge4) v(xdut.retimed4)
+wrdata postdiv.dat v(clk_out) v(sel0) v(sel1) v(sel_req) v(out_en) v(c4) v(c2) v(c1) v(vdd) i(vdd) v(xdut.gate4_n) v(xdut.c4_drive) v(xdut.gate2) v(xdut.gate1) v(xdut.bridge4)
 .endc
 
 .end

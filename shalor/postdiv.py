@@ -16,7 +16,13 @@ from shalor.measure import (
 )
 
 CLOCKS = {0: "v(c4)", 1: "v(c2)", 2: "v(c1)"}
-GATES = {0: "v(xdut.gate4)", 1: "v(xdut.gate2)", 2: "v(xdut.gate1)"}
+GATES = {0: "v(xdut.gate4_n)", 1: "v(xdut.gate2)", 2: "v(xdut.gate1)"}
+
+# Clock that each gate enable must be timed against
+GATE_CLOCKS = {0: "v(xdut.c4_drive)", 1: "v(c2)", 2: "v(c1)"}
+
+# The 4.0 GHz enable is active low and may change only while its clock is high
+INVERTED_GATES = {0}
 CONTROLS = ["v(clk_out)", "v(sel0)", "v(sel1)", "v(sel_req)", "v(out_en)", "v(vdd)", "i(vdd)"]
 SETTLED_BITS = 0.5e-9
 POWER_SPAN = 5e-9
@@ -25,7 +31,8 @@ POWER_SPAN = 5e-9
 def load(path):
     """Read the bench's waveforms and check that every column is there."""
     record = read_wrdata(path)
-    needed = ["time"] + CONTROLS + list(CLOCKS.values()) + list(GATES.values())
+    needed = ["time"] + CONTROLS + list(CLOCKS.values()) + list(GATES.values()) + list(GATE_CLOCKS.values())
+    needed = list(dict.fromkeys(needed))
     missing = [name for name in needed if name not in record]
     if missing:
         raise MeasurementError(f"{path} lacks the columns {missing}")
@@ -134,6 +141,15 @@ def check_settled(record, level, periods, spans, tail):
             )
 
 
+def gate_waves(record, code, level):
+    """Enable and clock of one path, turned so the enable is active high and the clock blocks while low."""
+    gate = record[GATES[code]]
+    clock = record[GATE_CLOCKS[code]]
+    if code in INVERTED_GATES:
+        return 2.0 * level - gate, 2.0 * level - clock
+    return gate, clock
+
+
 def gate_edges(t, gate, level, start):
     """Times of every enable edge at or after start."""
     edges = np.sort(np.concatenate([crossings(t, gate, level, "rise"), crossings(t, gate, level, "fall")]))
@@ -186,11 +202,12 @@ def change_latency(record, level, periods, spans):
             continue
 
         # Find the new enable and the clock edge it lets through
-        opened = crossings(t, record[GATES[code]], level, "rise")
+        gate, clock = gate_waves(record, code, level)
+        opened = crossings(t, gate, level, "rise")
         opened = opened[(opened > start) & (opened < stop)]
         if not opened.size:
             raise MeasurementError(f"change at {start * 1e9:.3f} ns never opens the gate of code {code}")
-        rises = crossings(t, record[CLOCKS[code]], level, "rise")
+        rises = crossings(t, clock, level, "rise")
         first = rises[rises > opened[0]]
         if not first.size:
             raise MeasurementError(f"no clock edge after the gate opens at {opened[0] * 1e9:.3f} ns")
@@ -233,10 +250,12 @@ def figures(record, tail=2.5e-9):
 
     # Time each gate enable against its own clock during the changes
     t = record["time"]
-    for code, name in GATES.items():
+    for code in GATES:
         clock = CLOCKS[code][2:-1]
-        setup = setup_margin(t, record[name], record[CLOCKS[code]], level, events[0])
-        hold = hold_margin(t, record[name], record[CLOCKS[code]], level, events[0])
+        gate, gate_clock = gate_waves(record, code, level)
+        setup = setup_margin(t, gate, gate_clock, level, events[0])
+        hold = hold_margin(t, gate, gate_clock, level, events[0])
+        print(f"postdiv: gate of {clock} has setup {setup * 1e12:.1f} ps and hold {hold * 1e12:.1f} ps")
         result.append((f"gate_setup_{clock}_ps", setup * 1e12))
         result.append((f"gate_hold_{clock}_ps", hold * 1e12))
     result.append(("latency_cycles", change_latency(record, level, periods, spans)))

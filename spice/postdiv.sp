@@ -122,6 +122,60 @@ Xslave_keeper qb slave clk clkb vdd vss postdiv_clocked_inv wn=0.15u wp=0.15u
 Xoutput qb q vdd vss postdiv_inv wn=0.3u wp=0.6u
 .ends postdiv_flop_clear
 
+* Enable of the 4.0 GHz path, three static latches
+* The first latch takes the enable while c4b is low, which is when the 2.0 GHz flip-flop's output
+* may change. The second passes it on at the rise of c4b and the third at the rise of c4, so the
+* output stage sees it change only while c4_drive is high. Each latch is one clocked inverter, so
+* both edges take the same stages.
+* The third latch runs on c4 and a lightly loaded copy of its inverse, two stages ahead of c4_drive.
+* Opened by c4b it left the turn-off too late for a high phase of c4_drive at slow.
+.subckt postdiv_enable4 d enable_n clk clkb early earlyb vdd vss
+
+* First latch, open while clk is low
+* Each latch drives the next at a fan-out near one and a half, because a clocked inverter is a
+* two-high stack and a 1 um one had not reached half supply within a phase at slow.
+Xfirst d first clk clkb vdd vss postdiv_clocked_inv wn=1.5u wp=3u
+Xfirst_copy first first_bar vdd vss postdiv_inv wn=0.15u wp=0.3u
+Xfirst_keeper first_bar first clkb clk vdd vss postdiv_clocked_inv wn=0.15u wp=0.15u
+
+* Second latch, open while clk is high
+Xsecond first second clkb clk vdd vss postdiv_clocked_inv wn=2u wp=4u
+Xsecond_copy second second_bar vdd vss postdiv_inv wn=0.15u wp=0.3u
+Xsecond_keeper second_bar second clk clkb vdd vss postdiv_clocked_inv wn=0.15u wp=0.15u
+
+* Third latch, open while early is high
+Xthird second third earlyb early vdd vss postdiv_clocked_inv wn=6u wp=12u
+Xthird_copy third third_bar vdd vss postdiv_inv wn=0.15u wp=0.3u
+Xthird_keeper third_bar third early earlyb vdd vss postdiv_clocked_inv wn=0.15u wp=0.15u
+
+* Drive the output stage
+* The enable's gates in the output stage carry about 150 fF, most of it the channel of the PMOS in
+* series with the clock, and the enable must settle within a high phase of c4_drive. The turn-off
+* edge rises through PMOS in the third latch and the driver, so those are wide, which at slow brought
+* it from 57 ps after that high phase into it.
+Xbuffer third buffered vdd vss postdiv_inv wn=6u wp=8u ng=2
+Xdrive buffered enable_n vdd vss postdiv_inv wn=14u wp=42u ng=8
+.ends postdiv_enable4
+
+* Gated output driver
+* It gates the 4.0 GHz clock in the last stage, so that clock reaches the pin through nodes that
+* toggle all the time. An earlier gate left each stage after it settled on a rail between pulses, and
+* at the slow corner every such stage delayed the first edge after a turn-on by about 8 ps.
+.subckt postdiv_output clock enable_n slower_n out vdd vss
+
+* Pull down through the clock or the enable, then the slower clock
+XNA out clock low vss sg13_lv_nmos w=24u l=0.13u ng=8 ad=5.1p as=5.1p pd=18.4u ps=18.4u $ two-high stack, 28 um swung fully but put the duty at 39% at slow
+XNB out enable_n low vss sg13_lv_nmos w=14u l=0.13u ng=4 ad=3.57p as=3.57p pd=12.54u ps=12.54u $ pulls down for the slower clocks while the 4.0 GHz path is off, at either phase of the clock
+XNC low slower_n vss vss sg13_lv_nmos w=24u l=0.13u ng=8 ad=5.1p as=5.1p pd=18.4u ps=18.4u $ same as XNA
+
+* Pull up through the clock and the enable, or the slower clock
+* The clock device sits at the supply, so it keeps its channel while the path is off and loads
+* c4_drive alike in both states. Its drain then waits at vdd, and that charge helps the first edge.
+XPA high clock vdd vdd sg13_lv_pmos w=56u l=0.13u ng=16 ad=10.71p as=10.71p pd=37.62u ps=37.62u $ two-high stack, a 28 um single device's strength into the 100 fF pin
+XPB out enable_n high vdd sg13_lv_pmos w=56u l=0.13u ng=16 ad=10.71p as=10.71p pd=37.62u ps=37.62u $ same as XPA
+XPC out slower_n vdd vdd sg13_lv_pmos w=28u l=0.13u ng=8 ad=5.95p as=5.95p pd=20.9u ps=20.9u $ single device, as the inverter that drove the pin
+.ends postdiv_output
+
 .subckt postdiv c4 c2 c1 sel0 sel1 sel_req out_en rst_n clk_out vdd vss
 
 * Inverse of c1 for the sequencer clocks and the handover latches, sized for about 10 fF
@@ -172,33 +226,38 @@ Xon1 next1 on1 on1_n c1_logic c1_logic_b rst_n vdd vss postdiv_flop_clear
 Xhold4 on4 held4 c1 c1b vdd vss postdiv_latch
 Xhold2 on2 held2 c1 c1b vdd vss postdiv_latch
 
+* Invert c4 for the 4.0 GHz path
+* Every c2 edge follows a fall of c4 by the CML divider's delay, so the 2.0 GHz flip-flop's output
+* changes within about 65 ps of a rise of c4 over the corners. The 4.0 GHz path therefore retimes and
+* gates on the inverse of c4, whose rising edge is half a period away from that change.
+Xc4_invert c4 c4b vdd vss postdiv_inv wn=8u wp=16u ng=4
+Xwire_c4b c4b vss cparasitic c=3f
+Xc4_early_invert c4 c4_early_b vdd vss postdiv_inv wn=1.5u wp=3u
+
+* Drive the output stage's clock, which runs whenever c4 does
+Xc4_drive c4b c4_drive vdd vss postdiv_inv wn=15u wp=24u ng=8 $ NMOS over half the PMOS, so c4_drive's low phase, the output's high phase, is not cut at slow
+Xwire_c4_drive c4_drive vss cparasitic c=5f
+
 * Retime each enable on its own clock, 4.0 GHz by way of 2.0 GHz
 Xbridge4 held4 bridge4 c2 vdd vss postdiv_tspc_flop
-Xretime4 bridge4 retimed4 c4 vdd vss postdiv_tspc_flop
+Xenable4 bridge4 gate4_n c4b c4 c4 c4_early_b vdd vss postdiv_enable4
 Xretime2 held2 retimed2 c2 vdd vss postdiv_tspc_flop
 Xretime1 on1 retimed1 c1 vdd vss postdiv_tspc_flop
 
 * Clock gate latches, open while their clock is low
-Xgate4 retimed4 gate4 c4 vdd vss postdiv_gate_latch
 Xgate2 retimed2 gate2 c2 vdd vss postdiv_gate_latch
 Xgate1 retimed1 gate1 c1 vdd vss postdiv_gate_latch
 
-* Gate each clock, clock input next to the output
-* The 4.0 GHz NAND drives the merge NAND at a fan-out near two. The slower ones are small, since they have 250 ps or more per phase.
-Xgated4 c4 gate4 gated4_n vdd vss postdiv_nand2 wn=5u wp=5u ng=2
+* Gate the slower clocks, clock input next to the output
 Xgated2 c2 gate2 gated2_n vdd vss postdiv_nand2 wn=1.5u wp=1.5u
 Xgated1 c1 gate1 gated1_n vdd vss postdiv_nand2 wn=1.5u wp=1.5u
 
-* Merge the slower clocks first, so the 4.0 GHz path sees two-high stacks only
-* The merge NAND is sized for a fan-out near two into the first driver.
-Xslower gated2_n gated1_n slower vdd vss postdiv_nand2 wn=2u wp=2u
-Xslower_invert slower slower_n vdd vss postdiv_inv wn=2.5u wp=5u
-Xmerge gated4_n slower_n merged vdd vss postdiv_nand2 wn=7u wp=8u ng=2
-Xwire_merged merged vss cparasitic c=3f
+* Merge the slower clocks
+Xslower gated2_n gated1_n slower vdd vss postdiv_nand2 wn=4u wp=4u
+Xslower_invert slower slower_n vdd vss postdiv_inv wn=6u wp=12u ng=4
+Xwire_slower_n slower_n vss cparasitic c=3f
 
 * Drive the 100 fF clock pin
-* Sizes were set at the slow corner, where a fan-out above about two per stage leaves 4.0 GHz short of full swing and skews the duty cycle.
-Xdrive1 merged drive_n vdd vss postdiv_inv wn=6u wp=14u ng=2
-Xdrive2 drive_n clk_out vdd vss postdiv_inv wn=14u wp=28u ng=8
+Xoutput c4_drive gate4_n slower_n clk_out vdd vss postdiv_output
 Xwire_out clk_out vss cparasitic c=10f
 .ends postdiv

@@ -49,10 +49,14 @@ def record(output_edges, sel_edges=(), enable_edges=(), request_edges=(), gate_e
     data["i(vdd)"] = np.full_like(time, -1e-3)
     for name, period in PERIODS.items():
         data[name] = wave(time, square(time, period))
-    # Open every gate once in 4 ns unless told otherwise
+    # Drive the output stage's 4.0 GHz clock in antiphase to c4
+    data["v(xdut.c4_drive)"] = VDD - data["v(c4)"]
+
+    # Open every gate once in 4 ns unless told otherwise, the 4.0 GHz one active low
     gate_edges = gate_edges or {}
-    for name in postdiv.GATES.values():
-        data[name] = wave(time, gate_edges.get(name, square(time, 4e-9, 1e-9)))
+    for code, name in postdiv.GATES.items():
+        enable = wave(time, gate_edges.get(name, square(time, 4e-9, 1e-9)))
+        data[name] = VDD - enable if code in postdiv.INVERTED_GATES else enable
     return data
 
 
@@ -66,7 +70,7 @@ def four_to_two(runt_begin=None, runt_width=None, runt_state="high"):
         edges,
         sel_edges=[(10e-9, 0, 1)],
         request_edges=[(10e-9, 1)],
-        gate_edges={"v(xdut.gate4)": [(1e-9, 1), (11.5e-9, 0)], "v(xdut.gate2)": [(15.6e-9, 1)]},
+        gate_edges={postdiv.GATES[0]: [(1e-9, 1), (11.5e-9, 0)], postdiv.GATES[1]: [(15.6e-9, 1)]},
     )
 
 
@@ -210,3 +214,27 @@ def test_missing_column_fails(tmp_path):
     del data["v(xdut.gate2)"]
     path = write(data, tmp_path / "postdiv.dat")
     assert postdiv.main([str(path)]) != 0
+
+
+def inverted_gate_record(fall):
+    """A record whose active-low 4.0 GHz enable falls once, at the given time."""
+    data = record(square(np.arange(0.0, STOP, STEP), 250e-12))
+    time = data["time"]
+    data[postdiv.GATES[0]] = VDD - wave(time, [(fall, 1)])
+    return data
+
+
+def test_inverted_gate_is_timed_on_the_high_phase():
+    print("checking an active-low enable that falls 40 ps into a high phase of c4_drive")
+    data = inverted_gate_record(1.165e-9)
+    gate, clock = postdiv.gate_waves(data, 0, VDD / 2)
+    margin = postdiv.setup_margin(data["time"], gate, clock, VDD / 2)
+    assert margin == pytest.approx(85e-12, abs=2e-12)
+
+
+def test_inverted_gate_edge_in_the_low_phase_is_negative():
+    print("checking an active-low enable that falls 35 ps into a low phase of c4_drive")
+    data = inverted_gate_record(1.035e-9)
+    gate, clock = postdiv.gate_waves(data, 0, VDD / 2)
+    margin = postdiv.setup_margin(data["time"], gate, clock, VDD / 2)
+    assert margin == pytest.approx(-35e-12, abs=2e-12)
