@@ -27,8 +27,8 @@ SETTLE_STEP_S = 2e-9
 EDGE_S = 50e-12
 
 # Divider run: the tank starts from its kick, then the edges after START_S are timed
-DIVIDER_STOP_S = 17e-9
-DIVIDER_START_S = 6e-9
+DIVIDER_STOP_S = 13e-9
+DIVIDER_START_S = 4e-9
 EDGE_LEVEL_V = 0.6
 
 # Divider chain nodes inside the analog top, from the tank to div_clk, with the input edges
