@@ -70,6 +70,24 @@ The model's own events are the oscillator reaching a divider count, the divider 
 
 `python3 -m shalor.fit` runs the fit as a command bench and prints each parameter as `model_NAME = number`.
 
+### Fits at the corners
+
+The table gives the model fitted at two corners. Both are model figures fitted to schematic decks. The typical column is from `signoff sim` of a scratch configuration that runs `python3 -m shalor.fit` as a command bench. The fast column takes the oscillator, pump, filter and divider waveforms of the same kind of run at fast and runs the detector decks again, because the detector's decks changed during that run. Lock and relock come from the logic bench's `lock_and_relock` around the RTL with these parameters. The slow fit stopped in the detector's window deck and is not given.
+
+| Figure | Typical | Fast |
+|---|---|---|
+| R, C1, C2 | 12.04 kΩ, 26.42 pF, 1.634 pF | 10.75 kΩ, 23.78 pF, 1.473 pF |
+| Pump current at 0.6 V | 107.6 µA | 106.4 µA |
+| Reset pulse | 564 ps | 406 ps |
+| Detector skew, injected charge | 40.3 ps, 0.026 fC | 12.3 ps, -0.87 fC |
+| Divider delay | 888 ps | 727 ps |
+| Bias settling, precharge to 1% | 90 ns, 1.76 µs | 98 ns, 1.39 µs |
+| Crossover, phase margin | 2.12 MHz, 62.7° | 2.74 MHz, 62.5° |
+| Settled phase error | -40.5 ps | -3.8 ps |
+| Lock time, worst relock | 19.1 µs, 1.54 µs | 19.1 µs, 1.35 µs |
+
+The settled phase error is the model's static offset, which follows the detector skew and the injected charge that the detector's static deck measured.
+
 ## Near lock
 
 `model.transfer` reduces the same loop to a sampled linear system at the locked band and vctrl. The pump's charge arrives at each reference edge, and the filter's one-period transition matrix carries it to the next. `open_loop(p, f)` is the gain from the detector's error back to itself at offset frequency `f`, and `from_oscillator`, `from_divider`, `from_pump_current` and `from_resistor` give the output phase for each noise source. With the design values the crossover is 1.97 MHz with 63° of phase margin (model).
