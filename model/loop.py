@@ -194,7 +194,7 @@ class Loop:
         self.sel_first = self.sel_second = self.sel_seen = False
         self.loaded_select = 0
 
-        # Pending events as [time, order, kind]
+        # Pending events as [time, order, kind, value]
         self.queue = []
         self.plan = None
 
