@@ -220,3 +220,25 @@ def test_detector_figures_checked():
 
 def test_bank_needs_every_code():
     assert len(DESIGN.bank_hz) == CODES
+
+
+def test_divider_deck_runs_the_top_with_the_shared_step(tmp_path):
+    deck = tmp_path / "divider.sp"
+    bench_fit.write_divider_deck(deck, tmp_path / "header.spice", tmp_path / "cells.spice",
+                                 tmp_path / "divider.dat", 26, 0.55)
+    text = deck.read_text()
+    assert text.startswith("* Divider delay\n")
+    assert f"tran {bench_fit.MAX_STEP_S:.3e}" in text and "method=trap" in text
+    assert "v(vctrl)=0.550000" in text
+    assert "Vb1 b1_source 0 {vdd}" in text and "Vb0 b0_source 0 0" in text
+    assert "shalor_analog" in text and "set num_threads=1" in text
+
+
+def test_filter_deck_drives_the_second_filter(tmp_path):
+    deck = tmp_path / "filter.sp"
+    bench_fit.write_filter_deck(deck, tmp_path / "header.spice", tmp_path / "cells.spice",
+                                tmp_path / "admittance.dat", tmp_path / "settle.dat", 0.6)
+    text = deck.read_text()
+    assert "Vdrive driven 0 DC 0.600000 AC 1" in text
+    assert "Xfilter vctrl precharge vmid vdd 0 loop_filter" in text
+    assert "ac dec 20 10k 200meg" in text
