@@ -22,6 +22,7 @@ class Band:
     slope: float
     curves: dict
     figures: dict
+    bank_hz: np.ndarray
 
 
 def report(text):
@@ -88,4 +89,4 @@ def choose_band(header, netlist, folder):
         "vctrl_estimate": estimate,
         "kvco_mhz_per_v": slope / 1e6,
     }
-    return Band(code, estimate, slope, curves, figures)
+    return Band(code, estimate, slope, curves, figures, f_mid)
