@@ -2,13 +2,14 @@
 
 import argparse
 import os
-import resource
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
 
-from shalor import MAX_STEP_S, measure, spice, tuning
+import model
+from shalor import MAX_STEP_S, fit, measure, spice, tuning
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ("coil", "vco_core", "cml_div2", "cml2cmos", "tspc_div2", "pfd", "charge_pump",
@@ -50,14 +51,18 @@ def report(text):
     print(f"loop: {text}", file=sys.stderr, flush=True)
 
 
+# Output resistance of the logic gate that drives each control
+CONTROL_OHM = "1k"
+
+
 def buffered(name, node, level):
-    # Drive a static control through a kit buffer
+    # Drive a control through a gate's output resistance
     return (f"V{name} {name}_source 0 {level}\n"
-            f"Xbuffer_{name} {node} {name}_source vdd_bench 0 sg13g2_buf_1\n")
+            f"R{name} {node} {name}_source {CONTROL_OHM}\n")
 
 
 def control_sources(code, pump_enable_time, stop, output_on):
-    """Static controls from the logic, each through a kit buffer."""
+    """Controls from the logic, each through a gate's output resistance."""
     lines = ["* Band code"]
     for bit in range(6):
         level = "{vdd}" if (code >> bit) & 1 else "0"
@@ -71,16 +76,15 @@ def control_sources(code, pump_enable_time, stop, output_on):
     lines.append(buffered("sel0", "sel0", "0"))
     lines.append(buffered("sel1", "sel1", "0"))
     lines.append(buffered("sel_req", "sel_req", "0"))
-    lines.append("Vrst_n rst_n_source 0 PWL(0 0 1n 0 1.05n {vdd})\n"
-                 "Xbuffer_rst_n rst_n rst_n_source vdd_bench 0 sg13g2_buf_1\n")
+    lines.append(buffered("rst_n", "rst_n", "PWL(0 0 1n 0 1.05n {vdd})"))
 
     # Enable the pump between two detector pulses
     if pump_enable_time is None:
         lines.append(buffered("pump_en", "pump_en", "0"))
     else:
         start = pump_enable_time
-        lines.append(f"Vpump_en pump_en_source 0 PWL(0 0 {start:.6e} 0 {start + EDGE_S:.6e} {{vdd}})\n"
-                     "Xbuffer_pump_en pump_en pump_en_source vdd_bench 0 sg13g2_buf_1\n")
+        lines.append(buffered("pump_en", "pump_en",
+                              f"PWL(0 0 {start:.6e} 0 {start + EDGE_S:.6e} {{vdd}})"))
     return "\n".join(lines)
 
 
@@ -154,9 +158,8 @@ def run_deck(folder, name, text):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     output = spice.run(deck, folder)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+    cpu = spice.last_cpu()
     data = measure.read_wrdata(folder / f"{name}.dat")
     return data, output, cpu
 
@@ -224,32 +227,58 @@ def settled_errors(errors, count=SETTLED_CYCLES):
     return float(np.max(np.abs(last))), float(np.mean(last))
 
 
-def timing_run(header, netlist, folder, code, preset):
-    """CPU of the operating point alone and of 2 ns of the whole deck after it."""
-    seconds = {}
-    for name, stop in (("timing_op", MAX_STEP_S), ("timing", 2e-9)):
-        text = loop_deck(header, netlist, f"Shalor loop, {name.replace('_', ' ')} run", code,
-                         preset, [], None, stop, f"{name}.dat")
-        _, _, seconds[name] = run_deck(folder, name, text)
-    rate = (seconds["timing"] - seconds["timing_op"]) / 2.0
-    report(f"2 ns of the whole deck took {seconds['timing']:.1f} s of CPU, "
-           f"{seconds['timing_op']:.1f} s of it the operating point")
-    return seconds["timing"], seconds["timing_op"], rate
+def agreement_pct(transistor, modelled, step=STEP_S):
+    """Largest difference of two phase-error traces, in percent of the step."""
+    transistor = np.asarray(transistor, dtype=float)
+    modelled = np.asarray(modelled, dtype=float)
+    if transistor.shape != modelled.shape or transistor.ndim != 1 or transistor.size == 0:
+        raise LoopError(f"traces of {transistor.shape} and {modelled.shape} cannot be compared")
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(modelled))):
+        raise LoopError("a phase-error trace holds a value that is not finite")
+    return float(np.max(np.abs(transistor - modelled)) / step * 100)
 
 
-def run(header, netlist, folder, vdd, code, estimate, slope, cycles=CYCLES):
-    """Preset, step and closed-loop run; returns the figures."""
+def static_error(transistor, ideal, count=SETTLED_CYCLES):
+    """Mean of the last cycles of the transistor trace less that of the offset-free model, in s."""
+    _, transistor_mean = settled_errors(transistor, count)
+    _, ideal_mean = settled_errors(ideal, count)
+    return transistor_mean - ideal_mean
+
+
+class Background(threading.Thread):
+    """A function run beside the main work, whose result or error is taken when joined."""
+
+    def __init__(self, function, *arguments, **keywords):
+        super().__init__(daemon=True)
+        self.function, self.arguments, self.keywords = function, arguments, keywords
+        self.result, self.error = None, None
+        self.start()
+
+    def run(self):
+        try:
+            self.result = self.function(*self.arguments, **self.keywords)
+        except Exception as error:  # raised again by value()
+            self.error = error
+
+    def value(self):
+        self.join()
+        if self.error is not None:
+            raise self.error
+        return self.result
+
+
+def run(header, netlist, folder, vdd, band, cycles=CYCLES):
+    """Fit, preset, step and closed-loop run, with the model's step beside it; returns the figures."""
     figures = {}
     folder = Path(folder)
-    total, operating_point, rate = timing_run(header, netlist, folder, code, estimate)
-    figures["timing_2ns_cpu_s"] = total
-    figures["timing_op_cpu_s"] = operating_point
-    figures["timing_cpu_s_per_ns"] = rate
-    span_ns = (cycles + 3) * REFERENCE_PERIOD * 1e9
-    figures["projected_closed_minutes"] = (operating_point + rate * span_ns) / 60
+    code = band.code
+
+    # Fit the model beside the preset runs, from block decks at this corner
+    fitting = Background(fit.measure, header, netlist, folder / "fit", vdd,
+                         bank_hz=band.bank_hz, band=band)
 
     # Preset by secant
-    preset, frequency, data = find_preset(header, netlist, folder, code, estimate, slope)
+    preset, frequency, data = find_preset(header, netlist, folder, code, band.estimate, band.slope)
     figures["preset_vctrl"] = preset
     figures["preset_offset_mhz"] = (frequency - TARGET_HZ) / 1e6
 
@@ -284,12 +313,25 @@ def run(header, netlist, folder, vdd, code, estimate, slope, cycles=CYCLES):
 
     # Phase error after the step
     reference, errors = phase_error_trace(data, anchor, cycles)
-    np.savetxt(folder / "phase_error.txt", np.column_stack([reference, errors]),
-               header="reference_edge_s phase_error_s")
     figures["initial_error_ps"] = errors[0] * 1e12
     worst, mean = settled_errors(errors)
     figures["lock_error_ps"] = worst * 1e12
     figures["settled_mean_error_ps"] = mean * 1e12
+
+    # Model the same step from the same offset, with and without its offsets
+    parameters, fit_figures = fitting.value()
+    figures.update(fit_figures)
+    offset = frequency - TARGET_HZ
+    modelled = model.step_response(parameters, STEP_S, cycles, offset_hz=offset, band=code)
+    ideal = model.step_response(parameters.without_offsets(), STEP_S, cycles, offset_hz=offset,
+                                band=code)
+    np.savetxt(folder / "phase_error.txt", np.column_stack([reference, errors, modelled, ideal]),
+               header="reference_edge_s transistor_s model_s model_without_offsets_s")
+    figures["agreement_pct"] = agreement_pct(errors, modelled)
+    figures["model_settled_mean_error_ps"] = settled_errors(modelled)[1] * 1e12
+    signed = static_error(errors, ideal)
+    figures["static_phase_error_ps"] = abs(signed) * 1e12
+    figures["static_phase_error_signed_ps"] = signed * 1e12
     return figures
 
 
@@ -306,9 +348,8 @@ def main():
     for key, value in band.figures.items():
         print(f"{key} = {value:.6g}", flush=True)
 
-    # Run the whole deck
-    figures = run(header, netlist, folder / "loop", vdd, band.code, band.estimate, band.slope,
-                  cycles=arguments.cycles)
+    # Run the whole deck and the model
+    figures = run(header, netlist, folder / "loop", vdd, band, cycles=arguments.cycles)
     for key, value in figures.items():
         print(f"{key} = {value:.6g}", flush=True)
     return 0

@@ -6,6 +6,8 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -25,6 +27,10 @@ DROPPED_LINE = re.compile(r"is not a valid .* line, ignored")
 
 # Match name = number at the start of a line
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.()\[\]#]*)\s*=\s*(\S+)")
+
+
+# CPU seconds of the last run in each thread
+_last = threading.local()
 
 
 class SimulationError(RuntimeError):
@@ -72,40 +78,51 @@ def run(deck_path, folder, outputs=()):
     began = time.monotonic()
 
     # Capture stdout and stderr apart, because a message on stderr can otherwise land
-    # inside a printed figure
+    # inside a printed figure. Wait with wait4 for this child's own CPU time, which stays
+    # right while other threads run simulations too.
     try:
-        done = subprocess.run(
-            ["ngspice", "-b", str(deck_path)],
-            cwd=folder,
-            env=environment,
-            stdin=subprocess.DEVNULL,
-            capture_output=True,
-            text=True,
-            errors="replace",
-        )
+        with tempfile.TemporaryFile("w+", errors="replace") as out, \
+                tempfile.TemporaryFile("w+", errors="replace") as err:
+            process = subprocess.Popen(["ngspice", "-b", str(deck_path)], cwd=folder,
+                                       env=environment, stdin=subprocess.DEVNULL, stdout=out,
+                                       stderr=err)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+            out.seek(0)
+            err.seek(0)
+            text = out.read() + err.read()
     except OSError as error:
-        raise SimulationError(f"cannot start ngspice: {error}") from error
+        raise SimulationError(f"cannot run ngspice: {error}") from error
+    _last.cpu = usage.ru_utime + usage.ru_stime
 
     # Save the log
-    text = done.stdout + done.stderr
     log = folder / f"{deck_path.stem}.log"
     log.write_text(text)
     print(
-        f"ngspice {deck_path.name} exit {done.returncode} after {time.monotonic() - began:.1f} s",
+        f"ngspice {deck_path.name} exit {process.returncode} after "
+        f"{time.monotonic() - began:.1f} s, {_last.cpu:.1f} s of CPU",
         file=sys.stderr,
         flush=True,
     )
 
     # Collect every problem
     problems = []
-    if done.returncode != 0:
-        problems.append(f"exit code {done.returncode}")
+    if process.returncode != 0:
+        problems.append(f"exit code {process.returncode}")
     problems += errors(text)
     problems += [f"output {path} is missing or empty" for path in expected if not _written(path)]
     if problems:
         shown = "; ".join(problems[:6])
         raise SimulationError(f"ngspice {deck_path.name} failed: {shown} (log in {log})")
     return text
+
+
+def last_cpu():
+    """CPU seconds of the last ngspice run made in this thread."""
+    cpu = getattr(_last, "cpu", None)
+    if cpu is None:
+        raise SimulationError("no ngspice run has finished in this thread")
+    return cpu
 
 
 def run_all(tasks, workers=2):

@@ -180,3 +180,11 @@ def test_run_all_raises_a_failure_after_the_rest_finish():
     with pytest.raises(spice.SimulationError):
         spice.run_all([bad, good, good], workers=1)
     assert len(finished) == 2
+
+
+def test_last_cpu_belongs_to_the_thread_that_ran(tmp_path):
+    print("timing one divider run and checking another thread has no time")
+    run(CASES / "divider.sp", tmp_path, outputs=["divider.txt"])
+    assert 0.0 < spice.last_cpu() < 60.0
+    with pytest.raises(SimulationError):
+        spice.run_all([spice.last_cpu], workers=1)
