@@ -82,3 +82,34 @@ def test_a_divider_at_twice_the_rate_fails():
     data["v(div_clk)"] = clock(data["time"], fast, high=2e-9)
     with pytest.raises(loop.LoopError):
         loop.phase_error_trace(data, 2e-9, 5)
+
+
+def test_agreement_is_the_largest_difference_in_percent_of_the_step():
+    print("comparing two traces that differ most by 12 ps in the third cycle")
+    modelled = 100e-12 * np.exp(-np.arange(10) / 3.0)
+    transistor = modelled.copy()
+    transistor[2] += 12e-12
+    transistor[6] -= 5e-12
+    assert loop.agreement_pct(transistor, modelled) == pytest.approx(12.0)
+    assert loop.agreement_pct(modelled, transistor) == pytest.approx(12.0)
+
+
+def test_agreement_fails_on_unequal_or_nan_traces():
+    with pytest.raises(loop.LoopError):
+        loop.agreement_pct(np.zeros(41), np.zeros(40))
+    with pytest.raises(loop.LoopError):
+        loop.agreement_pct([0.0, float("nan")], [0.0, 0.0])
+
+
+def test_static_error_removes_the_offset_free_response():
+    print("subtracting a model trace that settles to -6 ps from one at -20 ps")
+    transistor = np.concatenate([[100e-12, 40e-12], np.full(8, -20e-12)])
+    ideal = np.concatenate([[100e-12, 45e-12], np.full(8, -6e-12)])
+    assert loop.static_error(transistor, ideal) == pytest.approx(-14e-12)
+    assert loop.static_error(ideal, transistor) == pytest.approx(14e-12)
+
+
+def test_background_returns_its_value_or_raises_its_error():
+    assert loop.Background(lambda value: value * 2, 21).value() == 42
+    with pytest.raises(ZeroDivisionError):
+        loop.Background(lambda: 1 / 0).value()
