@@ -523,3 +523,34 @@ def bank_figures(header, netlist, folder):
         figures[f"code_settle_{old}_to_{new}_ns"] = value * 1e9
     figures["code_settle_ns"] = max(times.values()) * 1e9
     return figures
+
+
+def main():
+    """Oscillator figures alone, for the hand runs at the specification's crossings."""
+    from shalor import drift, tuning
+
+    header, netlist, folder, _ = spice.signoff_inputs("oscillator")
+    folder = Path(folder)
+
+    # Sweep
+    points = schedule()
+    deck, wave = folder / "sweep.sp", folder / "sweep.dat"
+    write_deck(deck, header, netlist, wave, points=points)
+    print("oscillator: running the sweep", file=sys.stderr, flush=True)
+    spice.run(deck, folder, outputs=[wave.name])
+    sweep = read_sweep(wave, points)
+    for name, value in sweep.figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+    # Bank and drift
+    code = tuning.search_choice(sweep.frequency[:, VCTRL_POINTS.index(VCTRL_MID)])
+    print(f"search_code = {code}", flush=True)
+    for name, value in bank_figures(header, netlist, folder / "bank").items():
+        print(f"{name} = {value:.6g}", flush=True)
+    for name, value in drift.drift_reach(header, netlist, folder / "drift", code).items():
+        print(f"{name} = {value:.6g}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
