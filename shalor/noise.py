@@ -29,6 +29,7 @@ KICK_WIDTH_S = 10e-12
 KICK_SPACING_PERIODS = 8
 KICK_SETTLE_S = 1.0e-9
 STARTUP_S = 8e-9
+DIVIDER_RUN_S = 24e-9
 ISF_HARMONICS = 3
 ISF_LARGEST_GAP = 2 * math.pi / 5
 GOLDEN = (math.sqrt(5) - 1) / 2
@@ -533,17 +534,39 @@ def held_nodes(instances):
     return nodes
 
 
-def write_isf_deck(deck_path, header_path, netlist_path, wave_path, code, vctrl, vdd, saved, pdk_root=None):
-    """One transient of the locked oscillator with its loads, divider and detector, kicked KICKS times."""
+def _tank_loads():
+    # Load the tank with the output buffer and the prescaler, whose outputs see the divider's input capacitance
+    lines = top_instances(keep={"xbuffer4", "xprescaler", "xwire_p", "xwire_n", "xwire_c4"})
+    lines += ["Xload_d2p d2p 0 cparasitic c=10f", "Xload_d2n d2n 0 cparasitic c=10f"]
+    return lines
+
+
+def _tank_start():
+    # Start the tank near its full swing, which saves most of the start-up time
+    return [".ic v(p)={vdd + 0.3} v(n)={vdd - 0.3}"]
+
+
+def _transient(pdk_root, stop, wave_path, columns):
+    # Run at the shared maximum step and write the chosen columns
+    lines = _control(pdk_root)
+    lines += [f"tran {MAX_STEP_S:.6g} {stop:.6e} 0 {MAX_STEP_S:.6g}"]
+    lines += ["set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
+    lines += [f"wrdata {Path(wave_path).resolve()} {' '.join(columns)}"]
+    lines += ["quit", ".endc", ".end", ""]
+    return lines
+
+
+def write_isf_deck(deck_path, header_path, netlist_path, wave_path, code, vctrl, vdd, pdk_root=None):
+    """One transient of the locked oscillator with its loads, kicked KICKS times.
+
+    The divider beyond the prescaler and the detector are left out here, because their edges would
+    leave phase steps of their own between the kicks.
+    """
     pdk_root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
     times, spacing = kick_times(1 / OUTPUT_HZ)
     stop = times[-1] + 1.5 * spacing
     lines = _preamble("Oscillator impulse sensitivity", header_path, netlist_path, pdk_root)
-    lines += _tank(vctrl) + _rest_of_loop(()) + _band_bits(code, vdd) + [""]
-
-    # Reference through a kit buffer, as in the detector bench
-    lines += [f"Vclock clock 0 pulse(0 {vdd:.6g} 2n 30p 30p 3.97n 8n)"]
-    lines += ["Xref_buffer ref clock vdd 0 sg13g2_buf_4", ""]
+    lines += _tank(vctrl) + _tank_loads() + _band_bits(code, vdd) + [""]
 
     # Kick p alone and then both nodes, in turn, with short triangles of equal charge on each node
     peak = 2 * KICK_CHARGE_C / KICK_WIDTH_S
@@ -552,32 +575,39 @@ def write_isf_deck(deck_path, header_path, netlist_path, wave_path, code, vctrl,
         for kick in chosen:
             pairs += [f"{kick:.6e} 0", f"{kick + KICK_WIDTH_S / 2:.6e} {peak:.6g}", f"{kick + KICK_WIDTH_S:.6e} 0"]
         lines += [f"Ikick_{node} 0 {node} PWL(\n+ " + "\n+ ".join(pairs) + ")"]
-    lines += [""]
-
-    # Start the tank near its full swing, which saves most of the start-up time
-    lines += [".ic v(p)={vdd + 0.3} v(n)={vdd - 0.3}"]
-
-    # Hold the buffered clocks low through the operating point, or the TSPC stages have no stable state
-    lines += [f".ic v(c4)=0 v(c2)=0 v(pump_out)={vctrl:.6f}", ""]
-
-    columns = [f"v({node})" for node in saved]
-    lines += _control(pdk_root)
-    lines += [f"tran {MAX_STEP_S:.6g} {stop:.6e} 0 {MAX_STEP_S:.6g}"]
-    lines += ["set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
-    lines += [f"wrdata {Path(wave_path).resolve()} {' '.join(columns)}"]
-    lines += ["quit", ".endc", ".end", ""]
+    lines += [""] + _tank_start() + [""]
+    lines += _transient(pdk_root, stop, wave_path, ["v(p)", "v(n)"])
     Path(deck_path).write_text("\n".join(lines))
     return times
 
 
-def _noise_sweeps(output, raw_stem, index, harmonics=True, points=NOISE_POINTS_PER_DECADE):
+def write_divider_deck(deck_path, header_path, netlist_path, wave_path, code, vctrl, vdd, saved, pdk_root=None):
+    """One transient of the locked oscillator driving the divider, detector and pump, for their edges."""
+    pdk_root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
+    lines = _preamble("Divider and detector edges", header_path, netlist_path, pdk_root)
+    lines += _tank(vctrl) + _rest_of_loop(()) + _band_bits(code, vdd) + [""]
+
+    # Reference through a kit buffer, as in the detector bench
+    lines += [f"Vclock clock 0 pulse(0 {vdd:.6g} 2n 30p 30p 3.97n 8n)"]
+    lines += ["Xref_buffer ref clock vdd 0 sg13g2_buf_4", ""]
+    lines += _tank_start()
+
+    # Hold the buffered clocks low through the operating point, or the TSPC stages have no stable state
+    lines += [f".ic v(c4)=0 v(c2)=0 v(pump_out)={vctrl:.6f}", ""]
+    lines += _transient(pdk_root, DIVIDER_RUN_S, wave_path, [f"v({node})" for node in saved])
+    Path(deck_path).write_text("\n".join(lines))
+
+
+def _noise_sweeps(output, raw_stem, index, harmonics=True, points=NOISE_POINTS_PER_DECADE, source="vnoise_in",
+                  per_device=True):
     # Sweep the offsets, then the carrier's first harmonics, each written to its own rawfile
     sweeps = [("offsets", f"dec {points} {BAND_HZ[0]:.6g} {WHITE_HZ:.6g}")]
     if harmonics:
         sweeps += [("harmonics", f"lin {SIDEBANDS} {OUTPUT_HZ:.6g} {SIDEBANDS * OUTPUT_HZ:.6g}")]
+    summary = " 1" if per_device else ""
     lines = []
     for name, sweep in sweeps:
-        lines += [f"noise v({output}) vnoise_in {sweep} 1"]
+        lines += [f"noise v({output}) {source} {sweep}{summary}"]
         lines += ["setplot noise" + str(index), f"write {raw_stem}_{name}.raw", "setplot const"]
         index += 2
     return lines, index
@@ -593,11 +623,7 @@ def write_tank_deck(deck_path, header_path, netlist_path, raw_folder, code, vctr
     pdk_root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
     raw_folder = Path(raw_folder).resolve()
     lines = _preamble("Tank noise at frozen phases", header_path, netlist_path, pdk_root)
-    lines += _tank(vctrl) + _band_bits(code, vdd)
-    lines += top_instances(keep={"xbuffer4", "xprescaler", "xwire_p", "xwire_n", "xwire_c4"})
-
-    # Stand in for the divider's own buffer by its input capacitance
-    lines += ["Xload_d2p d2p 0 cparasitic c=10f", "Xload_d2n d2n 0 cparasitic c=10f", ""]
+    lines += _tank(vctrl) + _band_bits(code, vdd) + _tank_loads() + [""]
 
     # Hold the tank nodes and sense their currents without adding noise
     first_p, first_n = phase_voltages[0]
@@ -622,7 +648,7 @@ def write_edge_deck(deck_path, header_path, netlist_path, raw_folder, vctrl, nam
     """Noise current into each edge node with the divider and detector frozen at that edge's instant.
 
     names lists the held nodes, held gives their voltages at each edge, and edges names each edge's
-    node. Each edge writes an AC point and a noise rawfile.
+    node. Each edge writes a noise rawfile.
     """
     pdk_root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
     raw_folder = Path(raw_folder).resolve()
@@ -634,19 +660,18 @@ def write_edge_deck(deck_path, header_path, netlist_path, raw_folder, vctrl, nam
     for number, name in enumerate(names):
         lines += [f"Vhold{number} {name} 0 {held[0][name]:.6f} ac 0"]
         lines += [f"Hsense{number} sense{number} 0 Vhold{number} 1"]
-    lines += ["Vnoise_in noise_in 0 0 ac 1", ""]
+    lines += [""]
 
     lines += _control(pdk_root)
     index = 1
     for edge, (node, values) in enumerate(zip(edges, held)):
         lines += [f"alter vhold{number} dc = {values[name]:.6f}" for number, name in enumerate(names)]
 
-        # Drive the edge node alone to read its capacitance, then take its noise current
-        source = f"@vhold{names.index(node)}[acmag]"
-        lines += [f"alter {source} = 1", f"ac lin 1 {WHITE_HZ:.6g} {WHITE_HZ:.6g}"]
-        lines += [f"write {raw_folder / f'edge{edge:02d}_ac.raw'}", "setplot const", f"alter {source} = 0"]
-        more, index = _noise_sweeps(f"sense{names.index(node)}", raw_folder / f"edge{edge:02d}", index,
-                                    harmonics=False, points=EDGE_POINTS_PER_DECADE)
+        # Take the edge node's noise current, with its own holding source as the input so that the
+        # gain of the sweep is the node's admittance
+        number = names.index(node)
+        more, index = _noise_sweeps(f"sense{number}", raw_folder / f"edge{edge:02d}", index, harmonics=False,
+                                    points=EDGE_POINTS_PER_DECADE, source=f"vhold{number}", per_device=False)
         lines += more
     lines += ["quit", ".endc", ".end", ""]
     Path(deck_path).write_text("\n".join(lines))
@@ -871,9 +896,9 @@ def find_edges(data, instances, vdd):
     for name in ("ref", "div_clk"):
         wave = data[f"v({name})"]
         found = measure.crossings(time, wave, float(wave.max() + wave.min()) / 2, "rise")
-        found = found[found < time[-1] - margin]
-        if found.size < 2:
-            raise measure.MeasurementError(f"{name} rises {found.size} times in the kicked run, at least 2 needed")
+        found = found[(found < time[-1] - margin) & (found > time[-1] / 2)]
+        if found.size == 0:
+            raise measure.MeasurementError(f"{name} does not rise in the second half of the divider run")
         rises[name] = found[-1]
 
     # Look only at the last reference period, so each node shows its steady swing
@@ -926,37 +951,49 @@ def held_values(data, names, edges):
             for edge in edges]
 
 
-def _edge_group(instance, kind):
-    # Group edge devices
-    if instance.startswith(("vhold", "hsense", "vnoise")):
-        return None
-    return "bias" if instance == "xbias" else kind
+def node_capacitance(frequency, admittance):
+    """Capacitance in F of a node from its admittance magnitude at the two highest frequencies.
+
+    The conductance of a node in mid-switch is not small against its susceptance, so both points are
+    used and the conductance drops out.
+    """
+    frequency = measure._vector(frequency, "frequency", minimum=2)
+    admittance = measure._vector(admittance, "admittance", minimum=2)
+    (f_low, f_high), (y_low, y_high) = frequency[-2:], admittance[-2:]
+    if f_high <= f_low:
+        raise measure.MeasurementError("frequencies must rise")
+    square = (y_high ** 2 - y_low ** 2) / ((2 * math.pi * f_high) ** 2 - (2 * math.pi * f_low) ** 2)
+    if square <= 0:
+        raise measure.MeasurementError("the node's admittance does not grow with frequency")
+    return math.sqrt(square)
 
 
-def edge_spectra(raw_folder, names, edges):
-    """Detector-input time PSD in s^2/Hz of the divider, the detector and their bias, on the offset grid."""
+def edge_spectra(raw_folder, edges):
+    """Detector-input time PSD in s^2/Hz of the divider and the detector, on the offset grid.
+
+    The bias generator's share of an edge's noise, through the prescaler's tail, counts with that edge.
+    """
     offsets = None
     time_psd = {}
     jitter = {}
     for number, edge in enumerate(edges):
-
-        # Node capacitance from its admittance with every neighbour held
-        _, ac = read_raw(Path(raw_folder) / f"edge{number:02d}_ac.raw")[0]
-        key = f"i(vhold{names.index(edge.node)})"
-        if key not in ac:
-            raise measure.MeasurementError(f"edge {edge.node}: the AC point lacks {key}")
-        capacitance = float(-np.imag(ac[key][0]) / (2 * np.pi * np.real(ac["frequency"][0])))
+        path = Path(raw_folder) / f"edge{number:02d}_offsets.raw"
+        name, vectors = read_raw(path)[0]
+        if "Noise Spectral Density" not in name or not {"frequency", "onoise_spectrum", "inoise_spectrum"} <= set(vectors):
+            raise measure.MeasurementError(f"{path} is not a noise spectrum with its input noise")
+        frequency = np.real(vectors["frequency"])
+        psd = np.real(vectors["onoise_spectrum"]) ** 2
+        admittance = np.real(vectors["onoise_spectrum"]) / np.real(vectors["inoise_spectrum"])
+        capacitance = node_capacitance(frequency, admittance)
+        offsets = frequency
 
         # White part from the top of the sweep, slow part from the excess below it
-        frequency, totals = _sweep_plot(Path(raw_folder) / f"edge{number:02d}_offsets.raw")
-        offsets = frequency
-        for group, psd in grouped_psd(totals, lambda instance: _edge_group(instance, edge.kind)).items():
-            white = float(psd[-1])
-            sigma = edge_jitter(white, edge.window, capacitance, edge.slew)
-            slow = (edge.window / (capacitance * edge.slew)) ** 2 * np.maximum(psd - white, 0.0)
-            time_psd[group] = time_psd.get(group, 0.0) + 2 * sigma ** 2 / REFERENCE_HZ + slow
-            jitter[group] = jitter.get(group, 0.0) + sigma ** 2
-    return offsets, time_psd, {group: math.sqrt(value) for group, value in jitter.items()}
+        white = float(psd[-1])
+        sigma = edge_jitter(white, edge.window, capacitance, edge.slew)
+        slow = (edge.window / (capacitance * edge.slew)) ** 2 * np.maximum(psd - white, 0.0)
+        time_psd[edge.kind] = time_psd.get(edge.kind, 0.0) + 2 * sigma ** 2 / REFERENCE_HZ + slow
+        jitter[edge.kind] = jitter.get(edge.kind, 0.0) + sigma ** 2
+    return offsets, time_psd, {kind: math.sqrt(value) for kind, value in jitter.items()}
 
 
 def _pump_group(instance):
@@ -1021,8 +1058,7 @@ def output_spectra(frequency, parameters, oscillator, pump, resistor_volts_psd, 
         "resistor": resistor_volts_psd * to_resistor,
         "pfd": detector * detector_time["pfd"] * to_divider,
         "divider": detector * detector_time["divider"] * to_divider,
-        "bias": (oscillator["bias"] * to_oscillator + pump.get("bias", 0.0) * to_pump
-                 + detector * detector_time.get("bias", 0.0) * to_divider),
+        "bias": oscillator["bias"] * to_oscillator + pump.get("bias", 0.0) * to_pump,
     }
     return spectra
 
@@ -1062,10 +1098,8 @@ def estimate(header, netlist, folder, vdd, code, vctrl, reset_pulse_s, figure, p
         report("loop transfer functions take the model's design values")
 
     # Kicked transient
-    instances = edge_instances(Path(netlist).read_text())
-    names = held_nodes(instances)
     deck, wave = folder / "isf.sp", folder / "isf.dat"
-    kicks = write_isf_deck(deck, header, netlist, wave, code, vctrl, vdd, names)
+    kicks = write_isf_deck(deck, header, netlist, wave, code, vctrl, vdd)
     report(f"running the kicked oscillator, {KICKS} kicks of {KICK_CHARGE_C * 1e15:g} fC into p and into both nodes")
     spice.run(deck, folder, outputs=[wave.name])
     data = measure.read_wrdata(wave)
@@ -1083,6 +1117,13 @@ def estimate(header, netlist, folder, vdd, code, vctrl, reset_pulse_s, figure, p
     offsets, free_running = tank_spectra(raw_folder, isf, phases)
 
     # Divider and detector edges frozen at their crossings
+    instances = edge_instances(Path(netlist).read_text())
+    names = held_nodes(instances)
+    deck, wave = folder / "divider.sp", folder / "divider.dat"
+    write_divider_deck(deck, header, netlist, wave, code, vctrl, vdd, names)
+    report("running the divider and detector from the locked oscillator")
+    spice.run(deck, folder, outputs=[wave.name])
+    data = measure.read_wrdata(wave)
     edges = find_edges(data, instances, vdd)
     deck = folder / "edges.sp"
     write_edge_deck(deck, header, netlist, raw_folder, vctrl, names, held_values(data, names, edges),
@@ -1090,7 +1131,7 @@ def estimate(header, netlist, folder, vdd, code, vctrl, reset_pulse_s, figure, p
     counts = {kind: sum(edge.kind == kind for edge in edges) for kind in ("divider", "pfd")}
     report(f"running edge noise at {counts['divider']} divider and {counts['pfd']} detector edges")
     spice.run(deck, folder)
-    edge_offsets, detector_time, edge_jitters = edge_spectra(raw_folder, names, edges)
+    edge_offsets, detector_time, edge_jitters = edge_spectra(raw_folder, edges)
 
     # Pump and filter
     deck = folder / "pump.sp"

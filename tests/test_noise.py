@@ -173,6 +173,18 @@ def test_edge_jitter_known_value():
         noise.edge_jitter(1e-22, 20e-12, 10e-15, -1e10)
 
 
+def test_node_capacitance_ignores_conductance():
+    print("noise test: node capacitance from two admittance points")
+    frequency = np.array([1e7, 1e8, 1e9])
+    admittance = np.sqrt(1e-8 + (2 * np.pi * frequency * 20e-15) ** 2)
+    assert noise.node_capacitance(frequency, admittance) == pytest.approx(20e-15, rel=1e-9)
+    assert noise.node_capacitance(frequency, 2 * admittance) == pytest.approx(40e-15, rel=1e-9)
+    with pytest.raises(measure.MeasurementError):
+        noise.node_capacitance(frequency, admittance[::-1])
+    with pytest.raises(measure.MeasurementError):
+        noise.node_capacitance(frequency[:1], admittance[:1])
+
+
 def test_detector_phase_psd_known_value():
     print("noise test: detector phase PSD of 100 fs edges")
     psd = noise.detector_phase_psd(np.array([1e6]), 100e-15, 0.0)
