@@ -22,45 +22,47 @@ Xtank p n cap_cmim w=18u l=18u $ about 490 fF, puts code 0 near 4.43 GHz at vctr
 
 * Bank bit 0
 * An off bit's plates are pulled to vdd through the resistors, so the switch stays off on the negative swing.
-* The resistors load the tank through the off bank, so they are long. A released bit then settles
-* with a time constant near 10 ns, inside the band search's 64 ns wait.
-Xbank_p0 p plate_p0 cap_cmim w=3.85u l=3.85u $ 22 fF, one band step of about 15 MHz
-Xbank_n0 n plate_n0 cap_cmim w=3.85u l=3.85u $ same as xbank_p0
+* The resistors load the tank through the off bank, so they are long, which keeps their loss below 4% of
+* the tank's own at code 0. A released bit then settles with a time constant near 10 ns, inside the band
+* search's 64 ns wait. Bits 0 and 1 keep shorter resistors, because a long resistor's own capacitance
+* would take much of their step, and their loss is small.
+Xbank_p0 p plate_p0 cap_cmim w=4.29u l=4.29u $ 27.6 fF, more than a binary unit to make up for the plate's parasitic capacitance
+Xbank_n0 n plate_n0 cap_cmim w=4.29u l=4.29u $ same as xbank_p0
 Xswitch0 plate_p0 b0 plate_n0 vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u $ on resistance about 100 ohm, bank Q near 30
 Xclamp_p0 plate_p0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ pulls the plates to vss when the bit turns on
 Xclamp_n0 plate_n0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ same as xclamp_p0
 Xinvert0 off0 b0 vdd vss sg13g2_inv_1
-Xbias_p0 plate_p0 off0 vss rppd w=0.5u l=80u b=7 $ about 340 kohm in 8 folds, loss on the tank below 4% at code 0
-Xbias_n0 plate_n0 off0 vss rppd w=0.5u l=80u b=7 $ same as xbias_p0
+Xbias_p0 plate_p0 off0 vss rppd w=0.5u l=80u b=1 $ about 85 kohm in 2 folds
+Xbias_n0 plate_n0 off0 vss rppd w=0.5u l=80u b=1 $ same as xbias_p0
 
 * Bank bit 1
-Xbank_p1 p plate_p1 cap_cmim w=3.85u l=7.7u $ 2 units
-Xbank_n1 n plate_n1 cap_cmim w=3.85u l=7.7u $ same as xbank_p1
+Xbank_p1 p plate_p1 cap_cmim w=3.85u l=8.73u $ 50 fF, 2 units made up for the plate's parasitic like xbank_p0
+Xbank_n1 n plate_n1 cap_cmim w=3.85u l=8.73u $ same as xbank_p1
 Xswitch1 plate_p1 b1 plate_n1 vss sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u $ 2 units
 Xclamp_p1 plate_p1 b1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 2 units
 Xclamp_n1 plate_n1 b1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as xclamp_p1
 Xinvert1 off1 b1 vdd vss sg13g2_inv_1
-Xbias_p1 plate_p1 off1 vss rppd w=0.5u l=80u b=3 $ 1/2 of a unit, so every bit settles alike
-Xbias_n1 plate_n1 off1 vss rppd w=0.5u l=80u b=3 $ same as xbias_p1
+Xbias_p1 plate_p1 off1 vss rppd w=0.5u l=80u b=1 $ same as xbias_p0
+Xbias_n1 plate_n1 off1 vss rppd w=0.5u l=80u b=1 $ same as xbias_p0
 
 * Bank bit 2
-Xbank_p2 p plate_p2 cap_cmim w=7.7u l=7.7u $ 4 units
-Xbank_n2 n plate_n2 cap_cmim w=7.7u l=7.7u $ same as xbank_p2
+Xbank_p2 p plate_p2 cap_cmim w=7.7u l=8.29u $ 96 fF, 4 units made up for the plate's parasitic like xbank_p0
+Xbank_n2 n plate_n2 cap_cmim w=7.7u l=8.29u $ same as xbank_p2
 Xswitch2 plate_p2 b2 plate_n2 vss sg13_lv_nmos w=24u l=0.13u ng=8 ad=4.56p as=5.46p pd=27.04u ps=33.64u $ 4 units
 Xclamp_p2 plate_p2 b2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 4 units
 Xclamp_n2 plate_n2 b2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ same as xclamp_p2
 Xinvert2 off2 b2 vdd vss sg13g2_inv_1
-Xbias_p2 plate_p2 off2 vss rppd w=0.5u l=80u b=1 $ 1/4 of a unit, so every bit settles alike
+Xbias_p2 plate_p2 off2 vss rppd w=0.5u l=80u b=1 $ about 85 kohm, and the larger bits scale as the inverse of their weight so that they settle alike
 Xbias_n2 plate_n2 off2 vss rppd w=0.5u l=80u b=1 $ same as xbias_p2
 
 * Bank bit 3
-Xbank_p3 p plate_p3 cap_cmim w=7.7u l=15.4u $ 8 units
-Xbank_n3 n plate_n3 cap_cmim w=7.7u l=15.4u $ same as xbank_p3
+Xbank_p3 p plate_p3 cap_cmim w=7.7u l=15.73u $ 182 fF, 8 units made up for the plate's parasitic like xbank_p0
+Xbank_n3 n plate_n3 cap_cmim w=7.7u l=15.73u $ same as xbank_p3
 Xswitch3 plate_p3 b3 plate_n3 vss sg13_lv_nmos w=48u l=0.13u ng=16 ad=9.12p as=10.02p pd=54.08u ps=60.68u $ 8 units
 Xclamp_p3 plate_p3 b3 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ 8 units
 Xclamp_n3 plate_n3 b3 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ same as xclamp_p3
 Xinvert3 off3 b3 vdd vss sg13g2_inv_1
-Xbias_p3 plate_p3 off3 vss rppd w=0.5u l=80u b=0 $ 1/8 of a unit, so every bit settles alike
+Xbias_p3 plate_p3 off3 vss rppd w=0.5u l=80u b=0 $ half of xbias_p2
 Xbias_n3 plate_n3 off3 vss rppd w=0.5u l=80u b=0 $ same as xbias_p3
 
 * Bank bit 4
@@ -70,7 +72,7 @@ Xswitch4 plate_p4 b4 plate_n4 vss sg13_lv_nmos w=96u l=0.13u ng=32 ad=18.24p as=
 Xclamp_p4 plate_p4 b4 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u $ 16 units
 Xclamp_n4 plate_n4 b4 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u $ same as xclamp_p4
 Xinvert4 off4 b4 vdd vss sg13g2_inv_2 $ stronger, so its own resistance stays small beside xbias_p4 and xbias_n4
-Xbias_p4 plate_p4 off4 vss rppd w=0.5u l=40u b=0 $ 1/16 of a unit, so every bit settles alike
+Xbias_p4 plate_p4 off4 vss rppd w=0.5u l=40u b=0 $ a quarter of xbias_p2
 Xbias_n4 plate_n4 off4 vss rppd w=0.5u l=40u b=0 $ same as xbias_p4
 
 * Bank bit 5
@@ -80,7 +82,7 @@ Xswitch5 plate_p5 b5 plate_n5 vss sg13_lv_nmos w=192u l=0.13u ng=64 ad=36.48p as
 Xclamp_p5 plate_p5 b5 vss vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u $ 32 units
 Xclamp_n5 plate_n5 b5 vss vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u $ same as xclamp_p5
 Xinvert5 off5 b5 vdd vss sg13g2_inv_4 $ stronger, so its own resistance stays small beside xbias_p5 and xbias_n5
-Xbias_p5 plate_p5 off5 vss rppd w=0.5u l=20u b=0 $ 1/32 of a unit, so every bit settles alike
+Xbias_p5 plate_p5 off5 vss rppd w=0.5u l=20u b=0 $ an eighth of xbias_p2
 Xbias_n5 plate_n5 off5 vss rppd w=0.5u l=20u b=0 $ same as xbias_p5
 
 * Tail mirror
