@@ -41,7 +41,7 @@ SLOPE_TOLERANCE = 0.2
 QUIET_START = 2.5e-9
 QUIET_STOP = 3.9e-9
 QUIET_STEP = 0.1e-9
-MOVING_VCTRL = 1e3
+MOVING_VCTRL = 1e5
 MAX_PUMP_CAPACITANCE = 5e-12
 
 # Spur run at the null skew
@@ -191,6 +191,7 @@ class Cycle:
     up_wide: int
     dn_wide: int
     leakage: float = 0.0
+    capacitance: float = 0.0
 
     @property
     def skew(self):
@@ -280,14 +281,8 @@ def _crossing_near(t, wave, level, edge, after, before):
     return float(times[0])
 
 
-def pump_capacitance(t, charge, vctrl, centres):
-    """Capacitance on the pump's side of the probe, in F, and the pump's leakage into vctrl, in A.
-
-    Between pulses the probe carries the leakage less the current that charges the pump's own output
-    capacitance as vctrl relaxes through the filter's resistor. Both come from a straight-line fit
-    over the quiet part of every cycle. A vctrl that does not move leaves the capacitance at zero,
-    since it then adds nothing to a cycle's charge.
-    """
+def _quiet_samples(t, charge, vctrl, centres):
+    # Probe current and slope of vctrl over the quiet part of each cycle
     t, charge = measure._waveform(t, charge)
     _, vctrl = measure._waveform(t, vctrl)
     currents, slopes = [], []
@@ -297,30 +292,50 @@ def pump_capacitance(t, charge, vctrl, centres):
             raise measure.MeasurementError(f"the record ends before the quiet part at {centre * 1e9:.1f} ns")
         currents.append(np.diff(np.interp(grid, t, charge)) / QUIET_STEP)
         slopes.append(np.diff(np.interp(grid, t, vctrl)) / QUIET_STEP)
-    currents, slopes = np.concatenate(currents), np.concatenate(slopes)
+    return np.concatenate(currents), np.concatenate(slopes)
+
+
+def pump_capacitance(t, charge, vctrl, centres):
+    """Capacitance on the pump's side of the probe, in F.
+
+    Between pulses the probe carries the leakage less the current that charges the pump's own output
+    capacitance as vctrl relaxes through the filter's resistor. The capacitance is the slope of a
+    straight-line fit over the quiet part of every cycle, so the record must move vctrl.
+    """
+    currents, slopes = _quiet_samples(t, charge, vctrl, centres)
+    if np.max(np.abs(slopes)) < MOVING_VCTRL:
+        raise measure.MeasurementError("vctrl hardly moves between pulses, so the pump's capacitance cannot be fitted")
 
     # Fit the current against the slope of vctrl
-    if np.max(np.abs(slopes)) < MOVING_VCTRL:
-        return 0.0, float(np.mean(currents))
     basis = np.column_stack([-slopes, np.ones_like(slopes)])
-    (capacitance, leakage), *_ = np.linalg.lstsq(basis, currents, rcond=None)
+    (capacitance, _), *_ = np.linalg.lstsq(basis, currents, rcond=None)
     if not 0 <= capacitance <= MAX_PUMP_CAPACITANCE:
         raise measure.MeasurementError(
             f"the pump's side of the probe fits {capacitance * 1e15:.0f} fF, outside 0 to "
             f"{MAX_PUMP_CAPACITANCE * 1e15:.0f} fF"
         )
-    return float(capacitance), float(leakage)
+    return float(capacitance)
 
 
-def read_cycles(data, nominal, vdd):
-    """Edges, switch times, net charge and flags of each cycle centred on a nominal edge."""
+def pump_leakage(t, charge, vctrl, centres, capacitance):
+    """Mean current that the pump gives vctrl between pulses, in A, with the capacitance's share removed."""
+    currents, slopes = _quiet_samples(t, charge, vctrl, centres)
+    return float(np.mean(currents + capacitance * slopes))
+
+
+def read_cycles(data, nominal, vdd, capacitance=0.0):
+    """Edges, switch times, net charge and flags of each cycle centred on a nominal edge.
+
+    capacitance is the pump's side of the probe, whose charge each cycle's is corrected by.
+    """
     missing = [name for name in ("time",) + COLUMNS if name not in data]
     if missing:
         raise measure.MeasurementError(f"the detector record lacks {', '.join(missing)}")
     vdd = _positive(vdd, "vdd")
     t = data["time"]
     half = REFERENCE_PERIOD / 2
-    capacitance, leakage = pump_capacitance(t, data["charge"], data["vctrl"], nominal)
+    capacitance = measure._number(capacitance, "pump capacitance")
+    leakage = pump_leakage(t, data["charge"], data["vctrl"], nominal, capacitance)
     cycles = []
     for centre in nominal:
         if centre + half > t[-1]:
@@ -341,11 +356,11 @@ def read_cycles(data, nominal, vdd):
         up_wide = int(np.interp(end - EDGE_S, t, data["up_wide"]) > vdd / 2)
         dn_wide = int(np.interp(end - EDGE_S, t, data["dn_wide"]) > vdd / 2)
         cycles.append(Cycle(reference, divider, up_close, up_open, dn_close, dn_open, charge,
-                            up_wide, dn_wide, leakage))
+                            up_wide, dn_wide, leakage, capacitance))
     return cycles
 
 
-def run(folder, name, header, netlist, nominal, ref_edges, vctrl, vdd):
+def run(folder, name, header, netlist, nominal, ref_edges, vctrl, vdd, capacitance=0.0):
     """Write, run and read one detector deck; returns its cycles, record and CPU seconds."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -356,7 +371,7 @@ def run(folder, name, header, netlist, nominal, ref_edges, vctrl, vdd):
     spice.run(deck, folder, outputs=[data_path.name])
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
     data = measure.read_wrdata(data_path)
-    return read_cycles(data, nominal, vdd), data, cpu
+    return read_cycles(data, nominal, vdd, capacitance), data, cpu
 
 
 @dataclass
@@ -364,6 +379,7 @@ class Window:
     early: float
     late: float
     offset: float
+    capacitance: float
     cpu: float
 
 
@@ -374,9 +390,10 @@ def _sweep_skews(magnitudes):
 
 
 def _window_run(folder, stage, header, netlist, vctrl, vdd, skews, offset):
-    # One sweep; returns each flag's turn-on, the source-to-pin offset and the CPU
+    # One sweep; returns each flag's turn-on, the source-to-pin offset, the pump's capacitance and the CPU
     nominal, edges = reference_edges(skews, offset=offset, warm=WINDOW_WARM_CYCLES)
-    cycles, _, cpu = run(folder, f"window_{stage}", header, netlist, nominal, edges, vctrl, vdd)
+    cycles, data, cpu = run(folder, f"window_{stage}", header, netlist, nominal, edges, vctrl, vdd)
+    capacitance = pump_capacitance(data["time"], data["charge"], data["vctrl"], nominal)
     cycles = cycles[WINDOW_WARM_CYCLES:]
     measured = np.array([cycle.skew for cycle in cycles])
 
@@ -390,20 +407,20 @@ def _window_run(folder, stage, header, netlist, vctrl, vdd, skews, offset):
             raise measure.MeasurementError(f"{flag} is high at a skew on the other side")
         found[side] = turn_on_skew(measured[mine], states[mine], side)
     report(f"{stage} window {found['early'] * 1e12:.0f} to {found['late'] * 1e12:.0f} ps")
-    return found, offset + float(np.mean(measured - skews)), cpu
+    return found, offset + float(np.mean(measured - skews)), capacitance, cpu
 
 
 def window(folder, header, netlist, vctrl, vdd):
     """Skews at which dn_wide (early) and up_wide (late) turn on, coarse sweep then fine."""
-    found, offset, cpu = _window_run(folder, "coarse", header, netlist, vctrl, vdd,
-                                     _sweep_skews(COARSE_SKEWS), 0.0)
+    found, offset, capacitance, cpu = _window_run(folder, "coarse", header, netlist, vctrl, vdd,
+                                                  _sweep_skews(COARSE_SKEWS), 0.0)
 
     # Refine inside each coarse bracket
     step = COARSE_SKEWS[1] - COARSE_SKEWS[0]
     fine = np.arange(-step / 2, step / 2 + FINE_STEP / 2, FINE_STEP)
     skews = np.concatenate([found["late"] + fine, found["early"] + fine])
-    found, offset, seconds = _window_run(folder, "fine", header, netlist, vctrl, vdd, skews, offset)
-    return Window(found["early"], found["late"], offset, cpu + seconds)
+    found, offset, _, seconds = _window_run(folder, "fine", header, netlist, vctrl, vdd, skews, offset)
+    return Window(found["early"], found["late"], offset, capacitance, cpu + seconds)
 
 
 @dataclass
@@ -421,6 +438,7 @@ class StaticOffset:
     up_delay: float
     dn_delay: float
     leakage: float
+    capacitance: float
     offset: float
     cpu: float
 
@@ -462,14 +480,16 @@ def split_offset(cycles, nominal_skews, current_up, current_dn, current_net):
     injection = total - mismatch - skew
     offset = float(np.mean(measured - nominal_skews))
     leakage = float(np.mean([cycle.leakage for cycle in cycles])) * REFERENCE_PERIOD
+    capacitance = float(np.mean([cycle.capacitance for cycle in cycles]))
     return StaticOffset(total, mismatch, skew, injection, pump_current, -total / slope, slope, pulse,
-                        up_delay, dn_delay, leakage, offset, 0.0)
+                        up_delay, dn_delay, leakage, capacitance, offset, 0.0)
 
 
-def static_offset(folder, header, netlist, vctrl, vdd, current_up, current_dn, current_net, offset):
+def static_offset(folder, header, netlist, vctrl, vdd, current_up, current_dn, current_net, offset,
+                  capacitance):
     """Run the detector at a few pin skews about zero and split its net charge at zero skew."""
     nominal, edges = reference_edges(STATIC_SKEWS, offset=offset, warm=STATIC_WARM_CYCLES)
-    cycles, _, cpu = run(folder, "static", header, netlist, nominal, edges, vctrl, vdd)
+    cycles, _, cpu = run(folder, "static", header, netlist, nominal, edges, vctrl, vdd, capacitance)
     static = split_offset(cycles[STATIC_WARM_CYCLES:], STATIC_SKEWS, current_up, current_dn, current_net)
     static.offset += offset
     static.cpu = cpu
@@ -495,7 +515,8 @@ def reference_spur(folder, header, netlist, vctrl, vdd, static, kvco):
     for attempt in range(SPUR_RUNS):
         skews = np.full(SPUR_CYCLES, skew)
         nominal, edges = reference_edges(skews, offset=static.offset, warm=SPUR_WARM_CYCLES)
-        cycles, data, seconds = run(folder, f"spur{attempt}", header, netlist, nominal, edges, vctrl, vdd)
+        cycles, data, seconds = run(folder, f"spur{attempt}", header, netlist, nominal, edges, vctrl, vdd,
+                                    static.capacitance)
         cpu += seconds
         cycles = cycles[SPUR_WARM_CYCLES:]
         residual = float(np.mean([cycle.charge for cycle in cycles]))
@@ -531,7 +552,7 @@ def figures(header, netlist, folder, vdd, vctrl, kvco, current_up, current_dn, c
     # Static offset at zero skew
     report("running the static offset at zero skew")
     static = static_offset(folder, header, netlist, vctrl, vdd, current_up, current_dn, current_net,
-                           found.offset)
+                           found.offset, found.capacitance)
     result["static_mismatch_ps"] = static.as_ps(static.mismatch)
     result["static_injection_ps"] = static.as_ps(static.injection)
     result["static_skew_ps"] = static.as_ps(static.skew)
@@ -541,6 +562,7 @@ def figures(header, netlist, folder, vdd, vctrl, kvco, current_up, current_dn, c
     result["static_dn_delay_ps"] = static.dn_delay * 1e12
     result["static_pulse_ps"] = static.pulse * 1e12
     result["static_leakage_ps"] = static.as_ps(static.leakage)
+    result["static_pump_capacitance_ff"] = static.capacitance * 1e15
     result["static_cpu_s"] = static.cpu
 
     # Reference spur at the null skew

@@ -261,10 +261,11 @@ def test_pump_capacitance_is_given_back():
     print("cycles: 450 fF on the pump's side and 1 nA of leakage are fitted and given back")
     skews = [200e-12, -150e-12, 100e-12, 0.0]
     nominal, data = detector_record(skews, capacitance=450e-15, leakage=1e-9)
-    capacitance, leakage = detector.pump_capacitance(data["time"], data["charge"], data["vctrl"], nominal)
+    capacitance = detector.pump_capacitance(data["time"], data["charge"], data["vctrl"], nominal)
     assert capacitance == pytest.approx(450e-15, rel=0.03)
+    leakage = detector.pump_leakage(data["time"], data["charge"], data["vctrl"], nominal, capacitance)
     assert leakage == pytest.approx(1e-9, rel=0.1)
-    cycles = detector.read_cycles(data, nominal, VDD)
+    cycles = detector.read_cycles(data, nominal, VDD, capacitance)
     expected = [CURRENT * (skew + 40e-12) + 1e-9 * PERIOD for skew in skews]
     assert [cycle.charge for cycle in cycles] == pytest.approx(expected, rel=0.02, abs=0.05e-15)
 
@@ -277,6 +278,13 @@ def test_pump_capacitance_matters():
     begin, end = nominal[0] - PERIOD / 2, nominal[0] + PERIOD / 2
     raw = np.interp(end, t, data["charge"]) - np.interp(begin, t, data["charge"])
     assert abs(raw - CURRENT * 240e-12) > 0.1 * CURRENT * 240e-12
+
+
+def test_pump_capacitance_needs_a_moving_vctrl():
+    print("cycles: a record whose vctrl stays put cannot give the capacitance")
+    nominal, data = detector_record([0.0, 0.0, 0.0], dn_delay=300e-12)
+    with pytest.raises(MeasurementError):
+        detector.pump_capacitance(data["time"], data["charge"], data["vctrl"], nominal)
 
 
 def test_pump_capacitance_rejects_a_wrong_sign():
