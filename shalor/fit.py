@@ -294,20 +294,16 @@ def divider_delay(header, netlist, folder, code, vctrl):
 
 # Detector window and offsets
 
-def detector_figures(header, netlist, folder, vdd, vctrl, results):
-    """Window edges and input-path and injection offsets from the detector benches."""
+def detector_figures(header, netlist, folder, vdd, vctrl, kvco, results):
+    """Window edges and input-path and injection offsets from the detector bench's decks."""
     from shalor import detector
 
-    up = float(np.interp(vctrl, results.vctrl, results.current_up))
-    dn = float(np.interp(vctrl, results.vctrl, results.current_dn))
-    net = float(np.interp(vctrl, results.vctrl, results.current_net))
-    report("running the detector window and static offset decks")
-    window = detector.window(Path(folder), header, netlist, vctrl, vdd)
-    static = detector.static_offset(Path(folder), header, netlist, vctrl, vdd, up, dn, net, window.offset)
-    return {"window_early_ps": window.early * 1e12, "window_late_ps": window.late * 1e12,
-            "static_up_delay_ps": static.up_delay * 1e12, "static_dn_delay_ps": static.dn_delay * 1e12,
-            "static_injection_ps": static.as_ps(static.injection),
-            "static_pump_ua": static.pump_current * 1e6}
+    def at_vctrl(values):
+        return float(np.interp(vctrl, results.vctrl, values))
+
+    report("running the detector decks")
+    return detector.figures(header, netlist, Path(folder), vdd, vctrl, kvco, at_vctrl(results.current_up),
+                            at_vctrl(results.current_dn), at_vctrl(results.current_net))
 
 
 def check_detector(figures):
@@ -316,7 +312,7 @@ def check_detector(figures):
     if missing:
         raise FitError(f"the detector figures lack {missing}")
     checked = dict(figures)
-    for name in DETECTOR_FIGURES + tuple(name for name in ("static_pump_ua",) if name in figures):
+    for name in DETECTOR_FIGURES:
         try:
             checked[name] = float(figures[name])
         except (TypeError, ValueError):
@@ -360,7 +356,8 @@ def measure(header, netlist, folder, vdd, bank_hz=None, band=None, pump_sweep=No
 
     # Window and offsets
     if detector is None:
-        detector = detector_figures(header, netlist, folder / "detector", vdd, vctrl, results)
+        kvco = tuning.crossing(tuning.NINE_POINTS, table["tuning_hz"][table["tuning_codes"].index(code)])[1]
+        detector = detector_figures(header, netlist, folder / "detector", vdd, vctrl, kvco, results)
     parameters = build(vdd, vctrl, table, results, settled, delay, detector)
     figures["fit_cpu_s"] = _cpu() - started
     report(f"fit took {figures['fit_cpu_s']:.0f} s of CPU")
@@ -376,9 +373,9 @@ def build(vdd, vctrl, table, results, settled, delay, detector):
                                                   detector["window_late_ps"] * 1e-12, results.reset_pulse)
     skew = (detector["static_dn_delay_ps"] - detector["static_up_delay_ps"]) * 1e-12
 
-    # Turn the injection back into charge with the pump current that expressed it in ps
+    # Turn the injection back into charge with the mean pump current that expressed it in ps
     pump_current = float(np.interp(vctrl, results.vctrl, (results.current_up + results.current_dn) / 2))
-    injection = detector["static_injection_ps"] * 1e-12 * detector.get("static_pump_ua", pump_current * 1e6) * 1e-6
+    injection = detector["static_injection_ps"] * 1e-12 * pump_current
 
     return model_fit.parameters(
         reference_hz=tuning.TARGET_HZ / model_fit.DIVISION, supply_v=vdd, divider_delay_s=delay,
