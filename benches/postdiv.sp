@@ -57,7 +57,10 @@ Rrst_n rst_n_source rst_n 1k
 Xdut c4 c2 c1 sel0 sel1 sel_req out_en rst_n clk_out vdd vss postdiv
 Cpin clk_out vss 100f
 
-.options method=trap
+* Tie every node to ground through 10 Gohm
+* At ss and -40 C the operating point fails without it, because nodes between off devices then have
+* almost no conductance to anything. The shunt is far above any node's own resistance.
+.options method=trap rshunt=1e10
 .tran 5p 141.5n 0 5p
 
 .control

@@ -123,12 +123,10 @@ Xoutput qb q vdd vss postdiv_inv wn=0.3u wp=0.6u
 .ends postdiv_flop_clear
 
 * Enable of the 4.0 GHz path, three static latches
-* The first latch takes the enable while c4b is low, which is when the 2.0 GHz flip-flop's output
-* may change. The second passes it on at the rise of c4b and the third at the rise of c4, so the
-* output stage sees it change only while c4_drive is high. Each latch is one clocked inverter, so
-* both edges take the same stages.
-* The third latch runs on c4 and a lightly loaded copy of its inverse, two stages ahead of c4_drive.
-* Opened by c4b it left the turn-off too late for a high phase of c4_drive at slow.
+* The first latch takes the enable while c4b is low, when the 2.0 GHz flip-flop's output may change.
+* The second passes it on at the rise of c4b and the third at the rise of c4, so the output stage
+* sees it change only while c4_drive is high. The third runs on c4 and a lightly loaded copy of its
+* inverse, two stages ahead of c4_drive, because opened by c4b it let the turn-off land too late.
 .subckt postdiv_enable4 d enable_n clk clkb early earlyb vdd vss
 
 * First latch, open while clk is low
@@ -149,10 +147,9 @@ Xthird_copy third third_bar vdd vss postdiv_inv wn=0.15u wp=0.3u
 Xthird_keeper third_bar third early earlyb vdd vss postdiv_clocked_inv wn=0.15u wp=0.15u
 
 * Drive the output stage
-* The enable's gates in the output stage carry about 150 fF, most of it the channel of the PMOS in
-* series with the clock, and the enable must settle within a high phase of c4_drive. The turn-off
-* edge rises through PMOS in the third latch and the driver, so those are wide, which at slow brought
-* it from 57 ps after that high phase into it.
+* The enable carries about 150 fF of output-stage gates and must settle within a high phase of
+* c4_drive. Its turn-off edge rises through the PMOS of the third latch and the driver, so those are
+* wide. At slow that moved it from 61 ps after the high phase to inside it.
 Xbuffer third buffered vdd vss postdiv_inv wn=6u wp=8u ng=2
 Xdrive buffered enable_n vdd vss postdiv_inv wn=14u wp=42u ng=8
 .ends postdiv_enable4
