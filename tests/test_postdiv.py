@@ -216,6 +216,14 @@ def test_missing_column_fails(tmp_path):
     assert postdiv.main([str(path)]) != 0
 
 
+def test_missing_output_stage_clock_fails(tmp_path):
+    print("checking a record without the output stage's clock")
+    data = four_to_two()
+    del data[postdiv.GATE_CLOCKS[0]]
+    path = write(data, tmp_path / "postdiv.dat")
+    assert postdiv.main([str(path)]) != 0
+
+
 def inverted_gate_record(fall):
     """A record whose active-low 4.0 GHz enable falls once, at the given time."""
     data = record(square(np.arange(0.0, STOP, STEP), 250e-12))
