@@ -225,8 +225,8 @@ Xhold2 on2 held2 c1 c1b vdd vss postdiv_latch
 
 * Invert c4 for the 4.0 GHz path
 * Every c2 edge follows a fall of c4 by the CML divider's delay, so the 2.0 GHz flip-flop's output
-* changes within about 65 ps of a rise of c4 over the corners. The 4.0 GHz path therefore retimes and
-* gates on the inverse of c4, whose rising edge is half a period away from that change.
+* changes 100 to 250 ps after a fall of c4 over the corners, around a rise of c4. The 4.0 GHz path
+* therefore takes its enable while c4b is low and holds it from the rise of c4b.
 Xc4_invert c4 c4b vdd vss postdiv_inv wn=8u wp=16u ng=4
 Xwire_c4b c4b vss cparasitic c=3f
 Xc4_early_invert c4 c4_early_b vdd vss postdiv_inv wn=1.5u wp=3u

@@ -1,0 +1,124 @@
+Crossings of the divider chain and post-divider
+===============================================
+
+The divider chain, the two CML-to-CMOS buffers, the post-divider and the bias generator are each
+run once by hand at the crossings that the specification's ranges allow. These runs are outside CI
+and are not signed off. A failure found here is mended or listed in ``signoff/pending``.
+
+The post-divider change bench drives ``postdiv`` from the real chain. The bias generator biases the
+CML divider, one buffer takes c4 from the tank, and the divider, the other buffer and the four TSPC
+stages give c2 and c1. One run of that bench at a crossing therefore exercises every one of these
+blocks, and its function check fails if any clock is wrong. Where it failed, a short chain deck of
+the same netlist, 14 ns with the output left at 4.0 GHz, shows which block broke. The bias generator
+is also run alone, with each output sunk in a diode, to read its currents and its mid-rail
+voltage 1.1 µs after ``en``.
+
+Running the crossings
+---------------------
+
+You run the bench at a crossing with ``signoff sim``, which leaves each run's deck and log in the
+folder given by ``--out``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process, passives, temperature, supply
+     - Command
+   * - Slow and cold
+     - ss, wcs, -40 °C, 1.14 V
+     - ``signoff sim signoff/shalor.toml postdiv --corner slow --at temp=-40``
+   * - Fast and hot at low supply
+     - ff, bcs, 125 °C, 1.14 V
+     - ``signoff sim signoff/shalor.toml postdiv --corner fast --at temp=125 --at vdd=1.14``
+   * - Slow transistors, fast passives
+     - ss, bcs, 125 °C, 1.14 V
+     - a scratch copy of the configuration with this corner
+   * - Fast transistors, slow passives
+     - ff, wcs, -40 °C, 1.26 V
+     - a scratch copy of the configuration with this corner
+
+The passives crossings need their own corners, so you run them from a scratch configuration that
+holds the same cells, the ``postdiv`` bench and the ``postdiv_pulse`` row. The bench's deck holds
+every node to ground through 10 GΩ, without which the operating point fails at ss and -40 °C.
+
+Results
+-------
+
+Every figure below is schematic. The bench figures come from ``signoff sim`` on the change bench,
+the chain figures from hand-run chain decks, and the bias figures from hand runs of the bias
+generator alone, each at the crossing named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Crossing
+     - Figure
+     - Result
+   * - Post-divider, with the chain
+     - Slow and cold
+     - The output stays low after each change to 2.0 GHz, so the function check fails
+     - Fails, from the 2.0 GHz buffer
+   * - cml2cmos, 2.0 GHz copy
+     - Slow and cold
+     - c2 duty 23.2% with a 4.0 GHz, 0.862 V tank. c2 stuck low with a 4.653 GHz, 0.822 V tank
+     - Fails, pending
+   * - cml2cmos, 4.0 GHz
+     - Slow and cold
+     - c4 duty 53.1% at 4.0 GHz and 58.0% at 4.653 GHz
+     - Works
+   * - cml_div2
+     - Slow and cold
+     - Divides at 4.0 and 4.653 GHz, output 0.24 V peak differential
+     - Works, with a small swing
+   * - tspc_div2
+     - Slow and cold
+     - c1, q2 and q3 at 1.0, 0.5 and 0.25 GHz, duty 49.8 to 50.7%
+     - Works
+   * - bias_gen
+     - Slow and cold
+     - 31.4 µA each output against 50.2 µA at typical, vmid 0.565 V
+     - Works, and starves the CML divider's swing
+   * - Post-divider, with the chain
+     - Fast and hot at low supply
+     - After the change to 4.0 GHz at 32.4 ns the output runs at 500 ps, so the function check fails
+     - Fails, from the CML divider
+   * - cml_div2
+     - Fast and hot at low supply
+     - c2 runs at 250 ps, the period of c4, so the divider passes its clock through
+     - Fails, pending
+   * - cml2cmos, both
+     - Fast and hot at low supply
+     - c4 and c2 toggle at 250 ps with no missing edge
+     - Works
+   * - tspc_div2
+     - Fast and hot at low supply
+     - c1 at 500 ps from a 250 ps c2
+     - Works
+   * - bias_gen
+     - Fast and hot at low supply
+     - 76.6 µA each output, vmid 0.569 V
+     - Works
+   * - Post-divider, with the chain
+     - Slow transistors, fast passives
+     - min_pulse_ratio 0.4597, gate_setup_c4_ps 10.9
+     - Meets the row
+   * - bias_gen
+     - Slow transistors, fast passives
+     - 64.4 µA each output, vmid 0.564 V
+     - Works
+   * - Post-divider, with the chain
+     - Fast transistors, slow passives
+     - min_pulse_ratio 0.469, gate_setup_c4_ps 60.2
+     - Meets the row
+   * - bias_gen
+     - Fast transistors, slow passives
+     - 34.6 µA each output, vmid 0.628 V
+     - Works
+
+Blocks not run
+--------------
+
+This note covers only the blocks above. The oscillator core and coil, the phase detector, the
+charge pump and the loop filter are run at these crossings with their own benches.
