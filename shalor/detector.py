@@ -37,9 +37,9 @@ STATIC_WARM_CYCLES = 3
 STATIC_SKEWS = np.array([0, 25, -25, 50, -50, 0]) * 1e-12
 SLOPE_TOLERANCE = 0.2
 
-# Quiet part of each cycle, after the pulse and the samplers' edges
-QUIET_START = 2.5e-9
-QUIET_STOP = 3.9e-9
+# Quiet part of each cycle, between one pulse's end and the next cycle's first edge
+QUIET_MARGIN = 0.5e-9
+QUIET_LEAST = 1e-9
 QUIET_STEP = 0.1e-9
 MOVING_VCTRL = 1e5
 MAX_PUMP_CAPACITANCE = 5e-12
@@ -281,28 +281,41 @@ def _crossing_near(t, wave, level, edge, after, before):
     return float(times[0])
 
 
-def _quiet_samples(t, charge, vctrl, centres):
-    # Probe current and slope of vctrl over the quiet part of each cycle
+def quiet_windows(cycles, stop):
+    """Spans between each cycle's last switch opening and the next cycle's first pin edge, less a margin."""
+    windows = []
+    for cycle, following in zip(cycles, cycles[1:] + [None]):
+        begin = max(cycle.up_open, cycle.dn_open) + QUIET_MARGIN
+        end = (stop if following is None else min(following.reference, following.divider)) - QUIET_MARGIN
+        if end - begin >= QUIET_LEAST:
+            windows.append((begin, end))
+    if not windows:
+        raise measure.MeasurementError("no cycle leaves a quiet span between its pulse and the next edge")
+    return windows
+
+
+def _quiet_samples(t, charge, vctrl, windows):
+    # Probe current and slope of vctrl over each quiet span
     t, charge = measure._waveform(t, charge)
     _, vctrl = measure._waveform(t, vctrl)
     currents, slopes = [], []
-    for centre in centres:
-        grid = centre + np.arange(QUIET_START, QUIET_STOP + QUIET_STEP / 2, QUIET_STEP)
-        if grid[-1] > t[-1]:
-            raise measure.MeasurementError(f"the record ends before the quiet part at {centre * 1e9:.1f} ns")
+    for begin, end in windows:
+        if end > t[-1]:
+            raise measure.MeasurementError(f"the record ends before the quiet span at {begin * 1e9:.1f} ns")
+        grid = np.arange(begin, end, QUIET_STEP)
         currents.append(np.diff(np.interp(grid, t, charge)) / QUIET_STEP)
         slopes.append(np.diff(np.interp(grid, t, vctrl)) / QUIET_STEP)
     return np.concatenate(currents), np.concatenate(slopes)
 
 
-def pump_capacitance(t, charge, vctrl, centres):
+def pump_capacitance(t, charge, vctrl, windows):
     """Capacitance on the pump's side of the probe, in F.
 
     Between pulses the probe carries the leakage less the current that charges the pump's own output
     capacitance as vctrl relaxes through the filter's resistor. The capacitance is the slope of a
-    straight-line fit over the quiet part of every cycle, so the record must move vctrl.
+    straight-line fit over the quiet spans, so the record must move vctrl.
     """
-    currents, slopes = _quiet_samples(t, charge, vctrl, centres)
+    currents, slopes = _quiet_samples(t, charge, vctrl, windows)
     if np.max(np.abs(slopes)) < MOVING_VCTRL:
         raise measure.MeasurementError("vctrl hardly moves between pulses, so the pump's capacitance cannot be fitted")
 
@@ -317,31 +330,32 @@ def pump_capacitance(t, charge, vctrl, centres):
     return float(capacitance)
 
 
-def pump_leakage(t, charge, vctrl, centres, capacitance):
+def pump_leakage(t, charge, vctrl, windows, capacitance):
     """Mean current that the pump gives vctrl between pulses, in A, with the capacitance's share removed."""
-    currents, slopes = _quiet_samples(t, charge, vctrl, centres)
+    currents, slopes = _quiet_samples(t, charge, vctrl, windows)
     return float(np.mean(currents + capacitance * slopes))
 
 
 def read_cycles(data, nominal, vdd, capacitance=0.0):
     """Edges, switch times, net charge and flags of each cycle centred on a nominal edge.
 
-    capacitance is the pump's side of the probe, whose charge each cycle's is corrected by.
+    capacitance is the pump's side of the probe, and each cycle's charge is corrected by what it
+    gives back.
     """
     missing = [name for name in ("time",) + COLUMNS if name not in data]
     if missing:
         raise measure.MeasurementError(f"the detector record lacks {', '.join(missing)}")
     vdd = _positive(vdd, "vdd")
+    capacitance = measure._number(capacitance, "pump capacitance")
     t = data["time"]
     half = REFERENCE_PERIOD / 2
-    capacitance = measure._number(capacitance, "pump capacitance")
-    leakage = pump_leakage(t, data["charge"], data["vctrl"], nominal, capacitance)
+    stop = nominal[-1] + half
+    if stop > t[-1]:
+        raise measure.MeasurementError(f"the record ends before the cycle at {nominal[-1] * 1e9:.1f} ns")
+
+    # Pin edges and switch times
     cycles = []
     for centre in nominal:
-        if centre + half > t[-1]:
-            raise measure.MeasurementError(f"the record ends before the cycle at {centre * 1e9:.1f} ns")
-
-        # Pin edges and switch times
         begin, end = centre - half, centre + half
         reference = _crossing_near(t, data["ref"], EDGE_LEVEL_V, "rise", begin, end)
         divider = _crossing_near(t, data["div"], EDGE_LEVEL_V, "rise", begin, end)
@@ -349,14 +363,20 @@ def read_cycles(data, nominal, vdd, capacitance=0.0):
         up_open = _crossing_near(t, data["upb"], vdd / 2, "rise", up_close, end)
         dn_close = _crossing_near(t, data["dn"], vdd / 2, "rise", divider - half / 2, end)
         dn_open = _crossing_near(t, data["dn"], vdd / 2, "fall", dn_close, end)
+        cycles.append(Cycle(reference, divider, up_close, up_open, dn_close, dn_open, 0.0, 0, 0))
 
-        # Net charge over the cycle, with what the pump's own capacitance gave back, and flags just before the next
-        charge = float(np.interp(end, t, data["charge"]) - np.interp(begin, t, data["charge"]))
-        charge += capacitance * float(np.interp(end, t, data["vctrl"]) - np.interp(begin, t, data["vctrl"]))
-        up_wide = int(np.interp(end - EDGE_S, t, data["up_wide"]) > vdd / 2)
-        dn_wide = int(np.interp(end - EDGE_S, t, data["dn_wide"]) > vdd / 2)
-        cycles.append(Cycle(reference, divider, up_close, up_open, dn_close, dn_open, charge,
-                            up_wide, dn_wide, leakage, capacitance))
+    # Leakage between pulses
+    leakage = pump_leakage(t, data["charge"], data["vctrl"], quiet_windows(cycles, stop), capacitance)
+
+    # Net charge with what the pump's capacitance gave back, and flags just before the next edge
+    for centre, cycle, following in zip(nominal, cycles, cycles[1:] + [None]):
+        begin, end = centre - half, centre + half
+        cycle.charge = float(np.interp(end, t, data["charge"]) - np.interp(begin, t, data["charge"]))
+        cycle.charge += capacitance * float(np.interp(end, t, data["vctrl"]) - np.interp(begin, t, data["vctrl"]))
+        read = stop if following is None else min(following.reference, following.divider)
+        cycle.up_wide = int(np.interp(read - EDGE_S, t, data["up_wide"]) > vdd / 2)
+        cycle.dn_wide = int(np.interp(read - EDGE_S, t, data["dn_wide"]) > vdd / 2)
+        cycle.leakage, cycle.capacitance = leakage, capacitance
     return cycles
 
 
@@ -393,7 +413,8 @@ def _window_run(folder, stage, header, netlist, vctrl, vdd, skews, offset):
     # One sweep; returns each flag's turn-on, the source-to-pin offset, the pump's capacitance and the CPU
     nominal, edges = reference_edges(skews, offset=offset, warm=WINDOW_WARM_CYCLES)
     cycles, data, cpu = run(folder, f"window_{stage}", header, netlist, nominal, edges, vctrl, vdd)
-    capacitance = pump_capacitance(data["time"], data["charge"], data["vctrl"], nominal)
+    windows = quiet_windows(cycles, nominal[-1] + REFERENCE_PERIOD / 2)
+    capacitance = pump_capacitance(data["time"], data["charge"], data["vctrl"], windows)
     cycles = cycles[WINDOW_WARM_CYCLES:]
     measured = np.array([cycle.skew for cycle in cycles])
 

@@ -168,9 +168,9 @@ def detector_record(skews, up_delay=300e-12, dn_delay=340e-12, pulse=600e-12, ch
         charge += np.where(t >= end, step, 0.0)
         ripple += np.where(t >= end, step / 1.6e-12 * np.exp(-np.clip(t - end, 0, None) / 10e-9), 0.0)
         if up_wide is not None:
-            up_flag += up_wide[index] * (edge(t, centre + 2e-9) - edge(t, centre + 7.9e-9))
+            up_flag += up_wide[index] * (edge(t, centre + 2e-9) - edge(t, centre + 10e-9))
         if dn_wide is not None:
-            dn_flag += dn_wide[index] * (edge(t, centre + 2e-9) - edge(t, centre + 7.9e-9))
+            dn_flag += dn_wide[index] * (edge(t, centre + 2e-9) - edge(t, centre + 10e-9))
     return nominal, {"time": t, "ref": VDD * ref, "div": VDD * div, "upb": VDD * (1 - upb),
                      "dn": VDD * dn, "up_wide": VDD * up_flag, "dn_wide": VDD * dn_flag,
                      "vctrl": 0.6 + ripple, "charge": charge + leakage * t - capacitance * ripple}
@@ -261,9 +261,10 @@ def test_pump_capacitance_is_given_back():
     print("cycles: 450 fF on the pump's side and 1 nA of leakage are fitted and given back")
     skews = [200e-12, -150e-12, 100e-12, 0.0]
     nominal, data = detector_record(skews, capacitance=450e-15, leakage=1e-9)
-    capacitance = detector.pump_capacitance(data["time"], data["charge"], data["vctrl"], nominal)
+    windows = detector.quiet_windows(detector.read_cycles(data, nominal, VDD), nominal[-1] + PERIOD / 2)
+    capacitance = detector.pump_capacitance(data["time"], data["charge"], data["vctrl"], windows)
     assert capacitance == pytest.approx(450e-15, rel=0.03)
-    leakage = detector.pump_leakage(data["time"], data["charge"], data["vctrl"], nominal, capacitance)
+    leakage = detector.pump_leakage(data["time"], data["charge"], data["vctrl"], windows, capacitance)
     assert leakage == pytest.approx(1e-9, rel=0.1)
     cycles = detector.read_cycles(data, nominal, VDD, capacitance)
     expected = [CURRENT * (skew + 40e-12) + 1e-9 * PERIOD for skew in skews]
@@ -283,12 +284,26 @@ def test_pump_capacitance_matters():
 def test_pump_capacitance_needs_a_moving_vctrl():
     print("cycles: a record whose vctrl stays put cannot give the capacitance")
     nominal, data = detector_record([0.0, 0.0, 0.0], dn_delay=300e-12)
+    windows = detector.quiet_windows(detector.read_cycles(data, nominal, VDD), nominal[-1] + PERIOD / 2)
     with pytest.raises(MeasurementError):
-        detector.pump_capacitance(data["time"], data["charge"], data["vctrl"], nominal)
+        detector.pump_capacitance(data["time"], data["charge"], data["vctrl"], windows)
 
 
 def test_pump_capacitance_rejects_a_wrong_sign():
     print("cycles: a probe that gains charge as vctrl falls fails")
     nominal, data = detector_record([200e-12, -150e-12, 100e-12], capacitance=-450e-15)
+    windows = detector.quiet_windows(detector.read_cycles(data, nominal, VDD), nominal[-1] + PERIOD / 2)
     with pytest.raises(MeasurementError):
-        detector.pump_capacitance(data["time"], data["charge"], data["vctrl"], nominal)
+        detector.pump_capacitance(data["time"], data["charge"], data["vctrl"], windows)
+
+
+def test_quiet_windows_skip_the_pulses():
+    print("cycles: quiet spans start after the last opening and end before the next edge")
+    nominal, data = detector_record([300e-12, -300e-12])
+    cycles = detector.read_cycles(data, nominal, VDD)
+    windows = detector.quiet_windows(cycles, nominal[-1] + PERIOD / 2)
+    assert len(windows) == 2
+    assert windows[0][0] == pytest.approx(max(cycles[0].up_open, cycles[0].dn_open) + 0.5e-9, abs=1e-12)
+    assert windows[0][1] == pytest.approx(cycles[1].divider - 0.5e-9, abs=1e-12)
+    with pytest.raises(MeasurementError):
+        detector.quiet_windows(cycles[:1], cycles[0].up_open + 1e-9)
