@@ -542,8 +542,9 @@ def _tank_loads():
 
 
 def _tank_start():
-    # Start the tank near its full swing, which saves most of the start-up time
-    return [".ic v(p)={vdd + 0.3} v(n)={vdd - 0.3}"]
+    # Start the tank with one differential pulse of about its full charge swing, which saves most of the
+    # start-up time. An initial condition on the tank nodes would instead put a large current in the coil.
+    return ["Istart p n PULSE(0 4m 0.1n 20p 20p 200p)"]
 
 
 def _transient(pdk_root, stop, wave_path, columns):
@@ -1155,6 +1156,8 @@ def estimate(header, netlist, folder, vdd, code, vctrl, reset_pulse_s, figure, p
     variances = {name: integrate_jitter(grid, spectra[name]) ** 2 for name in SOURCES}
     total = math.sqrt(sum(variances.values()))
     at_offset = log_interpolate(offsets, free_running["oscillator"] + free_running["bias"], np.array([OFFSET_HZ]))
+
+    # Compare with Leeson at the coil's Q of 27 C, taking the tank power from the swing and the coil's parallel loss
     power = isf.amplitude ** 2 / (2 * COIL_Q * 2 * math.pi / isf.period * COIL_HENRY)
     results = {
         "jitter_rms_ps": total * 1e12,
