@@ -23,6 +23,7 @@ CYCLES = 40
 SETTLED_CYCLES = 8
 PRESET_TOLERANCE_HZ = 0.25e6
 SECANT_RUNS = 6
+SECANT_SPREAD_HZ = 5e6
 
 # Open-loop run: the tank settles from its kick, then the frequency window follows. The window
 # brackets the anchor edge, because the free-running tank still drifts by about 0.4 MHz from
@@ -177,24 +178,28 @@ def open_loop(header, netlist, folder, code, preset, index):
 
 def find_preset(header, netlist, folder, code, estimate, slope):
     """Secant on vctrl until the open-loop tank is within tolerance of 4.0 GHz."""
-    points = []
-    voltage = estimate
-    for index in range(SECANT_RUNS):
-        frequency, data = open_loop(header, netlist, folder, code, voltage, index)
-        points.append((voltage, frequency, data))
-        error = frequency - TARGET_HZ
-        if abs(error) <= PRESET_TOLERANCE_HZ:
-            return voltage, frequency, data
 
-        # Step by secant once two points exist, by the measured slope before that
-        if len(points) >= 2:
-            (v0, f0, _), (v1, f1, _) = points[-2], points[-1]
-            if f1 == f0:
-                raise LoopError("secant stalled: two runs gave the same frequency")
-            slope = (f1 - f0) / (v1 - v0)
-        voltage = voltage - error / slope
+    # Run the estimate and a point a few MHz below it side by side
+    voltages = [estimate, estimate - SECANT_SPREAD_HZ / slope]
+    tasks = [lambda v=v, i=i: open_loop(header, netlist, folder, code, v, i)
+             for i, v in enumerate(voltages)]
+    points = [(v, f, d) for v, (f, d) in zip(voltages, spice.run_all(tasks, workers=2))]
+    best = min(points, key=lambda point: abs(point[1] - TARGET_HZ))
+    if abs(best[1] - TARGET_HZ) <= PRESET_TOLERANCE_HZ:
+        return best
+
+    # Step by secant through the last two points
+    for index in range(len(points), SECANT_RUNS):
+        (v0, f0, _), (v1, f1, _) = points[-2], points[-1]
+        if f1 == f0:
+            raise LoopError("secant stalled: two runs gave the same frequency")
+        voltage = v1 - (f1 - TARGET_HZ) * (v1 - v0) / (f1 - f0)
         if not 0.2 <= voltage <= 1.0:
             raise LoopError(f"preset left the varactor's range: {voltage:.3f} V")
+        frequency, data = open_loop(header, netlist, folder, code, voltage, index)
+        points.append((voltage, frequency, data))
+        if abs(frequency - TARGET_HZ) <= PRESET_TOLERANCE_HZ:
+            return voltage, frequency, data
     raise LoopError(f"no preset within {PRESET_TOLERANCE_HZ / 1e6:g} MHz after {SECANT_RUNS} runs")
 
 
@@ -344,7 +349,7 @@ def main():
     header, netlist, folder, vdd = spice.signoff_inputs("loop")
 
     # Choose the band and tuning estimate from the oscillator alone
-    band = tuning.choose_band(header, netlist, folder / "tuning")
+    band = tuning.choose_band_quickly(header, netlist, folder / "tuning")
     for key, value in band.figures.items():
         print(f"{key} = {value:.6g}", flush=True)
 

@@ -90,3 +90,69 @@ def choose_band(header, netlist, folder):
         "kvco_mhz_per_v": slope / 1e6,
     }
     return Band(code, estimate, slope, curves, figures, f_mid)
+
+
+# Coarse codes of the quick band choice, every eighth and the last
+COARSE_CODES = tuple(range(0, 64, 8)) + (63,)
+
+
+def bank_from(measured, codes=64):
+    """Every code's frequency, interpolated in 1/f^2 between measured codes.
+
+    The bank adds capacitance in equal steps, so 1/f^2 is close to linear in the code between
+    the measured ones.
+    """
+    known = sorted(measured)
+    if not known or known[0] != 0 or known[-1] != codes - 1:
+        raise ValueError(f"need the first and last codes measured, got {known}")
+    frequency = np.array([measured[code] for code in known], dtype=float)
+    if not np.all(np.isfinite(frequency)) or np.any(frequency <= 0):
+        raise ValueError("a measured frequency is not a positive number")
+    if np.any(np.diff(frequency) >= 0):
+        raise ValueError("the bank's frequency does not fall as the code rises")
+    inverse = np.interp(np.arange(codes), known, 1.0 / frequency ** 2)
+    return 1.0 / np.sqrt(inverse)
+
+
+def choose_band_quickly(header, netlist, folder):
+    """The search's band from every eighth code and then the codes between, as choose_band gives."""
+    folder = Path(folder)
+
+    # Bracket the target with the coarse codes at vmid
+    report(f"sweeping codes {', '.join(map(str, COARSE_CODES))} at vmid")
+    table = sweep(header, netlist, folder, "coarse", list(COARSE_CODES), (VCTRL_MID,))
+    measured = {code: table[(code, VCTRL_MID)] for code in COARSE_CODES}
+    fast = [code for code in COARSE_CODES if measured[code] >= TARGET_HZ]
+    if not fast:
+        raise ValueError(f"no band reaches {TARGET_HZ / 1e9:g} GHz at vmid")
+
+    # Fill in the codes between the bracket
+    low = max(fast)
+    above = [code for code in COARSE_CODES if code > low]
+    between = list(range(low + 1, above[0])) if above else []
+    if between:
+        report(f"sweeping codes {between[0]} to {between[-1]} at vmid")
+        table = sweep(header, netlist, folder, "between", between, (VCTRL_MID,))
+        measured.update({code: table[(code, VCTRL_MID)] for code in between})
+    bank_hz = bank_from(measured)
+    code = search_choice([measured.get(index, 0.0) for index in range(oscillator.CODES)])
+    report(f"search keeps code {code} at {measured[code] / 1e9:.4f} GHz")
+
+    # Band and neighbours at nine points
+    neighbours = [candidate for candidate in (code - 1, code, code + 1)
+                  if 0 <= candidate < oscillator.CODES]
+    table = sweep(header, netlist, folder, "band", neighbours, NINE_POINTS)
+    curves = {candidate: np.array([table[(candidate, v)] for v in NINE_POINTS])
+              for candidate in neighbours}
+    estimate, slope = crossing(NINE_POINTS, curves[code])
+    report(f"code {code} meets 4.0 GHz at {estimate:.4f} V, {slope / 1e6:.1f} MHz/V")
+
+    figures = {
+        "band_code": code,
+        "band_mid_ghz": measured[code] / 1e9,
+        "vctrl_estimate": estimate,
+        "kvco_mhz_per_v": slope / 1e6,
+        "band_codes_measured": len(measured),
+    }
+    return Band(code, estimate, slope, curves, figures, bank_hz)
+

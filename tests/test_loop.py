@@ -113,3 +113,25 @@ def test_background_returns_its_value_or_raises_its_error():
     assert loop.Background(lambda value: value * 2, 21).value() == 42
     with pytest.raises(ZeroDivisionError):
         loop.Background(lambda: 1 / 0).value()
+
+
+def test_preset_secant_meets_a_bent_tuning_curve(monkeypatch):
+    print("finding the preset on a tank that bends by 20 MHz/V^2")
+    runs = []
+
+    def tank(header, netlist, folder, code, voltage, index):
+        runs.append(voltage)
+        offset = voltage - 0.5823
+        return 4.0e9 + 480e6 * offset + 20e6 * offset ** 2, {"index": index}
+
+    monkeypatch.setattr(loop, "open_loop", tank)
+    voltage, frequency, _ = loop.find_preset(None, None, None, 25, 0.5943, 480e6)
+    assert abs(frequency - 4.0e9) <= loop.PRESET_TOLERANCE_HZ
+    assert voltage == pytest.approx(0.5823, abs=1e-3)
+    assert len(runs) == 3
+
+
+def test_preset_secant_fails_on_a_flat_tank(monkeypatch):
+    monkeypatch.setattr(loop, "open_loop", lambda *arguments: (4.01e9, {}))
+    with pytest.raises(loop.LoopError):
+        loop.find_preset(None, None, None, 25, 0.6, 480e6)

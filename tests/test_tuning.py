@@ -43,3 +43,20 @@ def test_crossing_rejects_a_band_that_misses_the_target():
     vctrl = np.array(tuning.NINE_POINTS)
     with pytest.raises(ValueError):
         tuning.crossing(vctrl, 4.2e9 + 120e6 * vctrl)
+
+
+def test_bank_from_rebuilds_an_lc_bank_between_measured_codes():
+    print("interpolating a bank whose capacitance rises in equal steps")
+    codes = np.arange(64)
+    exact = 1.0 / np.sqrt(1.0 / 4.6e9 ** 2 + codes * 1.0e-21)
+    measured = {code: exact[code] for code in tuning.COARSE_CODES}
+    assert tuning.bank_from(measured) == pytest.approx(exact, rel=1e-9)
+
+
+def test_bank_from_refuses_a_missing_end_or_a_rising_bank():
+    with pytest.raises(ValueError):
+        tuning.bank_from({0: 4.6e9, 32: 4.0e9})
+    with pytest.raises(ValueError):
+        tuning.bank_from({0: 4.0e9, 32: 4.1e9, 63: 3.5e9})
+    with pytest.raises(ValueError):
+        tuning.bank_from({0: 4.6e9, 32: float("nan"), 63: 3.5e9})
