@@ -35,7 +35,7 @@ ISF_LARGEST_GAP = 2 * math.pi / 5
 GOLDEN = (math.sqrt(5) - 1) / 2
 
 # Frozen phases of the tank and the sidebands that fold to baseband
-PHASES = 16
+PHASES = 12
 SIDEBANDS = 3
 WHITE_HZ = 1e9
 NOISE_POINTS_PER_DECADE = 5
@@ -119,13 +119,14 @@ def leeson_dbc(offset_hz, carrier_hz, quality, power_w, temperature_k, excess=1.
 
 # Impulse sensitivity
 
-def phase_shifts(rises, kick_times, settle=KICK_SETTLE_S):
+def phase_shifts(rises, kick_times, settle=KICK_SETTLE_S, placement=None):
     """Phase of each kick against the rising crossings and the phase step it leaves.
 
     The crossing times before, between and after the kicks are fitted together as a line with a
     slow quadratic drift plus one step at each kick. Crossings within settle of a kick are left out,
     because the tank amplitude is still recovering there. A kick that makes the crossings earlier
-    advances the phase, which comes out positive.
+    advances the phase, which comes out positive. placement, when given, holds the crossings of the
+    waveform as it was, against which each kick's phase is taken, while rises has had a drift removed.
     """
     rises = measure._vector(rises, "crossing times", minimum=8)
     kicks = measure._vector(kick_times, "kick times")
@@ -154,10 +155,15 @@ def phase_shifts(rises, kick_times, settle=KICK_SETTLE_S):
     solution, *_ = np.linalg.lstsq(matrix, rises[keep], rcond=None)
     steps = solution[3:]
 
-    # Place each kick against the crossing before it
-    previous = np.array([rises[rises < kick][-1] for kick in kicks])
-    phases = 2 * np.pi * ((kicks - previous) / period % 1.0)
-    return phases, -2 * np.pi * steps / period, period
+    # Place each kick against the crossing before it and the period before that
+    placed = rises if placement is None else measure._vector(placement, "placement crossings", minimum=8)
+    phases = []
+    for kick in kicks:
+        before = placed[placed < kick]
+        if before.size < 2:
+            raise measure.MeasurementError(f"kick at {kick:g} s has too few crossings before it")
+        phases.append(2 * np.pi * ((kick - before[-1]) / (before[-1] - before[-2]) % 1.0))
+    return np.array(phases), -2 * np.pi * steps / period, period
 
 
 def largest_gap(phases):
@@ -384,14 +390,20 @@ def grouped_psd(totals, group_of):
 
 # Decks
 
-def _preamble(title, header_path, netlist_path, pdk_root):
+def _preamble(title, header_path, netlist_path, pdk_root, bias=True):
     # Include the kit's cells after the netlist, so the netlist's own definitions come first
     lines = [f"* {title}", ""]
     lines += [f".include {Path(header_path).resolve()}", f".include {Path(netlist_path).resolve()}"]
     lines += [f".include {COIL_PATH}", f".include {pdk_root / STDCELL_SPICE}", ""]
-    lines += ["Vdd vdd 0 {vdd}", "Venable enable 0 {vdd}"]
-    lines += ["Xbias enable ibias_vco ibias_div ibias_cp vmid vdd 0 bias_gen", ""]
-    return lines
+    lines += ["Vdd vdd 0 {vdd}"]
+    if bias:
+        lines += _bias()
+    return lines + [""]
+
+
+def _bias():
+    # Bias generator, enabled
+    return ["Venable enable 0 {vdd}", "Xbias enable ibias_vco ibias_div ibias_cp vmid vdd 0 bias_gen"]
 
 
 def _control(pdk_root):
@@ -541,10 +553,10 @@ def _tank_loads():
     return lines
 
 
-def _tank_start():
+def _tank_start(p="p", n="n"):
     # Start the tank with one differential pulse of about its full charge swing, which saves most of the
     # start-up time. An initial condition on the tank nodes would instead put a large current in the coil.
-    return ["Istart p n PULSE(0 4m 0.1n 20p 20p 200p)"]
+    return [f"Istart_{p} {p} {n} PULSE(0 4m 0.1n 20p 20p 200p)"]
 
 
 def _transient(pdk_root, stop, wave_path, columns):
@@ -558,16 +570,23 @@ def _transient(pdk_root, stop, wave_path, columns):
 
 
 def write_isf_deck(deck_path, header_path, netlist_path, wave_path, code, vctrl, vdd, pdk_root=None):
-    """One transient of the locked oscillator with its loads, kicked KICKS times.
+    """One transient of two copies of the locked oscillator with its loads, one of them kicked KICKS times.
 
-    The divider beyond the prescaler and the detector are left out here, because their edges would
-    leave phase steps of their own between the kicks.
+    The quiet copy takes the same time steps, so its slow settling and any step error cancel when its
+    crossings are subtracted. The divider beyond the prescaler and the detector are left out, because
+    their edges would leave phase steps of their own between the kicks.
     """
     pdk_root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
     times, spacing = kick_times(1 / OUTPUT_HZ)
     stop = times[-1] + 1.5 * spacing
-    lines = _preamble("Oscillator impulse sensitivity", header_path, netlist_path, pdk_root)
-    lines += _tank(vctrl) + _tank_loads() + _band_bits(code, vdd) + [""]
+    lines = _preamble("Oscillator impulse sensitivity", header_path, netlist_path, pdk_root, bias=False)
+
+    # Oscillator copy with its own bias, loads and band bits
+    lines += [".subckt locked_tank p n vdd"]
+    lines += _bias() + _tank(vctrl) + _tank_loads() + _band_bits(code, vdd)
+    lines += [".ends locked_tank", ""]
+    lines += ["Xkicked p n vdd locked_tank", "Xquiet quiet_p quiet_n vdd locked_tank"]
+    lines += _tank_start() + _tank_start("quiet_p", "quiet_n") + [""]
 
     # Kick p alone and then both nodes, in turn, with short triangles of equal charge on each node
     peak = 2 * KICK_CHARGE_C / KICK_WIDTH_S
@@ -576,8 +595,8 @@ def write_isf_deck(deck_path, header_path, netlist_path, wave_path, code, vctrl,
         for kick in chosen:
             pairs += [f"{kick:.6e} 0", f"{kick + KICK_WIDTH_S / 2:.6e} {peak:.6g}", f"{kick + KICK_WIDTH_S:.6e} 0"]
         lines += [f"Ikick_{node} 0 {node} PWL(\n+ " + "\n+ ".join(pairs) + ")"]
-    lines += [""] + _tank_start() + [""]
-    lines += _transient(pdk_root, stop, wave_path, ["v(p)", "v(n)"])
+    lines += [""]
+    lines += _transient(pdk_root, stop, wave_path, ["v(p)", "v(n)", "v(quiet_p)", "v(quiet_n)"])
     Path(deck_path).write_text("\n".join(lines))
     return times
 
@@ -735,11 +754,23 @@ class Isf:
 
 
 def read_isf(data, kicks):
-    """ISF from the kicked transient's columns, the even kicks into p and the odd ones into both nodes."""
+    """ISF from the kicked transient's columns, the even kicks into p and the odd ones into both nodes.
+
+    The kicked copy's crossings are compared with the quiet copy's, which took the same time steps.
+    """
     time, vdiff = data["time"], data["v(p)"] - data["v(n)"]
     rises = measure.crossings(time, vdiff, 0.0, "rise")
-    rises = rises[(rises > kicks[0] - 6 / OUTPUT_HZ)]
-    phases, shifts, period = phase_shifts(rises, kicks)
+    quiet = measure.crossings(time, data["v(quiet_p)"] - data["v(quiet_n)"], 0.0, "rise")
+
+    # Take out the quiet copy's drift, crossing by crossing
+    count = min(rises.size, quiet.size)
+    if count < 8 or abs(rises[0] - quiet[0]) > 1e-13:
+        raise measure.MeasurementError("the kicked and quiet copies do not start alike")
+    index = np.arange(count)
+    line = np.polyval(np.polyfit(index, quiet[:count], 1), index)
+    corrected = rises[:count] - (quiet[:count] - line)
+    inside = corrected > kicks[0] - 6 / OUTPUT_HZ
+    phases, shifts, period = phase_shifts(corrected[inside], kicks, placement=rises[:count][inside])
 
     # Fit each kind of kick on its own
     coefficients = []

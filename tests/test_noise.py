@@ -287,12 +287,17 @@ def test_read_isf_separates_the_two_kinds_of_kick():
     offset = np.zeros(time.size)
     total = 0.0
     for number, kick in enumerate(kicks):
-        phase = (2 * np.pi * frequency * kick + total) % (2 * np.pi)
+        phase = (2 * np.pi * frequency * kick + 0.3 * np.exp(-kick / 10e-9) + total) % (2 * np.pi)
         step = (sensitivity_p if number % 2 == 0 else sensitivity_both)(phase) * charge
         total += step
         offset[time > kick] += step
-    vdiff = 0.4 * np.sin(2 * np.pi * frequency * time + offset)
-    data = {"time": time, "v(p)": 1.2 + vdiff / 2, "v(n)": 1.2 - vdiff / 2}
+
+    # Let both copies settle alike, which the quiet copy takes out
+    settling = 0.3 * np.exp(-time / 10e-9)
+    vdiff = 0.4 * np.sin(2 * np.pi * frequency * time + settling + offset)
+    quiet = 0.4 * np.sin(2 * np.pi * frequency * time + settling)
+    data = {"time": time, "v(p)": 1.2 + vdiff / 2, "v(n)": 1.2 - vdiff / 2,
+            "v(quiet_p)": 1.2 + quiet / 2, "v(quiet_n)": 1.2 - quiet / 2}
 
     isf = noise.read_isf(data, kicks)
     grid = np.linspace(0, 2 * np.pi, 9)
@@ -309,6 +314,13 @@ def test_read_isf_refuses_kicks_on_one_phase():
     kicks = noise.STARTUP_S + (0.3 + 8 * np.arange(noise.KICKS)) / frequency
     time = np.arange(0, kicks[-1] + 3e-9, 1e-12)
     vdiff = 0.4 * np.sin(2 * np.pi * frequency * time)
-    data = {"time": time, "v(p)": 1.2 + vdiff / 2, "v(n)": 1.2 - vdiff / 2}
+    data = {"time": time, "v(p)": 1.2 + vdiff / 2, "v(n)": 1.2 - vdiff / 2,
+            "v(quiet_p)": 1.2 + vdiff / 2, "v(quiet_n)": 1.2 - vdiff / 2}
     with pytest.raises(measure.MeasurementError):
         noise.read_isf(data, kicks)
+
+    # Refuse a quiet copy that does not start with the kicked one
+    late = 0.4 * np.sin(2 * np.pi * frequency * time - 0.1)
+    data.update({"v(quiet_p)": 1.2 + late / 2, "v(quiet_n)": 1.2 - late / 2})
+    with pytest.raises(measure.MeasurementError):
+        noise.read_isf(data, noise.kick_times(1 / frequency)[0])
