@@ -85,12 +85,16 @@ def _control_start():
 # Tuning
 
 def tuning_curves(header, netlist, folder, bank_hz=None, band=None):
-    """Every code at 0.6 V, the search's band and its neighbours at nine vctrl points."""
+    """Every code at 0.6 V, the search's band and its neighbours at nine vctrl points.
+
+    With neither bank_hz nor band given, the band search's quick choice measures every eighth
+    code and the codes between the two that bracket 4.0 GHz, and fills in the rest.
+    """
     folder = Path(folder)
+    if bank_hz is None and band is None:
+        band = tuning.choose_band_quickly(header, netlist, folder)
     if bank_hz is None:
-        report("sweeping 64 codes at vmid")
-        table = tuning.sweep(header, netlist, folder, "codes", list(range(64)), (tuning.VCTRL_MID,))
-        bank_hz = [table[(code, tuning.VCTRL_MID)] for code in range(64)]
+        bank_hz = band.bank_hz
     bank_hz = np.asarray(bank_hz, dtype=float)
     code = tuning.search_choice(bank_hz)
 
@@ -327,7 +331,7 @@ def check_detector(figures):
 def measure(header, netlist, folder, vdd, bank_hz=None, band=None, pump_sweep=None, detector=None):
     """Parameters of the loop model at this corner, and the figures behind them.
 
-    bank_hz (every code's frequency at vmid), band (a tuning.Band of the search's band),
+    bank_hz (every code's frequency at 0.6 V), band (a tuning.Band of the search's band),
     pump_sweep (pump.PumpResults) and detector (the detector bench's figures) may come from the
     same bench run, which saves their decks. Returns the Parameters and a dict of figures.
     """

@@ -57,7 +57,7 @@ The model's own events are the oscillator reaching a divider count, the divider 
 
 ## Fitting a corner
 
-`shalor.fit.measure(header, netlist, folder, vdd)` measures every parameter from short decks at the corner that signoff gives a command bench, and returns the `Parameters` with a dict of figures. It measures the bands near 4.0 GHz at nine vctrl points, the pump currents and leakage against vctrl and the reset pulse (through the pump bench's deck), the filter's admittance and its bias and precharge settling, the divider chain's delay on the analog top, and the window and offsets through the detector bench's decks. A bench that already holds every code's frequency at 0.6 V, the pump deck's results, the search band's nine-point curves or the detector figures from the same run passes them in, which saves those decks. Nothing is read from a file that another bench wrote.
+`shalor.fit.measure(header, netlist, folder, vdd)` measures every parameter from short decks at the corner that signoff gives a command bench, and returns the `Parameters` with a dict of figures. It measures the bands near 4.0 GHz at nine vctrl points, the pump currents and leakage against vctrl and the reset pulse (through the pump bench's deck), the filter's admittance and its bias and precharge settling, the divider chain's delay on the analog top, and the window and offsets through the detector bench's decks. A bench that already holds every code's frequency at 0.6 V, the pump deck's results, the search band's nine-point curves or the detector figures from the same run passes them in, which saves those decks. Without them the fit takes the band search's quick choice, which measures every eighth code and the codes around 4.0 GHz and fills in the rest in 1/f². Nothing is read from a file that another bench wrote.
 
 | Figure | How it is found |
 |---|---|
