@@ -72,20 +72,20 @@ The model's own events are the oscillator reaching a divider count, the divider 
 
 ### Fits at the corners
 
-The table gives the model fitted at two corners. Both are model figures fitted to schematic decks, from `signoff sim` of a scratch configuration that runs `python3 -m shalor.fit` as a command bench. At typical the detector's decks stopped on a change of their own during that run, so they were run again on the same run's header and cells. Lock and relock come from the logic bench's `lock_and_relock` around the RTL with these parameters. The slow fit stops in the detector's window deck and is not given.
+The table gives the model fitted at two corners. Both are model figures fitted to schematic decks, from `signoff sim` of a scratch configuration that runs `python3 -m shalor.fit` as a command bench. Lock and relock come from the logic bench's `lock_and_relock` around the RTL with these parameters. The slow fit stops in the detector's window deck and is not given.
 
 | Figure | Typical | Fast |
 |---|---|---|
 | R, C1, C2 | 12.04 kΩ, 26.42 pF, 1.634 pF | 10.75 kΩ, 23.78 pF, 1.473 pF |
 | Pump current at 0.6 V | 107.6 µA | 106.3 µA |
 | Reset pulse | 564 ps | 406 ps |
-| Detector skew, injected charge | 15.8 ps, -1.60 fC | 12.1 ps, -0.89 fC |
-| Divider delay | 984 ps | 729 ps |
+| Detector skew, injected charge | 15.9 ps, -1.58 fC | 12.1 ps, -0.89 fC |
+| Divider delay | 998 ps | 729 ps |
 | Bias settling, precharge to 1% | 90 ns, 1.76 µs | 98 ns, 1.39 µs |
-| Gain of the model's band at lock | 483 MHz/V | 488 MHz/V |
-| Crossover, phase margin | 2.84 MHz, 61.4° | 2.61 MHz, 62.5° |
-| Settled phase error | -0.9 ps | -3.4 ps |
-| Lock time, worst relock | 18.8 µs, 1.24 µs | 18.5 µs, 1.26 µs |
+| Gain of the model's band at lock | 487 MHz/V | 488 MHz/V |
+| Crossover, phase margin | 2.86 MHz, 61.4° | 2.61 MHz, 62.5° |
+| Settled phase error | -1.2 ps | -3.4 ps |
+| Lock time, worst relock | 18.9 µs, 1.26 µs | 18.5 µs, 1.26 µs |
 
 The settled phase error is the model's static offset, which follows the detector skew and the injected charge that the detector's static deck measured.
 
