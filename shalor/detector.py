@@ -403,10 +403,9 @@ class Window:
     cpu: float
 
 
-def _sweep_skews(magnitudes):
+def _alternate(late, early):
     # Alternate late and early skews, so vctrl stays near its start
-    pairs = np.column_stack([magnitudes, -magnitudes]).ravel()
-    return pairs
+    return np.column_stack([late, early]).ravel()
 
 
 def _window_run(folder, stage, header, netlist, vctrl, vdd, skews, offset):
@@ -434,12 +433,14 @@ def _window_run(folder, stage, header, netlist, vctrl, vdd, skews, offset):
 def window(folder, header, netlist, vctrl, vdd):
     """Skews at which dn_wide (early) and up_wide (late) turn on, coarse sweep then fine."""
     found, offset, capacitance, cpu = _window_run(folder, "coarse", header, netlist, vctrl, vdd,
-                                                  _sweep_skews(COARSE_SKEWS), 0.0)
+                                                  _alternate(COARSE_SKEWS, -COARSE_SKEWS), 0.0)
 
     # Refine inside each coarse bracket
+    # Sample each flag after a cycle that left it low, as in lock. A sampler whose flag was already
+    # high turned on nearer zero at slow and -40 C, by up to 100 ps.
     step = COARSE_SKEWS[1] - COARSE_SKEWS[0]
     fine = np.arange(-step / 2, step / 2 + FINE_STEP / 2, FINE_STEP)
-    skews = np.concatenate([found["late"] + fine, found["early"] + fine])
+    skews = _alternate(found["late"] + fine, found["early"] + fine)
     found, offset, _, seconds = _window_run(folder, "fine", header, netlist, vctrl, vdd, skews, offset)
     return Window(found["early"], found["late"], offset, capacitance, cpu + seconds)
 
