@@ -39,7 +39,7 @@ The model's own events are the oscillator reaching a divider count, the divider 
 `Parameters` holds every figure in SI units and checks each one when it is built. A missing field, a value that is not a finite number, a negative capacitance, a tuning curve that does not rise with vctrl or a bank that does not fall with the code raises an error.
 
 | Field | Meaning | Design value |
-|---|---|---|
+|---|---|---|---|
 | `tuning_vctrl`, `tuning_codes`, `tuning_hz` | Frequency of a few codes at several vctrl points | Every code at nine points from 0.35 to 0.85 V |
 | `bank_vctrl`, `bank_hz` | Frequency of every code at one vctrl | Bank from 3.497 to 4.597 GHz, at 0.6 V |
 | `pump_vctrl`, `pump_up_a`, `pump_dn_a`, `pump_leakage_a` | Pump currents and leakage against vctrl | 107 µA from 0.3 to 0.9 V, falling to zero at the far rail, no leakage |
@@ -72,20 +72,20 @@ The model's own events are the oscillator reaching a divider count, the divider 
 
 ### Fits at the corners
 
-The table gives the model fitted at two corners. Both are model figures fitted to schematic decks, from `signoff sim` of a scratch configuration that runs `python3 -m shalor.fit` as a command bench. Lock and relock come from the logic bench's `lock_and_relock` around the RTL with these parameters. The slow fit stops in the detector's window deck and is not given.
+The table gives the model fitted at each corner. All are model figures fitted to schematic decks, from `signoff sim` of a scratch configuration that runs `python3 -m shalor.fit` as a command bench. At slow the detector's window deck failed in that run, so the detector decks were run again on the same run's header and cells once that deck was mended. Lock and relock come from the logic bench's `lock_and_relock` around the RTL with these parameters.
 
-| Figure | Typical | Fast |
+| Figure | Typical | Slow | Fast |
 |---|---|---|
-| R, C1, C2 | 12.04 kΩ, 26.42 pF, 1.634 pF | 10.75 kΩ, 23.78 pF, 1.473 pF |
-| Pump current at 0.6 V | 107.6 µA | 106.3 µA |
-| Reset pulse | 564 ps | 406 ps |
-| Detector skew, injected charge | 15.9 ps, -1.58 fC | 12.1 ps, -0.89 fC |
-| Divider delay | 998 ps | 729 ps |
-| Bias settling, precharge to 1% | 90 ns, 1.76 µs | 98 ns, 1.39 µs |
-| Gain of the model's band at lock | 487 MHz/V | 488 MHz/V |
-| Crossover, phase margin | 2.86 MHz, 61.4° | 2.61 MHz, 62.5° |
-| Settled phase error | -1.2 ps | -3.4 ps |
-| Lock time, worst relock | 18.9 µs, 1.26 µs | 18.5 µs, 1.26 µs |
+| R, C1, C2 | 12.04 kΩ, 26.42 pF, 1.634 pF | 13.50 kΩ, 29.07 pF, 1.797 pF | 10.75 kΩ, 23.78 pF, 1.473 pF |
+| Pump current at 0.6 V | 107.6 µA | 113.8 µA | 106.3 µA |
+| Reset pulse | 564 ps | 805 ps | 406 ps |
+| Detector skew, injected charge | 15.9 ps, -1.58 fC | 24.3 ps, -2.93 fC | 12.1 ps, -0.89 fC |
+| Divider delay | 998 ps | 1360 ps | 729 ps |
+| Bias settling, precharge to 1% | 90 ns, 1.76 µs | 92 ns, 2.22 µs | 98 ns, 1.39 µs |
+| Gain of the model's band at lock | 487 MHz/V | 490 MHz/V | 488 MHz/V |
+| Crossover, phase margin | 2.86 MHz, 61.4° | 3.24 MHz, 57.7° | 2.61 MHz, 62.5° |
+| Settled phase error | -1.2 ps | 0.3 ps | -3.4 ps |
+| Lock time, worst relock | 18.9 µs, 1.26 µs | 18.7 µs, 1.18 µs | 18.5 µs, 1.26 µs |
 
 The settled phase error is the model's static offset, which follows the detector skew and the injected charge that the detector's static deck measured.
 
