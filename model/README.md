@@ -39,7 +39,7 @@ The model's own events are the oscillator reaching a divider count, the divider 
 `Parameters` holds every figure in SI units and checks each one when it is built. A missing field, a value that is not a finite number, a negative capacitance, a tuning curve that does not rise with vctrl or a bank that does not fall with the code raises an error.
 
 | Field | Meaning | Design value |
-|---|---|---|---|
+|---|---|---|
 | `tuning_vctrl`, `tuning_codes`, `tuning_hz` | Frequency of a few codes at several vctrl points | Every code at nine points from 0.35 to 0.85 V |
 | `bank_vctrl`, `bank_hz` | Frequency of every code at one vctrl | Bank from 3.497 to 4.597 GHz, at 0.6 V |
 | `pump_vctrl`, `pump_up_a`, `pump_dn_a`, `pump_leakage_a` | Pump currents and leakage against vctrl | 107 µA from 0.3 to 0.9 V, falling to zero at the far rail, no leakage |
@@ -75,7 +75,7 @@ The model's own events are the oscillator reaching a divider count, the divider 
 The table gives the model fitted at each corner. All are model figures fitted to schematic decks, from `signoff sim` of a scratch configuration that runs `python3 -m shalor.fit` as a command bench. At slow the detector's window deck failed in that run, so the detector decks were run again on the same run's header and cells once that deck was mended. Lock and relock come from the logic bench's `lock_and_relock` around the RTL with these parameters.
 
 | Figure | Typical | Slow | Fast |
-|---|---|---|
+|---|---|---|---|
 | R, C1, C2 | 12.04 kΩ, 26.42 pF, 1.634 pF | 13.50 kΩ, 29.07 pF, 1.797 pF | 10.75 kΩ, 23.78 pF, 1.473 pF |
 | Pump current at 0.6 V | 107.6 µA | 113.8 µA | 106.3 µA |
 | Reset pulse | 564 ps | 805 ps | 406 ps |
