@@ -435,11 +435,13 @@ def window(folder, header, netlist, vctrl, vdd):
     found, offset, capacitance, cpu = _window_run(folder, "coarse", header, netlist, vctrl, vdd,
                                                   _alternate(COARSE_SKEWS, -COARSE_SKEWS), 0.0)
 
-    # Refine inside each coarse bracket
-    # Sample each flag after a cycle that left it low, as in lock. A sampler whose flag was already
-    # high turned on nearer zero at slow and -40 C, by up to 100 ps.
+    # Refine around each coarse turn-on
+    # Each flag is sampled after a cycle that left it low, as in lock, because a sampler whose flag
+    # was already high turned on up to 100 ps nearer zero at slow and -40 C. The fine points span a
+    # whole coarse step either way, because a turn-on within a few picoseconds of a coarse point can
+    # read either side of it in a second run.
     step = COARSE_SKEWS[1] - COARSE_SKEWS[0]
-    fine = np.arange(-step / 2, step / 2 + FINE_STEP / 2, FINE_STEP)
+    fine = np.arange(-step, step + FINE_STEP / 2, FINE_STEP)
     skews = _alternate(found["late"] + fine, found["early"] + fine)
     found, offset, _, seconds = _window_run(folder, "fine", header, netlist, vctrl, vdd, skews, offset)
     return Window(found["early"], found["late"], offset, capacitance, cpu + seconds)
