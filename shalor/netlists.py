@@ -16,14 +16,14 @@ PORTS = {
     "cml_div2": "ip in op on ibias vdd vss",
     "cml2cmos": "ip in out vdd vss",
     "tspc_div2": "clk q qb vdd vss",
-    "pfd": "ref div up upb dn dnb vdd vss",
+    "pfd": "ref div up upb dn dnb up_wide dn_wide vdd vss",
     "charge_pump": "up upb dn dnb en out ibias vdd vss",
     "loop_filter": "vctrl precharge vmid vdd vss",
     "bias_gen": "en ibias_vco ibias_div ibias_cp vmid vdd vss",
     "postdiv": "c4 c2 c1 sel0 sel1 sel_req out_en rst_n clk_out vdd vss",
 }
 TOP_PORTS = ("ref_clk b0 b1 b2 b3 b4 b5 bias_en precharge pump_en out_en sel0 sel1 sel_req "
-             "rst_n div_clk clk_out vctrl vdd vss")
+             "rst_n div_clk up_wide dn_wide clk_out vctrl vdd vss")
 
 
 class NetlistError(RuntimeError):
