@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 import model
-from shalor import MAX_STEP_S, fit, measure, spice, tuning
+from shalor import MAX_STEP_S, fit, measure, oscillator, spice, tuning
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ("coil", "vco_core", "cml_div2", "cml2cmos", "tspc_div2", "pfd", "charge_pump",
@@ -315,6 +315,13 @@ def run(header, netlist, folder, vdd, band, cycles=CYCLES):
     data, _, cpu = run_deck(folder, "closed", text)
     report(f"closed-loop run of {stop * 1e9:.1f} ns took {cpu:.0f} s of CPU")
     figures["closed_cpu_minutes"] = cpu / 60
+
+    # Line on vctrl at twice the tank frequency, over the last two reference periods
+    end = data["time"][-1]
+    window = (end - 2 * REFERENCE_PERIOD, end)
+    line = 2 * tank_frequency(data, *window)
+    figures["vctrl_ripple_mv"] = oscillator.line_amplitude(data["time"], data["v(vctrl)"], line,
+                                                           *window) * 1e3
 
     # Phase error after the step
     reference, errors = phase_error_trace(data, anchor, cycles)
