@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from shalor import detector, drift, noise, oscillator, pump, spice, tuning
+from shalor import drift, fit, lock_time, noise, oscillator, pump, spice, tuning
 
 
 def report(text):
@@ -16,14 +16,34 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+# Codes of each of the sweep's transients, run side by side
+SWEEP_PARTS = (range(0, 22), range(22, 43), range(43, 64))
+
+# Simulations of the bench at once
+WORKERS = 3
+
+
 def oscillator_sweep(header, netlist, folder):
-    """All 64 codes at three vctrl values, in one transient."""
+    """All 64 codes at three vctrl values, in three transients run side by side."""
     folder.mkdir(parents=True, exist_ok=True)
-    deck, wave = folder / "sweep.sp", folder / "sweep.dat"
-    points = oscillator.write_deck(deck, header, netlist, wave)
-    report("running the oscillator sweep")
-    spice.run(deck, folder, outputs=[wave])
-    return oscillator.read_sweep(wave, points)
+    parts = []
+    for index, codes in enumerate(SWEEP_PARTS):
+        deck, wave = folder / f"sweep{index}.sp", folder / f"sweep{index}.dat"
+        points = oscillator.write_deck(deck, header, netlist, wave,
+                                       points=oscillator.schedule(codes))
+        parts.append((deck, wave, points))
+    return parts
+
+
+def pump_deck(header, netlist, folder, vdd):
+    """Pump currents against vctrl and the detector's reset pulse."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "pump.sp"
+    sweep_file, pulse_file = folder / "sweep.dat", folder / "pulse.dat"
+    pump.write_deck(deck, header, netlist, sweep_file, pulse_file)
+    report("running the detector and pump deck")
+    spice.run(deck, folder, outputs=[sweep_file, pulse_file])
+    return pump.read_results(sweep_file, pulse_file, vdd)
 
 
 def write_table(path, sweep):
@@ -46,35 +66,33 @@ def locked_vctrl(sweep):
 def main():
     header, netlist, folder, vdd = spice.signoff_inputs("blocks")
 
+    # Run the oscillator sweep, the bank decks and the pump deck side by side
+    report("running the oscillator sweep, the bank decks and the pump deck")
+    parts = oscillator_sweep(header, netlist, folder / "oscillator")
+    tasks = [lambda deck=deck, wave=wave: spice.run(deck, deck.parent, outputs=[wave])
+             for deck, wave, _ in parts]
+    tasks += [lambda: oscillator.bank_figures(header, netlist, folder / "bank"),
+              lambda: pump_deck(header, netlist, folder / "pump", vdd)]
+    outcomes = spice.run_all(tasks, workers=WORKERS)
+    bank, results = outcomes[-2], outcomes[-1]
+
     # Oscillator figures
-    sweep = oscillator_sweep(header, netlist, folder / "oscillator")
+    sweep = oscillator.read_sweeps([(wave, points) for _, wave, points in parts])
     write_table(folder / "tuning_table.csv", sweep)
     for name, value in sweep.figures.items():
         figure(name, value)
     for code in range(oscillator.CODES):
         figure(f"reach_below_code{code:02d}", sweep.reach_below[code])
         figure(f"reach_above_code{code:02d}", sweep.reach_above[code])
+    for name, value in bank.items():
+        figure(name, value)
 
     # Locked band
     code, vctrl = locked_vctrl(sweep)
     figure("locked_code", code)
     figure("locked_vctrl", vctrl)
 
-    # Bank bias loss, code settling and temperature drift
-    for name, value in oscillator.bank_figures(header, netlist, folder / "bank").items():
-        figure(name, value)
-    for name, value in drift.drift_reach(header, netlist, folder / "drift", code).items():
-        figure(name, value)
-
     # Detector and pump figures
-    pump_folder = folder / "pump"
-    pump_folder.mkdir(parents=True, exist_ok=True)
-    deck = pump_folder / "pump.sp"
-    sweep_file, pulse_file = pump_folder / "sweep.dat", pump_folder / "pulse.dat"
-    pump.write_deck(deck, header, netlist, sweep_file, pulse_file)
-    report("running the detector and pump deck")
-    spice.run(deck, pump_folder, outputs=[sweep_file, pulse_file])
-    results = pump.read_results(sweep_file, pulse_file, vdd)
     figure("reset_pulse_ps", results.reset_pulse * 1e12)
     figure("pump_up_ua", float(np.interp(vctrl, results.vctrl, results.current_up)) * 1e6)
     figure("pump_dn_ua", float(np.interp(vctrl, results.vctrl, results.current_dn)) * 1e6)
@@ -85,11 +103,29 @@ def main():
         figure(f"bias_{name}_ua", current * 1e6)
     figure("vmid_v", results.vmid)
 
-    # Lock window, static offset and reference spur
-    detector.report_figures(header, netlist, folder / "detector", vdd, vctrl, sweep, code, results, figure)
+    # Fit the model, with the detector's window, offset and spur decks, beside the drift runs
+    report("fitting the model and running the temperature drift")
+    mid = oscillator.VCTRL_POINTS.index(oscillator.VCTRL_MID)
+    tasks = [lambda: fit.measure(header, netlist, folder / "fit", vdd,
+                                 bank_hz=sweep.frequency[:, mid], pump_sweep=results),
+             lambda: drift.drift_reach(header, netlist, folder / "drift", code)]
+    (parameters, fitted), reach = spice.run_all(tasks, workers=2)
+    fit.print_figures(parameters, fitted)
+    for name, value in reach.items():
+        figure(name, value)
 
-    # Jitter and phase-noise estimate
-    noise.estimate(header, netlist, folder / "noise", vdd, code, vctrl, results.reset_pulse, figure)
+    # Lock and relock around the logic, beside the noise estimate, both on the fitted model
+    report("running lock and relock around the logic, and the noise estimate")
+    noise_figures = {}
+    tasks = [lambda: lock_time.lock_and_relock(parameters, folder / "logic"),
+             lambda: noise.estimate(header, netlist, folder / "noise", vdd, code, vctrl,
+                                    results.reset_pulse, noise_figures.__setitem__,
+                                    parameters=parameters)]
+    timing, _ = spice.run_all(tasks, workers=2)
+    figure("lock_time_us", timing["lock_time_us"])
+    figure("relock_time_us", timing["relock_time_us"])
+    for name, value in noise_figures.items():
+        figure(name, value)
     return 0
 
 

@@ -2,8 +2,8 @@
 
 import os
 import re
-import resource
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -60,8 +60,8 @@ def report(text):
     print(f"fit: {text}", file=sys.stderr, flush=True)
 
 
-def _cpu():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+def _clock():
+    return time.monotonic()
 
 
 def _kit(pdk_root=None):
@@ -336,7 +336,7 @@ def measure(header, netlist, folder, vdd, bank_hz=None, band=None, pump_sweep=No
     same bench run, which saves their decks. Returns the Parameters and a dict of figures.
     """
     folder = Path(folder)
-    started = _cpu()
+    started = _clock()
     figures = {}
     if detector is not None:
         check_detector(detector)
@@ -349,22 +349,25 @@ def measure(header, netlist, folder, vdd, bank_hz=None, band=None, pump_sweep=No
     # Pump currents, leakage and reset pulse
     results = pump_sweep if pump_sweep is not None else pump_results(header, netlist, folder / "pump", vdd)
 
-    # Filter, bias and precharge
-    settled = filter_figures(header, netlist, folder / "filter", vctrl)
-    figures["fit_precharge_settle_ns"] = settled.pop("precharge_settle_s") * 1e9
-
-    # Divider delay along the chain
-    stages, delay = divider_delay(header, netlist, folder / "divider", code, vctrl)
-    for name, value in stages.items():
-        figures[f"fit_delay_{name}_ps"] = value * 1e12
-
-    # Window and offsets
+    # Filter, divider delay and, unless given, the detector's window and offsets, side by side
+    tasks = [lambda: filter_figures(header, netlist, folder / "filter", vctrl),
+             lambda: divider_delay(header, netlist, folder / "divider", code, vctrl)]
     if detector is None:
         kvco = tuning.crossing(tuning.NINE_POINTS, table["tuning_hz"][table["tuning_codes"].index(code)])[1]
-        detector = detector_figures(header, netlist, folder / "detector", vdd, vctrl, kvco, results)
+        tasks.append(lambda: detector_figures(header, netlist, folder / "detector", vdd, vctrl, kvco,
+                                              results))
+    outcomes = spice.run_all(tasks, workers=len(tasks))
+    settled, (stages, delay) = outcomes[0], outcomes[1]
+    if detector is None:
+        detector = outcomes[2]
+        figures.update(detector)
+    figures["fit_precharge_settle_ns"] = settled.pop("precharge_settle_s") * 1e9
+    for name, value in stages.items():
+        figures[f"fit_delay_{name}_ps"] = value * 1e12
     parameters = build(vdd, vctrl, table, results, settled, delay, detector)
-    figures["fit_cpu_s"] = _cpu() - started
-    report(f"fit took {figures['fit_cpu_s']:.0f} s of CPU")
+    # Report wall time, since its decks run beside each other and beside the bench's own
+    figures["fit_wall_s"] = _clock() - started
+    report(f"fit took {figures['fit_wall_s']:.0f} s")
     return parameters, figures
 
 

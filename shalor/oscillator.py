@@ -158,9 +158,7 @@ def write_deck(deck_path, header_path, netlist_path, wave_path, coil_path=COIL_P
     if loads == "blocks":
         lines += ["Xbuffer4 p n c4 vdd 0 cml2cmos", "Xwire_c4 c4 0 cparasitic c=20f"]
         lines += ["Xprescaler p n d2p d2n ibias_div vdd 0 cml_div2"]
-
-        # Stand in for the divider's own buffer by its input capacitance, to save CPU time
-        lines += ["Xload_d2p d2p 0 cparasitic c=10f", "Xload_d2n d2n 0 cparasitic c=10f"]
+        lines += ["Xbuffer2 d2p d2n c2 vdd 0 cml2cmos", "Xwire_c2 c2 0 cparasitic c=15f"]
     else:
         lines += ["Xload_p4 p 0 cparasitic c=30f", "Xload_n4 n 0 cparasitic c=30f"]
         lines += ["Xload_p2 p 0 cparasitic c=30f", "Xload_n2 n 0 cparasitic c=30f"]
@@ -180,7 +178,7 @@ def write_deck(deck_path, header_path, netlist_path, wave_path, coil_path=COIL_P
         lines += ["Bthermometer thermometer 0 V=temper", "Rthermometer thermometer 0 1meg", ""]
         columns.append("temperature")
 
-    lines += [".options method=trap", ".control"]
+    lines += [".options method=trap klu", ".control"]
     lines += [f"pre_osdi {osdi_dir / name}" for name in OSDI_FILES]
     lines += ["set num_threads=1"]
     lines += [f"tran {MAX_STEP_S:.6g} {stop_time(points):.6g} 0 {MAX_STEP_S:.6g}"]
@@ -219,25 +217,35 @@ def read_points(wave_path, points):
 
 def read_sweep(wave_path, points=None):
     """Read the sweep's waveform and return per-point results and the bench figures."""
-    points = schedule() if points is None else points
-    data = measure.read_wrdata(wave_path)
-    missing = [name for name in ("time",) + WAVE_COLUMNS if name not in data]
-    if missing:
-        raise measure.MeasurementError(f"{wave_path} lacks the columns {missing}")
-    time, vdiff, current = data["time"], data["vdiff"], data["icore"]
+    return read_sweeps([(wave_path, schedule() if points is None else points)])
 
-    # Measure every point in its window
+
+def read_sweeps(parts):
+    """Per-point results and the bench figures from sweeps split over several waveforms.
+
+    parts holds a (waveform, points) pair for each transient, and together they must cover every
+    code at every vctrl point.
+    """
     shape = (CODES, len(VCTRL_POINTS))
     frequency = np.full(shape, np.nan)
     amplitude = np.full(shape, np.nan)
     supply = np.full(shape, np.nan)
-    for point in points:
-        column = VCTRL_POINTS.index(point.vctrl)
-        frequency[point.code, column] = measure.frequency(time, vdiff, 0.0, point.start, point.stop)
-        amplitude[point.code, column] = measure.amplitude(time, vdiff, point.start, point.stop)
+    for wave_path, points in parts:
+        data = measure.read_wrdata(wave_path)
+        missing = [name for name in ("time",) + WAVE_COLUMNS if name not in data]
+        if missing:
+            raise measure.MeasurementError(f"{wave_path} lacks the columns {missing}")
+        time, vdiff, current = data["time"], data["vdiff"], data["icore"]
 
-        # Take the mean current as the power at a unit supply
-        supply[point.code, column] = measure.average_power(time, current, 1.0, point.start, point.stop)
+        # Measure every point in its window
+        for point in points:
+            column = VCTRL_POINTS.index(point.vctrl)
+            frequency[point.code, column] = measure.frequency(time, vdiff, 0.0, point.start, point.stop)
+            amplitude[point.code, column] = measure.amplitude(time, vdiff, point.start, point.stop)
+
+            # Take the mean current as the power at a unit supply
+            supply[point.code, column] = measure.average_power(time, current, 1.0, point.start,
+                                                               point.stop)
     if np.isnan(frequency).any():
         raise measure.MeasurementError("the schedule leaves some code and vctrl points unmeasured")
 
