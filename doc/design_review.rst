@@ -107,3 +107,172 @@ yet, it names the part that will carry it, and the item stands in ``signoff/pend
      - Every oscillator bench and the loop deck share one maximum time step
        (``shalor.MAX_STEP_S``).
      - The loop bench's preset offset.
+
+Second review, after the first transistor loop
+----------------------------------------------
+
+The plan was reviewed again once the first loop had been built and measured. Each case was worked
+by hand against the plan and the measured figures of that loop, and nothing was simulated for the
+review itself. Each fix is now in the plan, and the last column names what covers it in this tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 34 8 26 20
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - A band chosen at one end of the temperature range may not hold 4.0 GHz at the other
+     - Calibrated at -40 °C and warmed to 125 °C while locked, the coil's Q, the varactor's
+       threshold and the MOS capacitances all lower the band. A band that started high in its
+       reach runs out of vctrl, and the plan recalibrated only after an early loss of lock.
+     - high
+     - The band that the search picks at either end must reach 4.0 GHz within vctrl 0.35 to
+       0.85 V at the other end, with the same process and supply. A late loss of lock gates the
+       output, waits 1024 cycles from the held band and then recalibrates with its attempts
+       counted anew.
+     - The project row ``drift_reach`` from the blocks bench, and the logic bench's case
+       ``late_loss_after_warm_up``.
+   * - 13
+     - Two select writes while the oscillator is off cancel
+     - With no 1.0 GHz clock, writing postdiv_sel 1 and then 2 toggles sel_req twice. The
+       post-divider sees no toggle when its clock starts, keeps 4.0 GHz, and CTRL reads back 2.
+     - high
+     - Before each assertion of out_en, with the clocks running, sel_req toggles once more and the
+       logic waits 4 reference cycles.
+     - The logic bench's case ``select_writes_while_disabled``, checked against the select that the
+       model's post-divider loads. The logic fault removes this toggle and the case catches it.
+   * - 14
+     - A stale lock state opens the output before relock
+     - The lock detector freezes with locked set when the reference stops. When it returns, out_en
+       is high on an unlocked clock until a synchronised toggle arrives.
+     - high
+     - ref_lost clears locked, the output enable and the lock counters asynchronously, released
+       synchronously to ref_clk, and relock needs 64 fresh in-window cycles.
+     - The logic bench's cases ``loss_at_eight_phases`` and ``loss_while_locked``.
+   * - 15
+     - Disabling the PLL can stop the clock that closes the output gate
+     - bias_en falls at once, but out_en two synchroniser flops later. The tank decays in about
+       1 ns, so the post-divider's gate stays open with no clock.
+     - medium
+     - Clearing CTRL.enable forces out_en low at once from the pclk domain, and bias_en falls
+       8 pclk cycles later.
+     - The logic bench's case ``disable_and_reenable``.
+   * - 16
+     - A 25 MHz reference restarts calibration for ever
+     - Its edges are five divider cycles apart, so the watchdog trips between them, and each loss
+       restarts calibration without counting as an attempt.
+     - high
+     - The ninth restart within one calibration sets cal_fail. An absent reference restarts
+       nothing.
+     - The logic bench's case ``reference_at_25_mhz``.
+   * - 17
+     - A divider-cycle budget for calibration fails a good part after a long reference loss
+     - A budget of 16384 divider cycles is used up by a 200 µs loss during the search, so
+       cal_fail is set and nothing restarts when the reference returns.
+     - high
+     - Count restarts, not cycles (finding 16).
+     - The logic bench's cases ``reference_absent_at_enable`` and a 200 µs loss in each search
+       window.
+   * - 18
+     - The lock-error budget does not close at fast
+     - The budget gave 12 ps of static offset, all of it pump mismatch, but the measured mismatch
+       explains only 0.4 ps of the -40 ps that the first loop settled to at fast.
+     - high
+     - Measure the net charge a cycle at zero input skew at every corner, split it into mismatch,
+       switch injection and input-path skew, and mend the cause.
+     - The blocks bench prints the three parts at every corner. The loop bench prints
+       ``static_phase_error_ps`` beside the lock error.
+   * - 19
+     - The final count rejects a good band at slow
+     - The search leaves the band up to one step above 4.0 GHz, and a step is 17.5 MHz at slow.
+       Such a band counts 257.1 in 256 cycles, and a window of one count sets cal_fail.
+     - medium
+     - Count the seventh window over 512 cycles and accept 510 to 515.
+     - The logic bench's case ``band_above_target``.
+   * - 20
+     - The CPU budget leaves out the drawn core
+     - The extracted core's sweep, in the blocks bench and in the core's own configuration, and a
+       slower varactor low-pass lengthen every sweep point.
+     - medium
+     - Put the low-pass pole near 300 MHz, count the core's configuration in the budget and time
+       the sweep at each change.
+     - Each bench's time in ``doc/cpu.rst``. The drawn core is not built yet.
+   * - 21
+     - A reference loss during calibration had two outcomes
+     - Relocking on the trial band in use can wait 1024 cycles to fail, since band 32 reaches only
+       3.87 GHz at slow.
+     - medium
+     - Relock only from closed-loop states. During calibration, discard the count, keep the
+       precharge and restart the search when the reference returns.
+     - The logic bench's case of a loss in each search window.
+
+Repairs after the first loop
+----------------------------
+
+A reading of the first loop's netlists and lock transient found six faults in circuits and benches.
+Each one is mended, and its failure note in ``doc/failures/`` says what moved.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 34 8 26 20
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The settled error was read as a static offset
+     - The -14 ps at typical is mostly the loop's own undershoot after the step, read near cycle 40
+       with a 317 ns zero time constant. At fast the loop settled to -40 ps, which the measured
+       pump mismatch does not explain.
+     - high
+     - Measure the static offset as net charge a cycle on the real filter at the locked vctrl and
+       zero input skew, split into pump mismatch, switch injection and input-path skew, and compare
+       the transistor step with the model's.
+     - The blocks bench's ``static_*_ps`` figures at every corner, and the loop bench's
+       ``static_phase_error_ps`` and ``agreement_pct``.
+   * - R2
+     - The post-divider bench ran on clocks the chain never makes
+     - The bench's c1 arrived 65 ps after c2, where the real TSPC chain gives about 206 ps with
+       262 ps edges.
+     - high
+     - Drive the bench from the coil, cml2cmos, cml_div2 and the real tspc_div2 chain.
+     - The postdiv bench at every corner.
+   * - R3
+     - The first TSPC stage's output was too weak for c1's load
+     - A 1 µm and 2 µm inverter drove about 90 fF of post-divider gates, next stage and wire.
+     - medium
+     - Each TSPC stage ends in a two-inverter taper. c1 now rises in 63 ps at slow against 253 ps.
+     - The postdiv bench and the loop bench.
+   * - R4
+     - The bank's bias resistors loaded the tank
+     - Scaled as 1/weight, the off bits' resistors put about 0.7 kΩ on each side of the tank at
+       code 0, a quarter of the coil's parallel resistance.
+     - medium
+     - Resistors eight times longer, so the loss is under 5% at every code, while a code change
+       still settles well inside the search's 64 ns wait.
+     - The blocks bench's ``tank_bias_loss_code0_pct``, ``tank_bias_loss_code63_pct`` and
+       ``code_settle_ns``.
+   * - R5
+     - The varactor put its 8 GHz common-mode current on vctrl
+     - With the varactor's source and drain on vctrl, the tank left an 18 mV line at twice its
+       frequency on the loop filter.
+     - medium
+     - A local rppd and cap_cmim low-pass inside vco_core, pole near 300 MHz.
+     - The loop bench's ``vctrl_ripple_mv``.
+   * - R6
+     - Some benches did not load a block with its next stage
+     - The oscillator sweep loaded the CML divider with capacitors, the post-divider bench drove
+       c4 from ideal pulses, and up, upb, dn and dnb carried unequal wire loads.
+     - medium
+     - The oscillator sweep loads the CML divider with its cml2cmos, the post-divider bench feeds
+       c4 from the real buffer, and every pump input carries the same 5 fF at the top and in the
+       pump bench, which the real PFD now drives.
+     - The blocks, postdiv and pump benches.
