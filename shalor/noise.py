@@ -4,6 +4,7 @@ import math
 import os
 import re
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -1110,10 +1111,20 @@ def write_spectra(path, frequency, free_running, spectra):
     np.savetxt(path, np.column_stack(columns), delimiter=",", header=header, comments="", fmt="%.6g")
 
 
-def _cpu_seconds():
-    # Add this process and its finished ngspice runs
-    times = os.times()
-    return times.user + times.system + times.children_user + times.children_system
+class _Clock:
+    """CPU of this thread and of the ngspice runs it makes, since the bench may run another task beside it."""
+
+    def __init__(self):
+        self.began = time.thread_time()
+        self.simulated = 0.0
+
+    def run(self, deck, folder, outputs=()):
+        text = spice.run(deck, folder, outputs=outputs)
+        self.simulated += spice.last_cpu()
+        return text
+
+    def seconds(self):
+        return time.thread_time() - self.began + self.simulated
 
 
 def estimate(header, netlist, folder, vdd, code, vctrl, reset_pulse_s, figure, parameters=None):
@@ -1122,7 +1133,7 @@ def estimate(header, netlist, folder, vdd, code, vctrl, reset_pulse_s, figure, p
     The reference is taken as noiseless, and every device noise comes from .noise, because ngspice's
     devices are silent in a transient.
     """
-    began = _cpu_seconds()
+    clock = _Clock()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if parameters is None:
@@ -1133,7 +1144,7 @@ def estimate(header, netlist, folder, vdd, code, vctrl, reset_pulse_s, figure, p
     deck, wave = folder / "isf.sp", folder / "isf.dat"
     kicks = write_isf_deck(deck, header, netlist, wave, code, vctrl, vdd)
     report(f"running the kicked oscillator, {KICKS} kicks of {KICK_CHARGE_C * 1e15:g} fC into p and into both nodes")
-    spice.run(deck, folder, outputs=[wave.name])
+    clock.run(deck, folder, outputs=[wave.name])
     data = measure.read_wrdata(wave)
     isf = read_isf(data, kicks)
     report(f"ISF rms {isf.rms:.3f}, tank {isf.amplitude:.3f} V at {1e-9 / isf.period:.4f} GHz")
@@ -1145,7 +1156,7 @@ def estimate(header, netlist, folder, vdd, code, vctrl, reset_pulse_s, figure, p
     deck = folder / "tank.sp"
     write_tank_deck(deck, header, netlist, raw_folder, code, vctrl, vdd, voltages)
     report(f"running tank noise at {PHASES} frozen phases")
-    spice.run(deck, folder)
+    clock.run(deck, folder)
     offsets, free_running = tank_spectra(raw_folder, isf, phases)
 
     # Divider and detector edges frozen at their crossings
@@ -1154,7 +1165,7 @@ def estimate(header, netlist, folder, vdd, code, vctrl, reset_pulse_s, figure, p
     deck, wave = folder / "divider.sp", folder / "divider.dat"
     write_divider_deck(deck, header, netlist, wave, code, vctrl, vdd, names)
     report("running the divider and detector from the locked oscillator")
-    spice.run(deck, folder, outputs=[wave.name])
+    clock.run(deck, folder, outputs=[wave.name])
     data = measure.read_wrdata(wave)
     edges = find_edges(data, instances, vdd)
     deck = folder / "edges.sp"
@@ -1162,14 +1173,14 @@ def estimate(header, netlist, folder, vdd, code, vctrl, reset_pulse_s, figure, p
                     [edge.node for edge in edges])
     counts = {kind: sum(edge.kind == kind for edge in edges) for kind in ("divider", "pfd")}
     report(f"running edge noise at {counts['divider']} divider and {counts['pfd']} detector edges")
-    spice.run(deck, folder)
+    clock.run(deck, folder)
     edge_offsets, detector_time, edge_jitters = edge_spectra(raw_folder, edges)
 
     # Pump and filter
     deck = folder / "pump.sp"
     write_pump_deck(deck, header, netlist, raw_folder, vctrl)
     report("running pump and filter noise")
-    spice.run(deck, folder)
+    clock.run(deck, folder)
     duty = reset_pulse_s * REFERENCE_HZ
     pump_offsets, pump_psd, resistance = pump_spectra(raw_folder, duty)
     temperature = header_temperature(header)
@@ -1204,7 +1215,7 @@ def estimate(header, netlist, folder, vdd, code, vctrl, reset_pulse_s, figure, p
         "edge_jitter_pfd_fs": edge_jitters["pfd"] * 1e15,
         "pump_duty_pct": 100 * duty,
         "filter_resistor_kohm": resistance / 1e3,
-        "noise_cpu_s": _cpu_seconds() - began,
+        "noise_cpu_s": clock.seconds(),
     })
     report("figures below are estimates from .noise and the kicked ISF, with the reference noiseless")
     for name, value in results.items():
