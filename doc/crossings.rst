@@ -58,20 +58,20 @@ generator alone, each at the crossing named.
      - Result
    * - Post-divider, with the chain
      - Slow and cold
-     - The output stays low after each change to 2.0 GHz, so the function check fails
-     - Fails, from the 2.0 GHz buffer
+     - Every change ends at the selected clock. min_pulse_ratio 0.4194, gate_setup_c4_ps -53.3
+     - Fails the row, from the 4.0 GHz enable timing, open
    * - cml2cmos, 2.0 GHz copy
      - Slow and cold
-     - c2 duty 23.2% with a 4.0 GHz, 0.862 V tank. c2 stuck low with a 4.653 GHz, 0.822 V tank
-     - Fails, pending
+     - c2 duty 46.5% with a 4.0 GHz, 0.863 V tank.
+     - Works
    * - cml2cmos, 4.0 GHz
      - Slow and cold
      - c4 duty 53.1% at 4.0 GHz and 58.0% at 4.653 GHz
      - Works
    * - cml_div2
      - Slow and cold
-     - Divides at 4.0 and 4.653 GHz, output 0.24 V peak differential
-     - Works, with a small swing
+     - Divides at 4.0 GHz, each output swinging from 0.66 to 1.11 V
+     - Works
    * - tspc_div2
      - Slow and cold
      - c1, q2 and q3 at 1.0, 0.5 and 0.25 GHz, duty 49.8 to 50.7%
@@ -79,22 +79,23 @@ generator alone, each at the crossing named.
    * - bias_gen
      - Slow and cold
      - 31.4 µA each output against 50.2 µA at typical, vmid 0.565 V
-     - Works, and starves the CML divider's swing
+     - Works
    * - Post-divider, with the chain
      - Fast and hot at low supply
-     - After the change to 4.0 GHz at 32.4 ns the output runs at 500 ps, so the function check fails
-     - Fails, from the CML divider
+     - min_pulse_ratio 0.4591, gate_setup_c4_ps 61.2
+     - Meets the row
    * - cml_div2
      - Fast and hot at low supply
-     - c2 runs at 250 ps, the period of c4, so the divider passes its clock through
-     - Fails, pending
+     - c2 period 499.8 ps with 49.5% duty from a 4.0 GHz, 0.722 V tank, each output swinging from
+       0.40 to 0.98 V.
+     - Works
    * - cml2cmos, both
      - Fast and hot at low supply
-     - c4 and c2 toggle at 250 ps with no missing edge
+     - c4 and c2 toggle at 250 and 500 ps with no missing edge
      - Works
    * - tspc_div2
      - Fast and hot at low supply
-     - c1 at 500 ps from a 250 ps c2
+     - c1, q2 and q3 at 1.0, 2.0 and 4.0 ns, duty 50.2 to 50.4%
      - Works
    * - bias_gen
      - Fast and hot at low supply
@@ -116,6 +117,11 @@ generator alone, each at the crossing named.
      - Fast transistors, slow passives
      - 34.6 µA each output, vmid 0.628 V
      - Works
+
+The CML divider's loads are now about 1.1 kΩ and the post-divider's 4.0 GHz enable has five latches.
+The slow-and-cold and fast-and-hot rows above come from those circuits. The two passives crossings
+were run before that change and have not been repeated. The note on the post-divider's retiming
+phase gives the change bench's figures at every corner and the open case at slow and cold.
 
 Blocks not run
 --------------

@@ -26,10 +26,10 @@ xclock_mt track_m clock_p tail_m vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as
 xclock_mh hold_m clock_n tail_m vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u $ same as xclock_mt
 xtrack_mp master_n on track_m vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u $ wide for a low gate-source voltage, which leaves headroom for the tail
 xtrack_mn master_p op track_m vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u $ same as xtrack_mp
-xhold_mp master_n master_p hold_m vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u $ loop gain above one with the 590 ohm load at slow
+xhold_mp master_n master_p hold_m vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u $ loop gain well above one with the 1.1 kohm load, also at ff and 125 C
 xhold_mn master_p master_n hold_m vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u $ same as xhold_mp
-xload_mp vdd master_p vss rppd w=1u l=2u b=0 $ about 590 ohm for a 0.4 V swing
-xload_mn vdd master_n vss rppd w=1u l=2u b=0 $ same as xload_mp
+xload_mp vdd master_p vss rppd w=1u l=4u b=0 $ about 1.1 kohm, so each output still swings 0.45 V at ss and -40 C, where the tail falls to 0.5 mA
+xload_mn vdd master_n vss rppd w=1u l=4u b=0 $ same as xload_mp
 
 * Track in the slave while clock_n is high
 xclock_st track_s clock_n tail_s vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u $ same as the master
@@ -38,8 +38,8 @@ xtrack_sp on master_p track_s vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.
 xtrack_sn op master_n track_s vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u $ same as the master
 xhold_sp on op hold_s vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u $ same as the master
 xhold_sn op on hold_s vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u $ same as the master
-xload_sp vdd op vss rppd w=1u l=2u b=0 $ same as the master
-xload_sn vdd on vss rppd w=1u l=2u b=0 $ same as the master
+xload_sp vdd op vss rppd w=1u l=4u b=0 $ same as the master
+xload_sn vdd on vss rppd w=1u l=4u b=0 $ same as the master
 
 * Add wire loads
 xwire_clock_p clock_p vss cparasitic c=3f

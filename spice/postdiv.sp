@@ -122,11 +122,14 @@ Xslave_keeper qb slave clk clkb vdd vss postdiv_clocked_inv wn=0.15u wp=0.15u
 Xoutput qb q vdd vss postdiv_inv wn=0.3u wp=0.6u
 .ends postdiv_flop_clear
 
-* Enable of the 4.0 GHz path, three static latches
-* The first latch takes the enable while c4b is low, when the 2.0 GHz flip-flop's output may change.
-* The second passes it on at the rise of c4b and the third at the rise of c4, so the output stage
-* sees it change only while c4_drive is high. The third runs on c4 and a lightly loaded copy of its
-* inverse, two stages ahead of c4_drive, because opened by c4b it let the turn-off land too late.
+* Enable of the 4.0 GHz path, five static latches
+* The first latch takes the enable while c4b is low, and the second passes it on at the rise of
+* c4b. The 2.0 GHz flip-flop's output reaches the first latch at a phase of c4 that moves by more
+* than half a period over the corners, so at some corner it lands as that latch closes. The third
+* and fourth latches give such a capture a whole c4 period to settle before the fifth passes it on
+* at the rise of c4, so the output stage sees it change only while c4_drive is high. The fifth runs
+* on c4 and a lightly loaded copy of its inverse, two stages ahead of c4_drive, because opened by c4b
+* it let the turn-off land too late.
 .subckt postdiv_enable4 d enable_n clk clkb early earlyb vdd vss
 
 * First latch, open while clk is low
@@ -141,16 +144,26 @@ Xsecond first second clkb clk vdd vss postdiv_clocked_inv wn=2u wp=4u
 Xsecond_copy second second_bar vdd vss postdiv_inv wn=0.15u wp=0.3u
 Xsecond_keeper second_bar second clk clkb vdd vss postdiv_clocked_inv wn=0.15u wp=0.15u
 
-* Third latch, open while early is high
-Xthird second third earlyb early vdd vss postdiv_clocked_inv wn=6u wp=12u
+* Third and fourth latches
+* The fourth is twice the second, so that it drives the fifth to the rail within one phase at slow.
+* With the second's size it rose only to 0.8 V there, and the fifth took a second cycle.
+Xthird second third clk clkb vdd vss postdiv_clocked_inv wn=2u wp=4u
 Xthird_copy third third_bar vdd vss postdiv_inv wn=0.15u wp=0.3u
-Xthird_keeper third_bar third early earlyb vdd vss postdiv_clocked_inv wn=0.15u wp=0.15u
+Xthird_keeper third_bar third clkb clk vdd vss postdiv_clocked_inv wn=0.15u wp=0.15u
+Xfourth third fourth clkb clk vdd vss postdiv_clocked_inv wn=4u wp=8u
+Xfourth_copy fourth fourth_bar vdd vss postdiv_inv wn=0.15u wp=0.3u
+Xfourth_keeper fourth_bar fourth clk clkb vdd vss postdiv_clocked_inv wn=0.15u wp=0.15u
+
+* Fifth latch, open while early is high
+Xfifth fourth fifth earlyb early vdd vss postdiv_clocked_inv wn=6u wp=12u
+Xfifth_copy fifth fifth_bar vdd vss postdiv_inv wn=0.15u wp=0.3u
+Xfifth_keeper fifth_bar fifth early earlyb vdd vss postdiv_clocked_inv wn=0.15u wp=0.15u
 
 * Drive the output stage
 * The enable carries about 150 fF of output-stage gates and must settle within a high phase of
-* c4_drive. Its turn-off edge rises through the PMOS of the third latch and the driver, so those are
+* c4_drive. Its turn-off edge rises through the PMOS of the fifth latch and the driver, so those are
 * wide. At slow that moved it from 61 ps after the high phase to inside it.
-Xbuffer third buffered vdd vss postdiv_inv wn=6u wp=8u ng=2
+Xbuffer fifth buffered vdd vss postdiv_inv wn=6u wp=8u ng=2
 Xdrive buffered enable_n vdd vss postdiv_inv wn=14u wp=42u ng=8
 .ends postdiv_enable4
 
@@ -225,14 +238,14 @@ Xhold2 on2 held2 c1 c1b vdd vss postdiv_latch
 
 * Invert c4 for the 4.0 GHz path
 * Every c2 edge follows a fall of c4 by the CML divider's delay, so the 2.0 GHz flip-flop's output
-* changes 100 to 250 ps after a fall of c4 over the corners, around a rise of c4. The 4.0 GHz path
+* changes 110 to 260 ps after a fall of c4 over the corners, around a rise of c4. The 4.0 GHz path
 * therefore takes its enable while c4b is low and holds it from the rise of c4b.
 Xc4_invert c4 c4b vdd vss postdiv_inv wn=8u wp=16u ng=4
 Xwire_c4b c4b vss cparasitic c=3f
-Xc4_early_invert c4 c4_early_b vdd vss postdiv_inv wn=1.5u wp=3u
+Xc4_early_invert c4 c4_early_b vdd vss postdiv_inv wn=3u wp=6u $ at 1.5 um the turn-on reached the output stage just before the rise of c4_drive at slow
 
 * Drive the output stage's clock, which runs whenever c4 does
-Xc4_drive c4b c4_drive vdd vss postdiv_inv wn=15u wp=24u ng=8 $ NMOS over half the PMOS, so c4_drive's low phase, the output's high phase, is not cut at slow
+Xc4_drive c4b c4_drive vdd vss postdiv_inv wn=13u wp=24u ng=8 $ NMOS just over half the PMOS, which centres the output's duty at slow
 Xwire_c4_drive c4_drive vss cparasitic c=5f
 
 * Retime each enable on its own clock, 4.0 GHz by way of 2.0 GHz

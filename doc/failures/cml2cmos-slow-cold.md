@@ -15,4 +15,8 @@ The oscillator was run at ss, -40 °C and 1.14 V with code 0, the top of the ban
 
 The tank-side buffer toggles at both, but the 2.0 GHz copy fails. Its input is the CML divider's output, which swings 0.24 V peak differential at this crossing against 0.35 V at typical and slow. The divider's tail follows the constant-gm bias, which gives 31.4 uA at ss and -40 °C against 50.2 uA at typical (hand-run bias deck, schematic). Raising the CML loads from 590 ohm to 740 and 890 ohm gave c2 40.3% and 44.3% duty with the 4.0 GHz tank, that is 201 and 221 ps high against the 225 ps that the 2.0 GHz output needs, and the larger loads would also narrow the divider's headroom at slow. They were not kept. In the post-divider change bench at this crossing the output stayed low after every change to 2.0 GHz (`signoff sim --corner slow --at temp=-40`, schematic).
 
-With the CML loads raised to about 1.1 kohm, the 2.0 GHz copy gave c2 46.5% duty with the 4.0 GHz tank and 40.3% with the 4.653 GHz one, and the change bench at this crossing met the row at 0.4674. Those loads upset the 4.0 GHz enable timing at typical, as the note on the CML divider when fast and hot describes, so they were not kept. This stays open. The 2.0 GHz buffer needs a first stage with gain at little overdrive, or the divider more swing at cold.
+With the CML loads raised to about 1.1 kohm, the 2.0 GHz copy gave c2 46.5% duty with the 4.0 GHz tank and 40.3% with the 4.653 GHz one, and the change bench at this crossing met the row at 0.4674. Those loads upset the 4.0 GHz enable timing at typical, as the note on the CML divider when fast and hot describes, so they were not kept at first.
+
+## Fix
+
+The divider now has the 1.1 kohm loads for good, and the post-divider's enable path was rebuilt to take the later c2, as the notes on the CML divider when fast and hot and on the post-divider's retiming phase describe. The buffer itself is unchanged. In a hand-run chain deck at this crossing with a 4.0 GHz, 0.863 V tank (schematic), each divider output swings from 0.66 to 1.11 V, against 0.865 to 1.142 V with the old loads, and c2 has 46.5% duty, 232.6 ps high. In the change bench at this crossing every change now ends at the selected clock, so the 2.0 GHz copy no longer breaks the chain (`signoff sim --corner slow --at temp=-40`, schematic). The bench still misses its row there, at 0.4194, from the 4.0 GHz enable timing that the note on the post-divider's retiming phase describes.
