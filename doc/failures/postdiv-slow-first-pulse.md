@@ -35,4 +35,4 @@ Each is a `signoff sim signoff/shalor.toml postdiv` run at that corner (schemati
 
 ## With the CML divider's larger loads
 
-The enable path now has five latches, as the note on the post-divider's retiming phase describes. The extra latch and the larger early inverse of c4 load c4 a little more, and at slow the steady low phase of the output fell to 112.0 ps, so min_pulse_ratio was 0.4474 (`signoff sim`, schematic). The NMOS of the c4_drive inverter went from 15 to 13 um, which lengthens the high phase of c4_drive, the output's low phase. The change bench at slow then gave 0.4604, with the shortest pulse a 2.0 GHz high phase of 231.3 ps (`signoff sim`, schematic).
+The enable path now has five latches, as the note on the post-divider's retiming phase describes. The larger early inverse of c4 loads c4 a little more, and at slow the steady low phase of the output fell to 112.0 ps, so min_pulse_ratio was 0.4474 (`signoff sim`, schematic). The NMOS of the c4_drive inverter went from 15 to 13 um, which lengthens the high phase of c4_drive, the output's low phase. The change bench at slow then gave 0.4604, with the shortest pulse a 2.0 GHz high phase of 231.3 ps (`signoff sim`, schematic).
