@@ -18,7 +18,9 @@ OSDI_FILES = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 NEIGHBOURS = (-1, 0, 1)
 
 # Filter admittance at a point below the zero, one near it and one above the ripple pole
-FILTER_POINTS_HZ = (20e3, 500e3, 100e6)
+# The top point stays well below the varactor feed's 300 MHz pole, so the oscillator's load on
+# vctrl reads as capacitance there
+FILTER_POINTS_HZ = (20e3, 500e3, 10e6)
 
 # Bias and precharge run, enabled after a short wait
 ENABLE_S = 20e-9
@@ -126,7 +128,7 @@ def pump_results(header, netlist, folder, vdd):
 
 # Filter, bias and precharge
 
-def write_filter_deck(deck, header, netlist, admittance_file, settle_file, vctrl):
+def write_filter_deck(deck, header, netlist, admittance_file, settle_file, vctrl, code):
     """Filter admittance at vctrl, then bias and precharge settling from an enable at ENABLE_S."""
     lines = _preamble("Loop filter, bias and precharge", header, netlist)
     lines += ["Vdd vdd 0 {vdd}", "Vbench vdd_bench 0 {vdd}", ""]
@@ -148,9 +150,15 @@ def write_filter_deck(deck, header, netlist, admittance_file, settle_file, vctrl
     # Filter precharged from 0 V, with the top's wire load
     lines += ["Xfilter vctrl precharge vmid vdd 0 loop_filter", "Xwire vctrl 0 cparasitic c=15f"]
 
-    # Second filter held off and driven at vctrl for its admittance
+    # Second filter held off and driven at vctrl for its admittance, loaded by the oscillator's
+    # varactor feed at the band's code, because that capacitance sits on vctrl in the loop. The
+    # tail is off, so the tank rests at vdd as at the middle of its swing.
     lines += ["Xmeasured driven hold vmid vdd 0 loop_filter", "Xwire_driven driven 0 cparasitic c=15f",
-              f"Vdrive driven 0 DC {vctrl:.6f} AC 1", ""]
+              "Xcoil_load tank_p tank_n vdd coil",
+              "Xoscillator_load tank_p tank_n driven b0 b1 b2 b3 b4 b5 tail_off vdd 0 vco_core",
+              "Vtail_off tail_off 0 0"]
+    lines += [f"Vb{bit} b{bit} 0 {'{vdd}' if (code >> bit) & 1 else '0'}" for bit in range(6)]
+    lines += [f"Vdrive driven 0 DC {vctrl:.6f} AC 1", ""]
     # Use Gear integration, because the trapezoidal rule rings by 4% in the sensed bias current
     # from step to step
     lines += [".ic v(vctrl)=0 v(xfilter.zero)=0", ".options method=gear"]
@@ -166,12 +174,12 @@ def write_filter_deck(deck, header, netlist, admittance_file, settle_file, vctrl
     Path(deck).write_text("\n".join(lines))
 
 
-def filter_figures(header, netlist, folder, vctrl):
+def filter_figures(header, netlist, folder, vctrl, code):
     """R, C1 and C2, the bias settling time, vmid and the precharge switch resistance."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck, admittance_file, settle_file = folder / "filter.sp", folder / "admittance.dat", folder / "settle.dat"
-    write_filter_deck(deck, header, netlist, admittance_file, settle_file, vctrl)
+    write_filter_deck(deck, header, netlist, admittance_file, settle_file, vctrl, code)
     report("running the filter, bias and precharge deck")
     spice.run(deck, folder, outputs=[admittance_file.name, settle_file.name])
     return read_filter_figures(admittance_file, settle_file)
@@ -350,7 +358,7 @@ def measure(header, netlist, folder, vdd, bank_hz=None, band=None, pump_sweep=No
     results = pump_sweep if pump_sweep is not None else pump_results(header, netlist, folder / "pump", vdd)
 
     # Filter, divider delay and, unless given, the detector's window and offsets, side by side
-    tasks = [lambda: filter_figures(header, netlist, folder / "filter", vctrl),
+    tasks = [lambda: filter_figures(header, netlist, folder / "filter", vctrl, code),
              lambda: divider_delay(header, netlist, folder / "divider", code, vctrl)]
     if detector is None:
         kvco = tuning.crossing(tuning.NINE_POINTS, table["tuning_hz"][table["tuning_codes"].index(code)])[1]
