@@ -237,8 +237,10 @@ def test_divider_deck_runs_the_top_with_the_shared_step(tmp_path):
 def test_filter_deck_drives_the_second_filter(tmp_path):
     deck = tmp_path / "filter.sp"
     bench_fit.write_filter_deck(deck, tmp_path / "header.spice", tmp_path / "cells.spice",
-                                tmp_path / "admittance.dat", tmp_path / "settle.dat", 0.6)
+                                tmp_path / "admittance.dat", tmp_path / "settle.dat", 0.6, 5)
     text = deck.read_text()
     assert "Vdrive driven 0 DC 0.600000 AC 1" in text
+    assert "tank_p tank_n driven b0 b1 b2 b3 b4 b5 tail_off vdd 0 vco_core" in text
+    assert "Vb0 b0 0 {vdd}" in text and "Vb1 b1 0 0" in text and "Vb2 b2 0 {vdd}" in text
     assert "Xfilter vctrl precharge vmid vdd 0 loop_filter" in text
     assert "ac dec 20 10k 200meg" in text
