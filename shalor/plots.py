@@ -49,7 +49,11 @@ def lock_transient(run_folder, output):
     # Draw phase error and vctrl
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
     cycles = np.arange(len(errors))
-    top.plot((errors[:, 0] - start) * 1e9, errors[:, 1] * 1e12, "o-", markersize=3)
+    top.plot((errors[:, 0] - start) * 1e9, errors[:, 1] * 1e12, "o-", markersize=3,
+             label="transistors")
+    if errors.shape[1] > 2:
+        top.plot((errors[:, 0] - start) * 1e9, errors[:, 2] * 1e12, "s--", markersize=2,
+                 linewidth=0.8, label="model, fitted at the corner")
     top.axhline(50, color="r", linestyle="--", linewidth=0.8, label="limit, last 8 cycles")
     top.axhline(-50, color="r", linestyle="--", linewidth=0.8)
     top.axvspan((errors[-8, 0] - start) * 1e9, (errors[-1, 0] - start) * 1e9, color="0.9")
