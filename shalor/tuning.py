@@ -63,6 +63,18 @@ def crossing(vctrl, frequency, target=TARGET_HZ):
     return float(vctrl[index] + (target - frequency[index]) / slope), float(slope)
 
 
+def nine_points(header, netlist, folder, code):
+    """The band and its neighbours at nine vctrl points, and where the band meets the target."""
+    neighbours = [candidate for candidate in (code - 1, code, code + 1)
+                  if 0 <= candidate < oscillator.CODES]
+    table = sweep(header, netlist, folder, "band", neighbours, NINE_POINTS)
+    curves = {candidate: np.array([table[(candidate, v)] for v in NINE_POINTS])
+              for candidate in neighbours}
+    estimate, slope = crossing(NINE_POINTS, curves[code])
+    report(f"code {code} meets 4.0 GHz at {estimate:.4f} V, {slope / 1e6:.1f} MHz/V")
+    return curves, estimate, slope
+
+
 def choose_band(header, netlist, folder):
     """Choose the search's band, then measure it and its neighbours at nine vctrl points."""
     folder = Path(folder)
@@ -73,15 +85,7 @@ def choose_band(header, netlist, folder):
     f_mid = np.array([table[(code, VCTRL_MID)] for code in range(oscillator.CODES)])
     code = search_choice(f_mid)
     report(f"search keeps code {code} at {f_mid[code] / 1e9:.4f} GHz")
-
-    # Band and neighbours at nine points
-    neighbours = [candidate for candidate in (code - 1, code, code + 1)
-                  if 0 <= candidate < oscillator.CODES]
-    table = sweep(header, netlist, folder, "band", neighbours, NINE_POINTS)
-    curves = {candidate: np.array([table[(candidate, v)] for v in NINE_POINTS])
-              for candidate in neighbours}
-    estimate, slope = crossing(NINE_POINTS, curves[code])
-    report(f"code {code} meets 4.0 GHz at {estimate:.4f} V, {slope / 1e6:.1f} MHz/V")
+    curves, estimate, slope = nine_points(header, netlist, folder, code)
 
     figures = {
         "band_code": code,
@@ -137,15 +141,7 @@ def choose_band_quickly(header, netlist, folder):
     bank_hz = bank_from(measured)
     code = search_choice([measured.get(index, 0.0) for index in range(oscillator.CODES)])
     report(f"search keeps code {code} at {measured[code] / 1e9:.4f} GHz")
-
-    # Band and neighbours at nine points
-    neighbours = [candidate for candidate in (code - 1, code, code + 1)
-                  if 0 <= candidate < oscillator.CODES]
-    table = sweep(header, netlist, folder, "band", neighbours, NINE_POINTS)
-    curves = {candidate: np.array([table[(candidate, v)] for v in NINE_POINTS])
-              for candidate in neighbours}
-    estimate, slope = crossing(NINE_POINTS, curves[code])
-    report(f"code {code} meets 4.0 GHz at {estimate:.4f} V, {slope / 1e6:.1f} MHz/V")
+    curves, estimate, slope = nine_points(header, netlist, folder, code)
 
     figures = {
         "band_code": code,
