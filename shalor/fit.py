@@ -20,7 +20,7 @@ NEIGHBOURS = (-1, 0, 1)
 # Filter admittance at a point below the zero, one near it and one above the ripple pole
 # The top point stays well below the varactor feed's 300 MHz pole, so the oscillator's load on
 # vctrl reads as capacitance there
-FILTER_POINTS_HZ = (20e3, 500e3, 10e6)
+FILTER_POINTS_HZ = (20e3, 500e3, 5e6)
 
 # Bias and precharge run, enabled after a short wait
 ENABLE_S = 20e-9
