@@ -2,15 +2,31 @@ Shalor datasheet
 ================
 
 Shalor multiplies a 125 MHz reference by 32 to 4.0 GHz and gives the data converter's clock pin
-4.0, 2.0 or 1.0 GHz through a glitch-free post-divider. This page covers the analog top,
-``shalor_analog`` in ``spice/shalor_analog.sp``. The control logic that drives its band code and
-sequencer inputs is not built yet, so in every bench those inputs come from the bench through kit
-buffers. The measured figures and the runs that made them are in the results table of the README.
+4.0, 2.0 or 1.0 GHz through a glitch-free post-divider. It is delivered as two parts that you wire
+together: the analog top ``shalor_analog`` (``spice/shalor_analog.sp``) and the control logic
+``shalor_ctrl`` (``rtl/``), which holds the start-up sequencer, the band search, the lock detector,
+the reference watchdog and an APB register block.
+
+.. code-block:: text
+
+   ref_clk ─► pfd ─► charge_pump ─► loop_filter ─ vctrl ─► vco_core + coil ─┬─► cml2cmos ─► postdiv ─► clk_out
+                ▲  └─ up_wide, dn_wide ─► shalor_ctrl ◄─ APB                 │        4.0, 2.0, 1.0 GHz
+                │                          │ band, bias_en, precharge,       ▼
+             div_clk ◄── tspc_div2 x4 ◄── cml2cmos ◄── cml_div2 ◄────────────┘
+                                           pump_en, out_en, postdiv_sel, sel_req
+
+The oscillator is an NMOS cross-coupled LC pair. A 6-bit cap_cmim bank sets its band and a MOS
+varactor, fed from vctrl through a local low-pass, tunes it within the band. The same 6-bit code
+switches binary-weighted tail legs, so the tank amplitude stays flat across the bands.
 
 Pins
 ----
 
-.. list-table::
+Connect every pin of the control logic that shares a name with a pin of the analog top. The
+bank code ``band[5:0]`` drives ``b0`` to ``b5`` and ``postdiv_sel[1:0]`` drives ``sel0`` and
+``sel1``.
+
+.. list-table:: Analog top
    :header-rows: 1
 
    * - Pin
@@ -18,36 +34,26 @@ Pins
      - Function
    * - ref_clk
      - in
-     - 125 MHz reference, CMOS
+     - 125 MHz reference, CMOS levels
    * - b0 to b5
      - in
      - Band code, b0 the least significant. A higher code adds bank capacitance and tail current,
        so the frequency falls as the code rises
-   * - bias_en
+   * - bias_en, precharge, pump_en, out_en
      - in
-     - Turns the bias generator on, and with it every bias current and vmid
-   * - precharge
+     - From the control logic
+   * - sel0, sel1, sel_req
      - in
-     - Holds vctrl at vmid while high
-   * - pump_en
-     - in
-     - Enables the charge pump. While low the pump's currents are parked and vctrl floats
-   * - out_en
-     - in
-     - Lets the selected clock reach clk_out, synchronised inside the post-divider
-   * - sel0, sel1
-     - in
-     - Output select, 0 for 4.0 GHz, 1 for 2.0 GHz, 2 for 1.0 GHz. Hold them stable and toggle
-       sel_req after each change
-   * - sel_req
-     - in
-     - Toggle that loads sel0 and sel1 into the post-divider
+     - Output select and its toggle, from the control logic
    * - rst_n
      - in
      - Clears the post-divider's sequencer with every path off, active low
    * - div_clk
      - out
      - Divided clock, 125 MHz in lock
+   * - up_wide, dn_wide
+     - out
+     - Lock-window flags, high when the detector's up or down pulse outlasts its sampling delay
    * - clk_out
      - out
      - Converter clock, sized for a 100 fF pin
@@ -58,21 +64,257 @@ Pins
      - supply
      - 1.2 V, 5% either way
 
-Normal operation
-----------------
+.. list-table:: Control logic
+   :header-rows: 1
 
-After ``bias_en`` rises, the bias generator settles to 1% within 84 to 97 ns (schematic, a hand
-run of the bias generator at the three corners). The sequencer holds the filter at vmid with
-``precharge`` while it searches the band code. It then releases the precharge and raises
-``pump_en``, and the loop pulls vctrl to the point where the chosen band runs at 4.0 GHz. The
-charge pump delivers 107.7 uA at the locked vctrl (schematic, blocks bench at typical), and the
-filter is 12 kohm in series with 26.4 pF, with 1.6 pF across both. With the 349 MHz/V that the
-loop bench measures on its band at typical, these values put the crossover at about 2.2 MHz, the
-zero near 0.5 MHz and the ripple pole near 9 MHz (computed from those figures, not simulated).
+   * - Pin
+     - Direction
+     - Function
+   * - ref_clk, div_clk
+     - in
+     - Reference and divider output. ref_clk clocks the sequencer and lock detector, div_clk the
+       reference watchdog
+   * - up_wide, dn_wide
+     - in
+     - Lock-window flags from the analog top
+   * - band[5:0]
+     - out
+     - Band code, 32 after reset
+   * - bias_en
+     - out
+     - Bias on, following CTRL.enable
+   * - precharge
+     - out
+     - Holds vctrl at vmid during calibration
+   * - pump_en
+     - out
+     - Enables the charge pump once the loop closes
+   * - out_en
+     - out
+     - Lets the clock reach clk_out, only while locked
+   * - postdiv_sel[1:0], sel_req
+     - out
+     - Output select, 0 for 4.0 GHz, 1 for 2.0 GHz, 2 for 1.0 GHz, and a toggle after each change
+   * - pclk, presetn, psel, penable, pwrite, paddr[7:0], pwdata[31:0]
+     - in
+     - APB access. presetn resets all three clock domains
+   * - prdata[31:0], pready, pslverr
+     - out
+     - APB response
 
-Change the output frequency by setting ``sel0`` and ``sel1`` and toggling ``sel_req``. The
-post-divider synchronises the toggle on the 1.0 GHz clock, turns the running path off, waits a
-cycle with every path off and turns the new one on, about eight 1.0 GHz cycles after the toggle.
+Registers
+---------
+
+Every register is 32 bits wide. A read or write of an unmapped address, or a write of
+postdiv_sel 3, returns pslverr and changes nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Offset
+     - Bits
+     - Field
+   * - CTRL
+     - 0x00
+     - 0
+     - enable. Turns the bias on and starts calibration
+   * -
+     -
+     - 5:4
+     - postdiv_sel, 0 for 4.0 GHz, 1 for 2.0 GHz, 2 for 1.0 GHz
+   * -
+     -
+     - 8
+     - restart, write 1 to calibrate again
+   * -
+     -
+     - 12
+     - band_force, use the code in bits 21:16 instead of searching
+   * -
+     -
+     - 21:16
+     - forced band code, 32 after reset
+   * - STATUS
+     - 0x04
+     - 0
+     - locked
+   * -
+     -
+     - 1
+     - cal_done
+   * -
+     -
+     - 2
+     - cal_fail
+   * -
+     -
+     - 3
+     - ref_lost
+   * -
+     -
+     - 4
+     - loss of lock since last cleared, write 1 to clear
+   * -
+     -
+     - 5
+     - loss of reference since last cleared, write 1 to clear
+   * -
+     -
+     - 11:8
+     - sequencer state
+   * - BAND
+     - 0x08
+     - 5:0
+     - band found
+   * -
+     -
+     - 25:16
+     - last 512-cycle count of the final band
+   * - ID
+     - 0x0C
+     - 31:0
+     - 0x53484C01
+
+STATUS.state and BAND cross from the reference domain, so they hold their last values while the
+reference is absent. The ref_lost and locked flags do not.
+
+Power-up and calibration
+------------------------
+
+You set CTRL.enable, and the bias turns on at once, so the oscillator and the watchdog run even
+with no reference. The sequencer then waits 128 reference cycles with the filter held at vmid and
+the pump off. It searches the six band bits from the most significant down. After each code change
+it waits 8 cycles, counts divider cycles over 256 reference cycles, and keeps the bit when the
+count is at least 256. A seventh window counts the final band over 512 cycles and accepts 510 to
+515, which is 3.977 to 4.031 GHz. It then releases the precharge, enables the pump and waits for
+lock, which is 64 consecutive cycles inside the detector's window. Before it raises out_en, it
+toggles sel_req once more and waits 4 cycles, so a select written while the oscillator was off is
+loaded. Cold start to the lock flag takes about 19 µs (see the results below).
+
+If the final count falls outside 510 to 515, or the loop does not lock within 1024 cycles of
+closing, or loses lock within 4096 cycles of locking, the sequencer calibrates once more. A second
+failure sets STATUS.cal_fail with the pump off and the output gated.
+
+Output select and disable
+-------------------------
+
+You change the output by writing CTRL.postdiv_sel. The logic holds the code and toggles sel_req.
+The post-divider synchronises the toggle on its 1.0 GHz clock, loads both bits at once, turns the
+running path off, waits a cycle and turns the new one on, so no output pulse is shorter than 45% of
+the faster clock's period.
+
+Clearing CTRL.enable forces out_en low at once and drops bias_en 8 pclk cycles later, so the
+post-divider closes its gate while its clocks still run.
+
+Special cases
+-------------
+
+When the reference stops, the watchdog sets ref_lost after 4 divider cycles without a reference
+edge. That tri-states the pump, gates the output, freezes the band and clears the lock state.
+When 4 reference edges have been seen again, the loop relocks from the held band and vctrl and
+the output returns after 64 fresh cycles in the window. A loss during calibration restarts the
+search when the reference returns, and the ninth such restart in one calibration sets cal_fail,
+which catches a reference far below 125 MHz.
+
+A loss of lock more than 4096 cycles after locking, for example after the part has warmed up
+since calibration, gates the output and waits 1024 cycles for lock on the held band. If lock does
+not return, a fresh calibration starts.
+
+Results
+-------
+
+The figures below come from the whole ``signoff run signoff/shalor.toml`` that ``.ci/run`` made
+in a clean clone on eight cores. They are given as typical / slow / fast where a row holds at
+every corner. The last column names the source and the bench. Every transistor figure is
+schematic, because no block is drawn yet, and every model figure uses the parameters fitted
+from block simulations at the same corner in the same bench run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Result
+     - Source and bench
+   * - Lowest frequency (tuning_low)
+     - at most 3.90 GHz
+     - 3.453 / 3.358 / 3.533 GHz
+     - schematic, blocks
+   * - Highest frequency (tuning_high)
+     - at least 4.10 GHz
+     - 4.603 / 4.546 / 4.626 GHz
+     - schematic, blocks
+   * - Band overlap
+     - at least 1/3 mean step
+     - 9.86 / 9.25 / 10.62 steps
+     - schematic, blocks
+   * - Amplitude spread over 64 codes
+     - at most 15%
+     - 0.86 / 7.37 / 3.70%
+     - schematic, blocks
+   * - Band reach after a temperature swing (project row)
+     - at least 0 MHz
+     - 41.4 / 40.9 / 32.0 MHz
+     - schematic, blocks
+   * - Integrated jitter, slow
+     - at most 1.5 ps
+     - 0.94 ps
+     - estimate through the fitted model, blocks
+   * - Reference spur
+     - at most -40 dBc
+     - -68.1 / -69.0 / -70.2 dBc
+     - schematic with the measured Kvco, blocks
+   * - Phase noise at 1 MHz, typical (stretch)
+     - at most -110 dBc/Hz
+     - -99.2 dBc/Hz, missed
+     - estimate, blocks
+   * - Cold start to lock flag
+     - at most 25 µs
+     - 18.8 / 19.0 / 18.7 µs
+     - model around the RTL, blocks
+   * - Relock after a 10 µs loss
+     - at most 5 µs
+     - 1.22 / 1.15 / 1.29 µs
+     - model around the RTL, blocks
+   * - Shortest pulse during a select change
+     - at least 0.45 of the faster period
+     - 0.478 / 0.460 / 0.480
+     - schematic, postdiv
+   * - Pump mismatch, 8 samples at typical
+     - at most 5%
+     - 0.18 to 1.58%
+     - schematic, pump
+   * - Lock error after a 100 ps step
+     - at most 50 ps
+     - 16.6 / 25.1 / 7.5 ps
+     - schematic, loop
+   * - Power with 4.0 GHz out, typical
+     - at most 36 mW
+     - 15.1 mW
+     - schematic, loop
+   * - Model against transistors on the step
+     - at most 20%
+     - 57.6 / 57.4 / 53.5%, unmet
+     - model and schematic, loop
+   * - Static phase error (stretch)
+     - at most 15 ps
+     - 32.7 / 31.3 / 28.3 ps, missed
+     - schematic less model, loop
+   * - Logic bench failures, cases, unknown outputs after reset
+     - 0, at least 5, 0
+     - 0, 21, 0
+     - RTL around the model, logic
+   * - Flow slack, routing, period and derate
+     - no negative slack, no violation, 8 ns, 5%
+     - not run
+     - the flow is not built yet
+
+The rows that are not met, and the parts not built yet, are listed with their reasons in
+``signoff/pending``.
+
+Area is not reported yet, because no block is drawn. The oscillator core is the first block to be
+drawn.
 
 Plots
 -----
@@ -81,5 +323,8 @@ Plots
 
 .. image:: plots/lock_typ.png
 
-Both plots are drawn by ``make plots`` from the last whole ``signoff run``, at the typical corner
-on the schematic.
+.. image:: plots/phase_noise_slow.png
+
+The three plots are drawn by ``make plots`` from the whole run named in the results, at the corner
+that each title gives. The lock plot shows the transistor loop and the model fitted at the same
+corner, and the phase-noise plot is an estimate.

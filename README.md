@@ -1,10 +1,10 @@
 # Shalor
 
-Shalor is a 4.0 GHz sampling-clock PLL for the IHP SG13G2 process at 1.2 V. It multiplies a 125 MHz reference by 32 with an integer-N charge-pump loop, and drives a data converter's clock pin through a CML-to-CMOS buffer and a glitch-free post-divider that selects 4.0, 2.0 or 1.0 GHz. The oscillator is an NMOS cross-coupled LC pair tuned by a 6-bit cap_cmim bank and a MOS varactor, and the same 6-bit code steps its tail current so that the tank amplitude stays flat across the bands. Every block is a hand-written SPICE subcircuit on the kit's devices, and its figures come from ngspice.
+Shalor is a 4.0 GHz sampling-clock PLL for the IHP SG13G2 process at 1.2 V. It multiplies a 125 MHz reference by 32 with an integer-N charge-pump loop, and drives a data converter's clock pin through a CML-to-CMOS buffer and a glitch-free post-divider that selects 4.0, 2.0 or 1.0 GHz. The oscillator is an NMOS cross-coupled LC pair tuned by a 6-bit cap_cmim bank and a MOS varactor, and the same 6-bit code steps its tail current so that the tank amplitude stays flat across the bands. Every analog block is a hand-written SPICE subcircuit on the kit's devices, and its figures come from ngspice. The control logic `shalor_ctrl` is synthesisable SystemVerilog: it searches the band by counting, closes the loop, reports lock, rides through a lost reference and holds the APB registers. An event-driven loop model in Python, fitted at each corner to block simulations of that corner, runs start-up and relock around the logic.
 
 ```
 ref_clk ─► pfd ─► charge_pump ─► loop_filter ─ vctrl ─► vco_core + coil ─┬─► cml2cmos ── 4.0 GHz ─► postdiv ─► clk_out
-             ▲                                            ▲ band[5:0]    │                             ▲   ▲
+             ▲ └─ up_wide, dn_wide ─► shalor_ctrl ◄─ APB   ▲ band[5:0]   │                             ▲   ▲
              │                                                           ▼                             │   │
           div_clk ◄── tspc_div2 x4 ◄── cml2cmos ◄── cml_div2 ◄───────────┘                             │   │
                         │                  └──────────── 2.0 GHz ──────────────────────────────────────┘   │
@@ -14,51 +14,56 @@ bias_gen feeds the oscillator, the CML divider and the pump, and gives the filte
 
 ## Results
 
-Every figure below is schematic, from the whole `signoff run signoff/shalor.toml` that `.ci/run` makes in a clean clone of this tree (benches `blocks`, `loop`, `postdiv` and `pump`). ngspice gave the same figures in an earlier whole run on the same circuits. Where a row holds at several corners, the figures are given as typical / slow / fast. The run ended `SIGNOFF OPEN`, and every row that it could not meet or measure is in `signoff/pending` with its reason.
+Every figure below comes from the whole `signoff run signoff/shalor.toml` that `.ci/run` made in a clean clone of this tree on eight cores (benches `blocks`, `loop`, `logic`, `postdiv` and `pump`). Transistor figures are schematic, and nothing is extracted yet. Where a row holds at several corners, the figures are given as typical / slow / fast. The run ended `SIGNOFF OPEN`, and every row that it could not meet or measure is in `signoff/pending` with its reason.
 
 | Row | Limit | Figure | Source | State |
 |---|---|---|---|---|
-| tuning_low (fmin_ghz) | at most 3.90 GHz | 3.497 / 3.383 / 3.598 GHz | schematic, bench blocks | met |
-| tuning_high (fmax_ghz) | at least 4.10 GHz | 4.597 / 4.507 / 4.656 GHz | schematic, bench blocks | met |
-| band_overlap | at least 0.333 mean steps | 6.78 / 6.61 / 6.89 | schematic, bench blocks | met |
-| amplitude_flatness (amplitude_spread_pct) | at most 15% | 1.3 / 7.7 / 4.7% | schematic, bench blocks | met |
-| jitter (jitter_rms_ps, slow) | at most 1.5 ps | none | model, not built | pending |
-| reference_spur (ref_spur_dbc) | at most -40 dBc | none | model, not built | pending |
-| phase_noise (pn_1mhz_dbc, typical, stretch) | at most -110 dBc/Hz | none | estimate, not built | not measured |
-| cold_start (lock_time_us) | at most 25 us | none | model and logic, not built | pending |
-| relock (relock_time_us) | at most 5 us | none | model and logic, not built | pending |
-| postdiv_pulse (min_pulse_ratio) | at least 0.45 | 0.471 / **0.410** / 0.482 | schematic, bench postdiv | unmet at slow, pending |
-| pump_mismatch (mismatch_pct, 8 samples at typical) | at most 5% | 0.03 to 1.86% | schematic, bench pump | met |
-| lock_typical (lock_error_ps) | at most 50 ps | 15.0 ps | schematic, bench loop | met |
-| lock (lock_error_ps) | at most 50 ps | 15.0 / 8.6 / 41.0 ps | schematic, bench loop | met |
-| power (power_mw, typical) | at most 36 mW | 13.2 mW | schematic, bench loop | met |
-| model_agreement (agreement_pct) | at most 20% | none | model, not built | pending |
-| static_phase_error (stretch) | at most 15 ps | none | needs the model | not measured |
-| logic_bench, logic_cases, reset_unknowns | 0 failures, at least 5 cases, 0 unknowns | none | logic, not built | pending |
+| tuning_low (fmin_ghz) | at most 3.90 GHz | 3.453 / 3.358 / 3.533 GHz | schematic, bench blocks | met |
+| tuning_high (fmax_ghz) | at least 4.10 GHz | 4.603 / 4.546 / 4.626 GHz | schematic, bench blocks | met |
+| band_overlap | at least 0.333 mean steps | 9.86 / 9.25 / 10.62 | schematic, bench blocks | met |
+| amplitude_flatness (amplitude_spread_pct) | at most 15% | 0.86 / 7.37 / 3.70% | schematic, bench blocks | met |
+| jitter (jitter_rms_ps, slow) | at most 1.5 ps | 0.94 ps | estimate from .noise and the kicked ISF through the fitted model, bench blocks | met |
+| reference_spur (ref_spur_dbc) | at most -40 dBc | -68.1 / -69.0 / -70.2 dBc | schematic detector, pump and filter with the measured Kvco, bench blocks | met |
+| phase_noise (pn_1mhz_dbc, typical, stretch) | at most -110 dBc/Hz | -99.2 dBc/Hz | estimate, bench blocks | missed, listed |
+| cold_start (lock_time_us) | at most 25 µs | 18.8 / 19.0 / 18.7 µs | model fitted at the corner, around the RTL, bench blocks | met |
+| relock (relock_time_us) | at most 5 µs | 1.22 / 1.15 / 1.29 µs | model fitted at the corner, around the RTL, worst of 8 phases, bench blocks | met |
+| postdiv_pulse (min_pulse_ratio) | at least 0.45 | 0.478 / 0.460 / 0.480 | schematic, bench postdiv, driven by the real divider chain | met |
+| pump_mismatch (mismatch_pct, 8 samples at typical) | at most 5% | 0.18 to 1.58% | schematic, bench pump | met |
+| lock_typical (lock_error_ps) | at most 50 ps | 16.6 ps | schematic, bench loop | met |
+| lock (lock_error_ps) | at most 50 ps | 16.6 / 25.1 / 7.5 ps | schematic, bench loop | met |
+| power (power_mw, typical) | at most 36 mW | 15.1 mW | schematic, bench loop, preset run with 4.0 GHz out | met |
+| model_agreement (agreement_pct) | at most 20% | 57.6 / 57.4 / 53.5% | model against schematic, bench loop | unmet, listed |
+| static_phase_error (stretch) | at most 15 ps | 32.7 / 31.3 / 28.3 ps | schematic less model, bench loop | missed |
+| logic_bench, logic_cases, reset_unknowns | 0 failures, at least 5 cases, 0 unknowns | 0 failures, 21 cases, 0 unknowns | RTL around the model's design values, bench logic | met |
 | logic_setup_slack, logic_hold_slack, logic_routing, logic_period, logic_derate | slack at least 0, no violation, period at most 8 ns, derate at least 5% | none | flow, not built | pending |
+| drift_reach (project row) | at least 0 MHz | 41.4 / 40.9 / 32.0 MHz | schematic, bench blocks | met |
 
-The loop bench also prints the figures behind these rows. At the typical corner the band search's code is 26, the secant preset leaves the open-loop tank 0.50 MHz below 4.0 GHz, and the mean phase error over the last 8 cycles is -14.2 ps. At the fast corner that mean is -39.8 ps and still drifting by about 0.3 ps a cycle, which leaves the lock row only 9 ps of margin. Its cause is not yet known. The blocks bench gives a reset pulse of 554 / 790 / 399 ps and a systematic pump mismatch at the locked vctrl of -0.01 / 0.10 / -0.09%.
+The loop bench settles to +16.0 / +24.7 / +5.7 ps over the last 8 cycles, and the model fitted at the same corner to -18.1 / -6.0 / -26.7 ps, with the same step and the same preset offset (0.02, 0.00 and 0.00 MHz). The transistor loop answers the step about half as fast as the model, and its cause is not yet found, so the agreement row stays open. The detector and pump decks put the static offset at zero skew at +1.2 / -0.6 / +3.4 ps. The -40 ps that the first loop settled to at fast did not recur after the repairs, and its cause was not isolated. The oscillator leaves a 1.9 / 1.4 / 2.3 mV line at twice its frequency on vctrl. At slow the jitter estimate is 61% pump, 18% detector, 9% divider, 6% filter resistor, 5% bias and 1% oscillator, with the reference taken as noiseless.
 
 ## Getting started
 
-You need the tools of this machine's image: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3.11 and `signoff`. Two commands do the rest.
+You need the tools of this machine's image: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3.11, Icarus Verilog, Verilator, Yosys and `signoff`. cocotb comes from PyPI with the other Python packages.
 
 | Command | What it does |
 |---|---|
-| `make loop` | Installs the Python packages and runs the whole transistor loop at the typical corner, printing the band, the preset, the lock error and the power |
-| `make check` | The test. Installs the packages, parses every block, runs the unit tests, then runs `signoff run` whole on each configuration in `signoff/` |
+| `make check` | The test. Installs the packages, parses every block, lints and synthesises the logic, runs its reset test and the unit tests, then runs `signoff run` whole on each configuration in `signoff/` |
+| `make rtl` | Verilator lint and Yosys synthesis of `shalor_ctrl`, failing on a warning, a latch or an unknown cell |
+| `make reset` | The Icarus reset test, which prints the output bits left unknown after reset |
+| `make loop` | Runs the whole transistor loop at the typical corner, with the model's step beside it |
 
 `signoff` is the project's sign-off command, and the project needs it to judge its figures. It runs the benches at the typical, slow and fast corners and holds each figure to the locked limits. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, each with its reason.
 
-Other targets are `make swaps STAGE=N` for one stage of the block swaps in the development loop (see `doc/swaps.rst`) and `make plots` for the datasheet plots in `doc/plots/`, drawn from the last whole `signoff run`.
+Other targets are `make swaps STAGE=N` for one stage of the block swaps in the development loop (see `doc/swaps.rst`) and `make plots` for the datasheet plots in `doc/plots/`, drawn from the last whole `signoff run`. The datasheet is `doc/datasheet.rst`, and the model's own guide is `model/README.md`.
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
 | `spice/` | One subcircuit a block, and `shalor_analog.sp`, which wires them |
+| `rtl/` | The control logic, one module a file, with its lint waivers and synthesis script |
+| `model/` | The event-driven loop model, its design values, its z-domain reduction and its fit |
 | `benches/` | The postdiv and pump decks, and the behavioural models of the development loop |
-| `shalor/` | The command benches (`blocks`, `loop`), the measurements and the post scripts |
+| `shalor/` | The command benches (`blocks`, `loop`, `logic`), the measurements and the post scripts |
 | `signoff/` | The configuration, the locked limits and the pending list |
-| `tests/` | Unit tests of every measurement, with their inputs in `tests/cases/` |
-| `doc/` | The design review, the swap record, the CPU timing and a note on each design failure |
+| `tests/` | Unit tests of every measurement, the logic bench and its reset test in `tests/logic/`, the planted faults in `tests/faults/`, and inputs in `tests/cases/` |
+| `doc/` | The datasheet, the design review, the crossings, the swap record, the CPU timing and a note on each design failure |

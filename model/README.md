@@ -74,6 +74,8 @@ The model's own events are the oscillator reaching a divider count, the divider 
 
 The table gives the model fitted at each corner. All are model figures fitted to schematic decks, from `signoff sim` of a scratch configuration that runs `python3 -m shalor.fit` as a command bench. At slow the detector's window deck failed in that run, so the detector decks were run again on the same run's header and cells once that deck was mended. Lock and relock come from the logic bench's `lock_and_relock` around the RTL with these parameters.
 
+These fits were made before the fit loaded vctrl with the oscillator's varactor feed. With that load, the whole `signoff run` of the blocks bench reads C2 as 4.39, 4.52 and 4.22 pF at typical, slow and fast, with R and C1 as below, and its lock and relock figures are in the README's results.
+
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
 | R, C1, C2 | 12.04 kΩ, 26.42 pF, 1.634 pF | 13.50 kΩ, 29.07 pF, 1.797 pF | 10.75 kΩ, 23.78 pF, 1.473 pF |
