@@ -325,7 +325,6 @@ Plots
 
 .. image:: plots/phase_noise_slow.png
 
-The three plots are drawn by ``shalor/plots.py``, which ``make plots`` runs, from the whole run named
-in the results, at the corner
-that each title gives. The lock plot shows the transistor loop and the model fitted at the same
-corner, and the phase-noise plot is an estimate.
+The three plots are drawn by ``shalor/plots.py``, which ``make plots`` runs, from the whole run
+named in the results, at the corner that each title gives. The lock plot shows the transistor loop
+and the model fitted at the same corner, and the phase-noise plot is an estimate.
