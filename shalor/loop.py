@@ -25,17 +25,25 @@ PRESET_TOLERANCE_HZ = 0.25e6
 SECANT_RUNS = 6
 SECANT_SPREAD_HZ = 5e6
 
-# Open-loop run: the tank settles from its kick, then the frequency window follows. The window
-# brackets the anchor edge, because the free-running tank still drifts by about 0.4 MHz from
-# 15 to 25 ns.
-OPEN_STOP = 20e-9
-OPEN_WINDOW = (8e-9, 20e-9)
+# Open-loop run: the tank settles from its kick with vctrl held, then the frequency window follows.
+# The window brackets the anchor edge, because the tank's amplitude still settles for about 40 ns.
+OPEN_STOP = 30e-9
+OPEN_WINDOW = (20e-9, 30e-9)
 
 # Supply power over one reference period of the preset run, with 4.0 GHz out
-POWER_WINDOW = (12e-9, 20e-9)
+POWER_WINDOW = (22e-9, 30e-9)
 
-# First divider edge that the step is anchored to
-ANCHOR_AFTER = 12e-9
+# First divider edge that the step is anchored to, late enough that a whole divider period
+# still fits in the open-loop run
+ANCHOR_AFTER = 21e-9
+
+# Hold vctrl at the preset through a bench conductance while the tank starts, as the precharge
+# switch holds it during calibration. Without the hold, the varactor's charge at start-up lifts
+# vctrl by about 16 mV at typical, which then bleeds into C1 through the whole closed run and
+# looks to the loop like a frequency drift of several MHz.
+HOLD_SIEMENS = 0.1
+HOLD_RAMP_S = 0.5e-9
+HOLD_BEFORE_ENABLE_S = 0.5e-9
 
 # Time edges at a fixed 0.6 V, within 0.03 V of mid-supply at every corner, on both pins alike
 EDGE_LEVEL_V = 0.6
@@ -60,6 +68,14 @@ def buffered(name, node, level):
     # Drive a control through a gate's output resistance
     return (f"V{name} {name}_source 0 {level}\n"
             f"R{name} {node} {name}_source {CONTROL_OHM}\n")
+
+
+def vctrl_hold(preset, release=None):
+    """Bench conductance that holds vctrl at the preset, ramped off before release if given."""
+    if release is None:
+        return f"Bhold vctrl 0 I={HOLD_SIEMENS:g}*(v(vctrl)-{preset:.6f})\n"
+    ramp = f"max(0,min(1,({release:.6e}-time)/{HOLD_RAMP_S:.3e}))"
+    return f"Bhold vctrl 0 I={HOLD_SIEMENS:g}*(v(vctrl)-{preset:.6f})*{ramp}\n"
 
 
 def control_sources(code, pump_enable_time, stop, output_on):
@@ -104,7 +120,7 @@ def reference_source(edges, stop):
 
 
 def loop_deck(header, netlist, title, code, preset, reference_edges, pump_enable_time, stop,
-              data_file, output_on=False):
+              data_file, output_on=False, release=None):
     """Whole loop deck: the analog top with every block, its controls and probes."""
     kit_cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
         "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -127,7 +143,7 @@ Cpin clk_out 0 {PIN_LOAD}
 
 * Preset the filter and kick the tank
 .ic v(vctrl)={preset:.6f} v(xana.p)={{vdd + 0.02}} v(xana.n)={{vdd - 0.02}}
-
+{vctrl_hold(preset, release)}
 * Hold the buffered clocks low through the operating point. The self-biased buffers sit at
 * mid-rail there, which leaves the TSPC stages without a stable state to converge to.
 .ic v(xana.c4)=0 v(xana.c2)=0
@@ -311,7 +327,7 @@ def run(header, netlist, folder, vdd, band, cycles=CYCLES):
     edges = first + np.arange(count) * REFERENCE_PERIOD - buffer_delay
     enable = anchor - REFERENCE_PERIOD / 2
     text = loop_deck(header, netlist, "Shalor loop, closed-loop run", code, preset, edges,
-                     enable, stop, "closed.dat")
+                     enable, stop, "closed.dat", release=enable - HOLD_BEFORE_ENABLE_S)
     data, _, cpu = run_deck(folder, "closed", text)
     report(f"closed-loop run of {stop * 1e9:.1f} ns took {cpu:.0f} s of CPU")
     figures["closed_cpu_minutes"] = cpu / 60
