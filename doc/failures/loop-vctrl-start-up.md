@@ -11,3 +11,7 @@ The oscillator itself draws no such current once it runs. Averaged over whole ta
 ## Fix
 
 The bench now holds vctrl at the preset through a 10 Ω conductance while the tank starts, as the precharge switch holds it during calibration. The hold stays on through the whole open-loop run, and in the closed run it is ramped off over 0.5 ns, 0.5 ns before the pump is enabled. The open-loop run is 30 ns long, its frequency window is 20 to 30 ns, and the step is anchored to the first divider edge after 21 ns, so the loop closes on a tank that has had about 20 ns to settle. With the hold, the open-loop frequency at the tuning estimate's vctrl was 3.99947 GHz at typical, against 4.0053 GHz without it.
+
+## Result
+
+In a loop bench run at typical alone on the schematic after the fix, the transistor and model traces lay 8.1% of the step apart at worst, against 57.6% before. The transistors settled to -18.0 ps over the last 8 cycles and the model to -18.1 ps, both the loop's own undershoot as it recovers through the zero, and the static phase error came to 1.4 ps. The lock error rose from 16.6 to 24.4 ps, because the drift had hidden part of that undershoot.
