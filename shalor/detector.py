@@ -44,6 +44,16 @@ QUIET_STEP = 0.1e-9
 MOVING_VCTRL = 1e5
 MAX_PUMP_CAPACITANCE = 5e-12
 
+# Pump capacitance run, the switches held open and vctrl driven in ramps about the locked vctrl
+# The pump's capacitance is measured on a deck of its own, because behind a large filter resistor or
+# a large capacitance on vctrl the node hardly relaxes between pulses, and the pump's own settling
+# then outweighs its capacitance in the window sweep. The slopes of 1 to 3 V/us either way are
+# those that vctrl takes between pulses in the window sweep of the design.
+RAMP_SLOPES = np.array([1, -1, 3, -3, -2, 2, 0]) * 1e6
+RAMP_START = 10e-9
+RAMP_SPAN = 10e-9
+RAMP_MARGIN = 1e-9
+
 # Spur run at the null skew
 SPUR_WARM_CYCLES = 3
 SPUR_CYCLES = 4
@@ -311,9 +321,9 @@ def _quiet_samples(t, charge, vctrl, windows):
 def pump_capacitance(t, charge, vctrl, windows):
     """Capacitance on the pump's side of the probe, in F.
 
-    Between pulses the probe carries the leakage less the current that charges the pump's own output
-    capacitance as vctrl relaxes through the filter's resistor. The capacitance is the slope of a
-    straight-line fit over the quiet spans, so the record must move vctrl.
+    With the switches open the probe carries the leakage less the current that charges the pump's own
+    output capacitance as vctrl moves. The capacitance is the slope of a straight-line fit over the
+    spans given, so the record must move vctrl there.
     """
     currents, slopes = _quiet_samples(t, charge, vctrl, windows)
     if np.max(np.abs(slopes)) < MOVING_VCTRL:
@@ -334,6 +344,76 @@ def pump_leakage(t, charge, vctrl, windows, capacitance):
     """Mean current that the pump gives vctrl between pulses, in A, with the capacitance's share removed."""
     currents, slopes = _quiet_samples(t, charge, vctrl, windows)
     return float(np.mean(currents + capacitance * slopes))
+
+
+def ramp_points(vctrl, slopes=RAMP_SLOPES, start=RAMP_START, span=RAMP_SPAN):
+    """Corner times and levels of vctrl's ramps from a flat start, and each ramp's span."""
+    vctrl = measure._number(vctrl, "vctrl")
+    times, levels, spans = [0.0, start], [vctrl, vctrl], []
+    for slope in slopes:
+        spans.append((times[-1], times[-1] + span))
+        times.append(times[-1] + span)
+        levels.append(levels[-1] + slope * span)
+    return np.array(times), np.array(levels), spans
+
+
+def write_capacitance_deck(deck_path, header_path, netlist_path, data_path, vctrl, pdk_root=None):
+    """Pump with its switches held open as between pulses, behind a probe, into a vctrl driven in ramps."""
+    pdk_root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
+    osdi_dir = pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["* Pump capacitance at the probe", ""]
+    lines += [f".include {Path(header_path).resolve()}", f".include {Path(netlist_path).resolve()}"]
+    lines += [f".include {pdk_root / STDCELL_SPICE}", ""]
+
+    # Supplies, the bench's apart from the IP's
+    lines += ["Vdd vdd 0 {vdd}", "Vbench vdd_bench 0 {vdd}", "Venable enable_source 0 {vdd}"]
+    lines += ["Xenable_buffer enable enable_source vdd_bench 0 sg13g2_buf_1", ""]
+
+    # Bias, the unused outputs into diode loads
+    lines += ["Xbias enable ibias_vco ibias_div ibias_cp vmid vdd 0 bias_gen"]
+    lines += ["Xload_vco ibias_vco ibias_vco 0 0 sg13_lv_nmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21u ps=21u"]
+    lines += ["Xload_div ibias_div ibias_div 0 0 sg13_lv_nmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21u ps=21u", ""]
+
+    # Switch gates at their levels between pulses
+    lines += ["Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}"]
+    lines += ["Xpump up upb dn dnb enable pump_out ibias_cp vdd 0 charge_pump", ""]
+
+    # Ramps on vctrl behind a current probe
+    times, levels, _ = ramp_points(vctrl)
+    points = " ".join(f"{time:.9e} {level:.6f}" for time, level in zip(times, levels))
+    lines += ["Vprobe pump_out vctrl 0", f"Vctrl vctrl 0 PWL({points})", ""]
+
+    # Transient with the probe's charge
+    lines += [".options method=trap reltol=1e-4", ".control"]
+    lines += [f"pre_osdi {osdi_dir / name}" for name in OSDI_FILES]
+    lines += ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
+    lines += [f"tran {MAX_STEP_S:.6g} {times[-1]:.9e} 0 {MAX_STEP_S:.6g}"]
+    lines += ["let vctrl = v(vctrl)", "let charge = integ(i(vprobe))"]
+    lines += [f"wrdata {Path(data_path).resolve()} vctrl charge"]
+    lines += ["quit", ".endc", ".end", ""]
+    Path(deck_path).write_text("\n".join(lines))
+
+
+def ramp_capacitance(data, vctrl):
+    """Capacitance on the pump's side of the probe from the ramp record, in F."""
+    missing = [name for name in ("time", "vctrl", "charge") if name not in data]
+    if missing:
+        raise measure.MeasurementError(f"the capacitance record lacks {', '.join(missing)}")
+    _, _, spans = ramp_points(vctrl)
+    windows = [(begin + RAMP_MARGIN, end - RAMP_MARGIN) for begin, end in spans]
+    return pump_capacitance(data["time"], data["charge"], data["vctrl"], windows)
+
+
+def capacitance_run(folder, header, netlist, vctrl):
+    """Write, run and read the ramp deck; returns the pump's capacitance and the CPU seconds."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck, data_path = folder / "capacitance.sp", folder / "capacitance.dat"
+    write_capacitance_deck(deck, header, netlist, data_path, vctrl)
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    spice.run(deck, folder, outputs=[data_path.name])
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+    return ramp_capacitance(measure.read_wrdata(data_path), vctrl), cpu
 
 
 def read_cycles(data, nominal, vdd, capacitance=0.0):
@@ -399,7 +479,6 @@ class Window:
     early: float
     late: float
     offset: float
-    capacitance: float
     cpu: float
 
 
@@ -409,11 +488,9 @@ def _alternate(late, early):
 
 
 def _window_run(folder, stage, header, netlist, vctrl, vdd, skews, offset):
-    # One sweep; returns each flag's turn-on, the source-to-pin offset, the pump's capacitance and the CPU
+    # One sweep; returns each flag's turn-on, the source-to-pin offset and the CPU
     nominal, edges = reference_edges(skews, offset=offset, warm=WINDOW_WARM_CYCLES)
-    cycles, data, cpu = run(folder, f"window_{stage}", header, netlist, nominal, edges, vctrl, vdd)
-    windows = quiet_windows(cycles, nominal[-1] + REFERENCE_PERIOD / 2)
-    capacitance = pump_capacitance(data["time"], data["charge"], data["vctrl"], windows)
+    cycles, _, cpu = run(folder, f"window_{stage}", header, netlist, nominal, edges, vctrl, vdd)
     cycles = cycles[WINDOW_WARM_CYCLES:]
     measured = np.array([cycle.skew for cycle in cycles])
 
@@ -427,13 +504,13 @@ def _window_run(folder, stage, header, netlist, vctrl, vdd, skews, offset):
             raise measure.MeasurementError(f"{flag} is high at a skew on the other side")
         found[side] = turn_on_skew(measured[mine], states[mine], side)
     report(f"{stage} window {found['early'] * 1e12:.0f} to {found['late'] * 1e12:.0f} ps")
-    return found, offset + float(np.mean(measured - skews)), capacitance, cpu
+    return found, offset + float(np.mean(measured - skews)), cpu
 
 
 def window(folder, header, netlist, vctrl, vdd):
     """Skews at which dn_wide (early) and up_wide (late) turn on, coarse sweep then fine."""
-    found, offset, capacitance, cpu = _window_run(folder, "coarse", header, netlist, vctrl, vdd,
-                                                  _alternate(COARSE_SKEWS, -COARSE_SKEWS), 0.0)
+    found, offset, cpu = _window_run(folder, "coarse", header, netlist, vctrl, vdd,
+                                     _alternate(COARSE_SKEWS, -COARSE_SKEWS), 0.0)
 
     # Refine around each coarse turn-on
     # Each flag is sampled after a cycle that left it low, as in lock, because a sampler whose flag
@@ -443,8 +520,8 @@ def window(folder, header, netlist, vctrl, vdd):
     step = COARSE_SKEWS[1] - COARSE_SKEWS[0]
     fine = np.arange(-step, step + FINE_STEP / 2, FINE_STEP)
     skews = _alternate(found["late"] + fine, found["early"] + fine)
-    found, offset, _, seconds = _window_run(folder, "fine", header, netlist, vctrl, vdd, skews, offset)
-    return Window(found["early"], found["late"], offset, capacitance, cpu + seconds)
+    found, offset, seconds = _window_run(folder, "fine", header, netlist, vctrl, vdd, skews, offset)
+    return Window(found["early"], found["late"], offset, cpu + seconds)
 
 
 @dataclass
@@ -566,6 +643,11 @@ def figures(header, netlist, folder, vdd, vctrl, kvco, current_up, current_dn, c
     folder = Path(folder)
     result = {}
 
+    # Pump capacitance at the probe
+    report("driving vctrl in ramps for the pump's capacitance")
+    capacitance, seconds = capacitance_run(folder, header, netlist, vctrl)
+    result["capacitance_cpu_s"] = seconds
+
     # Lock window
     report("sweeping the skew for the lock window")
     found = window(folder, header, netlist, vctrl, vdd)
@@ -576,7 +658,7 @@ def figures(header, netlist, folder, vdd, vctrl, kvco, current_up, current_dn, c
     # Static offset at zero skew
     report("running the static offset at zero skew")
     static = static_offset(folder, header, netlist, vctrl, vdd, current_up, current_dn, current_net,
-                           found.offset, found.capacitance)
+                           found.offset, capacitance)
     result["static_mismatch_ps"] = static.as_ps(static.mismatch)
     result["static_injection_ps"] = static.as_ps(static.injection)
     result["static_skew_ps"] = static.as_ps(static.skew)

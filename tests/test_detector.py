@@ -297,6 +297,76 @@ def test_pump_capacitance_rejects_a_wrong_sign():
         detector.pump_capacitance(data["time"], data["charge"], data["vctrl"], windows)
 
 
+def ramp_record(vctrl, capacitance, leakage, lag=0.0):
+    """Probe charge and vctrl of the ramp deck, with a known capacitance and leakage.
+
+    lag is the time constant of a current that follows each change of slope and dies out within the
+    deck's margin.
+    """
+    times, levels, _ = detector.ramp_points(vctrl)
+    t = np.arange(0.0, times[-1], 10e-12)
+    v = np.interp(t, times, levels)
+    current = leakage - capacitance * np.gradient(v, t)
+    if lag:
+        # Settle each change of slope with the lag
+        for corner in times[1:-1]:
+            kick = np.where(t >= corner, np.exp(-np.clip(t - corner, 0, None) / lag), 0.0)
+            current += 200e-9 * kick
+    charge = np.concatenate([[0.0], np.cumsum((current[1:] + current[:-1]) / 2 * np.diff(t))])
+    return {"time": t, "vctrl": v, "charge": charge}
+
+
+def test_ramps_return_to_the_start():
+    print("capacitance: the ramps leave vctrl where they found it, one span a slope")
+    times, levels, spans = detector.ramp_points(0.6)
+    assert len(spans) == len(detector.RAMP_SLOPES)
+    assert levels[0] == levels[-1] == pytest.approx(0.6)
+    assert np.ptp(levels) < 0.06
+    for (begin, end), slope in zip(spans, detector.RAMP_SLOPES):
+        change = np.interp(end, times, levels) - np.interp(begin, times, levels)
+        assert change == pytest.approx(slope * (end - begin), abs=1e-9)
+
+
+@pytest.mark.parametrize("lag", [0.0, 0.2e-9])
+def test_ramp_capacitance_of_a_known_record(lag):
+    print(f"capacitance: 300 fF and 20 nA from the ramps, with a {lag * 1e9:g} ns lag at each corner")
+    data = ramp_record(0.6, 300e-15, 20e-9, lag=lag)
+    assert detector.ramp_capacitance(data, 0.6) == pytest.approx(300e-15, rel=0.01)
+
+
+def test_ramp_capacitance_rejects_a_short_record():
+    print("capacitance: a record without charge, or one that stops early, fails")
+    data = ramp_record(0.6, 300e-15, 0.0)
+    with pytest.raises(MeasurementError):
+        detector.ramp_capacitance({"time": data["time"], "vctrl": data["vctrl"]}, 0.6)
+    short = {name: values[: values.size // 2] for name, values in data.items()}
+    with pytest.raises(MeasurementError):
+        detector.ramp_capacitance(short, 0.6)
+
+
+def test_capacitance_run_holds_the_switches_open(monkeypatch, tmp_path):
+    print("capacitance: the deck holds the switches open, has no filter, and gives 450 fF back")
+    header, netlist = tmp_path / "header.sp", tmp_path / "cells.sp"
+    header.write_text("* corner\n")
+    netlist.write_text("* cells\n")
+
+    def run(deck, folder, outputs=()):
+        data = ramp_record(0.55, 450e-15, 5e-9)
+        with open(Path(folder) / outputs[0], "w") as handle:
+            handle.write("time vctrl charge\n")
+            np.savetxt(handle, np.column_stack([data["time"], data["vctrl"], data["charge"]]), fmt="%.12e")
+        return ""
+
+    monkeypatch.setattr(detector.spice, "run", run)
+    capacitance, _ = detector.capacitance_run(tmp_path, header, netlist, 0.55)
+    assert capacitance == pytest.approx(450e-15, rel=0.01)
+    lines = (tmp_path / "capacitance.sp").read_text().splitlines()
+    for line in ("Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}", "Vprobe pump_out vctrl 0"):
+        assert line in lines
+    assert any(line.startswith("Xpump up upb dn dnb enable pump_out ") for line in lines)
+    assert not any("loop_filter" in line or line.startswith("Xpfd") for line in lines)
+
+
 def test_quiet_windows_skip_the_pulses():
     print("cycles: quiet spans start after the last opening and end before the next edge")
     nominal, data = detector_record([300e-12, -300e-12])
