@@ -149,8 +149,9 @@ Cpin clk_out 0 {PIN_LOAD}
 .ic v(xana.c4)=0 v(xana.c2)=0
 
 * Factor with KLU, which took 10% less CPU than the default solver on this deck and gave the
-* same tank edges to within 0.1 fs over 4 ns
-.options method=trap klu
+* same tank edges to within 0.1 fs over 4 ns. Tie every node to ground through 1 Tohm, because
+* KLU alone lost the closed run's operating point at fast with vctrl held at its preset.
+.options method=trap klu rshunt=1e12
 
 .control
 set num_threads=1
