@@ -235,7 +235,9 @@ Each one is mended, and its failure note in ``doc/failures/`` says what moved.
      - high
      - Measure the static offset as net charge a cycle on the real filter at the locked vctrl and
        zero input skew, split into pump mismatch, switch injection and input-path skew, and compare
-       the transistor step with the model's.
+       the transistor step with the model's. Hold vctrl at the preset while the loop bench's tank
+       starts, because the varactor's start-up charge lifted vctrl by about 16 mV and drifted the
+       closed run (``doc/failures/loop-vctrl-start-up.md``).
      - The blocks bench's ``static_*_ps`` figures at every corner, and the loop bench's
        ``static_phase_error_ps`` and ``agreement_pct``.
    * - R2
