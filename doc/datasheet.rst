@@ -275,7 +275,7 @@ from block simulations at the same corner in the same bench run.
      - model around the RTL, blocks
    * - Relock after a 10 µs loss
      - at most 5 µs
-     - 1.22 / 1.15 / 1.29 µs
+     - 1.21 / 1.15 / 1.29 µs
      - model around the RTL, blocks
    * - Shortest pulse during a select change
      - at least 0.45 of the faster period
@@ -287,7 +287,7 @@ from block simulations at the same corner in the same bench run.
      - schematic, pump
    * - Lock error after a 100 ps step
      - at most 50 ps
-     - 16.6 / 25.1 / 7.5 ps
+     - 24.4 / 7.6 / 34.5 ps
      - schematic, loop
    * - Power with 4.0 GHz out, typical
      - at most 36 mW
@@ -295,11 +295,11 @@ from block simulations at the same corner in the same bench run.
      - schematic, loop
    * - Model against transistors on the step
      - at most 20%
-     - 57.6 / 57.4 / 53.5%, unmet
+     - 7.9 / 5.7 / 8.3%
      - model and schematic, loop
    * - Static phase error (stretch)
      - at most 15 ps
-     - 32.7 / 31.3 / 28.3 ps, missed
+     - 1.4 / 5.0 / 6.6 ps
      - schematic less model, loop
    * - Logic bench failures, cases, unknown outputs after reset
      - 0, at least 5, 0

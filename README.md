@@ -14,7 +14,7 @@ bias_gen feeds the oscillator, the CML divider and the pump, and gives the filte
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/shalor.toml` that `.ci/run` made in a clean clone of this tree on eight cores (benches `blocks`, `loop`, `logic`, `postdiv` and `pump`). Transistor figures are schematic, and nothing is extracted yet. Where a row holds at several corners, the figures are given as typical / slow / fast. That run's spec check was open, with every row that it could not meet or measure in `signoff/pending` with its reason. Its fault check failed, because the post-divider's fault stopped the post script at slow instead of failing the row, so that fault was taken out and is listed (`doc/failures/fault-postdiv-output-clock.md`).
+Every figure below comes from the whole `signoff run signoff/shalor.toml` that `.ci/run` made in a clean clone of this tree on eight cores (benches `blocks`, `loop`, `logic`, `postdiv` and `pump`). Transistor figures are schematic, and nothing is extracted yet. Where a row holds at several corners, the figures are given as typical / slow / fast. That run (54.5 minutes in all) ended SIGNOFF OPEN. Its spec check passed 18 of 23 items, with every other row in `signoff/pending` with its reason, and its fault check caught all three planted faults (the logic's select re-toggle, the pump's replica sink length and the filter resistor's length). The cold start, relock, jitter, spur, phase noise, postdiv, pump, logic and drift figures below are from the run before it and were not copied again from this one, except where the loop and blocks benches printed them anew.
 
 | Row | Limit | Figure | Source | State |
 |---|---|---|---|---|
@@ -26,19 +26,19 @@ Every figure below comes from the whole `signoff run signoff/shalor.toml` that `
 | reference_spur (ref_spur_dbc) | at most -40 dBc | -68.1 / -69.0 / -70.2 dBc | schematic detector, pump and filter with the measured Kvco, bench blocks | met |
 | phase_noise (pn_1mhz_dbc, typical, stretch) | at most -110 dBc/Hz | -99.2 dBc/Hz | estimate, bench blocks | missed, listed |
 | cold_start (lock_time_us) | at most 25 µs | 18.8 / 19.0 / 18.7 µs | model fitted at the corner, around the RTL, bench blocks | met |
-| relock (relock_time_us) | at most 5 µs | 1.22 / 1.15 / 1.29 µs | model fitted at the corner, around the RTL, worst of 8 phases, bench blocks | met |
+| relock (relock_time_us) | at most 5 µs | 1.21 / 1.15 / 1.29 µs | model fitted at the corner, around the RTL, worst of 8 phases, bench blocks | met |
 | postdiv_pulse (min_pulse_ratio) | at least 0.45 | 0.478 / 0.460 / 0.480 | schematic, bench postdiv, driven by the real divider chain | met |
 | pump_mismatch (mismatch_pct, 8 samples at typical) | at most 5% | 0.18 to 1.58% | schematic, bench pump | met |
-| lock_typical (lock_error_ps) | at most 50 ps | 16.6 ps | schematic, bench loop | met |
-| lock (lock_error_ps) | at most 50 ps | 16.6 / 25.1 / 7.5 ps | schematic, bench loop | met |
+| lock_typical (lock_error_ps) | at most 50 ps | 24.4 ps | schematic, bench loop | met |
+| lock (lock_error_ps) | at most 50 ps | 24.4 / 7.6 / 34.5 ps | schematic, bench loop | met |
 | power (power_mw, typical) | at most 36 mW | 15.1 mW | schematic, bench loop, preset run with 4.0 GHz out | met |
-| model_agreement (agreement_pct) | at most 20% | 57.6 / 57.4 / 53.5% | model against schematic, bench loop | unmet, listed |
-| static_phase_error (stretch) | at most 15 ps | 32.7 / 31.3 / 28.3 ps | schematic less model, bench loop | missed |
+| model_agreement (agreement_pct) | at most 20% | 7.9 / 5.7 / 8.3% | model against schematic, bench loop | met |
+| static_phase_error (stretch) | at most 15 ps | 1.4 / 5.0 / 6.6 ps | schematic less model, bench loop | met |
 | logic_bench, logic_cases, reset_unknowns | 0 failures, at least 5 cases, 0 unknowns | 0 failures, 21 cases, 0 unknowns | RTL around the model's design values, bench logic | met |
 | logic_setup_slack, logic_hold_slack, logic_routing, logic_period, logic_derate | slack at least 0, no violation, period at most 8 ns, derate at least 5% | none | flow, not built | pending |
 | drift_reach (project row) | at least 0 MHz | 41.4 / 40.9 / 32.0 MHz | schematic, bench blocks | met |
 
-The loop bench settles to +16.0 / +24.7 / +5.7 ps over the last 8 cycles, and the model fitted at the same corner to -18.1 / -6.0 / -26.7 ps, with the same step and the same preset offset (0.02, 0.00 and 0.00 MHz). The transistor loop answers the step about half as fast as the model, and its cause is not yet found, so the agreement row stays open. The detector and pump decks put the static offset at zero skew at +1.2 / -0.6 / +3.4 ps. The -40 ps that the first loop settled to at fast did not recur after the repairs, and its cause was not isolated. The oscillator leaves a 1.9 / 1.4 / 2.3 mV line at twice its frequency on vctrl. At slow the jitter estimate is 61% pump, 18% detector, 9% divider, 6% filter resistor, 5% bias and 1% oscillator, with the reference taken as noiseless.
+The loop bench settles to -18.0 / -1.6 / -29.2 ps over the last 8 cycles, and the model fitted at the same corner to -18.3 / -6.0 / -26.9 ps, both the loop's own undershoot as it recovers through the zero. The agreement row was open until the bench held vctrl at its preset while the tank starts (`doc/failures/loop-vctrl-start-up.md`). The detector and pump decks put the static offset at zero skew at +1.2 / -0.6 / +3.4 ps. The -40 ps that the first loop settled to at fast did not recur after the repairs, and its cause was not isolated. The oscillator leaves a 1.9 / 1.4 / 2.3 mV line at twice its frequency on vctrl. At slow the jitter estimate is 61% pump, 18% detector, 9% divider, 6% filter resistor, 5% bias and 1% oscillator, with the reference taken as noiseless.
 
 ## Getting started
 
