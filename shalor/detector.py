@@ -1,7 +1,6 @@
 """Detector window, static offset and reference spur"""
 
 import os
-import resource
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -219,34 +218,65 @@ def reference_edges(skews, offset=0.0, warm=0):
     return nominal, nominal - (skews - offset)
 
 
-def write_deck(deck_path, header_path, netlist_path, data_path, ref_edges, stop, vctrl,
-               pdk_root=None):
-    """Detector, pump and filter from the locked vctrl, with the reference edges given."""
-    pdk_root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
-    osdi_dir = pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["* Detector, pump and filter in lock", ""]
+def _deck_opening(title, header_path, netlist_path, pdk_root):
+    # Includes, supplies and the bias that every detector deck shares
+    lines = [f"* {title}", ""]
     lines += [f".include {Path(header_path).resolve()}", f".include {Path(netlist_path).resolve()}"]
     lines += [f".include {pdk_root / STDCELL_SPICE}", ""]
 
     # Supplies, the bench's apart from the IP's
     lines += ["Vdd vdd 0 {vdd}", "Vbench vdd_bench 0 {vdd}", "Venable enable_source 0 {vdd}"]
-    lines += ["Xenable_buffer enable enable_source vdd_bench 0 sg13g2_buf_1"]
-    lines += ["Vprecharge precharge_source 0 0"]
-    lines += ["Xprecharge_buffer precharge precharge_source vdd_bench 0 sg13g2_buf_1", ""]
+    lines += ["Xenable_buffer enable enable_source vdd_bench 0 sg13g2_buf_1", ""]
 
     # Bias, the unused outputs into diode loads
     lines += ["Xbias enable ibias_vco ibias_div ibias_cp vmid vdd 0 bias_gen"]
     lines += ["Xload_vco ibias_vco ibias_vco 0 0 sg13_lv_nmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21u ps=21u"]
     lines += ["Xload_div ibias_div ibias_div 0 0 sg13_lv_nmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21u ps=21u", ""]
+    return lines
 
+
+def _reference_lines(ref_edges):
     # Reference through a kit buffer
     points = ["0 0"]
     for edge in ref_edges:
         fall = edge + REFERENCE_PERIOD / 2
         points.append(f"{edge - EDGE_S / 2:.9e} 0 {edge + EDGE_S / 2:.9e} {{vdd}}")
         points.append(f"{fall - EDGE_S / 2:.9e} {{vdd}} {fall + EDGE_S / 2:.9e} 0")
-    lines += ["Vref ref_source 0 PWL(" + "\n+ ".join(points) + ")"]
-    lines += ["Xref_buffer ref ref_source vdd_bench 0 sg13g2_buf_4", ""]
+    return ["Vref ref_source 0 PWL(" + "\n+ ".join(points) + ")",
+            "Xref_buffer ref ref_source vdd_bench 0 sg13g2_buf_4", ""]
+
+
+def _detector_lines():
+    # Detector and pump with the top's wire loads
+    lines = ["Xpfd ref div up upb dn dnb up_wide dn_wide vdd 0 pfd"]
+    lines += [f"Xwire_{name} {name} 0 cparasitic c={SWITCH_LOAD}" for name in ("up", "upb", "dn", "dnb")]
+    lines += [f"Xwire_{name} {name} 0 cparasitic c={FLAG_LOAD}" for name in ("up_wide", "dn_wide")]
+    lines += ["Xpump up upb dn dnb enable pump_out ibias_cp vdd 0 charge_pump", ""]
+    return lines
+
+
+def _transient_lines(pdk_root, stop, data_path, names):
+    # Transient with the probe's charge and the named voltages
+    osdi_dir = pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = [".options method=trap reltol=1e-4", ".control"]
+    lines += [f"pre_osdi {osdi_dir / name}" for name in OSDI_FILES]
+    lines += ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
+    lines += [f"tran {MAX_STEP_S:.6g} {stop:.9e} 0 {MAX_STEP_S:.6g}"]
+    lines += [f"let {name} = v({name})" for name in names]
+    lines += ["let charge = integ(i(vprobe))"]
+    lines += [f"wrdata {Path(data_path).resolve()} {' '.join(names + ('charge',))}"]
+    lines += ["quit", ".endc", ".end", ""]
+    return lines
+
+
+def write_deck(deck_path, header_path, netlist_path, data_path, ref_edges, stop, vctrl,
+               pdk_root=None):
+    """Detector, pump and filter from the locked vctrl, with the reference edges given."""
+    pdk_root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
+    lines = _deck_opening("Detector, pump and filter in lock", header_path, netlist_path, pdk_root)
+    lines += ["Vprecharge precharge_source 0 0"]
+    lines += ["Xprecharge_buffer precharge precharge_source vdd_bench 0 sg13g2_buf_1", ""]
+    lines += _reference_lines(ref_edges)
 
     # Divider from the last TSPC stage, clocked at 250 MHz
     edge = f"{EDGE_S:.6g}"
@@ -255,12 +285,7 @@ def write_deck(deck_path, header_path, netlist_path, data_path, ref_edges, stop,
     lines += ["Xclock_buffer clock clock_source vdd_bench 0 sg13g2_buf_4"]
     lines += ["Xstage4 clock div div_b vdd 0 tspc_div2"]
     lines += [f"Xwire_div div 0 cparasitic c={DIVIDER_LOAD}", ""]
-
-    # Detector and pump with the top's wire loads
-    lines += ["Xpfd ref div up upb dn dnb up_wide dn_wide vdd 0 pfd"]
-    lines += [f"Xwire_{name} {name} 0 cparasitic c={SWITCH_LOAD}" for name in ("up", "upb", "dn", "dnb")]
-    lines += [f"Xwire_{name} {name} 0 cparasitic c={FLAG_LOAD}" for name in ("up_wide", "dn_wide")]
-    lines += ["Xpump up upb dn dnb enable pump_out ibias_cp vdd 0 charge_pump", ""]
+    lines += _detector_lines()
 
     # Filter behind a current probe
     lines += ["Vprobe pump_out vctrl 0"]
@@ -269,14 +294,7 @@ def write_deck(deck_path, header_path, netlist_path, data_path, ref_edges, stop,
 
     # Start in lock and with the divider's first rise on the first clock edge
     lines += [f".ic v(vctrl)={vctrl:.6f} v(xfilter.zero)={vctrl:.6f} v(xstage4.s3)={{vdd}} v(clock)=0", ""]
-    lines += [".options method=trap reltol=1e-4", ".control"]
-    lines += [f"pre_osdi {osdi_dir / name}" for name in OSDI_FILES]
-    lines += ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
-    lines += [f"tran {MAX_STEP_S:.6g} {stop:.9e} 0 {MAX_STEP_S:.6g}"]
-    lines += [f"let {name} = v({name})" for name in COLUMNS if name != "charge"]
-    lines += ["let charge = integ(i(vprobe))"]
-    lines += [f"wrdata {Path(data_path).resolve()} {' '.join(COLUMNS)}"]
-    lines += ["quit", ".endc", ".end", ""]
+    lines += _transient_lines(pdk_root, stop, data_path, tuple(name for name in COLUMNS if name != "charge"))
     Path(deck_path).write_text("\n".join(lines))
 
 
@@ -358,39 +376,26 @@ def ramp_points(vctrl, slopes=RAMP_SLOPES, start=RAMP_START, span=RAMP_SPAN):
 
 
 def write_capacitance_deck(deck_path, header_path, netlist_path, data_path, vctrl, pdk_root=None):
-    """Pump with its switches held open as between pulses, behind a probe, into a vctrl driven in ramps."""
+    """Pump behind a probe with its switches open as between pulses, into a vctrl driven in ramps."""
     pdk_root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
-    osdi_dir = pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["* Pump capacitance at the probe", ""]
-    lines += [f".include {Path(header_path).resolve()}", f".include {Path(netlist_path).resolve()}"]
-    lines += [f".include {pdk_root / STDCELL_SPICE}", ""]
+    lines = _deck_opening("Pump capacitance at the probe", header_path, netlist_path, pdk_root)
 
-    # Supplies, the bench's apart from the IP's
-    lines += ["Vdd vdd 0 {vdd}", "Vbench vdd_bench 0 {vdd}", "Venable enable_source 0 {vdd}"]
-    lines += ["Xenable_buffer enable enable_source vdd_bench 0 sg13g2_buf_1", ""]
-
-    # Bias, the unused outputs into diode loads
-    lines += ["Xbias enable ibias_vco ibias_div ibias_cp vmid vdd 0 bias_gen"]
-    lines += ["Xload_vco ibias_vco ibias_vco 0 0 sg13_lv_nmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21u ps=21u"]
-    lines += ["Xload_div ibias_div ibias_div 0 0 sg13_lv_nmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21u ps=21u", ""]
-
-    # Switch gates at their levels between pulses
-    lines += ["Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}"]
-    lines += ["Xpump up upb dn dnb enable pump_out ibias_cp vdd 0 charge_pump", ""]
+    # Clear the detector with one edge on each input before the ramps
+    # The detector's flip-flops start in whatever state the operating point gives them. One pulse
+    # on both inputs together sets and resets them, so the switch drivers then rest at their levels
+    # between pulses. A kit buffer gives the divider's single edge, since no count is needed here.
+    lines += _reference_lines([FIRST_EDGE / 2])
+    lines += [f"Vdiv div_source 0 PWL(0 0 {FIRST_EDGE / 2 - EDGE_S / 2:.9e} 0 "
+              f"{FIRST_EDGE / 2 + EDGE_S / 2:.9e} {{vdd}})"]
+    lines += ["Xdiv_buffer div div_source vdd_bench 0 sg13g2_buf_4"]
+    lines += [f"Xwire_div div 0 cparasitic c={DIVIDER_LOAD}", ""]
+    lines += _detector_lines()
 
     # Ramps on vctrl behind a current probe
     times, levels, _ = ramp_points(vctrl)
     points = " ".join(f"{time:.9e} {level:.6f}" for time, level in zip(times, levels))
     lines += ["Vprobe pump_out vctrl 0", f"Vctrl vctrl 0 PWL({points})", ""]
-
-    # Transient with the probe's charge
-    lines += [".options method=trap reltol=1e-4", ".control"]
-    lines += [f"pre_osdi {osdi_dir / name}" for name in OSDI_FILES]
-    lines += ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
-    lines += [f"tran {MAX_STEP_S:.6g} {times[-1]:.9e} 0 {MAX_STEP_S:.6g}"]
-    lines += ["let vctrl = v(vctrl)", "let charge = integ(i(vprobe))"]
-    lines += [f"wrdata {Path(data_path).resolve()} vctrl charge"]
-    lines += ["quit", ".endc", ".end", ""]
+    lines += _transient_lines(pdk_root, times[-1], data_path, ("vctrl", "up", "upb", "dn", "dnb"))
     Path(deck_path).write_text("\n".join(lines))
 
 
@@ -404,16 +409,33 @@ def ramp_capacitance(data, vctrl):
     return pump_capacitance(data["time"], data["charge"], data["vctrl"], windows)
 
 
-def capacitance_run(folder, header, netlist, vctrl):
+def switches_open(data, vdd, start=RAMP_START):
+    """Fail unless every switch gate rests at its level between pulses from start on."""
+    vdd = _positive(vdd, "vdd")
+    missing = [name for name in ("time", "up", "upb", "dn", "dnb") if name not in data]
+    if missing:
+        raise measure.MeasurementError(f"the capacitance record lacks {', '.join(missing)}")
+    after = data["time"] >= start
+    if not np.any(after):
+        raise measure.MeasurementError(f"the capacitance record ends before {start * 1e9:g} ns")
+    for name, resting_high in (("up", False), ("upb", True), ("dn", False), ("dnb", True)):
+        wave = data[name][after]
+        wrong = wave < vdd / 2 if resting_high else wave > vdd / 2
+        if np.any(wrong):
+            raise measure.MeasurementError(f"switch gate {name} leaves its resting level during the ramps")
+
+
+def capacitance_run(folder, header, netlist, vctrl, vdd):
     """Write, run and read the ramp deck; returns the pump's capacitance and the CPU seconds."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck, data_path = folder / "capacitance.sp", folder / "capacitance.dat"
     write_capacitance_deck(deck, header, netlist, data_path, vctrl)
-    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.run(deck, folder, outputs=[data_path.name])
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
-    return ramp_capacitance(measure.read_wrdata(data_path), vctrl), cpu
+    cpu = spice.last_cpu()
+    data = measure.read_wrdata(data_path)
+    switches_open(data, vdd)
+    return ramp_capacitance(data, vctrl), cpu
 
 
 def read_cycles(data, nominal, vdd, capacitance=0.0):
@@ -467,9 +489,8 @@ def run(folder, name, header, netlist, nominal, ref_edges, vctrl, vdd, capacitan
     deck, data_path = folder / f"{name}.sp", folder / f"{name}.dat"
     stop = nominal[-1] + REFERENCE_PERIOD
     write_deck(deck, header, netlist, data_path, ref_edges, stop, vctrl)
-    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.run(deck, folder, outputs=[data_path.name])
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+    cpu = spice.last_cpu()
     data = measure.read_wrdata(data_path)
     return read_cycles(data, nominal, vdd, capacitance), data, cpu
 
@@ -645,7 +666,7 @@ def figures(header, netlist, folder, vdd, vctrl, kvco, current_up, current_dn, c
 
     # Pump capacitance at the probe
     report("driving vctrl in ramps for the pump's capacitance")
-    capacitance, seconds = capacitance_run(folder, header, netlist, vctrl)
+    capacitance, seconds = capacitance_run(folder, header, netlist, vctrl, vdd)
     result["capacitance_cpu_s"] = seconds
 
     # Lock window

@@ -344,27 +344,62 @@ def test_ramp_capacitance_rejects_a_short_record():
         detector.ramp_capacitance(short, 0.6)
 
 
-def test_capacitance_run_holds_the_switches_open(monkeypatch, tmp_path):
-    print("capacitance: the deck holds the switches open, has no filter, and gives 450 fF back")
+def ramp_file(path, data, up_level=0.0):
+    # Write a ramp record as the deck does, with the switch gates at their resting levels
+    t = data["time"]
+    columns = [t, data["vctrl"], np.full(t.size, up_level), np.full(t.size, VDD), np.zeros(t.size),
+               np.full(t.size, VDD), data["charge"]]
+    with open(path, "w") as handle:
+        handle.write("time vctrl up upb dn dnb charge\n")
+        np.savetxt(handle, np.column_stack(columns), fmt="%.12e")
+
+
+def test_capacitance_run_drives_the_switches_from_the_detector(monkeypatch, tmp_path):
+    print("capacitance: the detector drives the open switches, no filter, 450 fF back and the run's CPU")
     header, netlist = tmp_path / "header.sp", tmp_path / "cells.sp"
     header.write_text("* corner\n")
     netlist.write_text("* cells\n")
 
     def run(deck, folder, outputs=()):
-        data = ramp_record(0.55, 450e-15, 5e-9)
-        with open(Path(folder) / outputs[0], "w") as handle:
-            handle.write("time vctrl charge\n")
-            np.savetxt(handle, np.column_stack([data["time"], data["vctrl"], data["charge"]]), fmt="%.12e")
+        ramp_file(Path(folder) / outputs[0], ramp_record(0.55, 450e-15, 5e-9))
         return ""
 
     monkeypatch.setattr(detector.spice, "run", run)
-    capacitance, _ = detector.capacitance_run(tmp_path, header, netlist, 0.55)
+    monkeypatch.setattr(detector.spice, "last_cpu", lambda: 12.5)
+    capacitance, cpu = detector.capacitance_run(tmp_path, header, netlist, 0.55, VDD)
     assert capacitance == pytest.approx(450e-15, rel=0.01)
+    assert cpu == 12.5
     lines = (tmp_path / "capacitance.sp").read_text().splitlines()
-    for line in ("Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}", "Vprobe pump_out vctrl 0"):
-        assert line in lines
+    assert "Vprobe pump_out vctrl 0" in lines
+    assert any(line.startswith("Xpfd ref div up upb dn dnb ") for line in lines)
     assert any(line.startswith("Xpump up upb dn dnb enable pump_out ") for line in lines)
-    assert not any("loop_filter" in line or line.startswith("Xpfd") for line in lines)
+    assert not any(line.startswith("V") and line.split()[1] in ("up", "upb", "dn", "dnb") for line in lines)
+    assert not any("loop_filter" in line for line in lines)
+
+
+def test_capacitance_run_fails_on_a_closed_switch(monkeypatch, tmp_path):
+    print("capacitance: an up switch left closed through the ramps fails")
+    header, netlist = tmp_path / "header.sp", tmp_path / "cells.sp"
+    header.write_text("* corner\n")
+    netlist.write_text("* cells\n")
+
+    def run(deck, folder, outputs=()):
+        ramp_file(Path(folder) / outputs[0], ramp_record(0.55, 450e-15, 5e-9), up_level=VDD)
+        return ""
+
+    monkeypatch.setattr(detector.spice, "run", run)
+    monkeypatch.setattr(detector.spice, "last_cpu", lambda: 1.0)
+    with pytest.raises(MeasurementError):
+        detector.capacitance_run(tmp_path, header, netlist, 0.55, VDD)
+
+
+def test_switches_open_needs_every_gate():
+    print("capacitance: a record without dnb fails")
+    data = ramp_record(0.55, 450e-15, 5e-9)
+    data.update(up=np.zeros(data["time"].size), upb=np.full(data["time"].size, VDD),
+                dn=np.zeros(data["time"].size))
+    with pytest.raises(MeasurementError):
+        detector.switches_open(data, VDD)
 
 
 def test_quiet_windows_skip_the_pulses():

@@ -8,7 +8,7 @@ The first blocks bench at slow with this slip stopped in the detector's fine win
 
 ## What was changed
 
-The detector now measures the pump's capacitance on a deck of its own. The pump runs with its bias and enable, its switch gates held at their levels between pulses, and a current probe into a vctrl driven in ramps of 1, 2 and 3 V/µs either way about the locked vctrl. The same straight-line fit of probe current against slope runs over each ramp less 1 ns at either end. No filter is in the deck, so the figure no longer depends on it.
+The detector now measures the pump's capacitance on a deck of its own. The pump runs with its bias and enable, its switch gates driven by the detector at rest, and a current probe into a vctrl driven in ramps of 1, 2 and 3 V/µs either way about the locked vctrl. The same straight-line fit of probe current against slope runs over each ramp less 1 ns at either end. No filter is in the deck, so the figure no longer depends on it. One edge on each detector input clears the detector's flip-flops before the ramps, and the run fails if a switch gate leaves its resting level after that. A first form of the deck held the switch gates from ideal sources. With the detector's own drivers a hand run at typical and vctrl 0.6 V gives 250.3 fF, against 250 fF from the ideal sources.
 
 The table compares the two measurements on the design at typical with the same header, cells and inputs (hand runs of the detector decks at vctrl 0.6 V, schematic).
 
