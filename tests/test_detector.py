@@ -354,18 +354,24 @@ def ramp_file(path, data, up_level=0.0):
         np.savetxt(handle, np.column_stack(columns), fmt="%.12e")
 
 
-def test_capacitance_run_drives_the_switches_from_the_detector(monkeypatch, tmp_path):
-    print("capacitance: the detector drives the open switches, no filter, 450 fF back and the run's CPU")
+def fake_capacitance_deck(monkeypatch, tmp_path, up_level=0.0, cpu=12.5):
+    # Stand in for ngspice with a ramp record of 450 fF and 5 nA; returns the header and cells paths
     header, netlist = tmp_path / "header.sp", tmp_path / "cells.sp"
     header.write_text("* corner\n")
     netlist.write_text("* cells\n")
 
     def run(deck, folder, outputs=()):
-        ramp_file(Path(folder) / outputs[0], ramp_record(0.55, 450e-15, 5e-9))
+        ramp_file(Path(folder) / outputs[0], ramp_record(0.55, 450e-15, 5e-9), up_level=up_level)
         return ""
 
     monkeypatch.setattr(detector.spice, "run", run)
-    monkeypatch.setattr(detector.spice, "last_cpu", lambda: 12.5)
+    monkeypatch.setattr(detector.spice, "last_cpu", lambda: cpu)
+    return header, netlist
+
+
+def test_capacitance_run_drives_the_switches_from_the_detector(monkeypatch, tmp_path):
+    print("capacitance: the detector drives the open switches, no filter, 450 fF back and the run's CPU")
+    header, netlist = fake_capacitance_deck(monkeypatch, tmp_path)
     capacitance, cpu = detector.capacitance_run(tmp_path, header, netlist, 0.55, VDD)
     assert capacitance == pytest.approx(450e-15, rel=0.01)
     assert cpu == 12.5
@@ -379,16 +385,7 @@ def test_capacitance_run_drives_the_switches_from_the_detector(monkeypatch, tmp_
 
 def test_capacitance_run_fails_on_a_closed_switch(monkeypatch, tmp_path):
     print("capacitance: an up switch left closed through the ramps fails")
-    header, netlist = tmp_path / "header.sp", tmp_path / "cells.sp"
-    header.write_text("* corner\n")
-    netlist.write_text("* cells\n")
-
-    def run(deck, folder, outputs=()):
-        ramp_file(Path(folder) / outputs[0], ramp_record(0.55, 450e-15, 5e-9), up_level=VDD)
-        return ""
-
-    monkeypatch.setattr(detector.spice, "run", run)
-    monkeypatch.setattr(detector.spice, "last_cpu", lambda: 1.0)
+    header, netlist = fake_capacitance_deck(monkeypatch, tmp_path, up_level=VDD)
     with pytest.raises(MeasurementError):
         detector.capacitance_run(tmp_path, header, netlist, 0.55, VDD)
 
