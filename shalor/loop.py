@@ -30,12 +30,27 @@ SECANT_SPREAD_HZ = 5e6
 OPEN_STOP = 30e-9
 OPEN_WINDOW = (20e-9, 30e-9)
 
-# Supply power over one reference period of the preset run, with 4.0 GHz out
+# Supply power over one reference period of a run at the preset with the whole post-divider and
+# 4.0 GHz out
 POWER_WINDOW = (22e-9, 30e-9)
+
+# Post-divider sequencer held as the logic holds it while the loop settles
+# Until lock the logic keeps out_en low, so the sequencer's flip-flops hold every path off and none of
+# them changes state. The preset and closed runs therefore take the sequencer as its three outputs
+# held low through a gate's resistance, which takes about a third of the deck's devices out of every
+# time point. Its clock buffers stay, and they drive their wires without the flip-flops' clock pins.
+SEQUENCER = "postdiv_sequencer"
+SEQUENCER_PORTS = ("c1_logic", "c1_logic_b", "sel0", "sel1", "sel_req", "out_en", "rst_n",
+                   "on4", "on2", "on1", "vdd", "vss")
+SEQUENCER_OUTPUTS = ("on4", "on2", "on1")
 
 # First divider edge that the step is anchored to, late enough that a whole divider period
 # still fits in the open-loop run
 ANCHOR_AFTER = 21e-9
+
+# Largest distance between the divider edge that an early closed run was placed on and the edge
+# that the open-loop run at its preset then gave
+ANCHOR_TOLERANCE_S = 1e-12
 
 # Hold vctrl at the preset through a bench conductance while the tank starts, as the precharge
 # switch holds it during calibration. Without the hold, the varactor's charge at start-up lifts
@@ -68,6 +83,25 @@ def buffered(name, node, level):
     # Drive a control through a gate's output resistance
     return (f"V{name} {name}_source 0 {level}\n"
             f"R{name} {node} {name}_source {CONTROL_OHM}\n")
+
+
+def hold_sequencer(cells):
+    """Cells netlist text with the post-divider's sequencer replaced by its outputs held low."""
+    lines = cells.splitlines()
+    starts = [index for index, line in enumerate(lines)
+              if line.split()[:2] == [".subckt", SEQUENCER]]
+    if len(starts) != 1:
+        raise LoopError(f"the cells netlist defines {SEQUENCER} {len(starts)} times, once needed")
+    start = starts[0]
+    ports = tuple(lines[start].split()[2:])
+    if ports != SEQUENCER_PORTS:
+        raise LoopError(f"{SEQUENCER} has ports {' '.join(ports)}, expected {' '.join(SEQUENCER_PORTS)}")
+    ends = [index for index in range(start + 1, len(lines))
+            if lines[index].split()[:1] == [".ends"]]
+    if not ends or lines[ends[0]].split()[1:] not in ([], [SEQUENCER]):
+        raise LoopError(f"{SEQUENCER} has no .ends of its own")
+    held = [f"R{name} {name} vss {CONTROL_OHM}" for name in SEQUENCER_OUTPUTS]
+    return "\n".join(lines[:start + 1] + held + lines[ends[0]:]) + "\n"
 
 
 def vctrl_hold(preset, release=None):
@@ -186,38 +220,116 @@ def open_loop(header, netlist, folder, code, preset, index):
     """Short run of the whole deck with the pump tri-stated; returns frequency and divider edges."""
     edges = np.arange(1, int(OPEN_STOP / REFERENCE_PERIOD) + 2) * REFERENCE_PERIOD
     text = loop_deck(header, netlist, f"Shalor loop, open-loop run {index}", code, preset,
-                     edges, None, OPEN_STOP, f"open{index}.dat", output_on=True)
+                     edges, None, OPEN_STOP, f"open{index}.dat")
     data, _, _ = run_deck(folder, f"open{index}", text)
     frequency = tank_frequency(data, *OPEN_WINDOW)
     report(f"open-loop run {index}: vctrl {preset:.5f} V gives {frequency / 1e9:.6f} GHz")
     return frequency, data
 
 
-def find_preset(header, netlist, folder, code, estimate, slope):
-    """Secant on vctrl until the open-loop tank is within tolerance of 4.0 GHz."""
+def power_run(header, netlist, folder, code, preset, vdd):
+    """Supply power in mW at the preset, with the whole post-divider and 4.0 GHz out."""
+    edges = np.arange(1, int(OPEN_STOP / REFERENCE_PERIOD) + 2) * REFERENCE_PERIOD
+    text = loop_deck(header, netlist, "Shalor loop, power at the preset", code, preset, edges,
+                     None, OPEN_STOP, "power.dat", output_on=True)
+    data, _, _ = run_deck(folder, "power", text)
+    power = measure.average_power(data["time"], -data["i(vsupply)"], vdd, *POWER_WINDOW) * 1e3
+    report(f"power at the preset with 4.0 GHz out: {power:.2f} mW")
+    return power
 
-    # Run the estimate and a point a few MHz below it side by side
+
+def first_points(header, netlist, folder, code, estimate, slope):
+    """The estimate and a point a few MHz below it, run side by side."""
     voltages = [estimate, estimate - SECANT_SPREAD_HZ / slope]
     tasks = [lambda v=v, i=i: open_loop(header, netlist, folder, code, v, i)
              for i, v in enumerate(voltages)]
-    points = [(v, f, d) for v, (f, d) in zip(voltages, spice.run_all(tasks, workers=2))]
+    return [(v, f, d) for v, (f, d) in zip(voltages, spice.run_all(tasks, workers=2))]
+
+
+def within_tolerance(point):
+    # Preset close enough to 4.0 GHz
+    return abs(point[1] - TARGET_HZ) <= PRESET_TOLERANCE_HZ
+
+
+def secant_voltage(points):
+    """Next vctrl by secant through the last two points."""
+    (v0, f0, _), (v1, f1, _) = points[-2], points[-1]
+    if f1 == f0:
+        raise LoopError("secant stalled: two runs gave the same frequency")
+    voltage = v1 - (f1 - TARGET_HZ) * (v1 - v0) / (f1 - f0)
+    if not 0.2 <= voltage <= 1.0:
+        raise LoopError(f"preset left the varactor's range: {voltage:.3f} V")
+    return voltage
+
+
+def find_preset(header, netlist, folder, code, estimate, slope, points=None):
+    """Secant on vctrl until the open-loop tank is within tolerance of 4.0 GHz."""
+    if points is None:
+        points = first_points(header, netlist, folder, code, estimate, slope)
     best = min(points, key=lambda point: abs(point[1] - TARGET_HZ))
-    if abs(best[1] - TARGET_HZ) <= PRESET_TOLERANCE_HZ:
+    if within_tolerance(best):
         return best
 
     # Step by secant through the last two points
     for index in range(len(points), SECANT_RUNS):
-        (v0, f0, _), (v1, f1, _) = points[-2], points[-1]
-        if f1 == f0:
-            raise LoopError("secant stalled: two runs gave the same frequency")
-        voltage = v1 - (f1 - TARGET_HZ) * (v1 - v0) / (f1 - f0)
-        if not 0.2 <= voltage <= 1.0:
-            raise LoopError(f"preset left the varactor's range: {voltage:.3f} V")
+        voltage = secant_voltage(points)
         frequency, data = open_loop(header, netlist, folder, code, voltage, index)
         points.append((voltage, frequency, data))
-        if abs(frequency - TARGET_HZ) <= PRESET_TOLERANCE_HZ:
+        if within_tolerance(points[-1]):
             return voltage, frequency, data
     raise LoopError(f"no preset within {PRESET_TOLERANCE_HZ / 1e6:g} MHz after {SECANT_RUNS} runs")
+
+
+def anchor_edge(data):
+    """Number and time of the first divider edge after ANCHOR_AFTER, and the reference buffer's delay."""
+    missing = [name for name in ("time", "v(ref_clk)", "v(div_clk)") if name not in data]
+    if missing:
+        raise LoopError(f"the open-loop waveform lacks {', '.join(missing)}")
+    divider = measure.crossings(data["time"], data["v(div_clk)"], EDGE_LEVEL_V, "rise")
+    reference = measure.crossings(data["time"], data["v(ref_clk)"], EDGE_LEVEL_V, "rise")
+    later = np.flatnonzero(divider >= ANCHOR_AFTER)
+    if later.size == 0 or reference.size == 0:
+        raise LoopError("no divider or reference edge in the open-loop run to anchor the step")
+    return int(later[0]), float(divider[later[0]]), float(reference[0] - REFERENCE_PERIOD)
+
+
+def predicted_anchor(points, voltage):
+    """Anchor edge at a new vctrl, interpolated between the last two open-loop runs, or None.
+
+    None means the two runs anchor on different divider edges, so no line joins them.
+    """
+    (v0, _, data0), (v1, _, data1) = points[-2], points[-1]
+    number0, edge0, delay = anchor_edge(data0)
+    number1, edge1, _ = anchor_edge(data1)
+    if number0 != number1 or v0 == v1:
+        return None
+    return number0, edge0 + (edge1 - edge0) * (voltage - v0) / (v1 - v0), delay
+
+
+def anchor_holds(prediction, data):
+    """Whether an open-loop run at the preset gives the predicted anchor edge, within tolerance."""
+    number, edge, _ = prediction
+    actual_number, actual_edge, _ = anchor_edge(data)
+    return actual_number == number and abs(actual_edge - edge) <= ANCHOR_TOLERANCE_S
+
+
+def closed_run(header, netlist, folder, code, preset, edge, buffer_delay, cycles):
+    """The 40-cycle run with the step placed on a divider edge; returns data, first reference edge, CPU."""
+    report(f"closed-loop run at {preset:.5f} V on the divider edge at {edge * 1e9:.4f} ns, "
+           f"reference buffer delay {buffer_delay * 1e12:.1f} ps")
+
+    # Place every reference edge on the ideal grid through the anchor
+    anchor = edge - STEP_S
+    stop = anchor + cycles * REFERENCE_PERIOD + 2e-9
+    count = int(stop / REFERENCE_PERIOD) + 2
+    first = anchor - int(anchor / REFERENCE_PERIOD) * REFERENCE_PERIOD
+    edges = first + np.arange(count) * REFERENCE_PERIOD - buffer_delay
+    enable = anchor - REFERENCE_PERIOD / 2
+    text = loop_deck(header, netlist, "Shalor loop, closed-loop run", code, preset, edges,
+                     enable, stop, "closed.dat", release=enable - HOLD_BEFORE_ENABLE_S)
+    data, _, cpu = run_deck(folder, "closed", text)
+    report(f"closed-loop run of {stop * 1e9:.1f} ns took {cpu:.0f} s of CPU")
+    return data, anchor, cpu
 
 
 def phase_error_trace(data, first_edge, cycles):
@@ -299,39 +411,50 @@ def run(header, netlist, folder, vdd, band, cycles=CYCLES):
     fitting = Background(fit.measure, header, netlist, folder / "fit", vdd,
                          bank_hz=band.bank_hz, band=band)
 
+    # Hold the post-divider's sequencer for the gated runs
+    gated = folder / "cells_gated.spice"
+    folder.mkdir(parents=True, exist_ok=True)
+    gated.write_text(hold_sequencer(Path(netlist).read_text()))
+
+    # Start the closed run at the first secant point beside the open-loop run that checks it
+    # The anchor edge is interpolated between the first two runs. The early run is kept only if the
+    # check lands within the preset tolerance and on the predicted edge, so it is the same run as
+    # one started after the check, a whole open-loop run sooner.
+    points = first_points(header, gated, folder, code, band.estimate, band.slope)
+    early = None
+    if not within_tolerance(min(points, key=lambda point: abs(point[1] - TARGET_HZ))):
+        voltage = secant_voltage(points)
+        prediction = predicted_anchor(points, voltage)
+        if prediction is not None:
+            _, edge, delay = prediction
+            early = (voltage, prediction,
+                     Background(closed_run, header, gated, folder, code, voltage, edge, delay, cycles))
+        frequency, data = open_loop(header, gated, folder, code, voltage, len(points))
+        points.append((voltage, frequency, data))
+
     # Preset by secant
-    preset, frequency, data = find_preset(header, netlist, folder, code, band.estimate, band.slope)
+    preset, frequency, data = find_preset(header, gated, folder, code, band.estimate, band.slope,
+                                          points)
     figures["preset_vctrl"] = preset
     figures["preset_offset_mhz"] = (frequency - TARGET_HZ) / 1e6
+    _, edge, buffer_delay = anchor_edge(data)
 
-    # Power at the preset, with 4.0 GHz out and every block running
-    supply = -data["i(vsupply)"]
-    figures["power_mw"] = measure.average_power(data["time"], supply, vdd, *POWER_WINDOW) * 1e3
+    # Measure the power beside the closed run
+    powering = Background(power_run, header, netlist, folder, code, preset, vdd)
 
-    # Anchor the step to a settled divider edge
-    t = data["time"]
-    divider = measure.crossings(t, data["v(div_clk)"], EDGE_LEVEL_V, "rise")
-    reference = measure.crossings(t, data["v(ref_clk)"], EDGE_LEVEL_V, "rise")
-    anchors = divider[divider >= ANCHOR_AFTER]
-    if anchors.size == 0 or reference.size == 0:
-        raise LoopError("no divider or reference edge in the open-loop run to anchor the step")
-    nominal = np.arange(1, int(OPEN_STOP / REFERENCE_PERIOD) + 2) * REFERENCE_PERIOD
-    buffer_delay = reference[0] - nominal[0]
-    anchor = anchors[0] - STEP_S
-    report(f"anchor divider edge {anchors[0] * 1e9:.4f} ns, reference buffer delay "
-           f"{buffer_delay * 1e12:.1f} ps")
-
-    # Place every reference edge on the ideal grid through the anchor
-    stop = anchor + cycles * REFERENCE_PERIOD + 2e-9
-    count = int(stop / REFERENCE_PERIOD) + 2
-    first = anchor - int(anchor / REFERENCE_PERIOD) * REFERENCE_PERIOD
-    edges = first + np.arange(count) * REFERENCE_PERIOD - buffer_delay
-    enable = anchor - REFERENCE_PERIOD / 2
-    text = loop_deck(header, netlist, "Shalor loop, closed-loop run", code, preset, edges,
-                     enable, stop, "closed.dat", release=enable - HOLD_BEFORE_ENABLE_S)
-    data, _, cpu = run_deck(folder, "closed", text)
-    report(f"closed-loop run of {stop * 1e9:.1f} ns took {cpu:.0f} s of CPU")
+    # Keep the early closed run, or run it again at the preset
+    kept = early is not None and early[0] == preset and anchor_holds(early[1], data)
+    if kept:
+        data, anchor, cpu = early[2].value()
+    else:
+        if early is not None:
+            # Let the early run finish before its files are written again
+            report("the early closed run missed its preset or anchor, and runs again")
+            early[2].join()
+        data, anchor, cpu = closed_run(header, gated, folder, code, preset, edge, buffer_delay, cycles)
     figures["closed_cpu_minutes"] = cpu / 60
+    figures["step_ps"] = (edge - anchor) * 1e12
+    figures["early_closed_run"] = int(kept)
 
     # Line on vctrl at twice the tank frequency, over the last two reference periods
     end = data["time"][-1]
@@ -351,8 +474,9 @@ def run(header, netlist, folder, vdd, band, cycles=CYCLES):
     parameters, fit_figures = fitting.value()
     figures.update(fit_figures)
     offset = frequency - TARGET_HZ
-    modelled = model.step_response(parameters, STEP_S, cycles, offset_hz=offset, band=code)
-    ideal = model.step_response(parameters.without_offsets(), STEP_S, cycles, offset_hz=offset,
+    step = edge - anchor
+    modelled = model.step_response(parameters, step, cycles, offset_hz=offset, band=code)
+    ideal = model.step_response(parameters.without_offsets(), step, cycles, offset_hz=offset,
                                 band=code)
     np.savetxt(folder / "phase_error.txt", np.column_stack([reference, errors, modelled, ideal]),
                header="reference_edge_s transistor_s model_s model_without_offsets_s")
@@ -361,6 +485,7 @@ def run(header, netlist, folder, vdd, band, cycles=CYCLES):
     signed = static_error(errors, ideal)
     figures["static_phase_error_ps"] = abs(signed) * 1e12
     figures["static_phase_error_signed_ps"] = signed * 1e12
+    figures["power_mw"] = powering.value()
     return figures
 
 

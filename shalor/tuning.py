@@ -12,6 +12,9 @@ TARGET_HZ = 4.0e9
 VCTRL_MID = 0.6
 NINE_POINTS = tuple(round(0.35 + 0.0625 * index, 4) for index in range(9))
 
+# Transients side by side in the quick band choice, which stands before the loop bench's first run
+QUICK_PARTS = 3
+
 
 @dataclass
 class Band:
@@ -29,15 +32,35 @@ def report(text):
     print(f"tuning: {text}", file=sys.stderr, flush=True)
 
 
-def sweep(header, netlist, folder, name, codes, vctrl_points):
-    """Frequency of each code at each vctrl value, from one transient of the oscillator."""
+def sweep(header, netlist, folder, name, codes, vctrl_points, parts=1):
+    """Frequency of each code at each vctrl value, from one transient of the oscillator a part.
+
+    The codes are split in order into parts, each run from its own start-up side by side, as the
+    blocks bench splits its 64-code sweep.
+    """
     folder.mkdir(parents=True, exist_ok=True)
-    points = oscillator.schedule(codes, vctrl_points)
-    deck = folder / f"{name}.sp"
-    wave = folder / f"{name}.dat"
-    oscillator.write_deck(deck, header, netlist, wave, points=points)
-    spice.run(deck, folder, outputs=[wave])
-    return oscillator.read_points(wave, points)
+    codes = [int(code) for code in codes]
+    count = min(parts, len(codes))
+    if count < 1:
+        raise ValueError("a sweep needs at least one code and one part")
+    groups = [[int(code) for code in group] for group in np.array_split(codes, count)]
+
+    # Run each part as its own transient
+    def run_part(label, group):
+        points = oscillator.schedule(group, vctrl_points)
+        deck = folder / f"{label}.sp"
+        wave = folder / f"{label}.dat"
+        oscillator.write_deck(deck, header, netlist, wave, points=points)
+        spice.run(deck, folder, outputs=[wave])
+        return oscillator.read_points(wave, points)
+
+    labels = [name] if count == 1 else [f"{name}{index}" for index in range(count)]
+    tables = spice.run_all([lambda label=label, group=group: run_part(label, group)
+                            for label, group in zip(labels, groups)], workers=count)
+    table = {}
+    for part in tables:
+        table.update(part)
+    return table
 
 
 def search_choice(f_mid, target=TARGET_HZ):
@@ -63,11 +86,11 @@ def crossing(vctrl, frequency, target=TARGET_HZ):
     return float(vctrl[index] + (target - frequency[index]) / slope), float(slope)
 
 
-def nine_points(header, netlist, folder, code):
+def nine_points(header, netlist, folder, code, parts=1):
     """The band and its neighbours at nine vctrl points, and where the band meets the target."""
     neighbours = [candidate for candidate in (code - 1, code, code + 1)
                   if 0 <= candidate < oscillator.CODES]
-    table = sweep(header, netlist, folder, "band", neighbours, NINE_POINTS)
+    table = sweep(header, netlist, folder, "band", neighbours, NINE_POINTS, parts=parts)
     curves = {candidate: np.array([table[(candidate, v)] for v in NINE_POINTS])
               for candidate in neighbours}
     estimate, slope = crossing(NINE_POINTS, curves[code])
@@ -124,7 +147,7 @@ def choose_band_quickly(header, netlist, folder):
 
     # Bracket the target with the coarse codes at vmid
     report(f"sweeping codes {', '.join(map(str, COARSE_CODES))} at vmid")
-    table = sweep(header, netlist, folder, "coarse", list(COARSE_CODES), (VCTRL_MID,))
+    table = sweep(header, netlist, folder, "coarse", list(COARSE_CODES), (VCTRL_MID,), parts=QUICK_PARTS)
     measured = {code: table[(code, VCTRL_MID)] for code in COARSE_CODES}
     fast = [code for code in COARSE_CODES if measured[code] >= TARGET_HZ]
     if not fast:
@@ -136,12 +159,12 @@ def choose_band_quickly(header, netlist, folder):
     between = list(range(low + 1, above[0])) if above else []
     if between:
         report(f"sweeping codes {between[0]} to {between[-1]} at vmid")
-        table = sweep(header, netlist, folder, "between", between, (VCTRL_MID,))
+        table = sweep(header, netlist, folder, "between", between, (VCTRL_MID,), parts=QUICK_PARTS)
         measured.update({code: table[(code, VCTRL_MID)] for code in between})
     bank_hz = bank_from(measured)
     code = search_choice([measured.get(index, 0.0) for index in range(oscillator.CODES)])
     report(f"search keeps code {code} at {measured[code] / 1e9:.4f} GHz")
-    curves, estimate, slope = nine_points(header, netlist, folder, code)
+    curves, estimate, slope = nine_points(header, netlist, folder, code, parts=QUICK_PARTS)
 
     figures = {
         "band_code": code,

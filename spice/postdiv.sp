@@ -186,16 +186,7 @@ XPB out enable_n high vdd sg13_lv_pmos w=56u l=0.13u ng=16 ad=10.71p as=10.71p p
 XPC out slower_n vdd vdd sg13_lv_pmos w=28u l=0.13u ng=8 ad=5.95p as=5.95p pd=20.9u ps=20.9u $ single device, as the inverter that drove the pin
 .ends postdiv_output
 
-.subckt postdiv c4 c2 c1 sel0 sel1 sel_req out_en rst_n clk_out vdd vss
-
-* Inverse of c1 for the sequencer clocks and the handover latches, sized for about 10 fF
-Xc1_invert c1 c1b vdd vss postdiv_inv wn=1.5u wp=3u
-
-* Logic clock pair for the eleven sequencer flip-flops, about 15 fF each
-Xc1_logic c1b c1_logic vdd vss postdiv_inv wn=1.5u wp=3u
-Xc1_logic_invert c1_logic c1_logic_b vdd vss postdiv_inv wn=1.5u wp=3u
-Xwire_c1_logic c1_logic vss cparasitic c=5f
-Xwire_c1_logic_b c1_logic_b vss cparasitic c=5f
+.subckt postdiv_sequencer c1_logic c1_logic_b sel0 sel1 sel_req out_en rst_n on4 on2 on1 vdd vss
 
 * Synchronise the request toggle and the output enable
 * The first stage of each pair is static, because it may sample a changing input and take a while to resolve.
@@ -230,6 +221,21 @@ Xnext1 next1 on1_n ready_n want1_n vdd vss sg13g2_a21oi_1
 Xon4 next4 on4 on4_n c1_logic c1_logic_b rst_n vdd vss postdiv_flop_clear
 Xon2 next2 on2 on2_n c1_logic c1_logic_b rst_n vdd vss postdiv_flop_clear
 Xon1 next1 on1 on1_n c1_logic c1_logic_b rst_n vdd vss postdiv_flop_clear
+.ends postdiv_sequencer
+
+.subckt postdiv c4 c2 c1 sel0 sel1 sel_req out_en rst_n clk_out vdd vss
+
+* Inverse of c1 for the sequencer clocks and the handover latches, sized for about 10 fF
+Xc1_invert c1 c1b vdd vss postdiv_inv wn=1.5u wp=3u
+
+* Logic clock pair for the eleven sequencer flip-flops, about 15 fF each
+Xc1_logic c1b c1_logic vdd vss postdiv_inv wn=1.5u wp=3u
+Xc1_logic_invert c1_logic c1_logic_b vdd vss postdiv_inv wn=1.5u wp=3u
+Xwire_c1_logic c1_logic vss cparasitic c=5f
+Xwire_c1_logic_b c1_logic_b vss cparasitic c=5f
+
+* Sequencer on the logic clock pair
+Xsequencer c1_logic c1_logic_b sel0 sel1 sel_req out_en rst_n on4 on2 on1 vdd vss postdiv_sequencer
 
 * Hand the fast enables over while c1 is low
 * The enables leave the latch only at the fall of c1, which follows a rise of c2 by one divider delay, so the 2.0 GHz flip-flops sample them about 300 ps after they settle.

@@ -135,3 +135,108 @@ def test_preset_secant_fails_on_a_flat_tank(monkeypatch):
     monkeypatch.setattr(loop, "open_loop", lambda *arguments: (4.01e9, {}))
     with pytest.raises(loop.LoopError):
         loop.find_preset(None, None, None, 25, 0.6, 480e6)
+
+
+SEQUENCER_CELLS = """.subckt postdiv_flop d q clk vdd vss
+Xinner q d vdd vss postdiv_inv
+.ends postdiv_flop
+
+.subckt postdiv_sequencer c1_logic c1_logic_b sel0 sel1 sel_req out_en rst_n on4 on2 on1 vdd vss
+Xon4 next4 on4 on4_n c1_logic c1_logic_b rst_n vdd vss postdiv_flop_clear
+Xon1 next1 on1 on1_n c1_logic c1_logic_b rst_n vdd vss postdiv_flop_clear
+.ends postdiv_sequencer
+
+.subckt postdiv c4 c2 c1 sel0 sel1 sel_req out_en rst_n clk_out vdd vss
+Xsequencer c1_logic c1_logic_b sel0 sel1 sel_req out_en rst_n on4 on2 on1 vdd vss postdiv_sequencer
+.ends postdiv
+"""
+
+
+def test_held_sequencer_keeps_its_ports_and_holds_its_outputs_low():
+    print("holding the sequencer: three outputs low through 1k, every other cell untouched")
+    held = loop.hold_sequencer(SEQUENCER_CELLS).splitlines()
+    start = held.index(".subckt postdiv_sequencer c1_logic c1_logic_b sel0 sel1 sel_req out_en "
+                       "rst_n on4 on2 on1 vdd vss")
+    assert held[start + 1:start + 5] == ["Ron4 on4 vss 1k", "Ron2 on2 vss 1k", "Ron1 on1 vss 1k",
+                                         ".ends postdiv_sequencer"]
+    assert "Xinner q d vdd vss postdiv_inv" in held
+    assert any(line.startswith("Xsequencer ") for line in held)
+    assert not any(line.startswith("Xon4 ") for line in held)
+
+
+def test_held_sequencer_of_the_real_post_divider():
+    print("holding the sequencer of spice/postdiv.sp leaves no flip-flop in it")
+    text = (loop.ROOT / "spice/postdiv.sp").read_text()
+    held = loop.hold_sequencer(text).splitlines()
+    start = next(index for index, line in enumerate(held) if line.startswith(".subckt postdiv_sequencer"))
+    assert held[start + 4].startswith(".ends")
+    assert sum(line.startswith("X") for line in held) < sum(line.startswith("X") for line in text.splitlines())
+
+
+@pytest.mark.parametrize("broken", ["missing", "twice", "ports", "unended"])
+def test_held_sequencer_fails_on_a_netlist_it_cannot_hold(broken):
+    print(f"holding the sequencer of a netlist with the sequencer {broken} fails")
+    text = SEQUENCER_CELLS
+    if broken == "missing":
+        text = text.replace("postdiv_sequencer", "postdiv_control")
+    elif broken == "twice":
+        text = text + text
+    elif broken == "ports":
+        text = text.replace("on4 on2 on1 vdd vss\nXon4", "on2 on4 on1 vdd vss\nXon4")
+    else:
+        text = text.replace(".ends postdiv_sequencer\n", "").replace(".ends postdiv_flop\n", "")
+        text = text.replace(".ends postdiv\n", "")
+    with pytest.raises(loop.LoopError):
+        loop.hold_sequencer(text)
+
+
+def open_record(divider_first, buffer_delay=67.5e-12, stop=30e-9):
+    # Open-loop record: reference on the nominal grid late by the buffer, divider every 8 ns
+    time = np.arange(0.0, stop, STEP)
+    reference = np.arange(1, 4) * loop.REFERENCE_PERIOD + buffer_delay
+    divider = divider_first + np.arange(0, 4) * loop.REFERENCE_PERIOD
+    divider = divider[divider + 4.2e-9 < stop]
+    return {"time": time, "v(ref_clk)": clock(time, reference), "v(div_clk)": clock(time, divider)}
+
+
+def test_anchor_is_the_first_divider_edge_after_21_ns():
+    print("anchoring on divider edges at 1.5, 9.5, 17.5 and 25.5 ns: edge 3 at 25.5 ns, buffer 67.5 ps")
+    number, edge, delay = loop.anchor_edge(open_record(1.5e-9))
+    assert number == 3
+    assert edge == pytest.approx(25.5e-9, abs=0.5e-12)
+    assert delay == pytest.approx(67.5e-12, abs=0.5e-12)
+
+
+def test_anchor_fails_without_a_late_edge_or_a_column():
+    print("anchoring fails on a record that stops before 21 ns or lacks the divider")
+    with pytest.raises(loop.LoopError):
+        loop.anchor_edge(open_record(1.5e-9, stop=20e-9))
+    record = open_record(1.5e-9)
+    del record["v(div_clk)"]
+    with pytest.raises(loop.LoopError):
+        loop.anchor_edge(record)
+
+
+def test_predicted_anchor_lies_on_the_line_through_two_runs():
+    print("predicting the anchor halfway between runs with edges at 25.40 and 25.46 ns")
+    points = [(0.57, 3.9995e9, open_record(1.40e-9)), (0.56, 3.9945e9, open_record(1.46e-9))]
+    number, edge, delay = loop.predicted_anchor(points, 0.565)
+    assert number == 3
+    assert edge == pytest.approx(25.43e-9, abs=0.5e-12)
+    assert delay == pytest.approx(67.5e-12, abs=0.5e-12)
+    assert loop.predicted_anchor(points[::-1], 0.565)[1] == pytest.approx(edge, abs=0.1e-12)
+
+
+def test_no_prediction_when_the_runs_anchor_on_different_edges():
+    print("no prediction when one run's anchor is edge 3 and the other's edge 2")
+    points = [(0.57, 3.9995e9, open_record(1.40e-9)), (0.56, 3.9945e9, open_record(5.6e-9))]
+    assert loop.predicted_anchor(points, 0.565) is None
+
+
+def test_anchor_holds_within_a_picosecond_either_side():
+    print("an early run placed 0.4 ps off holds, 3 ps off either way or one edge off does not")
+    record = open_record(1.5e-9)
+    assert loop.anchor_holds((3, 25.5e-9 + 0.4e-12, 67.5e-12), record)
+    assert not loop.anchor_holds((3, 25.5e-9 + 3e-12, 67.5e-12), record)
+    assert not loop.anchor_holds((3, 25.5e-9 - 3e-12, 67.5e-12), record)
+    assert not loop.anchor_holds((2, 25.5e-9, 67.5e-12), record)

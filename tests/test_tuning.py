@@ -1,5 +1,7 @@
 """Band choice tests"""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -60,3 +62,30 @@ def test_bank_from_refuses_a_missing_end_or_a_rising_bank():
         tuning.bank_from({0: 4.0e9, 32: 4.1e9, 63: 3.5e9})
     with pytest.raises(ValueError):
         tuning.bank_from({0: 4.6e9, 32: float("nan"), 63: 3.5e9})
+
+
+def test_sweep_splits_the_codes_in_order_and_merges_every_part(monkeypatch, tmp_path):
+    print("sweeping 9 codes in 3 parts: three decks of three codes each, one table back")
+    decks = {}
+
+    def write_deck(deck, header, netlist, wave, points):
+        decks[Path(deck).name] = [point.code for point in points]
+
+    monkeypatch.setattr(tuning.oscillator, "write_deck", write_deck)
+    monkeypatch.setattr(tuning.spice, "run", lambda deck, folder, outputs=(): "")
+    monkeypatch.setattr(tuning.oscillator, "read_points",
+                        lambda wave, points: {(p.code, p.vctrl): 4e9 - 1e6 * p.code for p in points})
+    codes = list(range(0, 64, 8)) + [63]
+    table = tuning.sweep(None, None, tmp_path, "coarse", codes, (0.6,), parts=3)
+    assert decks == {"coarse0.sp": [0, 8, 16], "coarse1.sp": [24, 32, 40], "coarse2.sp": [48, 56, 63]}
+    assert table == {(code, 0.6): 4e9 - 1e6 * code for code in codes}
+
+
+def test_sweep_of_one_code_runs_one_deck_under_its_own_name(monkeypatch, tmp_path):
+    print("sweeping 1 code in 3 parts runs one deck named for the sweep")
+    names = []
+    monkeypatch.setattr(tuning.oscillator, "write_deck", lambda deck, *rest, **keywords: names.append(Path(deck).name))
+    monkeypatch.setattr(tuning.spice, "run", lambda deck, folder, outputs=(): "")
+    monkeypatch.setattr(tuning.oscillator, "read_points", lambda wave, points: {(p.code, p.vctrl): 4e9 for p in points})
+    assert tuning.sweep(None, None, tmp_path, "band", [24], (0.35, 0.6), parts=3) == {(24, 0.35): 4e9, (24, 0.6): 4e9}
+    assert names == ["band.sp"]
