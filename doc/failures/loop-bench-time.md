@@ -21,9 +21,9 @@ A 6 ns run of the preset deck at typical, by hand on this tree, took 18.3 s of d
 | Closed run | 22.3 CPU-min | 14.7 CPU-min | 13.2 CPU-min | 13.9 CPU-min |
 | Open-loop run | 110 s | 72 s | 73 s | 73 s |
 | Power at the preset | 15.08 mW | 15.08 mW | 15.08 mW | 15.08 mW |
-| Step from the open-loop run | 101.2 ps | 100.1 ps | 100.1 ps | 100.1 ps |
+| First phase error after the step | 101.2 ps | 100.1 ps | 100.1 ps | 100.1 ps |
 | Lock error | 24.4 ps | 24.1 ps | 24.1 ps | 24.1 ps |
 | Agreement | 7.9% | 7.8% | 7.7% | 7.7% |
 | Static phase error | 1.4 ps | 1.2 ps | 1.3 ps | 1.3 ps |
 
-The early closed run was placed 0.02 ps from the edge that its check gave. The step as the transistors saw it moved from 101.2 to 100.1 ps, because the preset runs and the closed run now have the same post-divider state, where before the preset runs had 4.0 GHz out.
+The early closed run was placed 0.02 ps from the edge that its check gave. The first phase error after the step moved from 101.2 to 100.1 ps, because the preset runs and the closed run now have the same post-divider state, where before the preset runs had 4.0 GHz out.
