@@ -22,6 +22,8 @@ test:
 
 # Build, test, then sign off every configuration
 check: install netlists rtl reset test
+	@echo "check: open items in signoff/pending"
+	@cat signoff/pending
 	@for config in $(CONFIGS); do \
 	    echo "check: signoff run $$config"; \
 	    signoff run $$config || exit 1; \

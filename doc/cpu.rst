@@ -2,9 +2,10 @@ CPU time
 ========
 
 The loop bench is the longest job of a sign-off run. Its closed run simulates the whole transistor
-deck, every block of ``spice/shalor_analog.sp``, for 40 reference cycles after the step at the
-5 ps step that every oscillator deck shares, so its cost is set by the devices that ngspice
-evaluates at each of about 68,000 time points.
+deck, every block of ``spice/shalor_analog.sp`` with the post-divider's sequencer held as the logic
+holds it until lock, for 40 reference cycles after the step at the 5 ps step that every oscillator
+deck shares. Its cost is set by the devices that ngspice evaluates at each of about 70,000 time
+points.
 
 Where the loop deck's CPU goes
 ------------------------------
@@ -45,21 +46,34 @@ most of the deck's time. Gating the output (out_en low) took only 2% off, becaus
 evaluates every device at every time point whether it switches or not. KLU took 10% less CPU than
 the default solver on the same deck and gave the same tank edges to within 0.1 fs.
 
-The loop bench therefore now gates the output during the 40-cycle run, as the logic does while
-the loop settles, takes the power from a preset run with 4.0 GHz out, runs 20 ns preset runs
-instead of 30 ns and the first two of them side by side, chooses its band from every eighth code
-and the codes between, and fits the model beside the preset and closed runs. Since then the
-detector has gained its lock-window samplers (132 transistors) and the post-divider its settling
-latches, which added about 15% to the deck.
+Of the post-divider's 441 transistors, 296 are its sequencer, which synchronises out_en and the
+select toggle and turns the paths on and off at 1.0 GHz. While the logic holds out_en low, none of
+its flip-flops changes state. A 6 ns run of the preset deck at typical, by hand on this tree, took
+18.3 s of device load with the whole sequencer and 11.6 s with its three outputs held low, at
+4,685 and 4,681 Newton iterations over the same 1,300 time points.
+
+How the loop bench spends its time
+----------------------------------
+
+The loop bench first chooses its band from three oscillator sweeps, each run as three transients
+side by side. The fit of the model then runs beside everything that follows. Two preset runs of
+30 ns go side by side, and the closed run starts at the first secant point beside the preset run
+that checks it, on a divider edge interpolated between the first two runs. It is kept when the
+check lands within 0.25 MHz and within 1 ps of that edge, and otherwise it runs again after the
+check. The preset runs and the closed run hold the post-divider's sequencer as the logic holds it
+until lock, and the power comes from a run of the whole deck with 4.0 GHz out beside the closed
+run. ``doc/failures/loop-bench-time.md`` gives the bench's time alone before and after each of
+these steps. Alone on eight cores at typical it takes 16.6 minutes, 13.9 of them in the closed run.
 
 Bench times of the whole run
 ----------------------------
 
 These times come from the whole ``signoff run`` that ``.ci/run`` made in a clean clone of this
-tree on eight cores. signoff started the blocks, postdiv and pump benches first and the loop
-benches a few minutes later, and the blocks bench runs three of its decks at a time, so up to 15
-simulations shared the eight cores and every time below is longer than the same bench would take
-alone. The spec check took 44.5 minutes.
+tree on eight cores. signoff started the blocks, postdiv and pump benches and the loop benches at
+typical and slow first, and the loop bench at fast 11 minutes later. The blocks bench runs three
+of its decks at a time and the loop bench up to four, so up to 20 simulations shared the eight
+cores, and every time below is longer than the same bench would take alone. The spec check took
+36.8 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -71,31 +85,34 @@ alone. The spec check took 44.5 minutes.
      - fast (min)
    * - loop
      - 45
-     - 34.8
-     - 33.4
-     - 35.5
+     - 28.9
+     - 27.3
+     - 25.6
    * - blocks
      - 45
-     - 21.5
-     - 20.4
-     - 23.1
+     - 25.7
+     - 23.8
+     - 26.7
    * - postdiv
      - 30
-     - 10.1
-     - 9.1
-     - 11.6
+     - 13.0
+     - 11.1
+     - 13.7
    * - logic
      - 15
-     - 4.2
+     - 4.6
      -
      -
 
-The loop bench's closed run took 23.4, 20.5 and 24.1 CPU-minutes at typical, slow and fast, and
-its fit, run beside the preset and closed runs, 10.1, 9.7 and 6.0 minutes of wall time. The blocks
-bench's fit took 9.3 to 9.5 minutes of wall time and its noise estimate 2.5 to 2.8 CPU-minutes.
+The loop bench's closed run took 17.4, 16.2 and 18.3 CPU-minutes at typical, slow and fast, where
+it takes 13.2 to 13.9 alone. The same deck takes more CPU time while other runs share the machine.
+Its fit, run beside the preset and closed runs, took 13.3, 12.3 and 10.0 minutes of wall time.
+The blocks bench's fit took 10.5 to 10.8 minutes of wall time and its noise estimate 2.8 to 3.4
+CPU-minutes. At slow the first preset run landed within 0.25 MHz, so the closed run started after
+the first two preset runs, and at typical and fast the early closed run was kept.
 
 The loop and blocks benches finish within their limits, but not with the factor of two that a
-machine 1.6 times slower would need, and ``signoff/pending`` lists that. The blocks bench's limit
-was raised from 30 to 45 minutes once it held the model's fit, the detector's decks, the drift runs
-and the noise estimate. A slimmer post-divider, which is half of the loop deck's time, is the
-largest saving left.
+machine 1.6 times slower would need. The spec check is 6.6 minutes shorter than in the run before
+these changes, where the loop bench took 33.0 to 35.7 minutes and the blocks bench 17.6 to 20.9.
+The blocks bench now shares the cores with more of the loop bench's runs at the start, which made
+it slower. ``signoff/pending`` lists the bench time with these figures.

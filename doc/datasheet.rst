@@ -225,7 +225,7 @@ Results
 -------
 
 The figures below come from the whole ``signoff run signoff/shalor.toml`` that ``.ci/run`` made
-in a clean clone on eight cores. They are given as typical / slow / fast where a row holds at
+in a clean clone of this tree on eight cores, which ended SIGNOFF OPEN. They are given as typical / slow / fast where a row holds at
 every corner. The last column names the source and the bench. Every transistor figure is
 schematic, because no block is drawn yet, and every model figure uses the parameters fitted
 from block simulations at the same corner in the same bench run.
@@ -287,19 +287,19 @@ from block simulations at the same corner in the same bench run.
      - schematic, pump
    * - Lock error after a 100 ps step
      - at most 50 ps
-     - 24.4 / 7.6 / 34.5 ps
+     - 24.1 / 6.6 / 34.3 ps
      - schematic, loop
    * - Power with 4.0 GHz out, typical
      - at most 36 mW
      - 15.1 mW
-     - schematic, loop
+     - schematic, loop, whole deck at the preset
    * - Model against transistors on the step
      - at most 20%
-     - 7.9 / 5.7 / 8.3%
+     - 7.7 / 5.8 / 8.1%
      - model and schematic, loop
    * - Static phase error (stretch)
      - at most 15 ps
-     - 1.4 / 5.0 / 6.6 ps
+     - 1.3 / 5.1 / 6.6 ps
      - schematic less model, loop
    * - Logic bench failures, cases, unknown outputs after reset
      - 0, at least 5, 0

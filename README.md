@@ -14,7 +14,7 @@ bias_gen feeds the oscillator, the CML divider and the pump, and gives the filte
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/shalor.toml` that `.ci/run` made in a clean clone of this tree on eight cores (benches `blocks`, `loop`, `logic`, `postdiv` and `pump`). Transistor figures are schematic, and nothing is extracted yet. Where a row holds at several corners, the figures are given as typical / slow / fast. That run (54.5 minutes in all) ended SIGNOFF OPEN. Its spec check passed 18 of 23 items, with every other row in `signoff/pending` with its reason, and its fault check caught all three planted faults (the logic's select re-toggle, the pump's replica sink length and the filter resistor's length). The cold start, relock, jitter, spur, phase noise, postdiv, pump, logic and drift figures below are from the run before it and were not copied again from this one, except where the loop and blocks benches printed them anew.
+Every figure below comes from the whole `signoff run signoff/shalor.toml` that `.ci/run` made in a clean clone of this tree on eight cores (benches `blocks`, `loop`, `logic`, `postdiv` and `pump`). Transistor figures are schematic, and nothing is extracted yet. Where a row holds at several corners, the figures are given as typical / slow / fast. That run (51.1 minutes in all) ended SIGNOFF OPEN. Its spec check passed 18 of 23 items in 36.8 minutes, with every other row in `signoff/pending` with its reason, and its fault check caught all three planted faults (the logic's select re-toggle, the pump's replica sink length and the filter resistor's length).
 
 | Row | Limit | Figure | Source | State |
 |---|---|---|---|---|
@@ -29,16 +29,18 @@ Every figure below comes from the whole `signoff run signoff/shalor.toml` that `
 | relock (relock_time_us) | at most 5 µs | 1.21 / 1.15 / 1.29 µs | model fitted at the corner, around the RTL, worst of 8 phases, bench blocks | met |
 | postdiv_pulse (min_pulse_ratio) | at least 0.45 | 0.478 / 0.460 / 0.480 | schematic, bench postdiv, driven by the real divider chain | met |
 | pump_mismatch (mismatch_pct, 8 samples at typical) | at most 5% | 0.18 to 1.58% | schematic, bench pump | met |
-| lock_typical (lock_error_ps) | at most 50 ps | 24.4 ps | schematic, bench loop | met |
-| lock (lock_error_ps) | at most 50 ps | 24.4 / 7.6 / 34.5 ps | schematic, bench loop | met |
-| power (power_mw, typical) | at most 36 mW | 15.1 mW | schematic, bench loop, preset run with 4.0 GHz out | met |
-| model_agreement (agreement_pct) | at most 20% | 7.9 / 5.7 / 8.3% | model against schematic, bench loop | met |
-| static_phase_error (stretch) | at most 15 ps | 1.4 / 5.0 / 6.6 ps | schematic less model, bench loop | met |
+| lock_typical (lock_error_ps) | at most 50 ps | 24.1 ps | schematic, bench loop | met |
+| lock (lock_error_ps) | at most 50 ps | 24.1 / 6.6 / 34.3 ps | schematic, bench loop | met |
+| power (power_mw, typical) | at most 36 mW | 15.1 mW | schematic, bench loop, run at the preset with the whole post-divider and 4.0 GHz out | met |
+| model_agreement (agreement_pct) | at most 20% | 7.7 / 5.8 / 8.1% | model against schematic, bench loop | met |
+| static_phase_error (stretch) | at most 15 ps | 1.3 / 5.1 / 6.6 ps | schematic less model, bench loop | met |
 | logic_bench, logic_cases, reset_unknowns | 0 failures, at least 5 cases, 0 unknowns | 0 failures, 21 cases, 0 unknowns | RTL around the model's design values, bench logic | met |
 | logic_setup_slack, logic_hold_slack, logic_routing, logic_period, logic_derate | slack at least 0, no violation, period at most 8 ns, derate at least 5% | none | flow, not built | pending |
 | drift_reach (project row) | at least 0 MHz | 41.4 / 40.9 / 32.0 MHz | schematic, bench blocks | met |
 
-The loop bench settles to -18.0 / -1.6 / -29.2 ps over the last 8 cycles, and the model fitted at the same corner to -18.3 / -6.0 / -26.9 ps, both the loop's own undershoot as it recovers through the zero. The agreement row was open until the bench held vctrl at its preset while the tank starts (`doc/failures/loop-vctrl-start-up.md`). The detector and pump decks put the static offset at zero skew at +1.2 / -0.6 / +3.4 ps. The -40 ps that the first loop settled to at fast did not recur after the repairs, and its cause was not isolated. The oscillator leaves a 1.9 / 1.4 / 2.3 mV line at twice its frequency on vctrl. At slow the jitter estimate is 61% pump, 18% detector, 9% divider, 6% filter resistor, 5% bias and 1% oscillator, with the reference taken as noiseless.
+The loop bench settles to -17.8 / -0.7 / -29.1 ps over the last 8 cycles, and the model fitted at the same corner to -18.3 / -5.2 / -26.8 ps, both the loop's own undershoot as it recovers through the zero. The agreement row was open until the bench held vctrl at its preset while the tank starts (`doc/failures/loop-vctrl-start-up.md`). The blocks bench's detector and pump decks put the static offset at zero skew at +1.5 / -0.6 / +3.5 ps. The -40 ps that the first loop settled to at fast did not recur after the repairs, and its cause was not isolated. The oscillator leaves a 1.9 / 1.4 / 2.3 mV line at twice its frequency on vctrl. At slow the jitter estimate is 61% pump, 18% detector, 9% divider, 6% filter resistor, 5% bias and 1% oscillator, with the reference taken as noiseless.
+
+The loop bench's preset and closed runs hold the post-divider's sequencer as the logic holds it until lock, which takes a third of the deck's transistors out of each time point, and its power comes from a run of the whole deck with 4.0 GHz out. In the run above the loop bench took 25.6 to 28.9 minutes and the blocks bench 23.8 to 26.7 minutes against their 45-minute limits, which is short of the factor of two wanted (`doc/cpu.rst`).
 
 ## Getting started
 
@@ -46,7 +48,7 @@ You need the tools of this machine's image: ngspice 45, the IHP SG13G2 kit under
 
 | Command | What it does |
 |---|---|
-| `make check` | The test. Installs the packages, parses every block, lints and synthesises the logic, runs its reset test and the unit tests, then runs `signoff run` whole on each configuration in `signoff/` |
+| `make check` | The test. Installs the packages, parses every block, lints and synthesises the logic, runs its reset test and the unit tests, prints `signoff/pending`, then runs `signoff run` whole on each configuration in `signoff/` |
 | `make rtl` | Verilator lint and Yosys synthesis of `shalor_ctrl`, failing on a warning, a latch or an unknown cell |
 | `make reset` | The Icarus reset test, which prints the output bits left unknown after reset |
 | `make loop` | Runs the whole transistor loop at the typical corner, with the model's step beside it |
