@@ -1,0 +1,504 @@
+# Oscillator core layout
+
+import os
+import sys
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+TECH = os.path.join(KIT, "libs.tech", "klayout", "python")
+sys.path += [TECH, os.path.join(TECH, "pycell4klayout-api", "source", "python")]
+
+try:
+    import klayout.db as db
+except ImportError:
+    import pya as db
+
+if "SG13_dev" not in db.Library.library_names():
+    import sg13g2_pycell_lib  # noqa: F401
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUTPUT = os.path.join(ROOT, "build", "gds", "vco_core.gds")
+STDCELLS = os.path.join(KIT, "libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")
+
+LAYERS = {
+    "activ": (1, 0), "psd": (14, 0), "gatpoly": (5, 0), "cont": (6, 0),
+    "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
+    "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
+    "topvia1": (125, 0), "topmetal1": (126, 0), "topvia2": (133, 0), "topmetal2": (134, 0),
+}
+METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1", "topmetal2"]
+
+# Via name, size, space and metal enclosure above each metal
+VIAS = {
+    "metal1": ("via1", 0.19, 0.29, 0.06),
+    "metal2": ("via2", 0.19, 0.29, 0.06),
+    "metal3": ("via3", 0.19, 0.29, 0.06),
+    "metal4": ("via4", 0.19, 0.29, 0.06),
+    "metal5": ("topvia1", 0.42, 0.42, 0.42),
+    "topmetal1": ("topvia2", 0.9, 1.06, 0.5),
+}
+WIRE = 0.3
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("vco_core")
+
+
+def layer(name):
+    return layout.layer(*LAYERS[name])
+
+
+def rect(name, x1, y1, x2, y2):
+    top.shapes(layer(name)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def label(name, text, x, y):
+    number = LAYERS[name][0]
+    top.shapes(layout.layer(number, 25)).insert(db.DText(text, x, y))
+
+
+def pcell(name, **values):
+    return layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in values.items()})
+
+
+def place(cell, x, y, rotation=0, mirror=False):
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, mirror, x, y)))
+    return db.DTrans(rotation, mirror, x, y)
+
+
+def shapes_of(cell, name, trans):
+    region = db.Region(cell.begin_shapes_rec(layer(name))).merged()
+    return sorted((trans * box.bbox().to_dtype(layout.dbu) for box in region.each()), key=lambda box: box.left)
+
+
+# Fill a box with a via array, at least one via
+def via_array(name, size, space, x1, y1, x2, y2):
+    pitch = size + space
+    columns = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
+    rows = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
+    left = (x1 + x2) / 2 - (columns - 1) * pitch / 2 - size / 2
+    bottom = (y1 + y2) / 2 - (rows - 1) * pitch / 2 - size / 2
+    for column in range(columns):
+        for row in range(rows):
+            rect(name, left + column * pitch, bottom + row * pitch, left + column * pitch + size, bottom + row * pitch + size)
+
+
+# Stack vias from one metal to another over a box
+def stack(x1, y1, x2, y2, low, high):
+    levels = METALS[METALS.index(low):METALS.index(high) + 1]
+    for metal in levels:
+        rect(metal, x1, y1, x2, y2)
+    for metal in levels[:-1]:
+        name, size, space, enclosure = VIAS[metal]
+        via_array(name, size, space, x1 + enclosure, y1 + enclosure, x2 - enclosure, y2 - enclosure)
+
+
+# Stack at a point with pads of at least the minimum area
+def point(x, y, low, high, half=0.2):
+    stack(x - half, y - half, x + half, y + half, low, high)
+
+
+# Drop from a terminal to a trunk on metal4
+def drop(x, y, low, y_trunk):
+    point(x, y, low, "metal3")
+    rect("metal3", x - WIRE / 2, y, x + WIRE / 2, y_trunk)
+    point(x, y_trunk, "metal3", "metal4")
+
+
+def trunk(y, x1, x2, name="metal4", width=WIRE):
+    rect(name, x1, y - width / 2, x2, y + width / 2)
+
+
+def spine(x, y1, y2, width=WIRE):
+    rect("metal3", x - width / 2, y1, x + width / 2, y2)
+
+
+# Place one row of nmos devices with their bars
+def mos_row(x, y, devices, gap=1.0, vss_source=True):
+    """Each device is (finger width, length, fingers). Sources strap below on metal1 over a tap,
+    gates strap above on metal1 and drains strap on metal2 over the channel."""
+    height = devices[0][0]
+    found = []
+    for width, length, fingers in devices:
+        cell = pcell("nmos", w=f"{width * fingers:.4g}u", l=f"{length:g}u", ng=fingers)
+        trans = place(cell, x, y)
+        strips = shapes_of(cell, "metal1", trans)
+        gates = shapes_of(cell, "gatpoly", trans)
+        right = trans * cell.dbbox().right
+
+        # Strap sources below
+        for strip in strips[0::2]:
+            rect("metal1", strip.left, y - 0.55, strip.right, y)
+        source = db.DBox(strips[0].left, y - 0.55, max(strip.right for strip in strips[0::2]), y - 0.25)
+        rect("metal1", source.left, source.bottom, source.right, source.top)
+
+        # Strap gates above
+        poly_left = min(gates[0].left, (gates[0].left + gates[0].right) / 2 - 0.25)
+        poly_right = max(gates[-1].right, (gates[-1].left + gates[-1].right) / 2 + 0.25)
+        rect("gatpoly", poly_left, y + height + 0.1, poly_right, y + height + 0.62)
+        count = max(1, int((poly_right - poly_left - 0.26) / 0.5) + 1)
+        start = (poly_left + poly_right) / 2 - (count - 1) * 0.25
+        for index in range(count):
+            cx = start + index * 0.5
+            rect("cont", cx - 0.08, y + height + 0.3, cx + 0.08, y + height + 0.46)
+        gate = db.DBox(poly_left, y + height + 0.25, poly_right, y + height + 0.51)
+        rect("metal1", gate.left, gate.bottom, gate.right, gate.top)
+
+        # Strap drains on metal2
+        drains = strips[1::2]
+        low, high = y + min(0.2, height / 2 - 0.15), y + max(height - 0.2, height / 2 + 0.15)
+        for strip in drains:
+            cx = (strip.left + strip.right) / 2
+            rect("metal1", cx - 0.105, low, cx + 0.105, high)
+            via_array("via1", 0.19, 0.29, cx - 0.095, low + 0.05, cx + 0.095, high - 0.05)
+        drain = db.DBox(drains[0].left - 0.05, low, drains[-1].right + 0.05, high)
+        rect("metal2", drain.left, drain.bottom, drain.right, drain.top)
+
+        found.append({"gate": gate, "source": source, "drain": drain, "left": x, "right": right})
+        x = right + gap
+
+    # Tap the substrate under the sources
+    span_left, span_right = found[0]["left"], found[-1]["right"]
+    tap_top = y - 0.43 if vss_source else y - 1.3
+    tap = pcell("ptap1", w=f"{span_right - span_left:.3f}u", l="0.78u")
+    place(tap, span_left, tap_top - 0.78)
+    tap_box = db.DBox(span_left, tap_top - 0.7, span_right, tap_top - 0.08)
+    for device in found:
+        device["tap"] = tap_box
+    return found
+
+
+def bar(box, name="metal1"):
+    rect(name, box.left, box.bottom, box.right, box.top)
+
+
+def middle(box):
+    return (box.bottom + box.top) / 2
+
+
+# Join equal bars of a row into one strap
+def join(row, key, name="metal1"):
+    boxes = [device[key] for device in row]
+    rect(name, boxes[0].left, boxes[0].bottom, boxes[-1].right, boxes[-1].top)
+    return db.DBox(boxes[0].left, boxes[0].bottom, boxes[-1].right, boxes[-1].top)
+
+
+print("placing the tail mirror")
+
+# Tail mirror rows, left device drains to a left spine and right device to a right spine
+TAIL_ROWS = [
+    [("tail", 90)], [("tail", 90)], [("tail", 90)], [("tail", 90)], [("tail", 90)], [("tail", 90)], [("tail", 90)],
+    [("leg5", 90)], [("leg5", 90)], [("leg5", 44), ("leg3", 56)], [("leg4", 90)],
+    [("leg4", 22), ("leg2", 28)], [("leg1", 14), ("leg0", 7)], [("ibias", 10)],
+]
+TAIL_LEFT = -46.0
+LEFT_SPINES = {"ibias": TAIL_LEFT - 4.0, "leg5": TAIL_LEFT - 3.0, "leg4": TAIL_LEFT - 2.0, "leg1": TAIL_LEFT - 1.0}
+TAIL_RIGHT = TAIL_LEFT + 90 * 0.88 + 0.3
+RIGHT_SPINES = {"tail": TAIL_RIGHT + 1.0, "leg5": TAIL_RIGHT + 2.0, "leg3": TAIL_RIGHT + 3.0,
+                "leg4": TAIL_RIGHT + 4.0, "leg2": TAIL_RIGHT + 5.0, "leg0": TAIL_RIGHT + 6.0, "vss": TAIL_RIGHT + 7.0}
+y = 2.0
+for entries in TAIL_ROWS:
+    row = mos_row(TAIL_LEFT, y, [(2.0, 0.5, fingers) for _, fingers in entries], gap=1.0)
+    gate, source = join(row, "gate"), join(row, "source")
+
+    # Tie gates left and sources right
+    rect("metal1", LEFT_SPINES["ibias"] - 0.2, gate.bottom, gate.left, gate.top)
+    point(LEFT_SPINES["ibias"], middle(gate), "metal1", "metal3")
+    rect("metal1", source.right, source.bottom, RIGHT_SPINES["vss"] + 0.2, source.top)
+    point(RIGHT_SPINES["vss"], middle(source), "metal1", "metal3")
+
+    # Run drains to their spines
+    for side, (net, _) in enumerate(entries):
+        drain = row[side]["drain"]
+        if side == 0 and (len(entries) == 2 or net in ("leg1", "ibias")):
+            rect("metal2", LEFT_SPINES[net] - 0.2, drain.bottom, drain.right, drain.top)
+            point(LEFT_SPINES[net], middle(drain), "metal2", "metal3")
+        else:
+            rect("metal2", drain.left, drain.bottom, RIGHT_SPINES[net] + 0.2, drain.top)
+            point(RIGHT_SPINES[net], middle(drain), "metal2", "metal3")
+    y += 4.4
+TAIL_TOP = y - 4.4 + 3.0
+
+print("placing the enables")
+
+# Enables in one row, gates to b trunks above and sources to leg trunks below
+ENABLES = [(5, 45), (4, 23), (3, 12), (2, 6), (1, 3), (0, 2)]
+LEG_TRUNK = {bit: TAIL_TOP + 0.6 + index * 0.7 for index, (bit, _) in enumerate(ENABLES)}
+y_enable = TAIL_TOP + 6.5
+row = mos_row(TAIL_LEFT, y_enable, [(4.0, 0.13, fingers) for _, fingers in ENABLES], gap=1.4, vss_source=False)
+B_TRUNK = {bit: y_enable + 5.0 + index * 0.7 for index, (bit, _) in enumerate(ENABLES)}
+for (bit, _), device in zip(ENABLES, row):
+    bar(device["source"])
+    drop(device["source"].left + 0.3, middle(device["source"]), "metal1", LEG_TRUNK[bit])
+    drop(device["gate"].left + 0.3, middle(device["gate"]), "metal1", B_TRUNK[bit])
+drain = join(row, "drain", "metal2")
+rect("metal2", drain.right, drain.bottom, RIGHT_SPINES["tail"] + 0.2, drain.top)
+point(RIGHT_SPINES["tail"], middle(drain), "metal2", "metal3")
+tap = row[0]["tap"]
+rect("metal1", tap.right, tap.bottom, RIGHT_SPINES["vss"] + 0.2, tap.top)
+point(RIGHT_SPINES["vss"], middle(tap), "metal1", "metal3")
+
+# Join each leg from its spines and enable to its trunk
+enable_x = {bit: device["source"].left + 0.3 for (bit, _), device in zip(ENABLES, row)}
+for bit, y_trunk in LEG_TRUNK.items():
+    net = f"leg{bit}"
+    ends = [side[net] for side in (LEFT_SPINES, RIGHT_SPINES) if net in side] + [enable_x[bit]]
+    trunk(y_trunk, min(ends) - 0.2, max(ends) + 0.2)
+    for x in ends[:-1]:
+        spine(x, 0.0, y_trunk)
+        point(x, y_trunk, "metal3", "metal4")
+
+print("placing the pair and the varactors")
+
+# Pair as a common-centroid array, A drains p and B drains n
+UNIT = (4.0, 0.26, 5)
+PAIR_ORDER = ["ABBA", "BAAB"]
+PAIR_LEFT = -(4 * 3.5 + 3 * 1.0) / 2
+y_pair = max(B_TRUNK.values()) + 4.5
+TAIL_TRUNK = y_pair - 3.0
+PAIR_VSS = y_pair - 3.7
+P_TRUNK, N_TRUNK = y_pair + 25.5, y_pair + 26.2
+nets = {"A": ("p", "n"), "B": ("n", "p")}
+pair_taps = []
+for index, order in enumerate(PAIR_ORDER):
+    y_row = y_pair + index * 7.4
+    row = mos_row(PAIR_LEFT, y_row, [UNIT] * 4, gap=1.0, vss_source=False)
+    source = join(row, "source")
+    rect("metal1", source.left - 1.0 - index, source.bottom, source.left, source.top)
+    drop(source.left - 0.8 - index, middle(source), "metal1", TAIL_TRUNK)
+    for unit, device in zip(order, row):
+        drain_net, gate_net = nets[unit]
+        offset = 0.5 + index * 1.6
+        y_drain = {"p": P_TRUNK, "n": N_TRUNK}[drain_net]
+        y_gate = {"p": P_TRUNK, "n": N_TRUNK}[gate_net]
+        drop(device["left"] + offset, middle(device["drain"]), "metal2", y_drain)
+        drop(device["left"] + offset + 0.8, middle(device["gate"]), "metal1", y_gate)
+    pair_taps.append(row[0]["tap"])
+    bar(row[0]["tap"])
+    drop(row[0]["tap"].right - 0.5 - index, middle(row[0]["tap"]), "metal1", PAIR_VSS)
+
+# Varactors, 80 one-finger devices a side in four rows
+TUNE_TRUNK = y_pair - 4.4
+VARACTOR_INNER = 20.0
+for side, gate_net in ((-1, "p"), (1, "n")):
+    for index in range(4):
+        y_row = y_pair - 1.0 + index * 5.6
+        left = -VARACTOR_INNER - 20 * 1.24 if side < 0 else VARACTOR_INNER
+        row = mos_row(left, y_row, [(2.0, 0.26, 1)] * 20, gap=0.3, vss_source=False)
+        gate, source, drain = join(row, "gate"), join(row, "source"), join(row, "drain", "metal2")
+        inner = gate.right if side < 0 else gate.left
+        outer = gate.left if side < 0 else gate.right
+        drop(inner + side * (0.5 + index * 1.0), middle(gate), "metal1", {"p": P_TRUNK, "n": N_TRUNK}[gate_net])
+        rect("metal1", inner, gate.bottom, inner + side * (1.0 + index * 1.0), gate.top)
+        drop(outer - side * (0.3 + index * 1.6), middle(source), "metal1", TUNE_TRUNK)
+        drop(outer - side * (1.1 + index * 1.6), middle(drain), "metal2", TUNE_TRUNK)
+        tap = row[0]["tap"]
+        bar(tap)
+        drop(outer - side * (6.5 + index * 1.0), middle(tap), "metal1", PAIR_VSS)
+
+# Trunks of the pair band
+trunk(TAIL_TRUNK, PAIR_LEFT - 3.0, RIGHT_SPINES["tail"] + 0.2)
+spine(RIGHT_SPINES["tail"], TAIL_TOP, TAIL_TRUNK)
+point(RIGHT_SPINES["tail"], TAIL_TRUNK, "metal3", "metal4")
+trunk(TUNE_TRUNK, -VARACTOR_INNER - 26.0, VARACTOR_INNER + 26.0)
+trunk(PAIR_VSS, -VARACTOR_INNER - 26.0, RIGHT_SPINES["vss"] + 0.2)
+spine(RIGHT_SPINES["vss"], TAIL_TOP, PAIR_VSS)
+point(RIGHT_SPINES["vss"], PAIR_VSS, "metal3", "metal4")
+trunk(P_TRUNK, -VARACTOR_INNER - 20 * 1.24, PAIR_LEFT + 18.0)
+trunk(N_TRUNK, PAIR_LEFT, VARACTOR_INNER + 20 * 1.24)
+
+print("placing the tank and the bank")
+
+# Tank buses on topmetal2 above the caps
+BUS_X, BUS_HALF = 24.0, 2.6
+y_tank = P_TRUNK + 3.0
+stack(-BUS_X - 1.2, P_TRUNK - 1.2, -BUS_X + 1.2, P_TRUNK + 1.2, "metal4", "topmetal2")
+stack(BUS_X - 1.2, N_TRUNK - 1.2, BUS_X + 1.2, N_TRUNK + 1.2, "metal4", "topmetal2")
+
+# Fixed tank capacitor, p on its top plate
+tank = pcell("cmim", w="18u", l="18u")
+place(tank, -9.0, y_tank + 2.0)
+via_array("topvia2", 0.9, 1.06, -8.4, y_tank + 2.6, 8.4, y_tank + 19.4)
+rect("topmetal2", -BUS_X, y_tank + 2.6, 8.4, y_tank + 19.4)
+rect("metal5", 9.0, y_tank + 6.0, BUS_X + 1.2, y_tank + 10.0)
+stack(BUS_X - 1.2, y_tank + 6.0, BUS_X + 1.2, y_tank + 10.0, "metal5", "topmetal2")
+
+# Bank bits from the pair outwards, each bit mirrored about the centre
+BITS = [
+    # cap w, cap l, switch rows of fingers, clamp fingers and finger width, inverter, resistor l and b
+    (4.29, 4.29, [2], (1, 0.5), "sg13g2_inv_1", 80, 1),
+    (3.85, 8.73, [4], (1, 1.0), "sg13g2_inv_1", 80, 1),
+    (7.7, 8.29, [8], (1, 2.0), "sg13g2_inv_1", 80, 1),
+    (7.7, 15.73, [16], (2, 2.0), "sg13g2_inv_1", 80, 0),
+    (15.4, 15.4, [32], (4, 2.0), "sg13g2_inv_2", 40, 0),
+    (15.4, 30.8, [32, 32], (8, 2.0), "sg13g2_inv_4", 20, 0),
+]
+RESISTOR_X = 34.0
+B_SPINE = {bit: 14.0 + bit * 0.8 for bit in range(6)}
+VSS_SPINE = -14.0
+y = y_tank + 24.0
+plates = {}
+for bit, (cap_w, cap_l, switch_rows, (clamp_fingers, clamp_width), _, _, _) in enumerate(BITS):
+    height = max(cap_l, 7.0 * len(switch_rows)) + 1.4
+    y_mid = y + height / 2
+    y_plate, y_b, y_vss = y_mid, y_mid + 1.0, y_mid - 1.0
+
+    # Capacitors on both sides, top plates on the buses
+    for side, net in ((-1, "p"), (1, "n")):
+        cap = pcell("cmim", w=f"{cap_w}u", l=f"{cap_l}u")
+        x_cap = side * BUS_X - cap_w / 2
+        place(cap, x_cap, y_mid - cap_l / 2)
+        via_array("topvia2", 0.9, 1.06, x_cap + 0.6, y_mid - cap_l / 2 + 0.6, x_cap + cap_w - 0.6, y_mid + cap_l / 2 - 0.6)
+        inner = side * (BUS_X - cap_w / 2 - 0.6)
+        reach = side * (BUS_X - cap_w / 2 - 2.2)
+        rect("metal5", inner, y_plate - 0.5, reach, y_plate + 0.5)
+        stack(min(inner, reach) + (0.3 if side < 0 else 0.0), y_plate - 0.5, max(inner, reach) - (0.0 if side < 0 else 0.3), y_plate + 0.5, "metal4", "metal5")
+        plates[bit, side] = reach
+
+    # Switch rows with the clamps beside the first
+    y_row = y_mid - 3.3 * len(switch_rows) + 1.4
+    gates, ends = [], {}
+    for index, fingers in enumerate(switch_rows):
+        width = fingers * 0.51 + 0.3
+        devices = [(3.0, 0.13, fingers)]
+        if index == 0:
+            devices = [(clamp_width, 0.13, clamp_fingers)] + devices + [(clamp_width, 0.13, clamp_fingers)]
+        clamp = clamp_fingers * 0.51 + 0.3
+        left = -width / 2 - (clamp + 1.0 if index == 0 else 0.0)
+        row = mos_row(left, y_row, [(device[0], device[1], device[2]) for device in devices], gap=1.0, vss_source=False)
+        switch = row[1] if index == 0 else row[0]
+        gates.append(join(row, "gate"))
+        bar(row[0]["tap"])
+        for device in row:
+            bar(device["source"])
+
+        # Switch drain to plate p and source to plate n
+        drop(switch["drain"].left + 0.4 + index * 0.8, middle(switch["drain"]), "metal2", y_plate)
+        drop(switch["source"].right - 0.4 - index * 0.8, middle(switch["source"]), "metal1", y_plate)
+        if index == 0:
+            drop(row[0]["drain"].left + 0.3, middle(row[0]["drain"]), "metal2", y_plate)
+            drop(row[2]["drain"].right - 0.3, middle(row[2]["drain"]), "metal2", y_plate)
+            drop(row[0]["source"].left + 0.3, middle(row[0]["source"]), "metal1", y_vss)
+            drop(row[2]["source"].right - 0.3, middle(row[2]["source"]), "metal1", y_vss)
+            ends = {"p": switch["drain"].left + 0.4, "n": switch["source"].right - 0.4}
+        drop(row[0]["tap"].left + 1.0 + index * 0.8, middle(row[0]["tap"]), "metal1", y_vss)
+        drop(gates[-1].left + 0.2 + index * 0.8, middle(gates[-1]), "metal1", y_b)
+        y_row += 6.6
+
+    # Plate, bit and vss trunks of the bit
+    trunk(y_plate, -RESISTOR_X - bit * 2.5 - 1.5, ends["p"] + 0.2)
+    trunk(y_plate, ends["n"] - 0.2, RESISTOR_X + bit * 2.5 + 1.5)
+    trunk(y_b, gates[0].left, B_SPINE[bit] + 0.2)
+    point(B_SPINE[bit], y_b, "metal3", "metal4")
+    trunk(y_vss, VSS_SPINE - 0.2, gates[0].right + 1.0)
+    point(VSS_SPINE, y_vss, "metal3", "metal4")
+    plates[bit] = y_plate
+    y += height + 3.0
+BANK_TOP = y
+
+print("placing the bias resistors and the inverters")
+
+# Bias resistors hang from the top of the bank, turned so that their heads face up
+OFF_TRUNK = {bit: BANK_TOP + 1.0 + bit * 0.7 for bit in range(6)}
+IN_TRUNK = {bit: BANK_TOP + 5.4 + bit * 0.7 for bit in range(6)}
+for bit, (_, _, _, _, _, length, bends) in enumerate(BITS):
+    for side in (-1, 1):
+        resistor = pcell("rppd", w="0.5u", l=f"{length}u", b=bends)
+        x = side * (RESISTOR_X + bit * 2.5) + 0.59
+        trans = place(resistor, x, BANK_TOP, rotation=2)
+        heads = shapes_of(resistor, "metal1", trans)
+        heads.sort(key=lambda box: -box.top)
+        plate_head, off_head = (heads[1], heads[0]) if bends == 0 else sorted(heads, key=lambda box: -side * box.left)
+        drop(plate_head.center().x, plate_head.center().y, "metal1", plates[bit])
+        drop(off_head.center().x, off_head.center().y, "metal1", OFF_TRUNK[bit])
+for bit, y_trunk in OFF_TRUNK.items():
+    trunk(y_trunk, -RESISTOR_X - bit * 2.5 - 1.5, RESISTOR_X + bit * 2.5 + 1.5)
+
+# Inverters in one row, taken from the kit's library
+library = db.Layout()
+library.read(STDCELLS)
+PINS = {"sg13g2_inv_1": (0.48, 0.98), "sg13g2_inv_2": (0.48, 1.44), "sg13g2_inv_4": (0.96, 2.4)}
+y_inverter = BANK_TOP + 10.5
+x = -8.0
+for bit, entry in enumerate(BITS):
+    name = entry[4]
+    if not layout.has_cell(name):
+        copy = layout.create_cell(name)
+        copy.copy_tree(library.cell(name))
+    place(layout.cell(name), x, y_inverter)
+    for pin_x, y_trunk in zip(PINS[name], (IN_TRUNK[bit], OFF_TRUNK[bit])):
+
+        # Keep the pads narrow, because the input and output pins are 0.5 um apart
+        px, py = x + pin_x, y_inverter + 1.68
+        stack(px - 0.11, py - 0.36, px + 0.11, py + 0.36, "metal1", "metal3")
+        rect("metal3", px - 0.11, y_trunk, px + 0.11, py)
+        point(px, y_trunk, "metal3", "metal4")
+    trunk(IN_TRUNK[bit], x + PINS[name][0] - 0.2, B_SPINE[bit] + 0.2)
+    x += library.cell(name).bbox().to_dtype(library.dbu).right - library.cell(name).bbox().to_dtype(library.dbu).left - 0.48
+ROW_END = x + 0.48
+
+# Bit spines from the enables up to the inverters
+for bit in range(6):
+    spine(B_SPINE[bit], B_TRUNK[bit], IN_TRUNK[bit])
+    point(B_SPINE[bit], B_TRUNK[bit], "metal3", "metal4")
+    point(B_SPINE[bit], IN_TRUNK[bit], "metal3", "metal4")
+    trunk(B_TRUNK[bit], enable_x[bit] - 0.2, B_SPINE[bit] + 0.2)
+    label("metal3", f"b{bit}", B_SPINE[bit], IN_TRUNK[bit] - 1.0)
+
+# Supplies of the inverter row
+rect("metal1", VSS_SPINE - 0.2, y_inverter - 0.3, -8.0, y_inverter + 0.3)
+point(VSS_SPINE, y_inverter, "metal1", "metal3")
+spine(VSS_SPINE, PAIR_VSS, y_inverter)
+point(VSS_SPINE, PAIR_VSS, "metal3", "metal4")
+CELL_TOP = y_inverter + 10.0
+rect("metal1", -0.5, y_inverter + 3.5, 0.5, y_inverter + 6.5)
+stack(-1.2, y_inverter + 5.3, 1.2, y_inverter + 7.7, "metal1", "topmetal2")
+rect("topmetal2", -1.2, y_inverter + 5.3, 1.2, CELL_TOP)
+
+print("placing the varactor feed")
+
+# Feed capacitor below the tail mirror, tune on its top plate
+TUNE_SPINE = TAIL_LEFT - 6.0
+feed_cap = pcell("cmim", w="28.3u", l="28.3u")
+place(feed_cap, -14.15, -32.0)
+via_array("topvia2", 0.9, 1.06, -13.55, -31.4, 13.55, -4.3)
+rect("topmetal2", -22.4, -31.4, 13.55, -4.3)
+stack(-22.4, -10.0, -19.6, -7.2, "metal4", "topmetal2")
+trunk(-8.6, TUNE_SPINE - 0.2, -20.0)
+spine(TUNE_SPINE, -8.6, TUNE_TRUNK)
+point(TUNE_SPINE, -8.6, "metal3", "metal4")
+point(TUNE_SPINE, TUNE_TRUNK, "metal3", "metal4")
+trunk(TUNE_TRUNK, TUNE_SPINE - 0.2, -VARACTOR_INNER)
+
+# Feed resistor, vctrl at its foot
+feed = pcell("rppd", w="4u", l="2.7u", b=0)
+trans = place(feed, -34.0, -16.0)
+foot, head = shapes_of(feed, "metal1", trans), None
+foot.sort(key=lambda box: box.bottom)
+foot, head = foot[0], foot[1]
+drop(head.center().x, head.center().y, "metal1", -8.6)
+point(foot.center().x, foot.center().y, "metal1", "metal3")
+label("metal3", "vctrl", foot.center().x, foot.center().y)
+
+# Bottom plate of the feed capacitor to vss
+rect("metal5", 14.0, -20.0, 18.0, -18.0)
+stack(15.0, -20.0, 18.0, -18.0, "metal4", "metal5")
+trunk(-19.0, 15.0, RIGHT_SPINES["vss"] + 0.2)
+spine(RIGHT_SPINES["vss"], -19.0, 0.0)
+point(RIGHT_SPINES["vss"], -19.0, "metal3", "metal4")
+
+# Coil terminals at the top edge
+for side, net, y_trunk in ((-1, "p", P_TRUNK), (1, "n", N_TRUNK)):
+    x_bus = side * BUS_X
+    rect("topmetal2", x_bus - BUS_HALF, y_trunk - 1.2, x_bus + BUS_HALF, CELL_TOP)
+    label("topmetal2", net, x_bus, CELL_TOP - 1.0)
+label("topmetal2", "vdd", 0.0, CELL_TOP - 1.0)
+label("metal3", "vss", VSS_SPINE, y_inverter - 2.0)
+spine(LEFT_SPINES["ibias"], 0.0, TAIL_TOP + 3.0)
+label("metal3", "ibias", LEFT_SPINES["ibias"], TAIL_TOP + 2.0)
+
+# Write the cell
+os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+layout.write(OUTPUT)
+box = top.dbbox()
+print(f"wrote {OUTPUT}: {box.width():.1f} x {box.height():.1f} um, {box.area():.0f} um2")
