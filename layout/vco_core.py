@@ -117,14 +117,17 @@ def spine(x, y1, y2, width=WIRE):
 def mos_row(x, y, devices, gap=1.0, vss_source=True):
     """Each device is (finger width, length, fingers). Sources strap below on metal1 over a tap,
     gates strap above on metal1 and drains strap on metal2 over the channel."""
-    height = devices[0][0]
+    row_top = y + max(device[0] for device in devices)
     found = []
     for width, length, fingers in devices:
+
+        # Align the tops, so that one gate strap serves a row of mixed widths
+        y, height = row_top - width, width
         cell = pcell("nmos", w=f"{width * fingers:.4g}u", l=f"{length:g}u", ng=fingers)
         trans = place(cell, x, y)
         strips = shapes_of(cell, "metal1", trans)
         gates = shapes_of(cell, "gatpoly", trans)
-        right = trans * cell.dbbox().right
+        right = x + cell.dbbox().right
 
         # Strap sources below
         for strip in strips[0::2]:
@@ -159,6 +162,7 @@ def mos_row(x, y, devices, gap=1.0, vss_source=True):
 
     # Tap the substrate under the sources
     span_left, span_right = found[0]["left"], found[-1]["right"]
+    y = min(device["source"].bottom for device in found) + 0.55
     tap_top = y - 0.43 if vss_source else y - 1.3
     tap = pcell("ptap1", w=f"{span_right - span_left:.3f}u", l="0.78u")
     place(tap, span_left, tap_top - 0.78)
@@ -248,13 +252,17 @@ for bit, y_trunk in LEG_TRUNK.items():
         spine(x, 0.0, y_trunk)
         point(x, y_trunk, "metal3", "metal4")
 
+# Spines of the tail mirror
+spine(RIGHT_SPINES["tail"], 0.0, TAIL_TOP)
+spine(RIGHT_SPINES["vss"], 0.0, TAIL_TOP)
+
 print("placing the pair and the varactors")
 
 # Pair as a common-centroid array, A drains p and B drains n
 UNIT = (4.0, 0.26, 5)
 PAIR_ORDER = ["ABBA", "BAAB"]
 PAIR_LEFT = -(4 * 3.5 + 3 * 1.0) / 2
-y_pair = max(B_TRUNK.values()) + 4.5
+y_pair = max(B_TRUNK.values()) + 6.5
 TAIL_TRUNK = y_pair - 3.0
 PAIR_VSS = y_pair - 3.7
 P_TRUNK, N_TRUNK = y_pair + 25.5, y_pair + 26.2
@@ -318,7 +326,7 @@ stack(BUS_X - 1.2, N_TRUNK - 1.2, BUS_X + 1.2, N_TRUNK + 1.2, "metal4", "topmeta
 # Fixed tank capacitor, p on its top plate
 tank = pcell("cmim", w="18u", l="18u")
 place(tank, -9.0, y_tank + 2.0)
-via_array("topvia2", 0.9, 1.06, -8.4, y_tank + 2.6, 8.4, y_tank + 19.4)
+via_array("topvia2", 0.9, 1.06, -8.3, y_tank + 2.7, 8.3, y_tank + 19.3)
 rect("topmetal2", -BUS_X, y_tank + 2.6, 8.4, y_tank + 19.4)
 rect("metal5", 9.0, y_tank + 6.0, BUS_X + 1.2, y_tank + 10.0)
 stack(BUS_X - 1.2, y_tank + 6.0, BUS_X + 1.2, y_tank + 10.0, "metal5", "topmetal2")
@@ -348,7 +356,8 @@ for bit, (cap_w, cap_l, switch_rows, (clamp_fingers, clamp_width), _, _, _) in e
         cap = pcell("cmim", w=f"{cap_w}u", l=f"{cap_l}u")
         x_cap = side * BUS_X - cap_w / 2
         place(cap, x_cap, y_mid - cap_l / 2)
-        via_array("topvia2", 0.9, 1.06, x_cap + 0.6, y_mid - cap_l / 2 + 0.6, x_cap + cap_w - 0.6, y_mid + cap_l / 2 - 0.6)
+        via_array("topvia2", 0.9, 1.06, x_cap + 0.7, y_mid - cap_l / 2 + 0.7, x_cap + cap_w - 0.7, y_mid + cap_l / 2 - 0.7)
+        rect("topmetal2", x_cap + 0.18, y_mid - cap_l / 2 + 0.18, x_cap + cap_w - 0.18, y_mid + cap_l / 2 - 0.18)
         inner = side * (BUS_X - cap_w / 2 - 0.6)
         reach = side * (BUS_X - cap_w / 2 - 2.2)
         rect("metal5", inner, y_plate - 0.5, reach, y_plate + 0.5)
@@ -373,16 +382,18 @@ for bit, (cap_w, cap_l, switch_rows, (clamp_fingers, clamp_width), _, _, _) in e
             bar(device["source"])
 
         # Switch drain to plate p and source to plate n
-        drop(switch["drain"].left + 0.4 + index * 0.8, middle(switch["drain"]), "metal2", y_plate)
-        drop(switch["source"].right - 0.4 - index * 0.8, middle(switch["source"]), "metal1", y_plate)
+        x_p = switch["drain"].left + 0.2 + index * 0.8
+        x_n = max(switch["source"].right - 0.2 - index * 0.8, x_p + 0.7)
+        drop(x_p, middle(switch["drain"]), "metal2", y_plate)
+        drop(x_n, middle(switch["source"]), "metal1", y_plate)
         if index == 0:
             drop(row[0]["drain"].left + 0.3, middle(row[0]["drain"]), "metal2", y_plate)
             drop(row[2]["drain"].right - 0.3, middle(row[2]["drain"]), "metal2", y_plate)
             drop(row[0]["source"].left + 0.3, middle(row[0]["source"]), "metal1", y_vss)
             drop(row[2]["source"].right - 0.3, middle(row[2]["source"]), "metal1", y_vss)
-            ends = {"p": switch["drain"].left + 0.4, "n": switch["source"].right - 0.4}
+            ends = {"p": x_p + 0.8 * (len(switch_rows) - 1), "n": x_n - 0.8 * (len(switch_rows) - 1)}
         drop(row[0]["tap"].left + 1.0 + index * 0.8, middle(row[0]["tap"]), "metal1", y_vss)
-        drop(gates[-1].left + 0.2 + index * 0.8, middle(gates[-1]), "metal1", y_b)
+        drop(gates[-1].center().x + index * 0.8, middle(gates[-1]), "metal1", y_b)
         y_row += 6.6
 
     # Plate, bit and vss trunks of the bit
@@ -393,6 +404,7 @@ for bit, (cap_w, cap_l, switch_rows, (clamp_fingers, clamp_width), _, _, _) in e
     trunk(y_vss, VSS_SPINE - 0.2, gates[0].right + 1.0)
     point(VSS_SPINE, y_vss, "metal3", "metal4")
     plates[bit] = y_plate
+    print(f"bit {bit} at y {y_plate:.2f}, plates at x {plates[bit, -1]:.2f} and {plates[bit, 1]:.2f}")
     y += height + 3.0
 BANK_TOP = y
 
@@ -461,7 +473,7 @@ print("placing the varactor feed")
 TUNE_SPINE = TAIL_LEFT - 6.0
 feed_cap = pcell("cmim", w="28.3u", l="28.3u")
 place(feed_cap, -14.15, -32.0)
-via_array("topvia2", 0.9, 1.06, -13.55, -31.4, 13.55, -4.3)
+via_array("topvia2", 0.9, 1.06, -13.45, -31.3, 13.45, -4.4)
 rect("topmetal2", -22.4, -31.4, 13.55, -4.3)
 stack(-22.4, -10.0, -19.6, -7.2, "metal4", "topmetal2")
 trunk(-8.6, TUNE_SPINE - 0.2, -20.0)
