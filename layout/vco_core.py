@@ -295,14 +295,14 @@ for side, gate_net in ((-1, "p"), (1, "n")):
         row = mos_row(left, y_row, [(2.0, 0.26, 1)] * 20, gap=0.3, vss_source=False)
         gate, source, drain = join(row, "gate"), join(row, "source"), join(row, "drain", "metal2")
         inner = gate.right if side < 0 else gate.left
-        outer = gate.left if side < 0 else gate.right
-        drop(inner + side * (0.5 + index * 1.0), middle(gate), "metal1", {"p": P_TRUNK, "n": N_TRUNK}[gate_net])
-        rect("metal1", inner, gate.bottom, inner + side * (1.0 + index * 1.0), gate.top)
-        drop(outer - side * (0.3 + index * 1.6), middle(source), "metal1", TUNE_TRUNK)
-        drop(outer - side * (1.1 + index * 1.6), middle(drain), "metal2", TUNE_TRUNK)
+
+        # Drop from the inner end, since the tail spines rise beside the outer end
+        drop(inner + side * (0.5 + index * 0.8), middle(gate), "metal1", {"p": P_TRUNK, "n": N_TRUNK}[gate_net])
+        drop(inner + side * (3.7 + index * 1.6), middle(source), "metal1", TUNE_TRUNK)
+        drop(inner + side * (4.5 + index * 1.6), middle(drain), "metal2", TUNE_TRUNK)
         tap = row[0]["tap"]
         bar(tap)
-        drop(outer - side * (6.5 + index * 1.0), middle(tap), "metal1", PAIR_VSS)
+        drop(inner + side * (10.1 + index * 0.8), middle(tap), "metal1", PAIR_VSS)
 
 # Trunks of the pair band
 trunk(TAIL_TRUNK, PAIR_LEFT - 3.0, RIGHT_SPINES["tail"] + 0.2)
@@ -387,12 +387,21 @@ for bit, (cap_w, cap_l, switch_rows, (clamp_fingers, clamp_width), _, _, _) in e
         drop(x_p, middle(switch["drain"]), "metal2", y_plate)
         drop(x_n, middle(switch["source"]), "metal1", y_plate)
         if index == 0:
-            drop(row[0]["drain"].left + 0.3, middle(row[0]["drain"]), "metal2", y_plate)
-            drop(row[2]["drain"].right - 0.3, middle(row[2]["drain"]), "metal2", y_plate)
-            drop(row[0]["source"].left + 0.3, middle(row[0]["source"]), "metal1", y_vss)
-            drop(row[2]["source"].right - 0.3, middle(row[2]["source"]), "metal1", y_vss)
+            drop(row[0]["drain"].center().x, middle(row[0]["drain"]), "metal2", y_plate)
+            drop(row[2]["drain"].center().x, middle(row[2]["drain"]), "metal2", y_plate)
+
+            # Strap the clamp sources straight down to the tap
+            for clamp in (row[0], row[2]):
+                rect("metal1", clamp["source"].left, clamp["tap"].top, clamp["source"].right, clamp["source"].bottom)
             ends = {"p": x_p + 0.8 * (len(switch_rows) - 1), "n": x_n - 0.8 * (len(switch_rows) - 1)}
-        drop(row[0]["tap"].left + 1.0 + index * 0.8, middle(row[0]["tap"]), "metal1", y_vss)
+        if index == 0:
+            drop(row[0]["tap"].left + 1.0, middle(row[0]["tap"]), "metal1", y_vss)
+        else:
+
+            # Reach past the switch, where the first row leaves a gap
+            tap = row[0]["tap"]
+            rect("metal1", tap.left - 1.0, tap.bottom, tap.left, tap.top)
+            drop(tap.left - 0.8, middle(tap), "metal1", y_vss)
         drop(gates[-1].center().x + index * 0.8, middle(gates[-1]), "metal1", y_b)
         y_row += 6.6
 
