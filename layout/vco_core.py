@@ -36,7 +36,7 @@ VIAS = {
     "metal5": ("topvia1", 0.42, 0.42, 0.42),
     "topmetal1": ("topvia2", 0.9, 1.06, 0.5),
 }
-WIRE = 0.3
+WIRE = 0.4
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -72,6 +72,14 @@ def shapes_of(cell, name, trans):
 
 
 # Fill a box with a via array, at least one via
+# Join a capacitor's top plate to topmetal2
+def top_plate(cell, trans):
+    plate = shapes_of(cell, "topmetal1", trans)[0]
+    via_array("topvia2", 0.9, 1.06, plate.left + 0.55, plate.bottom + 0.55, plate.right - 0.55, plate.top - 0.55)
+    rect("topmetal2", plate.left, plate.bottom, plate.right, plate.top)
+    return plate
+
+
 def via_array(name, size, space, x1, y1, x2, y2):
     pitch = size + space
     columns = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
@@ -100,7 +108,12 @@ def point(x, y, low, high, half=0.2):
 
 # Drop from a terminal to a trunk on metal4
 def drop(x, y, low, y_trunk):
-    point(x, y, low, "metal3")
+    if low == "metal1":
+
+        # Keep the pad as flat as a strap, because drain strips lie just above it
+        stack(x - 0.25, y - 0.15, x + 0.25, y + 0.15, "metal1", "metal3")
+    else:
+        point(x, y, low, "metal3")
     rect("metal3", x - WIRE / 2, y, x + WIRE / 2, y_trunk)
     point(x, y_trunk, "metal3", "metal4")
 
@@ -139,7 +152,7 @@ def mos_row(x, y, devices, gap=1.0, vss_source=True):
         poly_left = min(gates[0].left, (gates[0].left + gates[0].right) / 2 - 0.25)
         poly_right = max(gates[-1].right, (gates[-1].left + gates[-1].right) / 2 + 0.25)
         rect("gatpoly", poly_left, y + height + 0.1, poly_right, y + height + 0.62)
-        count = max(1, int((poly_right - poly_left - 0.26) / 0.5) + 1)
+        count = max(1, int((poly_right - poly_left - 0.32) / 0.5) + 1)
         start = (poly_left + poly_right) / 2 - (count - 1) * 0.25
         for index in range(count):
             cx = start + index * 0.5
@@ -325,9 +338,8 @@ stack(BUS_X - 1.2, N_TRUNK - 1.2, BUS_X + 1.2, N_TRUNK + 1.2, "metal4", "topmeta
 
 # Fixed tank capacitor, p on its top plate
 tank = pcell("cmim", w="18u", l="18u")
-place(tank, -9.0, y_tank + 2.0)
-via_array("topvia2", 0.9, 1.06, -8.3, y_tank + 2.7, 8.3, y_tank + 19.3)
-rect("topmetal2", -BUS_X, y_tank + 2.6, 8.4, y_tank + 19.4)
+plate = top_plate(tank, place(tank, -9.0, y_tank + 2.0))
+rect("topmetal2", -BUS_X, plate.bottom, plate.left, plate.top)
 rect("metal5", 9.0, y_tank + 6.0, BUS_X + 1.2, y_tank + 10.0)
 stack(BUS_X - 1.2, y_tank + 6.0, BUS_X + 1.2, y_tank + 10.0, "metal5", "topmetal2")
 
@@ -355,9 +367,7 @@ for bit, (cap_w, cap_l, switch_rows, (clamp_fingers, clamp_width), _, _, _) in e
     for side, net in ((-1, "p"), (1, "n")):
         cap = pcell("cmim", w=f"{cap_w}u", l=f"{cap_l}u")
         x_cap = side * BUS_X - cap_w / 2
-        place(cap, x_cap, y_mid - cap_l / 2)
-        via_array("topvia2", 0.9, 1.06, x_cap + 0.7, y_mid - cap_l / 2 + 0.7, x_cap + cap_w - 0.7, y_mid + cap_l / 2 - 0.7)
-        rect("topmetal2", x_cap + 0.18, y_mid - cap_l / 2 + 0.18, x_cap + cap_w - 0.18, y_mid + cap_l / 2 - 0.18)
+        top_plate(cap, place(cap, x_cap, y_mid - cap_l / 2))
         inner = side * (BUS_X - cap_w / 2 - 0.6)
         reach = side * (BUS_X - cap_w / 2 - 2.2)
         rect("metal5", inner, y_plate - 0.5, reach, y_plate + 0.5)
@@ -451,7 +461,10 @@ for bit, entry in enumerate(BITS):
 
         # Keep the pads narrow, because the input and output pins are 0.5 um apart
         px, py = x + pin_x, y_inverter + 1.68
-        stack(px - 0.11, py - 0.36, px + 0.11, py + 0.36, "metal1", "metal3")
+        stack(px - 0.11, py - 0.21, px + 0.11, py + 0.21, "metal1", "metal2")
+        rect("metal2", px - 0.11, py - 0.21, px + 0.11, py + 0.5)
+        via_array("via2", 0.19, 0.29, px - 0.095, py + 0.1, px + 0.095, py + 0.4)
+        rect("metal3", px - 0.11, py, px + 0.11, py + 0.5)
         rect("metal3", px - 0.11, y_trunk, px + 0.11, py)
         point(px, y_trunk, "metal3", "metal4")
     trunk(IN_TRUNK[bit], x + PINS[name][0] - 0.2, B_SPINE[bit] + 0.2)
@@ -481,9 +494,8 @@ print("placing the varactor feed")
 # Feed capacitor below the tail mirror, tune on its top plate
 TUNE_SPINE = TAIL_LEFT - 6.0
 feed_cap = pcell("cmim", w="28.3u", l="28.3u")
-place(feed_cap, -14.15, -32.0)
-via_array("topvia2", 0.9, 1.06, -13.45, -31.3, 13.45, -4.4)
-rect("topmetal2", -22.4, -31.4, 13.55, -4.3)
+plate = top_plate(feed_cap, place(feed_cap, -14.15, -32.0))
+rect("topmetal2", -22.4, -10.0, plate.left, -7.2)
 stack(-22.4, -10.0, -19.6, -7.2, "metal4", "topmetal2")
 trunk(-8.6, TUNE_SPINE - 0.2, -20.0)
 spine(TUNE_SPINE, -8.6, TUNE_TRUNK)
