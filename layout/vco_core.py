@@ -111,7 +111,7 @@ def drop(x, y, low, y_trunk):
     if low == "metal1":
 
         # Keep the pad as flat as a strap, because drain strips lie just above it
-        stack(x - 0.25, y - 0.15, x + 0.25, y + 0.15, "metal1", "metal3")
+        stack(x - 0.22, y - 0.17, x + 0.22, y + 0.17, "metal1", "metal3")
     else:
         point(x, y, low, "metal3")
     rect("metal3", x - WIRE / 2, y, x + WIRE / 2, y_trunk)
@@ -466,7 +466,7 @@ for bit, entry in enumerate(BITS):
         via_array("via2", 0.19, 0.29, px - 0.095, py + 0.1, px + 0.095, py + 0.4)
         rect("metal3", px - 0.11, py, px + 0.11, py + 0.5)
         rect("metal3", px - 0.11, y_trunk, px + 0.11, py)
-        point(px, y_trunk, "metal3", "metal4")
+        stack(px - 0.11, y_trunk - 0.2, px + 0.11, y_trunk + 0.2, "metal3", "metal4")
     trunk(IN_TRUNK[bit], x + PINS[name][0] - 0.2, B_SPINE[bit] + 0.2)
     x += library.cell(name).bbox().to_dtype(library.dbu).right - library.cell(name).bbox().to_dtype(library.dbu).left - 0.48
 ROW_END = x + 0.48
