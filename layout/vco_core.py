@@ -107,11 +107,11 @@ def point(x, y, low, high, half=0.2):
 
 
 # Drop from a terminal to a trunk on metal4
-def drop(x, y, low, y_trunk):
+def drop(x, y, low, y_trunk, pad=(0.25, 0.15)):
     if low == "metal1":
 
         # Keep the pad as flat as a strap, because drain strips lie just above it
-        stack(x - 0.22, y - 0.17, x + 0.22, y + 0.17, "metal1", "metal3")
+        stack(x - pad[0], y - pad[1], x + pad[0], y + pad[1], "metal1", "metal3")
     else:
         point(x, y, low, "metal3")
     rect("metal3", x - WIRE / 2, y, x + WIRE / 2, y_trunk)
@@ -180,6 +180,7 @@ def mos_row(x, y, devices, gap=1.0, vss_source=True):
     tap = pcell("ptap1", w=f"{span_right - span_left:.3f}u", l="0.78u")
     place(tap, span_left, tap_top - 0.78)
     tap_box = db.DBox(span_left, tap_top - 0.7, span_right, tap_top - 0.08)
+    bar(tap_box)
     for device in found:
         device["tap"] = tap_box
     return found
@@ -440,8 +441,8 @@ for bit, (_, _, _, _, _, length, bends) in enumerate(BITS):
         heads = shapes_of(resistor, "metal1", trans)
         heads.sort(key=lambda box: -box.top)
         plate_head, off_head = (heads[1], heads[0]) if bends == 0 else sorted(heads, key=lambda box: -side * box.left)
-        drop(plate_head.center().x, plate_head.center().y, "metal1", plates[bit])
-        drop(off_head.center().x, off_head.center().y, "metal1", OFF_TRUNK[bit])
+        drop(plate_head.center().x, plate_head.center().y, "metal1", plates[bit], pad=(0.22, 0.17))
+        drop(off_head.center().x, off_head.center().y, "metal1", OFF_TRUNK[bit], pad=(0.22, 0.17))
 for bit, y_trunk in OFF_TRUNK.items():
     trunk(y_trunk, -RESISTOR_X - bit * 2.5 - 1.5, RESISTOR_X + bit * 2.5 + 1.5)
 
@@ -485,7 +486,7 @@ point(VSS_SPINE, y_inverter, "metal1", "metal3")
 spine(VSS_SPINE, PAIR_VSS, y_inverter)
 point(VSS_SPINE, PAIR_VSS, "metal3", "metal4")
 CELL_TOP = y_inverter + 10.0
-rect("metal1", -0.5, y_inverter + 3.5, 0.5, y_inverter + 6.5)
+rect("metal1", -0.5, y_inverter + 3.8, 0.5, y_inverter + 6.5)
 stack(-1.2, y_inverter + 5.3, 1.2, y_inverter + 7.7, "metal1", "topmetal2")
 rect("topmetal2", -1.2, y_inverter + 5.3, 1.2, CELL_TOP)
 
