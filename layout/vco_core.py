@@ -281,7 +281,6 @@ TAIL_TRUNK = y_pair - 3.0
 PAIR_VSS = y_pair - 3.7
 P_TRUNK, N_TRUNK = y_pair + 25.5, y_pair + 26.2
 nets = {"A": ("p", "n"), "B": ("n", "p")}
-pair_taps = []
 for index, order in enumerate(PAIR_ORDER):
     y_row = y_pair + index * 7.4
     row = mos_row(PAIR_LEFT, y_row, [UNIT] * 4, gap=1.0, vss_source=False)
@@ -295,7 +294,6 @@ for index, order in enumerate(PAIR_ORDER):
         y_gate = {"p": P_TRUNK, "n": N_TRUNK}[gate_net]
         drop(device["left"] + offset, middle(device["drain"]), "metal2", y_drain)
         drop(device["left"] + offset + 0.8, middle(device["gate"]), "metal1", y_gate)
-    pair_taps.append(row[0]["tap"])
     bar(row[0]["tap"])
     drop(row[0]["tap"].right - 0.5 - index, middle(row[0]["tap"]), "metal1", PAIR_VSS)
 
@@ -470,7 +468,6 @@ for bit, entry in enumerate(BITS):
         stack(px - 0.11, y_trunk - 0.2, px + 0.11, y_trunk + 0.2, "metal3", "metal4")
     trunk(IN_TRUNK[bit], x + PINS[name][0] - 0.2, B_SPINE[bit] + 0.2)
     x += library.cell(name).bbox().to_dtype(library.dbu).right - library.cell(name).bbox().to_dtype(library.dbu).left - 0.48
-ROW_END = x + 0.48
 
 # Bit spines from the enables up to the inverters
 for bit in range(6):
@@ -507,9 +504,7 @@ trunk(TUNE_TRUNK, TUNE_SPINE - 0.2, -VARACTOR_INNER)
 # Feed resistor, vctrl at its foot
 feed = pcell("rppd", w="4u", l="2.7u", b=0)
 trans = place(feed, -34.0, -16.0)
-foot, head = shapes_of(feed, "metal1", trans), None
-foot.sort(key=lambda box: box.bottom)
-foot, head = foot[0], foot[1]
+foot, head = sorted(shapes_of(feed, "metal1", trans), key=lambda box: box.bottom)
 drop(head.center().x, head.center().y, "metal1", -8.6)
 point(foot.center().x, foot.center().y, "metal1", "metal3")
 label("metal3", "vctrl", foot.center().x, foot.center().y)
