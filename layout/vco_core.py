@@ -71,7 +71,6 @@ def shapes_of(cell, name, trans):
     return sorted((trans * box.bbox().to_dtype(layout.dbu) for box in region.each()), key=lambda box: box.left)
 
 
-# Fill a box with a via array, at least one via
 # Join a capacitor's top plate to topmetal2
 def top_plate(cell, trans):
     plate = shapes_of(cell, "topmetal1", trans)[0]
@@ -80,6 +79,7 @@ def top_plate(cell, trans):
     return plate
 
 
+# Fill a box with a via array, at least one via
 def via_array(name, size, space, x1, y1, x2, y2):
     pitch = size + space
     columns = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
