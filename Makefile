@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: install netlists test check loop swaps plots clean rtl reset
+.PHONY: install netlists test check loop swaps plots clean rtl reset layout
 
 # Install Python packages
 install:
@@ -49,6 +49,11 @@ loop: install
 # Run one stage of the block swaps, STAGE=0 to 6
 swaps:
 	$(PYTHON) -m shalor.swaps --stage $(STAGE)
+
+# Draw the oscillator core with the kit's PCells, using the Python that carries the klayout module
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+layout:
+	$(LAYOUT_PYTHON) layout/vco_core.py
 
 # Draw the committed plots
 plots:

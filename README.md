@@ -52,6 +52,7 @@ You need the tools of this machine's image: ngspice 45, the IHP SG13G2 kit under
 | `make rtl` | Verilator lint and Yosys synthesis of `shalor_ctrl`, failing on a warning, a latch or an unknown cell |
 | `make reset` | The Icarus reset test, which prints the output bits left unknown after reset |
 | `make loop` | Runs the whole transistor loop at the typical corner, with the model's step beside it |
+| `make layout` | Draws the oscillator core with the kit's PCells into `build/gds/vco_core.gds` |
 
 `signoff` is the project's sign-off command, and the project needs it to judge its figures. It runs the benches at the typical, slow and fast corners and holds each figure to the locked limits. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, each with its reason.
 
@@ -62,6 +63,7 @@ Other targets are `make swaps STAGE=N` for one stage of the block swaps in the d
 | Folder | Contents |
 |---|---|
 | `spice/` | One subcircuit a block, and `shalor_analog.sp`, which wires them |
+| `layout/` | The script that draws the oscillator core |
 | `rtl/` | The control logic, one module a file, with its lint waivers and synthesis script |
 | `model/` | The event-driven loop model, its design values, its z-domain reduction and its fit |
 | `benches/` | The postdiv and pump decks, and the behavioural models of the development loop |
