@@ -279,23 +279,36 @@ PAIR_LEFT = -(4 * 3.5 + 3 * 1.0) / 2
 y_pair = max(B_TRUNK.values()) + 6.5
 TAIL_TRUNK = y_pair - 3.0
 PAIR_VSS = y_pair - 3.7
-P_TRUNK, N_TRUNK = y_pair + 25.5, y_pair + 26.2
+
+# Run the tank trunks between the pair rows, p below n, and bring both to one level outside the pair.
+# Both rows then reach them with short risers, and the 2.8 um step keeps p and n apart over the pair.
+TANK_TRUNK = y_pair + 7.3
+PAIR_TRUNK = {"p": TANK_TRUNK - 1.4, "n": TANK_TRUNK + 1.4}
+JOG_X = 12.0
 nets = {"A": ("p", "n"), "B": ("n", "p")}
+lanes = {"p": [], "n": []}
 for index, order in enumerate(PAIR_ORDER):
     y_row = y_pair + index * 7.4
     row = mos_row(PAIR_LEFT, y_row, [UNIT] * 4, gap=1.0, vss_source=False)
     source = join(row, "source")
     rect("metal1", source.left - 1.0 - index, source.bottom, source.left, source.top)
     drop(source.left - 0.8 - index, middle(source), "metal1", TAIL_TRUNK)
-    for unit, device in zip(order, row):
+    for column, (unit, device) in enumerate(zip(order, row)):
+
+        # Share one riser lane per net in each column, p left in even columns and right in odd ones.
+        # Row 0 rises and row 1 falls to the trunks, so a lane serves both rows and p stays 2 um from n.
         drain_net, gate_net = nets[unit]
-        offset = 0.5 + index * 1.6
-        y_drain = {"p": P_TRUNK, "n": N_TRUNK}[drain_net]
-        y_gate = {"p": P_TRUNK, "n": N_TRUNK}[gate_net]
-        drop(device["left"] + offset, middle(device["drain"]), "metal2", y_drain)
-        drop(device["left"] + offset + 0.8, middle(device["gate"]), "metal1", y_gate)
-    bar(row[0]["tap"])
-    drop(row[0]["tap"].right - 0.5 - index, middle(row[0]["tap"]), "metal1", PAIR_VSS)
+        for net, box, low in ((drain_net, device["drain"], "metal2"), (gate_net, device["gate"], "metal1")):
+            lane = (0 if net == "p" else 3) if column % 2 == 0 else (3 if net == "p" else 0)
+            x = device["left"] + 0.5 + lane * 0.8
+            drop(x, middle(box), low, PAIR_TRUNK[net])
+            lanes[net].append(x)
+
+    # Drop the tap beside the columns, so that no vss riser runs between the tank risers
+    tap = row[0]["tap"]
+    bar(tap)
+    rect("metal1", tap.right, tap.bottom, tap.right + 1.0 + index, tap.top)
+    drop(tap.right + 0.8 + index, middle(tap), "metal1", PAIR_VSS)
 
 # Varactors, 80 one-finger devices a side in four rows
 TUNE_TRUNK = y_pair - 4.4
@@ -309,7 +322,7 @@ for side, gate_net in ((-1, "p"), (1, "n")):
         inner = gate.right if side < 0 else gate.left
 
         # Drop from the inner end, since the tail spines rise beside the outer end
-        drop(inner + side * (0.5 + index * 0.8), middle(gate), "metal1", {"p": P_TRUNK, "n": N_TRUNK}[gate_net])
+        drop(inner + side * (0.5 + index * 0.8), middle(gate), "metal1", TANK_TRUNK)
         drop(inner + side * (3.7 + index * 1.6), middle(source), "metal1", TUNE_TRUNK)
         drop(inner + side * (4.5 + index * 1.6), middle(drain), "metal2", TUNE_TRUNK)
         tap = row[0]["tap"]
@@ -324,16 +337,23 @@ trunk(TUNE_TRUNK, -VARACTOR_INNER - 26.0, VARACTOR_INNER + 26.0)
 trunk(PAIR_VSS, -VARACTOR_INNER - 26.0, RIGHT_SPINES["vss"] + 0.2)
 spine(RIGHT_SPINES["vss"], TAIL_TOP, PAIR_VSS)
 point(RIGHT_SPINES["vss"], PAIR_VSS, "metal3", "metal4")
-trunk(P_TRUNK, -VARACTOR_INNER - 20 * 1.24, PAIR_LEFT + 18.0)
-trunk(N_TRUNK, PAIR_LEFT, VARACTOR_INNER + 20 * 1.24)
+
+# Step the tank trunks to one level beside the pair
+trunk(PAIR_TRUNK["p"], -JOG_X - 0.2, max(lanes["p"]) + 0.2)
+trunk(PAIR_TRUNK["n"], min(lanes["n"]) - 0.2, JOG_X + 0.2)
+for side, net in ((-1, "p"), (1, "n")):
+    spine(side * JOG_X, PAIR_TRUNK[net], TANK_TRUNK)
+    point(side * JOG_X, PAIR_TRUNK[net], "metal3", "metal4")
+    point(side * JOG_X, TANK_TRUNK, "metal3", "metal4")
 
 print("placing the tank and the bank")
 
 # Tank buses on topmetal2 above the caps
 BUS_X, BUS_HALF = 24.0, 2.6
-y_tank = P_TRUNK + 3.0
-stack(-BUS_X - 1.2, P_TRUNK - 1.2, -BUS_X + 1.2, P_TRUNK + 1.2, "metal4", "topmetal2")
-stack(BUS_X - 1.2, N_TRUNK - 1.2, BUS_X + 1.2, N_TRUNK + 1.2, "metal4", "topmetal2")
+y_tank = y_pair + 28.5
+for side in (-1, 1):
+    trunk(TANK_TRUNK, side * JOG_X, side * (BUS_X + 1.2))
+    stack(side * BUS_X - 1.2, TANK_TRUNK - 1.2, side * BUS_X + 1.2, TANK_TRUNK + 1.2, "metal4", "topmetal2")
 
 # Fixed tank capacitor, p on its top plate
 tank = pcell("cmim", w="18u", l="18u")
@@ -517,9 +537,13 @@ spine(RIGHT_SPINES["vss"], -19.0, 0.0)
 point(RIGHT_SPINES["vss"], -19.0, "metal3", "metal4")
 
 # Coil terminals at the top edge
-for side, net, y_trunk in ((-1, "p", P_TRUNK), (1, "n", N_TRUNK)):
+for side, net in ((-1, "p"), (1, "n")):
     x_bus = side * BUS_X
-    rect("topmetal2", x_bus - BUS_HALF, y_trunk - 1.2, x_bus + BUS_HALF, CELL_TOP)
+
+    # Narrow the bus below the tank capacitor to the width of its via stack.
+    # Only the varactors and the pair draw current there, and the full width only adds capacitance.
+    rect("topmetal2", x_bus - 1.2, TANK_TRUNK - 1.2, x_bus + 1.2, y_tank + 2.0)
+    rect("topmetal2", x_bus - BUS_HALF, y_tank + 2.0, x_bus + BUS_HALF, CELL_TOP)
     label("topmetal2", net, x_bus, CELL_TOP - 1.0)
 label("topmetal2", "vdd", 0.0, CELL_TOP - 1.0)
 label("metal3", "vss", VSS_SPINE, y_inverter - 2.0)
