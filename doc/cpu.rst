@@ -68,8 +68,8 @@ these steps. Alone on eight cores at typical it takes 16.6 minutes, 13.9 of them
 Bench times of the whole run
 ----------------------------
 
-These times come from the whole ``signoff run`` that ``.ci/run`` made in a clean clone of this
-tree on eight cores. signoff started the blocks, postdiv and pump benches and the loop benches at
+These times come from the whole ``signoff run`` that ``.ci/run`` made in a clean clone of commit
+3bc94f2 on eight cores. signoff started the blocks, postdiv and pump benches and the loop benches at
 typical and slow first, and the loop bench at fast 11 minutes later. The blocks bench runs three
 of its decks at a time and the loop bench up to four, so up to 20 simulations shared the eight
 cores, and every time below is longer than the same bench would take alone. The spec check took

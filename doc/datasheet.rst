@@ -225,7 +225,7 @@ Results
 -------
 
 The figures below come from the whole ``signoff run signoff/shalor.toml`` that ``.ci/run`` made
-in a clean clone of this tree on eight cores, which ended SIGNOFF OPEN. They are given as typical / slow / fast where a row holds at
+in a clean clone of commit 3bc94f2 on eight cores, which ended SIGNOFF OPEN. They are given as typical / slow / fast where a row holds at
 every corner. The last column names the source and the bench. Every transistor figure is
 schematic, because no block is drawn yet, and every model figure uses the parameters fitted
 from block simulations at the same corner in the same bench run.

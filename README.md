@@ -14,7 +14,7 @@ bias_gen feeds the oscillator, the CML divider and the pump, and gives the filte
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/shalor.toml` that `.ci/run` made in a clean clone of this tree on eight cores (benches `blocks`, `loop`, `logic`, `postdiv` and `pump`). Transistor figures are schematic, and nothing is extracted yet. Where a row holds at several corners, the figures are given as typical / slow / fast. That run (51.1 minutes in all) ended SIGNOFF OPEN. Its spec check passed 18 of 23 items in 36.8 minutes, with every other row in `signoff/pending` with its reason, and its fault check caught all three planted faults (the logic's select re-toggle, the pump's replica sink length and the filter resistor's length).
+Every figure below comes from the whole `signoff run signoff/shalor.toml` that `.ci/run` made in a clean clone of commit 3bc94f2 on eight cores (benches `blocks`, `loop`, `logic`, `postdiv` and `pump`). Transistor figures are schematic, and nothing is extracted yet. Where a row holds at several corners, the figures are given as typical / slow / fast. That run (51.1 minutes in all) ended SIGNOFF OPEN. The commits since then change the documents, the pending list, the printing of that list in `make check` and the layout script, and no circuit or bench. Its spec check passed 18 of 23 items in 36.8 minutes, with every other row in `signoff/pending` with its reason, and its fault check caught all three planted faults (the logic's select re-toggle, the pump's replica sink length and the filter resistor's length).
 
 | Row | Limit | Figure | Source | State |
 |---|---|---|---|---|

@@ -28,4 +28,4 @@ A 6 ns run of the preset deck at typical, by hand on this tree, took 18.3 s of d
 
 The early closed run was placed 0.02 ps from the edge that its check gave. The first phase error after the step moved from 101.2 to 100.1 ps, because the preset runs and the closed run now have the same post-divider state, where before the preset runs had 4.0 GHz out.
 
-In the whole run that `.ci/run` made in a clean clone after these steps, the loop bench took 28.9, 27.3 and 25.6 minutes at typical, slow and fast, and the blocks bench 25.7, 23.8 and 26.7 minutes, against limits of 45. The spec check took 36.8 minutes against 43.4 before. That is still short of the factor of two, because up to 20 simulations share the eight cores for most of the run, and `signoff/pending` lists it. The first attempt, the output gated while the loop settles, is recorded in `doc/cpu.rst`.
+In the whole run that `.ci/run` made in a clean clone of commit 3bc94f2 after these steps, the loop bench took 28.9, 27.3 and 25.6 minutes at typical, slow and fast, and the blocks bench 25.7, 23.8 and 26.7 minutes, against limits of 45. The spec check took 36.8 minutes against 43.4 before. That is still short of the factor of two, because up to 20 simulations share the eight cores for most of the run, and `signoff/pending` lists it. The first attempt, the output gated while the loop settles, is recorded in `doc/cpu.rst`.
