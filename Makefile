@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: install netlists test check loop swaps plots clean rtl reset layout
+.PHONY: install netlists test check loop swaps plots clean rtl reset layout extract
 
 # Install Python packages
 install:
@@ -21,7 +21,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Build, test, then sign off every configuration
-check: install netlists rtl reset test
+check: install netlists rtl reset test extract
 	@echo "check: open items in signoff/pending"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
@@ -55,8 +55,13 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 layout:
 	$(LAYOUT_PYTHON) layout/vco_core.py
 
+# Extract the drawn core, then merge its parallel fingers into the netlist that both configurations simulate
+extract: layout
+	signoff extract signoff/vco_core.toml vco_core -D core_netlist=
+	$(PYTHON) -m shalor.fingers build/extracted/vco_core.spice build/extracted/vco_core_merged.spice
+
 # Draw the committed plots
-plots:
+plots: layout
 	$(PYTHON) -m pip install -q matplotlib==3.9.4
 	$(PYTHON) -m shalor.plots
 
