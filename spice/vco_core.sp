@@ -101,9 +101,4 @@ Xenable4 tail b4 leg4 vss sg13_lv_nmos w=92u l=0.13u ng=23 ad=18.08p as=18.08p p
 Xtail5 leg5 ibias vss vss sg13_lv_nmos w=448u l=0.5u ng=224 ad=85.12p as=85.72p pd=533.1u ps=537.7u $ 224 fingers, 32 steps
 Xenable5 tail b5 leg5 vss sg13_lv_nmos w=180u l=0.13u ng=45 ad=34.8p as=34.8p pd=201.4u ps=201.4u $ 22.5 times xenable0
 
-* Wire loads
-Xwire_p p vss cparasitic c=10f
-Xwire_n n vss cparasitic c=10f
-Xwire_tail tail vss cparasitic c=5f
-
 .ends vco_core
