@@ -1,23 +1,33 @@
 """Datasheet plots"""
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
-import matplotlib
+import numpy as np
 
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
-
-from shalor import measure  # noqa: E402
+from shalor import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build/signoff/shalor/spec"
+GDS = ROOT / "build/gds/vco_core.gds"
+LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+
+
+def pyplot():
+    # Load matplotlib only for the charts, so that the layout plot runs without it
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    return plt
 
 
 def tuning_curves(table_path, output):
     """Frequency against vctrl for every code, from the blocks bench's table."""
+    plt = pyplot()
     table = np.loadtxt(table_path, delimiter=",", skiprows=1)
     if table.ndim != 2 or table.shape[1] < 4:
         raise SystemExit(f"plots: {table_path} is not a tuning table")
@@ -42,6 +52,7 @@ def tuning_curves(table_path, output):
 
 def lock_transient(run_folder, output):
     """Phase error per reference cycle and vctrl against time, from the loop bench."""
+    plt = pyplot()
     errors = np.loadtxt(run_folder / "phase_error.txt")
     data = measure.read_wrdata(run_folder / "closed.dat")
     start = errors[0, 0]
@@ -78,6 +89,7 @@ def lock_transient(run_folder, output):
 
 def phase_noise(csv_path, output):
     """Output phase noise by source through the loop, from the blocks bench's noise estimate."""
+    plt = pyplot()
     table = np.genfromtxt(csv_path, delimiter=",", names=True)
     if table.dtype.names is None or "frequency_hz" not in table.dtype.names or table.size < 2:
         raise SystemExit(f"plots: {csv_path} is not a phase-noise table")
@@ -104,17 +116,67 @@ def phase_noise(csv_path, output):
     print(f"plots: wrote {output}")
 
 
+def layout_image(gds, output, height=600):
+    """The drawn cell in the kit's layer colours, every layer shown and the whole cell in view."""
+    from klayout import lay
+
+    if not gds.is_file():
+        raise SystemExit(f"plots: {gds} is missing, run make layout first")
+
+    # Open the cell on a white background
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.load_layout(str(gds), True)
+
+    # Take the kit's colours if the kit has them, and the viewer's own otherwise
+    if LAYER_PROPERTIES.is_file():
+        view.load_layer_props(str(LAYER_PROPERTIES), True)
+    else:
+        print(f"plots: {LAYER_PROPERTIES} not found, using default layer colours")
+
+    # Show every layer, since the kit's file hides some
+    layers = view.begin_layers()
+    while not layers.at_end():
+        properties = layers.current().dup()
+        properties.visible = True
+        view.set_layer_properties(layers, properties)
+        layers.next()
+
+    # Fit the cell with a small margin into an image of its own aspect ratio
+    view.max_hier()
+    view.zoom_fit()
+    box = view.cellview(0).cell.dbbox()
+    if box.empty():
+        raise SystemExit(f"plots: {gds} holds an empty cell")
+    box = box.enlarged(0.02 * max(box.width(), box.height()))
+    width = round(height * box.width() / box.height())
+    view.save_image_with_options(str(output), width, height, 0, 2, 0, box, False)
+    print(f"plots: wrote {output}, {width} x {height} px")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--blocks", type=Path, default=RUNS / "blocks/typ/tuning_table.csv")
     parser.add_argument("--loop", type=Path, default=RUNS / "loop/typ/loop")
     parser.add_argument("--noise", type=Path, default=RUNS / "blocks/slow/noise/phase_noise.csv")
+    parser.add_argument("--gds", type=Path, default=GDS)
+    parser.add_argument("--layout", action="store_true", help="draw only the layout, which needs no run")
     parser.add_argument("--output", type=Path, default=ROOT / "doc/plots")
     arguments = parser.parse_args()
     arguments.output.mkdir(parents=True, exist_ok=True)
+
+    # Draw the layout alone
+    if arguments.layout:
+        layout_image(arguments.gds, arguments.output / "layout.png")
+        return 0
+
+    # Draw every plot
     tuning_curves(arguments.blocks, arguments.output / "tuning_typ.png")
     lock_transient(arguments.loop, arguments.output / "lock_typ.png")
     phase_noise(arguments.noise, arguments.output / "phase_noise_slow.png")
+    layout_image(arguments.gds, arguments.output / "layout.png")
     return 0
 
 
