@@ -454,18 +454,19 @@ def settling_time(t, v, change, stop, tolerance_hz=SETTLE_TOLERANCE_HZ, window=S
 
     # Step through the windows
     last_outside = None
-    tail = []
     edges = np.arange(change, stop - window / 2, window)
     for begin in edges:
         end = min(begin + window, stop)
         value = measure.frequency(t, v, 0.0, begin, end)
         if abs(value - settled) > tolerance_hz:
             last_outside = end
-        if begin >= stop - final:
-            tail.append(value)
 
-    # Refuse a final stretch that still moves, since it would hide a slow tail
-    if last_outside is not None and last_outside > stop - final or np.ptp(tail) > tolerance_hz / 4:
+    # Refuse a final stretch that still moves, since it would hide a slow tail. Compare its two
+    # halves, because single 1 ns readings scatter by a few tenths of a MHz at the shared time step.
+    first = measure.frequency(t, v, 0.0, stop - final, stop - final / 2)
+    second = measure.frequency(t, v, 0.0, stop - final / 2, stop)
+    drift = 2 * abs(second - first)
+    if last_outside is not None and last_outside > stop - final or drift > tolerance_hz / 4:
         raise measure.MeasurementError(f"the frequency has not settled within {tolerance_hz:g} Hz "
                                        f"by {stop:g} s")
     return 0.0 if last_outside is None else float(last_outside - change)

@@ -356,11 +356,17 @@ def test_loss_deck_holds_both_copies(tmp_path):
 # Code settling
 
 
-def settling_wave(change, tau, jump_hz, f_final=3.9e9, stop=100e-9, steps=5e-12):
+def settling_wave(change, tau, jump_hz, f_final=3.9e9, stop=100e-9, steps=5e-12, scatter_hz=0.0,
+                  drift_hz_per_s=0.0):
     # Frequency steps at change and relaxes exponentially to f_final
     time = np.arange(0.0, stop, steps)
     offset = np.where(time >= change, jump_hz * np.exp(-(time - change) / tau), jump_hz)
-    f_now = f_final + offset
+    f_now = f_final + offset + drift_hz_per_s * np.maximum(time - change, 0.0)
+
+    # Scatter each 1 ns stretch by a fixed draw, as the readings of a fine time step scatter
+    if scatter_hz:
+        draws = np.random.default_rng(1).uniform(-scatter_hz, scatter_hz, int(stop / 1e-9) + 1)
+        f_now = f_now + draws[(time / 1e-9).astype(int)]
     phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(f_now[:-1] * steps)))
     return time, 0.8 * np.sin(phase)
 
@@ -372,6 +378,21 @@ def test_settling_time_of_a_known_relaxation(tau):
     expected = tau * np.log(10e6 / oscillator.SETTLE_TOLERANCE_HZ)
     measured = oscillator.settling_time(time, vdiff, 20e-9, 99e-9)
     assert measured == pytest.approx(expected, abs=1.5e-9)
+
+
+def test_settling_time_with_scattered_readings():
+    print("checking the settling of a 10 MHz step read through 0.2 MHz of window scatter")
+    time, vdiff = settling_wave(20e-9, 5e-9, 10e6, scatter_hz=0.2e6)
+    expected = 5e-9 * np.log(10e6 / oscillator.SETTLE_TOLERANCE_HZ)
+    measured = oscillator.settling_time(time, vdiff, 20e-9, 99e-9)
+    assert measured == pytest.approx(expected, abs=1.5e-9)
+
+
+def test_slow_drift_under_scatter_raises():
+    print("checking a frequency that still drifts 0.5 MHz over the final stretch")
+    time, vdiff = settling_wave(20e-9, 5e-9, 10e6, scatter_hz=0.2e6, drift_hz_per_s=0.5e6 / 10e-9)
+    with pytest.raises(MeasurementError):
+        oscillator.settling_time(time, vdiff, 20e-9, 99e-9)
 
 
 def test_settling_time_of_a_settled_step_is_zero():
