@@ -201,7 +201,7 @@ review itself. Each fix is now in the plan, and the last column names what cover
      - medium
      - Put the low-pass pole near 300 MHz, count the core's configuration in the budget and time
        the sweep at each change.
-     - Each bench's time in ``doc/cpu.rst``. The drawn core is not built yet.
+     - Each bench's time and the core configuration's in ``doc/cpu.rst``, from the whole run.
    * - 21
      - A reference loss during calibration had two outcomes
      - Relocking on the trial band in use can wait 1024 cycles to fail, since band 32 reaches only
