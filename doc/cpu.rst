@@ -68,12 +68,14 @@ these steps. Alone on eight cores at typical it takes 16.6 minutes, 13.9 of them
 Bench times of the whole run
 ----------------------------
 
-These times come from the whole ``signoff run`` that ``.ci/run`` made in a clean clone of commit
-3bc94f2 on eight cores. signoff started the blocks, postdiv and pump benches and the loop benches at
-typical and slow first, and the loop bench at fast 11 minutes later. The blocks bench runs three
-of its decks at a time and the loop bench up to four, so up to 20 simulations shared the eight
-cores, and every time below is longer than the same bench would take alone. The spec check took
-36.8 minutes.
+These times come from the whole ``.ci/run`` made in a clean clone of commit 6505bd6 on eight
+cores, with the oscillator core simulated from its extracted netlist in every bench. signoff
+started the blocks, postdiv and pump benches and the loop benches at typical and slow first, and
+the loop bench at fast 11 minutes later. The blocks bench runs three of its decks at a time and the
+loop bench up to four, so up to 20 simulations shared the eight cores, and every time below is
+longer than the same bench would take alone. Each time runs from the bench's command file to its
+last log line. The spec check of ``signoff/shalor.toml`` took 47.0 minutes and its fault check
+12.0 minutes. ``signoff/vco_core.toml`` followed, and the whole ``.ci/run`` took 65.6 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -85,34 +87,44 @@ cores, and every time below is longer than the same bench would take alone. The 
      - fast (min)
    * - loop
      - 45
-     - 28.9
-     - 27.3
-     - 25.6
+     - 37.0
+     - 30.3
+     - 33.3
    * - blocks
      - 45
-     - 25.7
-     - 23.8
-     - 26.7
+     - 30.9
+     - 27.5
+     - 33.1
    * - postdiv
      - 30
-     - 13.0
-     - 11.1
+     - 15.7
      - 13.7
+     - 17.5
    * - logic
      - 15
-     - 4.6
+     - 3.5
      -
      -
+   * - core (``signoff/vco_core.toml``)
+     - 20
+     - 5.0
+     - 4.2
+     - 6.0
 
-The loop bench's closed run took 17.4, 16.2 and 18.3 CPU-minutes at typical, slow and fast, where
-it takes 13.2 to 13.9 alone. The same deck takes more CPU time while other runs share the machine.
-Its fit, run beside the preset and closed runs, took 13.3, 12.3 and 10.0 minutes of wall time.
-The blocks bench's fit took 10.5 to 10.8 minutes of wall time and its noise estimate 2.8 to 3.4
-CPU-minutes. At slow the first preset run landed within 0.25 MHz, so the closed run started after
-the first two preset runs, and at typical and fast the early closed run was kept.
+The loop bench's closed run took 21.5, 16.2 and 24.0 CPU-minutes at typical, slow and fast,
+against 17.4, 16.2 and 18.3 in the last whole run on the schematic core. Its fit, run beside the
+preset and closed runs, took 13.8, 13.7 and 9.2 minutes of wall time. The blocks bench's fit took
+9.6 to 10.4 minutes of wall time and its noise estimate 3.3 to 3.9 CPU-minutes. No early closed
+run was started at any corner, so each closed run started after the preset runs.
+
+The extracted core makes the loop deck slower. A 6 ns hand run of the loop's preset deck at
+typical, one ngspice run at a time on an idle machine, took 26.3 s of CPU with the extracted core,
+17.6 s with the schematic core, 19.3 s with the extracted core less the RF gate model that
+signoff's extraction gives the cross-coupled pair, and 24.2 s with every coupling capacitor of the
+extraction put to ground. The RF gate model costs more per time point and takes 10% more time
+points. The drawn core's configuration adds DRC, LVS and extraction in 15 s and its 64-code sweep
+at the three corners side by side in 6.1 minutes.
 
 The loop and blocks benches finish within their limits, but not with the factor of two that a
-machine 1.6 times slower would need. The spec check is 6.6 minutes shorter than in the run before
-these changes, where the loop bench took 33.0 to 35.7 minutes and the blocks bench 17.6 to 20.9.
-The blocks bench now shares the cores with more of the loop bench's runs at the start, which made
-it slower. ``signoff/pending`` lists the bench time with these figures.
+machine 1.6 times slower would need, and the loop bench at typical now uses 82% of its limit.
+``signoff/pending`` lists the bench time with these figures.

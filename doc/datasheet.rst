@@ -224,11 +224,13 @@ not return, a fresh calibration starts.
 Results
 -------
 
-The figures below come from the whole ``signoff run signoff/shalor.toml`` that ``.ci/run`` made
-in a clean clone of commit 3bc94f2 on eight cores, which ended SIGNOFF OPEN. They are given as typical / slow / fast where a row holds at
-every corner. The last column names the source and the bench. Every transistor figure is
-schematic, because no block is drawn yet, and every model figure uses the parameters fitted
-from block simulations at the same corner in the same bench run.
+The figures below come from the whole ``.ci/run`` made in a clean clone of commit 6505bd6 on
+eight cores, in which ``signoff run signoff/shalor.toml`` ended SIGNOFF OPEN and ``signoff run
+signoff/vco_core.toml`` ended SIGNOFF PASS. They are given as typical / slow / fast where a row
+holds at every corner. The last column names the source and the bench. The oscillator core is
+simulated from its extracted netlist (capacitance only) in every bench, and every other block from
+its schematic. Every model figure uses the parameters fitted from block simulations at the same
+corner in the same bench run.
 
 .. list-table::
    :header-rows: 1
@@ -239,43 +241,43 @@ from block simulations at the same corner in the same bench run.
      - Source and bench
    * - Lowest frequency (tuning_low)
      - at most 3.90 GHz
-     - 3.453 / 3.358 / 3.533 GHz
-     - schematic, blocks
+     - 3.469 / 3.369 / 3.554 GHz
+     - extracted core, blocks and core
    * - Highest frequency (tuning_high)
      - at least 4.10 GHz
-     - 4.603 / 4.546 / 4.626 GHz
-     - schematic, blocks
+     - 4.524 / 4.458 / 4.555 GHz
+     - extracted core, blocks and core
    * - Band overlap
      - at least 1/3 mean step
-     - 9.86 / 9.25 / 10.62 steps
-     - schematic, blocks
+     - 9.68 / 9.12 / 10.32 steps
+     - extracted core, blocks and core
    * - Amplitude spread over 64 codes
      - at most 15%
-     - 0.86 / 7.37 / 3.70%
-     - schematic, blocks
+     - 1.52 / 5.79 / 4.20%
+     - extracted core, blocks
    * - Band reach after a temperature swing (project row)
      - at least 0 MHz
-     - 41.4 / 40.9 / 32.0 MHz
-     - schematic, blocks
+     - 25.3 / 35.0 / 9.6 MHz
+     - extracted core, blocks
    * - Integrated jitter, slow
      - at most 1.5 ps
-     - 0.94 ps
-     - estimate through the fitted model, blocks
+     - 0.91 ps
+     - estimate on the extracted core through the fitted model, blocks
    * - Reference spur
      - at most -40 dBc
-     - -68.1 / -69.0 / -70.2 dBc
-     - schematic with the measured Kvco, blocks
+     - -69.3 / -70.6 / -71.0 dBc
+     - schematic with the extracted core's Kvco, blocks
    * - Phase noise at 1 MHz, typical (stretch)
      - at most -110 dBc/Hz
-     - -99.2 dBc/Hz, missed
-     - estimate, blocks
+     - -98.0 dBc/Hz, missed
+     - estimate on the extracted core, blocks
    * - Cold start to lock flag
      - at most 25 µs
-     - 18.8 / 19.0 / 18.7 µs
+     - 18.5 / 18.6 / 18.5 µs
      - model around the RTL, blocks
    * - Relock after a 10 µs loss
      - at most 5 µs
-     - 1.21 / 1.15 / 1.29 µs
+     - 1.27 / 1.18 / 1.32 µs
      - model around the RTL, blocks
    * - Shortest pulse during a select change
      - at least 0.45 of the faster period
@@ -287,20 +289,20 @@ from block simulations at the same corner in the same bench run.
      - schematic, pump
    * - Lock error after a 100 ps step
      - at most 50 ps
-     - 24.1 / 6.6 / 34.3 ps
-     - schematic, loop
+     - 25.4 / 12.5 / 35.9 ps
+     - extracted core and schematic blocks, loop
    * - Power with 4.0 GHz out, typical
      - at most 36 mW
-     - 15.1 mW
-     - schematic, loop, whole deck at the preset
+     - 15.0 mW
+     - extracted core and schematic blocks, loop, whole deck at the preset
    * - Model against transistors on the step
      - at most 20%
-     - 7.7 / 5.8 / 8.1%
-     - model and schematic, loop
+     - 8.0 / 4.7 / 8.6%
+     - model and transistor loop, loop
    * - Static phase error (stretch)
      - at most 15 ps
-     - 1.3 / 5.1 / 6.6 ps
-     - schematic less model, loop
+     - 0.04 / 5.3 / 7.7 ps
+     - transistor loop less model, loop
    * - Logic bench failures, cases, unknown outputs after reset
      - 0, at least 5, 0
      - 0, 21, 0
@@ -313,8 +315,71 @@ from block simulations at the same corner in the same bench run.
 The rows that are not met, and the parts not built yet, are listed with their reasons in
 ``signoff/pending``.
 
-Area is not reported yet, because no block is drawn. The oscillator core is the first block to be
-drawn.
+Layout and area
+---------------
+
+The oscillator core is the one drawn block. ``layout/vco_core.py`` places the kit's PCells and
+draws the wires: the cross-coupled pair as a common-centroid array, the varactors and their
+low-pass, the bank's capacitors with their switches, clamps and bias resistors mirrored on both
+sides, and the code-weighted tail legs with their enables. The tank nets run on TopMetal2, and the
+coil's terminals p, n and vdd are pins at the top edge, because the coil stays outside the cell.
+``make extract`` extracts the cell with capacitance only and merges its parallel fingers into the
+netlist that every bench simulates.
+
+The core's area comes from the sign-off run named above. Every other block is estimated by
+``python3 -m shalor.area`` from its devices, at the fill that the drawn core has (devices on 21%
+of its area). The coil (about 0.05 mm²) is outside the IP.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Instances
+     - Area of one (µm²)
+     - Source
+   * - vco_core
+     - 1
+     - 30,225
+     - drawn, 100.2 × 301.7 µm, signoff run of ``signoff/vco_core.toml``
+   * - loop_filter
+     - 1
+     - 89,139
+     - estimate
+   * - charge_pump
+     - 1
+     - 13,129
+     - estimate
+   * - postdiv
+     - 1
+     - 3,131
+     - estimate
+   * - cml_div2
+     - 1
+     - 2,125
+     - estimate
+   * - pfd
+     - 1
+     - 1,887
+     - estimate
+   * - bias_gen
+     - 1
+     - 1,702
+     - estimate
+   * - cml2cmos
+     - 2
+     - 670
+     - estimate
+   * - tspc_div2
+     - 4
+     - 122
+     - estimate
+   * - Total
+     - 13
+     - 143,166
+     - 0.143 mm², of which 0.030 mm² drawn
+
+The filter is mostly capacitor plates, which pack tighter than the drawn core's devices, so its
+estimate is high. The control logic is not placed yet, and its area comes with the flow.
 
 Plots
 -----
@@ -325,6 +390,9 @@ Plots
 
 .. image:: plots/phase_noise_slow.png
 
-The three plots are drawn by ``shalor/plots.py``, which ``make plots`` runs, from the whole run
-named in the results, at the corner that each title gives. The lock plot shows the transistor loop
+.. image:: plots/layout.png
+
+The plots are drawn by ``shalor/plots.py``, which ``make plots`` runs. The tuning, lock and
+phase-noise plots come from the whole run named in the results, at the corner that each title
+gives, and the layout plot from ``build/gds/vco_core.gds``. The lock plot shows the transistor loop
 and the model fitted at the same corner, and the phase-noise plot is an estimate.

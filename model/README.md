@@ -74,7 +74,7 @@ The model's own events are the oscillator reaching a divider count, the divider 
 
 The table gives the model fitted at each corner. All are model figures fitted to schematic decks, from `signoff sim` of a scratch configuration that runs `python3 -m shalor.fit` as a command bench. At slow the detector's window deck failed in that run, so the detector decks were run again on the same run's header and cells once that deck was mended. Lock and relock come from the logic bench's `lock_and_relock` around the RTL with these parameters.
 
-These fits were made before the fit loaded vctrl with the oscillator's varactor feed. With that load, the whole `signoff run` of the blocks bench reads C2 as 4.39, 4.52 and 4.22 pF at typical, slow and fast, with R and C1 as below, and its lock and relock figures are in the README's results.
+These fits were made on the schematic core, before the fit loaded vctrl with the oscillator's varactor feed. The fit measures whichever core netlist the configuration gives, and since the core was drawn that is its extracted netlist. In the whole run of commit 6505bd6 the band at lock on the extracted core has a gain of 440, 469 and 414 MHz/V at typical, slow and fast (loop bench). With that load, the whole `signoff run` of the blocks bench reads C2 as 4.39, 4.52 and 4.22 pF at typical, slow and fast, with R and C1 as below, and its lock and relock figures are in the README's results.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
