@@ -344,35 +344,35 @@ of its area). The coil (about 0.05 mm²) is outside the IP.
    * - loop_filter
      - 1
      - 89,139
-     - estimate
+     - estimate from the schematic's devices
    * - charge_pump
      - 1
      - 13,129
-     - estimate
+     - estimate from the schematic's devices
    * - postdiv
      - 1
      - 3,131
-     - estimate
+     - estimate from the schematic's devices
    * - cml_div2
      - 1
      - 2,125
-     - estimate
+     - estimate from the schematic's devices
    * - pfd
      - 1
      - 1,887
-     - estimate
+     - estimate from the schematic's devices
    * - bias_gen
      - 1
      - 1,702
-     - estimate
+     - estimate from the schematic's devices
    * - cml2cmos
      - 2
      - 670
-     - estimate
+     - estimate from the schematic's devices
    * - tspc_div2
      - 4
      - 122
-     - estimate
+     - estimate from the schematic's devices
    * - Total
      - 13
      - 143,166

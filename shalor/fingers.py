@@ -1,14 +1,12 @@
 """Parallel finger merge"""
 
-import re
 import sys
 from pathlib import Path
 
+from shalor import area
+
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SUMMED = ("w", "ad", "as", "pd", "ps")
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-          "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.I)
 
 
 class FingerError(ValueError):
@@ -17,11 +15,10 @@ class FingerError(ValueError):
 
 def value(text):
     """A SPICE number with its scale suffix, such as 0.38p or 2u."""
-    match = NUMBER.match(text.strip())
-    if not match:
-        raise FingerError(f"not a SPICE number: {text!r}")
-    scale = SCALES[match.group(2).lower()] if match.group(2) else 1.0
-    return float(match.group(1)) * scale
+    try:
+        return area.evaluate(text, {}, "extracted netlist")
+    except area.AreaError as error:
+        raise FingerError(f"not a SPICE number: {text!r}") from error
 
 
 def joined_lines(text):
