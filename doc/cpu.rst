@@ -125,6 +125,7 @@ extraction put to ground. The RF gate model costs more per time point and takes 
 points. The drawn core's configuration adds DRC, LVS and extraction in 15 s and its 64-code sweep
 at the three corners side by side in 6.1 minutes.
 
-The loop and blocks benches finish within their limits, but not with the factor of two that a
-machine 1.6 times slower would need, and the loop bench at typical now uses 82% of its limit.
+The loop, blocks and postdiv benches finish within their limits, but not with the factor of two
+that a machine 1.6 times slower would need, and the loop bench at typical now uses 82% of its
+limit.
 ``signoff/pending`` lists the bench time with these figures.

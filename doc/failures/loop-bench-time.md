@@ -29,3 +29,9 @@ A 6 ns run of the preset deck at typical, by hand on this tree, took 18.3 s of d
 The early closed run was placed 0.02 ps from the edge that its check gave. The first phase error after the step moved from 101.2 to 100.1 ps, because the preset runs and the closed run now have the same post-divider state, where before the preset runs had 4.0 GHz out.
 
 In the whole run that `.ci/run` made in a clean clone of commit 3bc94f2 after these steps, the loop bench took 28.9, 27.3 and 25.6 minutes at typical, slow and fast, and the blocks bench 25.7, 23.8 and 26.7 minutes, against limits of 45. The spec check took 36.8 minutes against 43.4 before. That is still short of the factor of two, because up to 20 simulations share the eight cores for most of the run, and `signoff/pending` lists it. The first attempt, the output gated while the loop settles, is recorded in `doc/cpu.rst`.
+
+## With the extracted core
+
+In the whole run of commit 6505bd6, with the oscillator core simulated from its extracted netlist, the loop bench took 37.0, 30.3 and 33.3 minutes, the blocks bench 30.9, 27.5 and 33.1 minutes and the postdiv bench 15.7, 13.7 and 17.5 minutes against its 30. The closed run rose from 17.4 to 21.5 CPU-minutes at typical. A 6 ns hand run of the preset deck at typical took 26.3 s of CPU with the extracted core, 17.6 s with the schematic core and 19.3 s with the extracted core less the RF gate model that signoff's extraction gives the cross-coupled pair, whose gates share the tank nets with the varactors. That model was left in, since it is what the extraction gives.
+
+The closed run alone is 21.5 CPU-minutes of one ngspice thread, so the loop bench cannot come within half its limit however the cores are shared, and the whole `.ci/run` used 331 CPU-minutes of user time in its 65.6 minutes on eight cores. Reaching the factor of two needs a cheaper closed run, not a different schedule, and that is not done yet.
