@@ -14,7 +14,7 @@ bias_gen feeds the oscillator, the CML divider and the pump, and gives the filte
 
 ## Results
 
-Every figure below comes from the whole `.ci/run` made in a clean clone of commit 6505bd6 on eight cores, with an empty HOME and nothing beside the clone. It ran `signoff run signoff/shalor.toml` (benches `blocks`, `loop`, `logic`, `postdiv` and `pump`) and then `signoff run signoff/vco_core.toml` (bench `core`), 65.6 minutes in all. The oscillator core is simulated from its extracted netlist (capacitance only) in every bench of both configurations, and every other block from its schematic. Where a row holds at several corners, the figures are given as typical / slow / fast. The commits since then change only the documents, the plots and their titles, and the pending list.
+Every figure below comes from the whole `.ci/run` made in a clean clone of commit 6505bd6 on eight cores, with an empty HOME and nothing beside the clone. It ran `signoff run signoff/shalor.toml` (benches `blocks`, `loop`, `logic`, `postdiv` and `pump`) and then `signoff run signoff/vco_core.toml` (bench `core`), 65.6 minutes in all. The oscillator core is simulated from its extracted netlist (capacitance only) in every bench of both configurations, and every other block from its schematic. Where a row holds at several corners, the figures are given as typical / slow / fast. The commits since then change the documents, the plots and their titles, the pending list, and how the finger merge reads a number, which gives the same netlist.
 
 The whole IP ended SIGNOFF OPEN. Its spec check passed 18 of 23 items in 47.0 minutes, with the five flow rows in `signoff/pending`, and its fault check caught all three planted faults (the logic's select re-toggle, the pump's replica sink length and the filter resistor's length) in 12.0 minutes. The drawn core ended SIGNOFF PASS, with DRC clean, LVS matched and its three rows met, and its spec check took 6.1 minutes.
 
@@ -43,7 +43,7 @@ The whole IP ended SIGNOFF OPEN. Its spec check passed 18 of 23 items in 47.0 mi
 
 The extracted core is slower than its schematic was. At slow the highest frequency fell from 4.546 to 4.458 GHz. The drawn wiring adds about 92 fF to p and 95 fF to n, and signoff's extraction simulates the pair with the kit's RF gate model. The coverage rows keep at least 346 MHz of margin at every corner. The drift row's margin at fast fell from 32.0 to 9.6 MHz, where the band searched at 125 °C (code 22) reaches 4.0 GHz at -40 °C with the least margin, and the cause of the fall was not isolated. The loop bench settles to -19.4 / -5.6 / -32.4 ps over the last 8 cycles, and the model fitted at the same corner to -21.0 / -10.0 / -29.4 ps, both the loop's own undershoot as it recovers through the zero. The detector and pump decks put the skew of zero net charge at -1.3 / +0.9 / -3.7 ps. The oscillator leaves a 1.7 / 1.2 / 2.0 mV line at twice its frequency on vctrl. At slow the jitter estimate is 61% pump, 18% detector, 9% divider, 6% filter resistor, 5% bias and 1.5% oscillator, with the reference taken as noiseless.
 
-In that run the loop bench took 37.0 / 30.3 / 33.3 minutes and the blocks bench 30.9 / 27.5 / 33.1 minutes against their 45-minute limits, which is short of the factor of two wanted (`doc/cpu.rst`). The closed run took 21.5 CPU-minutes at typical, against 17.4 in the last run on the schematic core. In a 6 ns hand run of the loop's preset deck at typical, the extracted core took 26.3 s of CPU against 17.6 s for the schematic core, and 19.3 s with the pair's RF gate model taken out, so most of the rise comes from that model.
+In that run the loop bench took 37.0 / 30.3 / 33.3 minutes and the blocks bench 30.9 / 27.5 / 33.1 minutes against their 45-minute limits, and the postdiv bench 15.7 / 13.7 / 17.5 minutes against 30, which is short of the factor of two wanted (`doc/cpu.rst`). The closed run took 21.5 CPU-minutes at typical, against 17.4 in the last run on the schematic core. In a 6 ns hand run of the loop's preset deck at typical, the extracted core took 26.3 s of CPU against 17.6 s for the schematic core, and 19.3 s with the pair's RF gate model taken out, so most of the rise comes from that model.
 
 ## Getting started
 
