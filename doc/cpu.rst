@@ -125,6 +125,11 @@ extraction put to ground. The RF gate model costs more per time point and takes 
 points. The drawn core's configuration adds DRC, LVS and extraction in 15 s and its 64-code sweep
 at the three corners side by side in 6.1 minutes.
 
+A second whole ``.ci/run``, on a clean clone of commit c512cac with the same figures, took 59.9
+minutes. There the loop bench took 30.5 / 26.7 / 28.0 minutes, the blocks bench 26.6 / 24.5 / 29.2,
+the postdiv bench 13.1 / 11.6 / 14.6, the logic bench 3.6 and the core bench 7.0 / 5.5 / 6.9, so
+the same tree varies by about a fifth from run to run on this machine.
+
 The loop, blocks and postdiv benches finish within their limits, but not with the factor of two
 that a machine 1.6 times slower would need, and the loop bench at typical now uses 82% of its
 limit.
