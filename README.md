@@ -16,7 +16,7 @@ bias_gen feeds the oscillator, the CML divider and the pump, and gives the filte
 
 Every figure below comes from the whole `.ci/run` made in a clean clone of commit 6505bd6 on eight cores, with an empty HOME and nothing beside the clone. It ran `signoff run signoff/shalor.toml` (benches `blocks`, `loop`, `logic`, `postdiv` and `pump`) and then `signoff run signoff/vco_core.toml` (bench `core`), 65.6 minutes in all. The oscillator core is simulated from its extracted netlist (capacitance only) in every bench of both configurations, and every other block from its schematic. Where a row holds at several corners, the figures are given as typical / slow / fast. The commits since then change the documents, the plots and their titles, the pending list, and how the finger merge reads a number, which gives the same netlist.
 
-The whole IP ended SIGNOFF OPEN. Its spec check passed 18 of 23 items in 47.0 minutes, with the five flow rows in `signoff/pending`, and its fault check caught all three planted faults (the logic's select re-toggle, the pump's replica sink length and the filter resistor's length) in 12.0 minutes. The drawn core ended SIGNOFF PASS, with DRC clean, LVS matched and its three rows met, and its spec check took 6.1 minutes.
+The whole IP ended SIGNOFF OPEN. Its spec check passed 18 of 23 items in 47.0 minutes, with the five flow rows in `signoff/pending`, and its fault check caught all three planted faults (the logic's select re-toggle, the pump's replica sink length and the filter resistor's length) in 12.0 minutes. The fault in the layout that the specification asks for is not planted, because three attempts found no slip that LVS passes and a row catches (`doc/failures/vco_core-layout-fault.md`), and it stays on the pending list. The drawn core ended SIGNOFF PASS, with DRC clean, LVS matched and its three rows met, and its spec check took 6.1 minutes.
 
 | Row | Limit | Figure | Source | State |
 |---|---|---|---|---|
