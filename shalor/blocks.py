@@ -124,6 +124,8 @@ def main():
     timing, _ = spice.run_all(tasks, workers=2)
     figure("lock_time_us", timing["lock_time_us"])
     figure("relock_time_us", timing["relock_time_us"])
+    for name in ("first_count_us", "first_count_vctrl_v", "first_count_offset_mv"):
+        figure(name, timing[name])
     for name, value in noise_figures.items():
         figure(name, value)
     return 0

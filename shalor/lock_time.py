@@ -6,30 +6,55 @@ from pathlib import Path
 from shalor import logic
 
 EVENTS = ("enable", "lock", "return")
+COUNT = "count"
 
 
 class LockTimeError(logic.LogicError):
     """The trace gave no lock or relock time."""
 
 
-def read_trace(path):
-    """Events as (name, time in s) from a trace file."""
+def _fields(path):
+    """Numbered fields of each line of a trace file."""
     path = Path(path)
     if not path.is_file():
         raise LockTimeError(f"no trace at {path}")
-    events = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
+        yield number, line, line.split()
+
+
+def _number(path, number, line, text):
+    try:
+        return float(text)
+    except ValueError:
+        raise LockTimeError(f"line {number} of {Path(path).name} has no number: {line!r}") from None
+
+
+def read_trace(path):
+    """Events as (name, time in s) from a trace file, without its count line."""
+    events = []
+    for number, line, fields in _fields(path):
+        if len(fields) == 3 and fields[0] == COUNT:
+            continue
         if len(fields) != 2 or fields[0] not in EVENTS:
-            raise LockTimeError(f"line {number} of {path.name} cannot be read: {line!r}")
-        try:
-            time = float(fields[1])
-        except ValueError:
-            raise LockTimeError(f"line {number} of {path.name} has no time: {line!r}") from None
+            raise LockTimeError(f"line {number} of {Path(path).name} cannot be read: {line!r}")
+        time = _number(path, number, line, fields[1])
         if events and time < events[-1][1]:
-            raise LockTimeError(f"line {number} of {path.name} goes back in time")
+            raise LockTimeError(f"line {number} of {Path(path).name} goes back in time")
         events.append((fields[0], time))
     return events
+
+
+def read_first_count(path):
+    """Time in s and vctrl in V at the start of the search's first count, from its one count line."""
+    counts = []
+    for number, line, fields in _fields(path):
+        if fields and fields[0] == COUNT:
+            if len(fields) != 3:
+                raise LockTimeError(f"line {number} of {Path(path).name} cannot be read: {line!r}")
+            counts.append((_number(path, number, line, fields[1]), _number(path, number, line, fields[2])))
+    if len(counts) != 1:
+        raise LockTimeError(f"{Path(path).name} holds {len(counts)} count lines, not one")
+    return counts[0]
 
 
 def lock_times(events):
@@ -56,7 +81,8 @@ def lock_times(events):
 def lock_and_relock(parameters, folder):
     """Cold start and 8 reference losses of 10 us around the RTL, at these parameters.
 
-    Returns a dict with lock_time_us and relock_time_us.
+    Returns a dict with lock_time_us, relock_time_us, and the time and vctrl of the search's first
+    count.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -72,5 +98,12 @@ def lock_and_relock(parameters, folder):
     run, failed = logic.case_results(results)
     if failed:
         raise LockTimeError(f"the timing case failed: {', '.join(failed)}")
-    lock_time, relock_time = lock_times(read_trace(trace))
-    return {"lock_time_us": lock_time, "relock_time_us": relock_time}
+    events = read_trace(trace)
+    lock_time, relock_time = lock_times(events)
+
+    # Filter at the first count, against the precharge's target
+    count_time, count_vctrl = read_first_count(trace)
+    return {"lock_time_us": lock_time, "relock_time_us": relock_time,
+            "first_count_us": (count_time - events[0][1]) * 1e6,
+            "first_count_vctrl_v": count_vctrl,
+            "first_count_offset_mv": (count_vctrl - parameters.vmid_v) * 1e3}

@@ -40,6 +40,20 @@ def test_broken_traces_fail(name):
         lock_time.lock_times(lock_time.read_trace(CASES / name))
 
 
+def test_first_count_from_a_known_trace():
+    print("reading the first count at 1.17 us with vctrl 0.537 V, beside the lock events")
+    assert lock_time.read_first_count(CASES / "logic_trace.txt") == pytest.approx((1.17e-6, 0.537))
+    assert [name for name, _ in lock_time.read_trace(CASES / "logic_trace.txt")][:2] == ["enable", "lock"]
+
+
+@pytest.mark.parametrize("name", ["logic_trace_count_garbled.txt", "logic_trace_two_counts.txt",
+                                  "logic_trace_unpaired.txt", "logic_trace_missing.txt"])
+def test_broken_count_lines_fail(name):
+    print(f"reading the first count of {name}")
+    with pytest.raises(lock_time.LockTimeError):
+        lock_time.read_first_count(CASES / name)
+
+
 def test_trace_going_back_in_time_fails(tmp_path):
     trace = tmp_path / "trace.txt"
     trace.write_text("enable 2e-6\nlock 1e-6\n")

@@ -5,7 +5,7 @@ import pickle
 
 import cocotb
 
-from harness import Harness
+from harness import STATE_COUNT, Harness
 
 REFERENCE_PERIOD_S = 8e-9
 LOSS_S = 10e-6
@@ -23,6 +23,12 @@ async def lock_and_relock(dut):
     # Cold start
     await harness.enable()
     events.append(("enable", harness.written))
+
+    # Filter voltage as the first count starts
+    await harness.run(until=lambda: harness.internal("sequencer.state") == STATE_COUNT, timeout=20e-6,
+                      what="first count")
+    count = (harness.time, harness.loop.vctrl)
+    harness.note(f"first count at {count[0] * 1e6:.2f} us with vctrl {count[1]:.4f} V")
     await harness.run(until=lambda: harness.values["locked"] == 1, timeout=100e-6,
                       what="first lock")
     events.append(("lock", harness.first("locked", 1)))
@@ -46,4 +52,5 @@ async def lock_and_relock(dut):
     with open(os.environ["SHALOR_LOGIC_TRACE"], "w") as trace:
         for name, time in events:
             trace.write(f"{name} {time:.12e}\n")
+        trace.write(f"count {count[0]:.12e} {count[1]:.9f}\n")
     harness.finish()
