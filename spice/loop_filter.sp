@@ -2,22 +2,28 @@
 
 .subckt loop_filter vctrl precharge vmid vdd vss
 
-* Zero resistor, 12 kohm
-XRzero vctrl zero vss rppd w=1u l=10.7u b=3 $ 12 kohm, a 2.0 MHz crossover with 100 uA and the measured Kvco, folded three times
+* Zero resistor, 9.4 kohm
+XRzero vctrl zero vss rppd w=1u l=8.1u b=3 $ 9.4 kohm, a 2.0 MHz crossover with the pump's 107 uA and the 440 MHz/V measured at typical, folded three times
 
-* Integrating capacitor, 26.4 pF in four plates
-XCint1 zero vss cap_cmim w=66.3u l=66.3u $ 6.6 pF, a quarter of C1, puts the zero near 0.5 MHz
+* Integrating capacitor, 52.8 pF in eight plates
+* C1 is about 17 times the C2 that the loop has, so the margin stays above 60 degrees at typical
+* even where the varactor feed is largest, at vctrl 0.35 V.
+XCint1 zero vss cap_cmim w=66.3u l=66.3u $ 6.6 pF, an eighth of C1, puts the zero near 0.32 MHz
 XCint2 zero vss cap_cmim w=66.3u l=66.3u $ same as XCint1
 XCint3 zero vss cap_cmim w=66.3u l=66.3u $ same as XCint1
 XCint4 zero vss cap_cmim w=66.3u l=66.3u $ same as XCint1
+XCint5 zero vss cap_cmim w=66.3u l=66.3u $ same as XCint1
+XCint6 zero vss cap_cmim w=66.3u l=66.3u $ same as XCint1
+XCint7 zero vss cap_cmim w=66.3u l=66.3u $ same as XCint1
+XCint8 zero vss cap_cmim w=66.3u l=66.3u $ same as XCint1
 
-* Ripple capacitor, 1.6 pF
-XCripple vctrl vss cap_cmim w=32.6u l=32.6u $ 1.6 pF, puts the pole near 9 MHz
+* The filter has no ripple capacitor of its own. The oscillator's varactor feed, about 2.8 pF, and
+* the pump's output, about 0.25 pF, form C2 and put the pole near 6 MHz.
 
 * Precharge switch
 Xprecharge_inv precharge_b precharge vdd vss sg13g2_inv_1 $ minimum size, precharge changes seldom
 * Half-micron gates keep the open switch's leakage into vctrl small at 125 C
-XMprecharge_n vmid precharge vctrl vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=9.4u ps=17.4u $ settles 28 pF to vmid in about 0.7 us at slow, scaled from a 17 pF run with XMprecharge_p
-XMprecharge_p vmid precharge_b vctrl vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=2.72p as=5.44p pd=18u ps=34u $ twice the NMOS width, conducts near mid-rail
+XMprecharge_n vmid precharge vctrl vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=2.72p as=4.08p pd=18.8u ps=26.8u $ with the mid-rail divider, brings vctrl within 1% of vmid in about 2.1 us at slow, where C1 charges through the zero resistor
+XMprecharge_p vmid precharge_b vctrl vdd sg13_lv_pmos w=32u l=0.5u ng=8 ad=5.44p as=8.16p pd=36u ps=52u $ twice the NMOS width, conducts near mid-rail
 
 .ends loop_filter
