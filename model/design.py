@@ -8,19 +8,18 @@ from model.parameters import CODES, DIVISION, Parameters
 REFERENCE_HZ = 125e6
 SUPPLY_V = 1.2
 
-# Bank ends at typical, from the README's tuning_low and tuning_high rows (schematic, bench blocks)
-BANK_BOTTOM_HZ = 3.497e9
-BANK_TOP_HZ = 4.597e9
+# Bank ends at typical, from the README's tuning_low and tuning_high rows (extracted core, bench
+# blocks)
+BANK_BOTTOM_HZ = 3.469e9
+BANK_TOP_HZ = 4.524e9
 
-# Varactor gain near 4.0 GHz at typical, 258 to 370 MHz/V with a 314 MHz/V mean over 0.35 to
-# 0.85 V, from the architecture's frequency plan table. A straight fall from 370 at 0.35 V to 258
-# at 0.85 V gives all three figures.
-KVCO_LOW_V_HZ_PER_V = 370e6
-KVCO_HIGH_V_HZ_PER_V = 258e6
+# Varactor gain of the band nearest 4.0 GHz at typical, at each tuning point, from the blocks
+# bench's fit in the whole run of commit c512cac (extracted core)
 TUNING_VCTRL = tuple(round(0.35 + 0.0625 * index, 4) for index in range(9))
+KVCO_HZ_PER_V = (240e6, 240e6, 342e6, 401e6, 440e6, 458e6, 465e6, 454e6, 429e6)
 
-# Pump, two 50 uA units measured at about 107 uA, from the architecture's frequency plan table
-PUMP_A = 107e-6
+# Pump at typical, from the same fit
+PUMP_A = 107.7e-6
 
 # Compliance, flat over the replica amplifier's input range of 0.3 to 0.9 V (charge pump netlist),
 # falling to zero at the rail that each side cannot pass
@@ -29,8 +28,8 @@ PUMP_UP_A = (PUMP_A, PUMP_A, PUMP_A, 0.0)
 PUMP_DN_A = (0.0, PUMP_A, PUMP_A, PUMP_A)
 PUMP_LEAKAGE_A = (0.0, 0.0, 0.0, 0.0)
 
-# Detector reset pulse at typical, from the README (schematic, bench blocks)
-RESET_PULSE_S = 554e-12
+# Detector reset pulse at typical, from the same fit
+RESET_PULSE_S = 564e-12
 
 # Window samplers clocked about 1 ns after ref and div, from the architecture's pfd row
 SAMPLE_DELAY_S = 1.0e-9
@@ -39,17 +38,18 @@ SAMPLE_DELAY_S = 1.0e-9
 # measures it at each corner.
 DIVIDER_DELAY_S = 0.0
 
-# Filter, from the architecture's frequency plan table and the loop filter netlist
-FILTER_R_OHM = 12e3
-FILTER_C1_F = 26.4e-12
-FILTER_C2_F = 1.6e-12
+# Filter at typical, from a hand run of the fit's filter deck on the loop filter netlist. C2 is the
+# oscillator's varactor feed at band 23 (2.78 pF) and the pump's own output (0.245 pF, the loop
+# bench's ramp deck in the same whole run), since the filter has no ripple capacitor of its own.
+FILTER_R_OHM = 9.37e3
+FILTER_C1_F = 52.86e-12
+FILTER_C2_F = 3.03e-12
 
 # Mid-rail precharge to 0.6 V, from the architecture's frequency plan table
 VMID_V = 0.6
 
-# The precharge switch settles 28 pF in about 0.7 us at slow (loop filter netlist), taken as five
-# time constants
-PRECHARGE_OHM = 0.7e-6 / (5 * 28e-12)
+# Precharge path through the switch and the mid-rail divider at typical, from the same hand run
+PRECHARGE_OHM = 1.76e3
 
 # Bias settles within 1 us of en, from the architecture's bias_gen row
 BIAS_SETTLE_S = 1.0e-6
@@ -60,8 +60,7 @@ def tuning_table():
     vctrl = np.array(TUNING_VCTRL)
 
     # Integrate the varactor's gain as a change of 1/f^2 near 4.0 GHz
-    gain = KVCO_LOW_V_HZ_PER_V + (KVCO_HIGH_V_HZ_PER_V - KVCO_LOW_V_HZ_PER_V) * (
-        (vctrl - vctrl[0]) / (vctrl[-1] - vctrl[0]))
+    gain = np.array(KVCO_HZ_PER_V)
     rise = np.concatenate([[0.0], np.cumsum((gain[1:] + gain[:-1]) / 2 * np.diff(vctrl))])
     varactor = -2.0 / (DIVISION * REFERENCE_HZ) ** 3 * rise
 

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 import model
-from model import DESIGN, Loop, ParameterError, Parameters, transfer
+from model import DESIGN, Loop, ParameterError, Parameters, design, transfer
 
 PERIOD = DESIGN.reference_period_s
 
@@ -41,7 +41,7 @@ def with_pump(p, up_scale=1.0, dn_scale=1.0, leakage=0.0):
     )
 
 
-def locked_loop(p, cycles=20):
+def locked_loop(p, cycles=80):
     """A loop run near lock with the pump on, and the time of its next reference edge."""
     band = p.search_band()
     loop = transfer.settled_loop(p, band, p.vctrl_for(band, p.target_hz))
@@ -113,8 +113,8 @@ def test_design_crossover_and_margin():
     crossover = f[np.argmin(np.abs(np.abs(gain) - 1))]
     margin = 180 + np.degrees(np.angle(transfer.open_loop(DESIGN, crossover)))
     print(f"model: crossover {crossover / 1e6:.2f} MHz, phase margin {margin:.1f} degrees")
-    assert 1.5e6 < crossover < 2.5e6
-    assert 50 < margin < 75
+    assert 1.4e6 < crossover < 2.8e6
+    assert margin >= 60
 
 
 def test_transfer_functions_at_their_limits():
@@ -204,7 +204,7 @@ def test_stopped_reference_droops_then_tristates():
         expected = (p.filter_c2_f * v0 + p.filter_c1_f * v1 - current * span + p.filter_c1_f * across) / total
         assert loop.dn and not loop.up
         assert loop.vctrl == pytest.approx(expected, abs=1e-6)
-        assert v0 - loop.vctrl > 0.03 * span / 0.5e-9
+        assert v0 - loop.vctrl > current * span / total
 
     # The divider runs on while DN stays on
     rises = []
@@ -331,10 +331,11 @@ def test_loop_refuses_bad_input():
 
 def test_design_values_match_their_sources():
     f = np.array(DESIGN.tuning_hz)
-    assert f.min() == pytest.approx(3.497e9, rel=1e-6)
-    assert f.max() == pytest.approx(4.597e9, rel=1e-6)
+    assert f.min() == pytest.approx(3.469e9, rel=1e-6)
+    assert f.max() == pytest.approx(4.524e9, rel=1e-6)
     band = DESIGN.search_band()
     slopes = [DESIGN.kvco(band, v) for v in DESIGN.tuning_vctrl[:-1]]
-    assert 240e6 < min(slopes) and max(slopes) < 390e6
-    assert DESIGN.pump_current(0.6) == pytest.approx(107e-6)
-    assert DESIGN.up_sample_delay_s - DESIGN.reset_pulse_s == pytest.approx(446e-12)
+    assert min(slopes) == pytest.approx(min(design.KVCO_HZ_PER_V), rel=0.1)
+    assert max(slopes) == pytest.approx(max(design.KVCO_HZ_PER_V), rel=0.1)
+    assert DESIGN.pump_current(0.6) == pytest.approx(107.7e-6)
+    assert DESIGN.up_sample_delay_s - DESIGN.reset_pulse_s == pytest.approx(436e-12)
