@@ -13,7 +13,7 @@ XMref_copy vbp ibias vss vss sg13_lv_nmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21u
 XMpdiode vbp vbp vdd vdd sg13_lv_pmos w=30u l=1u ng=6 ad=10.2p as=10.2p pd=62u ps=62u $ PMOS unit, 50 uA, long for low flicker
 
 * Up source, two PMOS units
-XMsource src_p vbp vdd vdd sg13_lv_pmos w=30u l=1u ng=6 ad=10.2p as=10.2p pd=62u ps=62u m=2 $ two PMOS units for 100 uA, which sets a 2.0 MHz crossover at the measured Kvco of about 310 MHz/V, wide so 0.3 V of headroom holds at vctrl 0.8 V slow
+XMsource src_p vbp vdd vdd sg13_lv_pmos w=30u l=1u ng=6 ad=10.2p as=10.2p pd=62u ps=62u m=2 $ two PMOS units, about 107 uA at typical, which with the 9.4 kohm zero resistor sets a 2.0 MHz crossover at the measured 440 MHz/V, wide so 0.3 V of headroom holds at vctrl 0.8 V slow
 
 * Up steering
 XMup_out xp upb src_p vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.7u ps=8.7u m=2 $ about 100 mV drop at vctrl 0.4 V, where headroom is ample

@@ -10,7 +10,7 @@ Xpair_n n p tail vss sg13_lv_nmos w=80u l=0.26u ng=20 ad=15.2p as=16.4p pd=87.6u
 * The varactor pair draws a large common-mode current at twice the tank frequency. Take it from a local
 * capacitor behind a resistor, so that it stays off the loop filter.
 Xfeed vctrl tune vss rppd w=4u l=2.7u b=0 $ about 195 ohm, a pole near 300 MHz with xfeed_cap and the varactor's 1.5 pF
-Xfeed_cap tune vss cap_cmim w=28.3u l=28.3u $ about 1.2 pF, holds the 8 GHz ripple at the varactor to about what the filter gave
+Xfeed_cap tune vss cap_cmim w=28.3u l=28.3u $ about 1.2 pF, holds the 8 GHz ripple at the varactor, and with the varactor forms most of the loop's C2
 
 * Varactor pair
 * Each finger is its own instance, because rfmode=1 adds a fixed gate resistance of 40 ohm to every instance.
