@@ -40,18 +40,18 @@ The model's own events are the oscillator reaching a divider count, the divider 
 
 | Field | Meaning | Design value |
 |---|---|---|
-| `tuning_vctrl`, `tuning_codes`, `tuning_hz` | Frequency of a few codes at several vctrl points | Every code at nine points from 0.35 to 0.85 V |
-| `bank_vctrl`, `bank_hz` | Frequency of every code at one vctrl | Bank from 3.497 to 4.597 GHz, at 0.6 V |
-| `pump_vctrl`, `pump_up_a`, `pump_dn_a`, `pump_leakage_a` | Pump currents and leakage against vctrl | 107 µA from 0.3 to 0.9 V, falling to zero at the far rail, no leakage |
-| `reset_pulse_s` | Time for which both pump switches conduct | 554 ps |
+| `tuning_vctrl`, `tuning_codes`, `tuning_hz` | Frequency of a few codes at several vctrl points | Every code at nine points from 0.35 to 0.85 V, with the locked band's measured gain of 240 to 465 MHz/V |
+| `bank_vctrl`, `bank_hz` | Frequency of every code at one vctrl | Bank from 3.469 to 4.524 GHz, at 0.6 V |
+| `pump_vctrl`, `pump_up_a`, `pump_dn_a`, `pump_leakage_a` | Pump currents and leakage against vctrl | 107.7 µA from 0.3 to 0.9 V, falling to zero at the far rail, no leakage |
+| `reset_pulse_s` | Time for which both pump switches conduct | 564 ps |
 | `detector_skew_s`, `reset_charge_c` | Extra delay of the down path, and the charge the switches inject in each cycle | 0 |
 | `up_sample_delay_s`, `dn_sample_delay_s` | Delay of each window sampler's clock | 1 ns |
 | `divider_delay_s` | Oscillator edge to divider output edge | 0 |
-| `filter_r_ohm`, `filter_c1_f`, `filter_c2_f` | Zero resistor, integrating and ripple capacitors | 12 kΩ, 26.4 pF, 1.6 pF |
-| `vmid_v`, `precharge_ohm` | Precharge level and switch resistance | 0.6 V, 5 kΩ |
+| `filter_r_ohm`, `filter_c1_f`, `filter_c2_f` | Zero resistor, integrating capacitor, and the capacitance on vctrl | 9.37 kΩ, 52.86 pF, 3.03 pF |
+| `vmid_v`, `precharge_ohm` | Precharge level, and the resistance of the switch and the mid-rail divider | 0.6 V, 1.76 kΩ |
 | `bias_settle_s` | Bias enable to a running oscillator and pump | 1 µs |
 
-`DESIGN` takes these values from the architecture's frequency plan and the README's measured figures at typical, and `model/design.py` names the source of each. A code that is not in `tuning_codes` takes its frequency at `bank_vctrl` from `bank_hz` and its varactor's share of 1/f² from the nearest listed code. Beyond the measured vctrl range the frequency holds its end value, so the model gives the loop no gain there rather than an invented one.
+`DESIGN` takes these values from the measured figures at typical (the blocks bench's fit in the whole run of commit c512cac on the extracted core, and a hand run of the fit's filter deck on the resized filter), and `model/design.py` names the source of each. The filter has no ripple capacitor of its own, so `filter_c2_f` is the oscillator's varactor feed and the pump's output. A code that is not in `tuning_codes` takes its frequency at `bank_vctrl` from `bank_hz` and its varactor's share of 1/f² from the nearest listed code. Beyond the measured vctrl range the frequency holds its end value, so the model gives the loop no gain there rather than an invented one.
 
 `p.without_offsets()` returns the same loop with the up and down currents set to their mean and no leakage, skew or injected charge. The difference between a run with `p` and one with `p.without_offsets()` is the static offset.
 
@@ -72,28 +72,11 @@ The model's own events are the oscillator reaching a divider count, the divider 
 
 ### Fits at the corners
 
-The table gives the model fitted at each corner. All are model figures fitted to schematic decks, from `signoff sim` of a scratch configuration that runs `python3 -m shalor.fit` as a command bench. At slow the detector's window deck failed in that run, so the detector decks were run again on the same run's header and cells once that deck was mended. Lock and relock come from the logic bench's `lock_and_relock` around the RTL with these parameters.
-
-These fits were made on the schematic core, before the fit loaded vctrl with the oscillator's varactor feed. The fit measures whichever core netlist the configuration gives, and since the core was drawn that is its extracted netlist. In the whole run of commit 6505bd6 the band at lock on the extracted core has a gain of 440, 469 and 414 MHz/V at typical, slow and fast (loop bench). With that load, the whole `signoff run` of the blocks bench reads C2 as 4.39, 4.52 and 4.22 pF at typical, slow and fast, with R and C1 as below, and its lock and relock figures are in the README's results.
-
-| Figure | Typical | Slow | Fast |
-|---|---|---|---|
-| R, C1, C2 | 12.04 kΩ, 26.42 pF, 1.634 pF | 13.50 kΩ, 29.07 pF, 1.797 pF | 10.75 kΩ, 23.78 pF, 1.473 pF |
-| Pump current at 0.6 V | 107.6 µA | 113.8 µA | 106.3 µA |
-| Reset pulse | 564 ps | 805 ps | 406 ps |
-| Detector skew, injected charge | 15.9 ps, -1.58 fC | 24.3 ps, -2.93 fC | 12.1 ps, -0.89 fC |
-| Divider delay | 998 ps | 1360 ps | 729 ps |
-| Bias settling, precharge to 1% | 90 ns, 1.76 µs | 92 ns, 2.22 µs | 98 ns, 1.39 µs |
-| Gain of the model's band at lock | 487 MHz/V | 490 MHz/V | 488 MHz/V |
-| Crossover, phase margin | 2.86 MHz, 61.4° | 3.24 MHz, 57.7° | 2.61 MHz, 62.5° |
-| Settled phase error | -1.2 ps | 0.3 ps | -3.4 ps |
-| Lock time, worst relock | 18.9 µs, 1.26 µs | 18.7 µs, 1.18 µs | 18.5 µs, 1.26 µs |
-
-The settled phase error is the model's static offset, which follows the detector skew and the injected charge that the detector's static deck measured.
+The blocks and loop benches print every fitted parameter as `model_NAME = number` at each corner, with the loop's crossover, phase margin, peaking and C2 from the fitted open loop. The README gives the figures of the last whole run. An earlier table of fits here was made on the schematic core before the fit loaded vctrl with the oscillator's varactor feed, and it is gone because its C2 was the filter's own capacitor alone.
 
 ## Near lock
 
-`model.transfer` reduces the same loop to a sampled linear system at the locked band and vctrl. The pump's charge arrives at each reference edge, and the filter's one-period transition matrix carries it to the next. `open_loop(p, f)` is the gain from the detector's error back to itself at offset frequency `f`, and `from_oscillator`, `from_divider`, `from_pump_current` and `from_resistor` give the output phase for each noise source. With the design values the crossover is 1.97 MHz with 63° of phase margin (model).
+`model.transfer` reduces the same loop to a sampled linear system at the locked band and vctrl. The pump's charge arrives at each reference edge, and the filter's one-period transition matrix carries it to the next. `open_loop(p, f)` is the gain from the detector's error back to itself at offset frequency `f`, and `from_oscillator`, `from_divider`, `from_pump_current` and `from_resistor` give the output phase for each noise source. With the design values the crossover is 1.92 MHz with 62.4° of phase margin (model), and `tests/test_model.py` holds them to at least 60° and to 1.4 to 2.8 MHz.
 
 `model.step_response(p, step_s, cycles, offset_hz=0.0)` runs the event-driven loop from a settled state with the reference advanced by `step_s`, and returns the divider edge less the reference edge at the step's edge and at each of the `cycles` edges after it. `transfer.linear_step_response` gives the same from the sampled linear system, and the two agree within 1% of a 20 ps step.
 
