@@ -16,8 +16,8 @@ FIRST_EDGE = 4e-9
 EDGE_S = 50e-12
 EDGE_LEVEL_V = 0.6
 
-# Let the step grow to 20 ps between edges, since the deck holds no tank and its charge
-# per cycle moved by under 2 ps of phase against a 5 ps step
+# Let the step grow to 20 ps between edges, since the oscillator load's tank does not run with its
+# tail off, and without that load the charge per cycle moved by under 2 ps of phase against a 5 ps step
 MAX_STEP_S = 20e-12
 
 # Wire loads, as the analog top places them
@@ -269,10 +269,14 @@ def _transient_lines(pdk_root, stop, data_path, names):
     return lines
 
 
-def write_deck(deck_path, header_path, netlist_path, data_path, ref_edges, stop, vctrl,
+def write_deck(deck_path, header_path, netlist_path, data_path, ref_edges, stop, vctrl, code,
                pdk_root=None):
-    """Detector, pump and filter from the locked vctrl, with the reference edges given."""
+    """Detector, pump and filter from the locked vctrl, with the reference edges given.
+
+    vctrl carries the oscillator's vctrl input at the band's code, as in the loop.
+    """
     pdk_root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
+    load = oscillator.vctrl_load_lines("vctrl", code)
     lines = _deck_opening("Detector, pump and filter in lock", header_path, netlist_path, pdk_root)
     lines += ["Vprecharge precharge_source 0 0"]
     lines += ["Xprecharge_buffer precharge precharge_source vdd_bench 0 sg13g2_buf_1", ""]
@@ -291,6 +295,9 @@ def write_deck(deck_path, header_path, netlist_path, data_path, ref_edges, stop,
     lines += ["Vprobe pump_out vctrl 0"]
     lines += ["Xfilter vctrl precharge vmid vdd 0 loop_filter"]
     lines += [f"Xwire_vctrl vctrl 0 cparasitic c={VCTRL_LOAD}", ""]
+
+    # Oscillator's varactor feed on vctrl, its tail off
+    lines += load + [""]
 
     # Start in lock and with the divider's first rise on the first clock edge
     lines += [f".ic v(vctrl)={vctrl:.6f} v(xfilter.zero)={vctrl:.6f} v(xstage4.s3)={{vdd}} v(clock)=0", ""]
@@ -482,13 +489,13 @@ def read_cycles(data, nominal, vdd, capacitance=0.0):
     return cycles
 
 
-def run(folder, name, header, netlist, nominal, ref_edges, vctrl, vdd, capacitance=0.0):
+def run(folder, name, header, netlist, nominal, ref_edges, vctrl, vdd, code, capacitance=0.0):
     """Write, run and read one detector deck; returns its cycles, record and CPU seconds."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck, data_path = folder / f"{name}.sp", folder / f"{name}.dat"
     stop = nominal[-1] + REFERENCE_PERIOD
-    write_deck(deck, header, netlist, data_path, ref_edges, stop, vctrl)
+    write_deck(deck, header, netlist, data_path, ref_edges, stop, vctrl, code)
     spice.run(deck, folder, outputs=[data_path.name])
     cpu = spice.last_cpu()
     data = measure.read_wrdata(data_path)
@@ -508,10 +515,10 @@ def _alternate(late, early):
     return np.column_stack([late, early]).ravel()
 
 
-def _window_run(folder, stage, header, netlist, vctrl, vdd, skews, offset):
+def _window_run(folder, stage, header, netlist, vctrl, vdd, code, skews, offset):
     # One sweep; returns each flag's turn-on, the source-to-pin offset and the CPU
     nominal, edges = reference_edges(skews, offset=offset, warm=WINDOW_WARM_CYCLES)
-    cycles, _, cpu = run(folder, f"window_{stage}", header, netlist, nominal, edges, vctrl, vdd)
+    cycles, _, cpu = run(folder, f"window_{stage}", header, netlist, nominal, edges, vctrl, vdd, code)
     cycles = cycles[WINDOW_WARM_CYCLES:]
     measured = np.array([cycle.skew for cycle in cycles])
 
@@ -528,9 +535,9 @@ def _window_run(folder, stage, header, netlist, vctrl, vdd, skews, offset):
     return found, offset + float(np.mean(measured - skews)), cpu
 
 
-def window(folder, header, netlist, vctrl, vdd):
+def window(folder, header, netlist, vctrl, vdd, code):
     """Skews at which dn_wide (early) and up_wide (late) turn on, coarse sweep then fine."""
-    found, offset, cpu = _window_run(folder, "coarse", header, netlist, vctrl, vdd,
+    found, offset, cpu = _window_run(folder, "coarse", header, netlist, vctrl, vdd, code,
                                      _alternate(COARSE_SKEWS, -COARSE_SKEWS), 0.0)
 
     # Refine around each coarse turn-on
@@ -541,7 +548,7 @@ def window(folder, header, netlist, vctrl, vdd):
     step = COARSE_SKEWS[1] - COARSE_SKEWS[0]
     fine = np.arange(-step, step + FINE_STEP / 2, FINE_STEP)
     skews = _alternate(found["late"] + fine, found["early"] + fine)
-    found, offset, seconds = _window_run(folder, "fine", header, netlist, vctrl, vdd, skews, offset)
+    found, offset, seconds = _window_run(folder, "fine", header, netlist, vctrl, vdd, code, skews, offset)
     return Window(found["early"], found["late"], offset, cpu + seconds)
 
 
@@ -607,11 +614,11 @@ def split_offset(cycles, nominal_skews, current_up, current_dn, current_net):
                         up_delay, dn_delay, leakage, capacitance, offset, 0.0)
 
 
-def static_offset(folder, header, netlist, vctrl, vdd, current_up, current_dn, current_net, offset,
+def static_offset(folder, header, netlist, vctrl, vdd, code, current_up, current_dn, current_net, offset,
                   capacitance):
     """Run the detector at a few pin skews about zero and split its net charge at zero skew."""
     nominal, edges = reference_edges(STATIC_SKEWS, offset=offset, warm=STATIC_WARM_CYCLES)
-    cycles, _, cpu = run(folder, "static", header, netlist, nominal, edges, vctrl, vdd, capacitance)
+    cycles, _, cpu = run(folder, "static", header, netlist, nominal, edges, vctrl, vdd, code, capacitance)
     static = split_offset(cycles[STATIC_WARM_CYCLES:], STATIC_SKEWS, current_up, current_dn, current_net)
     static.offset += offset
     static.cpu = cpu
@@ -628,7 +635,7 @@ class Spur:
     cpu: float
 
 
-def reference_spur(folder, header, netlist, vctrl, vdd, static, kvco):
+def reference_spur(folder, header, netlist, vctrl, vdd, code, static, kvco):
     """vctrl ripple at the null skew and the sideband it gives."""
     kvco = _positive(kvco, "Kvco")
     skew, cpu = static.null_skew, 0.0
@@ -638,7 +645,7 @@ def reference_spur(folder, header, netlist, vctrl, vdd, static, kvco):
         skews = np.full(SPUR_CYCLES, skew)
         nominal, edges = reference_edges(skews, offset=static.offset, warm=SPUR_WARM_CYCLES)
         cycles, data, seconds = run(folder, f"spur{attempt}", header, netlist, nominal, edges, vctrl, vdd,
-                                    static.capacitance)
+                                    code, static.capacitance)
         cpu += seconds
         cycles = cycles[SPUR_WARM_CYCLES:]
         residual = float(np.mean([cycle.charge for cycle in cycles]))
@@ -659,8 +666,8 @@ def reference_spur(folder, header, netlist, vctrl, vdd, static, kvco):
     return Spur(amplitude, kvco, sideband_dbc(kvco, amplitude), residual, skew, cpu)
 
 
-def figures(header, netlist, folder, vdd, vctrl, kvco, current_up, current_dn, current_net):
-    """Every detector figure at the locked vctrl, as name and value."""
+def figures(header, netlist, folder, vdd, vctrl, kvco, current_up, current_dn, current_net, code):
+    """Every detector figure at the locked vctrl and the band's code, as name and value."""
     folder = Path(folder)
     result = {}
 
@@ -671,14 +678,14 @@ def figures(header, netlist, folder, vdd, vctrl, kvco, current_up, current_dn, c
 
     # Lock window
     report("sweeping the skew for the lock window")
-    found = window(folder, header, netlist, vctrl, vdd)
+    found = window(folder, header, netlist, vctrl, vdd, code)
     result["window_early_ps"] = found.early * 1e12
     result["window_late_ps"] = found.late * 1e12
     result["window_cpu_s"] = found.cpu
 
     # Static offset at zero skew
     report("running the static offset at zero skew")
-    static = static_offset(folder, header, netlist, vctrl, vdd, current_up, current_dn, current_net,
+    static = static_offset(folder, header, netlist, vctrl, vdd, code, current_up, current_dn, current_net,
                            found.offset, capacitance)
     result["static_mismatch_ps"] = static.as_ps(static.mismatch)
     result["static_injection_ps"] = static.as_ps(static.injection)
@@ -694,7 +701,7 @@ def figures(header, netlist, folder, vdd, vctrl, kvco, current_up, current_dn, c
 
     # Reference spur at the null skew
     report(f"running the spur deck at a skew of {static.null_skew * 1e12:.1f} ps")
-    spur = reference_spur(folder, header, netlist, vctrl, vdd, static, kvco)
+    spur = reference_spur(folder, header, netlist, vctrl, vdd, code, static, kvco)
     result["ref_spur_dbc"] = spur.dbc
     result["ripple_uv"] = spur.amplitude * 1e6
     result["spur_kvco_mhz_per_v"] = spur.kvco / 1e6
@@ -715,6 +722,6 @@ def report_figures(header, netlist, folder, vdd, vctrl, sweep, code, pump_result
         return float(np.interp(vctrl, pump_results.vctrl, values))
 
     found = figures(header, netlist, folder, vdd, vctrl, kvco, at_vctrl(pump_results.current_up),
-                    at_vctrl(pump_results.current_dn), at_vctrl(pump_results.current_net))
+                    at_vctrl(pump_results.current_dn), at_vctrl(pump_results.current_net), code)
     for name, value in found.items():
         figure(name, value)

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from model import fit as model_fit
-from shalor import MAX_STEP_S, measure as waveform, pump, spice, tuning
+from shalor import MAX_STEP_S, measure as waveform, oscillator, pump, spice, tuning
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice" / "shalor_analog.sp"
@@ -153,11 +153,8 @@ def write_filter_deck(deck, header, netlist, admittance_file, settle_file, vctrl
     # Second filter held off and driven at vctrl for its admittance, loaded by the oscillator's
     # varactor feed at the band's code, because that capacitance sits on vctrl in the loop. The
     # tail is off, so the tank rests at vdd as at the middle of its swing.
-    lines += ["Xmeasured driven hold vmid vdd 0 loop_filter", "Xwire_driven driven 0 cparasitic c=15f",
-              "Xcoil_load tank_p tank_n vdd coil",
-              "Xoscillator_load tank_p tank_n driven b0 b1 b2 b3 b4 b5 tail_off vdd 0 vco_core",
-              "Vtail_off tail_off 0 0"]
-    lines += [f"Vb{bit} b{bit} 0 {'{vdd}' if (code >> bit) & 1 else '0'}" for bit in range(6)]
+    lines += ["Xmeasured driven hold vmid vdd 0 loop_filter", "Xwire_driven driven 0 cparasitic c=15f"]
+    lines += oscillator.vctrl_load_lines("driven", code)
     lines += [f"Vdrive driven 0 DC {vctrl:.6f} AC 1", ""]
     # Use Gear integration, because the trapezoidal rule rings by 4% in the sensed bias current
     # from step to step
@@ -306,7 +303,7 @@ def divider_delay(header, netlist, folder, code, vctrl):
 
 # Detector window and offsets
 
-def detector_figures(header, netlist, folder, vdd, vctrl, kvco, results):
+def detector_figures(header, netlist, folder, vdd, vctrl, code, kvco, results):
     """Window edges and input-path and injection offsets from the detector bench's decks."""
     from shalor import detector
 
@@ -315,7 +312,7 @@ def detector_figures(header, netlist, folder, vdd, vctrl, kvco, results):
 
     report("running the detector decks")
     return detector.figures(header, netlist, Path(folder), vdd, vctrl, kvco, at_vctrl(results.current_up),
-                            at_vctrl(results.current_dn), at_vctrl(results.current_net))
+                            at_vctrl(results.current_dn), at_vctrl(results.current_net), code)
 
 
 def check_detector(figures):
@@ -362,7 +359,7 @@ def measure(header, netlist, folder, vdd, bank_hz=None, band=None, pump_sweep=No
              lambda: divider_delay(header, netlist, folder / "divider", code, vctrl)]
     if detector is None:
         kvco = tuning.crossing(tuning.NINE_POINTS, table["tuning_hz"][table["tuning_codes"].index(code)])[1]
-        tasks.append(lambda: detector_figures(header, netlist, folder / "detector", vdd, vctrl, kvco,
+        tasks.append(lambda: detector_figures(header, netlist, folder / "detector", vdd, vctrl, code, kvco,
                                               results))
     outcomes = spice.run_all(tasks, workers=len(tasks))
     settled, (stages, delay) = outcomes[0], outcomes[1]

@@ -509,6 +509,21 @@ def line_amplitude(t, v, frequency_hz, start, stop):
     return float(np.hypot(coefficients[2], coefficients[3]))
 
 
+def vctrl_load_lines(node, code):
+    """Deck lines that load node with the oscillator's vctrl input at a band's code.
+
+    The core's tail is off and the coil's centre tap is at vdd, so the tank rests at vdd as at the
+    middle of its swing and the load is the varactor feed's capacitance at that code.
+    """
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < CODES:
+        raise measure.MeasurementError(f"the band code must be an integer from 0 to {CODES - 1}, got {code!r}")
+    lines = ["Xcoil_load tank_p tank_n vdd coil",
+             f"Xoscillator_load tank_p tank_n {node} b0 b1 b2 b3 b4 b5 tail_off vdd 0 vco_core",
+             "Vtail_off tail_off 0 0"]
+    lines += [f"Vb{bit} b{bit} 0 {'{vdd}' if (code >> bit) & 1 else '0'}" for bit in range(BITS)]
+    return lines
+
+
 def bank_figures(header, netlist, folder):
     """Bias network loss at both ends of the bank and the settling of the largest code changes."""
     folder = Path(folder)

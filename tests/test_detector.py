@@ -381,6 +381,7 @@ def test_capacitance_run_drives_the_switches_from_the_detector(monkeypatch, tmp_
     assert any(line.startswith("Xpump up upb dn dnb enable pump_out ") for line in lines)
     assert not any(line.startswith("V") and line.split()[1] in ("up", "upb", "dn", "dnb") for line in lines)
     assert not any("loop_filter" in line for line in lines)
+    assert not any("vco_core" in line for line in lines)
 
 
 def test_capacitance_run_fails_on_a_closed_switch(monkeypatch, tmp_path):
@@ -409,3 +410,73 @@ def test_quiet_windows_skip_the_pulses():
     assert windows[0][1] == pytest.approx(cycles[1].divider - 0.5e-9, abs=1e-12)
     with pytest.raises(MeasurementError):
         detector.quiet_windows(cycles[:1], cycles[0].up_open + 1e-9)
+
+
+# Oscillator load on vctrl
+
+class DeckWritten(Exception):
+    """Stops a run once its deck is written."""
+
+
+def capture_decks(monkeypatch, tmp_path):
+    # Stand in for ngspice, keeping each deck's lines and stopping before any record is read
+    header, netlist = tmp_path / "header.sp", tmp_path / "cells.sp"
+    written = {}
+
+    def run(deck, folder, outputs=()):
+        written[Path(deck).stem] = Path(deck).read_text().splitlines()
+        raise DeckWritten()
+
+    monkeypatch.setattr(detector.spice, "run", run)
+    return header, netlist, written
+
+
+def oscillator_load(lines):
+    # The vco_core instance and bit sources on vctrl
+    cores = [line.split() for line in lines if line.split()[-1:] == ["vco_core"]]
+    bits = {line.split()[1]: line.split()[3] for line in lines
+            if line.split()[:1] in (["Vb0"], ["Vb1"], ["Vb2"], ["Vb3"], ["Vb4"], ["Vb5"])}
+    return cores, bits
+
+
+@pytest.mark.parametrize("code, levels", [(37, ("{vdd}", "0", "{vdd}", "0", "0", "{vdd}")),
+                                          (26, ("0", "{vdd}", "0", "{vdd}", "{vdd}", "0"))])
+def test_every_vctrl_deck_holds_the_oscillator_at_the_band_code(monkeypatch, tmp_path, code, levels):
+    print(f"vctrl load: window, static and spur decks carry vco_core at code {code}")
+    header, netlist, written = capture_decks(monkeypatch, tmp_path)
+    static = detector.StaticOffset(0.0, 0.0, 0.0, 0.0, CURRENT, 0.0, CURRENT, 600e-12, 300e-12, 340e-12,
+                                   0.0, 250e-15, 0.0, 0.0)
+    runs = [lambda: detector.window(tmp_path, header, netlist, 0.55, VDD, code),
+            lambda: detector.static_offset(tmp_path, header, netlist, 0.55, VDD, code, CURRENT, CURRENT, 0.0,
+                                           0.0, 250e-15),
+            lambda: detector.reference_spur(tmp_path, header, netlist, 0.55, VDD, code, static, 300e6)]
+    for run in runs:
+        with pytest.raises(DeckWritten):
+            run()
+    assert sorted(written) == ["spur0", "static", "window_coarse"]
+    for name, lines in written.items():
+        cores, bits = oscillator_load(lines)
+        assert len(cores) == 1, name
+        assert cores[0][1:13] == ["tank_p", "tank_n", "vctrl", "b0", "b1", "b2", "b3", "b4", "b5", "tail_off",
+                                  "vdd", "0"], name
+        assert bits == {f"b{bit}": level for bit, level in enumerate(levels)}, name
+        assert "Vtail_off tail_off 0 0" in lines and "Xcoil_load tank_p tank_n vdd coil" in lines, name
+        assert "Xfilter vctrl precharge vmid vdd 0 loop_filter" in lines, name
+
+
+@pytest.mark.parametrize("code", [None, 64, -1, True, 5.0, "5"])
+def test_a_vctrl_deck_without_a_band_code_fails(tmp_path, code):
+    print(f"vctrl load: code {code!r} writes no deck")
+    deck = tmp_path / "window.sp"
+    nominal, edges = detector.reference_edges(np.zeros(3))
+    with pytest.raises(MeasurementError):
+        detector.write_deck(deck, tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path / "window.dat",
+                            edges, nominal[-1] + PERIOD, 0.55, code)
+    assert not deck.exists()
+
+
+def test_the_detector_figures_need_a_band_code(tmp_path):
+    print("vctrl load: the detector figures without a code fail before any run")
+    with pytest.raises(TypeError):
+        detector.figures(tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path, VDD, 0.55, 300e6,
+                         CURRENT, CURRENT, 0.0)
