@@ -188,3 +188,52 @@ def step_response(p, step_s, cycles, offset_hz=0.0, band=None):
     measured = references[earlier:]
     nearest = np.abs(rises[None, :] - measured[:, None]).argmin(axis=1)
     return rises[nearest] - measured
+
+
+# Design point search, up to a little below half the reference
+LOWEST_HZ = 1e3
+NYQUIST_SHARE = 0.45
+GRID_POINTS = 4000
+BISECTIONS = 60
+
+
+@dataclass(frozen=True)
+class DesignPoint:
+    """Crossover, phase margin and closed-loop peaking of the loop near lock."""
+
+    crossover_hz: float
+    phase_margin_deg: float
+    peaking_db: float
+
+
+def design_point(p, point=None):
+    """Where the open loop's gain falls through one, its phase margin there, and the peaking.
+
+    Peaking is the closed loop's largest gain above its gain at the lowest offset searched.
+    """
+    point = operating_point(p) if point is None else point
+    top = NYQUIST_SHARE * p.reference_hz
+    f = np.logspace(np.log10(LOWEST_HZ), np.log10(top), GRID_POINTS)
+    magnitude = np.abs(open_loop(p, f, point))
+    if not magnitude[0] > 1 > magnitude[-1]:
+        raise ParameterError(f"the loop gain does not fall through one between {LOWEST_HZ:g} and {top:g} Hz")
+
+    # Bisect the first fall through one on a log scale
+    index = int(np.argmax(magnitude < 1))
+    low, high = f[index - 1], f[index]
+    for _ in range(BISECTIONS):
+        middle = math.sqrt(low * high)
+        if abs(open_loop(p, middle, point)) > 1:
+            low = middle
+        else:
+            high = middle
+    crossover = math.sqrt(low * high)
+
+    # Phase margin, wrapped into -180 to 180 degrees
+    phase = math.degrees(float(np.angle(open_loop(p, crossover, point))))
+    margin = (180 + phase + 180) % 360 - 180
+
+    # Closed-loop gain against its low-offset value
+    gain = open_loop(p, f, point)
+    closed = 20 * np.log10(np.abs(gain / (1 + gain)))
+    return DesignPoint(crossover, margin, float(np.max(closed) - closed[0]))

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import fit as model_fit
+from model import fit as model_fit, transfer
 from shalor import MAX_STEP_S, measure as waveform, oscillator, pump, spice, tuning
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,6 +21,9 @@ NEIGHBOURS = (-1, 0, 1)
 # The top point stays well below the varactor feed's 300 MHz pole, so the oscillator's load on
 # vctrl reads as capacitance there
 FILTER_POINTS_HZ = (20e3, 500e3, 5e6)
+
+# Ends of a band's vctrl range, where C2 is fitted again for the filter's worst case
+C2_ENDS_V = {"low": 0.35, "high": 0.85}
 
 # Bias and precharge run, enabled after a short wait
 ENABLE_S = 20e-9
@@ -51,7 +54,7 @@ CONTROLS = ("ref_clk", "b0", "b1", "b2", "b3", "b4", "b5", "bias_en", "precharge
 
 # Detector figures that the fit takes, in ps
 DETECTOR_FIGURES = ("window_early_ps", "window_late_ps", "static_up_delay_ps", "static_dn_delay_ps",
-                    "static_injection_ps")
+                    "static_injection_ps", "static_pump_capacitance_ff")
 
 
 class FitError(RuntimeError):
@@ -128,8 +131,12 @@ def pump_results(header, netlist, folder, vdd):
 
 # Filter, bias and precharge
 
-def write_filter_deck(deck, header, netlist, admittance_file, settle_file, vctrl, code):
-    """Filter admittance at vctrl, then bias and precharge settling from an enable at ENABLE_S."""
+def write_filter_deck(deck, header, netlist, admittance_file, settle_file, vctrl, code, ends=()):
+    """Filter admittance at vctrl, then bias and precharge settling from an enable at ENABLE_S.
+
+    ends holds pairs of a vctrl value and a file, each an admittance sweep with the driven
+    source moved to that value after the settling run.
+    """
     lines = _preamble("Loop filter, bias and precharge", header, netlist)
     lines += ["Vdd vdd 0 {vdd}", "Vbench vdd_bench 0 {vdd}", ""]
 
@@ -167,6 +174,12 @@ def write_filter_deck(deck, header, netlist, admittance_file, settle_file, vctrl
     lines += [f"tran {SETTLE_STEP_S:.6g} {SETTLE_STOP_S:.6g} 0 {SETTLE_STEP_S:.6g}",
               "let bias_current = i(vsense)", "let vctrl_volts = v(vctrl)", "let vmid_volts = v(vmid)",
               f"wrdata {Path(settle_file).resolve()} bias_current vctrl_volts vmid_volts"]
+
+    # Sweep again at each end of the vctrl range
+    for level, path in ends:
+        lines += [f"alter vdrive dc = {level:.6f}", "ac dec 20 10k 200meg", "let frequency_hz = real(frequency)",
+                  "let admittance_real = real(-i(vdrive))", "let admittance_imag = imag(-i(vdrive))",
+                  f"wrdata {Path(path).resolve()} frequency_hz admittance_real admittance_imag"]
     lines += ["quit", ".endc", ".end", ""]
     Path(deck).write_text("\n".join(lines))
 
@@ -176,22 +189,24 @@ def filter_figures(header, netlist, folder, vctrl, code):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck, admittance_file, settle_file = folder / "filter.sp", folder / "admittance.dat", folder / "settle.dat"
-    write_filter_deck(deck, header, netlist, admittance_file, settle_file, vctrl, code)
+    ends = {name: (level, folder / f"admittance_{name}.dat") for name, level in C2_ENDS_V.items()}
+    write_filter_deck(deck, header, netlist, admittance_file, settle_file, vctrl, code, ends.values())
     report("running the filter, bias and precharge deck")
-    spice.run(deck, folder, outputs=[admittance_file.name, settle_file.name])
-    return read_filter_figures(admittance_file, settle_file)
+    spice.run(deck, folder, outputs=[admittance_file.name, settle_file.name]
+              + [path.name for _, path in ends.values()])
+    figures = read_filter_figures(admittance_file, settle_file)
+    for name, (_, path) in ends.items():
+        figures[f"c2_{name}_f"] = read_filter_values(path)[2]
+    return figures
 
 
-def read_filter_figures(admittance_file, settle_file):
-    """Figures of the filter deck's two outputs."""
+def read_filter_values(admittance_file):
+    """R, C1 and C2 of one admittance sweep."""
     admittance = waveform.read_wrdata(admittance_file)
-    settle = waveform.read_wrdata(settle_file)
-    for name, data, columns in (
-            (admittance_file, admittance, ("frequency_hz", "admittance_real", "admittance_imag")),
-            (settle_file, settle, ("time", "bias_current", "vctrl_volts", "vmid_volts"))):
-        missing = [column for column in columns if column not in data]
-        if missing:
-            raise FitError(f"{name} lacks the columns {missing}")
+    missing = [column for column in ("frequency_hz", "admittance_real", "admittance_imag")
+               if column not in admittance]
+    if missing:
+        raise FitError(f"{admittance_file} lacks the columns {missing}")
 
     # Pick the three points
     frequency = admittance["frequency_hz"]
@@ -200,7 +215,16 @@ def read_filter_figures(admittance_file, settle_file):
         if abs(np.log(frequency[row] / point)) > 0.1:
             raise FitError(f"the admittance sweep has no point near {point:g} Hz")
     values = admittance["admittance_real"][rows] + 1j * admittance["admittance_imag"][rows]
-    r, c1, c2 = model_fit.filter_values(frequency[rows], values)
+    return model_fit.filter_values(frequency[rows], values)
+
+
+def read_filter_figures(admittance_file, settle_file):
+    """Figures of the filter deck's admittance sweep at vctrl and its settling run."""
+    r, c1, c2 = read_filter_values(admittance_file)
+    settle = waveform.read_wrdata(settle_file)
+    missing = [column for column in ("time", "bias_current", "vctrl_volts", "vmid_volts") if column not in settle]
+    if missing:
+        raise FitError(f"{settle_file} lacks the columns {missing}")
 
     # Settling from the enable edge
     t = settle["time"]
@@ -367,9 +391,14 @@ def measure(header, netlist, folder, vdd, bank_hz=None, band=None, pump_sweep=No
         detector = outcomes[2]
         figures.update(detector)
     figures["fit_precharge_settle_ns"] = settled.pop("precharge_settle_s") * 1e9
+    ends = {name: settled.pop(f"c2_{name}_f") for name in C2_ENDS_V}
     for name, value in stages.items():
         figures[f"fit_delay_{name}_ps"] = value * 1e12
     parameters = build(vdd, vctrl, table, results, settled, delay, detector)
+
+    # Loop design point, with C2 as the loop sees it
+    figures.update(loop_figures(parameters, detector["static_pump_capacitance_ff"], ends["low"], ends["high"]))
+
     # Report wall time, since its decks run beside each other and beside the bench's own
     figures["fit_wall_s"] = _clock() - started
     report(f"fit took {figures['fit_wall_s']:.0f} s")
@@ -394,6 +423,41 @@ def build(vdd, vctrl, table, results, settled, delay, detector):
         pump_vctrl=curves[0], pump_up_a=curves[1], pump_dn_a=curves[2], pump_leakage_a=curves[3],
         reset_pulse_s=results.reset_pulse, detector_skew_s=skew, reset_charge_c=injection,
         up_sample_delay_s=up_delay, dn_sample_delay_s=dn_delay, **table, **settled)
+
+
+def loop_figures(parameters, pump_capacitance_ff, c2_low_f, c2_high_f):
+    """Crossover, phase margin, peaking and C2 of the loop as it runs at the locked band.
+
+    The model's C2 is the filter deck's fit, which holds the ripple capacitor, the oscillator's
+    varactor feed and the top's wire, but not the pump's output. The pump's capacitance, measured
+    by the detector's ramp deck at the locked vctrl, is added here at all three vctrl values.
+    """
+    pump_capacitance = _finite(pump_capacitance_ff, "pump capacitance") * 1e-15
+    if pump_capacitance < 0:
+        raise FitError(f"the pump capacitance is negative: {pump_capacitance_ff!r} fF")
+    values = {"loop_c2_pf": parameters.filter_c2_f + pump_capacitance}
+    for name, c2 in (("low", c2_low_f), ("high", c2_high_f)):
+        c2 = _finite(c2, f"C2 at the {name} end")
+        if c2 <= 0:
+            raise FitError(f"C2 at the {name} end is not positive: {c2!r}")
+        values[f"loop_c2_{name}_pf"] = c2 + pump_capacitance
+    point = transfer.design_point(parameters.replace(filter_c2_f=values["loop_c2_pf"]))
+    report(f"loop crosses at {point.crossover_hz / 1e6:.2f} MHz with {point.phase_margin_deg:.1f} degrees")
+    figures = {"loop_crossover_mhz": point.crossover_hz / 1e6, "loop_phase_margin_deg": point.phase_margin_deg,
+               "loop_peaking_db": point.peaking_db}
+    figures.update({name: value * 1e12 for name, value in values.items()})
+    return figures
+
+
+def _finite(value, name):
+    # Check a finite number
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise FitError(f"{name} is not a number: {value!r}") from None
+    if isinstance(value, bool) or not np.isfinite(number):
+        raise FitError(f"{name} is not a finite number: {value!r}")
+    return number
 
 
 def print_figures(parameters, figures):

@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from model import DESIGN, ParameterError, fit
+from model import DESIGN, ParameterError, fit, transfer
 from model.parameters import CODES
 from shalor import fit as bench_fit
 
@@ -244,3 +244,76 @@ def test_filter_deck_drives_the_second_filter(tmp_path):
     assert "Vb0 b0 0 {vdd}" in text and "Vb1 b1 0 0" in text and "Vb2 b2 0 {vdd}" in text
     assert "Xfilter vctrl precharge vmid vdd 0 loop_filter" in text
     assert "ac dec 20 10k 200meg" in text
+
+
+def test_filter_deck_sweeps_again_at_both_ends(tmp_path):
+    deck = tmp_path / "filter.sp"
+    ends = [(0.35, tmp_path / "admittance_low.dat"), (0.85, tmp_path / "admittance_high.dat")]
+    bench_fit.write_filter_deck(deck, tmp_path / "header.spice", tmp_path / "cells.spice",
+                                tmp_path / "admittance.dat", tmp_path / "settle.dat", 0.6, 5, ends)
+    lines = deck.read_text().splitlines()
+    assert lines.count("ac dec 20 10k 200meg") == 3
+    low, high = lines.index("alter vdrive dc = 0.350000"), lines.index("alter vdrive dc = 0.850000")
+    assert any(line.startswith("tran ") for line in lines[:low]) and low < high
+    assert lines[low + 5].startswith("wrdata ") and lines[low + 5].endswith(
+        "admittance_low.dat frequency_hz admittance_real admittance_imag")
+
+
+def test_filter_values_of_one_sweep(tmp_path):
+    frequency = np.logspace(4, np.log10(200e6), 93)
+    values = admittance(frequency, c2=4.4e-12)
+    (tmp_path / "low.dat").write_text(
+        "frequency frequency_hz admittance_real admittance_imag\n"
+        + "".join(f"{f} {f} {y.real} {y.imag}\n" for f, y in zip(frequency, values)))
+    assert bench_fit.read_filter_values(tmp_path / "low.dat")[2] == pytest.approx(4.4e-12, rel=1e-4)
+    (tmp_path / "low.dat").write_text("frequency frequency_hz admittance_real\n1 1 1\n2 2 2\n")
+    with pytest.raises(bench_fit.FitError):
+        bench_fit.read_filter_values(tmp_path / "low.dat")
+
+
+def loop_at_its_best_margin(ratio, pump_ff, resistance=12e3, c2_total=4.6e-12):
+    """DESIGN with a filter whose C2, with the pump's capacitance, crosses at the zero's and pole's geometric mean."""
+    c1 = (ratio - 1) * c2_total
+    crossing = math.sqrt(ratio) / (resistance * c1)
+    point = transfer.operating_point(DESIGN)
+    pump_a = DESIGN.division * crossing ** 2 * (c1 + c2_total) / (math.sqrt(ratio) * point.kvco_hz_per_v)
+    scale = pump_a / DESIGN.pump_current(point.vctrl)
+    p = dataclasses.replace(DESIGN, filter_r_ohm=resistance, filter_c1_f=c1,
+                            filter_c2_f=c2_total - pump_ff * 1e-15,
+                            pump_up_a=tuple(scale * np.array(DESIGN.pump_up_a)),
+                            pump_dn_a=tuple(scale * np.array(DESIGN.pump_dn_a)))
+    return p, crossing / (2 * math.pi)
+
+
+@pytest.mark.parametrize("ratio", [14, 7])
+def test_loop_figures_count_the_pump_in_c2(ratio):
+    p, crossover = loop_at_its_best_margin(ratio, 250)
+    margin = math.degrees(math.atan((ratio - 1) / (2 * math.sqrt(ratio))))
+    figures = bench_fit.loop_figures(p, 250, 4.1e-12, 4.5e-12)
+    print(f"loop figures: (C1+C2)/C2 = {ratio}: {figures['loop_crossover_mhz']:.3f} MHz, "
+          f"{figures['loop_phase_margin_deg']:.2f} degrees, {figures['loop_peaking_db']:.2f} dB, "
+          f"C2 {figures['loop_c2_pf']:.3f} pF")
+    assert figures["loop_c2_pf"] == pytest.approx(4.6, rel=1e-9)
+    assert figures["loop_c2_low_pf"] == pytest.approx(4.35, rel=1e-9)
+    assert figures["loop_c2_high_pf"] == pytest.approx(4.75, rel=1e-9)
+    assert figures["loop_crossover_mhz"] == pytest.approx(crossover / 1e6, rel=0.005)
+    assert figures["loop_phase_margin_deg"] == pytest.approx(margin, abs=0.3)
+    assert 0.5 < figures["loop_peaking_db"] < 4
+
+
+@pytest.mark.parametrize("pump_ff, low, high", [(None, 4e-12, 4e-12), ("wide", 4e-12, 4e-12),
+                                                 (float("nan"), 4e-12, 4e-12), (-10, 4e-12, 4e-12),
+                                                 (250, None, 4e-12), (250, 4e-12, float("inf")),
+                                                 (250, 4e-12, -1e-12), (True, 4e-12, 4e-12)])
+def test_loop_figures_refuse_a_garbled_input(pump_ff, low, high):
+    print(f"loop figures: pump {pump_ff!r} fF, C2 ends {low!r} and {high!r} fail")
+    p, _ = loop_at_its_best_margin(14, 250)
+    with pytest.raises(bench_fit.FitError):
+        bench_fit.loop_figures(p, pump_ff, low, high)
+
+
+def test_detector_figures_need_the_pump_capacitance():
+    figures = {name: 1.0 for name in bench_fit.DETECTOR_FIGURES}
+    del figures["static_pump_capacitance_ff"]
+    with pytest.raises(bench_fit.FitError):
+        bench_fit.check_detector(figures)

@@ -117,6 +117,67 @@ def test_design_crossover_and_margin():
     assert 50 < margin < 75
 
 
+def optimal_loop(ratio, pump_scale=1.0, resistance=12e3, c2=4.6e-12, kvco=300e6):
+    """A type-II third-order loop with C1 + C2 = ratio C2, crossing at the zero's and pole's geometric mean."""
+    c1 = (ratio - 1) * c2
+    crossing = math.sqrt(ratio) / (resistance * c1)
+
+    # Pump current for unit gain there: Icp Kvco sqrt(b) / (N w^2 (C1 + C2)) = 1
+    pump_a = DESIGN.division * crossing ** 2 * (c1 + c2) / (math.sqrt(ratio) * kvco)
+    p = linear_parameters(pump_scale * pump_a, kvco, resistance, c1, c2)
+    return p, crossing / (2 * math.pi)
+
+
+def design_point(p):
+    # Design point at the one listed band
+    return transfer.design_point(p, transfer.operating_point(p, band=32))
+
+
+def continuous_peaking_db(p, kvco):
+    # Closed-loop peaking of the continuous-time loop, on its own grid
+    f = np.logspace(3, 7.5, 20000)
+    s = 2j * np.pi * f
+    r, c1, c2 = p.filter_r_ohm, p.filter_c1_f, p.filter_c2_f
+    impedance = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+    gain = p.pump_current(0.6) * kvco * impedance / (p.division * s)
+    closed = 20 * np.log10(np.abs(gain / (1 + gain)))
+    return float(closed.max() - closed[0])
+
+
+@pytest.mark.parametrize("ratio", [14, 7])
+def test_design_point_of_a_loop_at_its_best_margin(ratio):
+    p, crossover = optimal_loop(ratio)
+    margin = math.degrees(math.atan((ratio - 1) / (2 * math.sqrt(ratio))))
+    found = design_point(p)
+    print(f"design point: (C1+C2)/C2 = {ratio} crosses at {found.crossover_hz / 1e6:.3f} MHz "
+          f"(expected {crossover / 1e6:.3f}) with {found.phase_margin_deg:.2f} degrees (expected {margin:.2f}), "
+          f"peaking {found.peaking_db:.2f} dB")
+    assert found.crossover_hz == pytest.approx(crossover, rel=0.005)
+    assert found.phase_margin_deg == pytest.approx(margin, abs=0.3)
+    assert found.peaking_db == pytest.approx(continuous_peaking_db(p, 300e6), abs=0.05)
+
+
+def test_design_point_off_its_best_margin():
+    # Four times the pump current doubles the crossover at high gain and loses margin
+    p, crossover = optimal_loop(14, pump_scale=4.0)
+    best = design_point(optimal_loop(14)[0])
+    found = design_point(p)
+    print(f"design point: four times the pump crosses at {found.crossover_hz / 1e6:.3f} MHz "
+          f"with {found.phase_margin_deg:.2f} degrees")
+    assert 1.6 * crossover < found.crossover_hz < 4.0 * crossover
+    assert 0 < found.phase_margin_deg < best.phase_margin_deg - 5
+    assert found.peaking_db > best.peaking_db
+
+
+def test_design_point_refuses_a_loop_that_never_crosses():
+    print("design point: a pump of 1 pA leaves the gain below one everywhere, and a NaN C2 fails")
+    p, _ = optimal_loop(14)
+    with pytest.raises(ParameterError):
+        design_point(p.replace(pump_up_a=(1e-12, 1e-12), pump_dn_a=(1e-12, 1e-12)))
+    with pytest.raises(ParameterError):
+        design_point(p.replace(filter_c2_f=float("nan")))
+
+
 def test_transfer_functions_at_their_limits():
     assert abs(transfer.from_divider(DESIGN, 1e3)) == pytest.approx(32, rel=1e-3)
     assert abs(transfer.from_oscillator(DESIGN, 1e3)) < 1e-3
