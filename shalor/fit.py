@@ -24,6 +24,7 @@ FILTER_POINTS_HZ = (20e3, 500e3, 5e6)
 
 # Ends of a band's vctrl range, where C2 is fitted again for the filter's worst case
 C2_ENDS_V = {"low": 0.35, "high": 0.85}
+END_AGREEMENT = 0.02
 
 # Bias and precharge run, enabled after a short wait
 ENABLE_S = 20e-9
@@ -196,12 +197,12 @@ def filter_figures(header, netlist, folder, vctrl, code):
               + [path.name for _, path in ends.values()])
     figures = read_filter_figures(admittance_file, settle_file)
     for name, (_, path) in ends.items():
-        figures[f"c2_{name}_f"] = read_filter_values(path)[2]
+        figures[f"c2_{name}_f"] = end_c2(path, figures["filter_r_ohm"], figures["filter_c1_f"])
     return figures
 
 
-def read_filter_values(admittance_file):
-    """R, C1 and C2 of one admittance sweep."""
+def _filter_points(admittance_file):
+    # Frequencies and admittances of one sweep at the three filter points
     admittance = waveform.read_wrdata(admittance_file)
     missing = [column for column in ("frequency_hz", "admittance_real", "admittance_imag")
                if column not in admittance]
@@ -215,7 +216,29 @@ def read_filter_values(admittance_file):
         if abs(np.log(frequency[row] / point)) > 0.1:
             raise FitError(f"the admittance sweep has no point near {point:g} Hz")
     values = admittance["admittance_real"][rows] + 1j * admittance["admittance_imag"][rows]
-    return model_fit.filter_values(frequency[rows], values)
+    return frequency[rows], values
+
+
+def read_filter_values(admittance_file):
+    """R, C1 and C2 of one admittance sweep."""
+    return model_fit.filter_values(*_filter_points(admittance_file))
+
+
+def end_c2(admittance_file, r, c1):
+    """C2 of a sweep at another vctrl, with R and C1 from the sweep at the locked vctrl.
+
+    Only the oscillator's load moves with vctrl. At 0.35 V at the fast corner it adds about 0.08 uS
+    of conductance, and a fit of R, C1 and C2 alone then missed a point by 3.2%. C2 is therefore
+    the susceptance less the C1 branch's at the top point, and the middle point must agree.
+    """
+    frequency, values = _filter_points(admittance_file)
+    omega = 2 * np.pi * frequency
+    rest = values - 1j * omega * c1 / (1 + 1j * omega * r * c1)
+    top, middle = rest[-1].imag / omega[-1], rest[1].imag / omega[1]
+    if not top > 0 or abs(middle / top - 1) > END_AGREEMENT:
+        raise FitError(f"C2 of {admittance_file} is {middle * 1e12:.3f} pF at the middle point and "
+                       f"{top * 1e12:.3f} pF at the top")
+    return float(top)
 
 
 def read_filter_figures(admittance_file, settle_file):

@@ -259,16 +259,34 @@ def test_filter_deck_sweeps_again_at_both_ends(tmp_path):
         "admittance_low.dat frequency_hz admittance_real admittance_imag")
 
 
-def test_filter_values_of_one_sweep(tmp_path):
+def admittance_file(path, frequency, values):
+    path.write_text("frequency frequency_hz admittance_real admittance_imag\n"
+                    + "".join(f"{f} {f} {y.real} {y.imag}\n" for f, y in zip(frequency, values)))
+    return path
+
+
+@pytest.mark.parametrize("c2", [4.4e-12, 3.5e-12])
+def test_end_c2_with_a_shunt_conductance(tmp_path, c2):
+    print(f"end C2: {c2 * 1e12:g} pF beside 0.1 uS, with R and C1 from the locked sweep")
     frequency = np.logspace(4, np.log10(200e6), 93)
-    values = admittance(frequency, c2=4.4e-12)
-    (tmp_path / "low.dat").write_text(
-        "frequency frequency_hz admittance_real admittance_imag\n"
-        + "".join(f"{f} {f} {y.real} {y.imag}\n" for f, y in zip(frequency, values)))
-    assert bench_fit.read_filter_values(tmp_path / "low.dat")[2] == pytest.approx(4.4e-12, rel=1e-4)
-    (tmp_path / "low.dat").write_text("frequency frequency_hz admittance_real\n1 1 1\n2 2 2\n")
+    path = admittance_file(tmp_path / "low.dat", frequency, admittance(frequency, c2=c2) + 1e-7)
+    assert bench_fit.end_c2(path, R, C1) == pytest.approx(c2, rel=1e-4)
+    with pytest.raises(ParameterError):
+        bench_fit.read_filter_values(path)
+
+
+def test_end_c2_refuses_a_wrong_filter_or_a_garbled_sweep(tmp_path):
+    print("end C2: half the C1, a missing column or a negative C2 fails")
+    frequency = np.logspace(4, np.log10(200e6), 93)
+    path = admittance_file(tmp_path / "low.dat", frequency, admittance(frequency, c2=4.4e-12))
     with pytest.raises(bench_fit.FitError):
-        bench_fit.read_filter_values(tmp_path / "low.dat")
+        bench_fit.end_c2(path, R, C1 / 2)
+    admittance_file(tmp_path / "negative.dat", frequency, admittance(frequency, c2=-1e-12))
+    with pytest.raises(bench_fit.FitError):
+        bench_fit.end_c2(tmp_path / "negative.dat", R, C1)
+    (tmp_path / "cut.dat").write_text("frequency frequency_hz admittance_real\n1 1 1\n2 2 2\n")
+    with pytest.raises(bench_fit.FitError):
+        bench_fit.end_c2(tmp_path / "cut.dat", R, C1)
 
 
 def loop_at_its_best_margin(ratio, pump_ff, resistance=12e3, c2_total=4.6e-12):
