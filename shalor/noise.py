@@ -42,7 +42,24 @@ WHITE_HZ = 1e9
 NOISE_POINTS_PER_DECADE = 5
 EDGE_POINTS_PER_DECADE = 1
 
-SOURCES = ("oscillator", "pump", "resistor", "pfd", "divider", "bias")
+SOURCES = ("oscillator", "pump", "resistor", "pfd", "divider", "bias", "feed")
+
+# Device classes of the free-running oscillator and the parts they make up
+OSCILLATOR_PARTS = {
+    "tank": ("pair", "varactor", "bank", "coil"),
+    "bias": ("bias_gen", "tail"),
+    "load": ("load",),
+    "feed": ("feed",),
+}
+CORE_CLASSES = ("pair", "varactor", "bank", "tail", "feed")
+RESISTOR_MODELS = ("r", "rppd", "rsil", "rhigh")
+
+# Pump devices on the replica's path into the sink
+REPLICA_PATH = ("xmrep_", "xmra_", "xrmiller", "xcmiller")
+
+# In-band offset and the normalisation of the in-band floor
+INBAND_HZ = 100e3
+DIVISION = 32
 OSDI_FILES = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 STDCELL_SPICE = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 COIL_PATH = Path(__file__).resolve().parents[1] / "spice" / "coil.sp"
@@ -389,6 +406,154 @@ def grouped_psd(totals, group_of):
     return result
 
 
+# Device classes
+
+@dataclass(frozen=True)
+class Core:
+    """Class of each element of the oscillator core, and the varactor node behind the feed resistor."""
+
+    classes: dict
+    feed_node: str
+
+
+def _subcircuit_body(text, name):
+    # Take the ports and element lines of one subcircuit, continuation lines joined
+    joined = re.sub(r"\n\+", " ", text)
+    ports, body, inside = None, [], False
+    for line in joined.splitlines():
+        fields = line.split("$")[0].split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == name:
+            if ports is not None:
+                raise NoiseError(f"the netlist defines {name} twice")
+            ports = [field.lower() for field in fields[2:] if "=" not in field]
+            inside = True
+        elif keyword == ".ends":
+            inside = False
+        elif inside and not keyword.startswith("."):
+            body.append(fields)
+    if ports is None:
+        raise NoiseError(f"the netlist defines no {name}")
+    return ports, body
+
+
+def _element(fields):
+    # Split an element line into name, nodes and model
+    name, kind = fields[0].lower(), fields[0][0].lower()
+    words = [field.lower() for field in fields[1:] if "=" not in field]
+    if kind == "x" and len(words) >= 2:
+        return name, words[:-1], words[-1]
+    if kind in "rcl" and len(words) >= 2:
+        return name, words[:2], kind
+    if kind == "m" and len(words) >= 5:
+        return name, words[:4], words[4]
+    raise NoiseError(f"cannot read the element line {' '.join(fields)!r}")
+
+
+def core_classes(netlist_text, name="vco_core"):
+    """Class of every element of the oscillator core, found from its connections alone.
+
+    The ports are taken by position (p n vctrl b0..b5 ibias vdd vss), so the drawn core's
+    numbered instances sort as the schematic's named ones do. A MOS with its gate on a tank node
+    and a channel end on one is the pair, and with neither channel end on one the varactor. A MOS
+    whose gate is ibias, or whose channel meets the pair's source or a mirror leg, is the tail.
+    The resistor on vctrl and the capacitors on it or on the node behind it make the feed. The
+    rest, capacitors, switches, clamps, resistors and inverters, is the bank.
+    """
+    ports, body = _subcircuit_body(netlist_text, name)
+    if len(ports) < 12:
+        raise NoiseError(f"{name} has {len(ports)} ports, 12 expected")
+    tank, vctrl, ibias = set(ports[:2]), ports[2], ports[9]
+    ground = {ports[11], "0"}
+    elements = [_element(fields) for fields in body]
+
+    def is_mos(model):
+        return model.startswith("sg13_") and "mos" in model
+
+    # Sort the MOS by gate and channel
+    classes = {}
+    tail_nodes = set()
+    for element, nodes, model in elements:
+        if not is_mos(model):
+            continue
+        drain, gate, source = nodes[:3]
+        if gate in tank and ({drain, source} & tank):
+            classes[element] = "pair"
+            tail_nodes |= {drain, source} - tank
+        elif gate in tank:
+            classes[element] = "varactor"
+        elif gate == ibias:
+            classes[element] = "tail"
+    if not tail_nodes:
+        raise NoiseError(f"{name} has no cross-coupled pair")
+    legs = set(tail_nodes)
+    for element, nodes, _ in elements:
+        if classes.get(element) == "tail":
+            legs |= {nodes[0], nodes[2]} - ground - {ibias}
+    for element, nodes, model in elements:
+        if is_mos(model) and element not in classes and {nodes[0], nodes[2]} & legs:
+            classes[element] = "tail"
+
+    # Find the feed resistor from vctrl and the node behind it, with the capacitors on either node
+    behind = set()
+    for element, nodes, model in elements:
+        if model in RESISTOR_MODELS and vctrl in nodes:
+            classes[element] = "feed"
+            behind |= set(nodes) - {vctrl} - ground
+    if len(behind) != 1:
+        raise NoiseError(f"{name} has no single feed resistor from {vctrl}, it reaches {sorted(behind)}")
+    feed_node = behind.pop()
+    for element, nodes, model in elements:
+        if element not in classes and model not in RESISTOR_MODELS and not is_mos(model) \
+                and ({feed_node, vctrl} & set(nodes)) and set(nodes) <= {feed_node, vctrl} | ground:
+            classes[element] = "feed"
+
+    # Take the rest as the bank
+    for element, _, _ in elements:
+        classes.setdefault(element, "bank")
+    missing = [kind for kind in CORE_CLASSES if kind not in classes.values()]
+    if missing:
+        raise NoiseError(f"{name} has no {', '.join(missing)}")
+    return Core(classes, feed_node)
+
+
+def oscillator_class(device, core):
+    """Class of a device of the tank deck from its noise vector's path, or None for a sense source.
+
+    The coil and the bias generator are top-level instances. A core device takes its element's
+    class. Everything else on the deck, the output buffer, the prescaler, the wires and the band
+    bits' drivers, loads the tank.
+    """
+    top = top_instance(device)
+    if top.startswith(("vhold", "hsense", "vnoise")):
+        return None
+    if top == "xcoil":
+        return "coil"
+    if top == "xbias":
+        return "bias_gen"
+    if top != "xcore":
+        return "load"
+    parts = device.split(".")
+    if len(parts) < 3 or parts[2] not in core.classes:
+        raise NoiseError(f"noise vector {device} names no element of the core")
+    return core.classes[parts[2]]
+
+
+def oscillator_parts(spectra):
+    """Sum of the class spectra in each part of OSCILLATOR_PARTS, failing on a class outside them."""
+    known = {kind for kinds in OSCILLATOR_PARTS.values() for kind in kinds}
+    unknown = set(spectra) - known
+    if unknown:
+        raise NoiseError(f"no oscillator part holds {sorted(unknown)}")
+    if not spectra:
+        raise NoiseError("no oscillator spectrum to split")
+    size = np.asarray(next(iter(spectra.values()))).shape
+    return {part: sum((np.asarray(spectra[kind]) for kind in kinds if kind in spectra), np.zeros(size))
+            for part, kinds in OSCILLATOR_PARTS.items()}
+
+
 # Decks
 
 def _preamble(title, header_path, netlist_path, pdk_root, bias=True):
@@ -635,11 +800,12 @@ def _noise_sweeps(output, raw_stem, index, harmonics=True, points=NOISE_POINTS_P
 
 
 def write_tank_deck(deck_path, header_path, netlist_path, raw_folder, code, vctrl, vdd, phase_voltages,
-                    pdk_root=None):
+                    feed_node, pdk_root=None):
     """Noise of every tank device into the two tank nodes, held at each frozen phase in turn.
 
     phase_voltages holds (v_p, v_n) for each phase. Each phase writes three pairs of rawfiles, for
-    the current into p, into n and their difference.
+    the current into p, into n and their difference, and one of the voltage on the core's
+    feed_node, the varactor node behind the feed resistor.
     """
     pdk_root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
     raw_folder = Path(raw_folder).resolve()
@@ -660,6 +826,9 @@ def write_tank_deck(deck_path, header_path, netlist_path, raw_folder, code, vctr
         for output in ("sense_p", "sense_n", "sense_d"):
             more, index = _noise_sweeps(output, raw_folder / f"tank{phase:02d}_{output}", index)
             lines += more
+        more, index = _noise_sweeps(f"xcore.{feed_node}", raw_folder / f"tank{phase:02d}_feed", index,
+                                    harmonics=False)
+        lines += more
     lines += ["quit", ".endc", ".end", ""]
     Path(deck_path).write_text("\n".join(lines))
 
@@ -802,13 +971,6 @@ def frozen_phases(data, kicks, period, count=PHASES):
     return phases, voltages
 
 
-def _tank_group(instance):
-    # Group tank devices
-    if instance.startswith(("vhold", "hsense", "vnoise")):
-        return None
-    return "bias" if instance == "xbias" else "oscillator"
-
-
 def _sweep_plot(path):
     # Read one noise spectrum and split it by device
     plots = read_raw(path)
@@ -829,8 +991,11 @@ def check_totals(totals, spectrum, path):
         raise measure.MeasurementError(f"{path}: device noise adds up to the total within {worst:.1%}, not 2%")
 
 
-def tank_spectra(raw_folder, isf, phases, count=PHASES):
-    """Free-running phase PSD in rad^2/Hz of the oscillator and its bias, on the offset grid."""
+def tank_spectra(raw_folder, isf, phases, classify, count=PHASES):
+    """Free-running phase PSD in rad^2/Hz of each device class, on the offset grid.
+
+    classify maps a device's noise vector path to its class, or to None for a device left out.
+    """
     g_p = isf.sensitivity_p(phases)
     g_n = isf.sensitivity_n(phases)
 
@@ -847,7 +1012,7 @@ def tank_spectra(raw_folder, isf, phases, count=PHASES):
             if which == "offsets":
                 offsets = frequency
             for device in psd["sense_p"]:
-                if _tank_group(top_instance(device)) is None:
+                if classify(device) is None:
                     continue
                 per_device.setdefault(device, []).append(
                     weighted_amplitudes(np.full(frequency.size, g_p[phase]), np.full(frequency.size, g_n[phase]),
@@ -855,15 +1020,68 @@ def tank_spectra(raw_folder, isf, phases, count=PHASES):
                                         psd["sense_d"][device] ** 2))
         amplitudes[which] = {device: np.array(rows) for device, rows in per_device.items()}
 
-    # Fold each device's weighted noise to baseband and sum by group
-    weighted = {"oscillator": np.zeros(offsets.size), "bias": np.zeros(offsets.size)}
+    # Fold each device's weighted noise to baseband and sum by class
+    weighted = {}
     for device, rows in amplitudes["offsets"].items():
-        group = _tank_group(top_instance(device))
+        kind = classify(device)
         power = np.array([sideband_power(rows[:, point], phases, 0) for point in range(offsets.size)])
         high = amplitudes["harmonics"][device]
         power += sum(sideband_power(high[:, n - 1], phases, n) for n in range(1, SIDEBANDS + 1))
-        weighted[group] += power
-    return offsets, {group: power / (2 * np.pi * offsets) ** 2 for group, power in weighted.items()}
+        weighted[kind] = weighted.get(kind, 0.0) + power
+    return offsets, {kind: power / (2 * np.pi * offsets) ** 2 for kind, power in weighted.items()}
+
+
+def feed_voltage(raw_folder, classify, count=PHASES):
+    """Voltage PSD in V^2/Hz on the varactor node from the feed's devices, averaged over the frozen phases."""
+    frequency, total = None, 0.0
+    for phase in range(count):
+        found, totals = _sweep_plot(Path(raw_folder) / f"tank{phase:02d}_feed_offsets.raw")
+        if frequency is not None and (found.shape != frequency.shape or not np.allclose(found, frequency)):
+            raise measure.MeasurementError("the varactor node's sweeps differ in frequency")
+        frequency = found
+        feed = [np.asarray(density) ** 2 for device, density in totals.items() if classify(device) == "feed"]
+        if not feed:
+            raise measure.MeasurementError(f"phase {phase} of the varactor node's noise holds no feed device")
+        total = total + sum(feed)
+    psd = total / count
+    if np.any(psd <= 0):
+        raise measure.MeasurementError("the feed's noise on the varactor node is not positive")
+    return frequency, psd
+
+
+def one_pole(frequency, psd):
+    """Level in units^2/Hz and corner in Hz of a first-order low-pass fitted to a PSD.
+
+    1/PSD is a straight line in f^2 for one pole, so the fit is linear. Points more than a decade
+    past the corner are left out, where a second pole would bend the line.
+    """
+    frequency = measure._vector(frequency, "frequency", minimum=3)
+    psd = measure._vector(psd, "PSD", minimum=3)
+    if frequency.size != psd.size or np.any(psd <= 0) or np.any(np.diff(frequency) <= 0):
+        raise measure.MeasurementError("a one-pole fit needs rising frequencies and a positive PSD of one size")
+    keep = np.ones(frequency.size, dtype=bool)
+    for _ in range(3):
+        slope, level = np.polyfit(frequency[keep] ** 2, 1 / psd[keep], 1, w=psd[keep])
+        if slope <= 0 or level <= 0:
+            raise measure.MeasurementError("the PSD does not fall like a first-order low-pass")
+        corner = math.sqrt(level / slope)
+        keep = frequency <= 10 * corner
+        if keep.sum() < 3:
+            raise measure.MeasurementError("fewer than three points below ten times the corner")
+    fitted = 1 / (level * (1 + (frequency[keep] / corner) ** 2))
+    if np.max(np.abs(fitted / psd[keep] - 1)) > 0.2:
+        raise measure.MeasurementError("the PSD departs from a first-order low-pass by more than 20%")
+    return 1 / level, corner
+
+
+def fm_phase_psd(frequency, volts_psd, kvco_hz_per_v):
+    """Free-running phase PSD in rad^2/Hz of a voltage PSD on the tuning node, Kvco^2 S_v / f^2."""
+    frequency = measure._vector(np.atleast_1d(frequency), "frequency")
+    volts_psd = measure._vector(np.atleast_1d(volts_psd), "voltage PSD")
+    measure._number(kvco_hz_per_v, "Kvco")
+    if frequency.size != volts_psd.size or np.any(frequency <= 0) or np.any(volts_psd < 0) or kvco_hz_per_v <= 0:
+        raise measure.MeasurementError("FM noise needs positive offsets and gain and a non-negative PSD of one size")
+    return kvco_hz_per_v ** 2 * volts_psd / frequency ** 2
 
 
 def edge_times(time, wave, edge_kind, trigger):
@@ -1036,12 +1254,30 @@ def _pump_group(instance):
     return "bias" if instance == "xbias" else "pump"
 
 
+def pump_device(device):
+    """Pump device of a noise vector path, the instance inside the pump or a driver of the deck."""
+    parts = device.split(".")
+    if top_instance(device) == "xpump":
+        if len(parts) < 3:
+            raise NoiseError(f"noise vector {device} names no device of the pump")
+        return parts[2]
+    return top_instance(device)
+
+
 def pump_spectra(raw_folder, duty):
-    """Pump output current PSD in A^2/Hz, scaled by the fraction of each cycle it conducts, and the filter's R."""
+    """Pump output current PSD in A^2/Hz, scaled by the fraction of each cycle it conducts, and the filter's R.
+
+    The pump group is also given device by device, keyed by pump_device.
+    """
     if not 0 < duty < 1:
         raise measure.MeasurementError(f"pump duty {duty:g} is not between 0 and 1")
     frequency, totals = _sweep_plot(Path(raw_folder) / "pump_offsets.raw")
     grouped = grouped_psd(totals, _pump_group)
+    devices = {}
+    for device, density in totals.items():
+        if _pump_group(top_instance(device)) == "pump":
+            name = pump_device(device)
+            devices[name] = devices.get(name, 0.0) + duty * np.asarray(density) ** 2
 
     # Filter resistor from the admittance where C1 is a short
     _, ac = read_raw(Path(raw_folder) / "filter_ac.raw")[0]
@@ -1050,7 +1286,38 @@ def pump_spectra(raw_folder, duty):
     conductance = float(np.real(-ac["i(vfilter)"][0]))
     if conductance <= 0:
         raise measure.MeasurementError(f"filter conductance {conductance:g} S is not positive")
-    return frequency, {group: psd * duty for group, psd in grouped.items()}, 1 / conductance
+    return frequency, {group: psd * duty for group, psd in grouped.items()}, 1 / conductance, devices
+
+
+def device_shares(frequency, spectra, gain):
+    """Percentage of the integrated output phase noise that each spectrum gives through one gain.
+
+    spectra maps a name to its input PSD on frequency and gain is the squared transfer to the
+    output, so the shares add up to 100.
+    """
+    if not spectra:
+        raise NoiseError("no spectra to share")
+    if not any(np.any(np.asarray(psd) * gain > 0) for psd in spectra.values()):
+        raise measure.MeasurementError("the spectra give no output noise")
+    variances = {name: integrate_jitter(frequency, np.asarray(psd) * gain) ** 2 for name, psd in spectra.items()}
+    total = sum(variances.values())
+    return {name: 100 * variance / total for name, variance in variances.items()}
+
+
+def replica_share(shares):
+    """Share of the devices on the replica's path into the sink, failing when none is found."""
+    chosen = [name for name in shares if name.startswith(REPLICA_PATH)]
+    if not chosen:
+        raise NoiseError("the pump has no device of the replica's path")
+    return sum(shares[name] for name in chosen)
+
+
+def normalised_floor(inband_dbc, division=DIVISION, reference_hz=REFERENCE_HZ):
+    """Normalised in-band floor in dBc/Hz, L(f) in band less 20 log10(N) and 10 log10(f_ref)."""
+    measure._number(inband_dbc, "in-band L(f)")
+    if division <= 0 or reference_hz <= 0:
+        raise measure.MeasurementError("division and reference must be positive")
+    return inband_dbc - 20 * math.log10(division) - 10 * math.log10(reference_hz)
 
 
 def header_temperature(header_path):
@@ -1073,27 +1340,33 @@ def _default_parameters():
     return model.DESIGN
 
 
-def output_spectra(frequency, parameters, oscillator, pump, resistor_volts_psd, detector_time):
-    """Output phase PSD in rad^2/Hz of each source through the loop, on the frequency grid."""
+def loop_gains(frequency, parameters):
+    """Squared transfer of each kind of source to the output phase, on the frequency grid."""
     transfer = _transfer()
 
     def gain(function):
         return np.array([abs(complex(function(parameters, float(f)))) ** 2 for f in frequency])
 
-    to_oscillator = gain(transfer.from_oscillator)
-    to_pump = gain(transfer.from_pump_current)
-    to_resistor = gain(transfer.from_resistor)
-    to_divider = gain(transfer.from_divider)
+    return {"oscillator": gain(transfer.from_oscillator), "pump": gain(transfer.from_pump_current),
+            "resistor": gain(transfer.from_resistor), "divider": gain(transfer.from_divider)}
+
+
+def output_spectra(gains, oscillator, pump, resistor_volts_psd, detector_time):
+    """Output phase PSD in rad^2/Hz of each source through the loop, on the gains' grid.
+
+    oscillator holds the free-running PSDs of the oscillator's own devices, of its bias path and
+    of its varactor feed.
+    """
     detector = (2 * np.pi * REFERENCE_HZ) ** 2
-    spectra = {
-        "oscillator": oscillator["oscillator"] * to_oscillator,
-        "pump": pump["pump"] * to_pump,
-        "resistor": resistor_volts_psd * to_resistor,
-        "pfd": detector * detector_time["pfd"] * to_divider,
-        "divider": detector * detector_time["divider"] * to_divider,
-        "bias": oscillator["bias"] * to_oscillator + pump.get("bias", 0.0) * to_pump,
+    return {
+        "oscillator": oscillator["oscillator"] * gains["oscillator"],
+        "pump": pump["pump"] * gains["pump"],
+        "resistor": resistor_volts_psd * gains["resistor"],
+        "pfd": detector * detector_time["pfd"] * gains["divider"],
+        "divider": detector * detector_time["divider"] * gains["divider"],
+        "bias": oscillator["bias"] * gains["oscillator"] + pump.get("bias", 0.0) * gains["pump"],
+        "feed": oscillator["feed"] * gains["oscillator"],
     }
-    return spectra
 
 
 def log_interpolate(frequency, values, grid):
@@ -1149,15 +1422,21 @@ def estimate(header, netlist, folder, vdd, code, vctrl, reset_pulse_s, figure, p
     isf = read_isf(data, kicks)
     report(f"ISF rms {isf.rms:.3f}, tank {isf.amplitude:.3f} V at {1e-9 / isf.period:.4f} GHz")
 
-    # Tank noise at frozen phases
+    # Tank noise at frozen phases, with the varactor node's
+    core = core_classes(Path(netlist).read_text())
+
+    def classify(device):
+        return oscillator_class(device, core)
+
     phases, voltages = frozen_phases(data, kicks, isf.period)
     raw_folder = folder / "raw"
     raw_folder.mkdir(exist_ok=True)
     deck = folder / "tank.sp"
-    write_tank_deck(deck, header, netlist, raw_folder, code, vctrl, vdd, voltages)
-    report(f"running tank noise at {PHASES} frozen phases")
+    write_tank_deck(deck, header, netlist, raw_folder, code, vctrl, vdd, voltages, core.feed_node)
+    report(f"running tank noise at {PHASES} frozen phases, and the varactor node's noise")
     clock.run(deck, folder)
-    offsets, free_running = tank_spectra(raw_folder, isf, phases)
+    offsets, classes = tank_spectra(raw_folder, isf, phases, classify)
+    feed_offsets, feed_volts = feed_voltage(raw_folder, classify)
 
     # Divider and detector edges frozen at their crossings
     instances = edge_instances(Path(netlist).read_text())
@@ -1182,22 +1461,45 @@ def estimate(header, netlist, folder, vdd, code, vctrl, reset_pulse_s, figure, p
     report("running pump and filter noise")
     clock.run(deck, folder)
     duty = reset_pulse_s * REFERENCE_HZ
-    pump_offsets, pump_psd, resistance = pump_spectra(raw_folder, duty)
+    pump_offsets, pump_psd, resistance, pump_devices = pump_spectra(raw_folder, duty)
     temperature = header_temperature(header)
 
-    # Shape every source by the loop on one grid
+    # Add the feed's FM through the loop's gain, with vctrl held, to the feed's own class
+    kvco = _transfer().operating_point(parameters).kvco_hz_per_v
+    feed_level, feed_corner = one_pole(feed_offsets, feed_volts)
+    fm = fm_phase_psd(offsets, log_interpolate(feed_offsets, feed_volts, offsets), kvco)
+    classes["feed"] = classes.get("feed", 0.0) + fm
+    parts = oscillator_parts(classes)
+    free_running = sum(parts.values())
+
+    # Shape every source by the loop, on the grid and at the in-band offset
+    def through_loop(points):
+        oscillator = {"oscillator": log_interpolate(offsets, parts["tank"] + parts["load"], points),
+                      "bias": log_interpolate(offsets, parts["bias"], points),
+                      "feed": log_interpolate(offsets, parts["feed"], points)}
+        pump = {group: log_interpolate(pump_offsets, psd, points) for group, psd in pump_psd.items()}
+        detector = {group: log_interpolate(edge_offsets, psd, points) for group, psd in detector_time.items()}
+        resistor = np.full(points.size, 4 * BOLTZMANN * temperature * resistance)
+        gains = loop_gains(points, parameters)
+        return output_spectra(gains, oscillator, pump, resistor, detector), gains
+
     grid = np.geomspace(BAND_HZ[0], BAND_HZ[1], 121)
-    oscillator = {group: log_interpolate(offsets, psd, grid) for group, psd in free_running.items()}
-    pump = {group: log_interpolate(pump_offsets, psd, grid) for group, psd in pump_psd.items()}
-    detector = {group: log_interpolate(edge_offsets, psd, grid) for group, psd in detector_time.items()}
-    resistor = np.full(grid.size, 4 * BOLTZMANN * temperature * resistance)
-    spectra = output_spectra(grid, parameters, oscillator, pump, resistor, detector)
-    write_spectra(folder / "phase_noise.csv", grid, oscillator["oscillator"] + oscillator["bias"], spectra)
+    spectra, gains = through_loop(grid)
+    write_spectra(folder / "phase_noise.csv", grid, log_interpolate(offsets, free_running, grid), spectra)
+    inband, _ = through_loop(np.array([INBAND_HZ]))
+    inband_dbc = float(dbc_from_phase_psd(sum(inband.values()))[0])
 
     # Integrate
     variances = {name: integrate_jitter(grid, spectra[name]) ** 2 for name in SOURCES}
     total = math.sqrt(sum(variances.values()))
-    at_offset = log_interpolate(offsets, free_running["oscillator"] + free_running["bias"], np.array([OFFSET_HZ]))
+
+    # Split the free-running noise at the offset by part and by class
+    point = np.array([OFFSET_HZ])
+    class_at_offset = {kind: log_interpolate(offsets, psd, point) for kind, psd in classes.items()}
+    part_at_offset = oscillator_parts(class_at_offset)
+    at_offset = float(sum(part_at_offset.values())[0])
+    pump_shares = device_shares(grid, {name: log_interpolate(pump_offsets, psd, grid)
+                                       for name, psd in pump_devices.items()}, gains["pump"])
 
     # Compare with Leeson at the coil's Q of 27 C, taking the tank power from the swing and the coil's parallel loss
     power = isf.amplitude ** 2 / (2 * COIL_Q * 2 * math.pi / isf.period * COIL_HENRY)
@@ -1207,6 +1509,20 @@ def estimate(header, netlist, folder, vdd, code, vctrl, reset_pulse_s, figure, p
     }
     for name in SOURCES:
         results[f"jitter_share_{name}_pct"] = 100 * variances[name] / total ** 2
+    for part, psd in part_at_offset.items():
+        results[f"osc_{part}_1mhz_dbc"] = float(dbc_from_phase_psd(psd)[0])
+    for kind in (kind for kinds in OSCILLATOR_PARTS.values() for kind in kinds):
+        results[f"osc_share_{kind}_pct"] = 100 * float(class_at_offset.get(kind, [0.0])[0]) / at_offset
+    results.update({
+        "feed_resistor_ohm": feed_level / (4 * BOLTZMANN * temperature),
+        "feed_pole_mhz": feed_corner / 1e6,
+        "feed_kvco_mhz_per_v": kvco / 1e6,
+        "pll_inband_100khz_dbc": inband_dbc,
+        "pll_floor_dbc_hz": normalised_floor(inband_dbc),
+    })
+    for name, share in pump_shares.items():
+        results[f"pump_share_{name.removeprefix('x')}_pct"] = share
+    results["pump_share_replica_path_pct"] = replica_share(pump_shares)
     results.update({
         "isf_rms": isf.rms,
         "tank_amplitude_v": isf.amplitude,
@@ -1218,6 +1534,7 @@ def estimate(header, netlist, folder, vdd, code, vctrl, reset_pulse_s, figure, p
         "noise_cpu_s": clock.seconds(),
     })
     report("figures below are estimates from .noise and the kicked ISF, with the reference noiseless")
+    report("the feed's FM takes vctrl as held, so it is an upper bound where the filter's impedance is not small")
     for name, value in results.items():
         figure(name, value)
     return results

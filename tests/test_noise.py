@@ -324,3 +324,180 @@ def test_read_isf_refuses_kicks_on_one_phase():
     data.update({"v(quiet_p)": 1.2 + late / 2, "v(quiet_n)": 1.2 - late / 2})
     with pytest.raises(measure.MeasurementError):
         noise.read_isf(data, noise.kick_times(1 / frequency)[0])
+
+
+def test_core_classes_of_the_schematic_core():
+    print("noise test: device classes of the schematic core")
+    core = noise.core_classes((Path(__file__).parents[1] / "spice" / "vco_core.sp").read_text())
+    assert core.feed_node == "tune"
+    chosen = {name: kind for name, kind in core.classes.items() if kind != "bank"}
+    tail = {"xdiode", "xtail_fixed"} | {f"xtail{bit}" for bit in range(6)} | {f"xenable{bit}" for bit in range(6)}
+    assert chosen == {"xpair_p": "pair", "xpair_n": "pair", "xvaractor_p": "varactor", "xvaractor_n": "varactor",
+                      "xfeed": "feed", "xfeed_cap": "feed", **{name: "tail" for name in tail}}
+    assert core.classes["xswitch5"] == "bank"
+    assert core.classes["xinvert0"] == "bank"
+    assert core.classes["xtank"] == "bank"
+
+
+def test_core_classes_of_a_drawn_core():
+    print("noise test: device classes of numbered, drawn instances")
+    core = noise.core_classes((CASES / "noise_core_drawn.sp").read_text())
+    assert core.feed_node == "tune"
+    assert core.classes == {
+        "x3": "tail", "x7": "tail", "x8": "tail", "x9": "tail", "x12": "pair", "x13": "pair",
+        "x20": "varactor", "x21": "varactor", "x30": "feed", "x31": "feed", "cw2": "feed", "cw3": "feed",
+        "x40": "bank", "x41": "bank", "x42": "bank", "x43": "bank", "cw1": "bank", "rfloat0": "bank"}
+
+
+def test_core_classes_refuse_a_garbled_core():
+    print("noise test: cores without a pair, with two feeds, garbled or absent")
+    text = (CASES / "noise_core_drawn.sp").read_text()
+    no_pair = "\n".join(line for line in text.splitlines() if not line.startswith(("X12", "X13")))
+    with pytest.raises(noise.NoiseError):
+        noise.core_classes(no_pair)
+    with pytest.raises(noise.NoiseError):
+        noise.core_classes(text.replace(".ends", "X32 other vctrl vss rppd l=2u w=4u b=0\n.ends"))
+    with pytest.raises(noise.NoiseError):
+        noise.core_classes(text.replace(".ends", "X50 p\n.ends"))
+    with pytest.raises(noise.NoiseError):
+        noise.core_classes(text.replace("vco_core", "other_core"))
+
+
+def test_oscillator_class_of_device_paths():
+    print("noise test: class of each tank deck device")
+    core = noise.core_classes((CASES / "noise_core_drawn.sp").read_text())
+    assert noise.oscillator_class("n.xcore.x12.nsg13_lv_nmos", core) == "pair"
+    assert noise.oscillator_class("n.xcore.x9.nsg13_lv_nmos", core) == "tail"
+    assert noise.oscillator_class("r.xcore.rfloat0", core) == "bank"
+    assert noise.oscillator_class("n.xcoil.rp", core) == "coil"
+    assert noise.oscillator_class("n.xbias.xm4.nsg13_lv_pmos", core) == "bias_gen"
+    assert noise.oscillator_class("n.xprescaler.xm1.nsg13_lv_nmos", core) == "load"
+    assert noise.oscillator_class("n.xdrive0.xn0.nsg13_lv_nmos", core) == "load"
+    assert noise.oscillator_class("v.vhold_p", core) is None
+    with pytest.raises(noise.NoiseError):
+        noise.oscillator_class("n.xcore.x99.nsg13_lv_nmos", core)
+    with pytest.raises(noise.NoiseError):
+        noise.oscillator_class("n.xcore", core)
+
+
+def test_oscillator_parts_add_up_to_the_whole():
+    print("noise test: tank, bias, load and feed parts")
+    classes = {"pair": np.array([1.0, 2.0]), "varactor": np.array([0.5, 0.5]), "bank": np.array([0.25, 0.0]),
+               "coil": np.array([0.25, 1.0]), "bias_gen": np.array([8.0, 3.0]), "tail": np.array([2.0, 1.0]),
+               "load": np.array([0.1, 0.2]), "feed": np.array([0.4, 0.8])}
+    parts = noise.oscillator_parts(classes)
+    assert parts["tank"] == pytest.approx([2.0, 3.5])
+    assert parts["bias"] == pytest.approx([10.0, 4.0])
+    assert parts["load"] == pytest.approx([0.1, 0.2])
+    assert parts["feed"] == pytest.approx([0.4, 0.8])
+    assert sum(parts.values()) == pytest.approx(sum(classes.values()))
+    without_load = noise.oscillator_parts({"pair": np.array([1.0]), "tail": np.array([3.0])})
+    assert without_load["load"] == pytest.approx([0.0])
+    with pytest.raises(noise.NoiseError):
+        noise.oscillator_parts({"pair": np.array([1.0]), "pump": np.array([1.0])})
+    with pytest.raises(noise.NoiseError):
+        noise.oscillator_parts({})
+
+
+def test_feed_resistor_through_a_pole_and_kvco():
+    print("noise test: 195 ohm through a 300 MHz pole and 487 MHz/V")
+    frequency = np.array([1e6, 300e6])
+    level = 4 * noise.BOLTZMANN * 300 * 195
+    volts = level / (1 + (frequency / 300e6) ** 2)
+    psd = noise.fm_phase_psd(frequency, volts, 487e6)
+    assert psd == pytest.approx(487e6 ** 2 * volts / frequency ** 2)
+    assert noise.dbc_from_phase_psd(psd[:1])[0] == pytest.approx(-124.17, abs=0.01)
+    assert psd[1] == pytest.approx(487e6 ** 2 * level / 2 / 300e6 ** 2, rel=1e-12)
+    doubled = noise.fm_phase_psd(frequency, volts, 2 * 487e6)
+    assert noise.dbc_from_phase_psd(doubled[:1])[0] == pytest.approx(-124.17 + 6.02, abs=0.01)
+    with pytest.raises(measure.MeasurementError):
+        noise.fm_phase_psd(frequency, volts, -487e6)
+    with pytest.raises(measure.MeasurementError):
+        noise.fm_phase_psd(frequency, volts[:1], 487e6)
+    with pytest.raises(measure.MeasurementError):
+        noise.fm_phase_psd(frequency, -volts, 487e6)
+
+
+def test_one_pole_fit_recovers_level_and_corner():
+    print("noise test: one-pole fit of the varactor node's noise")
+    frequency = np.geomspace(1e4, 1e9, 26)
+    psd = 3.2e-18 / (1 + (frequency / 333e6) ** 2)
+    level, corner = noise.one_pole(frequency, psd)
+    assert level == pytest.approx(3.2e-18, rel=1e-6)
+    assert corner == pytest.approx(333e6, rel=1e-6)
+    second = psd / (1 + (frequency / 5e9) ** 2)
+    assert noise.one_pole(frequency, second)[1] == pytest.approx(333e6, rel=0.03)
+    with pytest.raises(measure.MeasurementError):
+        noise.one_pole(frequency, psd[::-1])
+    with pytest.raises(measure.MeasurementError):
+        noise.one_pole(frequency, np.full(frequency.size, 3.2e-18))
+    with pytest.raises(measure.MeasurementError):
+        noise.one_pole(frequency, psd * (1 + 1e4 / frequency))
+    with pytest.raises(measure.MeasurementError):
+        noise.one_pole(frequency[:-1], psd)
+
+
+def test_feed_voltage_averages_the_feed_devices(tmp_path):
+    print("noise test: varactor node noise from the feed alone")
+    core = noise.core_classes((Path(__file__).parents[1] / "spice" / "vco_core.sp").read_text())
+
+    def classify(device):
+        return noise.oscillator_class(device, core)
+
+    for phase in range(2):
+        (tmp_path / f"tank{phase:02d}_feed_offsets.raw").write_text((CASES / "noise_feed.raw").read_text())
+    frequency, psd = noise.feed_voltage(tmp_path, classify, count=2)
+    assert frequency == pytest.approx([1e4, 1e6, 1e8])
+    assert psd == pytest.approx([3.24e-18, 3.24e-18, 1.44e-18])
+
+    # Refuse a missing phase and a sweep without the feed
+    with pytest.raises(measure.MeasurementError):
+        noise.feed_voltage(tmp_path, classify, count=3)
+    (tmp_path / "tank01_feed_offsets.raw").write_text((CASES / "noise_spectrum.raw").read_text())
+    with pytest.raises(measure.MeasurementError):
+        noise.feed_voltage(tmp_path, classify, count=2)
+
+
+def test_device_shares_add_up_and_weigh_by_the_gain():
+    print("noise test: pump device shares through the loop")
+    frequency = np.geomspace(1e4, 62.5e6, 50)
+    gain = 1 / (1 + (frequency / 1e6) ** 2)
+    shares = noise.device_shares(frequency, {"xmsource": np.full(50, 3e-24), "xmsink": np.full(50, 1e-24)}, gain)
+    assert shares == pytest.approx({"xmsource": 75.0, "xmsink": 25.0})
+
+    # Give one device a rise that the gain flattens, so it takes the whole band while the other falls off
+    flat = np.full(50, 1e-24)
+    shares = noise.device_shares(frequency, {"falling": flat, "rising": flat / gain}, gain)
+    falling = 1e6 * (math.atan(62.5) - math.atan(0.01))
+    rising = 62.5e6 - 1e4
+    assert shares["falling"] == pytest.approx(100 * falling / (falling + rising), rel=5e-3)
+    assert sum(shares.values()) == pytest.approx(100.0)
+    with pytest.raises(noise.NoiseError):
+        noise.device_shares(frequency, {}, gain)
+    with pytest.raises(measure.MeasurementError):
+        noise.device_shares(frequency, {"xmsource": np.zeros(50)}, gain)
+
+
+def test_pump_device_names_and_replica_path():
+    print("noise test: pump device names and the replica's path")
+    assert noise.pump_device("n.xpump.xmsource.nsg13_lv_pmos") == "xmsource"
+    assert noise.pump_device("n.xpump.xen_inv.xn0.nsg13_lv_nmos") == "xen_inv"
+    assert noise.pump_device("n.xon_buffer.xp0.nsg13_lv_pmos") == "xon_buffer"
+    with pytest.raises(noise.NoiseError):
+        noise.pump_device("n.xpump")
+    shares = {"xmrep_source": 40.0, "xmrep_sink": 10.0, "xmra_n1": 5.0, "xrmiller": 1.0, "xmsource": 30.0,
+              "xmsink": 14.0}
+    assert noise.replica_share(shares) == pytest.approx(56.0)
+    with pytest.raises(noise.NoiseError):
+        noise.replica_share({"xmsource": 100.0})
+
+
+def test_normalised_floor_known_value():
+    print("noise test: normalised in-band floor")
+    assert noise.normalised_floor(-109.0) == pytest.approx(-220.072, abs=0.001)
+    assert noise.normalised_floor(-109.0, division=64) == pytest.approx(-226.093, abs=0.001)
+    assert noise.normalised_floor(-100.0) - noise.normalised_floor(-109.0) == pytest.approx(9.0)
+    with pytest.raises(measure.MeasurementError):
+        noise.normalised_floor(float("nan"))
+    with pytest.raises(measure.MeasurementError):
+        noise.normalised_floor(-109.0, division=0)
