@@ -278,3 +278,91 @@ Each one is mended, and its failure note in ``doc/failures/`` says what moved.
        c4 from the real buffer, and every pump input carries the same 5 fF at the top and in the
        pump bench, which the real PFD now drives.
      - The blocks, postdiv and pump benches.
+
+Third review, of the loop's design point
+----------------------------------------
+
+A review of the landed loop read every netlist, the fitted model, the lock transient and the
+phase-noise plot, and found the loop off its design point in ways that no bench printed. The last
+column names what covers each finding in this tree. Where the fix is not built yet, the item
+stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 34 8 26 20
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The varactor feed capped the loop's phase margin
+     - The feed and the pump put about 3 pF on vctrl beside the 1.6 pF ripple capacitor, so C1/C2
+       was about 6 and allowed at most about 48°. The fitted loop crossed with 44 / 40 / 46° at
+       typical, slow and fast, and the step undershot.
+     - high
+     - The filter has no ripple capacitor of its own. C1 is 52.8 pF, about 17 times the C2 that
+       the loop has, and R is 9.4 kΩ for 2.0 MHz at typical with the same pump current
+       (``doc/failures/loop_filter-oscillator-load.md``).
+     - The blocks bench's ``loop_crossover_mhz``, ``loop_phase_margin_deg``, ``loop_peaking_db``
+       and ``loop_c2_pf`` at every corner, and the project rows ``loop_phase_margin`` and
+       ``loop_crossover``.
+   * - 23
+     - The model certified the planned loop
+     - The design values held C2 = 1.6 pF and the planned gain, and the margin test passed on
+       them while the measured loop had 44°.
+     - medium
+     - The design values come from the measured figures at typical, each with its source, and
+       the fit table made before the feed load is gone from the model's guide.
+     - ``tests/test_model.py``, which holds the design values to at least 60° and 1.4 to
+       2.8 MHz.
+   * - 24
+     - The detector and spur decks saw a vctrl the loop never has
+     - They loaded vctrl with the filter and 15 fF. Once the ripple capacitor went, the static
+       deck at slow stopped, because the pump swung its own output within each pulse.
+     - medium
+     - Each deck carries the oscillator's vctrl input at the band's code, from the writer that
+       the fit's filter deck uses (``doc/failures/detector-decks-vctrl-load.md``).
+     - ``tests/test_detector.py`` and the blocks bench's spur and offset figures.
+   * - 25
+     - The tail mirror passes bias flicker into the tank
+     - The diode drives about 80 times its own width of tail fingers with nothing between. At
+       typical the bias path is about 99% of the free-running noise at 1 MHz.
+     - medium
+     - A low-pass of 100 kHz or less on the tail gates, bypassed while the filter is precharged,
+       and a longer diode. Not built yet.
+     - The noise estimate's ``osc_tank_1mhz_dbc`` and ``osc_bias_1mhz_dbc`` at every corner. The
+       stretch row stands in ``signoff/pending`` as ``phase_noise_typical``.
+   * - 26
+     - The varactor feed resistor's FM noise was left out
+     - Its thermal noise reaches the tank through Kvco, about -125 dBc/Hz at 1 MHz at typical.
+     - low
+     - The noise estimate adds it as a source of its own.
+     - The noise estimate's ``osc_feed_1mhz_dbc`` and ``jitter_share_feed_pct``.
+   * - 27
+     - In-band noise was pump flicker
+     - The pump's 1 µm PMOS units gave about three quarters of its in-band noise, half of it from
+       the replica's source. The normalised floor was about -212 dBc/Hz against an aim of -220.
+     - medium
+     - The PMOS units are 3 µm long at the same width ratio. The reset pulse is not shortened yet.
+     - The noise estimate's ``pump_share_*_pct`` and ``pll_floor_dbc_hz`` at every corner. The
+       aim stands in ``signoff/pending`` as ``inband_floor``.
+   * - 28
+     - The pump current moves 2.4 times across the crossings
+     - The constant-gm bias gives the pump 67 to 161 µA across the crossings, and the crossover
+       moves with it.
+     - medium
+     - Feed the pump from a leg whose current is a fixed voltage across an rppd matched to the
+       zero resistor. Not built yet.
+     - ``bias_temperature_current`` in ``signoff/pending``.
+   * - 29
+     - The filter is not settled when the search starts
+     - The precharge reaches 1% of vmid in 1.3 to 2.1 µs, and the first count starts 1.12 µs
+       after enable.
+     - low
+     - Not mended yet. The resized filter's larger C1 is offset by a mid-rail divider of lower
+       resistance, so the precharge takes about as long as before.
+     - The blocks bench's ``first_count_vctrl_v`` and ``first_count_offset_mv`` from the cold-start
+       run, and ``precharge_first_count`` in ``signoff/pending``.
