@@ -68,14 +68,14 @@ these steps. Alone on eight cores at typical it takes 16.6 minutes, 13.9 of them
 Bench times of the whole run
 ----------------------------
 
-These times come from the whole ``.ci/run`` made in a clean clone of commit 6505bd6 on eight
+These times come from the whole ``.ci/run`` made in a clean clone of commit 443c1f2 on eight
 cores, with the oscillator core simulated from its extracted netlist in every bench. signoff
 started the blocks, postdiv and pump benches and the loop benches at typical and slow first, and
 the loop bench at fast 11 minutes later. The blocks bench runs three of its decks at a time and the
 loop bench up to four, so up to 20 simulations shared the eight cores, and every time below is
 longer than the same bench would take alone. Each time runs from the bench's command file to its
-last log line. The spec check of ``signoff/shalor.toml`` took 47.0 minutes and its fault check
-12.0 minutes. ``signoff/vco_core.toml`` followed, and the whole ``.ci/run`` took 65.6 minutes.
+last log line. The spec check of ``signoff/shalor.toml`` took 51.1 minutes and its fault check
+15.2 minutes. ``signoff/vco_core.toml`` followed, and the whole ``.ci/run`` took 73.4 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -87,50 +87,47 @@ last log line. The spec check of ``signoff/shalor.toml`` took 47.0 minutes and i
      - fast (min)
    * - loop
      - 45
-     - 37.0
-     - 30.3
-     - 33.3
+     - 40.0
+     - 35.8
+     - 37.7
    * - blocks
      - 45
-     - 30.9
-     - 27.5
-     - 33.1
+     - 37.5
+     - 33.3
+     - 40.2
    * - postdiv
      - 30
-     - 15.7
-     - 13.7
-     - 17.5
+     - 15.5
+     - 13.4
+     - 16.4
    * - logic
      - 15
-     - 3.5
+     - 4.1
      -
      -
    * - core (``signoff/vco_core.toml``)
      - 20
-     - 5.0
-     - 4.2
-     - 6.0
+     - 5.7
+     - 4.7
+     - 6.8
 
-The loop bench's closed run took 21.5, 16.2 and 24.0 CPU-minutes at typical, slow and fast,
-against 17.4, 16.2 and 18.3 in the last whole run on the schematic core. Its fit, run beside the
-preset and closed runs, took 13.8, 13.7 and 9.2 minutes of wall time. The blocks bench's fit took
-9.6 to 10.4 minutes of wall time and its noise estimate 3.3 to 3.9 CPU-minutes. No early closed
-run was started at any corner, so each closed run started after the preset runs.
+The loop bench's closed run took 22.6, 19.4 and 25.4 CPU-minutes at typical, slow and fast. Its
+fit, run beside the preset and closed runs, took 18.8, 17.9 and 15.1 minutes of wall time, and the
+early closed run was kept at typical and fast. The blocks bench's fit took 15.5 to 16.2 minutes of
+wall time and its noise estimate 3.8 to 4.5 CPU-minutes. Both fits now run the detector's decks
+with the oscillator's vctrl input on the node, and the blocks bench's noise estimate splits the
+oscillator and the pump by device, which lengthened both benches against the run of commit
+c512cac, where the loop bench took 30.5 / 26.7 / 28.0 minutes and the blocks bench 26.6 / 24.5 /
+29.2. The same tree varied by about a fifth from run to run on this machine.
 
 The extracted core makes the loop deck slower. A 6 ns hand run of the loop's preset deck at
 typical, one ngspice run at a time on an idle machine, took 26.3 s of CPU with the extracted core,
 17.6 s with the schematic core, 19.3 s with the extracted core less the RF gate model that
 signoff's extraction gives the cross-coupled pair, and 24.2 s with every coupling capacitor of the
 extraction put to ground. The RF gate model costs more per time point and takes 10% more time
-points. The drawn core's configuration adds DRC, LVS and extraction in 15 s and its 64-code sweep
-at the three corners side by side in 6.1 minutes.
-
-A second whole ``.ci/run``, on a clean clone of commit c512cac with the same figures, took 59.9
-minutes. There the loop bench took 30.5 / 26.7 / 28.0 minutes, the blocks bench 26.6 / 24.5 / 29.2,
-the postdiv bench 13.1 / 11.6 / 14.6, the logic bench 3.6 and the core bench 7.0 / 5.5 / 6.9, so
-the same tree varies by about a fifth from run to run on this machine.
+points. The drawn core's configuration adds DRC, LVS and extraction in 17 s and its 64-code sweep
+at the three corners side by side in 6.8 minutes.
 
 The loop, blocks and postdiv benches finish within their limits, but not with the factor of two
-that a machine 1.6 times slower would need, and the loop bench at typical now uses 82% of its
-limit.
-``signoff/pending`` lists the bench time with these figures.
+that a machine 1.6 times slower would need, and the loop bench at typical and the blocks bench at
+fast now use 89% of their limits. ``signoff/pending`` lists the bench time with these figures.

@@ -224,7 +224,7 @@ not return, a fresh calibration starts.
 Results
 -------
 
-The figures below come from the whole ``.ci/run`` made in a clean clone of commit 6505bd6 on
+The figures below come from the whole ``.ci/run`` made in a clean clone of commit 443c1f2 on
 eight cores, in which ``signoff run signoff/shalor.toml`` ended SIGNOFF OPEN and ``signoff run
 signoff/vco_core.toml`` ended SIGNOFF PASS. They are given as typical / slow / fast where a row
 holds at every corner. The last column names the source and the bench. The oscillator core is
@@ -245,39 +245,39 @@ corner in the same bench run.
      - extracted core, blocks and core
    * - Highest frequency (tuning_high)
      - at least 4.10 GHz
-     - 4.524 / 4.458 / 4.555 GHz
+     - 4.524 / 4.458 / 4.556 GHz
      - extracted core, blocks and core
    * - Band overlap
      - at least 1/3 mean step
-     - 9.68 / 9.12 / 10.32 steps
+     - 9.68 / 9.12 / 10.33 steps
      - extracted core, blocks and core
    * - Amplitude spread over 64 codes
      - at most 15%
-     - 1.52 / 5.79 / 4.20%
+     - 1.53 / 5.79 / 4.23%
      - extracted core, blocks
    * - Band reach after a temperature swing (project row)
      - at least 0 MHz
-     - 25.3 / 35.0 / 9.6 MHz
+     - 25.1 / 35.0 / 9.8 MHz
      - extracted core, blocks
    * - Integrated jitter, slow
      - at most 1.5 ps
-     - 0.91 ps
+     - 0.76 ps
      - estimate on the extracted core through the fitted model, blocks
    * - Reference spur
      - at most -40 dBc
-     - -69.3 / -70.6 / -71.0 dBc
-     - schematic with the extracted core's Kvco, blocks
+     - -73.2 / -73.8 / -75.8 dBc
+     - schematic with the extracted core's vctrl input and Kvco, blocks
    * - Phase noise at 1 MHz, typical (stretch)
      - at most -110 dBc/Hz
      - -98.0 dBc/Hz, missed
      - estimate on the extracted core, blocks
    * - Cold start to lock flag
      - at most 25 µs
-     - 18.5 / 18.6 / 18.5 µs
+     - 18.8 / 18.5 / 18.8 µs
      - model around the RTL, blocks
    * - Relock after a 10 µs loss
      - at most 5 µs
-     - 1.27 / 1.18 / 1.32 µs
+     - 1.54 / 1.29 / 1.58 µs
      - model around the RTL, blocks
    * - Shortest pulse during a select change
      - at least 0.45 of the faster period
@@ -285,24 +285,32 @@ corner in the same bench run.
      - schematic, postdiv
    * - Pump mismatch, 8 samples at typical
      - at most 5%
-     - 0.18 to 1.58%
+     - 0.005 to 1.94%
      - schematic, pump
    * - Lock error after a 100 ps step
      - at most 50 ps
-     - 25.4 / 12.5 / 35.9 ps
+     - 13.8 / 0.9 / 20.0 ps
      - extracted core and schematic blocks, loop
    * - Power with 4.0 GHz out, typical
      - at most 36 mW
-     - 15.0 mW
+     - 15.2 mW
      - extracted core and schematic blocks, loop, whole deck at the preset
    * - Model against transistors on the step
      - at most 20%
-     - 8.0 / 4.7 / 8.6%
+     - 6.0 / 1.6 / 6.8%
      - model and transistor loop, loop
    * - Static phase error (stretch)
      - at most 15 ps
-     - 0.04 / 5.3 / 7.7 ps
+     - 0.23 / 7.2 / 5.2 ps
      - transistor loop less model, loop
+   * - Phase margin of the fitted loop (project row)
+     - at least 55°
+     - 61.8 / 58.2 / 62.5°
+     - model fitted at the corner, blocks
+   * - Crossover of the fitted loop (project row)
+     - 1.4 to 2.8 MHz
+     - 2.02 / 2.47 / 1.80 MHz
+     - model fitted at the corner, blocks
    * - Logic bench failures, cases, unknown outputs after reset
      - 0, at least 5, 0
      - 0, 21, 0
@@ -314,6 +322,57 @@ corner in the same bench run.
 
 The rows that are not met, and the parts not built yet, are listed with their reasons in
 ``signoff/pending``.
+
+Loop design point
+-----------------
+
+The loop filter is a 9.4 kΩ zero resistor in series with a 52.8 pF integrating capacitor, and it
+has no ripple capacitor of its own. The oscillator's varactor feed and the pump's output form C2,
+3.06 / 3.10 / 2.97 pF at the locked vctrl and up to 3.34 pF at vctrl 0.35 V, so C1 is about 17
+times C2. The table gives the loop at each corner from the same run (blocks bench, model fitted to
+the extracted core and schematic blocks). The noise figures are estimates, integrated from 10 kHz
+to 62.5 MHz at 4.0 GHz with the reference taken as noiseless.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Crossover
+     - 2.02 MHz
+     - 2.47 MHz
+     - 1.80 MHz
+   * - Phase margin
+     - 61.8°
+     - 58.2°
+     - 62.5°
+   * - Closed-loop peaking
+     - 1.11 dB
+     - 0.88 dB
+     - 1.42 dB
+   * - Pump current at the locked vctrl
+     - 108.8 µA
+     - 115.8 µA
+     - 106.8 µA
+   * - Jitter
+     - 0.81 ps
+     - 0.76 ps
+     - 0.87 ps
+   * - Phase noise at 1 MHz
+     - -98.0 dBc/Hz
+     - -108.0 dBc/Hz
+     - -96.6 dBc/Hz
+   * - Normalised in-band floor
+     - -213.9 dBc/Hz
+     - -212.4 dBc/Hz
+     - -215.4 dBc/Hz
+
+The phase noise at 1 MHz comes from the bias path, the bias generator's and the tail mirror's
+flicker carried up through the tail, at every corner. The tank's own devices give -122.1 / -119.4 /
+-123.8 dBc/Hz and the varactor feed's resistor -125.1 / -122.8 / -126.7 dBc/Hz. The tail mirror has
+no low-pass yet, so the stretch row on phase noise stays open.
 
 Layout and area
 ---------------
@@ -343,11 +402,11 @@ of its area). The coil (about 0.05 mm²) is outside the IP.
      - drawn, 100.2 × 301.7 µm, signoff run of ``signoff/vco_core.toml``
    * - loop_filter
      - 1
-     - 89,139
+     - 167,852
      - estimate from the schematic's devices
    * - charge_pump
      - 1
-     - 13,129
+     - 25,832
      - estimate from the schematic's devices
    * - postdiv
      - 1
@@ -363,7 +422,7 @@ of its area). The coil (about 0.05 mm²) is outside the IP.
      - estimate from the schematic's devices
    * - bias_gen
      - 1
-     - 1,702
+     - 1,435
      - estimate from the schematic's devices
    * - cml2cmos
      - 2
@@ -375,8 +434,8 @@ of its area). The coil (about 0.05 mm²) is outside the IP.
      - estimate from the schematic's devices
    * - Total
      - 13
-     - 143,166
-     - 0.143 mm², of which 0.030 mm² drawn
+     - 234,315
+     - 0.234 mm², of which 0.030 mm² drawn
 
 The filter is mostly capacitor plates, which pack tighter than the drawn core's devices, so its
 estimate is high. The control logic is not placed yet, and its area comes with the flow.

@@ -69,7 +69,7 @@ def lock_transient(run_folder, output):
     top.axhline(-50, color="r", linestyle="--", linewidth=0.8)
     top.axvspan((errors[-8, 0] - start) * 1e9, (errors[-1, 0] - start) * 1e9, color="0.9")
     top.set_ylabel("phase error (ps)")
-    top.set_title(f"Lock after a 100 ps step, {cycles[-1]} cycles, typical corner (extracted core)")
+    top.set_title(f"Lock after a 100 ps step, {cycles[-1]} cycles, typical (extracted core)")
     top.legend(fontsize=8)
     top.grid(alpha=0.3)
 

@@ -14,3 +14,5 @@ These shares are from `signoff sim` of the blocks bench at typical and slow with
 Every PMOS unit on the pump's bias line is now 3 µm long and three times as wide, so the width ratio, the current and the headroom stay as they were while the gate area grows nine times. That covers the diode, the up source, the replica's source and the tails of the replica amplifier and of the dummy follower, which all mirror the same gate. The pump bench at typical gives a worst mismatch of 1.94% over its 8 samples.
 
 With the resized filter and the loaded detector decks also in, `signoff sim` of the blocks bench at typical gives a floor of -213.9 dBc/Hz, jitter of 0.81 ps against 0.93, and a pump share of the jitter of 27% against 35%. The bias generator is now the largest share of the jitter at typical, 57%. The reset pulse is not shortened yet, so the floor stays on the pending list.
+
+In the whole run of commit 443c1f2 the floor is -213.9 / -212.4 / -215.4 dBc/Hz at typical, slow and fast, and at slow, where the jitter row is judged, the pump's share of the jitter fell from 61% to 54% and the jitter from 0.91 to 0.76 ps, with the resized filter in the same run.

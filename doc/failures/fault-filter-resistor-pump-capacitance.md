@@ -40,3 +40,7 @@ The table gives the blocks bench with the fault and the ramp deck (`signoff sim`
 | Pump capacitance | 241 fF | 287 fF | 201 fF |
 
 The fault is listed in the sign-off configuration against the jitter row, which it misses at slow by 0.79 ps. Cold start and relock stay inside their limits, so the slip does not reach them.
+
+## With the resized filter
+
+The filter's zero resistor is now 8.1 µm long for 9.4 kΩ, so the slip is 81 µm. `signoff sim` of the blocks bench at slow with the slip, before the pump's PMOS units were lengthened, gives a jitter of 1.83 ps against the 1.5 ps limit, a phase margin of 8.5° and a crossover of 3.59 MHz, while cold start and relock stay at 18.4 and 1.24 µs. The fault check of the whole run of commit 443c1f2 caught the slip.

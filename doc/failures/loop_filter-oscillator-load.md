@@ -25,3 +25,18 @@ The table gives what moved, before the pump's PMOS units were lengthened. The fi
 | Jitter at slow, same run | 0.91 ps | 0.83 ps |
 
 The 8 GHz line on vctrl grew because nothing but the pump's output and the feed hold vctrl at that frequency now. The feed's first-order low-pass near 300 MHz passes about a 27th of it to the varactor, by estimate.
+
+The whole run of commit 443c1f2, with the loaded decks and the lengthened pump units as well, gives these figures against the whole run of commit c512cac (extracted core, model fitted at each corner).
+
+| Figure | Before, typical / slow / fast | After, typical / slow / fast |
+|---|---|---|
+| Phase margin of the fitted loop | not printed | 61.8 / 58.2 / 62.5° |
+| Crossover | not printed | 2.02 / 2.47 / 1.80 MHz |
+| Lock error, loop bench | 25.4 / 12.5 / 35.9 ps | 13.8 / 0.9 / 20.0 ps |
+| Agreement, loop bench | 8.0 / 4.7 / 8.6% | 6.0 / 1.6 / 6.8% |
+| Static phase error, loop bench | 0.04 / 5.3 / 7.7 ps | 0.23 / 7.2 / 5.2 ps |
+| Relock, blocks bench | 1.27 / 1.18 / 1.32 µs | 1.54 / 1.29 / 1.58 µs |
+| Jitter at slow, blocks bench | 0.91 ps | 0.76 ps |
+| 8 GHz line on vctrl, loop bench | 1.7 / 1.2 / 2.0 mV | 7.5 / 6.0 / 8.2 mV |
+
+Relock takes about a fifth longer, because the crossover at typical fell from 2.10 to 2.02 MHz and the zero moved from 0.50 to 0.32 MHz.
