@@ -123,6 +123,30 @@ The slow-and-cold and fast-and-hot rows above come from those circuits. The two 
 were run before that change and have not been repeated. The note on the post-divider's retiming
 phase gives the change bench's figures at every corner and the open case at slow and cold.
 
+Charge pump at the crossings
+----------------------------
+
+The pump bench was run by hand at the two crossings that ``--at`` reaches, on the pump with its
+PMOS units 3 µm long, with 8 mismatch samples each. The pump's current follows the constant-gm
+bias, so it moves about 2.5 times between them, and with it the loop's crossover. The fitted
+crossover was not run at these crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Command
+     - Up current over 8 samples
+     - Worst mismatch
+   * - Slow and cold
+     - ``signoff sim signoff/shalor.toml pump --corner slow --at temp=-40``
+     - 63.9 to 72.2 µA
+     - 2.42%
+   * - Fast and hot at low supply
+     - ``signoff sim signoff/shalor.toml pump --corner fast --at temp=125 --at vdd=1.14``
+     - 160.9 to 166.9 µA
+     - 1.67%
+
 Blocks not run
 --------------
 
