@@ -441,6 +441,9 @@ def build(vdd, vctrl, table, results, settled, delay, detector):
     pump_current = float(np.interp(vctrl, results.vctrl, (results.current_up + results.current_dn) / 2))
     injection = detector["static_injection_ps"] * 1e-12 * pump_current
 
+    # Give the model C2 as the loop sees it, the pump's own output included
+    settled = dict(settled, filter_c2_f=loop_c2(settled["filter_c2_f"], detector["static_pump_capacitance_ff"]))
+
     return model_fit.parameters(
         reference_hz=tuning.TARGET_HZ / model_fit.DIVISION, supply_v=vdd, divider_delay_s=delay,
         pump_vctrl=curves[0], pump_up_a=curves[1], pump_dn_a=curves[2], pump_leakage_a=curves[3],
@@ -448,23 +451,31 @@ def build(vdd, vctrl, table, results, settled, delay, detector):
         up_sample_delay_s=up_delay, dn_sample_delay_s=dn_delay, **table, **settled)
 
 
+def loop_c2(filter_c2_f, pump_capacitance_ff):
+    """C2 as the loop sees it, the filter deck's fit and the pump's output, in F.
+
+    The filter deck's C2 holds the oscillator's varactor feed and the top's wire but not the pump,
+    whose capacitance the detector's ramp deck measures at the locked vctrl.
+    """
+    c2 = _finite(filter_c2_f, "filter C2")
+    pump_capacitance = _finite(pump_capacitance_ff, "pump capacitance") * 1e-15
+    if c2 <= 0:
+        raise FitError(f"the filter's C2 is not positive: {filter_c2_f!r}")
+    if pump_capacitance < 0:
+        raise FitError(f"the pump capacitance is negative: {pump_capacitance_ff!r} fF")
+    return c2 + pump_capacitance
+
+
 def loop_figures(parameters, pump_capacitance_ff, c2_low_f, c2_high_f):
     """Crossover, phase margin, peaking and C2 of the loop as it runs at the locked band.
 
-    The model's C2 is the filter deck's fit, which holds the ripple capacitor, the oscillator's
-    varactor feed and the top's wire, but not the pump's output. The pump's capacitance, measured
-    by the detector's ramp deck at the locked vctrl, is added here at all three vctrl values.
+    The parameters' C2 already holds the pump's output. C2 at the two ends of vctrl comes from the
+    filter deck alone, so the pump's capacitance is added to those here.
     """
-    pump_capacitance = _finite(pump_capacitance_ff, "pump capacitance") * 1e-15
-    if pump_capacitance < 0:
-        raise FitError(f"the pump capacitance is negative: {pump_capacitance_ff!r} fF")
-    values = {"loop_c2_pf": parameters.filter_c2_f + pump_capacitance}
+    values = {"loop_c2_pf": parameters.filter_c2_f}
     for name, c2 in (("low", c2_low_f), ("high", c2_high_f)):
-        c2 = _finite(c2, f"C2 at the {name} end")
-        if c2 <= 0:
-            raise FitError(f"C2 at the {name} end is not positive: {c2!r}")
-        values[f"loop_c2_{name}_pf"] = c2 + pump_capacitance
-    point = transfer.design_point(parameters.replace(filter_c2_f=values["loop_c2_pf"]))
+        values[f"loop_c2_{name}_pf"] = loop_c2(c2, pump_capacitance_ff)
+    point = transfer.design_point(parameters)
     report(f"loop crosses at {point.crossover_hz / 1e6:.2f} MHz with {point.phase_margin_deg:.1f} degrees")
     figures = {"loop_crossover_mhz": point.crossover_hz / 1e6, "loop_phase_margin_deg": point.phase_margin_deg,
                "loop_peaking_db": point.peaking_db}

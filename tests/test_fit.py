@@ -297,14 +297,14 @@ def loop_at_its_best_margin(ratio, pump_ff, resistance=12e3, c2_total=4.6e-12):
     pump_a = DESIGN.division * crossing ** 2 * (c1 + c2_total) / (math.sqrt(ratio) * point.kvco_hz_per_v)
     scale = pump_a / DESIGN.pump_current(point.vctrl)
     p = dataclasses.replace(DESIGN, filter_r_ohm=resistance, filter_c1_f=c1,
-                            filter_c2_f=c2_total - pump_ff * 1e-15,
+                            filter_c2_f=c2_total,
                             pump_up_a=tuple(scale * np.array(DESIGN.pump_up_a)),
                             pump_dn_a=tuple(scale * np.array(DESIGN.pump_dn_a)))
     return p, crossing / (2 * math.pi)
 
 
 @pytest.mark.parametrize("ratio", [14, 7])
-def test_loop_figures_count_the_pump_in_c2(ratio):
+def test_loop_figures_at_a_known_margin(ratio):
     p, crossover = loop_at_its_best_margin(ratio, 250)
     margin = math.degrees(math.atan((ratio - 1) / (2 * math.sqrt(ratio))))
     figures = bench_fit.loop_figures(p, 250, 4.1e-12, 4.5e-12)
@@ -328,6 +328,20 @@ def test_loop_figures_refuse_a_garbled_input(pump_ff, low, high):
     p, _ = loop_at_its_best_margin(14, 250)
     with pytest.raises(bench_fit.FitError):
         bench_fit.loop_figures(p, pump_ff, low, high)
+
+
+def test_loop_c2_adds_the_pump():
+    print("loop C2: 2.8 pF of filter and 250 fF of pump give 3.05 pF")
+    assert bench_fit.loop_c2(2.8e-12, 250) == pytest.approx(3.05e-12, rel=1e-12)
+    assert bench_fit.loop_c2(2.8e-12, 0) == pytest.approx(2.8e-12, rel=1e-12)
+
+
+@pytest.mark.parametrize("c2, pump_ff", [(None, 250), (-1e-12, 250), (0.0, 250), (2.8e-12, -10),
+                                         (2.8e-12, float("nan")), (2.8e-12, "wide")])
+def test_loop_c2_refuses_a_garbled_input(c2, pump_ff):
+    print(f"loop C2: filter {c2!r} F and pump {pump_ff!r} fF fail")
+    with pytest.raises(bench_fit.FitError):
+        bench_fit.loop_c2(c2, pump_ff)
 
 
 def test_detector_figures_need_the_pump_capacitance():

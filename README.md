@@ -43,7 +43,7 @@ The whole IP ended SIGNOFF OPEN. Its spec check passed 20 of 25 items in 51.1 mi
 | loop_phase_margin (project row) | at least 55° | 61.8 / 58.2 / 62.5° | model fitted at the corner, open loop at the locked band, bench blocks | met |
 | loop_crossover (project row) | 1.4 to 2.8 MHz | 2.02 / 2.47 / 1.80 MHz | the same model, bench blocks | met |
 
-The loop filter is sized against the capacitance that the loop has on vctrl. The oscillator's varactor feed and the pump's output put 3.06 / 3.10 / 2.97 pF there at the locked vctrl, and 3.21 / 3.34 / 3.07 pF at 0.35 V, so the filter has no ripple capacitor of its own. C1 is 52.8 pF and the zero resistor 9.4 kΩ at typical. The table gives the loop's design point and noise at each corner from the same run (blocks bench, model fitted to the extracted core and schematic blocks, noise figures estimates with the reference taken as noiseless).
+The loop filter is sized against the capacitance that the loop has on vctrl. The oscillator's varactor feed and the pump's output put 3.06 / 3.10 / 2.97 pF there at the locked vctrl, and 3.21 / 3.34 / 3.07 pF at 0.35 V (fit of the blocks bench), so the filter has no ripple capacitor of its own. C1 is 52.8 pF and the zero resistor 9.4 kΩ at typical. The table gives the loop's design point and noise at each corner from the same run (blocks bench, model fitted to the extracted core and schematic blocks, noise figures estimates with the reference taken as noiseless).
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
@@ -55,7 +55,7 @@ The loop filter is sized against the capacitance that the loop has on vctrl. The
 | Phase noise at 1 MHz | -98.0 dBc/Hz | -108.0 dBc/Hz | -96.6 dBc/Hz |
 | Free-running noise at 1 MHz from the tank's own devices | -122.1 dBc/Hz | -119.4 dBc/Hz | -123.8 dBc/Hz |
 | Free-running noise at 1 MHz from the bias path | -98.0 dBc/Hz | -108.5 dBc/Hz | -96.6 dBc/Hz |
-| Free-running noise at 1 MHz from the varactor feed's resistor | -125.1 dBc/Hz | -122.8 dBc/Hz | -126.7 dBc/Hz |
+| Free-running noise at 1 MHz from the varactor feed's resistor, vctrl held by an ideal source | -125.1 dBc/Hz | -122.8 dBc/Hz | -126.7 dBc/Hz |
 | Normalised in-band floor | -213.9 dBc/Hz | -212.4 dBc/Hz | -215.4 dBc/Hz |
 
 The bias path, the bias generator's and the tail mirror's flicker carried up through the tail, sets the phase noise at 1 MHz at every corner, and the tail mirror has no low-pass yet. At slow the jitter estimate is 54% pump, 21% detector, 11% divider, 8% filter resistor, 6% bias and 0.6% oscillator, and at typical the bias takes 57%. In the cold-start run on the fitted model, vctrl at the search's first count lies 14.3 / 20.8 / 8.8 mV below vmid, because the precharge reaches 1% of vmid only 1.63 / 2.08 / 1.28 µs after enable.
