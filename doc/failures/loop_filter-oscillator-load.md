@@ -8,7 +8,7 @@ In the whole run of the final tree the loop bench settled to +16.0, +24.7 and +5
 
 ## Filter sized for the loaded vctrl
 
-With the feed on vctrl the ratio of C1 to C2 was about 6, which allows at most about 48° of margin at any pump current, and the fitted loop crossed at 2.10 / 2.41 / 1.98 MHz with 44 / 40 / 46° at typical, slow and fast. The filter now has no ripple capacitor of its own, so C2 is the feed and the pump's output, about 3.1 pF. C1 is 52.8 pF in eight plates, about 17 times C2, and the zero resistor is 9.4 kΩ, which with the unchanged 107 µA pump and the measured 440 MHz/V crosses near 2.0 MHz at typical. C2 is largest at vctrl 0.35 V, and the fitted model still gives 61° at typical there. The sizes came from the fitted model of the whole run of commit c512cac with the new R, C1 and C2 put in.
+With the feed on vctrl the ratio of C1 to C2 was about 6, which allows at most about 48° of margin at any pump current, and the fitted loop crossed at 2.10 / 2.41 / 1.98 MHz with 44 / 40 / 46° at typical, slow and fast (model fitted to the extracted core, `signoff sim` of the blocks bench at typical and hand runs of the fit at slow and fast). The filter now has no ripple capacitor of its own, so C2 is the feed and the pump's output, about 3.1 pF. C1 is 52.8 pF in eight plates, about 17 times C2, and the zero resistor is 9.4 kΩ, which with the unchanged 107 µA pump and the measured 440 MHz/V crosses near 2.0 MHz at typical. C2 is largest at vctrl 0.35 V, and the fitted model still gives 61° at typical there. The sizes came from the fitted model of the whole run of commit c512cac with the new R, C1 and C2 put in.
 
 The larger C1 would have doubled the precharge time, because C1 charges through the zero resistor. The mid-rail divider's resistors are four times shorter (about 2.9 kΩ each, 0.2 mA more from the supply) and the precharge switch twice as wide. A hand run of the fit's filter deck gives 1.63 / 2.08 / 1.28 µs to 1% of vmid at typical, slow and fast, about what the old filter took, so the precharge still ends after the search's first count.
 
