@@ -224,7 +224,7 @@ not return, a fresh calibration starts.
 Results
 -------
 
-The figures below come from the whole ``.ci/run`` made in a clean clone of commit 443c1f2 on
+The figures below come from the whole ``.ci/run`` made in a clean clone of commit 994e174 on
 eight cores, in which ``signoff run signoff/shalor.toml`` ended SIGNOFF OPEN and ``signoff run
 signoff/vco_core.toml`` ended SIGNOFF PASS. They are given as typical / slow / fast where a row
 holds at every corner. The last column names the source and the bench. The oscillator core is
@@ -273,11 +273,11 @@ corner in the same bench run.
      - estimate on the extracted core, blocks
    * - Cold start to lock flag
      - at most 25 µs
-     - 18.8 / 18.5 / 18.8 µs
+     - 18.9 / 18.5 / 18.8 µs
      - model around the RTL, blocks
    * - Relock after a 10 µs loss
      - at most 5 µs
-     - 1.54 / 1.29 / 1.58 µs
+     - 1.52 / 1.22 / 1.58 µs
      - model around the RTL, blocks
    * - Shortest pulse during a select change
      - at least 0.45 of the faster period
@@ -297,11 +297,11 @@ corner in the same bench run.
      - extracted core and schematic blocks, loop, whole deck at the preset
    * - Model against transistors on the step
      - at most 20%
-     - 6.0 / 1.6 / 6.8%
+     - 6.9 / 3.5 / 6.8%
      - model and transistor loop, loop
    * - Static phase error (stretch)
      - at most 15 ps
-     - 0.23 / 7.2 / 5.2 ps
+     - 0.80 / 7.6 / 4.7 ps
      - transistor loop less model, loop
    * - Phase margin of the fitted loop (project row)
      - at least 55°
@@ -357,9 +357,9 @@ to 62.5 MHz at 4.0 GHz with the reference taken as noiseless.
      - 115.8 µA
      - 106.8 µA
    * - Jitter
-     - 0.81 ps
+     - 0.82 ps
      - 0.76 ps
-     - 0.87 ps
+     - 0.88 ps
    * - Phase noise at 1 MHz
      - -98.0 dBc/Hz
      - -108.0 dBc/Hz
@@ -367,7 +367,7 @@ to 62.5 MHz at 4.0 GHz with the reference taken as noiseless.
    * - Normalised in-band floor
      - -213.9 dBc/Hz
      - -212.4 dBc/Hz
-     - -215.4 dBc/Hz
+     - -215.3 dBc/Hz
 
 The phase noise at 1 MHz comes from the bias path, the bias generator's and the tail mirror's
 flicker carried up through the tail, at every corner. The tank's own devices give -122.1 / -119.4 /

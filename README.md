@@ -14,9 +14,9 @@ bias_gen feeds the oscillator, the CML divider and the pump, and gives the filte
 
 ## Results
 
-Every figure below comes from the whole `.ci/run` made in a clean clone of commit 443c1f2 on eight cores, with an empty HOME and nothing beside the clone. It ran `signoff run signoff/shalor.toml` (benches `blocks`, `loop`, `logic`, `postdiv` and `pump`) and then `signoff run signoff/vco_core.toml` (bench `core`). The oscillator core is simulated from its extracted netlist (capacitance only) in every bench of both configurations, and every other block from its schematic. Where a row holds at several corners, the figures are given as typical / slow / fast. The commits since then change only the documents, the plots and a plot's title, and the pending list.
+Every figure below comes from the whole `.ci/run` made in a clean clone of commit 994e174 on eight cores, with an empty HOME and nothing beside the clone. It ran `signoff run signoff/shalor.toml` (benches `blocks`, `loop`, `logic`, `postdiv` and `pump`) and then `signoff run signoff/vco_core.toml` (bench `core`). The oscillator core is simulated from its extracted netlist (capacitance only) in every bench of both configurations, and every other block from its schematic. Where a row holds at several corners, the figures are given as typical / slow / fast. The commits since then change only the documents, the plots and the pending list.
 
-The whole IP ended SIGNOFF OPEN. Its spec check passed 20 of 25 items in 51.1 minutes, with the five flow rows in `signoff/pending`, and its fault check caught all three planted faults (the logic's select re-toggle, the pump's replica sink length and the filter resistor's length) in 15.2 minutes. The fault in the layout that the specification asks for is not planted, because three attempts found no slip that LVS passes and a row catches (`doc/failures/vco_core-layout-fault.md`), and it stays on the pending list. The drawn core ended SIGNOFF PASS, with DRC clean, LVS matched and its three rows met, and its spec check took 6.8 minutes. The whole run took 73.4 minutes.
+The whole IP ended SIGNOFF OPEN. Its spec check passed 20 of 25 items in 47.3 minutes, with the five flow rows in `signoff/pending`, and its fault check caught all three planted faults (the logic's select re-toggle, the pump's replica sink length and the filter resistor's length) in 13.3 minutes. The fault in the layout that the specification asks for is not planted, because three attempts found no slip that LVS passes and a row catches (`doc/failures/vco_core-layout-fault.md`), and it stays on the pending list. The drawn core ended SIGNOFF PASS, with DRC clean, LVS matched and its three rows met, and its spec check took 5.8 minutes. The whole run took 66.9 minutes.
 
 | Row | Limit | Figure | Source | State |
 |---|---|---|---|---|
@@ -28,15 +28,15 @@ The whole IP ended SIGNOFF OPEN. Its spec check passed 20 of 25 items in 51.1 mi
 | jitter (jitter_rms_ps, slow) | at most 1.5 ps | 0.76 ps | estimate from .noise and the kicked ISF of the extracted core through the fitted model, bench blocks | met |
 | reference_spur (ref_spur_dbc) | at most -40 dBc | -73.2 / -73.8 / -75.8 dBc | schematic detector, pump and filter with the extracted core's vctrl input and Kvco, bench blocks | met |
 | phase_noise (pn_1mhz_dbc, typical, stretch) | at most -110 dBc/Hz | -98.0 dBc/Hz | estimate on the extracted core, bench blocks | missed, listed |
-| cold_start (lock_time_us) | at most 25 µs | 18.8 / 18.5 / 18.8 µs | model fitted at the corner to the extracted core and schematic blocks, around the RTL, bench blocks | met |
-| relock (relock_time_us) | at most 5 µs | 1.54 / 1.29 / 1.58 µs | the same model, worst of 8 phases, bench blocks | met |
+| cold_start (lock_time_us) | at most 25 µs | 18.9 / 18.5 / 18.8 µs | model fitted at the corner to the extracted core and schematic blocks, around the RTL, bench blocks | met |
+| relock (relock_time_us) | at most 5 µs | 1.52 / 1.22 / 1.58 µs | the same model, worst of 8 phases, bench blocks | met |
 | postdiv_pulse (min_pulse_ratio) | at least 0.45 | 0.480 / 0.460 / 0.478 | schematic, bench postdiv, driven by the real divider chain | met |
 | pump_mismatch (mismatch_pct, 8 samples at typical) | at most 5% | 0.005 to 1.94% | schematic, bench pump | met |
 | lock_typical (lock_error_ps) | at most 50 ps | 13.8 ps | extracted core and schematic blocks, bench loop | met |
 | lock (lock_error_ps) | at most 50 ps | 13.8 / 0.9 / 20.0 ps | extracted core and schematic blocks, bench loop | met |
 | power (power_mw, typical) | at most 36 mW | 15.2 mW | extracted core and schematic blocks, bench loop, run at the preset with the whole post-divider and 4.0 GHz out | met |
-| model_agreement (agreement_pct) | at most 20% | 6.0 / 1.6 / 6.8% | model against the transistor loop, bench loop | met |
-| static_phase_error (stretch) | at most 15 ps | 0.23 / 7.2 / 5.2 ps | transistor loop less model, bench loop | met |
+| model_agreement (agreement_pct) | at most 20% | 6.9 / 3.5 / 6.8% | model against the transistor loop, bench loop | met |
+| static_phase_error (stretch) | at most 15 ps | 0.80 / 7.6 / 4.7 ps | transistor loop less model, bench loop | met |
 | logic_bench, logic_cases, reset_unknowns | 0 failures, at least 5 cases, 0 unknowns | 0 failures, 21 cases, 0 unknowns | RTL around the model's design values, bench logic | met |
 | logic_setup_slack, logic_hold_slack, logic_routing, logic_period, logic_derate | slack at least 0, no violation, period at most 8 ns, derate at least 5% | none | flow, not built | pending |
 | drift_reach (project row) | at least 0 MHz | 25.1 / 35.0 / 9.8 MHz | extracted core, bench blocks | met |
@@ -51,18 +51,18 @@ The loop filter is sized against the capacitance that the loop has on vctrl. The
 | Phase margin | 61.8° | 58.2° | 62.5° |
 | Closed-loop peaking | 1.11 dB | 0.88 dB | 1.42 dB |
 | Pump current at the locked vctrl | 108.8 µA | 115.8 µA | 106.8 µA |
-| Jitter, 10 kHz to 62.5 MHz | 0.81 ps | 0.76 ps | 0.87 ps |
+| Jitter, 10 kHz to 62.5 MHz | 0.82 ps | 0.76 ps | 0.88 ps |
 | Phase noise at 1 MHz | -98.0 dBc/Hz | -108.0 dBc/Hz | -96.6 dBc/Hz |
 | Free-running noise at 1 MHz from the tank's own devices | -122.1 dBc/Hz | -119.4 dBc/Hz | -123.8 dBc/Hz |
 | Free-running noise at 1 MHz from the bias path | -98.0 dBc/Hz | -108.5 dBc/Hz | -96.6 dBc/Hz |
 | Free-running noise at 1 MHz from the varactor feed's resistor, vctrl held by an ideal source | -125.1 dBc/Hz | -122.8 dBc/Hz | -126.7 dBc/Hz |
-| Normalised in-band floor | -213.9 dBc/Hz | -212.4 dBc/Hz | -215.4 dBc/Hz |
+| Normalised in-band floor | -213.9 dBc/Hz | -212.4 dBc/Hz | -215.3 dBc/Hz |
 
-The bias path, the bias generator's and the tail mirror's flicker carried up through the tail, sets the phase noise at 1 MHz at every corner, and the tail mirror has no low-pass yet. At slow the jitter estimate is 54% pump, 21% detector, 11% divider, 8% filter resistor, 6% bias and 0.6% oscillator, and at typical the bias takes 57%. In the cold-start run on the fitted model, vctrl at the search's first count lies 14.3 / 20.8 / 8.8 mV below vmid, because the precharge reaches 1% of vmid only 1.63 / 2.08 / 1.28 µs after enable.
+The bias path, the bias generator's and the tail mirror's flicker carried up through the tail, sets the phase noise at 1 MHz at every corner, and the tail mirror has no low-pass yet. At slow the jitter estimate is 54% pump, 21% detector, 11% divider, 8% filter resistor, 6% bias and 0.6% oscillator, and at typical the bias takes 58%. In the cold-start run on the fitted model, vctrl at the search's first count lies 14.3 / 20.8 / 8.8 mV below vmid, because the precharge reaches 1% of vmid only 1.63 / 2.08 / 1.28 µs after enable.
 
-The extracted core is slower than its schematic was. At slow the highest frequency fell from 4.546 to 4.458 GHz. The drawn wiring adds about 92 fF to p and 95 fF to n, and signoff's extraction simulates the pair with the kit's RF gate model. The coverage rows keep at least 346 MHz of margin at every corner. The drift row's margin at fast is 9.8 MHz, where the band searched at 125 °C reaches 4.0 GHz at -40 °C with the least margin. The loop bench settles to -13.2 / +0.2 / -19.8 ps over the last 8 cycles, and the model fitted at the same corner to -9.9 / +0.5 / -14.2 ps. The detector and pump decks put the skew of zero net charge at +3.2 / +7.2 / +0.3 ps. The oscillator leaves a 7.5 / 6.0 / 8.2 mV line at twice its frequency on vctrl, which the feed's 300 MHz low-pass divides by about 27 before the varactor.
+The extracted core is slower than its schematic was. At slow the highest frequency fell from 4.546 to 4.458 GHz. The drawn wiring adds about 92 fF to p and 95 fF to n, and signoff's extraction simulates the pair with the kit's RF gate model. The coverage rows keep at least 346 MHz of margin at every corner. The drift row's margin at fast is 9.8 MHz, where the band searched at 125 °C reaches 4.0 GHz at -40 °C with the least margin. The loop bench settles to -13.2 / +0.2 / -19.8 ps over the last 8 cycles, and the model fitted at the same corner to -10.4 / +0.2 / -14.7 ps. The detector and pump decks put the skew of zero net charge at +3.2 / +7.2 / +0.3 ps. The oscillator leaves a 7.5 / 6.0 / 8.2 mV line at twice its frequency on vctrl, which the feed's 300 MHz low-pass divides by about 27 before the varactor.
 
-In that run the loop bench took 40.0 / 35.8 / 37.7 minutes and the blocks bench 37.5 / 33.3 / 40.2 minutes against their 45-minute limits, and the postdiv bench 15.5 / 13.4 / 16.4 minutes against 30, which is short of the factor of two wanted (`doc/cpu.rst`). The closed run took 22.6 / 19.4 / 25.4 CPU-minutes. In a 6 ns hand run of the loop's preset deck at typical, the extracted core took 26.3 s of CPU against 17.6 s for the schematic core, and 19.3 s with the pair's RF gate model taken out, so most of the core's cost comes from that model.
+In that run the loop bench took 37.1 / 33.5 / 31.9 minutes and the blocks bench 35.1 / 32.0 / 36.9 minutes against their 45-minute limits, and the postdiv bench 17.8 / 15.4 / 18.5 minutes against 30, which is short of the factor of two wanted (`doc/cpu.rst`). The closed run took 19.3 / 16.5 / 20.7 CPU-minutes. In a 6 ns hand run of the loop's preset deck at typical, the extracted core took 26.3 s of CPU against 17.6 s for the schematic core, and 19.3 s with the pair's RF gate model taken out, so most of the core's cost comes from that model.
 
 ## Getting started
 
