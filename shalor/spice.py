@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 import tempfile
@@ -46,6 +45,24 @@ def errors(text):
     ]
 
 
+def copy_start_up(init, folder):
+    """Place the kit's start-up file in folder without ever leaving it part-written.
+
+    Runs that share a folder start side by side, and ngspice reads .spiceinit as it starts, so a
+    copy made in place can be read while it is still empty. The file is written beside its name and
+    moved over it in one step, and left alone when it already holds the kit's text.
+    """
+    target = Path(folder) / ".spiceinit"
+    text = Path(init).read_bytes()
+    if target.is_file() and target.read_bytes() == text:
+        return
+
+    # Write beside the name, then move over it
+    with tempfile.NamedTemporaryFile(dir=folder, prefix=".spiceinit.", delete=False) as handle:
+        handle.write(text)
+    os.replace(handle.name, target)
+
+
 def run(deck_path, folder, outputs=()):
     """Run `ngspice -b` on a deck in folder and return its text output.
 
@@ -65,7 +82,7 @@ def run(deck_path, folder, outputs=()):
     init = Path(root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
     if not init.is_file():
         raise SimulationError(f"kit start-up file {init} does not exist")
-    shutil.copyfile(init, folder / ".spiceinit")
+    copy_start_up(init, folder)
 
     # Remove stale outputs
     expected = [folder / name for name in outputs]

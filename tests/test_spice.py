@@ -55,6 +55,40 @@ def test_run_removes_stale_output(tmp_path):
         run(CASES / "divider.sp", tmp_path, outputs=["stale.txt"])
 
 
+def test_start_up_file_kept_when_unchanged(tmp_path):
+    init = tmp_path / "kit.spiceinit"
+    init.write_text("set ngbehavior=hsa\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+
+    # Copy once, then again over the same text
+    spice.copy_start_up(init, folder)
+    first = (folder / ".spiceinit").stat().st_ino
+    spice.copy_start_up(init, folder)
+    assert (folder / ".spiceinit").stat().st_ino == first
+    assert (folder / ".spiceinit").read_text() == "set ngbehavior=hsa\n"
+
+
+def test_start_up_file_replaced_whole(tmp_path):
+    init = tmp_path / "kit.spiceinit"
+    init.write_text("set ngbehavior=hsa\nosdi psp103.osdi\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / ".spiceinit").write_text("left by an older kit\n")
+
+    # Hold the old file open as a starting ngspice would
+    with open(folder / ".spiceinit") as reader:
+        spice.copy_start_up(init, folder)
+        assert reader.read() == "left by an older kit\n"
+    assert (folder / ".spiceinit").read_text() == init.read_text()
+    assert sorted(path.name for path in folder.iterdir()) == [".spiceinit"]
+
+
+def test_start_up_file_missing_kit_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        spice.copy_start_up(tmp_path / "absent", tmp_path)
+
+
 def test_run_raises_on_missing_deck(tmp_path):
     with pytest.raises(SimulationError, match="does not exist"):
         run(CASES / "absent.sp", tmp_path)
