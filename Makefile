@@ -26,7 +26,10 @@ check: install netlists rtl reset test extract
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
 	    echo "check: signoff run $$config"; \
-	    signoff run $$config || exit 1; \
+	    status=0; signoff run $$config || status=$$?; \
+	    echo "check: bench times of $$config"; \
+	    $(PYTHON) -m shalor.bench_times build/signoff/$$(basename $$config .toml) || exit 1; \
+	    [ $$status -eq 0 ] || exit 1; \
 	done
 
 # Lint and synthesise the control logic, with waivers and their reasons in rtl/lint.vlt

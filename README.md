@@ -70,7 +70,7 @@ You need the tools of this machine's image: ngspice 45, the IHP SG13G2 kit under
 
 | Command | What it does |
 |---|---|
-| `make check` | The test. Installs the packages, parses every block, lints and synthesises the logic, runs its reset test and the unit tests, draws and extracts the oscillator core, prints `signoff/pending`, then runs `signoff run` whole on each configuration in `signoff/` |
+| `make check` | The test. Installs the packages, parses every block, lints and synthesises the logic, runs its reset test and the unit tests, draws and extracts the oscillator core, prints `signoff/pending`, then runs `signoff run` whole on each configuration in `signoff/` and prints each bench's time at each corner from its run folder |
 | `make rtl` | Verilator lint and Yosys synthesis of `shalor_ctrl`, failing on a warning, a latch or an unknown cell |
 | `make reset` | The Icarus reset test, which prints the output bits left unknown after reset |
 | `make loop` | Runs the whole transistor loop at the typical corner, with the model's step beside it |
