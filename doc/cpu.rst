@@ -73,9 +73,10 @@ cores, with the oscillator core simulated from its extracted netlist in every be
 started the blocks, postdiv and pump benches and the loop benches at typical and slow first, and
 the loop bench at fast later. The blocks bench runs three of its decks at a time and the loop bench
 up to four, so up to 20 simulations shared the eight cores, and every time below is longer than
-the same bench would take alone. Each time runs from the bench's first command file to the last file it wrote, as
-``python3 -m shalor.bench_times`` reads them, which ``make check`` runs after each configuration. The spec check of ``signoff/shalor.toml`` took 47.3 minutes and its fault check 13.3
-minutes. ``signoff/vco_core.toml`` followed, and the whole ``.ci/run`` took 66.9 minutes.
+the same bench would take alone. Each time runs from the bench's first command file to the last
+file it wrote, as ``python3 -m shalor.bench_times`` reads them, which ``make check`` runs after
+each configuration. The spec check of ``signoff/shalor.toml`` took 47.3 minutes and its fault
+check 13.3 minutes. ``signoff/vco_core.toml`` followed, and the whole ``.ci/run`` took 66.9 minutes.
 
 .. list-table::
    :header-rows: 1
