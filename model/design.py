@@ -48,8 +48,12 @@ FILTER_C2_F = 3.03e-12
 # Mid-rail precharge to 0.6 V, from the architecture's frequency plan table
 VMID_V = 0.6
 
-# Precharge path through the switch and the mid-rail divider at typical, from the same hand run
-PRECHARGE_OHM = 1.76e3
+# Precharge path through the switch and the mid-rail divider, and the bypass across the zero
+# resistor while the precharge is on, at typical from a hand run of the fit's filter deck on the
+# bypassed filter. The path's resistance is fitted with the bypass in place, so it is higher than
+# the 1.76 kohm fitted when C1 charged through the zero resistor.
+PRECHARGE_OHM = 1.91e3
+PRECHARGE_BYPASS_OHM = 297.0
 
 # Bias settles within 1 us of en, from the architecture's bias_gen row
 BIAS_SETTLE_S = 1.0e-6
@@ -98,5 +102,6 @@ DESIGN = Parameters(
     filter_c2_f=FILTER_C2_F,
     vmid_v=VMID_V,
     precharge_ohm=PRECHARGE_OHM,
+    precharge_bypass_ohm=PRECHARGE_BYPASS_OHM,
     bias_settle_s=BIAS_SETTLE_S,
 )

@@ -5,7 +5,7 @@ import math
 import numpy as np
 
 from model.loop import Segment
-from model.parameters import CODES, DIVISION, ParameterError, Parameters
+from model.parameters import CODES, DIVISION, ParameterError, Parameters, parallel
 
 # Settled within this fraction of the final value
 SETTLE_FRACTION = 0.01
@@ -100,24 +100,63 @@ def settle_time(time, signal, start, fraction=SETTLE_FRACTION):
     return float(time[outside[-1] + 1] - start)
 
 
-def _precharge_time(resistance, vmid, r, c1, c2, fraction):
-    # Time for vctrl to come within fraction of vmid from 0 V through the switch
-    segment = Segment(0.0, 0.0, 0.0, 0.0, 1 / resistance, vmid, r, c1, c2)
+def bypass_resistance(time, vctrl, zero, start, r, c1):
+    """Resistance of the switch across the zero resistor from a precharge record of both nodes.
+
+    C1's current is C1 times the slope of the zero node, and it flows through the zero resistor
+    and its bypass together. The least-squares conductance of that pair over the record, less the
+    resistor's own, is the bypass.
+    """
+    time = _vector(time, "time")
+    vctrl = _vector(vctrl, "vctrl")
+    zero = _vector(zero, "zero node")
+    start = _number(start, "start")
+    r = _number(r, "zero resistor", positive=True)
+    c1 = _number(c1, "C1", positive=True)
+    if not time.size == vctrl.size == zero.size:
+        raise ParameterError("time, vctrl and the zero node differ in length")
+    if np.any(np.diff(time) <= 0):
+        raise ParameterError("time must rise")
+    if not time[0] <= start < time[-1]:
+        raise ParameterError(f"start {start:g} s lies outside the record")
+
+    # Fit C1's current against the drop across the resistor
+    after = time >= start
+    current = c1 * np.gradient(zero, time)[after]
+    drop = (vctrl - zero)[after]
+    spread = float(np.sum(drop * drop))
+    if spread == 0:
+        raise ParameterError("the zero resistor carries no drop during the precharge")
+    conductance = float(np.sum(current * drop)) / spread - 1.0 / r
+
+    # A bypass no stronger than the resistor itself is not read as one
+    if conductance <= 1.0 / r:
+        raise ParameterError(f"the precharge shows no bypass of the zero resistor "
+                             f"({1 / (conductance + 1 / r):.4g} ohm against {r:.4g} ohm)")
+    return 1.0 / conductance
+
+
+def _precharge_time(resistance, bypass, vmid, r, c1, c2, fraction):
+    # Time for vctrl to come within fraction of vmid from 0 V through the switch, with C1 reached
+    # through the zero resistor and its bypass
+    segment = Segment(0.0, 0.0, 0.0, 0.0, 1 / resistance, vmid, parallel(r, bypass), c1, c2)
     exit = segment.leaves(-math.inf, vmid * (1 - fraction), 1e3)
     return math.inf if exit is None else exit[0]
 
 
-def precharge_resistance(settle_s, vmid, r, c1, c2, fraction=SETTLE_FRACTION):
+def precharge_resistance(settle_s, vmid, r, c1, c2, bypass, fraction=SETTLE_FRACTION):
     """Switch resistance that gives the measured precharge settling time from 0 V."""
     settle_s = _number(settle_s, "precharge settling time", positive=True)
     vmid = _number(vmid, "vmid", positive=True)
+    bypass = _number(bypass, "precharge bypass", positive=True)
+
     # Bisect on a log scale
     low, high = 1e-3, 1e9
-    if _precharge_time(high, vmid, r, c1, c2, fraction) <= settle_s:
+    if _precharge_time(high, bypass, vmid, r, c1, c2, fraction) <= settle_s:
         raise ParameterError(f"precharge takes {settle_s:g} s, more than any switch would")
     for _ in range(200):
         middle = math.sqrt(low * high)
-        if _precharge_time(middle, vmid, r, c1, c2, fraction) > settle_s:
+        if _precharge_time(middle, bypass, vmid, r, c1, c2, fraction) > settle_s:
             high = middle
         else:
             low = middle

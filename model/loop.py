@@ -436,11 +436,12 @@ class Loop:
         p = self.parameters
         time, v, v1, phase, piece = state
         conductance = 1.0 / p.precharge_ohm if self.precharge and self.bias_en else 0.0
+        resistance = p.zero_resistance(self.precharge)
         running = self.running
         while time < limit:
             low, high = self._bounds(piece)
             current, slope = self._pump(piece)
-            segment = Segment(v, v1, current, slope, conductance, p.vmid_v, p.filter_r_ohm,
+            segment = Segment(v, v1, current, slope, conductance, p.vmid_v, resistance,
                               p.filter_c1_f, p.filter_c2_f)
             span = limit - time
 

@@ -12,13 +12,18 @@ TARGET_HZ = 4.0e9
 SCALARS = (
     "reference_hz", "division", "supply_v", "divider_delay_s", "reset_pulse_s", "detector_skew_s",
     "reset_charge_c", "up_sample_delay_s", "bank_vctrl", "dn_sample_delay_s", "filter_r_ohm", "filter_c1_f", "filter_c2_f",
-    "vmid_v", "precharge_ohm", "bias_settle_s",
+    "vmid_v", "precharge_ohm", "precharge_bypass_ohm", "bias_settle_s",
 )
 POSITIVE = (
     "reference_hz", "division", "supply_v", "reset_pulse_s", "up_sample_delay_s",
     "dn_sample_delay_s", "filter_r_ohm", "filter_c1_f", "filter_c2_f", "precharge_ohm",
-    "bias_settle_s",
+    "precharge_bypass_ohm", "bias_settle_s",
 )
+
+
+def parallel(first, second):
+    """Two resistances in parallel."""
+    return first * second / (first + second)
 
 
 class ParameterError(ValueError):
@@ -61,6 +66,7 @@ class Parameters:
     filter_c2_f: float
     vmid_v: float
     precharge_ohm: float
+    precharge_bypass_ohm: float
     bias_settle_s: float
 
     def __post_init__(self):
@@ -177,6 +183,12 @@ class Parameters:
         up = np.interp(vctrl, self.pump_vctrl, self.pump_up_a)
         dn = np.interp(vctrl, self.pump_vctrl, self.pump_dn_a)
         return float((up + dn) / 2)
+
+    def zero_resistance(self, precharge):
+        """Resistance in series with C1, with the bypass closed across it during the precharge."""
+        if precharge:
+            return parallel(self.filter_r_ohm, self.precharge_bypass_ohm)
+        return self.filter_r_ohm
 
     def without_offsets(self):
         """The same loop with no pump mismatch, leakage, detector skew or injected charge."""

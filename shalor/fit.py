@@ -174,7 +174,8 @@ def write_filter_deck(deck, header, netlist, admittance_file, settle_file, vctrl
               f"wrdata {Path(admittance_file).resolve()} frequency_hz admittance_real admittance_imag"]
     lines += [f"tran {SETTLE_STEP_S:.6g} {SETTLE_STOP_S:.6g} 0 {SETTLE_STEP_S:.6g}",
               "let bias_current = i(vsense)", "let vctrl_volts = v(vctrl)", "let vmid_volts = v(vmid)",
-              f"wrdata {Path(settle_file).resolve()} bias_current vctrl_volts vmid_volts"]
+              "let zero_volts = v(xfilter.zero)",
+              f"wrdata {Path(settle_file).resolve()} bias_current vctrl_volts vmid_volts zero_volts"]
 
     # Sweep again at each end of the vctrl range
     for level, path in ends:
@@ -245,7 +246,8 @@ def read_filter_figures(admittance_file, settle_file):
     """Figures of the filter deck's admittance sweep at vctrl and its settling run."""
     r, c1, c2 = read_filter_values(admittance_file)
     settle = waveform.read_wrdata(settle_file)
-    missing = [column for column in ("time", "bias_current", "vctrl_volts", "vmid_volts") if column not in settle]
+    missing = [column for column in ("time", "bias_current", "vctrl_volts", "vmid_volts", "zero_volts")
+               if column not in settle]
     if missing:
         raise FitError(f"{settle_file} lacks the columns {missing}")
 
@@ -254,9 +256,13 @@ def read_filter_figures(admittance_file, settle_file):
     bias = model_fit.settle_time(t, settle["bias_current"], ENABLE_S)
     precharge = model_fit.settle_time(t, settle["vctrl_volts"], ENABLE_S)
     vmid = float(settle["vmid_volts"][-1])
-    resistance = model_fit.precharge_resistance(precharge, vmid, r, c1, c2)
+
+    # Bypass across the zero resistor, then the switch and divider that give the settling time
+    bypass = model_fit.bypass_resistance(t, settle["vctrl_volts"], settle["zero_volts"], ENABLE_S, r, c1)
+    resistance = model_fit.precharge_resistance(precharge, vmid, r, c1, c2, bypass)
     return {"filter_r_ohm": r, "filter_c1_f": c1, "filter_c2_f": c2, "bias_settle_s": bias,
-            "precharge_settle_s": precharge, "vmid_v": vmid, "precharge_ohm": resistance}
+            "precharge_settle_s": precharge, "vmid_v": vmid, "precharge_ohm": resistance,
+            "precharge_bypass_ohm": bypass}
 
 
 # Divider delay

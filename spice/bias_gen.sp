@@ -30,7 +30,7 @@ XMout_cp ibias_cp pg vdd vdd sg13_lv_pmos w=8u l=2u ng=2 ad=2.72p as=2.72p pd=17
 
 * Mid-rail divider
 XMmid_p mid_top enb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ on resistance small against the divider
-XRmid_top mid_top vmid vss rppd w=1u l=11u b=0 $ about 2.9 kohm, so the precharge of the larger C1 still reaches 1% of vmid in 1.3 to 2.1 us
+XRmid_top mid_top vmid vss rppd w=1u l=11u b=0 $ about 2.9 kohm, so the precharge with the zero resistor bypassed reaches 1% of vmid in 0.4 to 0.75 us
 XRmid_bottom vmid mid_bottom vss rppd w=1u l=11u b=0 $ same as XRmid_top
 XMmid_n mid_bottom en vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ on resistance small against the divider
 

@@ -23,7 +23,15 @@ XCint8 zero vss cap_cmim w=66.3u l=66.3u $ same as XCint1
 * Precharge switch
 Xprecharge_inv precharge_b precharge vdd vss sg13g2_inv_1 $ minimum size, precharge changes seldom
 * Half-micron gates keep the open switch's leakage into vctrl small at 125 C
-XMprecharge_n vmid precharge vctrl vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=2.72p as=4.08p pd=18.8u ps=26.8u $ with the mid-rail divider, brings vctrl within 1% of vmid in about 2.1 us at slow, where C1 charges through the zero resistor
+XMprecharge_n vmid precharge vctrl vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=2.72p as=4.08p pd=18.8u ps=26.8u $ with the mid-rail divider and the bypass below, brings vctrl within 1% of vmid in about 0.75 us at slow
 XMprecharge_p vmid precharge_b vctrl vdd sg13_lv_pmos w=32u l=0.5u ng=8 ad=5.44p as=8.16p pd=36u ps=52u $ twice the NMOS width, conducts near mid-rail
+
+* Zero resistor bypass
+* Close it with the precharge, so that C1 charges beside C2 from the mid-rail divider rather than
+* through the zero resistor. Minimum length keeps the channel charge small for the resistance, and
+* the pair adds only about 0.2 to 0.35 mV to the step on vctrl when the precharge is released. Its
+* channel leakage when open flows only beside the zero resistor, so it needs no half-micron gates.
+XMbypass_n vctrl precharge zero vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.7u ps=8.7u $ about 300 ohm with the PMOS at typical and 470 ohm at slow, small against the switch and divider
+XMbypass_p vctrl precharge_b zero vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.7u ps=8.7u $ the NMOS width, since a PMOS of twice the width put about twice the step on vctrl at release
 
 .ends loop_filter

@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 
 from model import DESIGN, ParameterError, fit, transfer
-from model.parameters import CODES
+from model.loop import Segment
+from model.parameters import CODES, parallel
 from shalor import fit as bench_fit
 
 R, C1, C2 = 12e3, 26.4e-12, 1.6e-12
@@ -70,15 +71,59 @@ def test_settle_time_refuses_an_unsettled_or_bad_record():
         fit.settle_time(t, np.ones_like(t), 2e-6)
 
 
-def test_precharge_resistance_round_trip():
-    settle = fit._precharge_time(5e3, 0.6, R, C1, C2, 0.01)
-    assert fit.precharge_resistance(settle, 0.6, R, C1, C2) == pytest.approx(5e3, rel=1e-6)
+def precharge_record(resistance, bypass, start=0.0, stop=2e-6, step=2e-9):
+    # vctrl and the zero node precharged from 0 V by the model's own filter solution
+    segment = Segment(0.0, 0.0, 0.0, 0.0, 1 / resistance, 0.6, parallel(R, bypass), C1, C2)
+    t = np.arange(0.0, stop + step / 2, step)
+    span = np.clip(t - start, 0.0, None)
+    vctrl, zero = np.array([segment.at(value)[:2] for value in span]).T
+    return t, vctrl, zero
 
-    # Twice the time is not twice the resistance, because R and C1 take their share
-    assert fit.precharge_resistance(2 * settle, 0.6, R, C1, C2) > 2 * 5e3
+
+def test_precharge_resistance_round_trip():
+    settle = fit._precharge_time(5e3, 300.0, 0.6, R, C1, C2, 0.01)
+    print(f"fit: precharge through 5 kohm with a 300 ohm bypass settles in {settle * 1e9:.1f} ns")
+    assert fit.precharge_resistance(settle, 0.6, R, C1, C2, 300.0) == pytest.approx(5e3, rel=1e-6)
+
+    # Twice the time is more than twice the resistance, because C1 takes its share through the bypass
+    assert fit.precharge_resistance(2 * settle, 0.6, R, C1, C2, 300.0) > 2 * 5e3
     for settle in (0.0, 10.0):
         with pytest.raises(ParameterError):
-            fit.precharge_resistance(settle, 0.6, R, C1, C2)
+            fit.precharge_resistance(settle, 0.6, R, C1, C2, 300.0)
+
+
+def test_precharge_time_takes_the_bypass():
+    # Without the bypass C1 charges through R, so the precharge is much slower
+    bypassed = fit._precharge_time(2e3, 300.0, 0.6, R, C1, C2, 0.01)
+    through_r = fit._precharge_time(2e3, 1e12, 0.6, R, C1, C2, 0.01)
+    print(f"fit: {bypassed * 1e9:.1f} ns with the bypass, {through_r * 1e9:.1f} ns through R alone")
+    assert bypassed == pytest.approx(4.605 * (2e3 + 300 * R / (R + 300)) * (C1 + C2), rel=0.05)
+    assert through_r > 3 * bypassed
+
+    # Take a bypass of half its true resistance, and the switch takes the rest
+    settle = fit._precharge_time(2e3, 600.0, 0.6, R, C1, C2, 0.01)
+    assert fit.precharge_resistance(settle, 0.6, R, C1, C2, 300.0) > 1.05 * 2e3
+    with pytest.raises(ParameterError):
+        fit.precharge_resistance(settle, 0.6, R, C1, C2, None)
+
+
+@pytest.mark.parametrize("bypass", [300.0, 600.0])
+def test_bypass_resistance_from_a_record(bypass):
+    t, vctrl, zero = precharge_record(2e3, bypass, start=20e-9)
+    found = fit.bypass_resistance(t, vctrl, zero, 20e-9, R, C1)
+    print(f"fit: bypass {found:.1f} ohm from a record made with {bypass:.0f} ohm")
+    assert found == pytest.approx(bypass, rel=0.02)
+
+
+def test_bypass_resistance_refuses_no_bypass_or_bad_input():
+    t, vctrl, zero = precharge_record(2e3, 1e12, start=20e-9)
+    with pytest.raises(ParameterError):
+        fit.bypass_resistance(t, vctrl, zero, 20e-9, R, C1)
+    t, vctrl, zero = precharge_record(2e3, 300.0, start=20e-9)
+    for broken in ((t, vctrl, zero[:-1], 20e-9), (t, vctrl, np.where(t > 1e-6, np.nan, zero), 20e-9),
+                   (t, vctrl, zero, 5e-6), (t, vctrl, vctrl, 20e-9), (t[::-1], vctrl, zero, 20e-9)):
+        with pytest.raises(ParameterError):
+            fit.bypass_resistance(*broken, R, C1)
 
 
 # Pump and detector
@@ -188,18 +233,28 @@ def test_filter_figures_from_written_files(tmp_path):
     (tmp_path / "admittance.dat").write_text(
         "frequency frequency_hz admittance_real admittance_imag\n"
         + "".join(f"{f} {f} {y.real} {y.imag}\n" for f, y in zip(frequency, values)))
-    t = np.linspace(0, 5e-6, 2501)
     start = bench_fit.ENABLE_S
+    t, vctrl, zero = precharge_record(1.8e3, 300.0, start=start, stop=5e-6)
     on = t >= start
     bias = np.where(on, 50e-6 * (1 - np.exp(-(t - start) / 20e-9)), 0.0)
-    vctrl = np.where(on, 0.6 * (1 - np.exp(-(t - start) / 300e-9)), 0.0)
     (tmp_path / "settle.dat").write_text(
-        "time bias_current vctrl_volts vmid_volts\n"
-        + "".join(f"{a} {b} {c} 0.6\n" for a, b, c in zip(t, bias, vctrl)))
+        "time bias_current vctrl_volts vmid_volts zero_volts\n"
+        + "".join(f"{a} {b} {c} 0.6 {d}\n" for a, b, c, d in zip(t, bias, vctrl, zero)))
     figures = bench_fit.read_filter_figures(tmp_path / "admittance.dat", tmp_path / "settle.dat")
+    print(f"fit: bypass {figures['precharge_bypass_ohm']:.1f} ohm, switch and divider "
+          f"{figures['precharge_ohm']:.1f} ohm")
     assert figures["filter_c1_f"] == pytest.approx(C1, rel=1e-4)
     assert figures["bias_settle_s"] == pytest.approx(20e-9 * math.log(100), abs=3e-9)
     assert figures["vmid_v"] == 0.6
+    assert figures["precharge_bypass_ohm"] == pytest.approx(300.0, rel=0.02)
+    assert figures["precharge_ohm"] == pytest.approx(1.8e3, rel=0.02)
+
+    # A record without the zero node fails
+    (tmp_path / "settle.dat").write_text(
+        "time bias_current vctrl_volts vmid_volts\n"
+        + "".join(f"{a} {b} {c} 0.6\n" for a, b, c in zip(t, bias, vctrl)))
+    with pytest.raises(bench_fit.FitError):
+        bench_fit.read_filter_figures(tmp_path / "admittance.dat", tmp_path / "settle.dat")
 
     # A missing column fails
     (tmp_path / "settle.dat").write_text("time bias_current\n0 0\n1 1\n")

@@ -8,6 +8,7 @@ import pytest
 
 import model
 from model import DESIGN, Loop, ParameterError, Parameters, design, transfer
+from model.parameters import parallel
 
 PERIOD = DESIGN.reference_period_s
 
@@ -305,6 +306,56 @@ def test_precharge_settles_on_vmid():
     assert loop.vctrl == pytest.approx(DESIGN.vmid_v, abs=1e-3)
 
 
+def precharge_settle(p, limit=4e-6, step=5e-9):
+    # First time after enable from which the model's vctrl stays within 1% of vmid
+    loop = Loop(p)
+    loop.set_controls(bias_en=True, precharge=True)
+    settled = None
+    while loop.time < limit:
+        loop.advance(loop.time + step)
+        inside = abs(loop.vctrl - p.vmid_v) <= 0.01 * p.vmid_v
+        settled = settled if inside and settled is not None else (loop.time if inside else None)
+    return settled
+
+
+def test_precharge_settles_through_the_bypass():
+    # Charge C1 and C2 together through the switch and the bypass, as the fit's solution has it
+    p = DESIGN
+    bypassed = precharge_settle(p)
+    expected = model.fit._precharge_time(p.precharge_ohm, p.precharge_bypass_ohm, p.vmid_v, p.filter_r_ohm,
+                                         p.filter_c1_f, p.filter_c2_f, 0.01)
+    tau = (p.precharge_ohm + p.zero_resistance(True)) * (p.filter_c1_f + p.filter_c2_f)
+    print(f"model: precharge within 1% after {bypassed * 1e9:.0f} ns, fit {expected * 1e9:.0f} ns, "
+          f"one pole {4.605 * tau * 1e9:.0f} ns")
+    assert bypassed == pytest.approx(expected, abs=5e-9)
+    assert bypassed == pytest.approx(4.605 * tau, rel=0.05)
+
+    # A bypass twice as resistive settles later, and none at all much later
+    weaker = precharge_settle(p.replace(precharge_bypass_ohm=2 * p.precharge_bypass_ohm))
+    through_r = precharge_settle(p.replace(precharge_bypass_ohm=1e12))
+    print(f"model: {weaker * 1e9:.0f} ns with twice the bypass, {through_r * 1e9:.0f} ns without one")
+    assert weaker > bypassed + 10e-9
+    assert through_r > 2.5 * bypassed
+
+
+@pytest.mark.parametrize("precharge", [False, True])
+def test_zero_resistor_is_bypassed_only_during_the_precharge(precharge):
+    # A step on C2 alone relaxes into C1 through the series resistance, with the bias off
+    p = DESIGN
+    loop = Loop(p)
+    loop.preset(0.6)
+    loop.set_controls(precharge=precharge)
+    loop.vctrl_value += 0.01
+    loop.advance(5e-9)
+    resistance = parallel(p.filter_r_ohm, p.precharge_bypass_ohm) if precharge else p.filter_r_ohm
+    tau = resistance * p.filter_c1_f * p.filter_c2_f / (p.filter_c1_f + p.filter_c2_f)
+    share = p.filter_c2_f / (p.filter_c1_f + p.filter_c2_f)
+    expected = 0.6 + 0.01 * (share + (1 - share) * math.exp(-5e-9 / tau))
+    print(f"model: vctrl {loop.vctrl:.6f} V 5 ns after a 10 mV step, expected {expected:.6f} V")
+    assert loop.vctrl == pytest.approx(expected, abs=1e-6)
+    assert p.zero_resistance(precharge) == pytest.approx(resistance)
+
+
 # Lock-window samplers
 
 @pytest.mark.parametrize("skew, up_wide, dn_wide", [
@@ -356,6 +407,10 @@ def test_missing_parameter_fails():
     del fields["filter_c1_f"]
     with pytest.raises(TypeError):
         Parameters(**fields)
+    fields = {field.name: getattr(DESIGN, field.name) for field in dataclasses.fields(DESIGN)}
+    del fields["precharge_bypass_ohm"]
+    with pytest.raises(TypeError):
+        Parameters(**fields)
 
 
 @pytest.mark.parametrize("change", [
@@ -363,6 +418,8 @@ def test_missing_parameter_fails():
     {"filter_r_ohm": float("nan")},
     {"filter_c2_f": -1.6e-12},
     {"reset_pulse_s": 0.0},
+    {"precharge_bypass_ohm": 0.0},
+    {"precharge_bypass_ohm": None},
     {"division": 16},
     {"pump_up_a": (1e-4, 1e-4)},
     {"pump_vctrl": (0.0, 0.9, 0.3, 1.2)},

@@ -48,16 +48,16 @@ The model's own events are the oscillator reaching a divider count, the divider 
 | `up_sample_delay_s`, `dn_sample_delay_s` | Delay of each window sampler's clock | 1 ns |
 | `divider_delay_s` | Oscillator edge to divider output edge | 0 |
 | `filter_r_ohm`, `filter_c1_f`, `filter_c2_f` | Zero resistor, integrating capacitor, and the capacitance on vctrl | 9.37 kΩ, 52.86 pF, 3.03 pF |
-| `vmid_v`, `precharge_ohm` | Precharge level, and the resistance of the switch and the mid-rail divider | 0.6 V, 1.76 kΩ |
+| `vmid_v`, `precharge_ohm`, `precharge_bypass_ohm` | Precharge level, the resistance of the switch and the mid-rail divider, and that of the switch across the zero resistor while the precharge is on | 0.6 V, 1.91 kΩ, 297 Ω |
 | `bias_settle_s` | Bias enable to a running oscillator and pump | 1 µs |
 
-`DESIGN` takes these values from the measured figures at typical (the blocks bench's fit in the whole run of commit c512cac on the extracted core, and a hand run of the fit's filter deck on the resized filter), and `model/design.py` names the source of each. The filter has no ripple capacitor of its own, so `filter_c2_f` is the oscillator's varactor feed and the pump's output. A code that is not in `tuning_codes` takes its frequency at `bank_vctrl` from `bank_hz` and its varactor's share of 1/f² from the nearest listed code. Beyond the measured vctrl range the frequency holds its end value, so the model gives the loop no gain there rather than an invented one.
+`DESIGN` takes these values from the measured figures at typical (the blocks bench's fit in the whole run of commit c512cac on the extracted core, and hand runs of the fit's filter deck on the resized filter and on the filter with its zero resistor bypassed during the precharge), and `model/design.py` names the source of each. The filter has no ripple capacitor of its own, so `filter_c2_f` is the oscillator's varactor feed and the pump's output. A code that is not in `tuning_codes` takes its frequency at `bank_vctrl` from `bank_hz` and its varactor's share of 1/f² from the nearest listed code. Beyond the measured vctrl range the frequency holds its end value, so the model gives the loop no gain there rather than an invented one.
 
 `p.without_offsets()` returns the same loop with the up and down currents set to their mean and no leakage, skew or injected charge. The difference between a run with `p` and one with `p.without_offsets()` is the static offset.
 
 ## Fitting a corner
 
-`shalor.fit.measure(header, netlist, folder, vdd)` measures every parameter from short decks at the corner that signoff gives a command bench, and returns the `Parameters` with a dict of figures. It measures the bands near 4.0 GHz at nine vctrl points, the pump currents and leakage against vctrl and the reset pulse (through the pump bench's deck), the filter's admittance and its bias and precharge settling, the divider chain's delay on the analog top, and the window and offsets through the detector bench's decks. A bench that already holds every code's frequency at 0.6 V, the pump deck's results, the search band's nine-point curves or the detector figures from the same run passes them in, which saves those decks. Without them the fit takes the band search's quick choice, which measures every eighth code and the codes around 4.0 GHz and fills in the rest in 1/f². Nothing is read from a file that another bench wrote.
+`shalor.fit.measure(header, netlist, folder, vdd)` measures every parameter from short decks at the corner that signoff gives a command bench, and returns the `Parameters` with a dict of figures. It measures the bands near 4.0 GHz at nine vctrl points, the pump currents and leakage against vctrl and the reset pulse (through the pump bench's deck), the filter's admittance and its bias and precharge settling, with the bypass of the zero resistor read from C1's charging current, the divider chain's delay on the analog top, and the window and offsets through the detector bench's decks. A bench that already holds every code's frequency at 0.6 V, the pump deck's results, the search band's nine-point curves or the detector figures from the same run passes them in, which saves those decks. Without them the fit takes the band search's quick choice, which measures every eighth code and the codes around 4.0 GHz and fills in the rest in 1/f². Nothing is read from a file that another bench wrote.
 
 | Figure | How it is found |
 |---|---|
