@@ -362,7 +362,8 @@ stands in ``signoff/pending``.
      - The precharge reaches 1% of vmid in 1.3 to 2.1 µs, and the first count starts 1.12 µs
        after enable.
      - low
-     - Not mended yet. The resized filter's larger C1 is offset by a mid-rail divider of lower
-       resistance, so the precharge takes about as long as before.
+     - A switch across the zero resistor closes with the precharge, so C1 charges beside C2. At
+       slow the precharge settles in 0.75 µs and vctrl at the first count lies 0.63 mV below
+       vmid, from 20.8 mV before (blocks bench at slow alone, extracted core).
      - The blocks bench's ``first_count_vctrl_v`` and ``first_count_offset_mv`` from the cold-start
        run, and ``precharge_first_count`` in ``signoff/pending``.

@@ -57,6 +57,18 @@ def read_first_count(path):
     return counts[0]
 
 
+def first_count_figures(events, count, vmid):
+    """Enable to the first count in us, vctrl there in V, and its error from vmid in mV."""
+    if not events or events[0][0] != "enable":
+        raise LockTimeError("the trace does not start with an enable")
+    enabled = events[0][1]
+    time, vctrl = count
+    if time < enabled:
+        raise LockTimeError(f"the first count at {time:g} s comes before the enable at {enabled:g} s")
+    return {"first_count_us": (time - enabled) * 1e6, "first_count_vctrl_v": vctrl,
+            "first_count_offset_mv": (vctrl - vmid) * 1e3}
+
+
 def lock_times(events):
     """Enable to the first lock flag, and the worst return to the next lock flag, in us."""
     names = [name for name, _ in events]
@@ -102,8 +114,5 @@ def lock_and_relock(parameters, folder):
     lock_time, relock_time = lock_times(events)
 
     # Filter at the first count, against the precharge's target
-    count_time, count_vctrl = read_first_count(trace)
-    return {"lock_time_us": lock_time, "relock_time_us": relock_time,
-            "first_count_us": (count_time - events[0][1]) * 1e6,
-            "first_count_vctrl_v": count_vctrl,
-            "first_count_offset_mv": (count_vctrl - parameters.vmid_v) * 1e3}
+    count = first_count_figures(events, read_first_count(trace), parameters.vmid_v)
+    return {"lock_time_us": lock_time, "relock_time_us": relock_time, **count}

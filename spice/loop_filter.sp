@@ -28,9 +28,10 @@ XMprecharge_p vmid precharge_b vctrl vdd sg13_lv_pmos w=32u l=0.5u ng=8 ad=5.44p
 
 * Zero resistor bypass
 * Close it with the precharge, so that C1 charges beside C2 from the mid-rail divider rather than
-* through the zero resistor. Minimum length keeps the channel charge small for the resistance, and
-* the pair adds only about 0.2 to 0.35 mV to the step on vctrl when the precharge is released. Its
-* channel leakage when open flows only beside the zero resistor, so it needs no half-micron gates.
+* through the zero resistor. Minimum length keeps the channel charge small for the resistance. With
+* the pair in place, releasing the precharge leaves vctrl about 0.05 mV above where it was held,
+* where the switch alone left it 0.5 mV low at typical and 2 mV low at slow. Its channel leakage
+* when open flows only beside the zero resistor, so it needs no half-micron gates.
 XMbypass_n vctrl precharge zero vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.7u ps=8.7u $ about 300 ohm with the PMOS at typical and 470 ohm at slow, small against the switch and divider
 XMbypass_p vctrl precharge_b zero vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.7u ps=8.7u $ the NMOS width, since a PMOS of twice the width put about twice the step on vctrl at release
 

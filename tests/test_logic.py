@@ -46,6 +46,24 @@ def test_first_count_from_a_known_trace():
     assert [name for name, _ in lock_time.read_trace(CASES / "logic_trace.txt")][:2] == ["enable", "lock"]
 
 
+@pytest.mark.parametrize("vctrl, offset", [(0.5792, -20.8), (0.6104, 10.4)])
+def test_first_count_error_from_vmid(vctrl, offset):
+    print(f"taking vctrl {vctrl} V at a count 1.12 us after an enable at 2 us, against vmid 0.6 V")
+    events = [("enable", 2e-6), ("lock", 20e-6)]
+    figures = lock_time.first_count_figures(events, (3.12e-6, vctrl), 0.6)
+    assert figures["first_count_us"] == pytest.approx(1.12)
+    assert figures["first_count_vctrl_v"] == vctrl
+    assert figures["first_count_offset_mv"] == pytest.approx(offset)
+
+
+@pytest.mark.parametrize("events, count", [([("enable", 2e-6)], (1e-6, 0.59)),
+                                           ([("lock", 2e-6)], (3e-6, 0.59)), ([], (3e-6, 0.59))])
+def test_first_count_without_its_enable_fails(events, count):
+    print(f"taking a count at {count[0]:g} s with the events {events}")
+    with pytest.raises(lock_time.LockTimeError):
+        lock_time.first_count_figures(events, count, 0.6)
+
+
 @pytest.mark.parametrize("name", ["logic_trace_count_garbled.txt", "logic_trace_two_counts.txt",
                                   "logic_trace_unpaired.txt", "logic_trace_missing.txt"])
 def test_broken_count_lines_fail(name):

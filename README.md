@@ -58,7 +58,7 @@ The loop filter is sized against the capacitance that the loop has on vctrl. The
 | Free-running noise at 1 MHz from the varactor feed's resistor, vctrl held by an ideal source | -125.1 dBc/Hz | -122.8 dBc/Hz | -126.7 dBc/Hz |
 | Normalised in-band floor | -213.9 dBc/Hz | -212.4 dBc/Hz | -215.3 dBc/Hz |
 
-The bias path, the bias generator's and the tail mirror's flicker carried up through the tail, sets the phase noise at 1 MHz at every corner, and the tail mirror has no low-pass yet. At slow the jitter estimate is 54% pump, 21% detector, 11% divider, 8% filter resistor, 6% bias and 0.6% oscillator, and at typical the bias takes 58%. In the cold-start run on the fitted model, vctrl at the search's first count lies 14.3 / 20.8 / 8.8 mV below vmid, because the precharge reaches 1% of vmid only 1.63 / 2.08 / 1.28 µs after enable.
+The bias path, the bias generator's and the tail mirror's flicker carried up through the tail, sets the phase noise at 1 MHz at every corner, and the tail mirror has no low-pass yet. At slow the jitter estimate is 54% pump, 21% detector, 11% divider, 8% filter resistor, 6% bias and 0.6% oscillator, and at typical the bias takes 58%. In that run's cold start on the fitted model, vctrl at the search's first count lay 14.3 / 20.8 / 8.8 mV below vmid, because the precharge reached 1% of vmid only 1.63 / 2.08 / 1.28 µs after enable. The zero resistor is now bypassed while the precharge is on. In a blocks bench run at slow alone on the extracted core, the precharge settles in 0.75 µs and vctrl at the first count lies 0.63 mV below vmid (`doc/failures/loop_filter-precharge-first-count.md`).
 
 The extracted core is slower than its schematic was. At slow the highest frequency fell from 4.546 to 4.458 GHz. The drawn wiring adds about 92 fF to p and 95 fF to n, and signoff's extraction simulates the pair with the kit's RF gate model. The coverage rows keep at least 346 MHz of margin at every corner. The drift row's margin at fast is 9.8 MHz, where the band searched at 125 °C reaches 4.0 GHz at -40 °C with the least margin. The loop bench settles to -13.2 / +0.2 / -19.8 ps over the last 8 cycles, and the model fitted at the same corner to -10.4 / +0.2 / -14.7 ps. The detector and pump decks put the skew of zero net charge at +3.2 / +7.2 / +0.3 ps. The oscillator leaves a 7.5 / 6.0 / 8.2 mV line at twice its frequency on vctrl, which the feed's 300 MHz low-pass divides by about 27 before the varactor.
 
