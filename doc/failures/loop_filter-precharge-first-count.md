@@ -27,8 +27,16 @@ The table compares the blocks bench at slow alone on the extracted core (`build/
 | Closed-loop peaking | 0.88 dB | 0.89 dB |
 | Jitter | 0.76 ps | 0.76 ps |
 
+The loop bench at slow alone (`build/signoff/precharge_loop_slow`) runs the transistor loop with the gate open, since it holds the precharge low and vctrl at its preset through a bench conductance. It has no cold start or relock of its own. Its figures moved by no more than their rounding against the whole run of commit 994e174 at slow.
+
+| Figure | Before | After |
+|---|---|---|
+| Lock error | 0.9 ps | 0.87 ps |
+| Agreement with the model | 3.5% | 3.54% |
+| Static phase error | 7.6 ps | 7.54 ps |
+
 Hand runs of the fit's filter deck at typical and fast give 0.54 and 0.40 µs, a bypass of 297 and 208 Ω, and a switch and divider of 1.91 and 1.58 kΩ. The typical figures are the model's design values. Typical and fast were not run on the blocks bench.
 
 A hand run of a release deck, built from the fit's filter deck with the oscillator's vctrl input on vctrl at band 23, released the precharge at 4 µs. Once the charge had shared into C1, vctrl sat 0.04 mV above its held level at typical and 0.05 mV at slow with the gate, and 0.50 and 1.96 mV below it without the gate. A PMOS of twice the width gave 0.11 mV at slow. Over the following 3 µs at slow and 125 °C the open gate added less than 0.5 pA of drift current on vctrl. That deck is not kept in the tree.
 
-The tail filter's bypass in the oscillator was not in this netlist, so these runs say nothing about the tail's settling before the first count.
+These runs were made without a bypass of the oscillator's tail filter, so they say nothing about the tail's settling before the first count.
