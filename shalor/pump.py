@@ -34,6 +34,10 @@ SWEEP_COLUMNS = ("sweep_vctrl", "current_up", "current_dn", "current_both", "cur
                  "bias_vco", "bias_div", "bias_cp", "vmid")
 PULSE_COLUMNS = ("ref", "div", "upb", "dn")
 
+# Pumps fed from a bias generator of their own, and the diode that sinks an unused output
+PUMP_BIASED = ("pfd", "dn", "both", "leak")
+DIODE = "sg13_lv_nmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21u ps=21u"
+
 
 def stop_time():
     """End of the detector transient."""
@@ -50,12 +54,18 @@ def write_deck(deck_path, header_path, netlist_path, sweep_path, pulse_path, pdk
     lines += [f".include {Path(header_path).resolve()}", f".include {Path(netlist_path).resolve()}"]
     lines += [f".include {pdk_root / STDCELL_SPICE}", ""]
 
-    # Supply and bias, one output for each pump
+    # Supply and bias, its three outputs sensed
     lines += ["Vdd vdd 0 {vdd}", "Venable enable 0 {vdd}", "Vdisable disable 0 0"]
     lines += ["Xbias enable bias_vco bias_div bias_cp vmid vdd 0 bias_gen"]
     lines += [f"Vsense_{name} bias_{name} ibias_{name} 0" for name in BIAS_OUTPUTS]
-    lines += ["Xbias_more enable ibias_dn ibias_leak ibias_spare vmid_more vdd 0 bias_gen"]
-    lines += ["Xspare_diode ibias_spare ibias_spare 0 0 sg13_lv_nmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21u ps=21u", ""]
+    lines += [f"Xdiode_{name} ibias_{name} ibias_{name} 0 0 {DIODE}" for name in ("vco", "div")]
+
+    # One more bias generator for each other pump, because only the pump output follows the
+    # zero resistor, and its oscillator and divider outputs sunk in diodes
+    for name in PUMP_BIASED:
+        lines += [f"Xbias_{name} enable ibias_vco_{name} ibias_div_{name} ibias_{name} vmid_{name} vdd 0 bias_gen"]
+        lines += [f"Xdiode_{kind}_{name} ibias_{kind}_{name} ibias_{kind}_{name} 0 0 {DIODE}" for kind in ("vco", "div")]
+    lines += [""]
 
     # Detector on equal-phase clocks, loaded by a pump held at the locked vctrl
     edge = f"{EDGE_S:.6g}"
@@ -65,7 +75,7 @@ def write_deck(deck_path, header_path, netlist_path, sweep_path, pulse_path, pdk
     lines += ["Xpfd ref div up upb dn dnb up_wide dn_wide vdd 0 pfd"]
     lines += [f"Xwire_{name} {name} 0 cparasitic c={SWITCH_LOAD}" for name in ("up", "upb", "dn", "dnb")]
     lines += [f"Xwire_{name} {name} 0 cparasitic c={FLAG_LOAD}" for name in ("up_wide", "dn_wide")]
-    lines += ["Xpfd_pump up upb dn dnb enable pfd_out ibias_vco vdd 0 charge_pump"]
+    lines += ["Xpfd_pump up upb dn dnb enable pfd_out ibias_pfd vdd 0 charge_pump"]
     lines += [f"Vpfd_out pfd_out 0 {VCTRL_LOCKED}", ""]
 
     # Steering levels through kit buffers
@@ -75,7 +85,7 @@ def write_deck(deck_path, header_path, netlist_path, sweep_path, pulse_path, pdk
     lines += [f"Vsweep sweep_vctrl 0 {VCTRL_LOCKED}"]
     lines += ["Xpump_up on off off on enable out_up ibias_cp vdd 0 charge_pump"]
     lines += ["Xpump_dn off on on off enable out_dn ibias_dn vdd 0 charge_pump"]
-    lines += ["Xpump_both on off on off enable out_both ibias_div vdd 0 charge_pump"]
+    lines += ["Xpump_both on off on off enable out_both ibias_both vdd 0 charge_pump"]
     lines += ["Xpump_leak on off on off disable out_leak ibias_leak vdd 0 charge_pump"]
     lines += [f"Vout_{state} out_{state} sweep_vctrl 0" for state in PUMP_STATES]
     lines += [""]

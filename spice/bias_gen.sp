@@ -23,10 +23,41 @@ XMkick pg sense vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.7u 
 XMoff_p pg en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u $ minimum size, pulls the PMOS gates to vdd
 XMoff_n n1 enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u $ minimum size, pulls the NMOS gates to vss
 
-* Outputs, 50 uA each
+* Oscillator and divider outputs, 50 uA each
 XMout_vco ibias_vco pg vdd vdd sg13_lv_pmos w=8u l=2u ng=2 ad=2.72p as=2.72p pd=17u ps=17u m=2 $ twice XM4, 50 uA
 XMout_div ibias_div pg vdd vdd sg13_lv_pmos w=8u l=2u ng=2 ad=2.72p as=2.72p pd=17u ps=17u m=2 $ same as XMout_vco
-XMout_cp ibias_cp pg vdd vdd sg13_lv_pmos w=8u l=2u ng=2 ad=2.72p as=2.72p pd=17u ps=17u m=2 $ same as XMout_vco
+
+* Pump reference voltage, two fifths of the supply
+* A ratio of matched resistors leaves only the supply's tolerance in the pump's reference. Every
+* resistor of the leg is the zero resistor's own cell, so head and bend resistance cancel as well.
+* The reference and the pump's current follow the supply, so they move 5% either way over 1.14 to 1.26 V.
+XRref_top1 vdd ref_top1 vss rppd w=1u l=8.1u b=3 $ the zero resistor's cell, about 9.4 kohm
+XRref_top2 ref_top1 ref_top2 vss rppd w=1u l=8.1u b=3 $ same as XRref_top1
+XRref_top3 ref_top2 vref vss rppd w=1u l=8.1u b=3 $ same as XRref_top1
+XRref_bottom1 vref ref_bottom1 vss rppd w=1u l=8.1u b=3 $ same as XRref_top1
+XRref_bottom2 ref_bottom1 ref_off vss rppd w=1u l=8.1u b=3 $ same as XRref_top1
+XMref_off ref_off en vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ about 0.4% of the lower resistors when on, opens the divider when en is low
+
+* Pump reference amplifier
+* The PMOS pair takes the reference near 0.48 V. The sense input is on the diode side, so a low
+* sense node pulls the pass gate down, and the leg starts from the tail current alone. The tail
+* comes from the constant-gm core, which sets the amplifier's gain but not the leg's current.
+* The tail keeps only 0.13 to 0.2 V across it at 1.14 V, so it may leave saturation at slow. That
+* lowers the leg's loop gain to about 33 dB, which still holds the sense node within 2% of vref.
+XMamp_tail amp_tail pg vdd vdd sg13_lv_pmos w=8u l=2u ng=2 ad=2.72p as=2.72p pd=17u ps=17u $ same as XM4, 25 uA from the constant-gm core at typical
+XMamp_ref cp_gate vref amp_tail vdd sg13_lv_pmos w=16u l=2u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ wide and long for low offset and flicker
+XMamp_sense amp_diode cp_sense amp_tail vdd sg13_lv_pmos w=16u l=2u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ same as XMamp_ref
+XMamp_diode amp_diode amp_diode vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.7u ps=8.7u $ long for low offset and flicker
+XMamp_mirror cp_gate amp_diode vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.7u ps=8.7u $ same as XMamp_diode
+XCamp cp_gate vdd cap_cmim w=36.5u l=36.5u $ 2 pF to vdd, puts the leg's unity gain near 14 MHz with about 75 degrees of margin at typical
+
+* Pump reference leg
+XMcp_pass cp_sense cp_gate vdd vdd sg13_lv_pmos w=8u l=2u ng=2 ad=2.72p as=2.72p pd=17u ps=17u m=2 $ twice XM4, carries the reference current through the sense resistor
+XRcp_sense cp_sense vss vss rppd w=1u l=8.1u b=3 $ the zero resistor's cell, so the pump's current times the zero resistor holds
+XMcp_off cp_gate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u $ minimum size, turns the leg and its output off
+
+* Pump output, 50 uA
+XMout_cp ibias_cp cp_gate vdd vdd sg13_lv_pmos w=7.8u l=2u ng=2 ad=2.65p as=2.65p pd=16.6u ps=16.6u m=2 $ 2.5% narrower than XMcp_pass, so the 51.6 uA leg gives 50.5 uA into the pump at typical
 
 * Mid-rail divider
 XMmid_p mid_top enb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ on resistance small against the divider

@@ -152,3 +152,22 @@ def test_missing_file_raises(tmp_path):
     sweep_path = write(sweep(), tmp_path / "sweep.txt")
     with pytest.raises(MeasurementError):
         pump.read_results(sweep_path, tmp_path / "absent.txt", VDD)
+
+
+def test_every_pump_takes_its_own_pump_output(tmp_path):
+    print("checking that each pump of the deck is fed from a bias generator's pump output of its own")
+    deck = tmp_path / "pump.sp"
+    pump.write_deck(deck, tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path / "sweep.txt",
+                    tmp_path / "pulse.txt", pdk_root=tmp_path)
+    instances = [line.split() for line in deck.read_text().splitlines() if line.startswith("X")]
+
+    # Take the pump output of every bias generator
+    pump_outputs = [words[4] for words in instances if words[-1] == "bias_gen"]
+    sensed = {words[1]: words[2] for words in (line.split() for line in deck.read_text().splitlines())
+              if words and words[0].startswith("Vsense_")}
+    pump_outputs = [sensed.get(node, node) for node in pump_outputs]
+
+    # Match each pump's reference input against them
+    references = [words[7] for words in instances if words[-1] == "charge_pump"]
+    assert len(references) == 5
+    assert sorted(references) == sorted(pump_outputs)
