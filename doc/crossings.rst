@@ -78,7 +78,8 @@ generator alone, each at the crossing named.
      - Works
    * - bias_gen
      - Slow and cold
-     - 31.4 µA each output against 50.2 µA at typical, vmid 0.565 V
+     - Oscillator and divider outputs 31.1 µA and pump output 43.6 µA, against 50.3 and 50.6 µA
+       at typical, vmid 0.564 V
      - Works
    * - Post-divider, with the chain
      - Fast and hot at low supply
@@ -99,7 +100,7 @@ generator alone, each at the crossing named.
      - Works
    * - bias_gen
      - Fast and hot at low supply
-     - 76.6 µA each output, vmid 0.569 V
+     - Oscillator and divider outputs 77.5 µA, pump output 52.5 µA, vmid 0.568 V
      - Works
    * - Post-divider, with the chain
      - Slow transistors, fast passives
@@ -107,7 +108,7 @@ generator alone, each at the crossing named.
      - Meets the row
    * - bias_gen
      - Slow transistors, fast passives
-     - 64.4 µA each output, vmid 0.564 V
+     - Oscillator and divider outputs 66.1 µA, pump output 51.7 µA, vmid 0.564 V
      - Works
    * - Post-divider, with the chain
      - Fast transistors, slow passives
@@ -115,37 +116,70 @@ generator alone, each at the crossing named.
      - Meets the row
    * - bias_gen
      - Fast transistors, slow passives
-     - 34.6 µA each output, vmid 0.628 V
+     - Oscillator and divider outputs 34.6 µA, pump output 49.3 µA, vmid 0.628 V
      - Works
 
 The CML divider's loads are now about 1.1 kΩ and the post-divider's 4.0 GHz enable has five latches.
 The slow-and-cold and fast-and-hot rows above come from those circuits. The two passives crossings
 were run before that change and have not been repeated. The note on the post-divider's retiming
 phase gives the change bench's figures at every corner and the open case at slow and cold.
+The bias generator's rows come from its netlist with the pump leg, and were run at all four
+crossings.
 
 Charge pump at the crossings
 ----------------------------
 
-The pump bench was run by hand at the two crossings that ``--at`` reaches, on the pump with its
-PMOS units 3 µm long, with 8 mismatch samples each. The pump's current follows the constant-gm
-bias, so it moves about 2.5 times between them, and with it the loop's crossover. The fitted
-crossover was not run at these crossings.
+The pump takes its reference from the bias generator's pump leg, a fixed fraction of the supply
+across a cell of the zero resistor, so the pump current times the zero resistor holds over process
+and temperature. The pump bench was run by hand at the two crossings that ``--at`` reaches, and
+with ``signoff sim`` at the three corners for comparison, with 8 mismatch samples each. The up
+current is read at vctrl 0.6 V. Every figure is schematic.
 
 .. list-table::
    :header-rows: 1
 
-   * - Crossing
-     - Command
+   * - Crossing or corner
+     - Command and run
      - Up current over 8 samples
      - Worst mismatch
    * - Slow and cold
-     - ``signoff sim signoff/shalor.toml pump --corner slow --at temp=-40``
-     - 63.9 to 72.2 µA
-     - 2.42%
+     - ``signoff sim signoff/shalor.toml pump --corner slow --at temp=-40``,
+       ``build/signoff/pumpbias_slow_cold``
+     - 87.0 to 92.3 µA
+     - 2.27%
    * - Fast and hot at low supply
-     - ``signoff sim signoff/shalor.toml pump --corner fast --at temp=125 --at vdd=1.14``
-     - 160.9 to 166.9 µA
-     - 1.67%
+     - ``signoff sim signoff/shalor.toml pump --corner fast --at temp=125 --at vdd=1.14``,
+       ``build/signoff/pumpbias_fast_hot_low``
+     - 113.1 to 117.5 µA
+     - 1.99%
+   * - Typical
+     - ``signoff sim signoff/shalor.toml pump --corner typ``, ``build/signoff/pumpbias_typ``
+     - 106.7 to 111.9 µA
+     - 1.98%
+   * - Slow
+     - ``signoff sim signoff/shalor.toml pump --corner slow``, ``build/signoff/pumpbias_slow``
+     - 88.1 to 91.7 µA
+     - 2.45%
+   * - Fast
+     - ``signoff sim signoff/shalor.toml pump --corner fast``, ``build/signoff/pumpbias_fast``
+     - 130.8 to 138.1 µA
+     - 1.44%
+
+Fed from the constant-gm bias, the pump gave 63.9 to 72.2 µA at slow and cold and 160.9 to 166.9 µA
+at fast, hot and low supply. Times the zero resistor's cell at each crossing, taken from the same
+hand runs of the bias generator, the pump now gives 0.89 to 0.94 V at slow and cold and 0.97 to
+1.01 V at fast, hot and low supply, where it gave 0.65 to 0.74 V and 1.38 to 1.44 V.
+
+Between the corners most of what is left is the supply, because the leg's reference is two fifths
+of it. The two crossings share 1.14 V, and there the leg holds 0.45 V across its cell at both. The
+rest is the pump's own gain from its reference to its up current, about 2.05 at slow and cold and
+2.2 at fast and hot.
+
+The fitted crossover was not run at these crossings, because it needs the blocks bench there. At
+the slow corner, ``signoff sim signoff/shalor.toml blocks --corner slow`` in
+``build/signoff/pumpbias_blocks_slow`` gives a pump current of 89.4 µA at the locked vctrl, a
+crossover of 1.98 MHz and a phase margin of 61.5°, where the whole run of commit 994e174 gave
+115.8 µA, 2.47 MHz and 58.2° (model fitted to the extracted core and schematic blocks).
 
 Blocks not run
 --------------

@@ -422,7 +422,7 @@ of its area). The coil (about 0.05 mm²) is outside the IP.
      - estimate from the schematic's devices
    * - bias_gen
      - 1
-     - 1,435
+     - 9,546
      - estimate from the schematic's devices
    * - cml2cmos
      - 2
@@ -434,11 +434,11 @@ of its area). The coil (about 0.05 mm²) is outside the IP.
      - estimate from the schematic's devices
    * - Total
      - 13
-     - 234,315
-     - 0.234 mm², of which 0.030 mm² drawn
+     - 242,426
+     - 0.242 mm², of which 0.030 mm² drawn
 
 The filter is mostly capacitor plates, which pack tighter than the drawn core's devices, so its
-estimate is high. The control logic is not placed yet, and its area comes with the flow.
+estimate is high. The same holds for the bias generator's 2 pF compensation capacitor. The control logic is not placed yet, and its area comes with the flow.
 
 Plots
 -----

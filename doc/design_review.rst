@@ -355,8 +355,10 @@ stands in ``signoff/pending``.
        moves with it.
      - medium
      - Feed the pump from a leg whose current is a fixed voltage across an rppd matched to the
-       zero resistor. Not built yet.
-     - ``bias_temperature_current`` in ``signoff/pending``.
+       zero resistor. The bias generator now has that leg, two fifths of the supply across a cell
+       of the zero resistor, and the oscillator and divider stay on constant-gm.
+     - The pump bench by hand at the crossings, in the note on the crossings. The fitted
+       crossover at the crossings is not run yet.
    * - 29
      - The filter is not settled when the search starts
      - The precharge reaches 1% of vmid in 1.3 to 2.1 µs, and the first count starts 1.12 µs
