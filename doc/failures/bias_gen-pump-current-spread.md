@@ -52,4 +52,15 @@ The blocks bench at slow (`signoff sim signoff/shalor.toml blocks --corner slow`
 | Normalised in-band floor | -212.4 dBc/Hz | -211.8 dBc/Hz |
 | Relock after a 10 µs loss | 1.22 µs | 1.37 µs |
 
-The in-band floor is a little worse because the pump carries less current at slow, where the constant-gm bias had raised it. The fitted crossover at the crossings and the blocks bench at typical and fast were not run.
+The in-band floor is a little worse because the pump carries less current at slow, where the constant-gm bias had raised it. The loop bench at typical (`signoff sim signoff/shalor.toml loop --corner typ`, build/signoff/pumpbias_loop_typ, extracted core and schematic blocks) meets every row, where the pump current barely moves.
+
+| Figure at typical | Whole run of commit 994e174 | Now |
+|---|---|---|
+| Crossover of the fitted loop | 2.02 MHz | 2.03 MHz |
+| Phase margin of the fitted loop | 61.8° | 61.8° |
+| Lock error after a 100 ps step | 13.8 ps | 13.1 ps |
+| Model against transistors on the step | 6.9% | 5.1% |
+| Static phase error | 0.80 ps | 1.42 ps |
+| Power with 4.0 GHz out | 15.2 mW | 15.3 mW |
+
+The fitted crossover at the crossings, the blocks bench at typical and fast, and the loop bench at slow and fast were not run.
