@@ -52,7 +52,9 @@ The blocks bench at slow (`signoff sim signoff/shalor.toml blocks --corner slow`
 | Normalised in-band floor | -212.4 dBc/Hz | -211.8 dBc/Hz |
 | Relock after a 10 µs loss | 1.22 µs | 1.37 µs |
 
-The in-band floor is a little worse because the pump carries less current at slow, where the constant-gm bias had raised it. The loop bench at typical (`signoff sim signoff/shalor.toml loop --corner typ`, build/signoff/pumpbias_loop_typ, extracted core and schematic blocks) meets every row. There the pump leg gives the same 50.5 µA as the constant-gm output it replaces.
+The in-band floor is a little worse because the pump carries less current at slow, where the constant-gm bias had raised it.
+
+The loop bench at typical (`signoff sim signoff/shalor.toml loop --corner typ`, build/signoff/pumpbias_loop_typ, extracted core and schematic blocks) meets every row. There the pump leg gives the same 50.5 µA as the constant-gm output it replaces.
 
 | Figure at typical | Whole run of commit 994e174 | Now |
 |---|---|---|
