@@ -203,27 +203,53 @@ def join(row, key, name="metal1"):
 
 print("placing the tail mirror")
 
-# Tail mirror rows, left device drains to a left spine and right device to a right spine
+# Tail mirror rows, left device drains to a left spine and right device to a right spine.
+# The diode is two rows in series, its foot draining to the stack node under its upper half.
 TAIL_ROWS = [
     [("tail", 90)], [("tail", 90)], [("tail", 90)], [("tail", 90)], [("tail", 90)], [("tail", 90)], [("tail", 90)],
     [("leg5", 90)], [("leg5", 90)], [("leg5", 44), ("leg3", 56)], [("leg4", 90)],
-    [("leg4", 22), ("leg2", 28)], [("leg1", 14), ("leg0", 7)], [("ibias", 10)],
+    [("leg4", 22), ("leg2", 28)], [("leg1", 14), ("leg0", 7)], [("stack", 22)], [("ibias", 22)],
 ]
+DIODE_NETS = ("stack", "ibias")
 TAIL_LEFT = -46.0
-LEFT_SPINES = {"ibias": TAIL_LEFT - 4.0, "leg5": TAIL_LEFT - 3.0, "leg4": TAIL_LEFT - 2.0, "leg1": TAIL_LEFT - 1.0}
+LEFT_SPINES = {"gate": TAIL_LEFT - 5.0, "ibias": TAIL_LEFT - 4.0, "leg5": TAIL_LEFT - 3.0, "leg4": TAIL_LEFT - 2.0,
+               "leg1": TAIL_LEFT - 1.0}
 TAIL_RIGHT = TAIL_LEFT + 90 * 0.88 + 0.3
 RIGHT_SPINES = {"tail": TAIL_RIGHT + 1.0, "leg5": TAIL_RIGHT + 2.0, "leg3": TAIL_RIGHT + 3.0,
                 "leg4": TAIL_RIGHT + 4.0, "leg2": TAIL_RIGHT + 5.0, "leg0": TAIL_RIGHT + 6.0, "vss": TAIL_RIGHT + 7.0}
 y = 2.0
+tail_gates = []
 for entries in TAIL_ROWS:
-    row = mos_row(TAIL_LEFT, y, [(2.0, 0.5, fingers) for _, fingers in entries], gap=1.0)
+    upper = entries[0][0] == "ibias"
+
+    # Leave room for the upper diode's tap, which sits lower because its source is not vss
+    if upper:
+        y += 1.0
+    row = mos_row(TAIL_LEFT, y, [(2.0, 0.5, fingers) for _, fingers in entries], gap=1.0, vss_source=not upper)
     gate, source = join(row, "gate"), join(row, "source")
 
-    # Tie gates left and sources right
-    rect("metal1", LEFT_SPINES["ibias"] - 0.2, gate.bottom, gate.left, gate.top)
-    point(LEFT_SPINES["ibias"], middle(gate), "metal1", "metal3")
-    rect("metal1", source.right, source.bottom, RIGHT_SPINES["vss"] + 0.2, source.top)
-    point(RIGHT_SPINES["vss"], middle(source), "metal1", "metal3")
+    # Tie gates left, the tail's to the filtered spine and the diode's to ibias
+    gate_net = "ibias" if entries[0][0] in DIODE_NETS else "gate"
+    rect("metal1", LEFT_SPINES[gate_net] - 0.2, gate.bottom, gate.left, gate.top)
+    point(LEFT_SPINES[gate_net], middle(gate), "metal1", "metal3")
+    if gate_net == "gate":
+        tail_gates.append(middle(gate))
+
+    # Tie sources right, except the upper diode's, which the foot's drain reaches from below
+    if upper:
+        tap = row[0]["tap"]
+        rect("metal1", tap.right, tap.bottom, RIGHT_SPINES["vss"] + 0.2, tap.top)
+        point(RIGHT_SPINES["vss"], middle(tap), "metal1", "metal3")
+        x_stack = foot_drain.left + 0.5
+        rect("metal2", x_stack - 0.2, foot_drain.bottom, x_stack + 0.2, middle(source))
+        point(x_stack, middle(source), "metal1", "metal2")
+    else:
+        rect("metal1", source.right, source.bottom, RIGHT_SPINES["vss"] + 0.2, source.top)
+        point(RIGHT_SPINES["vss"], middle(source), "metal1", "metal3")
+    if entries[0][0] == "stack":
+        foot_drain = row[0]["drain"]
+        y += 4.4
+        continue
 
     # Run drains to their spines
     for side, (net, _) in enumerate(entries):
@@ -536,6 +562,36 @@ trunk(-19.0, 15.0, RIGHT_SPINES["vss"] + 0.2)
 spine(RIGHT_SPINES["vss"], -19.0, 0.0)
 point(RIGHT_SPINES["vss"], -19.0, "metal3", "metal4")
 
+print("placing the tail filter")
+
+# Filter resistor left of the feed resistor, heads down, ibias on the left head
+GATE_TRUNK, IBIAS_TRUNK = -33.5, -34.3
+tail_filter = pcell("rhigh", w="0.5u", l="29u", b=19)
+trans = place(tail_filter, -49.0, -31.0)
+ibias_head, gate_head = sorted(shapes_of(tail_filter, "metal1", trans), key=lambda box: box.left)
+rect("metal1", LEFT_SPINES["ibias"] - 0.2, ibias_head.bottom, ibias_head.right, ibias_head.top)
+point(LEFT_SPINES["ibias"], middle(ibias_head), "metal1", "metal3")
+drop(gate_head.center().x, gate_head.center().y, "metal1", GATE_TRUNK, pad=(0.22, 0.17))
+
+# Bypass switch right of the feed resistor, source to ibias and drain to the tail gates
+row = mos_row(-27.0, -26.0, [(2.0, 0.13, 2)], gap=1.0, vss_source=False)
+switch = row[0]
+bar(switch["source"])
+bar(switch["tap"])
+rect("metal1", switch["source"].left - 1.0, switch["source"].bottom, switch["source"].left, switch["source"].top)
+x_source, x_drain = switch["source"].left - 0.8, switch["drain"].center().x
+drop(x_source, middle(switch["source"]), "metal1", IBIAS_TRUNK)
+drop(x_drain, middle(switch["drain"]), "metal2", GATE_TRUNK)
+point(switch["gate"].center().x, middle(switch["gate"]), "metal1", "metal3")
+label("metal3", "bypass", switch["gate"].center().x, middle(switch["gate"]))
+
+# Trunks to the spines of the tail mirror
+trunk(GATE_TRUNK, LEFT_SPINES["gate"] - 0.2, x_drain + 0.2)
+trunk(IBIAS_TRUNK, LEFT_SPINES["ibias"] - 0.2, x_source + 0.2)
+point(LEFT_SPINES["gate"], GATE_TRUNK, "metal3", "metal4")
+point(LEFT_SPINES["ibias"], IBIAS_TRUNK, "metal3", "metal4")
+spine(LEFT_SPINES["gate"], GATE_TRUNK, max(tail_gates))
+
 # Coil terminals at the top edge
 for side, net in ((-1, "p"), (1, "n")):
     x_bus = side * BUS_X
@@ -547,7 +603,7 @@ for side, net in ((-1, "p"), (1, "n")):
     label("topmetal2", net, x_bus, CELL_TOP - 1.0)
 label("topmetal2", "vdd", 0.0, CELL_TOP - 1.0)
 label("metal3", "vss", VSS_SPINE, y_inverter - 2.0)
-spine(LEFT_SPINES["ibias"], 0.0, TAIL_TOP + 3.0)
+spine(LEFT_SPINES["ibias"], IBIAS_TRUNK, TAIL_TOP + 3.0)
 label("metal3", "ibias", LEFT_SPINES["ibias"], TAIL_TOP + 2.0)
 
 # Write the cell

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # Port order of every block, as the analog top wires them
 PORTS = {
     "coil": "p n ct",
-    "vco_core": "p n vctrl b0 b1 b2 b3 b4 b5 ibias vdd vss",
+    "vco_core": "p n vctrl b0 b1 b2 b3 b4 b5 ibias vdd vss bypass",
     "cml_div2": "ip in op on ibias vdd vss",
     "cml2cmos": "ip in out vdd vss",
     "tspc_div2": "clk q qb vdd vss",

@@ -455,16 +455,18 @@ def _element(fields):
 def core_classes(netlist_text, name="vco_core"):
     """Class of every element of the oscillator core, found from its connections alone.
 
-    The ports are taken by position (p n vctrl b0..b5 ibias vdd vss), so the drawn core's
+    The ports are taken by position (p n vctrl b0..b5 ibias vdd vss bypass), so the drawn core's
     numbered instances sort as the schematic's named ones do. A MOS with its gate on a tank node
-    and a channel end on one is the pair, and with neither channel end on one the varactor. A MOS
-    whose gate is ibias, or whose channel meets the pair's source or a mirror leg, is the tail.
-    The resistor on vctrl and the capacitors on it or on the node behind it make the feed. The
-    rest, capacitors, switches, clamps, resistors and inverters, is the bank.
+    and a channel end on one is the pair, and with neither channel end on one the varactor. The
+    resistor from ibias is the tail filter, and the MOS whose channel joins its two ends is its
+    bypass. A MOS whose gate is ibias or the filter's far end, or whose channel meets the pair's
+    source or a mirror leg, is the tail, and so is a capacitor on the filter's far end. The
+    resistor on vctrl and the capacitors on it or on the node behind it make the feed. The rest,
+    capacitors, switches, clamps, resistors and inverters, is the bank.
     """
     ports, body = _subcircuit_body(netlist_text, name)
-    if len(ports) < 12:
-        raise NoiseError(f"{name} has {len(ports)} ports, 12 expected")
+    if len(ports) < 13:
+        raise NoiseError(f"{name} has {len(ports)} ports, 13 expected")
     tank, vctrl, ibias = set(ports[:2]), ports[2], ports[9]
     ground = {ports[11], "0"}
     elements = [_element(fields) for fields in body]
@@ -472,8 +474,15 @@ def core_classes(netlist_text, name="vco_core"):
     def is_mos(model):
         return model.startswith("sg13_") and "mos" in model
 
-    # Sort the MOS by gate and channel
+    # Find the tail filter from ibias and the gate node behind it
     classes = {}
+    gates = {ibias}
+    for element, nodes, model in elements:
+        if model in RESISTOR_MODELS and ibias in nodes[:2]:
+            classes[element] = "tail"
+            gates |= set(nodes[:2]) - {ibias} - ground
+
+    # Sort the MOS by gate and channel
     tail_nodes = set()
     for element, nodes, model in elements:
         if not is_mos(model):
@@ -484,14 +493,18 @@ def core_classes(netlist_text, name="vco_core"):
             tail_nodes |= {drain, source} - tank
         elif gate in tank:
             classes[element] = "varactor"
-        elif gate == ibias:
+        elif gate in gates or ({drain, source} <= gates and drain != source):
             classes[element] = "tail"
     if not tail_nodes:
         raise NoiseError(f"{name} has no cross-coupled pair")
     legs = set(tail_nodes)
-    for element, nodes, _ in elements:
-        if classes.get(element) == "tail":
-            legs |= {nodes[0], nodes[2]} - ground - {ibias}
+    for element, nodes, model in elements:
+        if classes.get(element) == "tail" and is_mos(model):
+            legs |= {nodes[0], nodes[2]} - ground - gates
+    for element, nodes, model in elements:
+        if element not in classes and not is_mos(model) and model not in RESISTOR_MODELS \
+                and set(nodes[:2]) & (gates - {ibias}) and set(nodes[:2]) <= gates | ground:
+            classes[element] = "tail"
     for element, nodes, model in elements:
         if is_mos(model) and element not in classes and {nodes[0], nodes[2]} & legs:
             classes[element] = "tail"
@@ -615,7 +628,8 @@ def top_instances(keep=None, leave_out=()):
 def _tank(vctrl):
     # Oscillator on its own vctrl source
     lines = ["Vcore vdd_core 0 {vdd}", "Xcoil p n vdd_core coil"]
-    lines += ["Xcore p n vctrl b0 b1 b2 b3 b4 b5 ibias_vco vdd_core 0 vco_core"]
+    # Leave the tail filter in, as in lock
+    lines += ["Xcore p n vctrl b0 b1 b2 b3 b4 b5 ibias_vco vdd_core 0 0 vco_core"]
     lines += [f"Vctrl vctrl 0 {vctrl:.6f}"]
     return lines
 

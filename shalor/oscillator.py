@@ -143,7 +143,12 @@ def write_deck(deck_path, header_path, netlist_path, wave_path, coil_path=COIL_P
 
     # Oscillator
     lines += ["Xcoil p n vdd_core coil"]
-    lines += ["Xcore p n vctrl b0 b1 b2 b3 b4 b5 ibias_vco vdd_core 0 vco_core", ""]
+    lines += ["Xcore p n vctrl b0 b1 b2 b3 b4 b5 ibias_vco vdd_core 0 bypass vco_core"]
+
+    # Bypass the tail filter while the code steps, as the search does, and keep it in at one code as in lock
+    stepped = len({point.code for point in points}) > 1
+    lines += [f"Vbypass bypass_source 0 {'{vdd}' if stepped else '0'}",
+              "Xbypass_buffer bypass bypass_source vdd 0 sg13g2_buf_1", ""]
 
     # Bias, with the pump's share sunk in a diode
     if bias == "block":
@@ -332,7 +337,7 @@ def write_loss_deck(deck_path, header_path, netlist_path, wave_path, coil_path=C
         for kind, cell in (("built", "vco_core"), ("unbiased", "vco_core_unbiased")):
             name = f"{kind}{code}"
             lines += [f"Xcoil_{name} p_{name} n_{name} vdd coil"]
-            lines += [f"Xcore_{name} p_{name} n_{name} vctrl {bits} 0 vdd 0 {cell}"]
+            lines += [f"Xcore_{name} p_{name} n_{name} vctrl {bits} 0 vdd 0 low {cell}"]
             lines += [f"Itest_{name} n_{name} p_{name} DC 0 AC 1"]
             columns.append(name)
     lines += [""]
@@ -518,7 +523,7 @@ def vctrl_load_lines(node, code):
     if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < CODES:
         raise measure.MeasurementError(f"the band code must be an integer from 0 to {CODES - 1}, got {code!r}")
     lines = ["Xcoil_load tank_p tank_n vdd coil",
-             f"Xoscillator_load tank_p tank_n {node} b0 b1 b2 b3 b4 b5 tail_off vdd 0 vco_core",
+             f"Xoscillator_load tank_p tank_n {node} b0 b1 b2 b3 b4 b5 tail_off vdd 0 0 vco_core",
              "Vtail_off tail_off 0 0"]
     lines += [f"Vb{bit} b{bit} 0 {'{vdd}' if (code >> bit) & 1 else '0'}" for bit in range(BITS)]
     return lines

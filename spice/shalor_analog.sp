@@ -6,9 +6,9 @@
 * Bias and mid-rail
 Xbias bias_en ibias_vco ibias_div ibias_cp vmid vdd vss bias_gen
 
-* Oscillator
+* Oscillator, with its tail filter bypassed while the loop filter is precharged
 Xcoil p n vdd coil
-Xvco p n vctrl b0 b1 b2 b3 b4 b5 ibias_vco vdd vss vco_core
+Xvco p n vctrl b0 b1 b2 b3 b4 b5 ibias_vco vdd vss precharge vco_core
 
 * Output buffer at 4.0 GHz
 Xbuffer4 p n c4 vdd vss cml2cmos

@@ -1,6 +1,6 @@
 * Oscillator core
 
-.subckt vco_core p n vctrl b0 b1 b2 b3 b4 b5 ibias vdd vss
+.subckt vco_core p n vctrl b0 b1 b2 b3 b4 b5 ibias vdd vss bypass
 
 * Cross-coupled pair
 Xpair_p p n tail vss sg13_lv_nmos w=80u l=0.26u ng=20 ad=15.2p as=16.4p pd=87.6u ps=96.2u $ wide for start-up at slow with code 0, twice the minimum length for lower flicker
@@ -86,19 +86,27 @@ Xbias_p5 plate_p5 off5 vss rppd w=0.5u l=20u b=0 $ an eighth of xbias_p2
 Xbias_n5 plate_n5 off5 vss rppd w=0.5u l=20u b=0 $ same as xbias_p5
 
 * Tail mirror
-Xdiode ibias ibias vss vss sg13_lv_nmos w=20u l=0.5u ng=10 ad=3.8p as=4.4p pd=23.8u ps=28.4u $ 10 fingers share the 50 uA, long for matching and low flicker
-Xtail_fixed tail ibias vss vss sg13_lv_nmos w=1260u l=0.5u ng=630 ad=239.4p as=240p pd=1499u ps=1504u $ 630 fingers, 63 times the diode, sets the current at code 0
-Xtail0 leg0 ibias vss vss sg13_lv_nmos w=14u l=0.5u ng=7 ad=2.96p as=2.96p pd=18.96u ps=18.96u $ 7 fingers, 0.7 of the diode, a step that holds the amplitude flat over the bank
+* The tail gates take the diode's voltage through a low-pass, so the flicker of the bias generator and
+* the diode stays out of the tank. The low-pass needs about 70 us to settle to 1%, so xbypass shorts it
+* while the loop filter is precharged, which covers the bias wait and the band search. Once it opens, the
+* gates' leakage drops 0.5 to 1.6 mV across xfilter, so the locked tail runs 0.5 to 2.8% below the
+* current of the search.
+Xdiode ibias ibias stack vss sg13_lv_nmos w=44u l=0.5u ng=22 ad=8.36p as=8.96p pd=52.36u ps=56.96u $ two 0.5 um devices in series, 1 um of channel for lower flicker, each with the tail's own length so that it tracks the tail over corners
+Xdiode_foot stack ibias vss vss sg13_lv_nmos w=44u l=0.5u ng=22 ad=8.36p as=8.96p pd=52.36u ps=56.96u $ 22 fingers each, which keep the tail current within 0.7% of a 10-finger 0.5 um diode at typ and fast and 2.0% low at slow
+Xfilter ibias tail_gate vss rhigh w=0.5u l=29u b=19 $ about 1.9 Mohm for a pole near 10 kHz with the tail gates' 8 pF, high because its own noise on the gates falls as 1/R above the pole
+Xbypass tail_gate bypass ibias vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ 260 to 610 ohm over the corners, below the diode's 1.0 to 1.3 kohm, and its charge moves the tail gates by 0.2 mV when it opens
+Xtail_fixed tail tail_gate vss vss sg13_lv_nmos w=1260u l=0.5u ng=630 ad=239.4p as=240p pd=1499u ps=1504u $ 630 fingers, sets the current at code 0
+Xtail0 leg0 tail_gate vss vss sg13_lv_nmos w=14u l=0.5u ng=7 ad=2.96p as=2.96p pd=18.96u ps=18.96u $ 7 fingers, a step that holds the amplitude flat over the bank
 Xenable0 tail b0 leg0 vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ wide, so it drops only a few mV
-Xtail1 leg1 ibias vss vss sg13_lv_nmos w=28u l=0.5u ng=14 ad=5.32p as=5.92p pd=33.32u ps=37.92u $ 14 fingers, 2 steps
+Xtail1 leg1 tail_gate vss vss sg13_lv_nmos w=28u l=0.5u ng=14 ad=5.32p as=5.92p pd=33.32u ps=37.92u $ 14 fingers, 2 steps
 Xenable1 tail b1 leg1 vss sg13_lv_nmos w=12u l=0.13u ng=3 ad=2.88p as=2.88p pd=17.44u ps=17.44u $ 1.5 times xenable0
-Xtail2 leg2 ibias vss vss sg13_lv_nmos w=56u l=0.5u ng=28 ad=10.64p as=11.24p pd=66.64u ps=71.24u $ 28 fingers, 4 steps
+Xtail2 leg2 tail_gate vss vss sg13_lv_nmos w=56u l=0.5u ng=28 ad=10.64p as=11.24p pd=66.64u ps=71.24u $ 28 fingers, 4 steps
 Xenable2 tail b2 leg2 vss sg13_lv_nmos w=24u l=0.13u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u $ 3 times xenable0
-Xtail3 leg3 ibias vss vss sg13_lv_nmos w=112u l=0.5u ng=56 ad=21.28p as=21.88p pd=133.3u ps=137.9u $ 56 fingers, 8 steps
+Xtail3 leg3 tail_gate vss vss sg13_lv_nmos w=112u l=0.5u ng=56 ad=21.28p as=21.88p pd=133.3u ps=137.9u $ 56 fingers, 8 steps
 Xenable3 tail b3 leg3 vss sg13_lv_nmos w=48u l=0.13u ng=12 ad=9.12p as=10.32p pd=52.56u ps=61.16u $ 6 times xenable0
-Xtail4 leg4 ibias vss vss sg13_lv_nmos w=224u l=0.5u ng=112 ad=42.56p as=43.16p pd=266.6u ps=271.2u $ 112 fingers, 16 steps
+Xtail4 leg4 tail_gate vss vss sg13_lv_nmos w=224u l=0.5u ng=112 ad=42.56p as=43.16p pd=266.6u ps=271.2u $ 112 fingers, 16 steps
 Xenable4 tail b4 leg4 vss sg13_lv_nmos w=92u l=0.13u ng=23 ad=18.08p as=18.08p pd=105u ps=105u $ 11.5 times xenable0
-Xtail5 leg5 ibias vss vss sg13_lv_nmos w=448u l=0.5u ng=224 ad=85.12p as=85.72p pd=533.1u ps=537.7u $ 224 fingers, 32 steps
+Xtail5 leg5 tail_gate vss vss sg13_lv_nmos w=448u l=0.5u ng=224 ad=85.12p as=85.72p pd=533.1u ps=537.7u $ 224 fingers, 32 steps
 Xenable5 tail b5 leg5 vss sg13_lv_nmos w=180u l=0.13u ng=45 ad=34.8p as=34.8p pd=201.4u ps=201.4u $ 22.5 times xenable0
 
 .ends vco_core

@@ -457,8 +457,8 @@ def test_every_vctrl_deck_holds_the_oscillator_at_the_band_code(monkeypatch, tmp
     for name, lines in written.items():
         cores, bits = oscillator_load(lines)
         assert len(cores) == 1, name
-        assert cores[0][1:13] == ["tank_p", "tank_n", "vctrl", "b0", "b1", "b2", "b3", "b4", "b5", "tail_off",
-                                  "vdd", "0"], name
+        assert cores[0][1:14] == ["tank_p", "tank_n", "vctrl", "b0", "b1", "b2", "b3", "b4", "b5", "tail_off",
+                                  "vdd", "0", "0"], name
         assert bits == {f"b{bit}": level for bit, level in enumerate(levels)}, name
         assert "Vtail_off tail_off 0 0" in lines and "Xcoil_load tank_p tank_n vdd coil" in lines, name
         assert "Xfilter vctrl precharge vmid vdd 0 loop_filter" in lines, name

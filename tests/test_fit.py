@@ -295,7 +295,7 @@ def test_filter_deck_drives_the_second_filter(tmp_path):
                                 tmp_path / "admittance.dat", tmp_path / "settle.dat", 0.6, 5)
     text = deck.read_text()
     assert "Vdrive driven 0 DC 0.600000 AC 1" in text
-    assert "tank_p tank_n driven b0 b1 b2 b3 b4 b5 tail_off vdd 0 vco_core" in text
+    assert "tank_p tank_n driven b0 b1 b2 b3 b4 b5 tail_off vdd 0 0 vco_core" in text
     assert "Vb0 b0 0 {vdd}" in text and "Vb1 b1 0 0" in text and "Vb2 b2 0 {vdd}" in text
     assert "Xfilter vctrl precharge vmid vdd 0 loop_filter" in text
     assert "ac dec 20 10k 200meg" in text

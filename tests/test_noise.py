@@ -331,7 +331,8 @@ def test_core_classes_of_the_schematic_core():
     core = noise.core_classes((Path(__file__).parents[1] / "spice" / "vco_core.sp").read_text())
     assert core.feed_node == "tune"
     chosen = {name: kind for name, kind in core.classes.items() if kind != "bank"}
-    tail = {"xdiode", "xtail_fixed"} | {f"xtail{bit}" for bit in range(6)} | {f"xenable{bit}" for bit in range(6)}
+    tail = {"xdiode", "xdiode_foot", "xtail_fixed", "xfilter", "xbypass"} | {f"xtail{bit}" for bit in range(6)} \
+        | {f"xenable{bit}" for bit in range(6)}
     assert chosen == {"xpair_p": "pair", "xpair_n": "pair", "xvaractor_p": "varactor", "xvaractor_n": "varactor",
                       "xfeed": "feed", "xfeed_cap": "feed", **{name: "tail" for name in tail}}
     assert core.classes["xswitch5"] == "bank"
@@ -344,7 +345,9 @@ def test_core_classes_of_a_drawn_core():
     core = noise.core_classes((CASES / "noise_core_drawn.sp").read_text())
     assert core.feed_node == "tune"
     assert core.classes == {
-        "x3": "tail", "x7": "tail", "x8": "tail", "x9": "tail", "x12": "pair", "x13": "pair",
+        "x3": "tail", "x7": "tail", "x8": "tail", "x9": "tail", "x10": "tail", "x11": "tail", "x14": "tail",
+        "cw4": "tail",
+        "x12": "pair", "x13": "pair",
         "x20": "varactor", "x21": "varactor", "x30": "feed", "x31": "feed", "cw2": "feed", "cw3": "feed",
         "x40": "bank", "x41": "bank", "x42": "bank", "x43": "bank", "cw1": "bank", "rfloat0": "bank"}
 
@@ -361,6 +364,8 @@ def test_core_classes_refuse_a_garbled_core():
         noise.core_classes(text.replace(".ends", "X50 p\n.ends"))
     with pytest.raises(noise.NoiseError):
         noise.core_classes(text.replace("vco_core", "other_core"))
+    with pytest.raises(noise.NoiseError):
+        noise.core_classes(text.replace(" vss bypass\n", " vss\n", 1))
 
 
 def test_oscillator_class_of_device_paths():

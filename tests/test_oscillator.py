@@ -189,6 +189,24 @@ def test_deck_runs_one_transient_at_the_shared_step(tmp_path):
     assert f"wrdata {(tmp_path / 'wave.txt').resolve()} vdiff icore" in text
     for bit in range(oscillator.BITS):
         assert f"Xdrive{bit} b{bit} drive{bit} vdd 0 sg13g2_buf_1" in text
+    assert "Xcore p n vctrl b0 b1 b2 b3 b4 b5 ibias_vco vdd_core 0 bypass vco_core" in text
+    assert "Vbypass bypass_source 0 {vdd}" in text
+    assert "Xbypass_buffer bypass bypass_source vdd 0 sg13g2_buf_1" in text
+
+
+def test_deck_keeps_the_tail_filter_in_at_one_code(tmp_path):
+    print("checking the tail filter's bypass at one code and at two")
+    header, netlist = tmp_path / "header.sp", tmp_path / "cells.sp"
+    levels = {}
+    for codes in ((31,), (31, 32), (32, 31)):
+        points = oscillator.schedule(list(codes), oscillator.VCTRL_POINTS)
+        oscillator.write_deck(tmp_path / "sweep.sp", header, netlist, tmp_path / "wave.txt", points=points)
+        lines = (tmp_path / "sweep.sp").read_text().splitlines()
+        sources = [line for line in lines if line.startswith("Vbypass ")]
+        assert len(sources) == 1, codes
+        levels[codes] = sources[0].split()[-1]
+        print(f"codes {codes}: bypass {levels[codes]}")
+    assert levels == {(31,): "0", (31, 32): "{vdd}", (32, 31): "{vdd}"}
 
 
 def test_deck_rejects_unknown_options(tmp_path):
@@ -347,8 +365,8 @@ def test_loss_deck_holds_both_copies(tmp_path):
     text = (tmp_path / "loss.sp").read_text()
     assert columns == ["built0", "unbiased0", "built63", "unbiased63"]
     assert ".subckt vco_core_unbiased" in text
-    assert "Xcore_built0 p_built0 n_built0 vctrl low low low low low low 0 vdd 0 vco_core" in text
-    assert ("Xcore_unbiased63 p_unbiased63 n_unbiased63 vctrl high high high high high high 0 vdd 0 "
+    assert "Xcore_built0 p_built0 n_built0 vctrl low low low low low low 0 vdd 0 low vco_core" in text
+    assert ("Xcore_unbiased63 p_unbiased63 n_unbiased63 vctrl high high high high high high 0 vdd 0 low "
             "vco_core_unbiased") in text
     assert "Itest_built0 n_built0 p_built0 DC 0 AC 1" in text
 
