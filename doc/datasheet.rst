@@ -371,8 +371,10 @@ to 62.5 MHz at 4.0 GHz with the reference taken as noiseless.
 
 The phase noise at 1 MHz comes from the bias path, the bias generator's and the tail mirror's
 flicker carried up through the tail, at every corner. The tank's own devices give -122.1 / -119.4 /
--123.8 dBc/Hz and the varactor feed's resistor -125.1 / -122.8 / -126.7 dBc/Hz. The tail mirror has
-no low-pass yet, so the stretch row on phase noise stays open.
+-123.8 dBc/Hz and the varactor feed's resistor -125.1 / -122.8 / -126.7 dBc/Hz. These figures are
+from the run before the tail mirror had its low-pass. With the low-pass in, the blocks bench at
+typical gives -115.1 dBc/Hz at 1 MHz, of which the bias path gives -116.7 and the tank's own devices
+-122.1 dBc/Hz (estimate on the extracted core). The slow and fast corners have not been run with it.
 
 Layout and area
 ---------------
@@ -380,7 +382,8 @@ Layout and area
 The oscillator core is the one drawn block. ``layout/vco_core.py`` places the kit's PCells and
 draws the wires: the cross-coupled pair as a common-centroid array, the varactors and their
 low-pass, the bank's capacitors with their switches, clamps and bias resistors mirrored on both
-sides, and the code-weighted tail legs with their enables. The tank nets run on TopMetal2, and the
+sides, and the code-weighted tail legs with their enables, the two-device diode and the tail gates'
+low-pass with its bypass switch. The tank nets run on TopMetal2, and the
 coil's terminals p, n and vdd are pins at the top edge, because the coil stays outside the cell.
 ``make extract`` extracts the cell with capacitance only and merges its parallel fingers into the
 netlist that every bench simulates.
@@ -398,8 +401,8 @@ of its area). The coil (about 0.05 mm²) is outside the IP.
      - Source
    * - vco_core
      - 1
-     - 30,225
-     - drawn, 100.2 × 301.7 µm, signoff run of ``signoff/vco_core.toml``
+     - 30,957
+     - drawn, 100.2 × 308.9 µm, signoff run of ``signoff/vco_core.toml``
    * - loop_filter
      - 1
      - 167,852
@@ -434,11 +437,12 @@ of its area). The coil (about 0.05 mm²) is outside the IP.
      - estimate from the schematic's devices
    * - Total
      - 13
-     - 242,426
-     - 0.242 mm², of which 0.030 mm² drawn
+     - 243,158
+     - 0.243 mm², of which 0.031 mm² drawn
 
 The filter is mostly capacitor plates, which pack tighter than the drawn core's devices, so its
-estimate is high. The same holds for the bias generator's 2 pF compensation capacitor. The control logic is not placed yet, and its area comes with the flow.
+estimate is high. The same holds for the bias generator's 2 pF compensation capacitor. The control
+logic is not placed yet, and its area comes with the flow.
 
 Plots
 -----

@@ -14,7 +14,7 @@ bias_gen feeds the oscillator, the CML divider and the pump, and gives the filte
 
 ## Results
 
-Every figure below comes from the whole `.ci/run` made in a clean clone of commit 994e174 on eight cores, with an empty HOME and nothing beside the clone. It ran `signoff run signoff/shalor.toml` (benches `blocks`, `loop`, `logic`, `postdiv` and `pump`) and then `signoff run signoff/vco_core.toml` (bench `core`). The oscillator core is simulated from its extracted netlist (capacitance only) in every bench of both configurations, and every other block from its schematic. Where a row holds at several corners, the figures are given as typical / slow / fast. The commits since then change only the documents, the plots and the pending list.
+Every figure below comes from the whole `.ci/run` made in a clean clone of commit 994e174 on eight cores, with an empty HOME and nothing beside the clone. It ran `signoff run signoff/shalor.toml` (benches `blocks`, `loop`, `logic`, `postdiv` and `pump`) and then `signoff run signoff/vco_core.toml` (bench `core`). The oscillator core is simulated from its extracted netlist (capacitance only) in every bench of both configurations, and every other block from its schematic. Where a row holds at several corners, the figures are given as typical / slow / fast. The commits since then change only the documents, the plots and the pending list, except the low-pass on the oscillator's tail gates and its bypass, whose figures from the blocks bench at typical are in `doc/failures/vco_core-bias-flicker.md`.
 
 The whole IP ended SIGNOFF OPEN. Its spec check passed 20 of 25 items in 47.3 minutes, with the five flow rows in `signoff/pending`, and its fault check caught all three planted faults (the logic's select re-toggle, the pump's replica sink length and the filter resistor's length) in 13.3 minutes. The fault in the layout that the specification asks for is not planted, because three attempts found no slip that LVS passes and a row catches (`doc/failures/vco_core-layout-fault.md`), and it stays on the pending list. The drawn core ended SIGNOFF PASS, with DRC clean, LVS matched and its three rows met, and its spec check took 5.8 minutes. The whole run took 66.9 minutes.
 
@@ -58,7 +58,7 @@ The loop filter is sized against the capacitance that the loop has on vctrl. The
 | Free-running noise at 1 MHz from the varactor feed's resistor, vctrl held by an ideal source | -125.1 dBc/Hz | -122.8 dBc/Hz | -126.7 dBc/Hz |
 | Normalised in-band floor | -213.9 dBc/Hz | -212.4 dBc/Hz | -215.3 dBc/Hz |
 
-The bias path, the bias generator's and the tail mirror's flicker carried up through the tail, sets the phase noise at 1 MHz at every corner, and the tail mirror has no low-pass yet. At slow the jitter estimate is 54% pump, 21% detector, 11% divider, 8% filter resistor, 6% bias and 0.6% oscillator, and at typical the bias takes 58%. In that run's cold start on the fitted model, vctrl at the search's first count lay 14.3 / 20.8 / 8.8 mV below vmid, because the precharge reached 1% of vmid only 1.63 / 2.08 / 1.28 µs after enable. The zero resistor is now bypassed while the precharge is on. In a blocks bench run at slow alone on the extracted core, the precharge settles in 0.75 µs and vctrl at the first count lies 0.63 mV below vmid (`doc/failures/loop_filter-precharge-first-count.md`).
+In that run, before the tail mirror had its low-pass, the flicker of the bias generator and the tail mirror, carried up through the tail, set the phase noise at 1 MHz at every corner. With the low-pass in, the blocks bench at typical gives -115.1 dBc/Hz at 1 MHz (estimate on the extracted core), and the slow and fast corners have not been run with it. At slow the jitter estimate is 54% pump, 21% detector, 11% divider, 8% filter resistor, 6% bias and 0.6% oscillator, and at typical the bias takes 58%. In that run's cold start on the fitted model, vctrl at the search's first count lay 14.3 / 20.8 / 8.8 mV below vmid, because the precharge reached 1% of vmid only 1.63 / 2.08 / 1.28 µs after enable. The zero resistor is now bypassed while the precharge is on. In a blocks bench run at slow alone on the extracted core, the precharge settles in 0.75 µs and vctrl at the first count lies 0.63 mV below vmid (`doc/failures/loop_filter-precharge-first-count.md`).
 
 The extracted core is slower than its schematic was. At slow the highest frequency fell from 4.546 to 4.458 GHz. The drawn wiring adds about 92 fF to p and 95 fF to n, and signoff's extraction simulates the pair with the kit's RF gate model. The coverage rows keep at least 346 MHz of margin at every corner. The drift row's margin at fast is 9.8 MHz, where the band searched at 125 °C reaches 4.0 GHz at -40 °C with the least margin. The loop bench settles to -13.2 / +0.2 / -19.8 ps over the last 8 cycles, and the model fitted at the same corner to -10.4 / +0.2 / -14.7 ps. The detector and pump decks put the skew of zero net charge at +3.2 / +7.2 / +0.3 ps. The oscillator leaves a 7.5 / 6.0 / 8.2 mV line at twice its frequency on vctrl, which the feed's 300 MHz low-pass divides by about 27 before the varactor.
 
