@@ -24,7 +24,7 @@ A first low-pass of about 300 kΩ of rppd gave a pole of 60 to 70 kHz on the tai
 | Cold start on the fitted model | 18.9 µs | 18.8 µs | 18.9 µs |
 | Relock on the fitted model | 1.52 µs | 1.52 µs | 1.50 µs |
 
-All figures are from `signoff sim` of the blocks bench at typical on the extracted core, and the noise figures are estimates. Every row of the blocks bench is met in both runs but phase noise in the first, and the phase-noise row is now met at typical with 5.1 dB to spare. The filter resistor's own thermal noise is still the largest part, -117.5 dBc/Hz of the free-running noise at 1 MHz, ahead of the pair, the tail's fixed leg and the coil at -124.7 to -126.3 dBc/Hz. The slow and fast corners and the loop bench have not been run with the low-pass.
+All figures are from `signoff sim` of the blocks bench at typical on the extracted core, and the noise figures are estimates. Every row of the blocks bench is met in both runs but phase noise in the first, and the phase-noise row is now met at typical with 5.1 dB to spare. The filter resistor's own thermal noise is still the largest part, -117.5 dBc/Hz of the free-running noise at 1 MHz, ahead of the pair, the tail's fixed leg and the coil at -124.7 to -126.3 dBc/Hz. The drawn core with the rhigh filter ends SIGNOFF PASS in `signoff run signoff/vco_core.toml` (run build/signoff/core_run), with DRC clean, LVS matched and its three rows met. Its core bench gives 3.469 / 3.369 / 3.554 GHz lowest, 4.523 / 4.461 / 4.553 GHz highest and a band overlap of 9.68 / 9.19 / 10.29 mean steps at typical, slow and fast. The blocks bench at slow and fast and the loop bench have not been run with the low-pass.
 
 ## Checks of the switch and the filter
 
