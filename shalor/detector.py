@@ -36,6 +36,13 @@ STATIC_WARM_CYCLES = 3
 STATIC_SKEWS = np.array([0, 25, -25, 50, -50, 0]) * 1e-12
 SLOPE_TOLERANCE = 0.2
 
+# Dead-zone run, small skews either side of the null skew
+# The skews alternate in sign so that vctrl stays at the locked value. The near span lies midway
+# between the 5 and 10 ps points, because the pins see each skew within a fraction of a picosecond.
+DEADZONE_WARM_CYCLES = 3
+DEADZONE_SKEWS = np.array([2, -2, 5, -5, 10, -10, 20, -20]) * 1e-12
+DEADZONE_NEAR_S = 7.5e-12
+
 # Quiet part of each cycle, between one pulse's end and the next cycle's first edge
 QUIET_MARGIN = 0.5e-9
 QUIET_LEAST = 1e-9
@@ -626,6 +633,90 @@ def static_offset(folder, header, netlist, vctrl, vdd, code, current_up, current
 
 
 @dataclass
+class DeadZone:
+    """Gain of the net charge a cycle against skew about the null skew, in A."""
+
+    near_late: float
+    near_early: float
+    far: float
+    centre: float
+    skews: np.ndarray
+    charges: np.ndarray
+    cpu: float
+
+    @property
+    def near(self):
+        return min(self.near_late, self.near_early)
+
+    @property
+    def ratio(self):
+        return self.near / self.far
+
+
+def deadzone_gains(skews, charges, near=DEADZONE_NEAR_S):
+    """Near gain on each side of zero skew and the gain across the outermost points, in A.
+
+    skews are measured from the centre of the sweep. Each side's near gain is the slope of a
+    straight line through that side's points within near and the innermost point on the other
+    side, so a flat step of charge about zero reads as a small gain. Returns late, early and far.
+    """
+    skews = measure._vector(skews, "dead-zone skews", minimum=4)
+    charges = measure._vector(charges, "dead-zone charges", minimum=4)
+    if skews.size != charges.size:
+        raise measure.MeasurementError(f"{skews.size} skews but {charges.size} charges")
+    near = _positive(near, "near span")
+    late, early = skews > 0, skews < 0
+    if np.any(~late & ~early):
+        raise measure.MeasurementError("a dead-zone skew sits exactly on the centre")
+
+    # Near points of each side
+    near_late = late & (skews <= near)
+    near_early = early & (skews >= -near)
+    if near_late.sum() < 2 or near_early.sum() < 2:
+        raise measure.MeasurementError(
+            f"each side needs two skews within {near * 1e12:g} ps, got {near_late.sum()} late "
+            f"and {near_early.sum()} early"
+        )
+    if skews.max() <= near or skews.min() >= -near:
+        raise measure.MeasurementError(f"the skews do not reach beyond {near * 1e12:g} ps on both sides")
+
+    # Slope through each side's near points and the innermost point across the centre
+    inner_late = int(np.flatnonzero(late)[np.argmin(skews[late])])
+    inner_early = int(np.flatnonzero(early)[np.argmax(skews[early])])
+    gains = []
+    for mine, across in ((near_late, inner_early), (near_early, inner_late)):
+        chosen = np.append(np.flatnonzero(mine), across)
+        gains.append(float(np.polyfit(skews[chosen], charges[chosen], 1)[0]))
+
+    # Chord across the outermost points
+    outer_late, outer_early = int(np.argmax(skews)), int(np.argmin(skews))
+    far = (charges[outer_late] - charges[outer_early]) / (skews[outer_late] - skews[outer_early])
+    if far <= 0:
+        raise measure.MeasurementError(
+            f"net charge falls by {-far * 1e6:.1f} uA as the divider lags, so the inputs are swapped"
+        )
+    return gains[0], gains[1], float(far)
+
+
+def dead_zone(folder, header, netlist, vctrl, vdd, code, static, skews=DEADZONE_SKEWS):
+    """Run the detector at small skews about the static run's null skew and fit the gains."""
+    centre = static.null_skew
+    nominal, edges = reference_edges(centre + np.asarray(skews), offset=static.offset,
+                                     warm=DEADZONE_WARM_CYCLES)
+    cycles, _, cpu = run(folder, "deadzone", header, netlist, nominal, edges, vctrl, vdd, code,
+                         static.capacitance)
+    cycles = cycles[DEADZONE_WARM_CYCLES:]
+
+    # Skews from the centre, as the pins saw them
+    measured = np.array([cycle.skew for cycle in cycles]) - centre
+    charges = np.array([cycle.charge for cycle in cycles])
+    for skew, charge in sorted(zip(measured, charges)):
+        report(f"dead zone at {skew * 1e12:+.1f} ps gives {charge / static.pump_current * 1e12:+.2f} ps")
+    late, early, far = deadzone_gains(measured, charges)
+    return DeadZone(late, early, far, centre, measured, charges, cpu)
+
+
+@dataclass
 class Spur:
     amplitude: float
     kvco: float
@@ -698,6 +789,15 @@ def figures(header, netlist, folder, vdd, vctrl, kvco, current_up, current_dn, c
     result["static_leakage_ps"] = static.as_ps(static.leakage)
     result["static_pump_capacitance_ff"] = static.capacitance * 1e15
     result["static_cpu_s"] = static.cpu
+
+    # Dead zone about the null skew
+    report(f"running the dead-zone deck about {static.null_skew * 1e12:.1f} ps")
+    zone = dead_zone(folder, header, netlist, vctrl, vdd, code, static)
+    result["pfd_deadzone_gain_ratio"] = zone.ratio
+    result["pfd_deadzone_near_late_ua"] = zone.near_late * 1e6
+    result["pfd_deadzone_near_early_ua"] = zone.near_early * 1e6
+    result["pfd_deadzone_far_ua"] = zone.far * 1e6
+    result["pfd_deadzone_cpu_s"] = zone.cpu
 
     # Reference spur at the null skew
     report(f"running the spur deck at a skew of {static.null_skew * 1e12:.1f} ps")

@@ -141,12 +141,18 @@ def edge(t, at, rise=True):
     return level if rise else 1 - level
 
 
+def dead_charge(lead, dead):
+    # Pump charge of a lead in s with no charge within dead of zero
+    return CURRENT * np.sign(lead) * max(abs(lead) - dead, 0.0)
+
+
 def detector_record(skews, up_delay=300e-12, dn_delay=340e-12, pulse=600e-12, charge_offset=0.0,
-                    up_wide=None, dn_wide=None, capacitance=0.0, leakage=0.0):
+                    up_wide=None, dn_wide=None, capacitance=0.0, leakage=0.0, dead=0.0):
     """Record of cycles at nominal edges: pins, switch gates, probe charge, vctrl and flags.
 
     Each cycle's charge lands on 1.6 pF and relaxes with 10 ns, and the probe misses what the pump's
-    own capacitance gives back as vctrl moves.
+    own capacitance gives back as vctrl moves. dead is the half-width of a dead zone about equal
+    switch closings.
     """
     nominal, _ = detector.reference_edges(np.asarray(skews))
     t = np.arange(0, nominal[-1] + detector.REFERENCE_PERIOD, 2e-12)
@@ -163,7 +169,7 @@ def detector_record(skews, up_delay=300e-12, dn_delay=340e-12, pulse=600e-12, ch
         dn += edge(t, dn_close) - edge(t, end)
 
         # Net charge lands at the end of the pulse
-        step = CURRENT * (dn_close - up_close) + charge_offset
+        step = dead_charge(dn_close - up_close, dead) + charge_offset
         total += step
         charge += np.where(t >= end, step, 0.0)
         ripple += np.where(t >= end, step / 1.6e-12 * np.exp(-np.clip(t - end, 0, None) / 10e-9), 0.0)
@@ -253,6 +259,119 @@ def test_split_offset_rejects_a_wrong_slope_or_count():
         detector.split_offset(cycles[:-1], detector.STATIC_SKEWS, CURRENT, CURRENT, 0.0)
     with pytest.raises(MeasurementError):
         detector.split_offset(cycles, detector.STATIC_SKEWS, CURRENT, None, 0.0)
+
+
+# Dead zone
+
+DEAD_SKEWS = detector.DEADZONE_SKEWS
+
+
+def test_deadzone_gains_of_a_straight_line():
+    print("dead zone: a straight line of 100 uA with an offset gives 100 uA everywhere and a ratio of 1")
+    late, early, far = detector.deadzone_gains(DEAD_SKEWS, CURRENT * DEAD_SKEWS + 3e-15)
+    assert late == pytest.approx(CURRENT, rel=1e-6)
+    assert early == pytest.approx(CURRENT, rel=1e-6)
+    assert far == pytest.approx(CURRENT, rel=1e-6)
+
+
+def test_deadzone_gains_of_a_known_dead_zone():
+    print("dead zone: 3 ps of no charge either side gives 27 uA near zero, 85 uA across 20 ps")
+    charges = [dead_charge(skew, 3e-12) for skew in DEAD_SKEWS]
+    late, early, far = detector.deadzone_gains(DEAD_SKEWS, charges)
+    assert late == pytest.approx(CURRENT * 60 / 222, rel=1e-6)
+    assert early == pytest.approx(CURRENT * 60 / 222, rel=1e-6)
+    assert far == pytest.approx(0.85 * CURRENT, rel=1e-6)
+
+
+def test_deadzone_gains_see_half_the_gain_near_zero():
+    print("dead zone: half the gain within 5 ps reads 50 uA near zero, so a factor of 2 shows")
+    charges = [CURRENT * (skew / 2 if abs(skew) <= 5e-12 else skew - np.sign(skew) * 2.5e-12)
+               for skew in DEAD_SKEWS]
+    late, early, far = detector.deadzone_gains(DEAD_SKEWS, charges)
+    assert late == pytest.approx(CURRENT / 2, rel=1e-6)
+    assert early == pytest.approx(CURRENT / 2, rel=1e-6)
+    assert far == pytest.approx(0.875 * CURRENT, rel=1e-6)
+
+
+@pytest.mark.parametrize("dead_side", ["late", "early"])
+def test_deadzone_worst_side_in_both_orders(dead_side):
+    print(f"dead zone: a flat step on the {dead_side} side only is the worst side, skews in two orders")
+    sign = 1 if dead_side == "late" else -1
+    charges = np.array([dead_charge(skew, 3e-12) if sign * skew > 0 else CURRENT * (skew + sign * 3e-12)
+                        for skew in DEAD_SKEWS])
+    for order in (np.arange(DEAD_SKEWS.size), np.arange(DEAD_SKEWS.size)[::-1]):
+        late, early, far = detector.deadzone_gains(DEAD_SKEWS[order], charges[order])
+        zone = detector.DeadZone(late, early, far, 0.0, DEAD_SKEWS, charges, 0.0)
+        dead, live = (late, early) if dead_side == "late" else (early, late)
+        assert dead < 0.6 * live
+        assert zone.near == pytest.approx(dead)
+        assert zone.ratio == pytest.approx(dead / far)
+
+
+def test_deadzone_gains_reject_swapped_inputs():
+    print("dead zone: charge that falls as the divider lags fails")
+    with pytest.raises(MeasurementError):
+        detector.deadzone_gains(DEAD_SKEWS, -CURRENT * DEAD_SKEWS)
+
+
+@pytest.mark.parametrize("skews, charges", [
+    (DEAD_SKEWS, np.append(CURRENT * DEAD_SKEWS[:-1], np.nan)),
+    (DEAD_SKEWS, CURRENT * DEAD_SKEWS[:-1]),
+    (DEAD_SKEWS[2:], CURRENT * DEAD_SKEWS[2:]),
+    (DEAD_SKEWS[:4], CURRENT * DEAD_SKEWS[:4]),
+    (np.append(DEAD_SKEWS, 0.0), CURRENT * np.append(DEAD_SKEWS, 0.0)),
+    (DEAD_SKEWS, None),
+])
+def test_deadzone_gains_reject_a_missing_or_garbled_input(skews, charges):
+    print("dead zone: a NaN, a short list, no near pair, no far point or a point on the centre fails")
+    with pytest.raises(MeasurementError):
+        detector.deadzone_gains(skews, charges)
+
+
+def dead_zone_record_file(path, skews, up_delay, dn_delay, dead):
+    # Write a detector record as the deck does, with the columns in the deck's order
+    nominal, data = detector_record(skews, up_delay=up_delay, dn_delay=dn_delay, dead=dead)
+    names = ("time",) + detector.COLUMNS
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, np.column_stack([data[name] for name in names]), fmt="%.12e")
+    return nominal
+
+
+@pytest.mark.parametrize("dead, ratio", [(0.0, 1.0), (3e-12, 60 / 222 / 0.85)])
+def test_dead_zone_run_centres_on_the_null_skew(monkeypatch, tmp_path, dead, ratio):
+    print(f"dead zone: a {dead * 1e12:g} ps dead zone about a -4 ps null reads a ratio of {ratio:.3f}")
+    centre = -4e-12
+    skews = centre + np.concatenate([np.full(detector.DEADZONE_WARM_CYCLES, DEAD_SKEWS[0]), DEAD_SKEWS])
+
+    def run(deck, folder, outputs=()):
+        dead_zone_record_file(Path(folder) / outputs[0], skews, 300e-12, 304e-12, dead)
+        return ""
+
+    monkeypatch.setattr(detector.spice, "run", run)
+    monkeypatch.setattr(detector.spice, "last_cpu", lambda: 7.5)
+    static = detector.StaticOffset(0.0, 0.0, 0.0, 0.0, CURRENT, centre, CURRENT, 600e-12, 300e-12, 304e-12,
+                                   0.0, 0.0, 0.0, 0.0)
+    zone = detector.dead_zone(tmp_path, tmp_path / "header.sp", tmp_path / "cells.sp", 0.55, VDD, 30, static)
+    assert zone.skews == pytest.approx(DEAD_SKEWS, abs=0.1e-12)
+    assert zone.ratio == pytest.approx(ratio, abs=0.02)
+    assert zone.far == pytest.approx(CURRENT * (1 - dead / 20e-12), rel=0.02)
+    assert zone.cpu == 7.5
+
+
+def test_dead_zone_run_fails_on_a_garbled_record(monkeypatch, tmp_path):
+    print("dead zone: a garbled record fails")
+
+    def run(deck, folder, outputs=()):
+        (Path(folder) / outputs[0]).write_text((CASES / "detector_garbled.dat").read_text())
+        return ""
+
+    monkeypatch.setattr(detector.spice, "run", run)
+    monkeypatch.setattr(detector.spice, "last_cpu", lambda: 1.0)
+    static = detector.StaticOffset(0.0, 0.0, 0.0, 0.0, CURRENT, 0.0, CURRENT, 600e-12, 300e-12, 300e-12,
+                                   0.0, 0.0, 0.0, 0.0)
+    with pytest.raises(MeasurementError):
+        detector.dead_zone(tmp_path, tmp_path / "header.sp", tmp_path / "cells.sp", 0.55, VDD, 30, static)
 
 
 # Pump capacitance at the probe
@@ -442,18 +561,19 @@ def oscillator_load(lines):
 @pytest.mark.parametrize("code, levels", [(37, ("{vdd}", "0", "{vdd}", "0", "0", "{vdd}")),
                                           (26, ("0", "{vdd}", "0", "{vdd}", "{vdd}", "0"))])
 def test_every_vctrl_deck_holds_the_oscillator_at_the_band_code(monkeypatch, tmp_path, code, levels):
-    print(f"vctrl load: window, static and spur decks carry vco_core at code {code}")
+    print(f"vctrl load: window, static, dead-zone and spur decks carry vco_core at code {code}")
     header, netlist, written = capture_decks(monkeypatch, tmp_path)
     static = detector.StaticOffset(0.0, 0.0, 0.0, 0.0, CURRENT, 0.0, CURRENT, 600e-12, 300e-12, 340e-12,
                                    0.0, 250e-15, 0.0, 0.0)
     runs = [lambda: detector.window(tmp_path, header, netlist, 0.55, VDD, code),
             lambda: detector.static_offset(tmp_path, header, netlist, 0.55, VDD, code, CURRENT, CURRENT, 0.0,
                                            0.0, 250e-15),
+            lambda: detector.dead_zone(tmp_path, header, netlist, 0.55, VDD, code, static),
             lambda: detector.reference_spur(tmp_path, header, netlist, 0.55, VDD, code, static, 300e6)]
     for run in runs:
         with pytest.raises(DeckWritten):
             run()
-    assert sorted(written) == ["spur0", "static", "window_coarse"]
+    assert sorted(written) == ["deadzone", "spur0", "static", "window_coarse"]
     for name, lines in written.items():
         cores, bits = oscillator_load(lines)
         assert len(cores) == 1, name
