@@ -346,9 +346,11 @@ stands in ``signoff/pending``.
      - The pump's 1 µm PMOS units gave about three quarters of its in-band noise, half of it from
        the replica's source. The normalised floor was about -212 dBc/Hz against an aim of -220.
      - medium
-     - The PMOS units are 3 µm long at the same width ratio. The reset pulse is not shortened yet.
-     - The noise estimate's ``pump_share_*_pct`` and ``pll_floor_dbc_hz`` at every corner. The
-       aim stands in ``signoff/pending`` as ``inband_floor``.
+     - The PMOS units are 3 µm long at the same width ratio. The reset delay is one inverter after
+       the AND, which shortens the pulse by about a sixth.
+     - The noise estimate's ``pump_share_*_pct`` and ``pll_floor_dbc_hz`` at every corner, and the
+       detector's ``pfd_deadzone_gain_ratio``. The aim stands in ``signoff/pending`` as
+       ``inband_floor``.
    * - 28
      - The pump current moves 2.4 times across the crossings
      - The constant-gm bias gives the pump 67 to 161 µA across the crossings, and the crossover

@@ -10,11 +10,9 @@ Xflop_dn q_dn q_dn_b div vdd reset_b vdd vss sg13g2_dfrbp_1 $ kit flip-flop, D h
 Xboth both q_up q_dn vdd vss sg13g2_and2_1 $ smallest kit AND
 
 * Reset delay
-Xdelay1 delay1 both vdd vss sg13g2_inv_1 $ minimum size for delay
-Xload1 delay1 vss cparasitic c=4f $ wire estimate plus trim toward 150 ps of delay
-Xdelay2 delay2 delay1 vdd vss sg13g2_inv_1 $ minimum size for delay
-Xload2 delay2 vss cparasitic c=4f $ same as Xload1
-Xdelay3 reset_b delay2 vdd vss sg13g2_inv_1 $ minimum size, drives both clear pins
+* Hold the clear for one inverter after the first flop falls, so that the slower flop always clears.
+* The flop's own clear time already keeps both pump switches fully on for about 280 ps at fast.
+Xdelay reset_b both vdd vss sg13g2_inv_1 $ minimum size, drives both clear pins, the only delay stage
 
 * Up outputs
 * The complement passes an always-on transmission gate in place of the first inverter, so both leave the same flip-flop edge.
@@ -37,7 +35,7 @@ XMdnb_drive_p dnb dnb_a vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.5
 XMdnb_drive_n dnb dnb_a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ weak pull-down, slow fall
 
 * Lock-window clocks
-* The window is the clock's delay less the reset pulse and the flip-flop's clock-to-output time, so four gates of about 0.35 ns give a window near 0.5 ns at typical.
+* The window is the clock's delay less the reset pulse and the flip-flop's clock-to-output time, so four gates of about 0.35 ns give a window of about 0.65 ns at typical.
 Xref_delay1 ref_late1 ref vdd vss sg13g2_dlygate4sd3_1 $ longest kit delay gate, light input load on ref
 Xref_delay2 ref_late2 ref_late1 vdd vss sg13g2_dlygate4sd3_1 $ same as Xref_delay1
 Xref_delay3 ref_late3 ref_late2 vdd vss sg13g2_dlygate4sd3_1 $ same as Xref_delay1
