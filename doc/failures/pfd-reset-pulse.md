@@ -10,26 +10,26 @@ Without the trim the pulse is 474 / 671 / 345 ps at typical, slow and fast in th
 
 ## Results
 
-The blocks bench was run at fast (`build/signoff/reset_fast`) and at typical (`build/signoff/reset_typ`) with `signoff sim`, on the extracted core and the schematic detector, pump and filter. The dead-zone check has no reading from before the change, because it was added after the whole run of commit 994e174. Its gain ratio is the near gain of the worse side over the gain across ±20 ps, so 1 means no dead zone.
+The blocks bench was run at fast (`build/signoff/reset_fast`), typical (`build/signoff/reset_typ`) and slow (`build/signoff/reset_slow`) with `signoff sim`, on the extracted core and the schematic detector, pump and filter. The dead-zone check has no reading from before the change, because it was added after the whole run of commit 994e174. Its gain ratio is the near gain of the worse side over the gain across ±20 ps, so 1 means no dead zone. Each cell gives the figure before and after the change.
 
-| Figure | Typical before | Typical after | Fast before | Fast after |
-|---|---|---|---|---|
-| Reset pulse, hand runs | 564 ps | 474 ps | 406 ps | 345 ps |
-| Reset pulse, bench | not read | 474 ps | not read | 345 ps |
-| Dead-zone gain ratio | not measured | 1.002 | not measured | 1.027 |
-| Lock window | not read | -668 to +651 ps | not read | -493 to +487 ps |
-| Static offset, total | not read | -3.3 ps | not read | -0.3 ps |
-| Pump duty | not read | 5.9% | not read | 4.3% |
-| Normalised in-band floor | -213.9 dBc/Hz | -214.3 dBc/Hz | -215.3 dBc/Hz | -215.7 dBc/Hz |
-| Reference spur | -73.2 dBc | -74.7 dBc | -75.8 dBc | -77.4 dBc |
-| Jitter | 0.82 ps | 0.80 ps | 0.88 ps | 0.87 ps |
-| Cold start | 18.9 µs | 18.8 µs | 18.8 µs | 18.7 µs |
-| Relock | 1.52 µs | 1.45 µs | 1.58 µs | 1.62 µs |
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Reset pulse, hand runs | 564 to 474 ps | 805 to 671 ps | 406 to 345 ps |
+| Reset pulse, bench | 474 ps | 672 ps | 345 ps |
+| Dead-zone gain ratio | 1.002 | 0.999 | 1.027 |
+| Lock window | -668 to +651 ps | -977 to +963 ps | -493 to +487 ps |
+| Static offset, total | -3.3 ps | -7.3 ps | -0.3 ps |
+| Pump duty | 5.9% | 8.4% | 4.3% |
+| Normalised in-band floor | -213.9 to -214.3 dBc/Hz | -212.4 to -212.7 dBc/Hz | -215.3 to -215.7 dBc/Hz |
+| Reference spur | -73.2 to -74.7 dBc | -73.8 to -75.5 dBc | -75.8 to -77.4 dBc |
+| Jitter | 0.82 to 0.80 ps | 0.76 to 0.72 ps | 0.88 to 0.87 ps |
+| Cold start | 18.9 to 18.8 µs | 18.5 to 18.5 µs | 18.8 to 18.7 µs |
+| Relock | 1.52 to 1.45 µs | 1.22 to 1.23 µs | 1.58 to 1.62 µs |
 
-The before figures are from the whole run of commit 994e174, whose detector figures were not kept. Every row that was met there is still met at both corners, and the phase noise row stays missed at -98.0 dBc/Hz at typical, as before.
+The before figures of the bench are from the whole run of commit 994e174, whose detector figures were not kept, so the rows above them give the new figure alone. Every row that was met there is still met at all three corners, and the phase noise row stays missed at -98.0 dBc/Hz at typical, as before.
 
-The floor moved by only 0.4 dB at each corner. The noise estimate scales the whole pump's noise by the duty, so the pump's part falls by the ratio of the pulses, about 0.75 dB. The floor takes every source at 100 kHz, and the other sources do not move. The floor therefore stays about 6 dB short of the aim of -220 dBc/Hz, and the pulse cannot close that gap, because the flip-flop's clear sets most of what is left of it.
+The floor moved by only 0.3 to 0.4 dB at each corner. The noise estimate scales the whole pump's noise by the duty, so the pump's part falls by the ratio of the pulses, about 0.75 dB. The floor takes every source at 100 kHz, and the other sources do not move. The floor therefore stays 4.3 to 7.3 dB short of the aim of -220 dBc/Hz, and the pulse cannot close that gap, because the flip-flop's clear sets most of what is left of it.
 
 The lock window widens as the pulse shortens, because the window is the sampling delay less the pulse. The earlier bench figures in "Detector lock window too narrow" were -538 to +561 ps at typical and -402 to +417 ps at fast.
 
-The slow corner and the loop bench were not run with this change.
+The loop bench was not run with this change.
