@@ -68,15 +68,15 @@ these steps. Alone on eight cores at typical it takes 16.6 minutes, 13.9 of them
 Bench times of the whole run
 ----------------------------
 
-These times come from the whole ``.ci/run`` made in a clean clone of commit 994e174 on eight
+These times come from the whole ``.ci/run`` made in a clean clone of commit c9834e7 on eight
 cores, with the oscillator core simulated from its extracted netlist in every bench. signoff
 started the blocks, postdiv and pump benches and the loop benches at typical and slow first, and
 the loop bench at fast later. The blocks bench runs three of its decks at a time and the loop bench
 up to four, so up to 20 simulations shared the eight cores, and every time below is longer than
 the same bench would take alone. Each time runs from the bench's first command file to the last
-file it wrote, as ``python3 -m shalor.bench_times`` reads them, which ``make check`` runs after
-each configuration. The spec check of ``signoff/shalor.toml`` took 47.3 minutes and its fault
-check 13.3 minutes. ``signoff/vco_core.toml`` followed, and the whole ``.ci/run`` took 66.9 minutes.
+file it wrote, as ``python3 -m shalor.bench_times`` printed them in that run's ``make check``.
+The spec check of ``signoff/shalor.toml`` took 40.7 minutes and its fault check 14.9 minutes.
+``signoff/vco_core.toml`` followed, and the whole ``.ci/run`` took 63.0 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -88,49 +88,49 @@ check 13.3 minutes. ``signoff/vco_core.toml`` followed, and the whole ``.ci/run`
      - fast (min)
    * - loop
      - 45
-     - 37.1
-     - 33.5
-     - 31.9
+     - 30.4
+     - 26.2
+     - 29.5
    * - blocks
      - 45
-     - 35.1
-     - 32.0
-     - 36.9
+     - 28.2
+     - 25.8
+     - 31.5
    * - postdiv
      - 30
-     - 17.8
-     - 15.4
-     - 18.5
+     - 12.3
+     - 11.2
+     - 12.9
    * - logic
      - 15
-     - 4.0
+     - 3.1
      -
      -
    * - core (``signoff/vco_core.toml``)
      - 20
-     - 4.9
-     - 3.9
-     - 5.7
+     - 5.9
+     - 4.8
+     - 7.0
 
-The loop bench's closed run took 19.3, 16.5 and 20.7 CPU-minutes at typical, slow and fast. Its
-fit, run beside the preset and closed runs, took 20.4, 18.2 and 11.7 minutes of wall time, and the
-early closed run was kept at typical and fast. The blocks bench's fit took 11.4 to 14.2 minutes of
-wall time and its noise estimate 2.7 to 3.6 CPU-minutes. Both fits run the detector's decks with
-the oscillator's vctrl input on the node, and the blocks bench's noise estimate splits the
-oscillator and the pump by device, which lengthened both benches against the run of commit
-c512cac, where the loop bench took 30.5 / 26.7 / 28.0 minutes and the blocks bench 26.6 / 24.5 /
-29.2. In the run of commit 443c1f2, one commit of code earlier, the same benches took 40.0 / 35.8 /
-37.7 and 37.5 / 33.3 / 40.2 minutes, so the same work varies by about a tenth from run to run on
-this machine.
+The loop bench's closed run took 16.7, 13.3 and 20.5 CPU-minutes at typical, slow and fast. In
+the whole run of commit 994e174 the loop bench took 37.1 / 33.5 / 31.9 minutes, the blocks bench
+35.1 / 32.0 / 36.9 and the postdiv bench 17.8 / 15.4 / 18.5, with closed runs of 19.3, 16.5 and
+20.7 CPU-minutes. Between the two runs the pump's bias, the detector's reset, the filter's
+precharge and the tail's low-pass changed, none of which adds a deck, so most of the difference is
+the spread from run to run on this machine. In the run of commit c512cac the loop bench took
+30.5 / 26.7 / 28.0 minutes and the blocks bench 26.6 / 24.5 / 29.2, and in the run of commit
+443c1f2 40.0 / 35.8 / 37.7 and 37.5 / 33.3 / 40.2 minutes. Both fits
+run the detector's decks with the oscillator's vctrl input on the node, and the blocks bench's
+noise estimate splits the oscillator and the pump by device.
 
 The extracted core makes the loop deck slower. A 6 ns hand run of the loop's preset deck at
 typical, one ngspice run at a time on an idle machine, took 26.3 s of CPU with the extracted core,
 17.6 s with the schematic core, 19.3 s with the extracted core less the RF gate model that
 signoff's extraction gives the cross-coupled pair, and 24.2 s with every coupling capacitor of the
 extraction put to ground. The RF gate model costs more per time point and takes 10% more time
-points. The drawn core's configuration adds DRC, LVS and extraction in 15 s and its 64-code sweep
-at the three corners side by side in 5.8 minutes.
+points. The drawn core's configuration adds DRC, LVS and extraction in 16 s and its 64-code sweep
+at the three corners side by side in 7.0 minutes.
 
 The loop, blocks and postdiv benches finish within their limits, but not with the factor of two
-that a machine 1.6 times slower would need, and the loop bench at typical and the blocks bench at
-fast use 82% of their limits. ``signoff/pending`` lists the bench time with these figures.
+that a machine 1.6 times slower would need, and the blocks bench at fast uses 70% of its limit and
+the loop bench at typical 68%. ``signoff/pending`` lists the bench time with these figures.

@@ -224,7 +224,7 @@ not return, a fresh calibration starts.
 Results
 -------
 
-The figures below come from the whole ``.ci/run`` made in a clean clone of commit 994e174 on
+The figures below come from the whole ``.ci/run`` made in a clean clone of commit c9834e7 on
 eight cores, in which ``signoff run signoff/shalor.toml`` ended SIGNOFF OPEN and ``signoff run
 signoff/vco_core.toml`` ended SIGNOFF PASS. They are given as typical / slow / fast where a row
 holds at every corner. The last column names the source and the bench. The oscillator core is
@@ -245,39 +245,39 @@ corner in the same bench run.
      - extracted core, blocks and core
    * - Highest frequency (tuning_high)
      - at least 4.10 GHz
-     - 4.524 / 4.458 / 4.556 GHz
+     - 4.523 / 4.461 / 4.553 GHz
      - extracted core, blocks and core
    * - Band overlap
      - at least 1/3 mean step
-     - 9.68 / 9.12 / 10.33 steps
+     - 9.68 / 9.19 / 10.30 steps
      - extracted core, blocks and core
    * - Amplitude spread over 64 codes
      - at most 15%
-     - 1.53 / 5.79 / 4.23%
+     - 1.58 / 6.35 / 4.25%
      - extracted core, blocks
    * - Band reach after a temperature swing (project row)
      - at least 0 MHz
-     - 25.1 / 35.0 / 9.8 MHz
+     - 28.1 / 33.9 / 23.6 MHz
      - extracted core, blocks
    * - Integrated jitter, slow
      - at most 1.5 ps
-     - 0.76 ps
+     - 0.73 ps
      - estimate on the extracted core through the fitted model, blocks
    * - Reference spur
      - at most -40 dBc
-     - -73.2 / -73.8 / -75.8 dBc
+     - -74.7 / -73.7 / -77.2 dBc
      - schematic with the extracted core's vctrl input and Kvco, blocks
    * - Phase noise at 1 MHz, typical (stretch)
      - at most -110 dBc/Hz
-     - -98.0 dBc/Hz, missed
+     - -115.1 dBc/Hz
      - estimate on the extracted core, blocks
    * - Cold start to lock flag
      - at most 25 µs
-     - 18.9 / 18.5 / 18.8 µs
+     - 18.5 / 18.5 / 18.5 µs
      - model around the RTL, blocks
    * - Relock after a 10 µs loss
      - at most 5 µs
-     - 1.52 / 1.22 / 1.58 µs
+     - 1.43 / 1.28 / 1.53 µs
      - model around the RTL, blocks
    * - Shortest pulse during a select change
      - at least 0.45 of the faster period
@@ -285,31 +285,31 @@ corner in the same bench run.
      - schematic, postdiv
    * - Pump mismatch, 8 samples at typical
      - at most 5%
-     - 0.005 to 1.94%
+     - 0.75 to 1.61%
      - schematic, pump
    * - Lock error after a 100 ps step
      - at most 50 ps
-     - 13.8 / 0.9 / 20.0 ps
+     - 8.6 / 4.1 / 14.0 ps
      - extracted core and schematic blocks, loop
    * - Power with 4.0 GHz out, typical
      - at most 36 mW
-     - 15.2 mW
+     - 15.5 mW
      - extracted core and schematic blocks, loop, whole deck at the preset
    * - Model against transistors on the step
      - at most 20%
-     - 6.9 / 3.5 / 6.8%
+     - 1.6 / 2.6 / 1.9%
      - model and transistor loop, loop
    * - Static phase error (stretch)
      - at most 15 ps
-     - 0.80 / 7.6 / 4.7 ps
+     - 5.2 / 10.7 / 1.1 ps
      - transistor loop less model, loop
    * - Phase margin of the fitted loop (project row)
      - at least 55°
-     - 61.8 / 58.2 / 62.5°
+     - 61.8 / 61.3 / 61.4°
      - model fitted at the corner, blocks
    * - Crossover of the fitted loop (project row)
      - 1.4 to 2.8 MHz
-     - 2.02 / 2.47 / 1.80 MHz
+     - 2.03 / 2.00 / 2.20 MHz
      - model fitted at the corner, blocks
    * - Logic bench failures, cases, unknown outputs after reset
      - 0, at least 5, 0
@@ -328,7 +328,7 @@ Loop design point
 
 The loop filter is a 9.4 kΩ zero resistor in series with a 52.8 pF integrating capacitor, and it
 has no ripple capacitor of its own. The oscillator's varactor feed and the pump's output form C2,
-3.06 / 3.10 / 2.97 pF at the locked vctrl and up to 3.34 pF at vctrl 0.35 V, so C1 is about 17
+3.07 / 3.09 / 3.00 pF at the locked vctrl and up to 3.33 pF at vctrl 0.35 V, so C1 is about 17
 times C2. The table gives the loop at each corner from the same run (blocks bench, model fitted to
 the extracted core and schematic blocks). The noise figures are estimates, integrated from 10 kHz
 to 62.5 MHz at 4.0 GHz with the reference taken as noiseless.
@@ -341,40 +341,54 @@ to 62.5 MHz at 4.0 GHz with the reference taken as noiseless.
      - Slow
      - Fast
    * - Crossover
-     - 2.02 MHz
-     - 2.47 MHz
-     - 1.80 MHz
+     - 2.03 MHz
+     - 2.00 MHz
+     - 2.20 MHz
    * - Phase margin
      - 61.8°
-     - 58.2°
-     - 62.5°
+     - 61.3°
+     - 61.4°
    * - Closed-loop peaking
      - 1.11 dB
-     - 0.88 dB
-     - 1.42 dB
+     - 0.95 dB
+     - 1.25 dB
    * - Pump current at the locked vctrl
-     - 108.8 µA
-     - 115.8 µA
-     - 106.8 µA
+     - 109.0 µA
+     - 89.4 µA
+     - 134.5 µA
    * - Jitter
-     - 0.82 ps
-     - 0.76 ps
-     - 0.88 ps
+     - 0.51 ps
+     - 0.73 ps
+     - 0.38 ps
    * - Phase noise at 1 MHz
-     - -98.0 dBc/Hz
-     - -108.0 dBc/Hz
-     - -96.6 dBc/Hz
+     - -115.1 dBc/Hz
+     - -116.7 dBc/Hz
+     - -113.1 dBc/Hz
    * - Normalised in-band floor
-     - -213.9 dBc/Hz
-     - -212.4 dBc/Hz
-     - -215.3 dBc/Hz
+     - -215.1 dBc/Hz
+     - -212.1 dBc/Hz
+     - -217.5 dBc/Hz
+   * - Detector reset pulse
+     - 474 ps
+     - 671 ps
+     - 345 ps
+   * - Precharge to 1% of vmid
+     - 0.54 µs
+     - 0.75 µs
+     - 0.40 µs
 
-The phase noise at 1 MHz comes from the bias path, the bias generator's and the tail mirror's
-flicker carried up through the tail, at every corner. The tank's own devices give -122.1 / -119.4 /
--123.8 dBc/Hz and the varactor feed's resistor -125.1 / -122.8 / -126.7 dBc/Hz. These figures are
-from the run before the tail mirror had its low-pass. With the low-pass in, the blocks bench at
-typical gives -115.1 dBc/Hz at 1 MHz, of which the bias path gives -116.7 and the tank's own devices
--122.1 dBc/Hz (estimate on the extracted core). The slow and fast corners have not been run with it.
+The pump takes its current from a leg of the bias generator that holds two fifths of the supply
+across a cell of the zero resistor, so the pump current times the zero resistor holds over process
+and temperature, and the crossover stays within 2.00 to 2.20 MHz over the corners. The oscillator
+and the CML divider stay on the constant-gm bias.
+
+The tail mirror's gates take the diode's voltage through an rhigh low-pass near 10 kHz. At 1 MHz
+the bias path gives -116.7 / -123.2 / -113.7 dBc/Hz of free-running noise, the tank's own devices
+-122.1 / -119.6 / -123.9 dBc/Hz and the varactor feed's resistor -125.1 / -122.7 / -126.7 dBc/Hz.
+A switch bypasses the low-pass while the loop filter is precharged, and another bypasses the zero
+resistor, so the tail and the filter both settle before the band search's first count, 1.12 µs
+after enable. The in-band floor is set by the pump's flicker during the detector's reset pulse,
+and it stays short of the plan's -220 dBc/Hz at every corner.
 
 Layout and area
 ---------------

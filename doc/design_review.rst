@@ -331,10 +331,12 @@ stands in ``signoff/pending``.
      - The diode drives about 80 times its own width of tail fingers with nothing between. At
        typical the bias path is about 99% of the free-running noise at 1 MHz.
      - medium
-     - A low-pass of 100 kHz or less on the tail gates, bypassed while the filter is precharged,
-       and a longer diode. Not built yet.
-     - The noise estimate's ``osc_tank_1mhz_dbc`` and ``osc_bias_1mhz_dbc`` at every corner. The
-       stretch row stands in ``signoff/pending`` as ``phase_noise_typical``.
+     - The tail gates take the diode's voltage through an rhigh low-pass near 10 kHz, which a
+       switch bypasses while the filter is precharged, and the diode is two devices in series.
+       The bias path fell from -98.0 to -116.7 dBc/Hz at 1 MHz at typical
+       (``doc/failures/vco_core-bias-flicker.md``).
+     - The noise estimate's ``osc_tank_1mhz_dbc`` and ``osc_bias_1mhz_dbc`` at every corner, and
+       the stretch row ``phase_noise``, met at -115.1 dBc/Hz in the whole run of commit c9834e7.
    * - 26
      - The varactor feed resistor's FM noise was left out
      - Its thermal noise reaches the tank through Kvco, about -125 dBc/Hz at 1 MHz at typical.
@@ -359,8 +361,10 @@ stands in ``signoff/pending``.
      - Feed the pump from a leg whose current is a fixed voltage across an rppd matched to the
        zero resistor. The bias generator now has that leg, two fifths of the supply across a cell
        of the zero resistor, and the oscillator and divider stay on constant-gm.
-     - The pump bench by hand at the crossings, in the note on the crossings. The fitted
-       crossover at the crossings is not run yet.
+     - The pump bench by hand at the crossings, in the note on the crossings, and the fitted
+       crossover of 2.03 / 2.00 / 2.20 MHz at the corners in the whole run of commit c9834e7. The
+       fitted crossover at the crossings is not run yet, and ``bias_temperature_current`` stays
+       in ``signoff/pending``.
    * - 29
      - The filter is not settled when the search starts
      - The precharge reaches 1% of vmid in 1.3 to 2.1 µs, and the first count starts 1.12 µs
@@ -370,4 +374,4 @@ stands in ``signoff/pending``.
        slow the precharge settles in 0.75 µs and vctrl at the first count lies 0.63 mV below
        vmid, from 20.8 mV before (blocks bench at slow alone, extracted core).
      - The blocks bench's ``first_count_vctrl_v`` and ``first_count_offset_mv`` from the cold-start
-       run, and ``precharge_first_count`` in ``signoff/pending``.
+       run, -0.05 / -0.63 / -0.00 mV in the whole run of commit c9834e7.

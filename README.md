@@ -14,55 +14,58 @@ bias_gen feeds the oscillator, the CML divider and the pump, and gives the filte
 
 ## Results
 
-Every figure below comes from the whole `.ci/run` made in a clean clone of commit 994e174 on eight cores, with an empty HOME and nothing beside the clone. It ran `signoff run signoff/shalor.toml` (benches `blocks`, `loop`, `logic`, `postdiv` and `pump`) and then `signoff run signoff/vco_core.toml` (bench `core`). The oscillator core is simulated from its extracted netlist (capacitance only) in every bench of both configurations, and every other block from its schematic. Where a row holds at several corners, the figures are given as typical / slow / fast. The commits since then change only the documents, the plots and the pending list, except the low-pass on the oscillator's tail gates and its bypass, whose figures from the blocks bench at typical are in `doc/failures/vco_core-bias-flicker.md`.
+Every figure below comes from the whole `.ci/run` made in a clean clone of commit c9834e7 on eight cores, with an empty HOME and nothing beside the clone. It ran `signoff run signoff/shalor.toml` (benches `blocks`, `loop`, `logic`, `postdiv` and `pump`) and then `signoff run signoff/vco_core.toml` (bench `core`). The oscillator core is simulated from its extracted netlist (capacitance only) in every bench of both configurations, and every other block from its schematic. Where a row holds at several corners, the figures are given as typical / slow / fast. The commits since then change only the documents, the plots and the pending list.
 
-The whole IP ended SIGNOFF OPEN. Its spec check passed 20 of 25 items in 47.3 minutes, with the five flow rows in `signoff/pending`, and its fault check caught all three planted faults (the logic's select re-toggle, the pump's replica sink length and the filter resistor's length) in 13.3 minutes. The fault in the layout that the specification asks for is not planted, because three attempts found no slip that LVS passes and a row catches (`doc/failures/vco_core-layout-fault.md`), and it stays on the pending list. The drawn core ended SIGNOFF PASS, with DRC clean, LVS matched and its three rows met, and its spec check took 5.8 minutes. The whole run took 66.9 minutes.
+The whole IP ended SIGNOFF OPEN. Its spec check passed 20 of 25 items in 40.7 minutes, with the five flow rows in `signoff/pending`, and its fault check caught all three planted faults (the logic's select re-toggle, the pump's replica sink length and the filter resistor's length) in 14.9 minutes. The fault in the layout that the specification asks for is not planted, because three attempts found no slip that LVS passes and a row catches (`doc/failures/vco_core-layout-fault.md`), and it stays on the pending list. The drawn core ended SIGNOFF PASS, with DRC clean, LVS matched and its three rows met, and its spec check took 7.0 minutes. The whole run took 63.0 minutes.
 
 | Row | Limit | Figure | Source | State |
 |---|---|---|---|---|
 | tuning_low (fmin_ghz) | at most 3.90 GHz | 3.469 / 3.369 / 3.554 GHz | extracted core, bench blocks | met |
-| tuning_high (fmax_ghz) | at least 4.10 GHz | 4.524 / 4.458 / 4.556 GHz | extracted core, bench blocks | met |
-| band_overlap | at least 0.333 mean steps | 9.68 / 9.12 / 10.33 | extracted core, bench blocks | met |
+| tuning_high (fmax_ghz) | at least 4.10 GHz | 4.523 / 4.461 / 4.553 GHz | extracted core, bench blocks | met |
+| band_overlap | at least 0.333 mean steps | 9.68 / 9.19 / 10.30 | extracted core, bench blocks | met |
 | tuning_low, tuning_high, band_overlap of the drawn core | as above | the same figures | extracted core, bench core of `vco_core.toml` | met |
-| amplitude_flatness (amplitude_spread_pct) | at most 15% | 1.53 / 5.79 / 4.23% | extracted core, bench blocks | met |
-| jitter (jitter_rms_ps, slow) | at most 1.5 ps | 0.76 ps | estimate from .noise and the kicked ISF of the extracted core through the fitted model, bench blocks | met |
-| reference_spur (ref_spur_dbc) | at most -40 dBc | -73.2 / -73.8 / -75.8 dBc | schematic detector, pump and filter with the extracted core's vctrl input and Kvco, bench blocks | met |
-| phase_noise (pn_1mhz_dbc, typical, stretch) | at most -110 dBc/Hz | -98.0 dBc/Hz | estimate on the extracted core, bench blocks | missed, listed |
-| cold_start (lock_time_us) | at most 25 µs | 18.9 / 18.5 / 18.8 µs | model fitted at the corner to the extracted core and schematic blocks, around the RTL, bench blocks | met |
-| relock (relock_time_us) | at most 5 µs | 1.52 / 1.22 / 1.58 µs | the same model, worst of 8 phases, bench blocks | met |
-| postdiv_pulse (min_pulse_ratio) | at least 0.45 | 0.480 / 0.460 / 0.478 | schematic, bench postdiv, driven by the real divider chain | met |
-| pump_mismatch (mismatch_pct, 8 samples at typical) | at most 5% | 0.005 to 1.94% | schematic, bench pump | met |
-| lock_typical (lock_error_ps) | at most 50 ps | 13.8 ps | extracted core and schematic blocks, bench loop | met |
-| lock (lock_error_ps) | at most 50 ps | 13.8 / 0.9 / 20.0 ps | extracted core and schematic blocks, bench loop | met |
-| power (power_mw, typical) | at most 36 mW | 15.2 mW | extracted core and schematic blocks, bench loop, run at the preset with the whole post-divider and 4.0 GHz out | met |
-| model_agreement (agreement_pct) | at most 20% | 6.9 / 3.5 / 6.8% | model against the transistor loop, bench loop | met |
-| static_phase_error (stretch) | at most 15 ps | 0.80 / 7.6 / 4.7 ps | transistor loop less model, bench loop | met |
+| amplitude_flatness (amplitude_spread_pct) | at most 15% | 1.58 / 6.35 / 4.25% | extracted core, bench blocks | met |
+| jitter (jitter_rms_ps, slow) | at most 1.5 ps | 0.73 ps | estimate from .noise and the kicked ISF of the extracted core through the fitted model, bench blocks | met |
+| reference_spur (ref_spur_dbc) | at most -40 dBc | -74.7 / -73.7 / -77.2 dBc | schematic detector, pump and filter with the extracted core's vctrl input and Kvco, bench blocks | met |
+| phase_noise (pn_1mhz_dbc, typical, stretch) | at most -110 dBc/Hz | -115.1 dBc/Hz | estimate on the extracted core, bench blocks | met |
+| cold_start (lock_time_us) | at most 25 µs | 18.5 / 18.5 / 18.5 µs | model fitted at the corner to the extracted core and schematic blocks, around the RTL, bench blocks | met |
+| relock (relock_time_us) | at most 5 µs | 1.43 / 1.28 / 1.53 µs | the same model, worst of 8 phases, bench blocks | met |
+| postdiv_pulse (min_pulse_ratio) | at least 0.45 | 0.478 / 0.460 / 0.480 | schematic, bench postdiv, driven by the real divider chain | met |
+| pump_mismatch (mismatch_pct, 8 samples at typical) | at most 5% | 0.75 to 1.61% | schematic, bench pump | met |
+| lock_typical (lock_error_ps) | at most 50 ps | 8.6 ps | extracted core and schematic blocks, bench loop | met |
+| lock (lock_error_ps) | at most 50 ps | 8.6 / 4.1 / 14.0 ps | extracted core and schematic blocks, bench loop | met |
+| power (power_mw, typical) | at most 36 mW | 15.5 mW | extracted core and schematic blocks, bench loop, run at the preset with the whole post-divider and 4.0 GHz out | met |
+| model_agreement (agreement_pct) | at most 20% | 1.6 / 2.6 / 1.9% | model against the transistor loop, bench loop | met |
+| static_phase_error (stretch) | at most 15 ps | 5.2 / 10.7 / 1.1 ps | transistor loop less model, bench loop | met |
 | logic_bench, logic_cases, reset_unknowns | 0 failures, at least 5 cases, 0 unknowns | 0 failures, 21 cases, 0 unknowns | RTL around the model's design values, bench logic | met |
 | logic_setup_slack, logic_hold_slack, logic_routing, logic_period, logic_derate | slack at least 0, no violation, period at most 8 ns, derate at least 5% | none | flow, not built | pending |
-| drift_reach (project row) | at least 0 MHz | 25.1 / 35.0 / 9.8 MHz | extracted core, bench blocks | met |
-| loop_phase_margin (project row) | at least 55° | 61.8 / 58.2 / 62.5° | model fitted at the corner, open loop at the locked band, bench blocks | met |
-| loop_crossover (project row) | 1.4 to 2.8 MHz | 2.02 / 2.47 / 1.80 MHz | the same model, bench blocks | met |
+| drift_reach (project row) | at least 0 MHz | 28.1 / 33.9 / 23.6 MHz | extracted core, bench blocks | met |
+| loop_phase_margin (project row) | at least 55° | 61.8 / 61.3 / 61.4° | model fitted at the corner, open loop at the locked band, bench blocks | met |
+| loop_crossover (project row) | 1.4 to 2.8 MHz | 2.03 / 2.00 / 2.20 MHz | the same model, bench blocks | met |
 
-The loop filter is sized against the capacitance that the loop has on vctrl. The oscillator's varactor feed and the pump's output put 3.06 / 3.10 / 2.97 pF there at the locked vctrl, and 3.21 / 3.34 / 3.07 pF at 0.35 V (fit of the blocks bench), so the filter has no ripple capacitor of its own. C1 is 52.8 pF and the zero resistor 9.4 kΩ at typical. The table gives the loop's design point and noise at each corner from the same run (blocks bench, model fitted to the extracted core and schematic blocks, noise figures estimates with the reference taken as noiseless).
+The loop filter is sized against the capacitance that the loop has on vctrl. The oscillator's varactor feed and the pump's output put 3.07 / 3.09 / 3.00 pF there at the locked vctrl, and 3.22 / 3.33 / 3.11 pF at 0.35 V (fit of the blocks bench), so the filter has no ripple capacitor of its own. C1 is 52.8 pF and the zero resistor 9.4 kΩ at typical. The pump takes its current from a leg of the bias generator that holds two fifths of the supply across a cell of the zero resistor, so the pump current times the zero resistor holds over process and temperature. The table gives the loop's design point and noise at each corner from the same run (blocks bench, model fitted to the extracted core and schematic blocks, noise figures estimates with the reference taken as noiseless).
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Crossover | 2.02 MHz | 2.47 MHz | 1.80 MHz |
-| Phase margin | 61.8° | 58.2° | 62.5° |
-| Closed-loop peaking | 1.11 dB | 0.88 dB | 1.42 dB |
-| Pump current at the locked vctrl | 108.8 µA | 115.8 µA | 106.8 µA |
-| Jitter, 10 kHz to 62.5 MHz | 0.82 ps | 0.76 ps | 0.88 ps |
-| Phase noise at 1 MHz | -98.0 dBc/Hz | -108.0 dBc/Hz | -96.6 dBc/Hz |
-| Free-running noise at 1 MHz from the tank's own devices | -122.1 dBc/Hz | -119.4 dBc/Hz | -123.8 dBc/Hz |
-| Free-running noise at 1 MHz from the bias path | -98.0 dBc/Hz | -108.5 dBc/Hz | -96.6 dBc/Hz |
-| Free-running noise at 1 MHz from the varactor feed's resistor, vctrl held by an ideal source | -125.1 dBc/Hz | -122.8 dBc/Hz | -126.7 dBc/Hz |
-| Normalised in-band floor | -213.9 dBc/Hz | -212.4 dBc/Hz | -215.3 dBc/Hz |
+| Crossover | 2.03 MHz | 2.00 MHz | 2.20 MHz |
+| Phase margin | 61.8° | 61.3° | 61.4° |
+| Closed-loop peaking | 1.11 dB | 0.95 dB | 1.25 dB |
+| Pump current at the locked vctrl | 109.0 µA | 89.4 µA | 134.5 µA |
+| Jitter, 10 kHz to 62.5 MHz | 0.51 ps | 0.73 ps | 0.38 ps |
+| Phase noise at 1 MHz | -115.1 dBc/Hz | -116.7 dBc/Hz | -113.1 dBc/Hz |
+| Free-running noise at 1 MHz from the tank's own devices | -122.1 dBc/Hz | -119.6 dBc/Hz | -123.9 dBc/Hz |
+| Free-running noise at 1 MHz from the bias path | -116.7 dBc/Hz | -123.2 dBc/Hz | -113.7 dBc/Hz |
+| Free-running noise at 1 MHz from the varactor feed's resistor, vctrl held by an ideal source | -125.1 dBc/Hz | -122.7 dBc/Hz | -126.7 dBc/Hz |
+| Normalised in-band floor | -215.1 dBc/Hz | -212.1 dBc/Hz | -217.5 dBc/Hz |
+| Detector reset pulse | 474 ps | 671 ps | 345 ps |
+| Precharge to 1% of vmid | 0.54 µs | 0.75 µs | 0.40 µs |
+| vctrl at the search's first count, from vmid | -0.05 mV | -0.63 mV | -0.00 mV |
 
-In that run, before the tail mirror had its low-pass, the flicker of the bias generator and the tail mirror, carried up through the tail, set the phase noise at 1 MHz at every corner. With the low-pass in, the blocks bench at typical gives -115.1 dBc/Hz at 1 MHz (estimate on the extracted core), and the slow and fast corners have not been run with it. At slow the jitter estimate is 54% pump, 21% detector, 11% divider, 8% filter resistor, 6% bias and 0.6% oscillator, and at typical the bias takes 58%. In that run's cold start on the fitted model, vctrl at the search's first count lay 14.3 / 20.8 / 8.8 mV below vmid, because the precharge reached 1% of vmid only 1.63 / 2.08 / 1.28 µs after enable. The zero resistor is now bypassed while the precharge is on. In a blocks bench run at slow alone on the extracted core, the precharge settles in 0.75 µs and vctrl at the first count lies 0.63 mV below vmid (`doc/failures/loop_filter-precharge-first-count.md`).
+The tail mirror's gates take the diode's voltage through an rhigh low-pass near 10 kHz, which a switch bypasses while the loop filter is precharged. The bias path now gives -116.7 dBc/Hz of the phase noise at 1 MHz at typical, and its largest single part is the filter resistor's own thermal noise. The jitter estimate is 58 / 56 / 57% pump, 14 / 21 / 10% detector, 13 / 11 / 14% filter resistor and 10 / 10 / 11% divider. The normalised in-band floor stays short of the plan's -220 dBc/Hz at every corner and stands in `signoff/pending` as `inband_floor`. The zero resistor is bypassed while the precharge is on, so the filter settles before the search's first count, 1.12 µs after enable.
 
-The extracted core is slower than its schematic was. At slow the highest frequency fell from 4.546 to 4.458 GHz. The drawn wiring adds about 92 fF to p and 95 fF to n, and signoff's extraction simulates the pair with the kit's RF gate model. The coverage rows keep at least 346 MHz of margin at every corner. The drift row's margin at fast is 9.8 MHz, where the band searched at 125 °C reaches 4.0 GHz at -40 °C with the least margin. The loop bench settles to -13.2 / +0.2 / -19.8 ps over the last 8 cycles, and the model fitted at the same corner to -10.4 / +0.2 / -14.7 ps. The detector and pump decks put the skew of zero net charge at +3.2 / +7.2 / +0.3 ps. The oscillator leaves a 7.5 / 6.0 / 8.2 mV line at twice its frequency on vctrl, which the feed's 300 MHz low-pass divides by about 27 before the varactor.
+The extracted core is slower than its schematic was. At slow the highest frequency fell from 4.546 to 4.461 GHz. The drawn wiring adds about 92 fF to p and 95 fF to n, and signoff's extraction simulates the pair with the kit's RF gate model. The coverage rows keep at least 346 MHz of margin at every corner. The drift row's margin is least at fast, 23.6 MHz, where the band searched at 125 °C reaches 4.0 GHz at -40 °C. The loop bench settles to -8.3 / -3.6 / -13.6 ps over the last 8 cycles, and the model fitted at the same corner to -9.5 / -5.2 / -13.2 ps. The detector and pump decks put the skew of zero net charge at +3.6 / +8.2 / +1.4 ps. The oscillator leaves a 7.8 / 6.1 / 8.3 mV line at twice its frequency on vctrl, which the feed's 300 MHz low-pass divides by about 27 before the varactor.
 
-In that run the loop bench took 37.1 / 33.5 / 31.9 minutes and the blocks bench 35.1 / 32.0 / 36.9 minutes against their 45-minute limits, and the postdiv bench 17.8 / 15.4 / 18.5 minutes against 30, which is short of the factor of two wanted (`doc/cpu.rst`). The closed run took 19.3 / 16.5 / 20.7 CPU-minutes. In a 6 ns hand run of the loop's preset deck at typical, the extracted core took 26.3 s of CPU against 17.6 s for the schematic core, and 19.3 s with the pair's RF gate model taken out, so most of the core's cost comes from that model.
+In that run the loop bench took 30.4 / 26.2 / 29.5 minutes and the blocks bench 28.2 / 25.8 / 31.5 minutes against their 45-minute limits, and the postdiv bench 12.3 / 11.2 / 12.9 minutes against 30, so the loop and blocks benches are short of the factor of two wanted (`doc/cpu.rst`). The closed run took 16.7 / 13.3 / 20.5 CPU-minutes. In a 6 ns hand run of the loop's preset deck at typical, the extracted core took 26.3 s of CPU against 17.6 s for the schematic core, and 19.3 s with the pair's RF gate model taken out, so most of the core's cost comes from that model.
 
 ## Getting started
 
