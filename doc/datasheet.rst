@@ -387,7 +387,8 @@ the bias path gives -116.7 / -123.2 / -113.7 dBc/Hz of free-running noise, the t
 -122.1 / -119.6 / -123.9 dBc/Hz and the varactor feed's resistor -125.1 / -122.7 / -126.7 dBc/Hz.
 A switch bypasses the low-pass while the loop filter is precharged, and another bypasses the zero
 resistor, so the tail and the filter both settle before the band search's first count, 1.12 µs
-after enable. The in-band floor is set by the pump's flicker during the detector's reset pulse,
+after enable. The filter's settling comes from the fit's filter deck in the blocks bench, and the
+tail's, within 0.5 µs of bias_en, from a small deck of the extracted core that is not a bench. The in-band floor is set by the pump's flicker during the detector's reset pulse,
 and it stays short of the plan's -220 dBc/Hz at every corner.
 
 Layout and area

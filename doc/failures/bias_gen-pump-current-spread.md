@@ -66,3 +66,7 @@ The loop bench at typical (`signoff sim signoff/shalor.toml loop --corner typ`, 
 | Power with 4.0 GHz out | 15.2 mW | 15.3 mW |
 
 The fitted crossover at the crossings, the blocks bench at typical and fast, and the loop bench at slow and fast were not run.
+
+## Whole run
+
+In the whole `.ci/run` of commit c9834e7, in which all four changes ran together, the blocks bench gave a pump current at the locked vctrl of 109.0 / 89.4 / 134.5 µA, a fitted crossover of 2.03 / 2.00 / 2.20 MHz and a phase margin of 61.8 / 61.3 / 61.4° at typical, slow and fast (model fitted to the extracted core and schematic blocks). The loop bench met every row at all three corners. The fitted crossover at the crossings is still not run.

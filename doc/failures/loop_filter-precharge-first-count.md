@@ -40,3 +40,7 @@ Hand runs of the fit's filter deck at typical and fast give 0.54 and 0.40 µs, a
 A hand run of a release deck, built from the fit's filter deck with the oscillator's vctrl input on vctrl at band 23, released the precharge at 4 µs. Once the charge had shared into C1, vctrl sat 0.04 mV above its held level at typical and 0.05 mV at slow with the gate, and 0.50 and 1.96 mV below it without the gate. A PMOS of twice the width gave 0.11 mV at slow. Over the following 3 µs at slow and 125 °C the open gate added less than 0.5 pA of drift current on vctrl. That deck is not kept in the tree.
 
 These runs were made without a bypass of the oscillator's tail filter, so they say nothing about the tail's settling before the first count.
+
+## Whole run
+
+In the whole `.ci/run` of commit c9834e7, in which all four changes ran together, the blocks bench's fit gave a precharge of 0.54 / 0.75 / 0.40 µs to 1% of vmid, and the cold start on the fitted model put vctrl at the first count -0.05 / -0.63 / -0.00 mV from vmid at typical, slow and fast.

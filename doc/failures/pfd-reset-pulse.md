@@ -33,3 +33,7 @@ The floor moved by only 0.3 to 0.4 dB at each corner. The noise estimate scales 
 The lock window widens as the pulse shortens, because the window is the sampling delay less the pulse. The earlier bench figures in "Detector lock window too narrow" were -538 to +561 ps at typical and -402 to +417 ps at fast.
 
 The loop bench was not run with this change.
+
+## Whole run
+
+In the whole `.ci/run` of commit c9834e7, in which all four changes ran together, the blocks bench gave a pulse of 474 / 671 / 345 ps, a dead-zone gain ratio of 0.97 / 0.98 / 1.01 and a normalised floor of -215.1 / -212.1 / -217.5 dBc/Hz at typical, slow and fast. The loop bench gave a static phase error of 5.2 / 10.7 / 1.1 ps against 15 ps and a reference spur of -75.2 / -74.1 / -77.6 dBc (schematic detector, pump and filter, extracted core). The lock window is now -668 to +651 ps at typical and -977 to +963 ps at slow, wider than the plan's 0.5 ns, and no row holds it.

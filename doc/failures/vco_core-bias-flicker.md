@@ -41,3 +41,7 @@ These figures come from small transistor decks of the extracted core with the sc
 | Step on the tail gates as the bypass opens | -0.22 mV | -0.20 mV | -0.22 mV |
 
 With the bypass closed, the tail gates settle with the bias generator, within 0.5 µs of bias_en, well inside the 128-cycle bias wait. The loop bench holds precharge low from the start, so it runs the lock with the low-pass in, and the fitted model's cold start does not simulate the bypass.
+
+## Whole run
+
+In the whole `.ci/run` of commit c9834e7, in which all four changes ran together, the blocks bench gave -115.1 / -116.7 / -113.1 dBc/Hz at 1 MHz at typical, slow and fast, with the bias path at -116.7 / -123.2 / -113.7 dBc/Hz and the tank's own devices at -122.1 / -119.6 / -123.9 dBc/Hz (estimates on the extracted core). Drift reach was 28.1 / 33.9 / 23.6 MHz. The loop bench locked to 8.6 / 4.1 / 14.0 ps at all three corners with the low-pass in. No transistor run opens the bypass, so the step on the tail as the precharge releases comes from the small deck above alone.
