@@ -19,8 +19,8 @@ def figure(name, value):
 # Codes of each of the sweep's transients, run side by side
 SWEEP_PARTS = (range(0, 22), range(22, 43), range(43, 64))
 
-# Simulations of the bench at once
-WORKERS = 3
+# Simulations of the first stage at once, the sweep's three parts beside the bank and pump decks
+WORKERS = 4
 
 
 def oscillator_sweep(header, netlist, folder):
@@ -103,31 +103,27 @@ def main():
         figure(f"bias_{name}_ua", current * 1e6)
     figure("vmid_v", results.vmid)
 
-    # Fit the model, with the detector's window, offset and spur decks, beside the drift runs
-    report("fitting the model and running the temperature drift")
+    # Fit the model, with the detector's window, offset and spur decks, beside the drift runs and the noise decks
+    report("fitting the model, and running the temperature drift and the noise decks")
     mid = oscillator.VCTRL_POINTS.index(oscillator.VCTRL_MID)
     tasks = [lambda: fit.measure(header, netlist, folder / "fit", vdd,
                                  bank_hz=sweep.frequency[:, mid], pump_sweep=results),
-             lambda: drift.drift_reach(header, netlist, folder / "drift", code)]
-    (parameters, fitted), reach = spice.run_all(tasks, workers=2)
+             lambda: drift.drift_reach(header, netlist, folder / "drift", code),
+             lambda: noise.simulate(header, netlist, folder / "noise", vdd, code, vctrl,
+                                    results.reset_pulse)]
+    (parameters, fitted), reach, measured = spice.run_all(tasks, workers=3)
     fit.print_figures(parameters, fitted)
     for name, value in reach.items():
         figure(name, value)
 
-    # Lock and relock around the logic, beside the noise estimate, both on the fitted model
-    report("running lock and relock around the logic, and the noise estimate")
-    noise_figures = {}
-    tasks = [lambda: lock_time.lock_and_relock(parameters, folder / "logic"),
-             lambda: noise.estimate(header, netlist, folder / "noise", vdd, code, vctrl,
-                                    results.reset_pulse, noise_figures.__setitem__,
-                                    parameters=parameters)]
-    timing, _ = spice.run_all(tasks, workers=2)
+    # Lock and relock around the logic, and the noise through the loop, both on the fitted model
+    report("running lock and relock around the logic, and shaping the noise by the fitted loop")
+    timing = lock_time.lock_and_relock(parameters, folder / "logic")
+    noise.shape(measured, folder / "noise", figure, parameters=parameters)
     figure("lock_time_us", timing["lock_time_us"])
     figure("relock_time_us", timing["relock_time_us"])
     for name in ("first_count_us", "first_count_vctrl_v", "first_count_offset_mv"):
         figure(name, timing[name])
-    for name, value in noise_figures.items():
-        figure(name, value)
     return 0
 
 

@@ -757,19 +757,21 @@ def reference_spur(folder, header, netlist, vctrl, vdd, code, static, kvco):
     return Spur(amplitude, kvco, sideband_dbc(kvco, amplitude), residual, skew, cpu)
 
 
-def figures(header, netlist, folder, vdd, vctrl, kvco, current_up, current_dn, current_net, code):
-    """Every detector figure at the locked vctrl and the band's code, as name and value."""
+def figures(header, netlist, folder, vdd, vctrl, kvco, current_up, current_dn, current_net, code,
+            spur_and_dead_zone=True):
+    """Every detector figure at the locked vctrl and the band's code, as name and value.
+
+    The loop bench takes only what its model needs and leaves out the dead-zone and spur decks.
+    """
     folder = Path(folder)
     result = {}
 
-    # Pump capacitance at the probe
-    report("driving vctrl in ramps for the pump's capacitance")
-    capacitance, seconds = capacitance_run(folder, header, netlist, vctrl, vdd)
+    # Pump capacitance at the probe beside the lock window, which runs without it
+    report("driving vctrl in ramps for the pump's capacitance, beside the lock window's skew sweep")
+    (capacitance, seconds), found = spice.run_all(
+        [lambda: capacitance_run(folder, header, netlist, vctrl, vdd),
+         lambda: window(folder, header, netlist, vctrl, vdd, code)], workers=2)
     result["capacitance_cpu_s"] = seconds
-
-    # Lock window
-    report("sweeping the skew for the lock window")
-    found = window(folder, header, netlist, vctrl, vdd, code)
     result["window_early_ps"] = found.early * 1e12
     result["window_late_ps"] = found.late * 1e12
     result["window_cpu_s"] = found.cpu
@@ -789,19 +791,19 @@ def figures(header, netlist, folder, vdd, vctrl, kvco, current_up, current_dn, c
     result["static_leakage_ps"] = static.as_ps(static.leakage)
     result["static_pump_capacitance_ff"] = static.capacitance * 1e15
     result["static_cpu_s"] = static.cpu
+    if not spur_and_dead_zone:
+        return result
 
-    # Dead zone about the null skew
-    report(f"running the dead-zone deck about {static.null_skew * 1e12:.1f} ps")
-    zone = dead_zone(folder, header, netlist, vctrl, vdd, code, static)
+    # Dead zone about the null skew beside the reference spur at it
+    report(f"running the dead-zone and spur decks about {static.null_skew * 1e12:.1f} ps")
+    zone, spur = spice.run_all(
+        [lambda: dead_zone(folder, header, netlist, vctrl, vdd, code, static),
+         lambda: reference_spur(folder, header, netlist, vctrl, vdd, code, static, kvco)], workers=2)
     result["pfd_deadzone_gain_ratio"] = zone.ratio
     result["pfd_deadzone_near_late_ua"] = zone.near_late * 1e6
     result["pfd_deadzone_near_early_ua"] = zone.near_early * 1e6
     result["pfd_deadzone_far_ua"] = zone.far * 1e6
     result["pfd_deadzone_cpu_s"] = zone.cpu
-
-    # Reference spur at the null skew
-    report(f"running the spur deck at a skew of {static.null_skew * 1e12:.1f} ps")
-    spur = reference_spur(folder, header, netlist, vctrl, vdd, code, static, kvco)
     result["ref_spur_dbc"] = spur.dbc
     result["ripple_uv"] = spur.amplitude * 1e6
     result["spur_kvco_mhz_per_v"] = spur.kvco / 1e6

@@ -356,7 +356,7 @@ def divider_delay(header, netlist, folder, code, vctrl):
 
 # Detector window and offsets
 
-def detector_figures(header, netlist, folder, vdd, vctrl, code, kvco, results):
+def detector_figures(header, netlist, folder, vdd, vctrl, code, kvco, results, spur_and_dead_zone=True):
     """Window edges and input-path and injection offsets from the detector bench's decks."""
     from shalor import detector
 
@@ -365,7 +365,8 @@ def detector_figures(header, netlist, folder, vdd, vctrl, code, kvco, results):
 
     report("running the detector decks")
     return detector.figures(header, netlist, Path(folder), vdd, vctrl, kvco, at_vctrl(results.current_up),
-                            at_vctrl(results.current_dn), at_vctrl(results.current_net), code)
+                            at_vctrl(results.current_dn), at_vctrl(results.current_net), code,
+                            spur_and_dead_zone)
 
 
 def check_detector(figures):
@@ -386,12 +387,15 @@ def check_detector(figures):
 
 # All together
 
-def measure(header, netlist, folder, vdd, bank_hz=None, band=None, pump_sweep=None, detector=None):
+def measure(header, netlist, folder, vdd, bank_hz=None, band=None, pump_sweep=None, detector=None,
+            spur_and_dead_zone=True):
     """Parameters of the loop model at this corner, and the figures behind them.
 
     bank_hz (every code's frequency at 0.6 V), band (a tuning.Band of the search's band),
     pump_sweep (pump.PumpResults) and detector (the detector bench's figures) may come from the
-    same bench run, which saves their decks. Returns the Parameters and a dict of figures.
+    same bench run, which saves their decks. The model needs neither the dead-zone nor the spur
+    deck, so a bench that reports neither may leave them out. Returns the Parameters and a dict of
+    figures.
     """
     folder = Path(folder)
     started = _clock()
@@ -413,7 +417,7 @@ def measure(header, netlist, folder, vdd, bank_hz=None, band=None, pump_sweep=No
     if detector is None:
         kvco = tuning.crossing(tuning.NINE_POINTS, table["tuning_hz"][table["tuning_codes"].index(code)])[1]
         tasks.append(lambda: detector_figures(header, netlist, folder / "detector", vdd, vctrl, code, kvco,
-                                              results))
+                                              results, spur_and_dead_zone))
     outcomes = spice.run_all(tasks, workers=len(tasks))
     settled, (stages, delay) = outcomes[0], outcomes[1]
     if detector is None:

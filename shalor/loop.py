@@ -408,8 +408,9 @@ def run(header, netlist, folder, vdd, band, cycles=CYCLES):
     code = band.code
 
     # Fit the model beside the preset runs, from block decks at this corner
+    # The blocks bench reports the dead zone and the spur, so the fit here leaves their decks out.
     fitting = Background(fit.measure, header, netlist, folder / "fit", vdd,
-                         bank_hz=band.bank_hz, band=band)
+                         bank_hz=band.bank_hz, band=band, spur_and_dead_zone=False)
 
     # Hold the post-divider's sequencer for the gated runs
     gated = folder / "cells_gated.spice"

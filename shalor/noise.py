@@ -4,6 +4,7 @@ import math
 import os
 import re
 import sys
+import threading
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -1399,19 +1400,122 @@ def write_spectra(path, frequency, free_running, spectra):
 
 
 class _Clock:
-    """CPU of this thread and of the ngspice runs it makes, since the bench may run another task beside it."""
+    """CPU of the noise decks' ngspice runs and of the threads that read them, beside the bench's other tasks."""
 
     def __init__(self):
-        self.began = time.thread_time()
+        self.python = 0.0
         self.simulated = 0.0
+        self.lock = threading.Lock()
 
     def run(self, deck, folder, outputs=()):
         text = spice.run(deck, folder, outputs=outputs)
-        self.simulated += spice.last_cpu()
+        with self.lock:
+            self.simulated += spice.last_cpu()
         return text
 
+    def timed(self, function):
+        # Count the thread's own CPU in function, since each chain runs in a thread of its own
+        def counted():
+            began = time.thread_time()
+            try:
+                return function()
+            finally:
+                with self.lock:
+                    self.python += time.thread_time() - began
+        return counted
+
     def seconds(self):
-        return time.thread_time() - self.began + self.simulated
+        return self.python + self.simulated
+
+
+@dataclass
+class Measured:
+    """The noise decks' results at the locked band and vctrl, before the loop shapes them."""
+
+    isf: object
+    offsets: np.ndarray
+    classes: dict
+    feed_offsets: np.ndarray
+    feed_volts: np.ndarray
+    edge_offsets: np.ndarray
+    detector_time: dict
+    edge_jitters: dict
+    pump_offsets: np.ndarray
+    pump_psd: dict
+    resistance: float
+    pump_devices: dict
+    duty: float
+    temperature: float
+    clock: _Clock
+
+
+def simulate(header, netlist, folder, vdd, code, vctrl, reset_pulse_s):
+    """Run the oscillator, edge and pump noise decks, three chains side by side, and read them.
+
+    None of the decks needs the fitted model, so a bench may run them beside the fit.
+    """
+    clock = _Clock()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    raw_folder = folder / "raw"
+    raw_folder.mkdir(exist_ok=True)
+    netlist_text = Path(netlist).read_text()
+
+    def oscillator_chain():
+        # Kicked transient
+        deck, wave = folder / "isf.sp", folder / "isf.dat"
+        kicks = write_isf_deck(deck, header, netlist, wave, code, vctrl, vdd)
+        report(f"running the kicked oscillator, {KICKS} kicks of {KICK_CHARGE_C * 1e15:g} fC into p and into both nodes")
+        clock.run(deck, folder, outputs=[wave.name])
+        data = measure.read_wrdata(wave)
+        isf = read_isf(data, kicks)
+        report(f"ISF rms {isf.rms:.3f}, tank {isf.amplitude:.3f} V at {1e-9 / isf.period:.4f} GHz")
+
+        # Tank noise at frozen phases, with the varactor node's
+        core = core_classes(netlist_text)
+
+        def classify(device):
+            return oscillator_class(device, core)
+
+        phases, voltages = frozen_phases(data, kicks, isf.period)
+        deck = folder / "tank.sp"
+        write_tank_deck(deck, header, netlist, raw_folder, code, vctrl, vdd, voltages, core.feed_node)
+        report(f"running tank noise at {PHASES} frozen phases, and the varactor node's noise")
+        clock.run(deck, folder)
+        offsets, classes = tank_spectra(raw_folder, isf, phases, classify)
+        feed_offsets, feed_volts = feed_voltage(raw_folder, classify)
+        return isf, offsets, classes, feed_offsets, feed_volts
+
+    def edge_chain():
+        # Divider and detector edges frozen at their crossings
+        instances = edge_instances(netlist_text)
+        names = held_nodes(instances)
+        deck, wave = folder / "divider.sp", folder / "divider.dat"
+        write_divider_deck(deck, header, netlist, wave, code, vctrl, vdd, names)
+        report("running the divider and detector from the locked oscillator")
+        clock.run(deck, folder, outputs=[wave.name])
+        data = measure.read_wrdata(wave)
+        edges = find_edges(data, instances, vdd)
+        deck = folder / "edges.sp"
+        write_edge_deck(deck, header, netlist, raw_folder, vctrl, names, held_values(data, names, edges),
+                        [edge.node for edge in edges])
+        counts = {kind: sum(edge.kind == kind for edge in edges) for kind in ("divider", "pfd")}
+        report(f"running edge noise at {counts['divider']} divider and {counts['pfd']} detector edges")
+        clock.run(deck, folder)
+        return edge_spectra(raw_folder, edges)
+
+    def pump_chain():
+        # Pump and filter
+        deck = folder / "pump.sp"
+        write_pump_deck(deck, header, netlist, raw_folder, vctrl)
+        report("running pump and filter noise")
+        clock.run(deck, folder)
+        return pump_spectra(raw_folder, reset_pulse_s * REFERENCE_HZ)
+
+    chains = [clock.timed(chain) for chain in (oscillator_chain, edge_chain, pump_chain)]
+    oscillator, edge, pumped = spice.run_all(chains, workers=3)
+    return Measured(*oscillator, *edge, *pumped, duty=reset_pulse_s * REFERENCE_HZ,
+                    temperature=header_temperature(header), clock=clock)
 
 
 def estimate(header, netlist, folder, vdd, code, vctrl, reset_pulse_s, figure, parameters=None):
@@ -1420,63 +1524,22 @@ def estimate(header, netlist, folder, vdd, code, vctrl, reset_pulse_s, figure, p
     The reference is taken as noiseless, and every device noise comes from .noise, because ngspice's
     devices are silent in a transient.
     """
-    clock = _Clock()
+    measured = simulate(header, netlist, folder, vdd, code, vctrl, reset_pulse_s)
+    return shape(measured, folder, figure, parameters)
+
+
+def shape(measured, folder, figure, parameters=None):
+    """Shape the measured sources by the loop, then print the figures and return them."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     if parameters is None:
         parameters = _default_parameters()
         report("loop transfer functions take the model's design values")
-
-    # Kicked transient
-    deck, wave = folder / "isf.sp", folder / "isf.dat"
-    kicks = write_isf_deck(deck, header, netlist, wave, code, vctrl, vdd)
-    report(f"running the kicked oscillator, {KICKS} kicks of {KICK_CHARGE_C * 1e15:g} fC into p and into both nodes")
-    clock.run(deck, folder, outputs=[wave.name])
-    data = measure.read_wrdata(wave)
-    isf = read_isf(data, kicks)
-    report(f"ISF rms {isf.rms:.3f}, tank {isf.amplitude:.3f} V at {1e-9 / isf.period:.4f} GHz")
-
-    # Tank noise at frozen phases, with the varactor node's
-    core = core_classes(Path(netlist).read_text())
-
-    def classify(device):
-        return oscillator_class(device, core)
-
-    phases, voltages = frozen_phases(data, kicks, isf.period)
-    raw_folder = folder / "raw"
-    raw_folder.mkdir(exist_ok=True)
-    deck = folder / "tank.sp"
-    write_tank_deck(deck, header, netlist, raw_folder, code, vctrl, vdd, voltages, core.feed_node)
-    report(f"running tank noise at {PHASES} frozen phases, and the varactor node's noise")
-    clock.run(deck, folder)
-    offsets, classes = tank_spectra(raw_folder, isf, phases, classify)
-    feed_offsets, feed_volts = feed_voltage(raw_folder, classify)
-
-    # Divider and detector edges frozen at their crossings
-    instances = edge_instances(Path(netlist).read_text())
-    names = held_nodes(instances)
-    deck, wave = folder / "divider.sp", folder / "divider.dat"
-    write_divider_deck(deck, header, netlist, wave, code, vctrl, vdd, names)
-    report("running the divider and detector from the locked oscillator")
-    clock.run(deck, folder, outputs=[wave.name])
-    data = measure.read_wrdata(wave)
-    edges = find_edges(data, instances, vdd)
-    deck = folder / "edges.sp"
-    write_edge_deck(deck, header, netlist, raw_folder, vctrl, names, held_values(data, names, edges),
-                    [edge.node for edge in edges])
-    counts = {kind: sum(edge.kind == kind for edge in edges) for kind in ("divider", "pfd")}
-    report(f"running edge noise at {counts['divider']} divider and {counts['pfd']} detector edges")
-    clock.run(deck, folder)
-    edge_offsets, detector_time, edge_jitters = edge_spectra(raw_folder, edges)
-
-    # Pump and filter
-    deck = folder / "pump.sp"
-    write_pump_deck(deck, header, netlist, raw_folder, vctrl)
-    report("running pump and filter noise")
-    clock.run(deck, folder)
-    duty = reset_pulse_s * REFERENCE_HZ
-    pump_offsets, pump_psd, resistance, pump_devices = pump_spectra(raw_folder, duty)
-    temperature = header_temperature(header)
+    isf, offsets, classes = measured.isf, measured.offsets, dict(measured.classes)
+    feed_offsets, feed_volts = measured.feed_offsets, measured.feed_volts
+    edge_offsets, detector_time, edge_jitters = measured.edge_offsets, measured.detector_time, measured.edge_jitters
+    pump_offsets, pump_psd = measured.pump_offsets, measured.pump_psd
+    resistance, pump_devices = measured.resistance, measured.pump_devices
+    duty, temperature, clock = measured.duty, measured.temperature, measured.clock
 
     # Add the feed's FM through the loop's gain, with vctrl held, to the feed's own class
     kvco = _transfer().operating_point(parameters).kvco_hz_per_v
