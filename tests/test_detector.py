@@ -600,3 +600,32 @@ def test_the_detector_figures_need_a_band_code(tmp_path):
     with pytest.raises(TypeError):
         detector.figures(tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path, VDD, 0.55, 300e6,
                          CURRENT, CURRENT, 0.0)
+
+
+# Decks that the detector figures run
+
+@pytest.mark.parametrize("both, expected", [(True, ["capacitance", "window", "static", "deadzone", "spur"]),
+                                            (False, ["capacitance", "window", "static"])])
+def test_the_loop_bench_leaves_out_the_dead_zone_and_spur(monkeypatch, tmp_path, both, expected):
+    print(f"detector figures: dead zone and spur {'run' if both else 'left out'}")
+    ran = []
+    static = detector.StaticOffset(0.0, 0.0, 0.0, 0.0, CURRENT, 0.0, CURRENT, 600e-12, 300e-12, 340e-12,
+                                   0.0, 250e-15, 0.0, 0.0)
+
+    def stand_in(name, value):
+        def run(*arguments, **keywords):
+            ran.append(name)
+            return value
+        return run
+
+    monkeypatch.setattr(detector, "capacitance_run", stand_in("capacitance", (250e-15, 1.0)))
+    monkeypatch.setattr(detector, "window", stand_in("window", detector.Window(-600e-12, 600e-12, 0.0, 1.0)))
+    monkeypatch.setattr(detector, "static_offset", stand_in("static", static))
+    monkeypatch.setattr(detector, "dead_zone", stand_in(
+        "deadzone", detector.DeadZone(CURRENT, CURRENT, CURRENT, 0.0, np.zeros(2), np.zeros(2), 1.0)))
+    monkeypatch.setattr(detector, "reference_spur", stand_in("spur", detector.Spur(1e-4, 3e8, -75.0, 0.0, 0.0, 1.0)))
+    found = detector.figures(tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path, VDD, 0.55, 300e6,
+                             CURRENT, CURRENT, 0.0, 23, spur_and_dead_zone=both)
+    assert sorted(ran) == sorted(expected)
+    assert ("ref_spur_dbc" in found) == both and ("pfd_deadzone_gain_ratio" in found) == both
+    assert found["window_late_ps"] == pytest.approx(600) and found["static_pulse_ps"] == pytest.approx(600)
