@@ -175,9 +175,49 @@ of it. The two crossings share 1.14 V, and there the leg holds 0.45 V across its
 rest is the pump's own gain from its reference to its up current, about 2.05 at slow and cold and
 2.2 at fast and hot.
 
-The fitted crossover was not run at these crossings, because it needs the blocks bench there. At
-the slow corner, ``signoff sim signoff/shalor.toml blocks --corner slow`` in
-``build/signoff/pumpbias_blocks_slow`` gives a pump current of 89.4 µA at the locked vctrl, a
+Loop at the crossings
+---------------------
+
+The blocks bench was run by hand at the same two crossings, on the extracted core and schematic
+blocks of commit 7726fd1, with ``signoff sim signoff/shalor.toml blocks --corner fast --at temp=125
+--at vdd=1.14`` and ``--corner slow --at temp=-40``. At fast, hot and low supply it finished, and
+every figure below is the fitted model's or the noise estimate's from that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Fast and hot at low supply
+   * - Pump up and down current at the locked vctrl
+     - 114.9 and 114.9 µA
+   * - Crossover of the fitted model
+     - 1.87 MHz
+   * - Phase margin of the fitted model
+     - 62.4°
+   * - Jitter, 10 kHz to 62.5 MHz
+     - 0.50 ps
+   * - Phase noise at 1 MHz
+     - -115.7 dBc/Hz
+   * - Normalised in-band floor
+     - -215.6 dBc/Hz
+   * - Reference spur
+     - -77.6 dBc
+   * - Cold start and relock
+     - 18.6 and 1.30 µs
+   * - Drift reach
+     - 35.1 MHz
+
+At slow and cold the bench stopped in its first stage. The bank's settle deck steps the code from
+31 to 32 and back, and after the step up the tank's frequency was still creeping about 0.1 MHz every
+5 ns at the end of its 80 ns hold, from 3.8598 to 3.8666 GHz, as its amplitude fell from 1.51 to
+1.42 V. The settling measure refuses a final stretch that still moves, so the bench gave no figure
+there. The fit was then run alone at that crossing by hand, from the same header and cells
+(``python3 -m shalor.fit``), and its divider deck lost its operating point at the bias generator's
+enable node. The fitted crossover at slow and cold is therefore still not known, and both failures
+stay open in ``signoff/pending``.
+
+At the slow corner, ``signoff sim signoff/shalor.toml blocks --corner slow`` in
+``build/signoff/pumpbias_blocks_slow`` gave a pump current of 89.4 µA at the locked vctrl, a
 crossover of 1.98 MHz and a phase margin of 61.5°, where the whole run of commit 994e174 gave
 115.8 µA, 2.47 MHz and 58.2° (model fitted to the extracted core and schematic blocks).
 
