@@ -19,8 +19,10 @@ def figure(name, value):
 # Codes of each of the sweep's transients, run side by side
 SWEEP_PARTS = (range(0, 22), range(22, 43), range(43, 64))
 
-# Simulations of the first stage at once, the sweep's three parts beside the bank and pump decks
-WORKERS = 4
+# Simulations of the first stage at once
+# More at once made the whole run slower, because every bench's simulations share the eight cores
+# and each of them then takes more CPU.
+WORKERS = 3
 
 
 def oscillator_sweep(header, netlist, folder):
@@ -110,7 +112,7 @@ def main():
                                  bank_hz=sweep.frequency[:, mid], pump_sweep=results),
              lambda: drift.drift_reach(header, netlist, folder / "drift", code),
              lambda: noise.simulate(header, netlist, folder / "noise", vdd, code, vctrl,
-                                    results.reset_pulse)]
+                                    results.reset_pulse, workers=1)]
     (parameters, fitted), reach, measured = spice.run_all(tasks, workers=3)
     fit.print_figures(parameters, fitted)
     for name, value in reach.items():

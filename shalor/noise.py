@@ -1449,8 +1449,8 @@ class Measured:
     clock: _Clock
 
 
-def simulate(header, netlist, folder, vdd, code, vctrl, reset_pulse_s):
-    """Run the oscillator, edge and pump noise decks, three chains side by side, and read them.
+def simulate(header, netlist, folder, vdd, code, vctrl, reset_pulse_s, workers=3):
+    """Run the oscillator, edge and pump noise decks as three chains, workers at a time, and read them.
 
     None of the decks needs the fitted model, so a bench may run them beside the fit.
     """
@@ -1513,7 +1513,7 @@ def simulate(header, netlist, folder, vdd, code, vctrl, reset_pulse_s):
         return pump_spectra(raw_folder, reset_pulse_s * REFERENCE_HZ)
 
     chains = [clock.timed(chain) for chain in (oscillator_chain, edge_chain, pump_chain)]
-    oscillator, edge, pumped = spice.run_all(chains, workers=3)
+    oscillator, edge, pumped = spice.run_all(chains, workers=workers)
     return Measured(*oscillator, *edge, *pumped, duty=reset_pulse_s * REFERENCE_HZ,
                     temperature=header_temperature(header), clock=clock)
 
