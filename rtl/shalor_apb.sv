@@ -44,6 +44,7 @@ module shalor_apb (
     logic bad_select;
     logic write_ctrl;
     logic write_status;
+    logic select_change;
     logic ref_lost_seen;
     logic lock_lost_sticky;
     logic ref_lost_sticky;
@@ -55,6 +56,7 @@ module shalor_apb (
     assign bad_select = pwrite && paddr == CTRL && pwdata[5:4] == 2'd3;
     assign write_ctrl = access && pwrite && paddr == CTRL && !bad_select;
     assign write_status = access && pwrite && paddr == STATUS;
+    assign select_change = write_ctrl && pwdata[5:4] != postdiv_sel;
 
     assign pready = 1'b1;
     assign pslverr = access && (!mapped || bad_select);
@@ -92,14 +94,11 @@ module shalor_apb (
                 restart    <= pwdata[8];
             end
 
-            // Flip sel_req once for each change and for each sequencer request
-            if (write_ctrl && pwdata[5:4] != postdiv_sel) begin
-                postdiv_sel <= pwdata[5:4];
-                sel_req     <= ~sel_req;
-            end else if (select_request) begin
-                sel_req     <= ~sel_req;
-                select_done <= 1'b1;
-            end
+            // Flip sel_req once for a change, a sequencer request or both on one edge, and
+            // acknowledge every request, since the sequencer waits for it
+            if (select_change) postdiv_sel <= pwdata[5:4];
+            if (select_change || select_request) sel_req <= ~sel_req;
+            if (select_request) select_done <= 1'b1;
         end
     end
 

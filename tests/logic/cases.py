@@ -5,8 +5,8 @@ import dataclasses
 import cocotb
 
 from harness import (BAND, CAL_DONE, CAL_FAIL, CTRL, ENABLE, ID, IDENTITY, LOCK_LOST_STICKY,
-                     LOCKED, REF_LOST, REF_LOST_STICKY, STATE_COUNT, STATE_FAIL, STATE_HOLD,
-                     STATE_LATE, STATE_OFF, STATE_RELOCK, STATE_WAIT, STATUS, Harness)
+                     LOCKED, PCLK_PERIOD_S, REF_LOST, REF_LOST_STICKY, STATE_COUNT, STATE_FAIL,
+                     STATE_HOLD, STATE_LATE, STATE_OFF, STATE_RELOCK, STATE_WAIT, STATUS, Harness)
 from model import DESIGN
 
 REFERENCE_PERIOD_S = 8e-9
@@ -17,6 +17,13 @@ PHASES = 8
 
 # References this far outside the bank's reach
 OUTSIDE_BANK_HZ = 10e6
+
+# Short loss that sends a locked loop to relock with little droop
+SHORT_LOSS_S = 200e-9
+
+# Queue the select write this many pclk cycles either side of the reload request
+RELOAD_OFFSETS = 12
+RELOAD_TRIGGER = 60
 
 # Slow corner's band step, and the chosen band's offset above 4.0 GHz at vmid
 SLOW_STEP_HZ = 17.5e6
@@ -382,4 +389,51 @@ async def apb_errors(dut):
     assert await harness.write(CTRL, 1 << 4) == 0
     control, _ = await harness.read(CTRL)
     assert (control >> 4) & 3 == 1 and harness.values["sel_req"] != toggles
+    harness.finish()
+
+
+async def short_loss(harness):
+    """Stop the reference briefly and return it on its old grid; returns the time of return."""
+    last = await harness.stop_reference()
+    await harness.run(duration=SHORT_LOSS_S)
+    returned = last + round((harness.time - last) / REFERENCE_PERIOD_S + 1) * REFERENCE_PERIOD_S
+    harness.reference.start(returned)
+    await harness.run(until=lambda: harness.time >= returned, timeout=1e-6, what="the return")
+    return returned
+
+
+@cocotb.test()
+async def select_write_at_reload(dut):
+    harness, _, _ = await cold_start(dut, "select_write_at_reload")
+    served = []
+    for offset in range(RELOAD_OFFSETS):
+        select = 1 + offset % 2
+
+        # Relock, and queue a select change a few cycles before lock
+        await short_loss(harness)
+        await harness.run(until=lambda: harness.internal("lock_detector.inside_count")
+                          == RELOAD_TRIGGER, timeout=20e-6, what="the count before lock")
+        triggered = harness.time
+        await harness.run(duration=offset * PCLK_PERIOD_S)
+        assert await harness.write(CTRL, ENABLE | select << 4) == 0
+
+        # Every request acknowledged and the output enabled on the new select
+        try:
+            await harness.wait_output(timeout=5e-6)
+        except AssertionError:
+            raise AssertionError(f"offset {offset}: out_en stayed low, state "
+                                 f"{harness.internal('sequencer.state')}") from None
+        toggles = len(harness.changes("sel_req", triggered))
+        loaded = harness.loop.loaded_select
+        harness.note(f"offset {offset}: write {(harness.written - triggered) * 1e9:.0f} ns after "
+                     f"the trigger, {toggles} sel_req toggles, select {loaded} loaded")
+        assert loaded == select, f"offset {offset}: post-divider loaded {loaded}, {select} written"
+        assert toggles in (1, 2), f"offset {offset}: {toggles} sel_req toggles"
+        if toggles == 1:
+            served.append(offset)
+        await harness.run(duration=0.5e-6)
+
+    # One toggle served both at least once
+    harness.note(f"a change and a request served by one toggle at offsets {served}")
+    assert served, "no write met the reload request"
     harness.finish()

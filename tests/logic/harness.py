@@ -24,8 +24,13 @@ REF_LOST_STICKY = 1 << 5
 # Sequencer states, as in the RTL
 STATE_OFF = 0
 STATE_WAIT = 1
+STATE_BIAS = 2
+STATE_SETTLE = 3
 STATE_COUNT = 4
 STATE_HOLD = 5
+STATE_ACQUIRE = 6
+STATE_SELECT = 7
+STATE_LOCKED = 8
 STATE_LATE = 9
 STATE_RELOCK = 10
 STATE_FAIL = 11
@@ -106,6 +111,8 @@ class Harness:
         self.fresh = 0
         self.outside = 0
         self.last_rise = None
+        self.rise_ps = None
+        self.samples = []
         self.out_en_rises = 0
         self.out_en_falls = 0
         self.up_written = 0
@@ -239,6 +246,8 @@ class Harness:
             self.fresh += 1
             self.outside = 0
         self.last_rise = t
+        self.rise_ps = self.now_ps
+        self.samples.append((t, self.fresh > 0))
 
         self.loop.reference_edge()
         self.dut.ref_clk.value = 1
@@ -257,6 +266,10 @@ class Harness:
             return True
         self.apb_falling_edge()
         return False
+
+    def shift_pclk(self, seconds):
+        """Stretch the present pclk phase, which moves every later pclk edge against ref_clk."""
+        self.next_pclk += seconds
 
     def observe(self):
         """Read the outputs after the edges, and hand any change to the model."""
@@ -301,7 +314,15 @@ class Harness:
             return
         if self.apb_phase == "access":
             self.apb_phase = "done"
-            return
+            if not (self.transfer.get("chained") and self.pending):
+                return
+
+            # Go straight to the next transfer's setup, as APB allows
+            dut.psel.value = 0
+            dut.penable.value = 0
+            self.transfer["complete"] = True
+            self.transfer = None
+            self.apb_phase = "idle"
         if self.apb_phase == "done":
             dut.psel.value = 0
             dut.penable.value = 0
@@ -317,8 +338,9 @@ class Harness:
             dut.pwdata.value = self.transfer["data"]
             self.apb_phase = "setup"
 
-    async def apb(self, address, data=0, write=False):
-        transfer = {"address": address, "data": data, "write": write, "complete": False}
+    async def apb(self, address, data=0, write=False, chained=False):
+        transfer = {"address": address, "data": data, "write": write, "complete": False,
+                    "chained": chained}
         self.pending.append(transfer)
 
         # Sample the response in the access phase, before the completing edge
@@ -335,6 +357,15 @@ class Harness:
         transfer = await self.apb(address, data, write=True)
         self.written = transfer["edge"]
         return transfer["pslverr"]
+
+    async def write_pair(self, address, first, second):
+        """Two writes back to back, the second's setup on the first's access edge."""
+        leading = {"address": address, "data": first, "write": True, "complete": False,
+                   "chained": True}
+        self.pending.append(leading)
+        second_edge = await self.apb(address, second, write=True)
+        self.written = second_edge["edge"]
+        return leading["edge"], second_edge["edge"]
 
     async def read(self, address):
         transfer = await self.apb(address)
@@ -364,6 +395,11 @@ class Harness:
             if signal == name and level == value and time >= after:
                 return time
         return None
+
+    def changes(self, name, after, before=None):
+        """Times at which an output changed, after one time and before another."""
+        return [time for time, signal, _ in self.trace
+                if signal == name and time > after and (before is None or time < before)]
 
     def finish(self):
         if self.violations:
