@@ -47,6 +47,9 @@ module shalor_ctrl (
 
     logic        locked;
     logic        lock_lost;
+    logic        ref_lost_ref;
+    logic        locked_ref;
+    logic        lock_lost_ref;
     logic        detector_enable;
     logic        pump_enable;
     logic        output_enable;
@@ -144,6 +147,23 @@ module shalor_ctrl (
         .lock_lost(lock_lost)
     );
 
+    // Lost reference and lock flags for the sequencer. A lost reference clears the lock flags
+    // at once, so the sequencer reads copies clocked on ref_clk, which keeps every bit of its
+    // state on the same side of the clear.
+    shalor_sync reference_lost_sync (
+        .clock(ref_clk),
+        .reset_n(ref_reset_n),
+        .source(ref_lost),
+        .synced(ref_lost_ref)
+    );
+
+    shalor_sync #(.WIDTH(2)) lock_sync (
+        .clock(ref_clk),
+        .reset_n(ref_reset_n),
+        .source({locked, lock_lost}),
+        .synced({locked_ref, lock_lost_ref})
+    );
+
     shalor_sequencer sequencer (
         .clock(ref_clk),
         .reset_n(ref_reset_n),
@@ -153,9 +173,10 @@ module shalor_ctrl (
         .band_force(band_force_ref),
         .force_code(force_code_ref),
         .divider_count(divider_count),
-        .reference_lost(!lost_reset_n),
+        .reference_lost(ref_lost_ref),
         .loss(loss_ref),
-        .locked(locked),
+        .locked(locked_ref),
+        .lock_lost(lock_lost_ref),
         .select_done(select_done_ref),
         .band(band),
         .precharge(precharge),

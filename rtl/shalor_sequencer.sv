@@ -12,6 +12,7 @@ module shalor_sequencer (
     input  logic        reference_lost,
     input  logic        loss,
     input  logic        locked,
+    input  logic        lock_lost,
     input  logic        select_done,
     output logic [5:0]  band,
     output logic        precharge,
@@ -219,7 +220,7 @@ module shalor_sequencer (
                     end
 
                     SELECT, LOCKED: begin
-                        if (!locked) begin
+                        if (lock_lost) begin
                             timer <= '0;
                             if (since_lock != EARLY_CYCLES) begin
                                 // Early loss of lock

@@ -3,10 +3,13 @@
 import dataclasses
 
 import cocotb
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import First
 
 from harness import (BAND, CAL_DONE, CAL_FAIL, CTRL, ENABLE, ID, IDENTITY, LOCK_LOST_STICKY,
-                     LOCKED, PCLK_PERIOD_S, REF_LOST, REF_LOST_STICKY, STATE_COUNT, STATE_FAIL,
-                     STATE_HOLD, STATE_LATE, STATE_OFF, STATE_RELOCK, STATE_WAIT, STATUS, Harness)
+                     LOCKED, PCLK_PERIOD_S, REF_LOST, REF_LOST_STICKY, STATE_ACQUIRE, STATE_COUNT,
+                     STATE_FAIL, STATE_HOLD, STATE_LATE, STATE_LOCKED, STATE_OFF, STATE_RELOCK,
+                     STATE_SELECT, STATE_WAIT, STATUS, Harness)
 from model import DESIGN
 
 REFERENCE_PERIOD_S = 8e-9
@@ -24,6 +27,16 @@ SHORT_LOSS_S = 200e-9
 # Queue the select write this many pclk cycles either side of the reload request
 RELOAD_OFFSETS = 12
 RELOAD_TRIGGER = 60
+
+# Return the reference so that ref_lost rises at this many phases of its period
+LOSS_STEPS = 8
+
+# Sequencer inputs that a lost reference clears, which may change on ref_clk edges alone
+SEQUENCER_INPUTS = ("sequencer.reference_lost", "sequencer.locked", "sequencer.lock_lost")
+
+# Lock held past 4096 cycles, so that a later loss of lock is late
+HELD_S = 35e-6
+RESTART = 1 << 8
 
 # Slow corner's band step, and the chosen band's offset above 4.0 GHz at vmid
 SLOW_STEP_HZ = 17.5e6
@@ -437,3 +450,105 @@ async def select_write_at_reload(dut):
     harness.note(f"a change and a request served by one toggle at offsets {served}")
     assert served, "no write met the reload request"
     harness.finish()
+
+
+async def watch_inputs(harness, paths):
+    """Record every change of the given signals that does not come with a rising ref_clk edge."""
+    handles = {path: harness.handle(path) for path in paths}
+    levels = {path: int(handle.value) for path, handle in handles.items()}
+    while True:
+        await First(*(handle.value_change for handle in handles.values()))
+        now = get_sim_time(unit="ps")
+        for path, handle in handles.items():
+            level = int(handle.value)
+            if level != levels[path] and now != harness.rise_ps:
+                harness.violate(f"{path} changed to {level} "
+                                f"{(now - harness.rise_ps) / 1000:.3f} ns after a ref_clk edge")
+            levels[path] = level
+
+
+async def loss_at_step(harness, step):
+    """Stop the reference and return it so that ref_lost rises at one step of its period."""
+    visited = set()
+    lost = False
+    last = await harness.stop_reference()
+    returned = last + 5 * REFERENCE_PERIOD_S + step * REFERENCE_PERIOD_S / LOSS_STEPS
+    harness.reference.start(returned)
+
+    # States passed through until the relock or the new search
+    end = returned + 0.4e-6
+    while harness.time < end:
+        visited.add(harness.internal("sequencer.state"))
+        lost = lost or harness.internal("ref_lost") == 1
+        await harness.step(end)
+    return lost, visited
+
+
+async def reach_state(harness, name):
+    """Bring a locked loop to the named state, ready for a loss."""
+    if name == "locked":
+        await harness.run(until=lambda: harness.internal("sequencer.state") == STATE_LOCKED,
+                          timeout=1e-6, what="the locked state")
+    elif name == "select":
+        await short_loss(harness)
+        await harness.run(until=lambda: harness.internal("sequencer.state") == STATE_SELECT,
+                          timeout=20e-6, what="the select state")
+    elif name == "relock":
+        await short_loss(harness)
+        await harness.run(until=lambda: harness.internal("sequencer.state") == STATE_RELOCK
+                          and harness.internal("ref_lost") == 0
+                          and harness.internal("lost_reset_n") == 1,
+                          timeout=1e-6, what="the relock state")
+    elif name == "acquire":
+        assert await harness.write(CTRL, ENABLE | RESTART) == 0
+        await harness.run(until=lambda: harness.internal("sequencer.state") == STATE_ACQUIRE,
+                          timeout=40e-6, what="the acquire state")
+    elif name == "late":
+        await harness.run(duration=HELD_S)
+        shift = 0.0
+        while harness.internal("sequencer.state") != STATE_LATE:
+            shift -= 5e6
+            assert shift > -400e6, "the loop followed a 400 MHz drift"
+            harness.loop.shift_tuning(shift)
+            await harness.run(duration=0.2e-6)
+        harness.loop.shift_tuning(0.0)
+    else:
+        assert await harness.write(CTRL, ENABLE | RESTART) == 0
+        await harness.run(until=lambda: harness.internal("sequencer.state") == STATE_COUNT
+                          and harness.internal("sequencer.timer") >= 100,
+                          timeout=40e-6, what="a search count")
+
+
+async def loss_across_period(dut, name):
+    case = f"loss_across_period_{name}"
+    harness, _, _ = await cold_start(dut, case)
+    cocotb.start_soon(watch_inputs(harness, SEQUENCER_INPUTS))
+    expected = STATE_HOLD if name == "calibration" else STATE_RELOCK
+    for step in range(LOSS_STEPS):
+        await reach_state(harness, name)
+        state = harness.internal("sequencer.state")
+        lost, visited = await loss_at_step(harness, step)
+        cal_fail = harness.internal("sequencer.cal_fail")
+        harness.note(f"step {step}/{LOSS_STEPS}: loss from state {state}, ref_lost "
+                     f"{'rose' if lost else 'stayed low'}, states {sorted(visited)}, "
+                     f"cal_fail {cal_fail}")
+
+        # The loss leads to the relock or the search's hold, never to off or failed
+        assert lost, f"step {step}: ref_lost did not rise"
+        assert expected in visited, f"step {step}: state {expected} not reached"
+        assert not visited & {STATE_OFF, STATE_FAIL}, f"step {step}: states {sorted(visited)}"
+        assert cal_fail == 0, f"step {step}: cal_fail set"
+        await harness.wait_output(timeout=60e-6)
+        await locked_and_enabled(harness)
+    harness.finish()
+
+
+def period_case(name):
+    async def case(dut):
+        await loss_across_period(dut, name)
+    case.__name__ = case.__qualname__ = f"loss_across_period_{name}"
+    return cocotb.test()(case)
+
+
+for _state in ("locked", "select", "relock", "acquire", "late", "calibration"):
+    globals()[f"loss_across_period_{_state}"] = period_case(_state)

@@ -157,11 +157,14 @@ class Harness:
         dut = self.dut
         return {name: int(getattr(dut, name).value) for name in OUTPUTS}
 
-    def internal(self, path):
+    def handle(self, path):
         handle = self.dut
         for part in path.split("."):
             handle = getattr(handle, part)
-        return int(handle.value)
+        return handle
+
+    def internal(self, path):
+        return int(self.handle(path).value)
 
     # Main loop
 
