@@ -246,6 +246,9 @@ module shalor_sequencer (
                             end else if (select_finished) begin
                                 state <= LOCKED;
                             end
+                        end else if (since_lock == EARLY_CYCLES) begin
+                            // Lock held past 4096 cycles clears the attempt
+                            attempt <= 1'b0;
                         end
                     end
 

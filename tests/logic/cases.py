@@ -38,6 +38,10 @@ SEQUENCER_INPUTS = ("sequencer.reference_lost", "sequencer.locked", "sequencer.l
 HELD_S = 35e-6
 RESTART = 1 << 8
 
+# Tuning step that throws the loop out of lock, and lock held past 4096 cycles
+EXCURSION_HZ = -100e6
+HOLD_AFTER_RETRY_S = 60e-6
+
 # Slow corner's band step, and the chosen band's offset above 4.0 GHz at vmid
 SLOW_STEP_HZ = 17.5e6
 ABOVE_TARGET_HZ = 17e6
@@ -552,3 +556,43 @@ def period_case(name):
 
 for _state in ("locked", "select", "relock", "acquire", "late", "calibration"):
     globals()[f"loss_across_period_{_state}"] = period_case(_state)
+
+
+async def excursion(harness):
+    """Step the bank away until the detector drops lock, then step it back."""
+    harness.loop.shift_tuning(EXCURSION_HZ)
+    await harness.run(until=lambda: harness.internal("locked") == 0, timeout=2e-6,
+                      what="loss of lock in the excursion")
+    harness.loop.shift_tuning(0.0)
+    await harness.run(duration=0.1e-6)
+    state = harness.internal("sequencer.state")
+    attempt = harness.internal("sequencer.attempt")
+    harness.note(f"lock lost in an excursion, state {state}, attempt {attempt}")
+    return state, attempt
+
+
+@cocotb.test()
+async def retry_cleared_after_hold(dut):
+    harness, _, _ = await cold_start(dut, "retry_cleared_after_hold")
+
+    # Early loss at start-up, recalibrated once
+    await excursion(harness)
+    await harness.wait_output(timeout=60e-6)
+    await harness.run(duration=HOLD_AFTER_RETRY_S)
+    harness.note(f"lock held {HOLD_AFTER_RETRY_S * 1e6:.0f} us, attempt "
+                 f"{harness.internal('sequencer.attempt')}")
+
+    # Reference loss and relock
+    last = await harness.stop_reference()
+    await harness.run(duration=LOCKED_LOSS_S)
+    returned = last + round((harness.time - last) / REFERENCE_PERIOD_S + 1) * REFERENCE_PERIOD_S
+    harness.reference.start(returned)
+    await harness.wait_output(timeout=20e-6)
+    harness.note("relocked after a 10 us loss")
+
+    # Short excursion after the relock, a first early loss since the hold
+    state, _ = await excursion(harness)
+    assert state != STATE_FAIL, "the excursion after the relock ended in cal_fail"
+    await harness.wait_output(timeout=60e-6)
+    await locked_and_enabled(harness)
+    harness.finish()
