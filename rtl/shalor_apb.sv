@@ -20,6 +20,7 @@ module shalor_apb (
     input  logic [5:0]  band_found,
     input  logic [9:0]  last_count,
     input  logic        select_request,
+    input  logic        enable_echo,
     output logic        select_done,
     output logic        enable,
     output logic        bias_en,
@@ -45,6 +46,9 @@ module shalor_apb (
     logic write_ctrl;
     logic write_status;
     logic select_change;
+    logic control_enable;
+    logic disable_pending;
+    logic disable_pending_next;
     logic ref_lost_seen;
     logic lock_lost_sticky;
     logic ref_lost_sticky;
@@ -64,7 +68,8 @@ module shalor_apb (
     // Read data
     always_comb begin
         case (paddr)
-            CTRL:    prdata = {10'd0, force_code, 3'd0, band_force, 6'd0, postdiv_sel, 3'd0, enable};
+            CTRL:    prdata = {10'd0, force_code, 3'd0, band_force, 6'd0, postdiv_sel, 3'd0,
+                               control_enable};
             STATUS:  prdata = {20'd0, state, 2'd0, ref_lost_sticky, lock_lost_sticky,
                                ref_lost, cal_fail, cal_done, locked};
             BAND:    prdata = {6'd0, last_count, 10'd0, band_found};
@@ -73,10 +78,19 @@ module shalor_apb (
         endcase
     end
 
+    // Hold a disable until the reference domain has acted on it
+    always_comb begin
+        if (write_ctrl && !pwdata[0]) disable_pending_next = 1'b1;
+        else if (!enable_echo) disable_pending_next = 1'b0;
+        else disable_pending_next = disable_pending;
+    end
+
     // Control register
     always_ff @(posedge pclk or negedge reset_n) begin
         if (!reset_n) begin
-            enable      <= 1'b0;
+            control_enable  <= 1'b0;
+            enable          <= 1'b0;
+            disable_pending <= 1'b0;
             postdiv_sel <= 2'd0;
             sel_req     <= 1'b0;
             select_done <= 1'b0;
@@ -87,8 +101,13 @@ module shalor_apb (
             restart     <= 1'b0;
             select_done <= 1'b0;
 
+            // Keep the enable low towards the reference domain while a disable is pending, so
+            // that a quick re-enable cannot raise out_en before the select reload
+            disable_pending <= disable_pending_next;
+            enable <= (write_ctrl ? pwdata[0] : control_enable) && !disable_pending_next;
+
             if (write_ctrl) begin
-                enable     <= pwdata[0];
+                control_enable <= pwdata[0];
                 band_force <= pwdata[12];
                 force_code <= pwdata[21:16];
                 restart    <= pwdata[8];
@@ -107,7 +126,7 @@ module shalor_apb (
         if (!reset_n) begin
             bias_en        <= 1'b0;
             bias_off_count <= '0;
-        end else if (write_ctrl ? pwdata[0] : enable) begin
+        end else if (write_ctrl ? pwdata[0] : control_enable) begin
             bias_en        <= 1'b1;
             bias_off_count <= '0;
         end else if (bias_en) begin

@@ -37,6 +37,8 @@ module shalor_ctrl (
 
     logic        enable;
     logic        enable_ref;
+    logic        enable_acted;
+    logic        enable_echo;
     logic        restart;
     logic        restart_ref;
     logic        band_force;
@@ -126,6 +128,19 @@ module shalor_ctrl (
         .reset_n(ref_reset_n),
         .source({enable, band_force, force_code}),
         .synced({enable_ref, band_force_ref, force_code_ref})
+    );
+
+    // Echo the enable on the edge where the sequencer acts on it
+    always_ff @(posedge ref_clk or negedge ref_reset_n) begin
+        if (!ref_reset_n) enable_acted <= 1'b0;
+        else enable_acted <= enable_ref;
+    end
+
+    shalor_sync enable_echo_sync (
+        .clock(pclk),
+        .reset_n(pclk_reset_n),
+        .source(enable_acted),
+        .synced(enable_echo)
     );
 
     shalor_toggle_sync restart_crossing (
@@ -263,6 +278,7 @@ module shalor_ctrl (
         .band_found(snapshot_pclk[15:10]),
         .last_count(snapshot_pclk[9:0]),
         .select_request(select_request_pclk),
+        .enable_echo(enable_echo),
         .select_done(select_done),
         .enable(enable),
         .bias_en(bias_en),

@@ -42,6 +42,10 @@ RESTART = 1 << 8
 EXCURSION_HZ = -100e6
 HOLD_AFTER_RETRY_S = 60e-6
 
+# Place the disabling write this far past a reference edge, clear of the edge itself
+PHASE_MARGIN_S = 0.25e-9
+SELECT_WAIT_CYCLES = 4
+
 # Slow corner's band step, and the chosen band's offset above 4.0 GHz at vmid
 SLOW_STEP_HZ = 17.5e6
 ABOVE_TARGET_HZ = 17e6
@@ -596,3 +600,45 @@ async def retry_cleared_after_hold(dut):
     await harness.wait_output(timeout=60e-6)
     await locked_and_enabled(harness)
     harness.finish()
+
+
+async def align_pclk(harness, phase):
+    """Shift pclk so that the write queued next lands phase after a reference edge."""
+    await harness.run(until=lambda: harness.pclk_level == 1
+                      and abs(harness.next_pclk - harness.time - PCLK_PERIOD_S / 2) < 1e-12,
+                      timeout=1e-6, what="a rising pclk edge")
+
+    # The queued write's edge comes 2 pclk cycles after this rise
+    edge = harness.time + 2 * PCLK_PERIOD_S
+    offset = (edge - harness.last_rise) % REFERENCE_PERIOD_S
+    harness.shift_pclk((phase - offset) % REFERENCE_PERIOD_S)
+
+
+@cocotb.test()
+async def reenable_at_eight_phases(dut):
+    harness, _, _ = await cold_start(dut, "reenable_at_eight_phases")
+    misses = []
+    for step in range(PHASES):
+        # Disable and re-enable back to back
+        await align_pclk(harness, PHASE_MARGIN_S + step * REFERENCE_PERIOD_S / PHASES)
+        disabled, enabled = await harness.write_pair(CTRL, 0, ENABLE)
+        phase = (disabled - harness.last_rise) % REFERENCE_PERIOD_S
+        await harness.run(until=lambda: harness.time > enabled + 1e-6
+                          and harness.values["out_en"] == 1, timeout=60e-6, what="out_en")
+
+        # The first rise of out_en comes after a sel_req toggle and its 4 reference cycles
+        rise = harness.first("out_en", 1, disabled)
+        toggles = harness.changes("sel_req", disabled, rise)
+        harness.note(f"phase {step}/8: disabled {phase * 1e9:.2f} ns after a reference edge, "
+                     f"enabled {(enabled - disabled) * 1e9:.0f} ns later, out_en rose "
+                     f"{(rise - enabled) * 1e6:.3f} us after it with {len(toggles)} sel_req "
+                     f"toggles between")
+        if not toggles:
+            misses.append(f"phase {step}: out_en rose without the sel_req reload")
+        elif rise - toggles[-1] < SELECT_WAIT_CYCLES * REFERENCE_PERIOD_S:
+            misses.append(f"phase {step}: out_en rose {(rise - toggles[-1]) * 1e9:.1f} ns "
+                          "after the reload")
+        await locked_and_enabled(harness)
+    assert not misses, "; ".join(misses)
+    harness.finish()
+
