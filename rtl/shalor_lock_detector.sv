@@ -18,8 +18,8 @@ module shalor_lock_detector (
     logic [6:0] inside_count;
     logic [2:0] outside_count;
 
-    // Window flags into ref_clk
-    shalor_sync #(.WIDTH(2)) window_sync (
+    // Window flags into ref_clk, reset to outside so that no stale sample counts toward lock
+    shalor_sync #(.WIDTH(2), .RESET_VALUE(2'b11)) window_sync (
         .clock(clock),
         .reset_n(reset_n),
         .source({up_wide, dn_wide}),

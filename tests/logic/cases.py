@@ -6,8 +6,8 @@ import cocotb
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import First
 
-from harness import (BAND, CAL_DONE, CAL_FAIL, CTRL, ENABLE, ID, IDENTITY, LOCK_LOST_STICKY,
-                     LOCKED, PCLK_PERIOD_S, REF_LOST, REF_LOST_STICKY, STATE_ACQUIRE, STATE_COUNT,
+from harness import (BAND, CAL_DONE, CAL_FAIL, CTRL, ENABLE, ID, IDENTITY, LOCK_CYCLES,
+                     LOCK_LOST_STICKY, LOCKED, PCLK_PERIOD_S, REF_LOST, REF_LOST_STICKY, STATE_ACQUIRE, STATE_COUNT,
                      STATE_FAIL, STATE_HOLD, STATE_LATE, STATE_LOCKED, STATE_OFF, STATE_RELOCK,
                      STATE_SELECT, STATE_WAIT, STATUS, Harness)
 from model import DESIGN
@@ -45,6 +45,11 @@ HOLD_AFTER_RETRY_S = 60e-6
 # Place the disabling write this far past a reference edge, clear of the edge itself
 PHASE_MARGIN_S = 0.25e-9
 SELECT_WAIT_CYCLES = 4
+
+# Window samples reach the lock count two reference edges after they are taken
+SYNCHRONISER_EDGES = 2
+FRESH_LOSSES = 4
+FRESH_LOSS_S = 100e-9
 
 # Slow corner's band step, and the chosen band's offset above 4.0 GHz at vmid
 SLOW_STEP_HZ = 17.5e6
@@ -642,3 +647,54 @@ async def reenable_at_eight_phases(dut):
     assert not misses, "; ".join(misses)
     harness.finish()
 
+
+@cocotb.test()
+async def lock_on_fresh_samples(dut):
+    harness, _, _ = await cold_start(dut, "lock_on_fresh_samples")
+    for loss in range(1, FRESH_LOSSES + 1):
+        # Short loss, returned in phase with the divider
+        await harness.stop_reference()
+        await harness.run(duration=loss * FRESH_LOSS_S)
+        seen = harness.divider_rises[1]
+        await harness.run(until=lambda: harness.divider_rises[1] != seen, timeout=1e-6,
+                          what="a divider edge")
+        previous, latest = harness.divider_rises
+        returned = 2 * latest - previous
+        harness.reference.start(returned)
+
+        # Release of the detector's clear, on a reference edge
+        await harness.run(until=lambda: harness.time > returned
+                          and harness.internal("lost_reset_n") == 1, timeout=1e-6,
+                          what="the detector's release")
+        released = harness.last_rise
+
+        # Hold the lock count to the samples taken since the release, less the latency
+        excess = []
+
+        def counted_fresh():
+            edges = sum(1 for time, _ in harness.samples[-200:] if time > released)
+            count = harness.internal("lock_detector.inside_count")
+            if count > max(0, edges - SYNCHRONISER_EDGES):
+                excess.append((edges, count))
+            return harness.values["locked"] == 1
+
+        await harness.run(until=counted_fresh, timeout=20e-6, what=f"relock after loss {loss}")
+        assert not excess, (f"loss {loss}: the lock count read {excess[0][1]} "
+                            f"{excess[0][0]} edges after the release")
+        rise = harness.first("locked", 1, returned)
+
+        # Samples taken after the release, of which all but the last two reached the count
+        taken = [inside for time, inside in harness.samples if released < time <= rise]
+        fresh = 0
+        for inside in reversed(taken):
+            if not inside:
+                break
+            fresh += 1
+        counted = len(taken) - SYNCHRONISER_EDGES
+        harness.note(f"loss of {loss * FRESH_LOSS_S * 1e9:.0f} ns: locked {len(taken)} edges "
+                     f"after the release, {counted} samples counted, {fresh} in the window")
+        assert counted >= LOCK_CYCLES, f"loss {loss}: locked on {counted} fresh samples"
+        assert fresh >= LOCK_CYCLES, f"loss {loss}: locked on {fresh} in-window samples"
+        await harness.wait_output(timeout=5e-6)
+        await harness.run(duration=1e-6)
+    harness.finish()

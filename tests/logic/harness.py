@@ -113,6 +113,7 @@ class Harness:
         self.last_rise = None
         self.rise_ps = None
         self.samples = []
+        self.divider_rises = (None, None)
         self.out_en_rises = 0
         self.out_en_falls = 0
         self.up_written = 0
@@ -205,6 +206,8 @@ class Harness:
                 # Model event, with any divider edge it makes
                 for _, _, level in loop.advance(t):
                     self.dut.div_clk.value = level
+                    if level:
+                        self.divider_rises = (self.divider_rises[-1], t)
                     clocked = clocked or level == 0
             elif t == t_reference:
                 loop.advance(t)
