@@ -105,8 +105,9 @@ bank code ``band[5:0]`` drives ``b0`` to ``b5`` and ``postdiv_sel[1:0]`` drives 
 Registers
 ---------
 
-Every register is 32 bits wide. A read or write of an unmapped address, or a write of
-postdiv_sel 3, returns pslverr and changes nothing.
+Every register is 32 bits wide. A read or write of an unmapped address returns pslverr and
+changes nothing. A write of postdiv_sel 3 also returns pslverr, and the logic drops the whole
+write, so the enable, restart and band fields written with it do not take effect either.
 
 .. list-table::
    :header-rows: 1
@@ -204,8 +205,13 @@ The post-divider synchronises the toggle on its 1.0 GHz clock, loads both bits a
 running path off, waits a cycle and turns the new one on, so no output pulse is shorter than 45% of
 the faster clock's period.
 
+If your select write arrives on the same pclk edge as the sequencer's reload request before it
+raises out_en, one toggle serves both, and the post-divider loads the code you wrote.
+
 Clearing CTRL.enable forces out_en low at once and drops bias_en 8 pclk cycles later, so the
-post-divider closes its gate while its clocks still run.
+post-divider closes its gate while its clocks still run. If you set CTRL.enable again before the
+reference domain has seen the disable, the logic holds the enable low towards that domain until
+it has. The part then calibrates afresh, and out_en returns only after the sel_req reload.
 
 Special cases
 -------------

@@ -283,9 +283,10 @@ Third review, of the loop's design point
 ----------------------------------------
 
 A review of the landed loop read every netlist, the fitted model, the lock transient and the
-phase-noise plot, and found the loop off its design point in ways that no bench printed. The last
-column names what covers each finding in this tree. Where the fix is not built yet, the item
-stands in ``signoff/pending``.
+phase-noise plot, and found the loop off its design point in ways that no bench printed. It also
+read the control logic and its cases, which gave findings 30 to 35. The last column names what
+covers each finding in this tree. Where the fix is not built yet, the item stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -375,3 +376,59 @@ stands in ``signoff/pending``.
        vmid, from 20.8 mV before (blocks bench at slow alone, extracted core).
      - The blocks bench's ``first_count_vctrl_v`` and ``first_count_offset_mv`` from the cold-start
        run, -0.05 / -0.63 / -0.00 mV in the whole run of commit c9834e7.
+   * - 30
+     - A select write at the lock edge hung the output
+     - After lock the sequencer asks for one more sel_req toggle. A write that changed
+       postdiv_sel on the pclk edge of the request won, the request was never acknowledged, and
+       the sequencer waited for ever with locked and cal_done set and out_en low.
+     - high
+     - The APB block acknowledges every request and toggles sel_req once for a change, a request
+       or both (``doc/failures/logic-select-at-reload.md``).
+     - The logic bench case ``select_write_at_reload``, which sweeps the write over the request's
+       cycles.
+   * - 31
+     - ref_lost and locked reached the state machine unsynchronised
+     - Both changed at once when ref_lost rose on div_clk. A rise inside a ref_clk edge's setup
+       window could land the state in FAIL with cal_fail low, in OFF, or in RELOCK for ever.
+     - high
+     - The asynchronous clears stay. The sequencer reads ref_lost through a synchroniser and the
+       lock flags through two flops of their own, and takes loss of lock from the detector's
+       pulse (``doc/failures/logic-lost-reference-crossing.md``).
+     - The logic bench cases ``loss_across_period_*``, which make ref_lost rise at 8 phases of a
+       ref_clk period in each closed-loop state and in a search count, check the state and
+       cal_fail after each, and fail on any change of the sequencer's loss or lock inputs off a
+       ref_clk edge.
+   * - 32
+     - The retry flag was never cleared
+     - An early loss at start-up was recalibrated and locked, held 60 µs, rode through a 10 µs
+       loss, and a short excursion after the relock then ended in cal_fail for good.
+     - medium
+     - Lock held past 4096 cycles clears the attempt (``doc/failures/logic-retry-cleared.md``).
+     - The logic bench case ``retry_cleared_after_hold``.
+   * - 33
+     - Disable and re-enable back to back re-asserted out_en
+     - The sequencer cleared its output enable 2 to 3 ref_clk cycles after a disable, so a
+       re-enable landing first let out_en rise without the sel_req reload.
+     - medium
+     - The pclk side holds the enable low until the reference domain has acted on the disable
+       (``doc/failures/logic-quick-reenable.md``).
+     - The logic bench case ``reenable_at_eight_phases``.
+   * - 34
+     - Lock after a return rested on 62 fresh samples
+     - The window synchroniser reset to inside, so two stale samples counted toward the 64.
+     - low
+     - It resets to outside (``doc/failures/logic-stale-window-samples.md``).
+     - The logic bench case ``lock_on_fresh_samples``, which holds the lock count to the samples
+       taken since the release.
+   * - 35
+     - Promises of the Logic section had no case
+     - No case reached the first-lock timeout, the early loss with its recalibration and cal_fail,
+       a late loss that locks again on the held band, the 1024-cycle wait, CTRL.restart, the
+       lock-loss sticky clear, STATUS.state, a 200 µs loss while locked, a loss in ACQUIRE,
+       SELECT, BIAS or SETTLE, the keep-at-256 edge, or reset with div_clk stopped, and cal_fail's
+       cause could not be read.
+     - medium
+     - One case each, and a STATUS field that names cal_fail's cause.
+     - Not done yet. A loss in ACQUIRE and SELECT is covered by ``loss_across_period_acquire``
+       and ``loss_across_period_select``, and the rest stands in ``signoff/pending`` as
+       ``logic_review_faults``.
