@@ -164,6 +164,11 @@ write, so the enable, restart and band fields written with it do not take effect
      -
      - 11:8
      - sequencer state
+   * -
+     -
+     - 13:12
+     - cause of cal_fail, 0 for none, 1 for the final count, 2 for the ninth restart, 3 for a
+       second failed attempt
    * - BAND
      - 0x08
      - 5:0
@@ -177,8 +182,11 @@ write, so the enable, restart and band fields written with it do not take effect
      - 31:0
      - 0x53484C01
 
-STATUS.state and BAND cross from the reference domain, so they hold their last values while the
-reference is absent. The ref_lost and locked flags do not.
+The logic reads band_force and its code together, as one field, when the bias wait of a
+calibration ends. A write after that point takes effect at the next calibration.
+
+STATUS.state, the cause of cal_fail and BAND cross from the reference domain, so they hold their
+last values while the reference is absent. The ref_lost and locked flags do not.
 
 Power-up and calibration
 ------------------------

@@ -16,6 +16,7 @@ module shalor_apb (
     input  logic        cal_fail,
     input  logic        ref_lost,
     input  logic        lock_lost,
+    input  logic [1:0]  fail_cause,
     input  logic [3:0]  state,
     input  logic [5:0]  band_found,
     input  logic [9:0]  last_count,
@@ -70,7 +71,7 @@ module shalor_apb (
         case (paddr)
             CTRL:    prdata = {10'd0, force_code, 3'd0, band_force, 6'd0, postdiv_sel, 3'd0,
                                control_enable};
-            STATUS:  prdata = {20'd0, state, 2'd0, ref_lost_sticky, lock_lost_sticky,
+            STATUS:  prdata = {18'd0, fail_cause, state, 2'd0, ref_lost_sticky, lock_lost_sticky,
                                ref_lost, cal_fail, cal_done, locked};
             BAND:    prdata = {6'd0, last_count, 10'd0, band_found};
             ID:      prdata = IDENTITY;

@@ -61,6 +61,7 @@ module shalor_ctrl (
     logic        select_done_ref;
     logic        cal_done;
     logic        cal_fail;
+    logic [1:0]  fail_cause;
     logic [3:0]  state;
     logic [5:0]  band_found;
     logic [9:0]  last_count;
@@ -68,7 +69,7 @@ module shalor_ctrl (
     logic [2:0]  flags_pclk;
     logic        ref_lost_pclk;
     logic        lock_lost_pclk;
-    logic [19:0] snapshot_pclk;
+    logic [21:0] snapshot_pclk;
 
     // Run the div_clk domain on the falling edge, half a period from the reference edge in lock
     assign divider_clock = ~div_clk;
@@ -121,13 +122,23 @@ module shalor_ctrl (
         .count(divider_count)
     );
 
-    // Register fields into ref_clk. The forced code is read 128 cycles after a restart, so it
-    // is static by then and its bits may cross one by one.
-    shalor_sync #(.WIDTH(8)) control_sync (
+    // Enable into ref_clk
+    shalor_sync control_sync (
         .clock(ref_clk),
         .reset_n(ref_reset_n),
-        .source({enable, band_force, force_code}),
-        .synced({enable_ref, band_force_ref, force_code_ref})
+        .source(enable),
+        .synced(enable_ref)
+    );
+
+    // Carry band_force and its code as one field. The sequencer latches it as its bias wait
+    // ends, so a write during the wait is either wholly in or wholly out.
+    shalor_handshake #(.WIDTH(7)) force_crossing (
+        .source_clock(pclk),
+        .source_reset_n(pclk_reset_n),
+        .source_data({band_force, force_code}),
+        .destination_clock(ref_clk),
+        .destination_reset_n(ref_reset_n),
+        .destination_data({band_force_ref, force_code_ref})
     );
 
     // Echo the enable on the edge where the sequencer acts on it
@@ -201,6 +212,7 @@ module shalor_ctrl (
         .select_request(select_request),
         .cal_done(cal_done),
         .cal_fail(cal_fail),
+        .fail_cause(fail_cause),
         .state(state),
         .band_found(band_found),
         .last_count(last_count)
@@ -249,10 +261,10 @@ module shalor_ctrl (
         .destination_pulse(lock_lost_pclk)
     );
 
-    shalor_handshake #(.WIDTH(20)) snapshot_crossing (
+    shalor_handshake #(.WIDTH(22)) snapshot_crossing (
         .source_clock(ref_clk),
         .source_reset_n(ref_reset_n),
-        .source_data({state, band_found, last_count}),
+        .source_data({fail_cause, state, band_found, last_count}),
         .destination_clock(pclk),
         .destination_reset_n(pclk_reset_n),
         .destination_data(snapshot_pclk)
@@ -274,6 +286,7 @@ module shalor_ctrl (
         .cal_fail(flags_pclk[0]),
         .ref_lost(ref_lost_pclk),
         .lock_lost(lock_lost_pclk),
+        .fail_cause(snapshot_pclk[21:20]),
         .state(snapshot_pclk[19:16]),
         .band_found(snapshot_pclk[15:10]),
         .last_count(snapshot_pclk[9:0]),

@@ -22,6 +22,7 @@ module shalor_sequencer (
     output logic        select_request,
     output logic        cal_done,
     output logic        cal_fail,
+    output logic [1:0]  fail_cause,
     output logic [3:0]  state,
     output logic [5:0]  band_found,
     output logic [9:0]  last_count
@@ -53,6 +54,12 @@ module shalor_sequencer (
     localparam logic [11:0] FINAL_HIGH      = 12'd515;
     localparam logic [3:0]  RESTART_LIMIT   = 4'd9;
     localparam logic [5:0]  MIDDLE_BAND     = 6'd32;
+
+    // Causes of cal_fail
+    localparam logic [1:0] NO_FAILURE     = 2'd0;
+    localparam logic [1:0] FINAL_COUNT    = 2'd1;
+    localparam logic [1:0] NINTH_RESTART  = 2'd2;
+    localparam logic [1:0] SECOND_ATTEMPT = 2'd3;
 
     logic [11:0] timer;
     logic [12:0] since_lock;
@@ -99,6 +106,7 @@ module shalor_sequencer (
             select_request <= 1'b0;
             cal_done       <= 1'b0;
             cal_fail       <= 1'b0;
+            fail_cause     <= NO_FAILURE;
             band_found     <= '0;
             last_count     <= '0;
         end else begin
@@ -108,22 +116,25 @@ module shalor_sequencer (
 
             if (!enable) begin
                 // Disabled
-                state    <= OFF;
-                band     <= MIDDLE_BAND;
-                cal_done <= 1'b0;
-                cal_fail <= 1'b0;
+                state      <= OFF;
+                band       <= MIDDLE_BAND;
+                cal_done   <= 1'b0;
+                cal_fail   <= 1'b0;
+                fail_cause <= NO_FAILURE;
             end else if (state == OFF || restart) begin
                 // Fresh calibration
-                state    <= WAIT;
-                band     <= MIDDLE_BAND;
-                attempt  <= 1'b0;
-                restarts <= '0;
-                cal_done <= 1'b0;
-                cal_fail <= 1'b0;
+                state      <= WAIT;
+                band       <= MIDDLE_BAND;
+                attempt    <= 1'b0;
+                restarts   <= '0;
+                cal_done   <= 1'b0;
+                cal_fail   <= 1'b0;
+                fail_cause <= NO_FAILURE;
             end else if (calibrating && loss && restarts == RESTART_LIMIT - 1'b1) begin
                 // Ninth reference loss in one calibration
-                state    <= FAIL;
-                cal_fail <= 1'b1;
+                state      <= FAIL;
+                cal_fail   <= 1'b1;
+                fail_cause <= NINTH_RESTART;
             end else if (closed_loop && reference_lost && state != RELOCK) begin
                 // Hold the band and voltage while the reference is away
                 state <= RELOCK;
@@ -191,8 +202,9 @@ module shalor_sequencer (
                                 state    <= ACQUIRE;
                                 cal_done <= 1'b1;
                             end else begin
-                                state    <= FAIL;
-                                cal_fail <= 1'b1;
+                                state      <= FAIL;
+                                cal_fail   <= 1'b1;
+                                fail_cause <= FINAL_COUNT;
                             end
                         end
                     end
@@ -206,8 +218,9 @@ module shalor_sequencer (
                         end else if (timer == ACQUIRE_CYCLES - 1'b1) begin
                             // First-lock timeout
                             if (attempt) begin
-                                state    <= FAIL;
-                                cal_fail <= 1'b1;
+                                state      <= FAIL;
+                                cal_fail   <= 1'b1;
+                                fail_cause <= SECOND_ATTEMPT;
                             end else begin
                                 state    <= BIAS;
                                 band     <= MIDDLE_BAND;
@@ -225,8 +238,9 @@ module shalor_sequencer (
                             if (since_lock != EARLY_CYCLES) begin
                                 // Early loss of lock
                                 if (attempt) begin
-                                    state    <= FAIL;
-                                    cal_fail <= 1'b1;
+                                    state      <= FAIL;
+                                    cal_fail   <= 1'b1;
+                                    fail_cause <= SECOND_ATTEMPT;
                                 end else begin
                                     state    <= BIAS;
                                     band     <= MIDDLE_BAND;

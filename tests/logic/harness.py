@@ -21,6 +21,12 @@ REF_LOST = 1 << 3
 LOCK_LOST_STICKY = 1 << 4
 REF_LOST_STICKY = 1 << 5
 
+# Causes of cal_fail in STATUS bits 13:12
+CAUSE_SHIFT = 12
+CAUSE_FINAL_COUNT = 1
+CAUSE_NINTH_RESTART = 2
+CAUSE_SECOND_ATTEMPT = 3
+
 # Sequencer states, as in the RTL
 STATE_OFF = 0
 STATE_WAIT = 1
