@@ -6,10 +6,11 @@ import cocotb
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import First
 
-from harness import (BAND, CAL_DONE, CAL_FAIL, CTRL, ENABLE, ID, IDENTITY, LOCK_CYCLES,
-                     LOCK_LOST_STICKY, LOCKED, PCLK_PERIOD_S, REF_LOST, REF_LOST_STICKY, STATE_ACQUIRE, STATE_COUNT,
-                     STATE_FAIL, STATE_HOLD, STATE_LATE, STATE_LOCKED, STATE_OFF, STATE_RELOCK,
-                     STATE_SELECT, STATE_WAIT, STATUS, Harness)
+from harness import (BAND, CAL_DONE, CAL_FAIL, CAUSE_FINAL_COUNT, CAUSE_NINTH_RESTART,
+                     CAUSE_SECOND_ATTEMPT, CAUSE_SHIFT, CTRL, ENABLE, ID, IDENTITY, LOCKED,
+                     LOCK_CYCLES, LOCK_LOST_STICKY, PCLK_PERIOD_S, REF_LOST, REF_LOST_STICKY,
+                     STATE_ACQUIRE, STATE_COUNT, STATE_FAIL, STATE_HOLD, STATE_LATE, STATE_LOCKED,
+                     STATE_OFF, STATE_RELOCK, STATE_SELECT, STATE_WAIT, STATUS, Harness)
 from model import DESIGN
 
 REFERENCE_PERIOD_S = 8e-9
@@ -51,6 +52,9 @@ SYNCHRONISER_EDGES = 2
 FRESH_LOSSES = 4
 FRESH_LOSS_S = 100e-9
 
+# Tuning step beyond the varactor's reach, which keeps the loop from locking
+UNREACHABLE_HZ = 300e6
+
 # Slow corner's band step, and the chosen band's offset above 4.0 GHz at vmid
 SLOW_STEP_HZ = 17.5e6
 ABOVE_TARGET_HZ = 17e6
@@ -68,7 +72,7 @@ async def cold_start(dut, name, parameters=DESIGN, select=0, **options):
     return harness, enabled, locked
 
 
-async def expect_failure(harness, timeout):
+async def expect_failure(harness, timeout, cause):
     # Calibration ends in cal_fail with the output never enabled
     await harness.run(until=lambda: harness.internal("sequencer.state") == STATE_FAIL,
                       timeout=timeout, what="cal_fail")
@@ -78,6 +82,11 @@ async def expect_failure(harness, timeout):
     assert not status & LOCKED, f"STATUS reads {status:#x} with locked"
     assert harness.out_en_rises == 0, f"out_en rose {harness.out_en_rises} times"
     assert harness.values["pump_en"] == 0, "the pump is on after cal_fail"
+
+    # Cause of the failure
+    read = (status >> CAUSE_SHIFT) & 3
+    harness.note(f"cal_fail with cause {read}")
+    assert read == cause, f"STATUS names cause {read}, {cause} expected"
 
 
 def search_bands(parameters):
@@ -366,7 +375,7 @@ async def outside_bank(dut, name, hz):
     await harness.reset()
     harness.note(f"reference {hz / 1e6:.3f} MHz")
     await harness.enable()
-    await expect_failure(harness, timeout=120e-6)
+    await expect_failure(harness, timeout=120e-6, cause=CAUSE_FINAL_COUNT)
     harness.finish()
 
 
@@ -387,7 +396,7 @@ async def reference_at_25_mhz(dut):
     harness = Harness(dut, DESIGN, "reference_at_25_mhz", reference_hz=25e6)
     await harness.reset()
     await harness.enable()
-    await expect_failure(harness, timeout=120e-6)
+    await expect_failure(harness, timeout=120e-6, cause=CAUSE_NINTH_RESTART)
     restarts = harness.internal("sequencer.restarts")
     harness.note(f"cal_fail after {restarts + 1} reference losses")
     assert restarts == 8
@@ -697,4 +706,102 @@ async def lock_on_fresh_samples(dut):
         assert fresh >= LOCK_CYCLES, f"loss {loss}: locked on {fresh} in-window samples"
         await harness.wait_output(timeout=5e-6)
         await harness.run(duration=1e-6)
+    harness.finish()
+
+
+@cocotb.test()
+async def first_lock_timeout(dut):
+    harness = Harness(dut, DESIGN, "first_lock_timeout")
+    await harness.reset()
+    await harness.enable()
+
+    # Move the bank out of reach each time the loop closes, and back for each search
+    for attempt in (1, 2):
+        await harness.run(until=lambda: harness.internal("sequencer.state") == STATE_ACQUIRE,
+                          timeout=40e-6, what=f"loop closure {attempt}")
+        closed = harness.time
+        harness.loop.shift_tuning(UNREACHABLE_HZ)
+        await harness.run(until=lambda: harness.internal("sequencer.state") != STATE_ACQUIRE,
+                          timeout=20e-6, what=f"the end of acquisition {attempt}")
+        waited = (harness.time - closed) / REFERENCE_PERIOD_S
+        state = harness.internal("sequencer.state")
+        harness.note(f"attempt {attempt}: no lock, state {state} after {waited:.0f} cycles")
+        assert 1020 <= waited <= 1030, f"attempt {attempt}: timeout after {waited:.0f} cycles"
+        harness.loop.shift_tuning(0.0)
+    await expect_failure(harness, timeout=1e-6, cause=CAUSE_SECOND_ATTEMPT)
+    harness.finish()
+
+
+@cocotb.test()
+async def early_loss_twice(dut):
+    harness, _, _ = await cold_start(dut, "early_loss_twice")
+
+    # Two losses of lock, each within 4096 cycles of its lock
+    state, attempt = await excursion(harness)
+    assert attempt == 1 and state != STATE_FAIL, f"state {state}, attempt {attempt}"
+    await harness.wait_output(timeout=60e-6)
+    state, _ = await excursion(harness)
+    assert state == STATE_FAIL, f"state {state} after the second early loss"
+    await harness.run(duration=2e-6)
+    status = await harness.status()
+    cause = (status >> CAUSE_SHIFT) & 3
+    harness.note(f"STATUS {status:#x}, cause {cause}")
+    assert status & CAL_FAIL and cause == CAUSE_SECOND_ATTEMPT, f"STATUS reads {status:#x}"
+    assert harness.values["out_en"] == 0 and harness.values["pump_en"] == 0
+    harness.finish()
+
+
+@cocotb.test()
+async def restart_recalibrates(dut):
+    harness, _, _ = await cold_start(dut, "restart_recalibrates")
+    rises = harness.out_en_rises
+    assert await harness.write(CTRL, ENABLE | RESTART) == 0
+    written = harness.written
+    await harness.run(until=lambda: harness.internal("sequencer.state") == STATE_COUNT,
+                      timeout=5e-6, what="a search count after the restart")
+    assert harness.values["out_en"] == 0, "out_en stayed high through the restart"
+    control, _ = await harness.read(CTRL)
+    assert not control & RESTART, f"CTRL reads {control:#x} with restart held"
+    await harness.wait_output(timeout=60e-6)
+    await locked_and_enabled(harness)
+    relocked = harness.first("locked", 1, written) - written
+    harness.note(f"locked again {relocked * 1e6:.2f} us after the restart")
+    assert harness.out_en_rises == rises + 1
+    harness.finish()
+
+
+@cocotb.test()
+async def status_and_control_read_back(dut):
+    harness, _, _ = await cold_start(dut, "status_and_control_read_back")
+
+    # State while locked, once the snapshot has crossed
+    await harness.run(duration=1e-6)
+    status = await locked_and_enabled(harness)
+    state = (status >> 8) & 0xF
+    assert state == STATE_LOCKED, f"STATUS names state {state}"
+
+    # Sticky loss of lock, set by a late loss that locks again on the held band
+    band = harness.values["band"]
+    await harness.run(duration=HELD_S)
+    harness.loop.shift_tuning(EXCURSION_HZ)
+    await harness.run(until=lambda: harness.internal("locked") == 0, timeout=2e-6,
+                      what="loss of lock")
+    harness.loop.shift_tuning(0.0)
+    await harness.run(duration=0.1e-6)
+    state = harness.internal("sequencer.state")
+    assert state == STATE_LATE, f"state {state} after a late loss, late wait expected"
+    await harness.wait_output(timeout=10e-6)
+    assert harness.values["band"] == band, "the late loss did not keep the band"
+    assert harness.first("precharge", 1, harness.time - 10e-6) is None, "the loop recalibrated"
+    status = await harness.status()
+    assert status & LOCK_LOST_STICKY, f"STATUS reads {status:#x} after a loss of lock"
+    assert await harness.write(STATUS, LOCK_LOST_STICKY) == 0
+    status = await harness.status()
+    assert not status & LOCK_LOST_STICKY, f"STATUS reads {status:#x} after the clear"
+
+    # Forced band and its code
+    assert await harness.write(CTRL, ENABLE | 1 << 12 | band << 16) == 0
+    control, _ = await harness.read(CTRL)
+    harness.note(f"STATUS {status:#x}, CTRL {control:#x} with band {band} forced")
+    assert control & (1 << 12) and (control >> 16) & 0x3F == band, f"CTRL reads {control:#x}"
     harness.finish()
