@@ -9,8 +9,9 @@ from cocotb.triggers import First
 from harness import (BAND, CAL_DONE, CAL_FAIL, CAUSE_FINAL_COUNT, CAUSE_NINTH_RESTART,
                      CAUSE_SECOND_ATTEMPT, CAUSE_SHIFT, CTRL, ENABLE, ID, IDENTITY, LOCKED,
                      LOCK_CYCLES, LOCK_LOST_STICKY, PCLK_PERIOD_S, REF_LOST, REF_LOST_STICKY,
-                     STATE_ACQUIRE, STATE_COUNT, STATE_FAIL, STATE_HOLD, STATE_LATE, STATE_LOCKED,
-                     STATE_OFF, STATE_RELOCK, STATE_SELECT, STATE_WAIT, STATUS, Harness)
+                     STATE_ACQUIRE, STATE_BIAS, STATE_COUNT, STATE_FAIL, STATE_HOLD, STATE_LATE,
+                     STATE_LOCKED, STATE_OFF, STATE_RELOCK, STATE_SELECT, STATE_SETTLE, STATE_WAIT,
+                     STATUS, Harness)
 from model import DESIGN
 
 REFERENCE_PERIOD_S = 8e-9
@@ -54,6 +55,10 @@ FRESH_LOSS_S = 100e-9
 
 # Tuning step beyond the varactor's reach, which keeps the loop from locking
 UNREACHABLE_HZ = 300e6
+
+# Offset of band 32 from the target that gives a first count of exactly 256
+KEEP_OFFSET_HZ = 1e3
+SEARCH_WINDOW_CYCLES = 256
 
 # Slow corner's band step, and the chosen band's offset above 4.0 GHz at vmid
 SLOW_STEP_HZ = 17.5e6
@@ -804,4 +809,82 @@ async def status_and_control_read_back(dut):
     control, _ = await harness.read(CTRL)
     harness.note(f"STATUS {status:#x}, CTRL {control:#x} with band {band} forced")
     assert control & (1 << 12) and (control >> 16) & 0x3F == band, f"CTRL reads {control:#x}"
+    harness.finish()
+
+
+@cocotb.test()
+async def long_loss_while_locked(dut):
+    harness, _, _ = await cold_start(dut, "long_loss_while_locked")
+    band = harness.values["band"]
+    last = await harness.stop_reference()
+    await harness.run(duration=SEARCH_LOSS_S)
+    status = await harness.status()
+    assert status & REF_LOST, f"STATUS reads {status:#x} during the loss"
+    assert harness.values["band"] == band, "the band moved during the loss"
+    assert harness.values["out_en"] == 0 and harness.values["pump_en"] == 0, "output or pump on"
+
+    # Relock from the held band and the drooped filter
+    returned = last + round((harness.time - last) / REFERENCE_PERIOD_S + 1) * REFERENCE_PERIOD_S
+    harness.reference.start(returned)
+    await harness.run(until=lambda: harness.internal("sequencer.state") == STATE_RELOCK,
+                      timeout=1e-6, what="the relock state")
+    await harness.wait_output(timeout=20e-6)
+    relock = harness.first("locked", 1, returned) - returned
+    harness.note(f"relocked {relock * 1e6:.2f} us after a 200 us loss, vctrl "
+                 f"{harness.loop.vctrl:.3f} V")
+    await locked_and_enabled(harness)
+    assert harness.values["band"] == band, "the relock moved the band"
+    harness.finish()
+
+
+async def loss_in_state(dut, name, target):
+    harness = Harness(dut, DESIGN, f"loss_in_{name}")
+    await harness.reset()
+    await harness.enable()
+    await harness.run(until=lambda: harness.internal("sequencer.state") == target,
+                      timeout=30e-6, what=f"the {name} state")
+    await harness.stop_reference()
+    await harness.run(duration=1e-6)
+    assert harness.values["precharge"] == 1, "the precharge was released"
+    harness.reference.start(harness.time + 1e-9)
+    await harness.run(until=lambda: harness.internal("sequencer.state") == STATE_HOLD,
+                      timeout=1e-6, what="the hold state")
+    await harness.wait_output(timeout=60e-6)
+    await locked_and_enabled(harness)
+    restarts = harness.internal("sequencer.restarts")
+    harness.note(f"locked on band {harness.values['band']} after {restarts} restart")
+    assert restarts == 1, f"{restarts} restarts counted for one loss"
+    harness.finish()
+
+
+@cocotb.test()
+async def loss_in_bias(dut):
+    await loss_in_state(dut, "bias", STATE_BIAS)
+
+
+@cocotb.test()
+async def loss_in_settle(dut):
+    await loss_in_state(dut, "settle", STATE_SETTLE)
+
+
+@cocotb.test()
+async def search_keeps_bit_at_256(dut):
+    harness = Harness(dut, DESIGN, "search_keeps_bit_at_256")
+
+    # Put band 32 on the target at vmid, so that the first window counts 256
+    target = DESIGN.target_hz
+    harness.loop.shift_tuning(target + KEEP_OFFSET_HZ - DESIGN.frequency(32, DESIGN.vmid_v))
+    await harness.reset()
+    await harness.enable()
+    await harness.run(until=lambda: search_window(harness, 0), timeout=30e-6,
+                      what="the first search window")
+    await harness.run(until=lambda: harness.internal("sequencer.timer")
+                      == SEARCH_WINDOW_CYCLES - 1, timeout=5e-6, what="the window's last cycle")
+    count = harness.internal("sequencer.window_count")
+    await harness.run(until=lambda: harness.internal("sequencer.state") != STATE_COUNT,
+                      timeout=1e-6, what="the window's end")
+    band = harness.internal("sequencer.band")
+    harness.note(f"first window counted {count}, next trial band {band}")
+    assert count == SEARCH_WINDOW_CYCLES, f"the first window counted {count}, 256 wanted"
+    assert band & 32, f"bit 5 dropped at a count of {count}"
     harness.finish()

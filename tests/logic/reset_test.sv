@@ -7,7 +7,8 @@ module reset_test;
     logic        ref_clk = 1'b0;
     logic        div_clk = 1'b0;
     logic        pclk = 1'b0;
-    logic        presetn = 1'b0;
+    logic        presetn;
+    logic        divider_running = 1'b0;
     logic        up_wide = 1'b0;
     logic        dn_wide = 1'b0;
     logic        psel = 1'b0;
@@ -33,9 +34,9 @@ module reset_test;
 
     shalor_ctrl dut (.*);
 
-    // Run every clock, each at its own period
+    // Run every clock, each at its own period, with div_clk stopped until the oscillator starts
     always #4.0 ref_clk = ~ref_clk;
-    always #3.9 div_clk = ~div_clk;
+    always #3.9 if (divider_running) div_clk = ~div_clk;
     always #5.0 pclk = ~pclk;
 
     // Count output bits that are X or Z
@@ -64,12 +65,20 @@ module reset_test;
         unknown_ref = 0;
         unknown_pclk = 0;
 
+        // Assert reset from an unknown level, as at power-up. A reset held low from time 0 makes
+        // no edge, so a domain whose clock is stopped would never be reset in simulation.
+        presetn = 1'b0;
+
         // Check while reset is held
         #25 check("reset held");
 
-        // Release off every clock edge, then check each register address
+        // Release off every clock edge with div_clk stopped, as at power-up
         #40.3 presetn = 1'b1;
-        #100 check("100 ns after release");
+        #100 check("100 ns after release, div_clk stopped");
+
+        // Start div_clk, then check each register address
+        divider_running = 1'b1;
+        #100 check("100 ns after div_clk starts");
         for (int address = 0; address < 16; address += 4) begin
             @(negedge pclk) paddr = address[7:0];
             #1 check($sformatf("reading 0x%02h", address[7:0]));
