@@ -428,7 +428,14 @@ covers each finding in this tree. Where the fix is not built yet, the item stand
        SELECT, BIAS or SETTLE, the keep-at-256 edge, or reset with div_clk stopped, and cal_fail's
        cause could not be read.
      - medium
-     - One case each, and a STATUS field that names cal_fail's cause.
-     - Not done yet. A loss in ACQUIRE and SELECT is covered by ``loss_across_period_acquire``
-       and ``loss_across_period_select``, and the rest stands in ``signoff/pending`` as
-       ``logic_review_faults``.
+     - One case each, and STATUS bits 13:12 name cal_fail's cause (final count, ninth restart,
+       second failed attempt). The reset test drives presetn from an unknown level to low, as
+       at power-up, since a reset held low from time 0 left the stopped div_clk domain unreset
+       in simulation and STATUS.ref_lost unknown.
+     - The logic bench cases ``first_lock_timeout``, ``early_loss_twice``,
+       ``late_loss_after_warm_up`` (the 1024-cycle wait), ``restart_recalibrates``,
+       ``status_and_control_read_back`` (a late loss that locks again on the held band, the
+       sticky clear, STATUS.state and the forced band read back), ``long_loss_while_locked``,
+       ``loss_across_period_acquire`` and ``_select``, ``loss_in_bias``, ``loss_in_settle`` and
+       ``search_keeps_bit_at_256``, the cause read in every case that ends in cal_fail, and the
+       reset test with div_clk stopped through the release.

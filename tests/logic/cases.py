@@ -364,6 +364,12 @@ async def late_loss_after_warm_up(dut):
     assert state == STATE_LATE, f"state {state} after a late loss, late wait expected"
 
     # Recalibrate after 1024 cycles with attempts anew
+    lost = harness.changes("out_en", 0.0)[-1]
+    await harness.run(until=lambda: harness.values["precharge"] == 1, timeout=10e-6,
+                      what="the recalibration")
+    waited = (harness.first("precharge", 1, lost) - lost) / REFERENCE_PERIOD_S
+    harness.note(f"recalibration started {waited:.0f} cycles after out_en fell")
+    assert 1024 <= waited <= 1030, f"the late wait took {waited:.0f} cycles"
     await harness.wait_output(timeout=80e-6)
     await locked_and_enabled(harness)
     found = harness.values["band"]
