@@ -327,7 +327,7 @@ corner in the same bench run.
      - model fitted at the corner, blocks
    * - Logic bench failures, cases, unknown outputs after reset
      - 0, at least 5, 0
-     - 0, 21, 0
+     - 0, 39, 0
      - RTL around the model, logic
    * - Flow slack, routing, period and derate
      - no negative slack, no violation, 8 ns, 5%
