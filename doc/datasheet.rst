@@ -105,8 +105,9 @@ bank code ``band[5:0]`` drives ``b0`` to ``b5`` and ``postdiv_sel[1:0]`` drives 
 Registers
 ---------
 
-Every register is 32 bits wide. A read or write of an unmapped address, or a write of
-postdiv_sel 3, returns pslverr and changes nothing.
+Every register is 32 bits wide. A read or write of an unmapped address returns pslverr and
+changes nothing. A write of postdiv_sel 3 also returns pslverr, and the logic drops the whole
+write, so the enable, restart and band fields written with it do not take effect either.
 
 .. list-table::
    :header-rows: 1
@@ -163,6 +164,11 @@ postdiv_sel 3, returns pslverr and changes nothing.
      -
      - 11:8
      - sequencer state
+   * -
+     -
+     - 13:12
+     - cause of cal_fail, 0 for none, 1 for the final count, 2 for the ninth restart, 3 for a
+       second failed attempt
    * - BAND
      - 0x08
      - 5:0
@@ -176,8 +182,11 @@ postdiv_sel 3, returns pslverr and changes nothing.
      - 31:0
      - 0x53484C01
 
-STATUS.state and BAND cross from the reference domain, so they hold their last values while the
-reference is absent. The ref_lost and locked flags do not.
+The logic reads band_force and its code together, as one field, when the bias wait of a
+calibration ends. A write after that point takes effect at the next calibration.
+
+STATUS.state, the cause of cal_fail and BAND cross from the reference domain, so they hold their
+last values while the reference is absent. The ref_lost and locked flags do not.
 
 Power-up and calibration
 ------------------------
@@ -204,8 +213,13 @@ The post-divider synchronises the toggle on its 1.0 GHz clock, loads both bits a
 running path off, waits a cycle and turns the new one on, so no output pulse is shorter than 45% of
 the faster clock's period.
 
+If your select write arrives on the same pclk edge as the sequencer's reload request before it
+raises out_en, one toggle serves both, and the post-divider loads the code you wrote.
+
 Clearing CTRL.enable forces out_en low at once and drops bias_en 8 pclk cycles later, so the
-post-divider closes its gate while its clocks still run.
+post-divider closes its gate while its clocks still run. If you set CTRL.enable again before the
+reference domain has seen the disable, the logic holds the enable low towards that domain until
+it has. The part then calibrates afresh, and out_en returns only after the sel_req reload.
 
 Special cases
 -------------
@@ -313,7 +327,7 @@ corner in the same bench run.
      - model fitted at the corner, blocks
    * - Logic bench failures, cases, unknown outputs after reset
      - 0, at least 5, 0
-     - 0, 21, 0
+     - 0, 39, 0
      - RTL around the model, logic
    * - Flow slack, routing, period and derate
      - no negative slack, no violation, 8 ns, 5%

@@ -37,6 +37,8 @@ module shalor_ctrl (
 
     logic        enable;
     logic        enable_ref;
+    logic        enable_acted;
+    logic        enable_echo;
     logic        restart;
     logic        restart_ref;
     logic        band_force;
@@ -47,6 +49,9 @@ module shalor_ctrl (
 
     logic        locked;
     logic        lock_lost;
+    logic        ref_lost_ref;
+    logic        locked_ref;
+    logic        lock_lost_ref;
     logic        detector_enable;
     logic        pump_enable;
     logic        output_enable;
@@ -56,6 +61,7 @@ module shalor_ctrl (
     logic        select_done_ref;
     logic        cal_done;
     logic        cal_fail;
+    logic [1:0]  fail_cause;
     logic [3:0]  state;
     logic [5:0]  band_found;
     logic [9:0]  last_count;
@@ -63,7 +69,7 @@ module shalor_ctrl (
     logic [2:0]  flags_pclk;
     logic        ref_lost_pclk;
     logic        lock_lost_pclk;
-    logic [19:0] snapshot_pclk;
+    logic [21:0] snapshot_pclk;
 
     // Run the div_clk domain on the falling edge, half a period from the reference edge in lock
     assign divider_clock = ~div_clk;
@@ -116,13 +122,36 @@ module shalor_ctrl (
         .count(divider_count)
     );
 
-    // Register fields into ref_clk. The forced code is read 128 cycles after a restart, so it
-    // is static by then and its bits may cross one by one.
-    shalor_sync #(.WIDTH(8)) control_sync (
+    // Enable into ref_clk
+    shalor_sync control_sync (
         .clock(ref_clk),
         .reset_n(ref_reset_n),
-        .source({enable, band_force, force_code}),
-        .synced({enable_ref, band_force_ref, force_code_ref})
+        .source(enable),
+        .synced(enable_ref)
+    );
+
+    // Carry band_force and its code as one field. The sequencer latches it as its bias wait
+    // ends, so a write during the wait is either wholly in or wholly out.
+    shalor_handshake #(.WIDTH(7)) force_crossing (
+        .source_clock(pclk),
+        .source_reset_n(pclk_reset_n),
+        .source_data({band_force, force_code}),
+        .destination_clock(ref_clk),
+        .destination_reset_n(ref_reset_n),
+        .destination_data({band_force_ref, force_code_ref})
+    );
+
+    // Echo the enable on the edge where the sequencer acts on it
+    always_ff @(posedge ref_clk or negedge ref_reset_n) begin
+        if (!ref_reset_n) enable_acted <= 1'b0;
+        else enable_acted <= enable_ref;
+    end
+
+    shalor_sync enable_echo_sync (
+        .clock(pclk),
+        .reset_n(pclk_reset_n),
+        .source(enable_acted),
+        .synced(enable_echo)
     );
 
     shalor_toggle_sync restart_crossing (
@@ -144,6 +173,23 @@ module shalor_ctrl (
         .lock_lost(lock_lost)
     );
 
+    // Lost reference and lock flags for the sequencer. A lost reference clears the lock flags
+    // at once, so the sequencer reads copies clocked on ref_clk, which keeps every bit of its
+    // state on the same side of the clear.
+    shalor_sync reference_lost_sync (
+        .clock(ref_clk),
+        .reset_n(ref_reset_n),
+        .source(ref_lost),
+        .synced(ref_lost_ref)
+    );
+
+    shalor_sync #(.WIDTH(2)) lock_sync (
+        .clock(ref_clk),
+        .reset_n(ref_reset_n),
+        .source({locked, lock_lost}),
+        .synced({locked_ref, lock_lost_ref})
+    );
+
     shalor_sequencer sequencer (
         .clock(ref_clk),
         .reset_n(ref_reset_n),
@@ -153,9 +199,10 @@ module shalor_ctrl (
         .band_force(band_force_ref),
         .force_code(force_code_ref),
         .divider_count(divider_count),
-        .reference_lost(!lost_reset_n),
+        .reference_lost(ref_lost_ref),
         .loss(loss_ref),
-        .locked(locked),
+        .locked(locked_ref),
+        .lock_lost(lock_lost_ref),
         .select_done(select_done_ref),
         .band(band),
         .precharge(precharge),
@@ -165,6 +212,7 @@ module shalor_ctrl (
         .select_request(select_request),
         .cal_done(cal_done),
         .cal_fail(cal_fail),
+        .fail_cause(fail_cause),
         .state(state),
         .band_found(band_found),
         .last_count(last_count)
@@ -213,10 +261,10 @@ module shalor_ctrl (
         .destination_pulse(lock_lost_pclk)
     );
 
-    shalor_handshake #(.WIDTH(20)) snapshot_crossing (
+    shalor_handshake #(.WIDTH(22)) snapshot_crossing (
         .source_clock(ref_clk),
         .source_reset_n(ref_reset_n),
-        .source_data({state, band_found, last_count}),
+        .source_data({fail_cause, state, band_found, last_count}),
         .destination_clock(pclk),
         .destination_reset_n(pclk_reset_n),
         .destination_data(snapshot_pclk)
@@ -238,10 +286,12 @@ module shalor_ctrl (
         .cal_fail(flags_pclk[0]),
         .ref_lost(ref_lost_pclk),
         .lock_lost(lock_lost_pclk),
+        .fail_cause(snapshot_pclk[21:20]),
         .state(snapshot_pclk[19:16]),
         .band_found(snapshot_pclk[15:10]),
         .last_count(snapshot_pclk[9:0]),
         .select_request(select_request_pclk),
+        .enable_echo(enable_echo),
         .select_done(select_done),
         .enable(enable),
         .bias_en(bias_en),
