@@ -68,15 +68,17 @@ these steps. Alone on eight cores at typical it takes 16.6 minutes, 13.9 of them
 Bench times of the whole run
 ----------------------------
 
-These times come from the whole ``.ci/run`` made in a clean clone of commit c9834e7 on eight
-cores, with the oscillator core simulated from its extracted netlist in every bench. signoff
-started the blocks, postdiv and pump benches and the loop benches at typical and slow first, and
-the loop bench at fast later. The blocks bench runs three of its decks at a time and the loop bench
-up to four, so up to 20 simulations shared the eight cores, and every time below is longer than
-the same bench would take alone. Each time runs from the bench's first command file to the last
-file it wrote, as ``python3 -m shalor.bench_times`` printed them in that run's ``make check``.
-The spec check of ``signoff/shalor.toml`` took 40.7 minutes and its fault check 14.9 minutes.
-``signoff/vco_core.toml`` followed, and the whole ``.ci/run`` took 63.0 minutes.
+These times come from the whole ``.ci/run`` made in a clean clone of commit e6ade3a on eight
+cores, with the oscillator core simulated from its extracted netlist in every bench. signoff runs
+up to eight benches at once in the order of the rows. It started the three blocks benches, the
+three postdiv benches and the pump's mismatch samples first, the loop benches at typical and slow
+once the pump samples had ended, and the loop bench at fast only when the postdiv bench at slow
+ended, 15 minutes into the check. The blocks bench runs three of its decks at a time and the loop
+bench up to four, so about 20 simulations shared the eight cores for most of the check, and every
+time below is longer than the same bench would take alone. Each time runs from the bench's first
+command file to the last file it wrote, as ``python3 -m shalor.bench_times`` printed them in that
+run's ``make check``. The spec check of ``signoff/shalor.toml`` took 46.2 minutes and its fault
+check 12.3 minutes. ``signoff/vco_core.toml`` followed, and the whole ``.ci/run`` took 66.3 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -88,49 +90,59 @@ The spec check of ``signoff/shalor.toml`` took 40.7 minutes and its fault check 
      - fast (min)
    * - loop
      - 45
-     - 30.4
-     - 26.2
-     - 29.5
+     - 36.4
+     - 31.6
+     - 31.5
    * - blocks
      - 45
-     - 28.2
-     - 25.8
-     - 31.5
+     - 30.8
+     - 28.3
+     - 32.7
    * - postdiv
      - 30
-     - 12.3
-     - 11.2
-     - 12.9
+     - 16.0
+     - 14.7
+     - 16.5
+   * - pump, each of 8 samples at typical
+     - 30
+     - 0.5 to 0.7
+     -
+     -
    * - logic
      - 15
-     - 3.1
+     - 8.5
      -
      -
    * - core (``signoff/vco_core.toml``)
      - 20
-     - 5.9
-     - 4.8
-     - 7.0
+     - 6.1
+     - 4.9
+     - 7.2
 
-The loop bench's closed run took 16.7, 13.3 and 20.5 CPU-minutes at typical, slow and fast. In
-the whole run of commit 994e174 the loop bench took 37.1 / 33.5 / 31.9 minutes, the blocks bench
-35.1 / 32.0 / 36.9 and the postdiv bench 17.8 / 15.4 / 18.5, with closed runs of 19.3, 16.5 and
-20.7 CPU-minutes. Between the two runs the pump's bias, the detector's reset, the filter's
-precharge and the tail's low-pass changed, none of which adds a deck, so most of the difference is
-the spread from run to run on this machine. In the run of commit c512cac the loop bench took
-30.5 / 26.7 / 28.0 minutes and the blocks bench 26.6 / 24.5 / 29.2, and in the run of commit
-443c1f2 40.0 / 35.8 / 37.7 and 37.5 / 33.3 / 40.2 minutes. Both fits
-run the detector's decks with the oscillator's vctrl input on the node, and the blocks bench's
-noise estimate splits the oscillator and the pump by device.
+The loop bench's closed run took 18.3, 14.2 and 20.0 CPU-minutes at typical, slow and fast. The
+logic bench now holds 39 cases, against 21 before, and a hand run of it with ``nice -n 19``
+beside other work took 3.8 minutes.
+
+Between this run and that of commit c9834e7 the blocks bench's noise decks moved beside its fit,
+its dead-zone and spur decks run side by side, and the loop bench's fit no longer runs them
+(``doc/failures/blocks-bench-stages.md``). The whole run of commit c9834e7 gave loop 30.4 / 26.2 /
+29.5, blocks 28.2 / 25.8 / 31.5 and postdiv 12.3 / 11.2 / 12.9 minutes, a spec check of 40.7
+minutes, a fault check of 14.9 and 63.0 minutes in all. The fault check gained 2.6 minutes,
+because its three blocks benches have the machine to themselves. The spec check did not gain,
+since every core is busy there and the benches do the same work, and the spread between runs of
+the same tree on this machine is several minutes. In the run of commit 0f43f53, with more of the
+blocks bench's decks at once, the spec check took 48.8 minutes and the whole run 68.1.
 
 The extracted core makes the loop deck slower. A 6 ns hand run of the loop's preset deck at
 typical, one ngspice run at a time on an idle machine, took 26.3 s of CPU with the extracted core,
 17.6 s with the schematic core, 19.3 s with the extracted core less the RF gate model that
 signoff's extraction gives the cross-coupled pair, and 24.2 s with every coupling capacitor of the
 extraction put to ground. The RF gate model costs more per time point and takes 10% more time
-points. The drawn core's configuration adds DRC, LVS and extraction in 16 s and its 64-code sweep
-at the three corners side by side in 7.0 minutes.
+points. Two 40 ns hand runs of the blocks bench's sweep deck at typical, side by side with three
+other decks, gave the same picture, 27.8 s of CPU with the RF gate model and 19.2 s with it set
+off.
 
-The loop, blocks and postdiv benches finish within their limits, but not with the factor of two
-that a machine 1.6 times slower would need, and the blocks bench at fast uses 70% of its limit and
-the loop bench at typical 68%. ``signoff/pending`` lists the bench time with these figures.
+Every bench finishes within its limit, but the loop bench at typical uses 81% of its limit, and
+the loop, blocks, postdiv and logic benches miss the factor of two that a machine 1.6 times slower
+would need. The loop bench at fast cannot reach it even alone, because its closed run is 20 CPU-
+minutes of one ngspice thread. ``signoff/pending`` lists the bench time with these figures.

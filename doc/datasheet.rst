@@ -238,7 +238,7 @@ not return, a fresh calibration starts.
 Results
 -------
 
-The figures below come from the whole ``.ci/run`` made in a clean clone of commit c9834e7 on
+The figures below come from the whole ``.ci/run`` made in a clean clone of commit e6ade3a on
 eight cores, in which ``signoff run signoff/shalor.toml`` ended SIGNOFF OPEN and ``signoff run
 signoff/vco_core.toml`` ended SIGNOFF PASS. They are given as typical / slow / fast where a row
 holds at every corner. The last column names the source and the bench. The oscillator core is
@@ -291,7 +291,7 @@ corner in the same bench run.
      - model around the RTL, blocks
    * - Relock after a 10 µs loss
      - at most 5 µs
-     - 1.43 / 1.28 / 1.53 µs
+     - 1.43 / 1.30 / 1.53 µs
      - model around the RTL, blocks
    * - Shortest pulse during a select change
      - at least 0.45 of the faster period

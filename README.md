@@ -14,9 +14,9 @@ bias_gen feeds the oscillator, the CML divider and the pump, and gives the filte
 
 ## Results
 
-Every figure below comes from the whole `.ci/run` made in a clean clone of commit c9834e7 on eight cores, with an empty HOME and nothing beside the clone. It ran `signoff run signoff/shalor.toml` (benches `blocks`, `loop`, `logic`, `postdiv` and `pump`) and then `signoff run signoff/vco_core.toml` (bench `core`). The oscillator core is simulated from its extracted netlist (capacitance only) in every bench of both configurations, and every other block from its schematic. Where a row holds at several corners, the figures are given as typical / slow / fast. The commits since then change only the documents, the plots and the pending list.
+Every figure below comes from the whole `.ci/run` made in a clean clone of commit e6ade3a on eight cores, with an empty HOME and nothing beside the clone. It ran `signoff run signoff/shalor.toml` (benches `blocks`, `loop`, `logic`, `postdiv` and `pump`) and then `signoff run signoff/vco_core.toml` (bench `core`). The oscillator core is simulated from its extracted netlist (capacitance only) in every bench of both configurations, and every other block from its schematic. Where a row holds at several corners, the figures are given as typical / slow / fast. The commits since then change only the documents, the plots and the pending list.
 
-The whole IP ended SIGNOFF OPEN. Its spec check passed 20 of 25 items in 40.7 minutes, with the five flow rows in `signoff/pending`, and its fault check caught all three planted faults (the logic's select re-toggle, the pump's replica sink length and the filter resistor's length) in 14.9 minutes. The fault in the layout that the specification asks for is not planted, because three attempts found no slip that LVS passes and a row catches (`doc/failures/vco_core-layout-fault.md`), and it stays on the pending list. The drawn core ended SIGNOFF PASS, with DRC clean, LVS matched and its three rows met, and its spec check took 7.0 minutes. The whole run took 63.0 minutes.
+The whole IP ended SIGNOFF OPEN. Its spec check passed 20 of 25 items in 46.2 minutes, with the five flow rows in `signoff/pending`, and its fault check caught all three planted faults (the logic's select re-toggle, the pump's replica sink length and the filter resistor's length) in 12.3 minutes. The fault in the layout that the specification asks for is not planted, because three attempts found no slip that LVS passes and a row catches (`doc/failures/vco_core-layout-fault.md`), and it stays on the pending list. The drawn core ended SIGNOFF PASS, with DRC clean, LVS matched and its three rows met, and its spec check took 7.2 minutes. The whole run took 66.3 minutes, longer than the hour it should stay within, and `doc/cpu.rst` gives each bench's time.
 
 | Row | Limit | Figure | Source | State |
 |---|---|---|---|---|
@@ -29,7 +29,7 @@ The whole IP ended SIGNOFF OPEN. Its spec check passed 20 of 25 items in 40.7 mi
 | reference_spur (ref_spur_dbc) | at most -40 dBc | -74.7 / -73.7 / -77.2 dBc | schematic detector, pump and filter with the extracted core's vctrl input and Kvco, bench blocks | met |
 | phase_noise (pn_1mhz_dbc, typical, stretch) | at most -110 dBc/Hz | -115.1 dBc/Hz | estimate on the extracted core, bench blocks | met |
 | cold_start (lock_time_us) | at most 25 µs | 18.5 / 18.5 / 18.5 µs | model fitted at the corner to the extracted core and schematic blocks, around the RTL, bench blocks | met |
-| relock (relock_time_us) | at most 5 µs | 1.43 / 1.28 / 1.53 µs | the same model, worst of 8 phases, bench blocks | met |
+| relock (relock_time_us) | at most 5 µs | 1.43 / 1.30 / 1.53 µs | the same model, worst of 8 phases, bench blocks | met |
 | postdiv_pulse (min_pulse_ratio) | at least 0.45 | 0.478 / 0.460 / 0.480 | schematic, bench postdiv, driven by the real divider chain | met |
 | pump_mismatch (mismatch_pct, 8 samples at typical) | at most 5% | 0.75 to 1.61% | schematic, bench pump | met |
 | lock_typical (lock_error_ps) | at most 50 ps | 8.6 ps | extracted core and schematic blocks, bench loop | met |
@@ -37,7 +37,7 @@ The whole IP ended SIGNOFF OPEN. Its spec check passed 20 of 25 items in 40.7 mi
 | power (power_mw, typical) | at most 36 mW | 15.5 mW | extracted core and schematic blocks, bench loop, run at the preset with the whole post-divider and 4.0 GHz out | met |
 | model_agreement (agreement_pct) | at most 20% | 1.6 / 2.6 / 1.9% | model against the transistor loop, bench loop | met |
 | static_phase_error (stretch) | at most 15 ps | 5.2 / 10.7 / 1.1 ps | transistor loop less model, bench loop | met |
-| logic_bench, logic_cases, reset_unknowns | 0 failures, at least 5 cases, 0 unknowns | 0 failures, 21 cases, 0 unknowns | RTL around the model's design values, bench logic | met |
+| logic_bench, logic_cases, reset_unknowns | 0 failures, at least 5 cases, 0 unknowns | 0 failures, 39 cases, 0 unknowns | RTL around the model's design values, bench logic | met |
 | logic_setup_slack, logic_hold_slack, logic_routing, logic_period, logic_derate | slack at least 0, no violation, period at most 8 ns, derate at least 5% | none | flow, not built | pending |
 | drift_reach (project row) | at least 0 MHz | 28.1 / 33.9 / 23.6 MHz | extracted core, bench blocks | met |
 | loop_phase_margin (project row) | at least 55° | 61.8 / 61.3 / 61.4° | model fitted at the corner, open loop at the locked band, bench blocks | met |
