@@ -265,15 +265,16 @@ async def loss_in_window(dut, window):
     harness.finish()
 
 
-def window_case(window):
+def named_case(function, prefix, argument):
+    # Register one cocotb case of a swept function, named by its argument
     async def case(dut):
-        await loss_in_window(dut, window)
-    case.__name__ = case.__qualname__ = f"loss_in_search_window_{window}"
+        await function(dut, argument)
+    case.__name__ = case.__qualname__ = f"{prefix}_{argument}"
     return cocotb.test()(case)
 
 
 for _window in range(7):
-    globals()[f"loss_in_search_window_{_window}"] = window_case(_window)
+    globals()[f"loss_in_search_window_{_window}"] = named_case(loss_in_window, "loss_in_search_window", _window)
 
 
 @cocotb.test()
@@ -576,15 +577,8 @@ async def loss_across_period(dut, name):
     harness.finish()
 
 
-def period_case(name):
-    async def case(dut):
-        await loss_across_period(dut, name)
-    case.__name__ = case.__qualname__ = f"loss_across_period_{name}"
-    return cocotb.test()(case)
-
-
 for _state in ("locked", "select", "relock", "acquire", "late", "calibration"):
-    globals()[f"loss_across_period_{_state}"] = period_case(_state)
+    globals()[f"loss_across_period_{_state}"] = named_case(loss_across_period, "loss_across_period", _state)
 
 
 async def excursion(harness):
