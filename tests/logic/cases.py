@@ -108,6 +108,16 @@ async def locked_and_enabled(harness):
     return status
 
 
+async def return_to_relock(harness, last):
+    """Return the reference on its old grid, into the relock state; returns the time of return."""
+    returned = last + round((harness.time - last) / REFERENCE_PERIOD_S + 1) * REFERENCE_PERIOD_S
+    harness.reference.start(returned)
+    await harness.run(until=lambda: harness.internal("sequencer.state") == STATE_RELOCK,
+                      timeout=1e-6, what="the relock state")
+    await harness.wait_output(timeout=20e-6)
+    return returned
+
+
 def stretched(parameters, step_hz):
     """Tuning table widened about 4.0 GHz so that a band step near it is step_hz."""
     band = parameters.search_band()
@@ -291,11 +301,7 @@ async def loss_while_locked(dut):
     assert harness.values["band"] == band, "the band moved during the loss"
 
     # Return on the old grid into the relock state, then clear the sticky flag
-    returned = last + round((harness.time - last) / REFERENCE_PERIOD_S + 1) * REFERENCE_PERIOD_S
-    harness.reference.start(returned)
-    await harness.run(until=lambda: harness.internal("sequencer.state") == STATE_RELOCK,
-                      timeout=1e-6, what="the relock state")
-    await harness.wait_output(timeout=20e-6)
+    returned = await return_to_relock(harness, last)
     relock = harness.first("locked", 1, returned) - returned
     harness.note(f"relocked {relock * 1e6:.2f} us after the reference returned")
     await locked_and_enabled(harness)
@@ -788,12 +794,7 @@ async def status_and_control_read_back(dut):
     # Sticky loss of lock, set by a late loss that locks again on the held band
     band = harness.values["band"]
     await harness.run(duration=HELD_S)
-    harness.loop.shift_tuning(EXCURSION_HZ)
-    await harness.run(until=lambda: harness.internal("locked") == 0, timeout=2e-6,
-                      what="loss of lock")
-    harness.loop.shift_tuning(0.0)
-    await harness.run(duration=0.1e-6)
-    state = harness.internal("sequencer.state")
+    state, _ = await excursion(harness)
     assert state == STATE_LATE, f"state {state} after a late loss, late wait expected"
     await harness.wait_output(timeout=10e-6)
     assert harness.values["band"] == band, "the late loss did not keep the band"
@@ -824,11 +825,7 @@ async def long_loss_while_locked(dut):
     assert harness.values["out_en"] == 0 and harness.values["pump_en"] == 0, "output or pump on"
 
     # Relock from the held band and the drooped filter
-    returned = last + round((harness.time - last) / REFERENCE_PERIOD_S + 1) * REFERENCE_PERIOD_S
-    harness.reference.start(returned)
-    await harness.run(until=lambda: harness.internal("sequencer.state") == STATE_RELOCK,
-                      timeout=1e-6, what="the relock state")
-    await harness.wait_output(timeout=20e-6)
+    returned = await return_to_relock(harness, last)
     relock = harness.first("locked", 1, returned) - returned
     harness.note(f"relocked {relock * 1e6:.2f} us after a 200 us loss, vctrl "
                  f"{harness.loop.vctrl:.3f} V")
