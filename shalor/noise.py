@@ -1510,12 +1510,13 @@ def simulate(header, netlist, folder, vdd, code, vctrl, reset_pulse_s, workers=3
         write_pump_deck(deck, header, netlist, raw_folder, vctrl)
         report("running pump and filter noise")
         clock.run(deck, folder)
-        return pump_spectra(raw_folder, reset_pulse_s * REFERENCE_HZ)
+        return pump_spectra(raw_folder, duty)
 
+    duty = reset_pulse_s * REFERENCE_HZ
     chains = [clock.timed(chain) for chain in (oscillator_chain, edge_chain, pump_chain)]
     oscillator, edge, pumped = spice.run_all(chains, workers=workers)
-    return Measured(*oscillator, *edge, *pumped, duty=reset_pulse_s * REFERENCE_HZ,
-                    temperature=header_temperature(header), clock=clock)
+    return Measured(*oscillator, *edge, *pumped, duty=duty, temperature=header_temperature(header),
+                    clock=clock)
 
 
 def estimate(header, netlist, folder, vdd, code, vctrl, reset_pulse_s, figure, parameters=None):

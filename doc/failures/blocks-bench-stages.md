@@ -26,4 +26,4 @@ The first stage went back to three decks at a time and the noise decks to one ch
 
 ## Result
 
-In the whole `.ci/run` of commit e6ade3a (clean clone, eight cores), with the fix as it stands, the blocks bench took 30.8 / 28.3 / 32.7 minutes at typical, slow and fast, the loop bench 36.4 / 31.6 / 31.5 and the postdiv bench 16.0 / 14.7 / 16.5. The spec check took 46.2 minutes, the fault check 12.3 and the whole run 66.3. The fault check is 2.6 minutes shorter than in the run of commit c9834e7, but the spec check is not, and no bench came within half its limit. The figures of both benches are those of the run of commit c9834e7, except the relock at slow, 1.30 against 1.28 µs, which follows the logic's new synchronisers. The bench time stays in `signoff/pending`.
+In the whole `.ci/run` of commit e6ade3a (clean clone, eight cores), with the fix as it stands, the blocks bench took 30.8 / 28.3 / 32.7 minutes at typical, slow and fast, the loop bench 36.4 / 31.6 / 31.5 and the postdiv bench 16.0 / 14.7 / 16.5. The spec check took 46.2 minutes, the fault check 12.3 and the whole run 66.3. The fault check is 2.6 minutes shorter than in the run of commit c9834e7, but the spec check is not, and no bench came within half its limit. The rows and design-point figures that the README gives from both benches are those of the run of commit c9834e7, except the relock at slow, 1.30 against 1.28 µs, which follows the logic's new synchronisers. The other figures of the two runs were not compared one by one. The bench time stays in `signoff/pending`.
