@@ -268,6 +268,7 @@ def _transient_lines(pdk_root, stop, data_path, names):
     lines = [".options method=trap reltol=1e-4", ".control"]
     lines += [f"pre_osdi {osdi_dir / name}" for name in OSDI_FILES]
     lines += ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
+    lines += ["save " + " ".join([f"v({name})" for name in names] + ["i(vprobe)"])]
     lines += [f"tran {MAX_STEP_S:.6g} {stop:.9e} 0 {MAX_STEP_S:.6g}"]
     lines += [f"let {name} = v({name})" for name in names]
     lines += ["let charge = integ(i(vprobe))"]

@@ -2,18 +2,28 @@
 
 import argparse
 import contextlib
+import copy
 import os
 import re
 import resource
 import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("shalor_*.sv"))
 TESTS = ROOT / "tests" / "logic"
 TOP = "shalor_ctrl"
+
+# Groups of cases run side by side, about three minutes each
+# The last group takes every case that the others leave, so no case can fall between them.
+CASE_GROUPS = {
+    "across_period": "loss_across_period_",
+    "search_window": "loss_in_search_window_",
+    "others": "^(?!.*(loss_across_period_|loss_in_search_window_))",
+}
 
 
 class LogicError(RuntimeError):
@@ -78,26 +88,60 @@ def output_to_stderr():
         os.close(saved)
 
 
-def run_cocotb(folder, module, testcase=None, extra_env=None):
-    """Build the RTL and run one cocotb module on it; returns the results file."""
+def build_rtl(build):
+    """Compile the RTL once; returns the runner that holds the build."""
     from cocotb_tools.runner import get_runner
 
-    reach_cases()
-    folder = Path(folder).resolve()
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=RTL, hdl_toplevel=TOP, build_dir=build, timescale=("1ps", "1ps"),
+                     build_args=["-Wno-timescale"], always=True)
+    except (SystemExit, RuntimeError) as stop:
+        raise LogicError(f"the RTL does not build: {stop}") from None
+    return runner
+
+
+def run_module(built, build, folder, module, testcase=None, test_filter=None, extra_env=None):
+    """Run one cocotb module on the built RTL in its own folder; returns the results file."""
+    folder.mkdir(parents=True, exist_ok=True)
     results = folder / f"{module}.results.xml"
     if results.exists():
         results.unlink()
-    runner = get_runner("icarus")
-    with output_to_stderr():
-        try:
-            runner.build(sources=RTL, hdl_toplevel=TOP, build_dir=folder / "sim",
-                         timescale=("1ps", "1ps"), build_args=["-Wno-timescale"], always=True)
-            runner.test(hdl_toplevel=TOP, test_module=module, testcase=testcase,
-                        build_dir=folder / "sim", test_dir=folder, results_xml=str(results),
-                        extra_env=dict(extra_env or {}))
-        except (SystemExit, RuntimeError) as stop:
-            raise LogicError(f"the simulator stopped: {stop}") from None
+
+    # Copy the runner, because each run keeps its own settings in it
+    runner = copy.deepcopy(built)
+    try:
+        runner.test(hdl_toplevel=TOP, test_module=module, testcase=testcase,
+                    test_filter=test_filter, build_dir=build, test_dir=folder,
+                    results_xml=str(results), extra_env=dict(extra_env or {}))
+    except (SystemExit, RuntimeError) as stop:
+        raise LogicError(f"the simulator stopped: {stop}") from None
     return results
+
+
+def run_cocotb(folder, module, testcase=None, extra_env=None):
+    """Build the RTL and run one cocotb module on it; returns the results file."""
+    reach_cases()
+    folder = Path(folder).resolve()
+    with output_to_stderr():
+        built = build_rtl(folder / "sim")
+        return run_module(built, folder / "sim", folder, module, testcase=testcase,
+                          extra_env=extra_env)
+
+
+def run_groups(folder, module, groups):
+    """Build the RTL once and run each group of cases side by side, one simulator each.
+
+    groups maps a folder name to a cocotb test filter. Returns the results files in that order.
+    """
+    reach_cases()
+    folder = Path(folder).resolve()
+    with output_to_stderr():
+        built = build_rtl(folder / "sim")
+        with ThreadPoolExecutor(max_workers=len(groups)) as pool:
+            futures = [pool.submit(run_module, built, folder / "sim", folder / name, module,
+                                   test_filter=pattern) for name, pattern in groups.items()]
+            return [future.result() for future in futures]
 
 
 def case_results(results):
@@ -121,6 +165,19 @@ def case_results(results):
     return run, failed
 
 
+def gathered_results(files):
+    """Cases run and failed over several results files, each case run exactly once."""
+    run, failed = [], []
+    for path in files:
+        names, missed = case_results(path)
+        run += names
+        failed += missed
+    repeated = sorted({name for name in run if run.count(name) > 1})
+    if repeated:
+        raise LogicError(f"cases run in more than one group: {', '.join(repeated)}")
+    return run, failed
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--case", help="run one case by name")
@@ -133,10 +190,14 @@ def main():
     unknown = reset_test(folder)
     failed = [] if unknown == 0 else ["reset_test"]
 
-    # Cases around the model
-    report("running the cases around the model")
-    results = run_cocotb(folder, "cases", testcase=arguments.case)
-    run, missed = case_results(results)
+    # Cases around the model, in three groups side by side, or one case alone
+    if arguments.case:
+        report(f"running the case {arguments.case}")
+        files = [run_cocotb(folder, "cases", testcase=arguments.case)]
+    else:
+        report(f"running the cases around the model in {len(CASE_GROUPS)} groups side by side")
+        files = run_groups(folder, "cases", CASE_GROUPS)
+    run, missed = gathered_results(files)
     failed += missed
     for name in missed:
         print(f"logic: failed case {name}", file=sys.stderr)

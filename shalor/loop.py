@@ -190,6 +190,8 @@ Cpin clk_out 0 {PIN_LOAD}
 .control
 set num_threads=1
 set numdgt=12
+* Keep only the vectors written out, because the closed run would otherwise hold about 2 GB
+save v(xana.p) v(xana.n) v(ref_clk) v(div_clk) v(vctrl) i(vsupply)
 tran {MAX_STEP_S:.3e} {stop:.6e} 0 {MAX_STEP_S:.3e}
 set wr_singlescale
 set wr_vecnames

@@ -743,6 +743,7 @@ def _tank_start(p="p", n="n"):
 def _transient(pdk_root, stop, wave_path, columns):
     # Run at the shared maximum step and write the chosen columns
     lines = _control(pdk_root)
+    lines += [f"save {' '.join(columns)}"]
     lines += [f"tran {MAX_STEP_S:.6g} {stop:.6e} 0 {MAX_STEP_S:.6g}"]
     lines += ["set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
     lines += [f"wrdata {Path(wave_path).resolve()} {' '.join(columns)}"]

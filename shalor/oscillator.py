@@ -186,6 +186,9 @@ def write_deck(deck_path, header_path, netlist_path, wave_path, coil_path=COIL_P
     lines += [".options method=trap klu", ".control"]
     lines += [f"pre_osdi {osdi_dir / name}" for name in OSDI_FILES]
     lines += ["set num_threads=1"]
+
+    # Keep only the vectors written out, which takes the run from hundreds of MB to tens
+    lines += ["save v(p) v(n) i(vcore)" + (" v(thermometer)" if thermometer else "")]
     lines += [f"tran {MAX_STEP_S:.6g} {stop_time(points):.6g} 0 {MAX_STEP_S:.6g}"]
     lines += ["set wr_singlescale", "set wr_vecnames"]
     lines += ["let vdiff = v(p) - v(n)", "let icore = -i(vcore)"]

@@ -1,5 +1,6 @@
 """Logic bench measurement tests"""
 
+import re
 from pathlib import Path
 
 import pytest
@@ -105,3 +106,33 @@ def test_reset_count_is_read():
 def test_missing_or_contradicted_reset_count_fails(text, code):
     with pytest.raises(logic.LogicError):
         logic.unknown_outputs(text, code)
+
+
+def test_groups_add_up_their_cases_and_failures():
+    print("gathering a group of three cases with one failure and a group of two with one failure")
+    run, failed = logic.gathered_results([CASES / "logic_results.xml", CASES / "logic_results_group.xml"])
+    assert run == ["cold_start_case", "mode_change", "apb_errors", "loss_in_search_window_0",
+                   "loss_in_search_window_1"]
+    assert failed == ["mode_change", "loss_in_search_window_1"]
+
+
+def test_case_run_in_two_groups_fails():
+    print("gathering the same results file twice")
+    with pytest.raises(logic.LogicError):
+        logic.gathered_results([CASES / "logic_results.xml", CASES / "logic_results.xml"])
+
+
+def test_group_without_results_fails():
+    print("gathering a group whose results file is missing")
+    with pytest.raises(logic.LogicError):
+        logic.gathered_results([CASES / "logic_results.xml", CASES / "logic_results_missing.xml"])
+
+
+@pytest.mark.parametrize("name, group", [("cases.loss_across_period_late", "across_period"),
+                                         ("cases.loss_in_search_window_3", "search_window"),
+                                         ("cases.mode_change", "others"),
+                                         ("cases.reenable_at_eight_phases", "others")])
+def test_every_case_falls_in_one_group(name, group):
+    print(f"matching {name} against the case groups")
+    matched = [key for key, pattern in logic.CASE_GROUPS.items() if re.search(pattern, name)]
+    assert matched == [group]
