@@ -68,6 +68,15 @@ def locked_vctrl(sweep):
 def main():
     header, netlist, folder, vdd = spice.signoff_inputs("blocks")
 
+    # Run every deck in the background, since none of them waits on a long serial chain as the
+    # loop bench's closed run does
+    with spice.background():
+        return measure_all(header, netlist, folder, vdd)
+
+
+def measure_all(header, netlist, folder, vdd):
+    """Every figure of the blocks bench at this corner."""
+
     # Run the oscillator sweep, the bank decks and the pump deck side by side
     report("running the oscillator sweep, the bank decks and the pump deck")
     parts = oscillator_sweep(header, netlist, folder / "oscillator")

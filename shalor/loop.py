@@ -386,7 +386,7 @@ class Background(threading.Thread):
 
     def __init__(self, function, *arguments, **keywords):
         super().__init__(daemon=True)
-        self.function, self.arguments, self.keywords = function, arguments, keywords
+        self.function, self.arguments, self.keywords = spice.carried(function), arguments, keywords
         self.result, self.error = None, None
         self.start()
 
@@ -411,7 +411,8 @@ def run(header, netlist, folder, vdd, band, cycles=CYCLES):
 
     # Fit the model beside the preset runs, from block decks at this corner
     # The blocks bench reports the dead zone and the spur, so the fit here leaves their decks out.
-    fitting = Background(fit.measure, header, netlist, folder / "fit", vdd,
+    # The fit runs in the background, since the closed run waits for none of its decks.
+    fitting = Background(spice.in_background(fit.measure), header, netlist, folder / "fit", vdd,
                          bank_hz=band.bank_hz, band=band, spur_and_dead_zone=False)
 
     # Hold the post-divider's sequencer for the gated runs
@@ -442,8 +443,9 @@ def run(header, netlist, folder, vdd, band, cycles=CYCLES):
     figures["preset_offset_mhz"] = (frequency - TARGET_HZ) / 1e6
     _, edge, buffer_delay = anchor_edge(data)
 
-    # Measure the power beside the closed run
-    powering = Background(power_run, header, netlist, folder, code, preset, vdd)
+    # Measure the power beside the closed run, in the background
+    powering = Background(spice.in_background(power_run), header, netlist, folder, code, preset,
+                          vdd)
 
     # Keep the early closed run, or run it again at the preset
     kept = early is not None and early[0] == preset and anchor_holds(early[1], data)

@@ -1,5 +1,6 @@
 """ngspice runner"""
 
+import contextlib
 import math
 import os
 import re
@@ -31,6 +32,15 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.()\[\]#]*)\s*=\s*(\S+)")
 # CPU seconds of the last run in each thread
 _last = threading.local()
 
+# Niceness of the decks off a bench's critical path
+# A whole run shares the eight cores among about twenty simulations. The loop bench's closed run is
+# one long serial chain, so the decks that can wait run at a lower priority and fill the cores
+# around it, instead of stretching it.
+BACKGROUND_NICENESS = 10
+
+# Niceness of the decks that each thread starts
+_niceness = threading.local()
+
 
 class SimulationError(RuntimeError):
     """An ngspice run that failed, printed an error or left out a figure."""
@@ -61,6 +71,54 @@ def copy_start_up(init, folder):
     with tempfile.NamedTemporaryFile(dir=folder, prefix=".spiceinit.", delete=False) as handle:
         handle.write(text)
     os.replace(handle.name, target)
+
+
+def niceness():
+    """Niceness of the decks that this thread starts."""
+    return getattr(_niceness, "value", 0)
+
+
+@contextlib.contextmanager
+def background():
+    """Start this thread's decks at the lower priority within the block."""
+    previous = niceness()
+    _niceness.value = BACKGROUND_NICENESS
+    try:
+        yield
+    finally:
+        _niceness.value = previous
+
+
+def carried(function):
+    """The function, to be run in another thread at this thread's niceness."""
+    level = niceness()
+
+    def call(*arguments, **keywords):
+        previous = niceness()
+        _niceness.value = level
+        try:
+            return function(*arguments, **keywords)
+        finally:
+            _niceness.value = previous
+
+    return call
+
+
+def in_background(function):
+    """The function, to be run in another thread with its decks at the lower priority."""
+
+    def call(*arguments, **keywords):
+        with background():
+            return function(*arguments, **keywords)
+
+    return call
+
+
+def command(deck_path):
+    """ngspice's command line for a deck, behind nice when this thread runs in the background."""
+    line = ["ngspice", "-b", str(deck_path)]
+    level = niceness()
+    return ["nice", "-n", str(level), *line] if level else line
 
 
 def run(deck_path, folder, outputs=()):
@@ -100,7 +158,7 @@ def run(deck_path, folder, outputs=()):
     try:
         with tempfile.TemporaryFile("w+", errors="replace") as out, \
                 tempfile.TemporaryFile("w+", errors="replace") as err:
-            process = subprocess.Popen(["ngspice", "-b", str(deck_path)], cwd=folder,
+            process = subprocess.Popen(command(deck_path), cwd=folder,
                                        env=environment, stdin=subprocess.DEVNULL, stdout=out,
                                        stderr=err)
             _, status, usage = os.wait4(process.pid, 0)
@@ -152,7 +210,7 @@ def run_all(tasks, workers=2):
     if workers < 1:
         raise ValueError("workers must be at least 1")
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(task) for task in tasks]
+        futures = [pool.submit(carried(task)) for task in tasks]
         outcomes = []
         for future in futures:
             try:

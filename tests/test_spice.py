@@ -222,3 +222,29 @@ def test_last_cpu_belongs_to_the_thread_that_ran(tmp_path):
     assert 0.0 < spice.last_cpu() < 60.0
     with pytest.raises(SimulationError):
         spice.run_all([spice.last_cpu], workers=1)
+
+
+def test_decks_run_behind_nice_only_in_the_background():
+    print("building the command line in the foreground and in the background")
+    assert spice.command("deck.sp") == ["ngspice", "-b", "deck.sp"]
+    with spice.background():
+        assert spice.command("deck.sp") == ["nice", "-n", str(spice.BACKGROUND_NICENESS), "ngspice",
+                                            "-b", "deck.sp"]
+    assert spice.niceness() == 0
+
+
+def test_side_by_side_tasks_keep_the_callers_priority():
+    print("reading the niceness inside tasks run side by side, from either priority")
+    tasks = [spice.niceness, spice.niceness, spice.niceness]
+    assert spice.run_all(tasks, workers=3) == [0, 0, 0]
+    with spice.background():
+        assert spice.run_all(tasks, workers=3) == [spice.BACKGROUND_NICENESS] * 3
+
+
+def test_a_function_sent_to_the_background_runs_there():
+    print("running a function in the background from the foreground, and one carried from it")
+    assert spice.in_background(spice.niceness)() == spice.BACKGROUND_NICENESS
+    with spice.background():
+        carried = spice.carried(spice.niceness)
+    assert carried() == spice.BACKGROUND_NICENESS
+    assert spice.niceness() == 0
