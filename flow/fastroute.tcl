@@ -1,0 +1,6 @@
+# Global routing layers
+
+# Leave global routing three tenths of each layer's tracks in hand for the detailed router
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
