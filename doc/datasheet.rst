@@ -331,8 +331,8 @@ corner in the same bench run.
      - RTL around the model, logic
    * - Flow slack, routing, period and derate
      - no negative slack, no violation, 8 ns, 5%
-     - not run
-     - the flow is not built yet
+     - 1.174 and 0.108 ns, 0, 6.5 ns, 5%
+     - routed logic, flow, run alone on commit f0cf02d (see the control logic flow)
 
 The rows that are not met, and the parts not built yet, are listed with their reasons in
 ``signoff/pending``.
@@ -405,6 +405,60 @@ after enable. The filter's settling comes from the fit's filter deck in the bloc
 tail's, within 0.5 µs of bias_en, from a small deck of the extracted core that is not a bench. The in-band floor is set by the pump's flicker during the detector's reset pulse,
 and it stays short of the plan's -220 dBc/Hz at every corner.
 
+Control logic flow
+------------------
+
+The control logic is taken from RTL to a routed block by the kit's stock OpenROAD-flow-scripts.
+``flow/run.sh`` runs the flow's synthesis, floorplan, placement, clock tree and routing on
+``shalor_ctrl`` and ends with its final timing report. Its settings are in ``flow/config.mk`` and
+its constraints in ``flow/shalor_ctrl.sdc``. The flow runs on one thread and works in
+``build/flow/orfs``, or in the bench's run folder when ``signoff`` runs it. Nothing of the kit or
+the flow is copied into the project.
+
+The constraints clock pclk at 8 ns, and ref_clk and div_clk at 6.5 ns. The three clocks are
+asynchronous to each other, because every crossing between them is a synchroniser, a Gray count or a
+toggle handshake. Every delay is derated by 5%, early and late. Each port has a fifth of its clock's
+period outside the block. Each input is driven by an sg13g2_buf_4 and each output loaded with 10 fF.
+The flow times the kit's slow cells (1.08 V, 125 °C) and fast cells (1.32 V, -40 °C) in one run and
+repairs both, with 50 ps of hold margin. Its clock trees keep to the kit's fanout of 8, and its
+routing tracks are put on the cells' grid.
+
+The bench ``flow`` runs the script and reads its figures from the flow's own reports. The slack
+comes from a report of each corner that the flow writes after its final timing, the violations from
+the detailed router's metrics, and the period and derate from the constraints that the flow writes
+with the routed block. The table gives the figures of ``signoff sim signoff/shalor.toml flow`` on
+commit f0cf02d, run by itself at the lowest priority while another whole CI run used the machine. It
+took 7.9 minutes of wall time and 7.9 CPU-minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Result
+   * - Worst setup slack, slow and fast
+     - at least 0 ns
+     - 1.174 ns, at slow in ref_clk
+   * - Worst hold slack, slow and fast
+     - at least 0 ns
+     - 0.108 ns, at fast in ref_clk
+   * - Violations left by the router
+     - 0
+     - 0
+   * - Tightest clock period
+     - at most 8 ns
+     - 6.5 ns
+   * - Derate, early and late
+     - at least 5%
+     - 5%
+
+The routed block holds 1,657 cells, 294 of them flip-flops, on a die of 290.7 µm square
+(0.085 mm²) at 45% utilisation. The flow's LVS step was left out, because it fails as installed, so
+the routed block is not compared with its netlist.
+
+To run the flow by hand, type ``flow/run.sh`` from the project's root, or ``python3 -m
+shalor.flow`` to run it and print the figures.
+
 Layout and area
 ---------------
 
@@ -471,7 +525,8 @@ of its area). The coil (about 0.05 mm²) is outside the IP.
 
 The filter is mostly capacitor plates, which pack tighter than the drawn core's devices, so its
 estimate is high. The same holds for the bias generator's 2 pF compensation capacitor. The control
-logic is not placed yet, and its area comes with the flow.
+logic, which the total leaves out, takes 0.085 mm² as the flow places it (see the control logic
+flow).
 
 Plots
 -----

@@ -18,6 +18,8 @@ Every figure below comes from the whole `.ci/run` made in a clean clone of commi
 
 The whole IP ended SIGNOFF OPEN. Its spec check passed 20 of 25 items in 46.2 minutes, with the five flow rows in `signoff/pending`, and its fault check caught all three planted faults (the logic's select re-toggle, the pump's replica sink length and the filter resistor's length) in 12.3 minutes. The fault in the layout that the specification asks for is not planted, because three attempts found no slip that LVS passes and a row catches (`doc/failures/vco_core-layout-fault.md`), and it stays on the pending list. The drawn core ended SIGNOFF PASS, with DRC clean, LVS matched and its three rows met, and its spec check took 7.2 minutes. The whole run took 66.3 minutes, longer than the hour it should stay within, and `doc/cpu.rst` gives each bench's time.
 
+The flow bench was added after that run. Run alone with `signoff sim signoff/shalor.toml flow` on commit f0cf02d, it meets the five flow rows, which have left `signoff/pending`. It took 7.9 minutes and 7.9 CPU-minutes, and the datasheet's section Control logic flow gives its figures. The flow's LVS step is left out, because it fails as installed.
+
 | Row | Limit | Figure | Source | State |
 |---|---|---|---|---|
 | tuning_low (fmin_ghz) | at most 3.90 GHz | 3.469 / 3.369 / 3.554 GHz | extracted core, bench blocks | met |
@@ -38,7 +40,7 @@ The whole IP ended SIGNOFF OPEN. Its spec check passed 20 of 25 items in 46.2 mi
 | model_agreement (agreement_pct) | at most 20% | 1.6 / 2.6 / 1.9% | model against the transistor loop, bench loop | met |
 | static_phase_error (stretch) | at most 15 ps | 5.2 / 10.7 / 1.1 ps | transistor loop less model, bench loop | met |
 | logic_bench, logic_cases, reset_unknowns | 0 failures, at least 5 cases, 0 unknowns | 0 failures, 39 cases, 0 unknowns | RTL around the model's design values, bench logic | met |
-| logic_setup_slack, logic_hold_slack, logic_routing, logic_period, logic_derate | slack at least 0, no violation, period at most 8 ns, derate at least 5% | none | flow, not built | pending |
+| logic_setup_slack, logic_hold_slack, logic_routing, logic_period, logic_derate | slack at least 0, no violation, period at most 8 ns, derate at least 5% | 1.174 / 0.108 ns, 0 violations, 6.5 ns, 5% | routed logic, bench flow run alone on commit f0cf02d | met |
 | drift_reach (project row) | at least 0 MHz | 28.1 / 33.9 / 23.6 MHz | extracted core, bench blocks | met |
 | loop_phase_margin (project row) | at least 55° | 61.8 / 61.3 / 61.4° | model fitted at the corner, open loop at the locked band, bench blocks | met |
 | loop_crossover (project row) | 1.4 to 2.8 MHz | 2.03 / 2.00 / 2.20 MHz | the same model, bench blocks | met |
@@ -69,7 +71,7 @@ In that run the loop bench took 30.4 / 26.2 / 29.5 minutes and the blocks bench 
 
 ## Getting started
 
-You need the tools of this machine's image: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3.11, Icarus Verilog, Verilator, Yosys and `signoff`. cocotb comes from PyPI with the other Python packages.
+You need the tools of this machine's image: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3.11, Icarus Verilog, Verilator, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` and `signoff`. cocotb comes from PyPI with the other Python packages.
 
 | Command | What it does |
 |---|---|
@@ -91,9 +93,10 @@ Other targets are `make swaps STAGE=N` for one stage of the block swaps in the d
 | `spice/` | One subcircuit a block, and `shalor_analog.sp`, which wires them |
 | `layout/` | The script that draws the oscillator core, whose extracted netlist replaces its schematic in every bench |
 | `rtl/` | The control logic, one module a file, with its lint waivers and synthesis script |
+| `flow/` | The script, settings and constraints that take the control logic through the kit's stock OpenROAD flow |
 | `model/` | The event-driven loop model, its design values, its z-domain reduction and its fit |
 | `benches/` | The postdiv and pump decks, and the behavioural models of the development loop |
-| `shalor/` | The command benches (`blocks`, `loop`, `logic`), the measurements and the post scripts |
+| `shalor/` | The command benches (`blocks`, `loop`, `logic`, `flow`), the measurements and the post scripts |
 | `signoff/` | The configurations `shalor.toml` (the whole IP, kind models) and `vco_core.toml` (the drawn core, kind analog), the locked limits and the pending list |
 | `tests/` | Unit tests of every measurement, the logic bench and its reset test in `tests/logic/`, the planted faults in `tests/faults/`, and inputs in `tests/cases/` |
 | `doc/` | The datasheet, the design review, the crossings, the swap record, the CPU timing and a note on each design failure |
