@@ -16,7 +16,7 @@ PLATFORM = "ihp-sg13g2"
 CORNERS = ("slow", "fast")
 PATH_TYPES = ("max", "min")
 
-# The step lines that the flow prints as each stage starts
+# Stage lines of the flow's log
 STAGE_LINE = re.compile(r"^Running \S+, stage (\S+)")
 
 SLACK_LINE = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+slack \((?:MET|VIOLATED)\)\s*$")
@@ -152,8 +152,11 @@ def run_flow(run):
     log = run / "flow.log"
     report(f"running {SCRIPT.relative_to(ROOT)}, log in {log}")
     with open(log, "w") as stream:
-        process = subprocess.Popen([str(SCRIPT)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                   text=True, cwd=ROOT)
+        try:
+            process = subprocess.Popen([str(SCRIPT)], stdout=subprocess.PIPE,
+                                       stderr=subprocess.STDOUT, text=True, cwd=ROOT)
+        except OSError as error:
+            raise FlowError(f"cannot start {SCRIPT}: {error.strerror}") from error
         for line in process.stdout:
             stream.write(line)
             if found := STAGE_LINE.match(line):
