@@ -19,7 +19,10 @@ export PLACE_DENSITY = 0.60
 
 # Clock tree within the kit's fanout limit of 8
 export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+
+# Buffer the tree every 50 um, because at 100 um the root of pclk's short tree drove all 16 of
+# its leaf buffers
+export CTS_BUF_DISTANCE = 50
 
 # Routing tracks on the cells' grid
 export MAKE_TRACKS = $(SHALOR_ROOT)/flow/make_tracks.tcl
