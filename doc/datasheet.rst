@@ -331,8 +331,8 @@ corner in the same bench run.
      - RTL around the model, logic
    * - Flow slack, routing, period and derate
      - no negative slack, no violation, 8 ns, 5%
-     - 1.174 and 0.108 ns, 0, 6.5 ns, 5%
-     - routed logic, flow, run alone on commit f0cf02d (see the control logic flow)
+     - 1.279 and 0.108 ns, 0, 6.5 ns, 5%
+     - routed logic, flow, run alone on commit 30bd039 (see the control logic flow)
 
 The rows that are not met, and the parts not built yet, are listed with their reasons in
 ``signoff/pending``.
@@ -427,8 +427,8 @@ The bench ``flow`` runs the script and reads its figures from the flow's own rep
 comes from a report of each corner that the flow writes after its final timing, the violations from
 the detailed router's metrics, and the period and derate from the constraints that the flow writes
 with the routed block. The table gives the figures of ``signoff sim signoff/shalor.toml flow`` on
-commit f0cf02d, run by itself at the lowest priority while another whole CI run used the machine. It
-took 7.9 minutes of wall time and 7.9 CPU-minutes.
+commit 30bd039, run by itself at the lowest priority while another whole CI run used the machine. It
+took 8.4 minutes of wall time and 8.3 CPU-minutes.
 
 .. list-table::
    :header-rows: 1
@@ -438,7 +438,7 @@ took 7.9 minutes of wall time and 7.9 CPU-minutes.
      - Result
    * - Worst setup slack, slow and fast
      - at least 0 ns
-     - 1.174 ns, at slow in ref_clk
+     - 1.279 ns, at slow in ref_clk
    * - Worst hold slack, slow and fast
      - at least 0 ns
      - 0.108 ns, at fast in ref_clk
@@ -452,8 +452,8 @@ took 7.9 minutes of wall time and 7.9 CPU-minutes.
      - at least 5%
      - 5%
 
-The routed block holds 1,657 cells, 294 of them flip-flops, on a die of 290.7 µm square
-(0.085 mm²) at 45% utilisation. The flow's LVS step was left out, because it fails as installed, so
+The routed block holds 1,685 cells, 294 of them flip-flops, on a die of 290.7 µm square
+(0.085 mm²) at 46% utilisation. The flow's LVS step was left out, because it fails as installed, so
 the routed block is not compared with its netlist.
 
 To run the flow by hand, type ``flow/run.sh`` from the project's root, or ``python3 -m

@@ -18,7 +18,7 @@ Every figure below comes from the whole `.ci/run` made in a clean clone of commi
 
 The whole IP ended SIGNOFF OPEN. Its spec check passed 20 of 25 items in 46.2 minutes, with the five flow rows in `signoff/pending`, and its fault check caught all three planted faults (the logic's select re-toggle, the pump's replica sink length and the filter resistor's length) in 12.3 minutes. The fault in the layout that the specification asks for is not planted, because three attempts found no slip that LVS passes and a row catches (`doc/failures/vco_core-layout-fault.md`), and it stays on the pending list. The drawn core ended SIGNOFF PASS, with DRC clean, LVS matched and its three rows met, and its spec check took 7.2 minutes. The whole run took 66.3 minutes, longer than the hour it should stay within, and `doc/cpu.rst` gives each bench's time.
 
-The flow bench was added after that run. Run alone with `signoff sim signoff/shalor.toml flow` on commit f0cf02d, it meets the five flow rows, which have left `signoff/pending`. It took 7.9 minutes and 7.9 CPU-minutes, and the datasheet's section Control logic flow gives its figures. The flow's LVS step is left out, because it fails as installed.
+The flow bench was added after that run. Run alone with `signoff sim signoff/shalor.toml flow` on commit 30bd039, it meets the five flow rows, which have left `signoff/pending`. It took 8.4 minutes and 8.3 CPU-minutes, and the datasheet's section Control logic flow gives its figures. The flow's LVS step is left out, because it fails as installed.
 
 | Row | Limit | Figure | Source | State |
 |---|---|---|---|---|
@@ -40,7 +40,7 @@ The flow bench was added after that run. Run alone with `signoff sim signoff/sha
 | model_agreement (agreement_pct) | at most 20% | 1.6 / 2.6 / 1.9% | model against the transistor loop, bench loop | met |
 | static_phase_error (stretch) | at most 15 ps | 5.2 / 10.7 / 1.1 ps | transistor loop less model, bench loop | met |
 | logic_bench, logic_cases, reset_unknowns | 0 failures, at least 5 cases, 0 unknowns | 0 failures, 39 cases, 0 unknowns | RTL around the model's design values, bench logic | met |
-| logic_setup_slack, logic_hold_slack, logic_routing, logic_period, logic_derate | slack at least 0, no violation, period at most 8 ns, derate at least 5% | 1.174 / 0.108 ns, 0 violations, 6.5 ns, 5% | routed logic, bench flow run alone on commit f0cf02d | met |
+| logic_setup_slack, logic_hold_slack, logic_routing, logic_period, logic_derate | slack at least 0, no violation, period at most 8 ns, derate at least 5% | 1.279 / 0.108 ns, 0 violations, 6.5 ns, 5% | routed logic, bench flow run alone on commit 30bd039 | met |
 | drift_reach (project row) | at least 0 MHz | 28.1 / 33.9 / 23.6 MHz | extracted core, bench blocks | met |
 | loop_phase_margin (project row) | at least 55° | 61.8 / 61.3 / 61.4° | model fitted at the corner, open loop at the locked band, bench blocks | met |
 | loop_crossover (project row) | 1.4 to 2.8 MHz | 2.03 / 2.00 / 2.20 MHz | the same model, bench blocks | met |
