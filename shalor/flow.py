@@ -9,6 +9,8 @@ import sys
 import time
 from pathlib import Path
 
+from shalor import spice
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "flow" / "run.sh"
 DESIGN = "shalor_ctrl"
@@ -153,7 +155,10 @@ def run_flow(run):
     report(f"running {SCRIPT.relative_to(ROOT)}, log in {log}")
     with open(log, "w") as stream:
         try:
-            process = subprocess.Popen([str(SCRIPT)], stdout=subprocess.PIPE,
+            # Run the flow in the background of a whole run, as the blocks bench's decks are,
+            # because nothing waits on it
+            command = ["nice", "-n", str(spice.BACKGROUND_NICENESS), str(SCRIPT)]
+            process = subprocess.Popen(command, stdout=subprocess.PIPE,
                                        stderr=subprocess.STDOUT, text=True, cwd=ROOT)
         except OSError as error:
             raise FlowError(f"cannot start {SCRIPT}: {error.strerror}") from error
