@@ -35,8 +35,9 @@ _last = threading.local()
 # Niceness of the decks off a bench's critical path
 # A whole run shares the eight cores among about twenty simulations. The loop bench's closed run is
 # one long serial chain, so the decks that can wait run at a lower priority and fill the cores
-# around it, instead of stretching it.
-BACKGROUND_NICENESS = 10
+# around it, instead of stretching it. At niceness 10 the blocks bench's sweep got a fifth of a core
+# for the first 20 minutes of a whole run and would have passed its limit, so the step is milder.
+BACKGROUND_NICENESS = 4
 
 # Niceness of the decks that each thread starts
 _niceness = threading.local()
