@@ -238,8 +238,8 @@ not return, a fresh calibration starts.
 Results
 -------
 
-The figures below come from the whole ``.ci/run`` made in a clean clone of commit e6ade3a on
-eight cores, in which ``signoff run signoff/shalor.toml`` ended SIGNOFF OPEN and ``signoff run
+The figures below come from the whole ``.ci/run`` made in a clean clone of commit b81d005 on
+eight cores, in which ``signoff run signoff/shalor.toml`` ended SIGNOFF PASS and ``signoff run
 signoff/vco_core.toml`` ended SIGNOFF PASS. They are given as typical / slow / fast where a row
 holds at every corner. The last column names the source and the bench. The oscillator core is
 simulated from its extracted netlist (capacitance only) in every bench, and every other block from
@@ -332,7 +332,7 @@ corner in the same bench run.
    * - Flow slack, routing, period and derate
      - no negative slack, no violation, 8 ns, 5%
      - 1.279 and 0.108 ns, 0, 6.5 ns, 5%
-     - routed logic, flow, run alone on commit 30bd039 (see the control logic flow)
+     - routed logic, flow (see the control logic flow)
 
 The rows that are not met, and the parts not built yet, are listed with their reasons in
 ``signoff/pending``.
@@ -426,9 +426,10 @@ routing tracks are put on the cells' grid.
 The bench ``flow`` runs the script and reads its figures from the flow's own reports. The slack
 comes from a report of each corner that the flow writes after its final timing, the violations from
 the detailed router's metrics, and the period and derate from the constraints that the flow writes
-with the routed block. The table gives the figures of ``signoff sim signoff/shalor.toml flow`` on
-commit 30bd039, run by itself at the lowest priority while another whole CI run used the machine. It
-took 8.4 minutes of wall time and 8.3 CPU-minutes.
+with the routed block. The table gives the figures of the whole ``.ci/run`` of commit b81d005,
+where the flow ran at the lower priority of the decks that nothing waits on and took 18.6 minutes
+of wall time and 7.2 CPU-minutes. Run by itself with ``signoff sim`` at the lowest priority, while
+another whole run used the machine, it took 8.4 minutes.
 
 .. list-table::
    :header-rows: 1
