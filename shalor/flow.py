@@ -25,6 +25,8 @@ SLACK_LINE = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+slack \((?:MET|VIOLATED)\)\s*$
 CORNER_LINE = re.compile(r"^Corner:\s*(\S+)\s*$")
 PATH_TYPE_LINE = re.compile(r"^Path Type:\s*(\S+)\s*$")
 PERIOD = re.compile(r"^create_clock\b.*\s-period\s+(\S+)")
+CLOCK_NAME = re.compile(r"\s-name\s+(\S+)")
+CLOCKS = ("pclk", "ref_clk", "div_clk")
 DERATE = re.compile(r"^set_timing_derate\b(.*)$")
 
 
@@ -113,17 +115,29 @@ def sdc_lines(path):
 
 
 def clock_period(path):
-    """Tightest clock period in the flow's written constraints."""
-    periods = []
+    """Longest clock period in the flow's written constraints, with every clock there.
+
+    The row bounds the period that the flow closes, so the slowest clock is the figure. A clock
+    left out of the constraints would leave its registers untimed, so each of CLOCKS must be
+    created once.
+    """
+    periods = {}
     for line in sdc_lines(path):
         if found := PERIOD.match(line.strip()):
+            name = CLOCK_NAME.search(line)
+            if not name:
+                raise FlowError(f"{path}: clock without a name: {line.strip()}")
             try:
-                periods.append(float(found.group(1)))
+                period = float(found.group(1))
             except ValueError as error:
                 raise FlowError(f"{path}: unparsed clock period: {line.strip()}") from error
-    if not periods:
-        raise FlowError(f"{path} creates no clock")
-    return min(periods)
+            if name.group(1) in periods:
+                raise FlowError(f"{path} creates clock {name.group(1)} twice")
+            periods[name.group(1)] = period
+    missing = [clock for clock in CLOCKS if clock not in periods]
+    if missing:
+        raise FlowError(f"{path} creates no clock {', '.join(missing)}")
+    return max(periods.values())
 
 
 def derate_pct(path):

@@ -49,12 +49,18 @@ def test_broken_route_metrics_fail(name):
 
 
 def test_period_and_derate_from_known_constraints():
-    print("reading the tightest clock and the least derate")
-    assert flow.clock_period(CASES / "flow_final.sdc") == pytest.approx(6.5)
+    print("reading the slowest clock and the least derate")
+    assert flow.clock_period(CASES / "flow_final.sdc") == pytest.approx(8.0)
     assert flow.derate_pct(CASES / "flow_final.sdc") == pytest.approx(5.0)
 
 
-@pytest.mark.parametrize("name", ["flow_final_missing.sdc", "flow_final_garbled.sdc"])
+def test_a_relaxed_pclk_sets_the_period():
+    print("reading constraints with pclk relaxed to 20 ns, which the row must see")
+    assert flow.clock_period(CASES / "flow_final_slow_pclk.sdc") == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("name", ["flow_final_missing.sdc", "flow_final_garbled.sdc",
+                                  "flow_final_no_div_clk.sdc"])
 def test_broken_constraints_fail_the_period(name):
     print(f"reading the period from {name}, which must fail")
     with pytest.raises(flow.FlowError):
