@@ -87,12 +87,12 @@ the blocks bench at fast would have come to its limit. ``doc/failures/ci-bench-t
 Bench times of the whole run
 ----------------------------
 
-These times come from the whole ``.ci/run`` made in a clean clone of commit b81d005 on eight
+These times come from the whole ``.ci/run`` made in a clean clone of commit 5181b8d on eight
 cores, with the oscillator core simulated from its extracted netlist in every bench. Each time runs
 from the bench's first command file to the last file it wrote, as ``python3 -m shalor.bench_times``
-printed them in that run's ``make check``. The spec check of ``signoff/shalor.toml`` took 35.5
-minutes and its fault check 11.0 minutes. ``signoff/vco_core.toml`` followed, and the whole
-``.ci/run`` took 54.2 minutes, under the hour it should stay within. The figures of every row and design point are those of the run of commit e6ade3a to the
+printed them in that run's ``make check``. The spec check of ``signoff/shalor.toml`` took 36.9
+minutes and its fault check 12.0 minutes. ``signoff/vco_core.toml`` followed, and the whole
+``.ci/run`` took 56.1 minutes, under the hour it should stay within. The figures of every row and design point are those of the run of commit e6ade3a to the
 printed digit, with the flow's five figures added.
 
 .. list-table::
@@ -105,51 +105,51 @@ printed digit, with the flow's five figures added.
      - fast (min)
    * - loop
      - 45
-     - 26.2
-     - 23.0
-     - 27.8
+     - 27.6
+     - 23.1
+     - 30.2
    * - blocks
      - 45
-     - 32.3
-     - 30.3
-     - 34.6
+     - 34.1
+     - 31.8
+     - 36.4
    * - postdiv
      - 30
-     - 8.3
      - 7.7
-     - 8.8
+     - 6.6
+     - 9.3
    * - pump, each of 8 samples at typical
      - 30
-     - 0.3 to 0.4
+     - 0.2 to 0.3
      -
      -
    * - logic
      - 15
-     - 2.7
+     - 3.0
      -
      -
    * - flow
      - 30
-     - 18.6
+     - 19.6
      -
      -
    * - core (``signoff/vco_core.toml``)
      - 20
-     - 6.0
+     - 5.9
      - 4.8
-     - 7.0
+     - 6.8
 
-The loop bench's closed run took 17.0, 13.9 and 19.7 CPU-minutes at typical, slow and fast. The
-blocks bench used 35.4 / 32.0 / 41.9 CPU-minutes of ngspice and the loop bench 38.7 / 31.4 / 44.2,
+The loop bench's closed run took 18.5, 14.9 and 21.7 CPU-minutes at typical, slow and fast. The
+blocks bench used 37.8 / 34.5 / 45.0 CPU-minutes of ngspice and the loop bench 40.2 / 31.8 / 47.7,
 against 40.3 / 36.5 / 46.9 and 42.6 / 33.9 / 43.9 in the run of commit e6ade3a, where every deck ran
 at the same priority. The logic bench runs its 39 cases in three groups side by side, and the flow
-took 7.2 CPU-minutes in its 18.6 minutes at the lower priority.
+took 7.9 CPU-minutes in its 19.6 minutes at the lower priority.
 
 In the run of commit e6ade3a the loop bench took 36.4 / 31.6 / 31.5 minutes, the blocks bench
 30.8 / 28.3 / 32.7, the postdiv bench 16.0 / 14.7 / 16.5 and the logic bench 8.5, and the spec
-check 46.2 minutes. The blocks bench at fast now takes 1.9 minutes longer, and every other bench is
+check 46.2 minutes. The blocks bench now takes 2 to 4 minutes longer, and every other bench is
 shorter. The postdiv, pump and logic benches now finish within half their limits, and the loop,
-blocks and flow benches do not. The blocks bench at fast used 77% of its limit, and a machine 1.3
+blocks and flow benches do not. The blocks bench at fast used 81% of its limit, and a machine 1.3
 times slower, as the landing run of commit cb1d032 was, would bring it to its limit.
 
 The extracted core makes the loop deck slower. A 6 ns hand run of the loop's preset deck at

@@ -238,7 +238,7 @@ not return, a fresh calibration starts.
 Results
 -------
 
-The figures below come from the whole ``.ci/run`` made in a clean clone of commit b81d005 on
+The figures below come from the whole ``.ci/run`` made in a clean clone of commit 5181b8d on
 eight cores, in which ``signoff run signoff/shalor.toml`` ended SIGNOFF PASS and ``signoff run
 signoff/vco_core.toml`` ended SIGNOFF PASS. They are given as typical / slow / fast where a row
 holds at every corner. The last column names the source and the bench. The oscillator core is
@@ -331,7 +331,7 @@ corner in the same bench run.
      - RTL around the model, logic
    * - Flow slack, routing, period and derate
      - no negative slack, no violation, 8 ns, 5%
-     - 1.279 and 0.108 ns, 0, 6.5 ns, 5%
+     - 1.279 and 0.108 ns, 0, 8 ns, 5%
      - routed logic, flow (see the control logic flow)
 
 The rows that are not met, and the parts not built yet, are listed with their reasons in
@@ -426,9 +426,9 @@ routing tracks are put on the cells' grid.
 The bench ``flow`` runs the script and reads its figures from the flow's own reports. The slack
 comes from a report of each corner that the flow writes after its final timing, the violations from
 the detailed router's metrics, and the period and derate from the constraints that the flow writes
-with the routed block. The table gives the figures of the whole ``.ci/run`` of commit b81d005,
-where the flow ran at the lower priority of the decks that nothing waits on and took 18.6 minutes
-of wall time and 7.2 CPU-minutes. Run by itself with ``signoff sim`` at the lowest priority, while
+with the routed block. The table gives the figures of the whole ``.ci/run`` of commit 5181b8d,
+where the flow ran at the lower priority of the decks that nothing waits on and took 19.6 minutes
+of wall time and 7.9 CPU-minutes. Run by itself with ``signoff sim`` at the lowest priority, while
 another whole run used the machine, it took 8.4 minutes.
 
 .. list-table::
@@ -446,9 +446,9 @@ another whole run used the machine, it took 8.4 minutes.
    * - Violations left by the router
      - 0
      - 0
-   * - Tightest clock period
+   * - Slowest clock period, every clock constrained
      - at most 8 ns
-     - 6.5 ns
+     - 8 ns, pclk
    * - Derate, early and late
      - at least 5%
      - 5%

@@ -14,9 +14,9 @@ bias_gen feeds the oscillator, the CML divider and the pump, and gives the filte
 
 ## Results
 
-Every figure below comes from the whole `.ci/run` made in a clean clone of commit b81d005 on eight cores, with an empty HOME and nothing beside the clone. It ran `signoff run signoff/shalor.toml` (benches `blocks`, `loop`, `logic`, `flow`, `postdiv` and `pump`) and then `signoff run signoff/vco_core.toml` (bench `core`). The oscillator core is simulated from its extracted netlist (capacitance only) in every bench of both configurations, and every other block from its schematic. Where a row holds at several corners, the figures are given as typical / slow / fast. Every row and design-point figure of that run is the same, to the printed digit, as in the run of commit e6ade3a before it, and the flow's five figures are new. The commits since then change only the documents, the pending list and two comments in `signoff/shalor.toml`.
+Every figure below comes from the whole `.ci/run` made in a clean clone of commit 5181b8d on eight cores, with an empty HOME and nothing beside the clone. It ran `signoff run signoff/shalor.toml` (benches `blocks`, `loop`, `logic`, `flow`, `postdiv` and `pump`) and then `signoff run signoff/vco_core.toml` (bench `core`). The oscillator core is simulated from its extracted netlist (capacitance only) in every bench of both configurations, and every other block from its schematic. Where a row holds at several corners, the figures are given as typical / slow / fast. Every row and design-point figure of that run is the same, to the printed digit, as in the run of commit e6ade3a before it, and the flow's five figures are new. The commits since then change only the documents, the pending list and two comments in `signoff/shalor.toml`.
 
-The whole IP ended SIGNOFF PASS. Its spec check passed all 25 items in 35.5 minutes, the five flow rows among them, and its fault check caught all three planted faults (the logic's select re-toggle, the pump's replica sink length and the filter resistor's length) in 11.0 minutes. The fault in the layout that the specification asks for is still not planted, because three attempts found no slip that LVS passes and a row catches (`doc/failures/vco_core-layout-fault.md`), so `signoff/pending` lists it with the other parts not met or not run. The drawn core ended SIGNOFF PASS, with DRC clean, LVS matched and its three rows met, and its spec check took 7.1 minutes. The whole run took 54.2 minutes, and `doc/cpu.rst` gives each bench's time.
+The whole IP ended SIGNOFF PASS. Its spec check passed all 25 items in 36.9 minutes, the five flow rows among them, and its fault check caught all three planted faults (the logic's select re-toggle, the pump's replica sink length and the filter resistor's length) in 12.0 minutes. The fault in the layout that the specification asks for is still not planted, because three attempts found no slip that LVS passes and a row catches (`doc/failures/vco_core-layout-fault.md`), so `signoff/pending` lists it with the other parts not met or not run. The drawn core ended SIGNOFF PASS, with DRC clean, LVS matched and its three rows met, and its spec check took 6.9 minutes. The whole run took 56.1 minutes, and `doc/cpu.rst` gives each bench's time.
 
 | Row | Limit | Figure | Source | State |
 |---|---|---|---|---|
@@ -38,7 +38,7 @@ The whole IP ended SIGNOFF PASS. Its spec check passed all 25 items in 35.5 minu
 | model_agreement (agreement_pct) | at most 20% | 1.6 / 2.6 / 1.9% | model against the transistor loop, bench loop | met |
 | static_phase_error (stretch) | at most 15 ps | 5.2 / 10.7 / 1.1 ps | transistor loop less model, bench loop | met |
 | logic_bench, logic_cases, reset_unknowns | 0 failures, at least 5 cases, 0 unknowns | 0 failures, 39 cases, 0 unknowns | RTL around the model's design values, bench logic | met |
-| logic_setup_slack, logic_hold_slack, logic_routing, logic_period, logic_derate | slack at least 0, no violation, period at most 8 ns, derate at least 5% | 1.279 / 0.108 ns, 0 violations, 6.5 ns, 5% | routed logic, kit's stock OpenROAD flow at its slow and fast corners, bench flow | met |
+| logic_setup_slack, logic_hold_slack, logic_routing, logic_period, logic_derate | slack at least 0, no violation, period at most 8 ns, derate at least 5% | 1.279 / 0.108 ns, 0 violations, 8.0 ns (pclk, the slowest clock), 5% | routed logic, kit's stock OpenROAD flow at its slow and fast corners, bench flow | met |
 | drift_reach (project row) | at least 0 MHz | 28.1 / 33.9 / 23.6 MHz | extracted core, bench blocks | met |
 | loop_phase_margin (project row) | at least 55° | 61.8 / 61.3 / 61.4° | model fitted at the corner, open loop at the locked band, bench blocks | met |
 | loop_crossover (project row) | 1.4 to 2.8 MHz | 2.03 / 2.00 / 2.20 MHz | the same model, bench blocks | met |
@@ -65,7 +65,7 @@ The tail mirror's gates take the diode's voltage through an rhigh low-pass near 
 
 The extracted core is slower than its schematic was. At slow the highest frequency fell from 4.546 to 4.461 GHz. The drawn wiring adds about 92 fF to p and 95 fF to n, and signoff's extraction simulates the pair with the kit's RF gate model. The coverage rows keep at least 346 MHz of margin at every corner. The drift row's margin is least at fast, 23.6 MHz, where the band searched at 125 °C reaches 4.0 GHz at -40 °C. The loop bench settles to -8.3 / -3.6 / -13.6 ps over the last 8 cycles, and the model fitted at the same corner to -9.5 / -5.2 / -13.2 ps. The detector and pump decks put the skew of zero net charge at +3.6 / +8.2 / +1.4 ps. The oscillator leaves a 7.8 / 6.1 / 8.3 mV line at twice its frequency on vctrl, which the feed's 300 MHz low-pass divides by about 27 before the varactor.
 
-In that run the blocks bench took 32.3 / 30.3 / 34.6 minutes and the loop bench 26.2 / 23.0 / 27.8 minutes against their 45-minute limits, the postdiv bench 8.3 / 7.7 / 8.8 minutes against 30 and the flow 18.6 minutes against 30. The decks that nothing waits on run at a lower priority, so the loop bench's closed run, one serial chain of 17.0 / 13.9 / 19.7 CPU-minutes, is not stretched by the rest of the run. The blocks and loop benches are still short of the factor of two wanted (`doc/cpu.rst`). In a 6 ns hand run of the loop's preset deck at typical, the extracted core took 26.3 s of CPU against 17.6 s for the schematic core, and 19.3 s with the pair's RF gate model taken out, so most of the core's cost comes from that model.
+In that run the blocks bench took 34.1 / 31.8 / 36.4 minutes and the loop bench 27.6 / 23.1 / 30.2 minutes against their 45-minute limits, the postdiv bench 7.7 / 6.6 / 9.3 minutes against 30 and the flow 19.6 minutes against 30. The decks that nothing waits on run at a lower priority, so the loop bench's closed run, one serial chain of 18.5 / 14.9 / 21.7 CPU-minutes, is not stretched by the rest of the run. The blocks and loop benches are still short of the factor of two wanted (`doc/cpu.rst`). In a 6 ns hand run of the loop's preset deck at typical, the extracted core took 26.3 s of CPU against 17.6 s for the schematic core, and 19.3 s with the pair's RF gate model taken out, so most of the core's cost comes from that model.
 
 ## Getting started
 
