@@ -104,10 +104,27 @@ def merge(text):
     return "\n".join(out) + "\n", len(order)
 
 
+def shared_junctions(sums):
+    """Sums with a zero junction on one side split evenly from the group's total.
+
+    The kit's model recomputes a junction from the width when its area or perimeter is zero, which
+    adds capacitance that the drawing never had. Magic gives a varactor's shared diffusion to its
+    drain alone, so the source side of such a group sums to zero.
+    """
+    sums = dict(sums)
+    for drain, source in (("ad", "as"), ("pd", "ps")):
+        if sums[drain] == 0 or sums[source] == 0:
+            total = sums[drain] + sums[source]
+            if total <= 0:
+                raise FingerError(f"a merged group has no junction {drain} or {source}")
+            sums[drain] = sums[source] = total / 2
+    return sums
+
+
 def device_line(group):
     """One instance line for a merged group."""
     fixed = dict(group["fixed"])
-    sums = group["sums"]
+    sums = shared_junctions(group["sums"])
     count = group["fingers"]
     if fixed.get("rfmode") == "1":
         each = {field: total / count for field, total in sums.items()}

@@ -57,6 +57,37 @@ def test_rf_fingers_keep_one_instance_each_through_m():
     assert pytest.approx(fingers.value(varactor["as"])) == 0.6e-12
 
 
+# Varactor fingers whose shared diffusion the extraction gives to the drain alone
+ZERO_SOURCE = """.subckt cell p tune vss
+X0 tune p tune vss sg13_lv_nmos ad=0.68p pd=4.68u as=0 ps=0 w=2u l=0.26u rfmode=1
+X1 tune p tune vss sg13_lv_nmos ad=0.68p pd=4.68u as=0 ps=0 w=2u l=0.26u rfmode=1
+X2 p tune vss vss sg13_lv_nmos ad=0 pd=0 as=0 ps=0 w=1u l=0.5u
+.ends cell
+"""
+
+
+def test_a_zero_junction_takes_half_the_group_total():
+    drawn = ZERO_SOURCE.replace("ad=0 pd=0 as=0 ps=0 w=1u", "ad=0 pd=0 as=0.3p ps=2u w=1u")
+    merged, _ = fingers.merge(drawn)
+    varactor = fields_of(lines_of(merged)[0])
+    assert varactor["m"] == "2"
+    assert pytest.approx(fingers.value(varactor["ad"])) == 0.68e-12 / 2
+    assert pytest.approx(fingers.value(varactor["as"])) == 0.68e-12 / 2
+    assert pytest.approx(fingers.value(varactor["pd"])) == 4.68e-6 / 2
+    assert pytest.approx(fingers.value(varactor["ps"])) == 4.68e-6 / 2
+
+    # Split the same way when the source alone was drawn
+    other = fields_of(lines_of(merged)[1])
+    assert pytest.approx(fingers.value(other["ad"])) == 0.15e-12
+    assert pytest.approx(fingers.value(other["as"])) == 0.15e-12
+    assert pytest.approx(fingers.value(other["ps"])) == 1e-6
+
+
+def test_a_group_with_no_junction_at_all_fails():
+    with pytest.raises(fingers.FingerError, match="no junction"):
+        fingers.merge(ZERO_SOURCE)
+
+
 def test_other_lines_pass_unchanged():
     merged, _ = fingers.merge(EXTRACTED)
     assert "X5 p n cap_cmim l=18u w=18u" in merged
