@@ -439,3 +439,85 @@ covers each finding in this tree. Where the fix is not built yet, the item stand
        ``loss_across_period_acquire`` and ``_select``, ``loss_in_bias``, ``loss_in_settle`` and
        ``search_keeps_bit_at_256``, the cause read in every case that ends in cal_fail, and the
        reset test with div_clk stopped through the release.
+
+Fourth review, of the drawn core, the crossings and the finger merge
+--------------------------------------------------------------------
+
+Once both configurations passed sign-off, the landed tree was read again as a designer would: every
+changed netlist, the layout script and the GDS it draws, the finger merge, the drift and fit
+benches, the crossings note and the plots. Its figures are arithmetic on the kit's sheet and via
+resistances and on the project's printed figures, with a few calls of the loop model and one hand
+operating point of a switch. The last column names what covers each finding in this tree. Where the
+fix is not built yet, the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 34 8 26 20
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - The core's current paths were drawn at 0.4 µm with single vias
+     - The tail's 5 mA at code 63 returned through about 625 squares of Metal3 and Metal4 and
+       single vias to the one vss pin, about 59 Ω or 0.3 V. Bit 5's plate trunks added about 8 Ω
+       to its 3.1 Ω switch, so the tank's Q was about 14% lower at code 0 and 23% lower at code 63
+       than any bench simulated. Milliamps passed single minimum vias. The capacitance-only
+       extraction, DRC and LVS all passed it.
+     - high
+     - The tail and vss run as wide Metal3 and Metal4 straps with a second vss pin at the tail
+       array, every current-carrying drop is a via array, the tank's and the plates' trunks are
+       2 µm or wider and the varactor's gate straps are doubled. A check of the drawn cell holds
+       each critical path to its drop or resistance and to the kit's current rule derated to
+       125 °C (``doc/failures/vco_core-current-paths.md``).
+     - ``make paths`` (``shalor/paths.py``) in ``make check``, its tests in
+       ``tests/test_paths.py``, and the fault ``tail_single_via`` of ``signoff/vco_core.toml``,
+       a tail drop left at one via, which the check must catch.
+   * - 37
+     - drift_reach judges a band that the search would not choose
+     - The drift runs pick the band at vctrl 0.6 V by an ideal rule, where the search counts at
+       vmid (0.564 V at 1.14 V, 0.628 V at 1.26 V) and keeps a bit at a count up to 15.6 MHz below
+       4.0 GHz. At slow the margin can lose about a step, at fast up to two.
+     - high
+     - Choose the band at the corner's measured vmid by the count rule, also take the next code
+       down when it lies within one count, with the tail's bypass open as in lock, and report the
+       least margin. Not mended yet.
+     - ``signoff/pending``, row ``drift_band_choice``.
+   * - 38
+     - NMOS switches that pass mid-rail lose their overdrive at ss, -40 °C and 1.14 V
+     - A hand operating point of the tail filter's bypass alone there gives 10 kΩ passing 0.55 V
+       and 50 kΩ passing 0.60 V, against 1.4 and 2.4 kΩ at typical, so the 8 pF tail gates settle
+       over hundreds of nanoseconds. This matches the tank creep that stops the blocks bench at
+       that crossing. The filter's bypass and precharge switches pass 0.57 V in the same way.
+     - medium
+     - Transmission gates with dummies, under 1 kΩ at that crossing. Not mended yet.
+     - ``signoff/pending``, row ``crossing_blocks_slow_cold``.
+   * - 39
+     - The CML divider's swing follows the constant-gm current
+     - ibias_div runs 31 to 78 µA over the crossings, so c2 rises 205 ps after a fall of c4 at slow
+       and cold against 105 ps at slow, most of a 4.0 GHz half period, and the post-divider change
+       gives 0.419 there.
+     - medium
+     - Feed cml_div2 from a leg whose current is a voltage across an rppd matched to its loads, or
+       retime the 4.0 GHz enable on c4 alone. Not mended yet.
+     - ``signoff/pending``, row ``crossing_postdiv_slow_cold``.
+   * - 40
+     - The finger merge wrote a zero source junction
+     - One merged varactor line read ``as=0p ps=0u``, and the kit's model recomputes a junction
+       from the width when its area is zero, adding about 50 to 60 fF on the tune node that was
+       never drawn.
+     - low
+     - A group's total is split evenly between drain and source where one side sums to zero, and
+       a group with no junction fails (``doc/failures/fingers-zero-junction.md``).
+     - ``tests/test_fingers.py``, a group drawn with its drain alone, one with its source alone,
+       and one with no junction, which must fail.
+   * - 41
+     - precharge and pump_en are decoded from the state without a register
+     - The change from SELECT to LOCKED flips all four state bits, so the decode can glitch for a
+       gate delay.
+     - low
+     - Register every sequencer output decoded from the state. Not mended yet.
+     - ``signoff/pending``, row ``logic_decoded_outputs``.
