@@ -1,4 +1,4 @@
-"""Band choice for the loop bench"""
+"""Band choice"""
 
 import sys
 from dataclasses import dataclass
@@ -13,6 +13,7 @@ VCTRL_MID = 0.6
 NINE_POINTS = tuple(round(0.35 + 0.0625 * index, 4) for index in range(9))
 
 # Transients side by side in the quick band choice, which stands before the loop bench's first run
+# and the bank bench's decks
 QUICK_PARTS = 3
 
 
@@ -141,8 +142,12 @@ def bank_from(measured, codes=64):
     return 1.0 / np.sqrt(inverse)
 
 
-def choose_band_quickly(header, netlist, folder):
-    """The search's band from every eighth code and then the codes between, as choose_band gives."""
+def search_at_vmid(header, netlist, folder):
+    """The search's code and the frequencies measured at vmid, from every eighth code and the codes between.
+
+    The coarse codes bracket the target, and the codes between the last one that still reaches it
+    and the next are swept too, so the code is the one that the 64-code sweep at vmid gives.
+    """
     folder = Path(folder)
 
     # Bracket the target with the coarse codes at vmid
@@ -161,9 +166,16 @@ def choose_band_quickly(header, netlist, folder):
         report(f"sweeping codes {between[0]} to {between[-1]} at vmid")
         table = sweep(header, netlist, folder, "between", between, (VCTRL_MID,), parts=QUICK_PARTS)
         measured.update({code: table[(code, VCTRL_MID)] for code in between})
-    bank_hz = bank_from(measured)
     code = search_choice([measured.get(index, 0.0) for index in range(oscillator.CODES)])
     report(f"search keeps code {code} at {measured[code] / 1e9:.4f} GHz")
+    return code, measured
+
+
+def choose_band_quickly(header, netlist, folder):
+    """The search's band from every eighth code and then the codes between, as choose_band gives."""
+    folder = Path(folder)
+    code, measured = search_at_vmid(header, netlist, folder)
+    bank_hz = bank_from(measured)
     curves, estimate, slope = nine_points(header, netlist, folder, code, parts=QUICK_PARTS)
 
     figures = {
@@ -174,4 +186,3 @@ def choose_band_quickly(header, netlist, folder):
         "band_codes_measured": len(measured),
     }
     return Band(code, estimate, slope, curves, figures, bank_hz)
-

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from shalor import tuning
+from shalor import oscillator, tuning
 
 
 def test_search_keeps_highest_code_at_or_above_target():
@@ -89,3 +89,85 @@ def test_sweep_of_one_code_runs_one_deck_under_its_own_name(monkeypatch, tmp_pat
     monkeypatch.setattr(tuning.oscillator, "read_points", lambda wave, points: {(p.code, p.vctrl): 4e9 for p in points})
     assert tuning.sweep(None, None, tmp_path, "band", [24], (0.35, 0.6), parts=3) == {(24, 0.35): 4e9, (24, 0.6): 4e9}
     assert names == ["band.sp"]
+
+
+# Search at vmid
+
+
+def lc_bank(top_hz=4.6e9, step=1.0e-21):
+    # Capacitance rising in equal steps, so the frequency falls as 1/sqrt
+    codes = np.arange(oscillator.CODES)
+    return 1.0 / np.sqrt(1.0 / top_hz ** 2 + codes * step)
+
+
+def fake_sweep(frequency, swept):
+    # Answer each sweep from the table and record its codes
+    def sweep(header, netlist, folder, name, codes, vctrl_points, parts=1):
+        assert tuple(vctrl_points) == (tuning.VCTRL_MID,)
+        swept.append((name, list(codes)))
+        return {(code, tuning.VCTRL_MID): float(frequency[code]) for code in codes}
+
+    return sweep
+
+
+def test_search_keeps_the_known_band_from_the_codes_between(monkeypatch, tmp_path):
+    print("choosing the band on a bank falling 15 MHz a code, code 33 at 4.005 GHz")
+    frequency = 4.5e9 - 15e6 * np.arange(oscillator.CODES)
+    swept = []
+    monkeypatch.setattr(tuning, "sweep", fake_sweep(frequency, swept))
+    code, measured = tuning.search_at_vmid(None, None, tmp_path)
+    assert code == 33
+    assert swept == [("coarse", list(tuning.COARSE_CODES)), ("between", list(range(33, 40)))]
+    assert sorted(measured) == sorted(set(tuning.COARSE_CODES) | set(range(33, 40)))
+    assert measured[33] == pytest.approx(4.005e9)
+
+
+def test_search_keeps_a_coarse_code_and_the_last_code(monkeypatch, tmp_path):
+    print("choosing a band that is itself a coarse code, and the last code")
+    frequency = 4.6e9 - 15e6 * np.arange(oscillator.CODES)
+    assert frequency[40] == tuning.TARGET_HZ
+    swept = []
+    monkeypatch.setattr(tuning, "sweep", fake_sweep(frequency, swept))
+    assert tuning.search_at_vmid(None, None, tmp_path)[0] == 40
+    assert swept[1] == ("between", list(range(41, 48)))
+
+    swept = []
+    monkeypatch.setattr(tuning, "sweep", fake_sweep(lc_bank(top_hz=5.5e9, step=1e-22), swept))
+    assert tuning.search_at_vmid(None, None, tmp_path)[0] == 63
+    assert [name for name, _ in swept] == ["coarse"]
+
+
+def test_search_gives_the_full_sweep_choice_on_every_bank(monkeypatch, tmp_path):
+    print("comparing the quick choice with the 64-code choice as the bank moves across 4.0 GHz")
+    chosen = set()
+    for top_hz in np.linspace(4.001e9, 4.7e9, 141):
+        frequency = lc_bank(top_hz=top_hz, step=2.5e-22)
+        monkeypatch.setattr(tuning, "sweep", fake_sweep(frequency, []))
+        code = tuning.search_at_vmid(None, None, tmp_path)[0]
+        assert code == tuning.search_choice(frequency)
+        chosen.add(code)
+    assert chosen == set(range(oscillator.CODES))
+
+
+def test_search_fails_when_no_band_reaches(monkeypatch, tmp_path):
+    monkeypatch.setattr(tuning, "sweep", fake_sweep(lc_bank(top_hz=3.95e9), []))
+    with pytest.raises(ValueError, match="no band reaches"):
+        tuning.search_at_vmid(None, None, tmp_path)
+
+
+def test_quick_band_takes_the_search_and_adds_the_nine_points(monkeypatch, tmp_path):
+    print("choosing the loop bench's band through the shared search, then its nine-point curves")
+    frequency = 4.5e9 - 15e6 * np.arange(oscillator.CODES)
+    monkeypatch.setattr(tuning, "sweep", fake_sweep(frequency, []))
+    curves = []
+
+    def nine_points(header, netlist, folder, code, parts=1):
+        curves.append(code)
+        return {code: None}, 0.57, 120e6
+
+    monkeypatch.setattr(tuning, "nine_points", nine_points)
+    band = tuning.choose_band_quickly(None, None, tmp_path)
+    assert curves == [33]
+    assert band.figures["band_code"] == 33
+    assert band.figures["band_codes_measured"] == 16
+    assert band.bank_hz == pytest.approx(frequency, rel=1e-3)
