@@ -1,0 +1,46 @@
+"""Bank bench"""
+
+import sys
+
+from shalor import drift, oscillator, spice, tuning
+
+
+def report(text):
+    print(f"bank: {text}", file=sys.stderr, flush=True)
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def main():
+    header, netlist, folder, _ = spice.signoff_inputs("bank")
+
+    # Run every deck in the background, as the blocks bench's decks run
+    with spice.background():
+        return measure_all(header, netlist, folder)
+
+
+def measure_all(header, netlist, folder):
+    """Every figure of the bank bench at this corner."""
+
+    # Choose the search's band as the loop bench does, without its nine-point curves
+    report("choosing the search's band at vmid")
+    code, measured = tuning.search_at_vmid(header, netlist, folder / "tuning")
+    figure("band_code", code)
+    figure("band_mid_ghz", measured[code] / 1e9)
+
+    # Run the bank's loss and settle decks beside the drift runs around that band
+    report(f"running the bank decks and the temperature drift around code {code}")
+    tasks = [lambda: oscillator.bank_figures(header, netlist, folder / "bank"),
+             lambda: drift.drift_reach(header, netlist, folder / "drift", code)]
+    bank, reach = spice.run_all(tasks, workers=2)
+    for name, value in bank.items():
+        figure(name, value)
+    for name, value in reach.items():
+        figure(name, value)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
