@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from shalor import drift, fit, lock_time, noise, oscillator, pump, spice, tuning
+from shalor import fit, lock_time, noise, oscillator, pump, spice, tuning
 
 
 def report(text):
@@ -19,10 +19,13 @@ def figure(name, value):
 # Codes of each of the sweep's transients, run side by side
 SWEEP_PARTS = (range(0, 22), range(22, 43), range(43, 64))
 
-# Simulations of the first stage at once
-# More at once made the whole run slower, because every bench's simulations share the eight cores
-# and each of them then takes more CPU.
-WORKERS = 3
+# Simulations of the first stage at once, one a deck
+# The pump deck runs beside the three sweep parts. On three workers it waited for the first part
+# to end, and the stage took 507 s where the longest part took 432 s (signoff sim at typical,
+# extracted core). Four at once with the bank decks in the stage and the noise decks in three
+# chains once made the whole run slower, because every bench's simulations share the eight cores.
+# The fourth now runs only for the pump deck's time.
+WORKERS = 4
 
 
 def oscillator_sweep(header, netlist, folder):
@@ -77,15 +80,13 @@ def main():
 def measure_all(header, netlist, folder, vdd):
     """Every figure of the blocks bench at this corner."""
 
-    # Run the oscillator sweep, the bank decks and the pump deck side by side
-    report("running the oscillator sweep, the bank decks and the pump deck")
+    # Run the oscillator sweep and the pump deck side by side
+    report("running the oscillator sweep and the pump deck")
     parts = oscillator_sweep(header, netlist, folder / "oscillator")
     tasks = [lambda deck=deck, wave=wave: spice.run(deck, deck.parent, outputs=[wave])
              for deck, wave, _ in parts]
-    tasks += [lambda: oscillator.bank_figures(header, netlist, folder / "bank"),
-              lambda: pump_deck(header, netlist, folder / "pump", vdd)]
-    outcomes = spice.run_all(tasks, workers=WORKERS)
-    bank, results = outcomes[-2], outcomes[-1]
+    tasks += [lambda: pump_deck(header, netlist, folder / "pump", vdd)]
+    results = spice.run_all(tasks, workers=WORKERS)[-1]
 
     # Oscillator figures
     sweep = oscillator.read_sweeps([(wave, points) for _, wave, points in parts])
@@ -95,8 +96,6 @@ def measure_all(header, netlist, folder, vdd):
     for code in range(oscillator.CODES):
         figure(f"reach_below_code{code:02d}", sweep.reach_below[code])
         figure(f"reach_above_code{code:02d}", sweep.reach_above[code])
-    for name, value in bank.items():
-        figure(name, value)
 
     # Locked band
     code, vctrl = locked_vctrl(sweep)
@@ -114,18 +113,15 @@ def measure_all(header, netlist, folder, vdd):
         figure(f"bias_{name}_ua", current * 1e6)
     figure("vmid_v", results.vmid)
 
-    # Fit the model, with the detector's window, offset and spur decks, beside the drift runs and the noise decks
-    report("fitting the model, and running the temperature drift and the noise decks")
+    # Fit the model, with the detector's window, offset and spur decks, beside the noise decks
+    report("fitting the model, and running the noise decks")
     mid = oscillator.VCTRL_POINTS.index(oscillator.VCTRL_MID)
     tasks = [lambda: fit.measure(header, netlist, folder / "fit", vdd,
                                  bank_hz=sweep.frequency[:, mid], pump_sweep=results),
-             lambda: drift.drift_reach(header, netlist, folder / "drift", code),
              lambda: noise.simulate(header, netlist, folder / "noise", vdd, code, vctrl,
                                     results.reset_pulse, workers=1)]
-    (parameters, fitted), reach, measured = spice.run_all(tasks, workers=3)
+    (parameters, fitted), measured = spice.run_all(tasks, workers=2)
     fit.print_figures(parameters, fitted)
-    for name, value in reach.items():
-        figure(name, value)
 
     # Lock and relock around the logic, and the noise through the loop, both on the fitted model
     report("running lock and relock around the logic, and shaping the noise by the fitted loop")
