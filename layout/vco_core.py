@@ -37,6 +37,7 @@ VIAS = {
     "topmetal1": ("topvia2", 0.9, 1.06, 0.5),
 }
 WIRE = 0.4
+SOURCE_DEPTH = 1.15
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -46,6 +47,10 @@ top = layout.create_cell("vco_core")
 
 def layer(name):
     return layout.layer(*LAYERS[name])
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
 
 
 def rect(name, x1, y1, x2, y2):
@@ -84,8 +89,8 @@ def via_array(name, size, space, x1, y1, x2, y2):
     pitch = size + space
     columns = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
     rows = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
-    left = (x1 + x2) / 2 - (columns - 1) * pitch / 2 - size / 2
-    bottom = (y1 + y2) / 2 - (rows - 1) * pitch / 2 - size / 2
+    left = snap((x1 + x2) / 2 - (columns - 1) * pitch / 2 - size / 2)
+    bottom = snap((y1 + y2) / 2 - (rows - 1) * pitch / 2 - size / 2)
     for column in range(columns):
         for row in range(rows):
             rect(name, left + column * pitch, bottom + row * pitch, left + column * pitch + size, bottom + row * pitch + size)
@@ -106,16 +111,21 @@ def point(x, y, low, high, half=0.2):
     stack(x - half, y - half, x + half, y + half, low, high)
 
 
-# Drop from a terminal to a trunk on metal4
-def drop(x, y, low, y_trunk, pad=(0.25, 0.15)):
+# Drop from a terminal to a trunk on metal4, with via arrays at both ends
+def drop(x, y, low, y_trunk, pad=(0.25, 0.15), width=WIRE, half=0.2):
     if low == "metal1":
 
         # Keep the pad as flat as a strap, because drain strips lie just above it
         stack(x - pad[0], y - pad[1], x + pad[0], y + pad[1], "metal1", "metal3")
     else:
-        point(x, y, low, "metal3")
-    rect("metal3", x - WIRE / 2, y, x + WIRE / 2, y_trunk)
-    point(x, y_trunk, "metal3", "metal4")
+        point(x, y, low, "metal3", half=half)
+    rect("metal3", x - width / 2, y, x + width / 2, y_trunk)
+    point(x, y_trunk, "metal3", "metal4", half=half)
+
+
+# Land a metal2 run on a metal3 spine with a via array across the run
+def landing(x, box, width=WIRE):
+    stack(x - width / 2, box.bottom, x + width / 2, box.top, "metal2", "metal3")
 
 
 def trunk(y, x1, x2, name="metal4", width=WIRE):
@@ -145,7 +155,8 @@ def mos_row(x, y, devices, gap=1.0, vss_source=True):
         # Strap sources below
         for strip in strips[0::2]:
             rect("metal1", strip.left, y - 0.55, strip.right, y)
-        source = db.DBox(strips[0].left, y - 0.55, max(strip.right for strip in strips[0::2]), y - 0.25)
+        # Reach the bar down to 0.23 um from the tap, since it carries the row's current
+        source = db.DBox(strips[0].left, y - SOURCE_DEPTH, max(strip.right for strip in strips[0::2]), y - 0.25)
         rect("metal1", source.left, source.bottom, source.right, source.top)
 
         # Strap gates above
@@ -175,7 +186,7 @@ def mos_row(x, y, devices, gap=1.0, vss_source=True):
 
     # Tap the substrate under the sources
     span_left, span_right = found[0]["left"], found[-1]["right"]
-    y = min(device["source"].bottom for device in found) + 0.55
+    y = min(device["source"].bottom for device in found) + SOURCE_DEPTH
     tap_top = y - 0.43 if vss_source else y - 1.3
     tap = pcell("ptap1", w=f"{span_right - span_left:.3f}u", l="0.78u")
     place(tap, span_left, tap_top - 0.78)
@@ -215,10 +226,16 @@ TAIL_LEFT = -46.0
 LEFT_SPINES = {"gate": TAIL_LEFT - 5.0, "ibias": TAIL_LEFT - 4.0, "leg5": TAIL_LEFT - 3.0, "leg4": TAIL_LEFT - 2.0,
                "leg1": TAIL_LEFT - 1.0}
 TAIL_RIGHT = TAIL_LEFT + 90 * 0.88 + 0.3
-RIGHT_SPINES = {"tail": TAIL_RIGHT + 1.0, "leg5": TAIL_RIGHT + 2.0, "leg3": TAIL_RIGHT + 3.0,
-                "leg4": TAIL_RIGHT + 4.0, "leg2": TAIL_RIGHT + 5.0, "leg0": TAIL_RIGHT + 6.0, "vss": TAIL_RIGHT + 7.0}
+RIGHT_SPINES = {"leg5": TAIL_RIGHT + 1.0, "leg3": TAIL_RIGHT + 2.2, "leg4": TAIL_RIGHT + 3.1, "leg2": TAIL_RIGHT + 4.0,
+                "leg0": TAIL_RIGHT + 5.0, "vss": TAIL_RIGHT + 6.0}
+
+# Widen the spines of the two largest legs, and run the tail down one strap 5.5 um wide.
+# At code 63 the tail carries 5 mA, leg5 1.05 mA and leg4 0.53 mA.
+SPINE_WIDTH = {"leg5": 1.0, "leg4": 0.6}
+TAIL_SPINE, TAIL_WIDTH = TAIL_RIGHT + 9.55, 5.5
+VSS_STRAP = (TAIL_RIGHT + 0.3, TAIL_RIGHT + 6.3)
 y = 2.0
-tail_gates = []
+tail_gates, vss_bars = [], []
 for entries in TAIL_ROWS:
     upper = entries[0][0] == "ibias"
 
@@ -246,6 +263,13 @@ for entries in TAIL_ROWS:
     else:
         rect("metal1", source.right, source.bottom, RIGHT_SPINES["vss"] + 0.2, source.top)
         point(RIGHT_SPINES["vss"], middle(source), "metal1", "metal3")
+
+        # Lift the sources to a vss strap on metal4 at three points along the row
+        for fraction in (0.15, 0.5, 0.85):
+            x_lift = snap(source.left + fraction * (source.right - source.left))
+            stack(x_lift - 1.0, source.bottom, x_lift + 1.0, source.top, "metal1", "metal4")
+        rect("metal4", source.left, middle(source) - 1.0, VSS_STRAP[1], middle(source) + 1.0)
+        vss_bars.append(middle(source))
     if entries[0][0] == "stack":
         foot_drain = row[0]["drain"]
         y += 4.4
@@ -256,44 +280,71 @@ for entries in TAIL_ROWS:
         drain = row[side]["drain"]
         if side == 0 and (len(entries) == 2 or net in ("leg1", "ibias")):
             rect("metal2", LEFT_SPINES[net] - 0.2, drain.bottom, drain.right, drain.top)
-            point(LEFT_SPINES[net], middle(drain), "metal2", "metal3")
+            landing(LEFT_SPINES[net], drain)
+        elif net == "tail":
+            rect("metal2", drain.left, drain.bottom, TAIL_SPINE + TAIL_WIDTH / 2, drain.top)
+            landing(TAIL_SPINE, drain, TAIL_WIDTH)
         else:
-            rect("metal2", drain.left, drain.bottom, RIGHT_SPINES[net] + 0.2, drain.top)
-            point(RIGHT_SPINES[net], middle(drain), "metal2", "metal3")
+            width = SPINE_WIDTH.get(net, WIRE)
+            rect("metal2", drain.left, drain.bottom, RIGHT_SPINES[net] + width / 2, drain.top)
+            landing(RIGHT_SPINES[net], drain, width)
     y += 4.4
 TAIL_TOP = y - 4.4 + 3.0
+
+# Gather the row straps on one vss strap beside the array, with the vss pin at its middle
+rect("metal4", VSS_STRAP[0], min(vss_bars) - 1.0, VSS_STRAP[1], max(vss_bars) + 1.0)
+VSS_PIN = ((VSS_STRAP[0] + VSS_STRAP[1]) / 2, (min(vss_bars) + max(vss_bars)) / 2)
 
 print("placing the enables")
 
 # Enables in one row, gates to b trunks above and sources to leg trunks below
 ENABLES = [(5, 45), (4, 23), (3, 12), (2, 6), (1, 3), (0, 2)]
-LEG_TRUNK = {bit: TAIL_TOP + 0.6 + index * 0.7 for index, (bit, _) in enumerate(ENABLES)}
-y_enable = TAIL_TOP + 6.5
+LEG_WIDTH = {5: 1.2, 4: 0.6}
+LEG_TRUNK, y_leg = {}, TAIL_TOP + 0.6
+for bit, _ in ENABLES:
+    LEG_TRUNK[bit] = y_leg + LEG_WIDTH.get(bit, WIRE) / 2
+    y_leg += LEG_WIDTH.get(bit, WIRE) + 0.5
+y_enable = y_leg + 1.0
 row = mos_row(TAIL_LEFT, y_enable, [(4.0, 0.13, fingers) for _, fingers in ENABLES], gap=1.4, vss_source=False)
 B_TRUNK = {bit: y_enable + 5.0 + index * 0.7 for index, (bit, _) in enumerate(ENABLES)}
+
+# Drop leg5 at three points and leg4 at its middle, so that no source bar carries over 0.2 mA
+enable_x, gate_x = {}, {}
 for (bit, _), device in zip(ENABLES, row):
-    bar(device["source"])
-    drop(device["source"].left + 0.3, middle(device["source"]), "metal1", LEG_TRUNK[bit])
-    drop(device["gate"].left + 0.3, middle(device["gate"]), "metal1", B_TRUNK[bit])
+    source = device["source"]
+    bar(source)
+    if bit == 5:
+        enable_x[bit] = [snap(source.left + fraction * source.width()) for fraction in (1 / 6, 1 / 2, 5 / 6)]
+    elif bit == 4:
+        enable_x[bit] = [snap(source.center().x)]
+    else:
+        enable_x[bit] = [source.left + 0.3]
+    for x in enable_x[bit]:
+        if bit in LEG_WIDTH:
+            drop(x, middle(source), "metal1", LEG_TRUNK[bit], pad=(0.4, 0.45), width=0.8, half=0.4)
+        else:
+            drop(x, middle(source), "metal1", LEG_TRUNK[bit], pad=(0.25, 0.45))
+    gate_x[bit] = device["gate"].left + 0.3
+    drop(gate_x[bit], middle(device["gate"]), "metal1", B_TRUNK[bit])
 drain = join(row, "drain", "metal2")
-rect("metal2", drain.right, drain.bottom, RIGHT_SPINES["tail"] + 0.2, drain.top)
-point(RIGHT_SPINES["tail"], middle(drain), "metal2", "metal3")
+rect("metal2", drain.right, drain.bottom, TAIL_SPINE + TAIL_WIDTH / 2, drain.top)
+landing(TAIL_SPINE, drain, TAIL_WIDTH)
 tap = row[0]["tap"]
 rect("metal1", tap.right, tap.bottom, RIGHT_SPINES["vss"] + 0.2, tap.top)
 point(RIGHT_SPINES["vss"], middle(tap), "metal1", "metal3")
 
 # Join each leg from its spines and enable to its trunk
-enable_x = {bit: device["source"].left + 0.3 for (bit, _), device in zip(ENABLES, row)}
 for bit, y_trunk in LEG_TRUNK.items():
-    net = f"leg{bit}"
-    ends = [side[net] for side in (LEFT_SPINES, RIGHT_SPINES) if net in side] + [enable_x[bit]]
-    trunk(y_trunk, min(ends) - 0.2, max(ends) + 0.2)
-    for x in ends[:-1]:
-        spine(x, 0.0, y_trunk)
-        point(x, y_trunk, "metal3", "metal4")
+    net, width = f"leg{bit}", LEG_WIDTH.get(bit, WIRE)
+    spines = [side[net] for side in (LEFT_SPINES, RIGHT_SPINES) if net in side]
+    ends = spines + enable_x[bit]
+    trunk(y_trunk, min(ends) - width / 2, max(ends) + width / 2, width=width)
+    for x in spines:
+        spine(x, 0.0, y_trunk, SPINE_WIDTH.get(net, WIRE) if x in RIGHT_SPINES.values() else WIRE)
+        point(x, y_trunk, "metal3", "metal4", half=SPINE_WIDTH.get(net, WIRE) / 2 if x in RIGHT_SPINES.values() else 0.2)
 
 # Spines of the tail mirror
-spine(RIGHT_SPINES["tail"], 0.0, TAIL_TOP)
+spine(TAIL_SPINE, 0.0, TAIL_TOP, TAIL_WIDTH)
 spine(RIGHT_SPINES["vss"], 0.0, TAIL_TOP)
 
 print("placing the pair and the varactors")
@@ -302,23 +353,25 @@ print("placing the pair and the varactors")
 UNIT = (4.0, 0.26, 5)
 PAIR_ORDER = ["ABBA", "BAAB"]
 PAIR_LEFT = -(4 * 3.5 + 3 * 1.0) / 2
-y_pair = max(B_TRUNK.values()) + 6.5
-TAIL_TRUNK = y_pair - 3.0
-PAIR_VSS = y_pair - 3.7
+y_pair = max(B_TRUNK.values()) + 13.1
+ROW_PITCH = 10.8
 
-# Run the tank trunks between the pair rows, p below n, and bring both to one level outside the pair.
-# Both rows then reach them with short risers, and the 2.8 um step keeps p and n apart over the pair.
-TANK_TRUNK = y_pair + 7.3
-PAIR_TRUNK = {"p": TANK_TRUNK - 1.4, "n": TANK_TRUNK + 1.4}
-JOG_X = 12.0
+# Tail strap 5.5 um tall below the pair, with the vss and tune trunks below it
+TAIL_TRUNK = (y_pair - 9.5, y_pair - 4.0)
+PAIR_VSS = y_pair - 10.3
+
+# Run the tank trunks 2.6 um wide, p between the pair rows and n over the upper row, and step both
+# to one level outside the pair. Each carries half the tail current, 2.5 mA at code 63.
+TANK_WIDTH = 2.6
+PAIR_TRUNK = {"p": y_pair + 6.2, "n": y_pair + ROW_PITCH + 1.8}
+TANK_TRUNK = (PAIR_TRUNK["p"] + PAIR_TRUNK["n"]) / 2
 nets = {"A": ("p", "n"), "B": ("n", "p")}
 lanes = {"p": [], "n": []}
+pair_rows, lifts = [], set()
 for index, order in enumerate(PAIR_ORDER):
-    y_row = y_pair + index * 7.4
+    y_row = y_pair + index * ROW_PITCH
     row = mos_row(PAIR_LEFT, y_row, [UNIT] * 4, gap=1.0, vss_source=False)
     source = join(row, "source")
-    rect("metal1", source.left - 1.0 - index, source.bottom, source.left, source.top)
-    drop(source.left - 0.8 - index, middle(source), "metal1", TAIL_TRUNK)
     for column, (unit, device) in enumerate(zip(order, row)):
 
         # Share one riser lane per net in each column, p left in even columns and right in odd ones.
@@ -327,17 +380,35 @@ for index, order in enumerate(PAIR_ORDER):
         for net, box, low in ((drain_net, device["drain"], "metal2"), (gate_net, device["gate"], "metal1")):
             lane = (0 if net == "p" else 3) if column % 2 == 0 else (3 if net == "p" else 0)
             x = device["left"] + 0.5 + lane * 0.8
-            drop(x, middle(box), low, PAIR_TRUNK[net])
+            if low == "metal2":
+                drop(x, middle(box), low, PAIR_TRUNK[net], width=0.7, half=0.5)
+            else:
+                drop(x, middle(box), low, PAIR_TRUNK[net], half=0.5)
             lanes[net].append(x)
+
+        # Lift the column's sources to the tail strap between its two lanes
+        x_lift = device["left"] + 1.7
+        lifts.add(round(x_lift, 3))
+        stack(x_lift - 0.45, source.bottom, x_lift + 0.45, source.top, "metal1", "metal4")
 
     # Drop the tap beside the columns, so that no vss riser runs between the tank risers
     tap = row[0]["tap"]
     bar(tap)
-    rect("metal1", tap.right, tap.bottom, tap.right + 1.0 + index, tap.top)
-    drop(tap.right + 0.8 + index, middle(tap), "metal1", PAIR_VSS)
+    rect("metal1", tap.right, tap.bottom, tap.right + 0.55 + 0.7 * index, tap.top)
+    drop(tap.right + 0.35 + 0.7 * index, middle(tap), "metal1", PAIR_VSS)
+    pair_rows.append((source, row[-1]["right"]))
+
+# Tail strap of the lower row on metal4, joining the tail trunk. The upper row's half of the tail
+# current comes down one riser in each column, between the column's two lanes.
+lower_source, upper_source = (source for source, _ in pair_rows)
+PAIR_RIGHT = max(right for _, right in pair_rows)
+JOG_X = 12.0
+rect("metal4", lower_source.left - 0.5, TAIL_TRUNK[0], PAIR_RIGHT, lower_source.top)
+for x_lift in lifts:
+    spine(x_lift, middle(lower_source), middle(upper_source), 0.9)
 
 # Varactors, 80 one-finger devices a side in four rows
-TUNE_TRUNK = y_pair - 4.4
+TUNE_TRUNK = y_pair - 11.0
 VARACTOR_INNER = 20.0
 for side, gate_net in ((-1, "p"), (1, "n")):
     for index in range(4):
@@ -356,21 +427,22 @@ for side, gate_net in ((-1, "p"), (1, "n")):
         drop(inner + side * (10.1 + index * 0.8), middle(tap), "metal1", PAIR_VSS)
 
 # Trunks of the pair band
-trunk(TAIL_TRUNK, PAIR_LEFT - 3.0, RIGHT_SPINES["tail"] + 0.2)
-spine(RIGHT_SPINES["tail"], TAIL_TOP, TAIL_TRUNK)
-point(RIGHT_SPINES["tail"], TAIL_TRUNK, "metal3", "metal4")
+rect("metal4", lower_source.left - 0.5, TAIL_TRUNK[0], TAIL_SPINE + TAIL_WIDTH / 2, TAIL_TRUNK[1])
+spine(TAIL_SPINE, TAIL_TOP, TAIL_TRUNK[1], TAIL_WIDTH)
+stack(TAIL_SPINE - TAIL_WIDTH / 2, TAIL_TRUNK[0], TAIL_SPINE + TAIL_WIDTH / 2, TAIL_TRUNK[1], "metal3", "metal4")
 trunk(TUNE_TRUNK, -VARACTOR_INNER - 26.0, VARACTOR_INNER + 26.0)
 trunk(PAIR_VSS, -VARACTOR_INNER - 26.0, RIGHT_SPINES["vss"] + 0.2)
 spine(RIGHT_SPINES["vss"], TAIL_TOP, PAIR_VSS)
 point(RIGHT_SPINES["vss"], PAIR_VSS, "metal3", "metal4")
 
 # Step the tank trunks to one level beside the pair
-trunk(PAIR_TRUNK["p"], -JOG_X - 0.2, max(lanes["p"]) + 0.2)
-trunk(PAIR_TRUNK["n"], min(lanes["n"]) - 0.2, JOG_X + 0.2)
+half = TANK_WIDTH / 2
+trunk(PAIR_TRUNK["p"], -JOG_X - half, max(lanes["p"]) + 0.5, width=TANK_WIDTH)
+trunk(PAIR_TRUNK["n"], min(lanes["n"]) - 0.5, JOG_X + half, width=TANK_WIDTH)
 for side, net in ((-1, "p"), (1, "n")):
-    spine(side * JOG_X, PAIR_TRUNK[net], TANK_TRUNK)
-    point(side * JOG_X, PAIR_TRUNK[net], "metal3", "metal4")
-    point(side * JOG_X, TANK_TRUNK, "metal3", "metal4")
+    spine(side * JOG_X, PAIR_TRUNK[net], TANK_TRUNK, TANK_WIDTH)
+    point(side * JOG_X, PAIR_TRUNK[net], "metal3", "metal4", half=half)
+    point(side * JOG_X, TANK_TRUNK, "metal3", "metal4", half=half)
 
 print("placing the tank and the bank")
 
@@ -378,8 +450,8 @@ print("placing the tank and the bank")
 BUS_X, BUS_HALF = 24.0, 2.6
 y_tank = y_pair + 28.5
 for side in (-1, 1):
-    trunk(TANK_TRUNK, side * JOG_X, side * (BUS_X + 1.2))
-    stack(side * BUS_X - 1.2, TANK_TRUNK - 1.2, side * BUS_X + 1.2, TANK_TRUNK + 1.2, "metal4", "topmetal2")
+    trunk(TANK_TRUNK, side * JOG_X, side * (BUS_X + 1.6), width=TANK_WIDTH)
+    stack(side * BUS_X - 1.6, TANK_TRUNK - 1.6, side * BUS_X + 1.6, TANK_TRUNK + 1.6, "metal4", "topmetal2")
 
 # Fixed tank capacitor, p on its top plate
 tank = pcell("cmim", w="18u", l="18u")
@@ -520,7 +592,7 @@ for bit in range(6):
     spine(B_SPINE[bit], B_TRUNK[bit], IN_TRUNK[bit])
     point(B_SPINE[bit], B_TRUNK[bit], "metal3", "metal4")
     point(B_SPINE[bit], IN_TRUNK[bit], "metal3", "metal4")
-    trunk(B_TRUNK[bit], enable_x[bit] - 0.2, B_SPINE[bit] + 0.2)
+    trunk(B_TRUNK[bit], gate_x[bit] - 0.2, B_SPINE[bit] + 0.2)
     label("metal3", f"b{bit}", B_SPINE[bit], IN_TRUNK[bit] - 1.0)
 
 # Supplies of the inverter row
@@ -598,11 +670,12 @@ for side, net in ((-1, "p"), (1, "n")):
 
     # Narrow the bus below the tank capacitor to the width of its via stack.
     # Only the varactors and the pair draw current there, and the full width only adds capacitance.
-    rect("topmetal2", x_bus - 1.2, TANK_TRUNK - 1.2, x_bus + 1.2, y_tank + 2.0)
+    rect("topmetal2", x_bus - 1.6, TANK_TRUNK - 1.6, x_bus + 1.6, y_tank + 2.0)
     rect("topmetal2", x_bus - BUS_HALF, y_tank + 2.0, x_bus + BUS_HALF, CELL_TOP)
     label("topmetal2", net, x_bus, CELL_TOP - 1.0)
 label("topmetal2", "vdd", 0.0, CELL_TOP - 1.0)
 label("metal3", "vss", VSS_SPINE, y_inverter - 2.0)
+label("metal4", "vss", *VSS_PIN)
 spine(LEFT_SPINES["ibias"], IBIAS_TRUNK, TAIL_TOP + 3.0)
 label("metal3", "ibias", LEFT_SPINES["ibias"], TAIL_TOP + 2.0)
 
