@@ -418,13 +418,19 @@ for side, gate_net in ((-1, "p"), (1, "n")):
         gate, source, drain = join(row, "gate"), join(row, "source"), join(row, "drain", "metal2")
         inner = gate.right if side < 0 else gate.left
 
+        # Double the gate strap, and start its drop from a pad that rises above the strap
+        gate = db.DBox(gate.left, gate.bottom, gate.right, gate.bottom + 2 * gate.height())
+        bar(gate)
+        x_gate = inner + side * (0.5 + index * 1.2)
+        stack(x_gate - 0.4, gate.bottom, x_gate + 0.4, gate.bottom + 0.95, "metal1", "metal3")
+        drop(x_gate, gate.bottom + 0.475, "metal3", TANK_TRUNK, width=0.6, half=0.4)
+
         # Drop from the inner end, since the tail spines rise beside the outer end
-        drop(inner + side * (0.5 + index * 0.8), middle(gate), "metal1", TANK_TRUNK)
-        drop(inner + side * (3.7 + index * 1.6), middle(source), "metal1", TUNE_TRUNK)
-        drop(inner + side * (4.5 + index * 1.6), middle(drain), "metal2", TUNE_TRUNK)
+        drop(inner + side * (5.3 + index * 1.6), middle(source), "metal1", TUNE_TRUNK)
+        drop(inner + side * (6.1 + index * 1.6), middle(drain), "metal2", TUNE_TRUNK)
         tap = row[0]["tap"]
         bar(tap)
-        drop(inner + side * (10.1 + index * 0.8), middle(tap), "metal1", PAIR_VSS)
+        drop(inner + side * (11.7 + index * 0.8), middle(tap), "metal1", PAIR_VSS)
 
 # Trunks of the pair band
 rect("metal4", lower_source.left - 0.5, TAIL_TRUNK[0], TAIL_SPINE + TAIL_WIDTH / 2, TAIL_TRUNK[1])
@@ -471,6 +477,12 @@ BITS = [
     (15.4, 30.8, [32, 32], (8, 2.0), "sg13g2_inv_4", 20, 0),
 ]
 RESISTOR_X = 34.0
+
+# Plate trunks 2 um wide, 3 um for the two largest bits, and the switch risers widened with their
+# switches. Each riser lands with a via array as tall as its trunk.
+PLATE_WIDTH = [2.0, 2.0, 2.0, 2.0, 3.0, 3.0]
+PLATE_RISER = [0.4, 0.4, 0.4, 1.0, 2.0, 2.0]
+PLATE_STUB = [1.6, 1.6, 1.6, 1.6, 3.0, 3.0]
 B_SPINE = {bit: 14.0 + bit * 0.8 for bit in range(6)}
 VSS_SPINE = -14.0
 y = y_tank + 24.0
@@ -478,7 +490,8 @@ plates = {}
 for bit, (cap_w, cap_l, switch_rows, (clamp_fingers, clamp_width), _, _, _) in enumerate(BITS):
     height = max(cap_l, 7.0 * len(switch_rows)) + 1.4
     y_mid = y + height / 2
-    y_plate, y_b, y_vss = y_mid, y_mid + 1.0, y_mid - 1.0
+    plate_width, riser = PLATE_WIDTH[bit], PLATE_RISER[bit]
+    y_plate, y_b, y_vss = y_mid, y_mid + plate_width / 2 + 0.8, y_mid - plate_width / 2 - 0.8
 
     # Capacitors on both sides, top plates on the buses
     for side, net in ((-1, "p"), (1, "n")):
@@ -486,9 +499,10 @@ for bit, (cap_w, cap_l, switch_rows, (clamp_fingers, clamp_width), _, _, _) in e
         x_cap = side * BUS_X - cap_w / 2
         top_plate(cap, place(cap, x_cap, y_mid - cap_l / 2))
         inner = side * (BUS_X - cap_w / 2 - 0.6)
-        reach = side * (BUS_X - cap_w / 2 - 2.2)
-        rect("metal5", inner, y_plate - 0.5, reach, y_plate + 0.5)
-        stack(min(inner, reach) + (0.3 if side < 0 else 0.0), y_plate - 0.5, max(inner, reach) - (0.0 if side < 0 else 0.3), y_plate + 0.5, "metal4", "metal5")
+        reach = side * (BUS_X - cap_w / 2 - 0.6 - PLATE_STUB[bit])
+        half = plate_width / 2
+        rect("metal5", inner, y_plate - half, reach, y_plate + half)
+        stack(min(inner, reach) + (0.3 if side < 0 else 0.0), y_plate - half, max(inner, reach) - (0.0 if side < 0 else 0.3), y_plate + half, "metal4", "metal5")
         plates[bit, side] = reach
 
     # Switch rows with the clamps beside the first
@@ -508,11 +522,18 @@ for bit, (cap_w, cap_l, switch_rows, (clamp_fingers, clamp_width), _, _, _) in e
         for device in row:
             bar(device["source"])
 
-        # Switch drain to plate p and source to plate n
-        x_p = switch["drain"].left + 0.2 + index * 0.8
-        x_n = max(switch["source"].right - 0.2 - index * 0.8, x_p + 0.7)
-        drop(x_p, middle(switch["drain"]), "metal2", y_plate)
-        drop(x_n, middle(switch["source"]), "metal1", y_plate)
+        # Switch drain to plate p and source to plate n. The source bar gets a metal2 strap, and both
+        # risers start from pads as tall as the drain strap and as the source bar with the tap below it.
+        drain_box, source_box = switch["drain"], switch["source"]
+        x_p = drain_box.left + riser / 2 + (0.0 if riser > WIRE else index * 0.8)
+        x_n = max(source_box.right - riser / 2 - (0.0 if riser > WIRE else index * 0.8), x_p + riser + 0.3)
+        rect("metal2", source_box.left, source_box.bottom, source_box.right, source_box.top)
+        via_array("via1", 0.19, 0.29, source_box.left + 0.06, source_box.bottom + 0.06, source_box.right - 0.06, source_box.top - 0.06)
+        stack(x_p - riser / 2, drain_box.bottom + 0.1, x_p + riser / 2, drain_box.top - 0.1, "metal2", "metal3")
+        stack(x_n - riser / 2, source_box.bottom - 0.8, x_n + riser / 2, source_box.top, "metal2", "metal3")
+        for x, y_start in ((x_p, middle(drain_box)), (x_n, middle(source_box))):
+            rect("metal3", x - riser / 2, y_start, x + riser / 2, y_plate)
+            stack(x - riser / 2, y_plate - plate_width / 2 + 0.1, x + riser / 2, y_plate + plate_width / 2 - 0.1, "metal3", "metal4")
         if index == 0:
             drop(row[0]["drain"].center().x, middle(row[0]["drain"]), "metal2", y_plate)
             drop(row[2]["drain"].center().x, middle(row[2]["drain"]), "metal2", y_plate)
@@ -520,7 +541,8 @@ for bit, (cap_w, cap_l, switch_rows, (clamp_fingers, clamp_width), _, _, _) in e
             # Strap the clamp sources straight down to the tap
             for clamp in (row[0], row[2]):
                 rect("metal1", clamp["source"].left, clamp["tap"].top, clamp["source"].right, clamp["source"].bottom)
-            ends = {"p": x_p + 0.8 * (len(switch_rows) - 1), "n": x_n - 0.8 * (len(switch_rows) - 1)}
+            ends = {"p": x_p + riser / 2 - 0.2 + (0.0 if riser > WIRE else 0.8 * (len(switch_rows) - 1)),
+                    "n": x_n - riser / 2 + 0.2 - (0.0 if riser > WIRE else 0.8 * (len(switch_rows) - 1))}
         if index == 0:
             drop(row[0]["tap"].left + 1.0, middle(row[0]["tap"]), "metal1", y_vss)
         else:
@@ -533,8 +555,8 @@ for bit, (cap_w, cap_l, switch_rows, (clamp_fingers, clamp_width), _, _, _) in e
         y_row += 6.6
 
     # Plate, bit and vss trunks of the bit
-    trunk(y_plate, -RESISTOR_X - bit * 2.5 - 1.5, ends["p"] + 0.2)
-    trunk(y_plate, ends["n"] - 0.2, RESISTOR_X + bit * 2.5 + 1.5)
+    trunk(y_plate, -RESISTOR_X - bit * 2.5 - 1.5, ends["p"] + 0.2, width=plate_width)
+    trunk(y_plate, ends["n"] - 0.2, RESISTOR_X + bit * 2.5 + 1.5, width=plate_width)
     trunk(y_b, gates[0].left, B_SPINE[bit] + 0.2)
     point(B_SPINE[bit], y_b, "metal3", "metal4")
     trunk(y_vss, VSS_SPINE - 0.2, gates[0].right + 1.0)
