@@ -1,5 +1,6 @@
 # Oscillator core layout
 
+import json
 import os
 import sys
 
@@ -17,6 +18,7 @@ if "SG13_dev" not in db.Library.library_names():
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build", "gds", "vco_core.gds")
+PATHS_OUTPUT = os.path.join(ROOT, "build", "gds", "vco_core_paths.json")
 STDCELLS = os.path.join(KIT, "libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")
 
 LAYERS = {
@@ -38,6 +40,34 @@ VIAS = {
 }
 WIRE = 0.4
 SOURCE_DEPTH = 1.15
+
+# Currents of the critical paths at code 63. The tail's 5 mA is shared by 1071 mirror fingers, and
+# each pair row carries half of it. The bank and varactor currents are AC, estimated as rms at
+# 4 GHz with 1.5 V peak across the tank and the kit's 1.5 fF/um2 for cap_cmim.
+TAIL_MA = 5.0
+FINGER_MA = TAIL_MA / 1071
+PAIR_ROW_MA = TAIL_MA / 2
+TANK_OMEGA, TANK_RMS = 2 * 3.14159 * 4.0e9, 1.5 / 2 ** 0.5
+
+paths = {}
+
+
+# Note one step of a critical path for shalor.paths, a run of metal between two points or a box of
+# vias, with its current
+def note(path, layer, net, coordinates, current):
+    step = {"layer": layer, "net": net, "at": [round(value, 4) for value in coordinates], "ma": round(current, 4)}
+    paths.setdefault(path, []).append(step)
+
+
+def note_vias(path, net, box, low, high, current):
+    levels = METALS[METALS.index(low):METALS.index(high)]
+    for metal in levels:
+        note(path, VIAS[metal][0], net, box, current)
+
+
+def note_box(box):
+    return (box.left, box.bottom, box.right, box.top)
+
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -231,11 +261,12 @@ RIGHT_SPINES = {"leg5": TAIL_RIGHT + 1.0, "leg3": TAIL_RIGHT + 2.2, "leg4": TAIL
 
 # Widen the spines of the two largest legs, and run the tail down one strap 5.5 um wide.
 # At code 63 the tail carries 5 mA, leg5 1.05 mA and leg4 0.53 mA.
-SPINE_WIDTH = {"leg5": 1.0, "leg4": 0.6}
+SPINE_WIDTH = {"leg5": 1.5, "leg4": 0.6}
 TAIL_SPINE, TAIL_WIDTH = TAIL_RIGHT + 9.55, 5.5
 VSS_STRAP = (TAIL_RIGHT + 0.3, TAIL_RIGHT + 6.3)
 y = 2.0
 tail_gates, vss_bars = [], []
+vss_lifts, mirror_drains = {}, {}
 for entries in TAIL_ROWS:
     upper = entries[0][0] == "ibias"
 
@@ -268,6 +299,7 @@ for entries in TAIL_ROWS:
         for fraction in (0.15, 0.5, 0.85):
             x_lift = snap(source.left + fraction * (source.right - source.left))
             stack(x_lift - 1.0, source.bottom, x_lift + 1.0, source.top, "metal1", "metal4")
+        vss_lifts[entries[0][0]] = vss_lifts.get(entries[0][0], (x_lift, source))
         rect("metal4", source.left, middle(source) - 1.0, VSS_STRAP[1], middle(source) + 1.0)
         vss_bars.append(middle(source))
     if entries[0][0] == "stack":
@@ -284,10 +316,12 @@ for entries in TAIL_ROWS:
         elif net == "tail":
             rect("metal2", drain.left, drain.bottom, TAIL_SPINE + TAIL_WIDTH / 2, drain.top)
             landing(TAIL_SPINE, drain, TAIL_WIDTH)
+            mirror_drains.setdefault(net, drain)
         else:
             width = SPINE_WIDTH.get(net, WIRE)
             rect("metal2", drain.left, drain.bottom, RIGHT_SPINES[net] + width / 2, drain.top)
             landing(RIGHT_SPINES[net], drain, width)
+            mirror_drains.setdefault(net, drain)
     y += 4.4
 TAIL_TOP = y - 4.4 + 3.0
 
@@ -299,7 +333,7 @@ print("placing the enables")
 
 # Enables in one row, gates to b trunks above and sources to leg trunks below
 ENABLES = [(5, 45), (4, 23), (3, 12), (2, 6), (1, 3), (0, 2)]
-LEG_WIDTH = {5: 1.2, 4: 0.6}
+LEG_WIDTH = {5: 2.0, 4: 0.6}
 LEG_TRUNK, y_leg = {}, TAIL_TOP + 0.6
 for bit, _ in ENABLES:
     LEG_TRUNK[bit] = y_leg + LEG_WIDTH.get(bit, WIRE) / 2
@@ -329,6 +363,7 @@ for (bit, _), device in zip(ENABLES, row):
 drain = join(row, "drain", "metal2")
 rect("metal2", drain.right, drain.bottom, TAIL_SPINE + TAIL_WIDTH / 2, drain.top)
 landing(TAIL_SPINE, drain, TAIL_WIDTH)
+enable_drain, enable_source = drain, row[0]["source"]
 tap = row[0]["tap"]
 rect("metal1", tap.right, tap.bottom, RIGHT_SPINES["vss"] + 0.2, tap.top)
 point(RIGHT_SPINES["vss"], middle(tap), "metal1", "metal3")
@@ -367,7 +402,7 @@ PAIR_TRUNK = {"p": y_pair + 6.2, "n": y_pair + ROW_PITCH + 1.8}
 TANK_TRUNK = (PAIR_TRUNK["p"] + PAIR_TRUNK["n"]) / 2
 nets = {"A": ("p", "n"), "B": ("n", "p")}
 lanes = {"p": [], "n": []}
-pair_rows, lifts = [], set()
+pair_rows, lifts, pair_drains = [], set(), []
 for index, order in enumerate(PAIR_ORDER):
     y_row = y_pair + index * ROW_PITCH
     row = mos_row(PAIR_LEFT, y_row, [UNIT] * 4, gap=1.0, vss_source=False)
@@ -380,16 +415,25 @@ for index, order in enumerate(PAIR_ORDER):
         for net, box, low in ((drain_net, device["drain"], "metal2"), (gate_net, device["gate"], "metal1")):
             lane = (0 if net == "p" else 3) if column % 2 == 0 else (3 if net == "p" else 0)
             x = device["left"] + 0.5 + lane * 0.8
+            y_trunk = PAIR_TRUNK[net]
             if low == "metal2":
-                drop(x, middle(box), low, PAIR_TRUNK[net], width=0.7, half=0.5)
+                stack(x - 0.5, box.bottom + 0.1, x + 0.5, box.top - 0.1, "metal2", "metal3")
+                rect("metal3", x - 0.35, middle(box), x + 0.35, y_trunk)
+                pair_drains.append((net, x, box))
             else:
-                drop(x, middle(box), low, PAIR_TRUNK[net], half=0.5)
+                stack(x - 0.25, middle(box) - 0.15, x + 0.25, middle(box) + 0.15, "metal1", "metal3")
+                rect("metal3", x - WIRE / 2, middle(box), x + WIRE / 2, y_trunk)
+
+            # Land both rows' risers of a lane on one array as tall as the trunk allows
+            stack(x - 0.5, y_trunk - 1.2, x + 0.5, y_trunk + 1.2, "metal3", "metal4")
             lanes[net].append(x)
 
-        # Lift the column's sources to the tail strap between its two lanes
+        # Lift the column's sources between its two lanes, the lower row's onto the tail strap below it
         x_lift = device["left"] + 1.7
         lifts.add(round(x_lift, 3))
-        stack(x_lift - 0.45, source.bottom, x_lift + 0.45, source.top, "metal1", "metal4")
+        stack(x_lift - 0.45, source.bottom, x_lift + 0.45, source.top, "metal1", "metal3")
+        if index == 0:
+            stack(x_lift - 0.45, source.bottom - 2.0, x_lift + 0.45, source.top, "metal3", "metal4")
 
     # Drop the tap beside the columns, so that no vss riser runs between the tank risers
     tap = row[0]["tap"]
@@ -405,11 +449,12 @@ PAIR_RIGHT = max(right for _, right in pair_rows)
 JOG_X = 12.0
 rect("metal4", lower_source.left - 0.5, TAIL_TRUNK[0], PAIR_RIGHT, lower_source.top)
 for x_lift in lifts:
-    spine(x_lift, middle(lower_source), middle(upper_source), 0.9)
+    spine(x_lift, lower_source.bottom - 2.0, middle(upper_source), 0.9)
 
 # Varactors, 80 one-finger devices a side in four rows
 TUNE_TRUNK = y_pair - 11.0
 VARACTOR_INNER = 20.0
+varactor_gates = {}
 for side, gate_net in ((-1, "p"), (1, "n")):
     for index in range(4):
         y_row = y_pair - 1.0 + index * 5.6
@@ -418,12 +463,21 @@ for side, gate_net in ((-1, "p"), (1, "n")):
         gate, source, drain = join(row, "gate"), join(row, "source"), join(row, "drain", "metal2")
         inner = gate.right if side < 0 else gate.left
 
-        # Double the gate strap, and start its drop from a pad that rises above the strap
+        # Double the gate strap, with a second strap on metal2 that rises above the first
         gate = db.DBox(gate.left, gate.bottom, gate.right, gate.bottom + 2 * gate.height())
         bar(gate)
+        strap = db.DBox(gate.left, gate.bottom, gate.right, gate.bottom + 0.95)
+        bar(strap, "metal2")
+        via_array("via1", 0.19, 0.29, gate.left + 0.06, gate.bottom + 0.06, gate.right - 0.06, gate.top - 0.06)
+
+        # Drop from a pad along the strap, turned away from the risers that pass this row
         x_gate = inner + side * (0.5 + index * 1.2)
-        stack(x_gate - 0.4, gate.bottom, x_gate + 0.4, gate.bottom + 0.95, "metal1", "metal3")
-        drop(x_gate, gate.bottom + 0.475, "metal3", TANK_TRUNK, width=0.6, half=0.4)
+        along = side * (1.8 if index < 2 else -1.6)
+        pad = (min(x_gate - 0.4, x_gate + along), strap.bottom, max(x_gate + 0.4, x_gate + along), strap.top)
+        stack(*pad, "metal2", "metal3")
+        rect("metal3", x_gate - 0.3, middle(strap), x_gate + 0.3, TANK_TRUNK)
+        stack(x_gate - 0.4, TANK_TRUNK - 1.2, x_gate + 0.4, TANK_TRUNK + 1.2, "metal3", "metal4")
+        varactor_gates[gate_net] = (gate, strap, pad, x_gate, gate.left if side < 0 else gate.right)
 
         # Drop from the inner end, since the tail spines rise beside the outer end
         drop(inner + side * (5.3 + index * 1.6), middle(source), "metal1", TUNE_TRUNK)
@@ -456,8 +510,8 @@ print("placing the tank and the bank")
 BUS_X, BUS_HALF = 24.0, 2.6
 y_tank = y_pair + 28.5
 for side in (-1, 1):
-    trunk(TANK_TRUNK, side * JOG_X, side * (BUS_X + 1.6), width=TANK_WIDTH)
-    stack(side * BUS_X - 1.6, TANK_TRUNK - 1.6, side * BUS_X + 1.6, TANK_TRUNK + 1.6, "metal4", "topmetal2")
+    trunk(TANK_TRUNK, side * JOG_X, side * (BUS_X + 2.0), width=TANK_WIDTH)
+    stack(side * BUS_X - 2.0, TANK_TRUNK - 2.0, side * BUS_X + 2.0, TANK_TRUNK + 2.0, "metal4", "topmetal2")
 
 # Fixed tank capacitor, p on its top plate
 tank = pcell("cmim", w="18u", l="18u")
@@ -481,12 +535,12 @@ RESISTOR_X = 34.0
 # Plate trunks 2 um wide, 3 um for the two largest bits, and the switch risers widened with their
 # switches. Each riser lands with a via array as tall as its trunk.
 PLATE_WIDTH = [2.0, 2.0, 2.0, 2.0, 3.0, 3.0]
-PLATE_RISER = [0.4, 0.4, 0.4, 1.0, 2.0, 2.0]
-PLATE_STUB = [1.6, 1.6, 1.6, 1.6, 3.0, 3.0]
+PLATE_RISER = [0.4, 0.4, 0.4, 1.0, 2.6, 2.6]
+PLATE_STUB = [3.0, 3.0, 3.0, 3.0, 3.0, 3.0]
 B_SPINE = {bit: 14.0 + bit * 0.8 for bit in range(6)}
 VSS_SPINE = -14.0
 y = y_tank + 24.0
-plates = {}
+plates, stubs = {}, {}
 for bit, (cap_w, cap_l, switch_rows, (clamp_fingers, clamp_width), _, _, _) in enumerate(BITS):
     height = max(cap_l, 7.0 * len(switch_rows)) + 1.4
     y_mid = y + height / 2
@@ -501,11 +555,16 @@ for bit, (cap_w, cap_l, switch_rows, (clamp_fingers, clamp_width), _, _, _) in e
         inner = side * (BUS_X - cap_w / 2 - 0.6)
         reach = side * (BUS_X - cap_w / 2 - 0.6 - PLATE_STUB[bit])
         half = plate_width / 2
+        stubs[net] = (inner, reach)
         rect("metal5", inner, y_plate - half, reach, y_plate + half)
         stack(min(inner, reach) + (0.3 if side < 0 else 0.0), y_plate - half, max(inner, reach) - (0.0 if side < 0 else 0.3), y_plate + half, "metal4", "metal5")
         plates[bit, side] = reach
 
     # Switch rows with the clamps beside the first
+    plate = f"bit {bit} plate loop"
+    series = cap_w * cap_l * 1.5e-15 / 2
+    plate_ma = TANK_OMEGA * series * TANK_RMS * 1e3
+    landings = {}
     y_row = y_mid - 3.3 * len(switch_rows) + 1.4
     gates, ends = [], {}
     for index, fingers in enumerate(switch_rows):
@@ -530,10 +589,33 @@ for bit, (cap_w, cap_l, switch_rows, (clamp_fingers, clamp_width), _, _, _) in e
         rect("metal2", source_box.left, source_box.bottom, source_box.right, source_box.top)
         via_array("via1", 0.19, 0.29, source_box.left + 0.06, source_box.bottom + 0.06, source_box.right - 0.06, source_box.top - 0.06)
         stack(x_p - riser / 2, drain_box.bottom + 0.1, x_p + riser / 2, drain_box.top - 0.1, "metal2", "metal3")
-        stack(x_n - riser / 2, source_box.bottom - 0.8, x_n + riser / 2, source_box.top, "metal2", "metal3")
-        for x, y_start in ((x_p, middle(drain_box)), (x_n, middle(source_box))):
+        stack(x_n - riser / 2, source_box.bottom - 1.6, x_n + riser / 2, source_box.top, "metal2", "metal3")
+
+        # Land each riser on an array that reaches along its trunk, away from the other plate's
+        for x, y_start, away in ((x_p, middle(drain_box), -0.6), (x_n, middle(source_box), 0.6)):
             rect("metal3", x - riser / 2, y_start, x + riser / 2, y_plate)
-            stack(x - riser / 2, y_plate - plate_width / 2 + 0.1, x + riser / 2, y_plate + plate_width / 2 - 0.1, "metal3", "metal4")
+            reach_box = (min(x - riser / 2, x - riser / 2 + away), y_plate - plate_width / 2 + 0.1,
+                         max(x + riser / 2, x + riser / 2 + away), y_plate + plate_width / 2 - 0.1)
+            stack(*reach_box, "metal3", "metal4")
+            landings[x] = reach_box
+
+        # Note the loop through the first row, cap plate p to cap plate n
+        if index == 0:
+            p_net, n_net = f"plate_p{bit}", f"plate_n{bit}"
+            (inner_p, reach_p), (inner_n, reach_n) = stubs["p"], stubs["n"]
+            note(plate, "metal5", p_net, (inner_p, y_plate, reach_p, y_plate), plate_ma)
+            note(plate, "via4", p_net, (reach_p, y_plate - plate_width / 2, inner_p - 0.3, y_plate + plate_width / 2), plate_ma)
+            note(plate, "metal4", p_net, (reach_p, y_plate, x_p, y_plate), plate_ma)
+            note(plate, "via3", p_net, landings[x_p], plate_ma)
+            note(plate, "metal3", p_net, (x_p, y_plate, x_p, middle(drain_box)), plate_ma)
+            note(plate, "via2", p_net, (x_p - riser / 2, drain_box.bottom, x_p + riser / 2, drain_box.top), plate_ma)
+            note(plate, "via1", n_net, note_box(source_box), plate_ma)
+            note(plate, "via2", n_net, (x_n - riser / 2, source_box.bottom - 1.6, x_n + riser / 2, source_box.top), plate_ma)
+            note(plate, "metal3", n_net, (x_n, middle(source_box), x_n, y_plate), plate_ma)
+            note(plate, "via3", n_net, landings[x_n], plate_ma)
+            note(plate, "metal4", n_net, (x_n, y_plate, reach_n, y_plate), plate_ma)
+            note(plate, "via4", n_net, (inner_n + 0.3, y_plate - plate_width / 2, reach_n, y_plate + plate_width / 2), plate_ma)
+            note(plate, "metal5", n_net, (reach_n, y_plate, inner_n, y_plate), plate_ma)
         if index == 0:
             drop(row[0]["drain"].center().x, middle(row[0]["drain"]), "metal2", y_plate)
             drop(row[2]["drain"].center().x, middle(row[2]["drain"]), "metal2", y_plate)
@@ -692,7 +774,7 @@ for side, net in ((-1, "p"), (1, "n")):
 
     # Narrow the bus below the tank capacitor to the width of its via stack.
     # Only the varactors and the pair draw current there, and the full width only adds capacitance.
-    rect("topmetal2", x_bus - 1.6, TANK_TRUNK - 1.6, x_bus + 1.6, y_tank + 2.0)
+    rect("topmetal2", x_bus - 2.0, TANK_TRUNK - 2.0, x_bus + 2.0, y_tank + 2.0)
     rect("topmetal2", x_bus - BUS_HALF, y_tank + 2.0, x_bus + BUS_HALF, CELL_TOP)
     label("topmetal2", net, x_bus, CELL_TOP - 1.0)
 label("topmetal2", "vdd", 0.0, CELL_TOP - 1.0)
@@ -701,8 +783,86 @@ label("metal4", "vss", *VSS_PIN)
 spine(LEFT_SPINES["ibias"], IBIAS_TRUNK, TAIL_TOP + 3.0)
 label("metal3", "ibias", LEFT_SPINES["ibias"], TAIL_TOP + 2.0)
 
-# Write the cell
+# Note the tail's path through the fixed tail, from the pair's far column to the vss pin
+tail_middle = (TAIL_TRUNK[0] + TAIL_TRUNK[1]) / 2
+drain, (x_lift, source) = mirror_drains["tail"], vss_lifts["tail"]
+row_ma = 90 * FINGER_MA
+path = "tail to vss"
+note(path, "metal4", "tail", (min(lifts), tail_middle, TAIL_SPINE, tail_middle), TAIL_MA)
+note(path, "via3", "tail", (TAIL_SPINE - TAIL_WIDTH / 2, TAIL_TRUNK[0], TAIL_SPINE + TAIL_WIDTH / 2, TAIL_TRUNK[1]), TAIL_MA)
+note(path, "metal3", "tail", (TAIL_SPINE, tail_middle, TAIL_SPINE, middle(enable_drain)), TAIL_MA)
+note(path, "metal3", "tail", (TAIL_SPINE, middle(enable_drain), TAIL_SPINE, middle(drain)), 630 * FINGER_MA)
+note(path, "via2", "tail", (TAIL_SPINE - TAIL_WIDTH / 2, drain.bottom, TAIL_SPINE + TAIL_WIDTH / 2, drain.top), row_ma)
+note(path, "metal2", "tail", (TAIL_SPINE, middle(drain), drain.right, middle(drain)), row_ma)
+for name in ("tail to vss", "tail to vss through leg5"):
+    if name != path:
+        drain, (x_lift, source) = mirror_drains["leg5"], vss_lifts["leg5"]
+    note_vias(name, "vss", (x_lift - 1.0, source.bottom, x_lift + 1.0, source.top), "metal1", "metal4", row_ma / 3)
+    note(name, "metal4", "vss", (x_lift, middle(source), VSS_PIN[0], middle(source)), row_ma)
+    note(name, "metal4", "vss", (VSS_PIN[0], middle(source), VSS_PIN[0], VSS_PIN[1]), TAIL_MA / 2)
+
+# Note the tail's path through leg5, from the enables' drain strap to the leg's lowest row
+path, legs_ma, leg5_ma = "tail to vss through leg5", 441 * FINGER_MA, 224 * FINGER_MA
+drain, x_drop, leg_y = mirror_drains["leg5"], max(enable_x[5]), LEG_TRUNK[5]
+spine_x, spine_half = RIGHT_SPINES["leg5"], SPINE_WIDTH["leg5"] / 2
+steps = [
+    ("via2", "tail", (TAIL_SPINE - TAIL_WIDTH / 2, enable_drain.bottom, TAIL_SPINE + TAIL_WIDTH / 2, enable_drain.top), legs_ma),
+    ("metal2", "tail", (TAIL_SPINE, middle(enable_drain), enable_drain.right, middle(enable_drain)), legs_ma),
+    ("via1", "leg5", (x_drop - 0.4, middle(enable_source) - 0.45, x_drop + 0.4, middle(enable_source) + 0.45), leg5_ma / 3),
+    ("via2", "leg5", (x_drop - 0.4, middle(enable_source) - 0.45, x_drop + 0.4, middle(enable_source) + 0.45), leg5_ma / 3),
+    ("metal3", "leg5", (x_drop, middle(enable_source), x_drop, leg_y), leg5_ma / 3),
+    ("via3", "leg5", (x_drop - 0.4, leg_y - 0.4, x_drop + 0.4, leg_y + 0.4), leg5_ma / 3),
+    ("metal4", "leg5", (x_drop, leg_y, spine_x, leg_y), leg5_ma),
+    ("via3", "leg5", (spine_x - spine_half, leg_y - spine_half, spine_x + spine_half, leg_y + spine_half), 180 * FINGER_MA),
+    ("metal3", "leg5", (spine_x, leg_y, spine_x, middle(drain)), 180 * FINGER_MA),
+    ("via2", "leg5", (spine_x - spine_half, drain.bottom, spine_x + spine_half, drain.top), row_ma),
+    ("metal2", "leg5", (spine_x, middle(drain), drain.right, middle(drain)), row_ma),
+]
+paths[path] = [{"layer": layer, "net": net, "at": [round(value, 4) for value in box], "ma": round(current, 4)}
+               for layer, net, box, current in steps] + paths.get(path, [])
+
+# Note each pair row's sources, in the column farthest from the tail spine
+lower, upper = pair_rows[0][0], pair_rows[1][0]
+x_lift, column_ma = min(lifts), PAIR_ROW_MA / 4
+for path, source in (("pair source, lower row", lower), ("pair source, upper row", upper)):
+    note_vias(path, "tail", (x_lift - 0.45, source.bottom, x_lift + 0.45, source.top), "metal1", "metal3", column_ma)
+    if source is upper:
+        note(path, "metal3", "tail", (x_lift, middle(upper), x_lift, lower.bottom - 1.0), column_ma)
+    note(path, "via3", "tail", (x_lift - 0.45, lower.bottom - 2.0, x_lift + 0.45, lower.top), 2 * column_ma)
+    note(path, "metal4", "tail", (x_lift, middle(lower), x_lift, tail_middle), 2 * column_ma)
+
+# Note each tank net's path from its farthest pair drain to its coil pin
+for side, net in ((-1, "p"), (1, "n")):
+    path = f"pair drain, {net}"
+    _, x, box = max((entry for entry in pair_drains if entry[0] == net), key=lambda entry: -side * entry[1])
+    y_trunk, x_jog, x_bus, half = PAIR_TRUNK[net], side * JOG_X, side * BUS_X, TANK_WIDTH / 2
+    note(path, "via2", net, (x - 0.5, box.bottom, x + 0.5, box.top), column_ma)
+    note(path, "metal3", net, (x, middle(box), x, y_trunk), column_ma)
+    note(path, "via3", net, (x - 0.5, y_trunk - 1.2, x + 0.5, y_trunk + 1.2), column_ma)
+    note(path, "metal4", net, (x, y_trunk, x_jog, y_trunk), PAIR_ROW_MA)
+    note(path, "via3", net, (x_jog - half, y_trunk - half, x_jog + half, y_trunk + half), PAIR_ROW_MA)
+    note(path, "metal3", net, (x_jog, y_trunk, x_jog, TANK_TRUNK), PAIR_ROW_MA)
+    note(path, "via3", net, (x_jog - half, TANK_TRUNK - half, x_jog + half, TANK_TRUNK + half), PAIR_ROW_MA)
+    note(path, "metal4", net, (x_jog, TANK_TRUNK, x_bus, TANK_TRUNK), PAIR_ROW_MA)
+    note_vias(path, net, (x_bus - 2.0, TANK_TRUNK - 2.0, x_bus + 2.0, TANK_TRUNK + 2.0), "metal4", "topmetal2", PAIR_ROW_MA)
+    note(path, "topmetal2", net, (x_bus, TANK_TRUNK, x_bus, CELL_TOP - 1.0), PAIR_ROW_MA)
+
+    # Note the varactor's top row, from the far end of its gate strap to the bus
+    path = f"varactor strap, {net}"
+    gate, strap, pad, x_gate, x_far = varactor_gates[net]
+    row_ma = TANK_OMEGA * 20 * 10e-15 * TANK_RMS / 2 * 1e3
+    note(path, "via1", net, note_box(gate), row_ma)
+    note(path, "metal2", net, (x_far, middle(strap), x_gate, middle(strap)), row_ma)
+    note(path, "via2", net, pad, row_ma)
+    note(path, "metal3", net, (x_gate, middle(strap), x_gate, TANK_TRUNK), row_ma)
+    note(path, "via3", net, (x_gate - 0.4, TANK_TRUNK - 1.2, x_gate + 0.4, TANK_TRUNK + 1.2), row_ma)
+    note(path, "metal4", net, (x_gate, TANK_TRUNK, x_bus, TANK_TRUNK), 4 * row_ma)
+    note_vias(path, net, (x_bus - 2.0, TANK_TRUNK - 2.0, x_bus + 2.0, TANK_TRUNK + 2.0), "metal4", "topmetal2", 4 * row_ma)
+
+# Write the cell and its path notes
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)
+with open(PATHS_OUTPUT, "w") as stream:
+    json.dump({"cell": "vco_core", "paths": paths}, stream, indent=1)
 box = top.dbbox()
 print(f"wrote {OUTPUT}: {box.width():.1f} x {box.height():.1f} um, {box.area():.0f} um2")
