@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: install netlists test check loop swaps plots clean rtl reset layout extract
+.PHONY: install netlists test check loop swaps plots clean rtl reset layout extract paths
 
 # Install Python packages
 install:
@@ -21,7 +21,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Build, test, then sign off every configuration
-check: install netlists rtl reset test extract
+check: install netlists rtl reset test extract paths
 	@echo "check: open items in signoff/pending"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
@@ -62,6 +62,10 @@ layout:
 extract: layout
 	signoff extract signoff/vco_core.toml vco_core -D core_netlist=
 	$(PYTHON) -m shalor.fingers build/extracted/vco_core.spice build/extracted/vco_core_merged.spice
+
+# Check the series resistance and current of the drawn core's critical paths
+paths: layout
+	$(LAYOUT_PYTHON) -m shalor.paths
 
 # Draw the committed plots
 plots: layout

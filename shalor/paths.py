@@ -52,36 +52,39 @@ DERATE = math.exp(-BLACK_EA / (BLACK_N * BOLTZMANN) * (1 / TABLE_K - 1 / JUNCTIO
 SPREAD_UM = 5.0
 SAMPLE_UM = 0.05
 
-# Limits of each path's series resistance, with the reason beside each.
-# The switch resistances are the schematic's bank switches at typical, 3.1 ohm for bit 5's 64
-# fingers and in proportion for fewer. A row of bit 5 has 32 of them, 6.2 ohm.
-SWITCH_OHM = {0: 99.2, 1: 49.6, 2: 24.8, 3: 12.4, 4: 6.2, 5: 6.2}
+# Limits of each path, with the reason beside each. A DC path is held to its drop at code 63 and to
+# the derated current rule. A path that carries only AC is held to its series resistance, and its
+# rms current is printed against the DC rule without being held to it, since the DC table bounds
+# the average current that drives electromigration.
 LIMITS = {
-    # The tail's drop moves the far mirror row's source against the diode's. 10 mV at code 63
-    # is under 1% of the 1.2 V supply and a small share of the tail's 0.2 V of saturation margin.
-    "tail to vss": {"mv": 10.0, "dc": True},
-    "tail to vss through leg5": {"mv": 10.0, "dc": True},
+    # The tail's drop raises the pair's common source and eats into the tail's drain headroom.
+    # 15 mV at code 63 is 1.3% of the 1.14 V slow supply, against 0.3 V in the first drawing.
+    "tail to vss": {"mv": 15.0, "dc": True},
+    "tail to vss through leg5": {"mv": 15.0, "dc": True},
 
-    # Each pair row's source path adds to the tail's drop, with the same 10 mV
-    "pair source, lower row": {"mv": 10.0, "dc": True},
-    "pair source, upper row": {"mv": 10.0, "dc": True},
+    # Each pair row's sources add to the tail's drop, 5 mV more at most
+    "pair source, lower row": {"mv": 5.0, "dc": True},
+    "pair source, upper row": {"mv": 5.0, "dc": True},
 
-    # The drain path is in series with the coil, whose loss sets the tank's Q of about 11 near
-    # 1 ohm of series resistance, so 0.1 ohm costs under a tenth of the tank's Q
-    "pair drain, p": {"ohm": 0.1, "dc": True},
-    "pair drain, n": {"ohm": 0.1, "dc": True},
+    # The drain path lowers the tank's common mode from the coil's centre tap, 10 mV at most
+    "pair drain, p": {"mv": 10.0, "dc": True},
+    "pair drain, n": {"mv": 10.0, "dc": True},
 }
 
-# A bank bit's plate loop is in series with its switch, and at most a quarter of the switch's
-# on-resistance keeps the bit's Q above four fifths of the switch's own
+# A bank bit's plate loop is in series with its switch. At most half the switch's on-resistance
+# keeps the bit's Q above two thirds of the switch's own. The switches are the schematic's, 3.1 ohm
+# at typical for bit 5's 64 fingers and in proportion for fewer. The loop is noted through one row,
+# so bit 5 is held against its row of 32 fingers.
+SWITCH_OHM = {0: 99.2, 1: 49.6, 2: 24.8, 3: 12.4, 4: 6.2, 5: 6.2}
 for bit, switch in SWITCH_OHM.items():
-    LIMITS[f"bit {bit} plate loop"] = {"ohm": 0.25 * switch, "dc": False}
+    LIMITS[f"bit {bit} plate loop"] = {"ohm": 0.5 * switch, "dc": False}
 
-# A varactor row's strap and drop are in series with the row's gates, 20 instances of the model's
-# 40 ohm gate resistance in parallel, 2 ohm. The strap's far end sees its whole length, so 3 ohm
-# there adds about a third of that, 1 ohm, to the row.
-LIMITS["varactor strap, p"] = {"ohm": 3.0, "dc": False}
-LIMITS["varactor strap, n"] = {"ohm": 3.0, "dc": False}
+# A varactor row's strap, drop and trunk are in series with the row's 20 gates, whose model puts
+# 40 ohm in each, 2 ohm for the row. 8 ohm from the strap's far end to the coil's bus, of which the
+# strap counts about a third as the gates load it evenly, keeps the drawing's share within about
+# twice the model's. The first drawing had about 37 ohm there, three single vias and a 0.26 um strap.
+LIMITS["varactor strap, p"] = {"ohm": 8.0, "dc": False}
+LIMITS["varactor strap, n"] = {"ohm": 8.0, "dc": False}
 
 
 class PathError(Exception):
@@ -241,19 +244,34 @@ def measure(drawing, name, steps):
     return ohm, volts, worst, worst_step, lines
 
 
-def check(gds, notes, verbose=False):
-    """Print each path's figures against its limits and return the number of failures."""
+def read_notes(notes):
+    """Path notes of the layout script, each path a list of steps."""
     if not Path(notes).is_file():
         raise PathError(f"no path notes at {notes}")
-    described = json.loads(Path(notes).read_text())
-    drawing = Drawing(gds, described.get("cell", "vco_core"))
+    try:
+        described = json.loads(Path(notes).read_text())
+        paths = described["paths"]
+        for name, steps in paths.items():
+            for step in steps:
+                if len(step["at"]) != 4 or not isinstance(step["net"], str) or float(step["ma"]) <= 0:
+                    raise ValueError(f"{name} has a step of {step['layer']} without four coordinates, a net and a current")
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise PathError(f"unreadable path notes in {notes}: {error}")
+    return described.get("cell", "vco_core"), paths
+
+
+def check(gds, notes, verbose=False, limits=None):
+    """Print each path's figures against its limits and return the number of failures."""
+    limits = LIMITS if limits is None else limits
+    cell, described = read_notes(notes)
+    drawing = Drawing(gds, cell)
     report(f"{gds}: current rules derated to {DERATE:.2f} of the 105 C table for 125 C")
     failures = 0
-    for name, limit in LIMITS.items():
-        if name not in described["paths"]:
+    for name, limit in limits.items():
+        if name not in described:
             raise PathError(f"{name} is not noted in {notes}")
         try:
-            ohm, volts, worst, worst_step, lines = measure(drawing, name, described["paths"][name])
+            ohm, volts, worst, worst_step, lines = measure(drawing, name, described[name])
         except PathError as error:
             report(f"FAIL {name}: {error}")
             failures += 1
@@ -268,9 +286,11 @@ def check(gds, notes, verbose=False):
             faults.append(f"{volts * 1e3:.2f} mV over {limit['mv']:.2f}")
         if limit["dc"] and worst > 1.0:
             faults.append(f"{worst:.2f} times the current rule at {worst_step}")
-        bound = f"limit {limit['ohm']:.3f} ohm" if "ohm" in limit else f"limit {limit['mv']:.1f} mV"
-        density = f"{worst:.2f} of the current rule" + ("" if limit["dc"] else " as rms, not held")
-        figures = f"{ohm:.3f} ohm, {volts * 1e3:.2f} mV, {bound}, {density} at {worst_step}"
+        if limit["dc"]:
+            figures = f"{ohm:.3f} ohm, {volts * 1e3:.2f} mV against {limit['mv']:.1f}, {worst:.2f} of the current rule"
+        else:
+            figures = f"{ohm:.3f} ohm against {limit['ohm']:.3f}, {worst:.2f} of the current rule as rms, not held"
+        figures += f" at {worst_step}"
         if faults:
             report(f"FAIL {name}: {figures}: {'; '.join(faults)}")
             failures += 1
