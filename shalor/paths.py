@@ -73,8 +73,8 @@ LIMITS = {
 
 # A bank bit's plate loop is in series with its switch. At most half the switch's on-resistance
 # keeps the bit's Q above two thirds of the switch's own. The switches are the schematic's, 3.1 ohm
-# at typical for bit 5's 64 fingers and in proportion for fewer. The loop is noted through one row,
-# so bit 5 is held against its row of 32 fingers.
+# for bit 5's 64 fingers and in proportion for fewer. The loop is noted through one row, so bit 5
+# is held against its row of 32 fingers.
 SWITCH_OHM = {0: 99.2, 1: 49.6, 2: 24.8, 3: 12.4, 4: 6.2, 5: 6.2}
 for bit, switch in SWITCH_OHM.items():
     LIMITS[f"bit {bit} plate loop"] = {"ohm": 0.5 * switch, "dc": False}
@@ -82,7 +82,7 @@ for bit, switch in SWITCH_OHM.items():
 # A varactor row's strap, drop and trunk are in series with the row's 20 gates, whose model puts
 # 40 ohm in each, 2 ohm for the row. 8 ohm from the strap's far end to the coil's bus, of which the
 # strap counts about a third as the gates load it evenly, keeps the drawing's share within about
-# twice the model's. The first drawing had about 37 ohm there, three single vias and a 0.26 um strap.
+# twice the model's. The first drawing had three single vias there, 27 ohm, and a 0.26 um strap.
 LIMITS["varactor strap, p"] = {"ohm": 8.0, "dc": False}
 LIMITS["varactor strap, n"] = {"ohm": 8.0, "dc": False}
 

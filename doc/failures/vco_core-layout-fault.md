@@ -1,6 +1,6 @@
-# No layout slip that LVS passes reaches a row
+# A layout slip that LVS passes is caught by the current path check
 
-The specification asks for a fault in the layout, a slip in the drawing of the core that a row catches. No such fault is planted yet, and the fault stays on the pending list. This note records the three attempts and why they fall short.
+The specification asks for a fault in the layout, a slip in the drawing of the core that a check catches. Three attempts to find a slip that a bench row catches fell short, and they are recorded below. The planted fault is now a slip of resistance, which the project's check of the drawn current paths (`make paths`, `shalor/paths.py`) catches.
 
 ## What a slip can move
 
@@ -29,4 +29,12 @@ drift_reach moves with the band that the search picks, by up to half a band step
 
 ## Where it stands
 
-With a capacitance-only extraction and an LVS match on every device, a slip in this drawing reaches the rows only through wiring capacitance, and the densest wiring this floorplan has had adds a tenth of what the nearest row needs. The fault stays listed with these attempts. A slip of resistance, such as a single via in the tank's path, would move the tank's Q, but the extraction does not see resistance.
+With a capacitance-only extraction and an LVS match on every device, a slip in this drawing reaches the rows only through wiring capacitance, and the densest wiring this floorplan has had adds a tenth of what the nearest row needs. A slip of resistance, such as a single via in a current path, moves the tank's Q and the tail's drop, but the extraction does not see resistance, so no bench row can catch it.
+
+The core's current paths are now drawn for their currents (`doc/failures/vco_core-current-paths.md`), and `make paths` reads the drawn cell and holds each critical path to a drop or resistance limit and to the kit's current rule derated to 125 °C. The planted fault, `tests/faults/tail_single_via.patch`, lands the 5.5 µm tail spine on the tail trunk through one Via3 instead of an array, as every drop of the first drawing did. DRC and LVS pass that drawing. The check prints the line below and fails, because the tail's 5 mA at code 63 then crosses one minimum via, 25 times the derated rule, and the tail's drop rises from 10.6 mV to 55.2 mV against its 15 mV limit.
+
+```
+paths: FAIL tail to vss: 16.317 ohm, 55.21 mV against 15.0, 25.01 of the current rule at via3 at (43.05, 91.25): ...
+```
+
+`signoff/vco_core.toml` registers it as the fault `tail_single_via`, with `build = "make layout"`, `command = "make paths"` and `says = "FAIL tail to vss"`.
