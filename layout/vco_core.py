@@ -43,11 +43,12 @@ SOURCE_DEPTH = 1.15
 
 # Currents of the critical paths at code 63. The tail's 5 mA is shared by 1071 mirror fingers, and
 # each pair row carries half of it. The bank and varactor currents are AC, estimated as rms at
-# 4 GHz with 1.5 V peak across the tank and the kit's 1.5 fF/um2 for cap_cmim.
+# 4 GHz with 1 V peak across the tank, above the core bench's mean of 0.92 V at typical, the kit's
+# 1.5 fF/um2 for cap_cmim and at most 10 fF a varactor finger.
 TAIL_MA = 5.0
 FINGER_MA = TAIL_MA / 1071
 PAIR_ROW_MA = TAIL_MA / 2
-TANK_OMEGA, TANK_RMS = 2 * 3.14159 * 4.0e9, 1.5 / 2 ** 0.5
+TANK_OMEGA, TANK_RMS = 2 * 3.14159 * 4.0e9, 1.0 / 2 ** 0.5
 
 paths = {}
 
