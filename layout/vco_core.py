@@ -186,7 +186,8 @@ def mos_row(x, y, devices, gap=1.0, vss_source=True):
         # Strap sources below
         for strip in strips[0::2]:
             rect("metal1", strip.left, y - 0.55, strip.right, y)
-        # Reach the bar down to 0.23 um from the tap, since it carries the row's current
+
+        # Reach the bar down towards the tap, since it carries the row's current to the drops
         source = db.DBox(strips[0].left, y - SOURCE_DEPTH, max(strip.right for strip in strips[0::2]), y - 0.25)
         rect("metal1", source.left, source.bottom, source.right, source.top)
 
@@ -343,7 +344,7 @@ y_enable = y_leg + 1.0
 row = mos_row(TAIL_LEFT, y_enable, [(4.0, 0.13, fingers) for _, fingers in ENABLES], gap=1.4, vss_source=False)
 B_TRUNK = {bit: y_enable + 5.0 + index * 0.7 for index, (bit, _) in enumerate(ENABLES)}
 
-# Drop leg5 at three points and leg4 at its middle, so that no source bar carries over 0.2 mA
+# Drop leg5 at three points and leg4 at its middle, so that no source bar carries over 0.26 mA
 enable_x, gate_x = {}, {}
 for (bit, _), device in zip(ENABLES, row):
     source = device["source"]
@@ -480,7 +481,7 @@ for side, gate_net in ((-1, "p"), (1, "n")):
         stack(x_gate - 0.4, TANK_TRUNK - 1.2, x_gate + 0.4, TANK_TRUNK + 1.2, "metal3", "metal4")
         varactor_gates[gate_net] = (gate, strap, pad, x_gate, gate.left if side < 0 else gate.right)
 
-        # Drop from the inner end, since the tail spines rise beside the outer end
+        # Drop from the inner end, since the tail spine rises below the outer end
         drop(inner + side * (5.3 + index * 1.6), middle(source), "metal1", TUNE_TRUNK)
         drop(inner + side * (6.1 + index * 1.6), middle(drain), "metal2", TUNE_TRUNK)
         tap = row[0]["tap"]
