@@ -75,8 +75,8 @@ whole run. With every deck at the same priority, the loop bench's closed run, on
 machine, beside which other work ran, among it several flow runs of about 8 minutes, the closed run at typical took 32
 minutes and the loop bench at typical ended 1.2 minutes short of its 45-minute limit.
 
-The decks that nothing waits on now run at niceness 4. These are every deck of the blocks bench, the
-loop bench's fit and power run, and the flow. The loop bench's band choice, its open-loop runs and
+The decks that nothing waits on now run at niceness 4. These are every deck of the blocks and bank
+benches, the loop bench's fit and power run, and the flow. The loop bench's band choice, its open-loop runs and
 its closed run stay at the normal priority, and so do the postdiv and pump decks that signoff runs
 itself and the logic bench. The closed run then gets most of a core, the postdiv benches end within
 9 minutes, and the loop bench at fast starts 8 minutes into the check instead of 15. The blocks

@@ -472,6 +472,39 @@ coil's terminals p, n and vdd are pins at the top edge, because the coil stays o
 ``make extract`` extracts the cell with capacitance only and merges its parallel fingers into the
 netlist that every bench simulates.
 
+The core's current paths are drawn for their currents. The tail and vss run as wide Metal3 and
+Metal4 straps with a second vss pin at the tail array, every drop that carries current is a via
+array, and the tank's and the bank plates' trunks are 2 µm or wider. The extraction sees no
+resistance, so ``make paths`` reads the drawn cell and prints each critical path's series
+resistance from the kit's sheet and via resistances, its drop at code 63 and its worst current
+against the kit's current rule derated from 105 °C to 125 °C. It fails when a path exceeds its
+limit, and ``make check`` runs it before sign-off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Figure
+     - Limit
+   * - Tail to vss, fixed tail and through leg 5
+     - 10.6 and 11.2 mV at code 63
+     - 15 mV
+   * - Pair sources, lower and upper row
+     - 3.8 and 4.6 mV
+     - 5 mV
+   * - Pair drains, p and n
+     - 8.8 and 8.4 mV
+     - 10 mV
+   * - Bank plate loops, bits 0 to 5
+     - 11.3, 10.2, 9.3, 6.1, 2.5 and 2.7 Ω
+     - half the switch's on-resistance, 49.6, 24.8, 12.4, 6.2, 3.1 and 3.1 Ω
+   * - Varactor straps, p and n
+     - 6.1 Ω each
+     - 8 Ω
+
+Every DC path carries at most 0.96 of the derated current rule. These figures come from ``make
+paths`` on the drawing of the sign-off run named above.
+
 The core's area comes from the sign-off run named above. Every other block is estimated by
 ``python3 -m shalor.area`` from its devices, at the fill that the drawn core has (devices on 21%
 of its area). The coil (about 0.05 mm²) is outside the IP.

@@ -73,12 +73,13 @@ You need the tools of this machine's image: ngspice 45, the IHP SG13G2 kit under
 
 | Command | What it does |
 |---|---|
-| `make check` | The test. Installs the packages, parses every block, lints and synthesises the logic, runs its reset test and the unit tests, draws and extracts the oscillator core, prints `signoff/pending`, then runs `signoff run` whole on each configuration in `signoff/` and prints each bench's time at each corner from its run folder |
+| `make check` | The test. Installs the packages, parses every block, lints and synthesises the logic, runs its reset test and the unit tests, draws and extracts the oscillator core, checks its drawn current paths, prints `signoff/pending`, then runs `signoff run` whole on each configuration in `signoff/` and prints each bench's time at each corner from its run folder |
 | `make rtl` | Verilator lint and Yosys synthesis of `shalor_ctrl`, failing on a warning, a latch or an unknown cell |
 | `make reset` | The Icarus reset test, which prints the output bits left unknown after reset |
 | `make loop` | Runs the whole transistor loop at the typical corner, with the model's step beside it |
 | `make layout` | Draws the oscillator core with the kit's PCells into `build/gds/vco_core.gds` |
 | `make extract` | Extracts the drawn core (capacitance only) and merges its parallel fingers into `build/extracted/vco_core_merged.spice`, the netlist that both configurations simulate |
+| `make paths` | Reads the drawn core and prints each critical current path's resistance, drop and current against the kit's current rule at 125 °C, failing above a limit |
 
 `signoff` is the project's sign-off command, and the project needs it to judge its figures. It runs the benches at the typical, slow and fast corners and holds each figure to the locked limits. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, each with its reason.
 
@@ -94,7 +95,7 @@ Other targets are `make swaps STAGE=N` for one stage of the block swaps in the d
 | `flow/` | The script, settings and constraints that take the control logic through the kit's stock OpenROAD flow |
 | `model/` | The event-driven loop model, its design values, its z-domain reduction and its fit |
 | `benches/` | The postdiv and pump decks, and the behavioural models of the development loop |
-| `shalor/` | The command benches (`blocks`, `loop`, `logic`, `flow`), the measurements and the post scripts |
+| `shalor/` | The command benches (`blocks`, `bank`, `loop`, `logic`, `flow`), the measurements and the post scripts |
 | `signoff/` | The configurations `shalor.toml` (the whole IP, kind models) and `vco_core.toml` (the drawn core, kind analog), the locked limits and the pending list |
 | `tests/` | Unit tests of every measurement, the logic bench and its reset test in `tests/logic/`, the planted faults in `tests/faults/`, and inputs in `tests/cases/` |
 | `doc/` | The datasheet, the design review, the crossings, the swap record, the CPU timing and a note on each design failure |
