@@ -87,13 +87,12 @@ the blocks bench at fast would have come to its limit. ``doc/failures/ci-bench-t
 Bench times of the whole run
 ----------------------------
 
-These times come from the whole ``.ci/run`` made in a clean clone of commit 5181b8d on eight
+These times come from the whole ``.ci/run`` made in a clean clone of commit d3b4b92 on eight
 cores, with the oscillator core simulated from its extracted netlist in every bench. Each time runs
 from the bench's first command file to the last file it wrote, as ``python3 -m shalor.bench_times``
-printed them in that run's ``make check``. The spec check of ``signoff/shalor.toml`` took 36.9
-minutes and its fault check 12.0 minutes. ``signoff/vco_core.toml`` followed, and the whole
-``.ci/run`` took 56.1 minutes, under the hour it should stay within. The figures of every row and design point are those of the run of commit e6ade3a to the
-printed digit, with the flow's five figures added.
+printed them in that run's ``make check``. The spec check of ``signoff/shalor.toml`` took 40.6
+minutes and its fault check 12.5 minutes. ``signoff/vco_core.toml`` followed, and the whole
+``.ci/run`` took 62 minutes, a little over the hour it should stay within.
 
 .. list-table::
    :header-rows: 1
@@ -105,52 +104,59 @@ printed digit, with the flow's five figures added.
      - fast (min)
    * - loop
      - 45
-     - 27.6
-     - 23.1
-     - 30.2
+     - 30.4
+     - 26.0
+     - 32.2
    * - blocks
      - 45
-     - 34.1
-     - 31.8
-     - 36.4
+     - 36.1
+     - 34.3
+     - 38.6
+   * - bank
+     - 25
+     - 16.8
+     - 8.4
+     - 8.5
    * - postdiv
      - 30
-     - 7.7
-     - 6.6
-     - 9.3
+     - 9.5
+     - 8.3
+     - 10.4
    * - pump, each of 8 samples at typical
      - 30
-     - 0.2 to 0.3
+     - 0.3
      -
      -
    * - logic
      - 15
-     - 3.0
+     - 2.9
      -
      -
    * - flow
      - 30
-     - 19.6
+     - 22.7
      -
      -
    * - core (``signoff/vco_core.toml``)
      - 20
-     - 5.9
-     - 4.8
-     - 6.8
+     - 7.0
+     - 5.6
+     - 8.3
 
-The loop bench's closed run took 18.5, 14.9 and 21.7 CPU-minutes at typical, slow and fast. The
-blocks bench used 37.8 / 34.5 / 45.0 CPU-minutes of ngspice and the loop bench 40.2 / 31.8 / 47.7,
-against 40.3 / 36.5 / 46.9 and 42.6 / 33.9 / 43.9 in the run of commit e6ade3a, where every deck ran
-at the same priority. The logic bench runs its 39 cases in three groups side by side, and the flow
-took 7.9 CPU-minutes in its 19.6 minutes at the lower priority.
+The loop bench's closed run took 20.1, 16.3 and 23.6 CPU-minutes at typical, slow and fast. The
+ngspice runs that the blocks bench's log names used 33.7 / 29.0 / 40.1 CPU-minutes, the bank
+bench's 10.1 / 8.6 / 11.0 and the loop bench's 41.0 / 34.3 / 50.4.
 
-In the run of commit e6ade3a the loop bench took 36.4 / 31.6 / 31.5 minutes, the blocks bench
-30.8 / 28.3 / 32.7, the postdiv bench 16.0 / 14.7 / 16.5 and the logic bench 8.5, and the spec
-check 46.2 minutes. The blocks bench now takes 2 to 4 minutes longer, and every other bench is
-shorter. The postdiv, pump and logic benches now finish within half their limits, and the loop,
-blocks and flow benches do not. The blocks bench at fast used 81% of its limit, and a machine 1.3
-times slower, as the landing run of commit cb1d032 was, would bring it to its limit.
+The bank bench took the bank's loss and settle decks and the drift runs out of the blocks bench.
+Alone at typical, beside the bank bench and the core bench, the blocks bench then took 16.1
+minutes (``signoff sim``, extracted core). In the whole run it took 2.0 to 2.5 minutes longer than in the
+run of commit 5181b8d, and the spec check 3.7 minutes longer. The whole run is bound by the work of
+every bench spread over the eight cores, and the blocks bench, whose decks run at the lower
+priority, ends about when that work is done. Moving work from one bench to another of the same
+priority therefore does not shorten it. The bank bench also chooses its own band, three decks side
+by side for about 1.6 minutes a corner (``signoff sim`` at typical), which the blocks bench did not
+run, and the redrawn core and the merged
+junctions move the frequencies a little, so some decks run for other codes.
 
 The extracted core makes the loop deck slower. A 6 ns hand run of the loop's preset deck at
 typical, one ngspice run at a time on an idle machine, took 26.3 s of CPU with the extracted core,
@@ -161,8 +167,7 @@ points. Two 40 ns hand runs of the blocks bench's sweep deck at typical, side by
 other decks, gave the same picture, 27.8 s of CPU with the RF gate model and 19.2 s with it set
 off.
 
-Every bench finishes within its limit, but the loop, blocks and flow benches miss the factor of two
-that a slower machine needs. The loop bench at fast cannot reach it even alone, because its closed
-run is 20 CPU-minutes of one ngspice thread, and in a whole run the blocks bench ends about when the
-work of every bench, spread over the eight cores, is done. ``signoff/pending`` lists the bench time
-with these figures.
+Every bench finishes within its limit, but the blocks bench at fast took 86% of its limit and the
+flow 76%, and the loop, blocks, bank and flow benches miss the factor of two that a slower machine
+needs. The loop bench at fast cannot reach it even alone, because its closed run is 24 CPU-minutes
+of one ngspice thread. ``signoff/pending`` lists the bench time with these figures.

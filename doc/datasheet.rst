@@ -238,7 +238,7 @@ not return, a fresh calibration starts.
 Results
 -------
 
-The figures below come from the whole ``.ci/run`` made in a clean clone of commit 5181b8d on
+The figures below come from the whole ``.ci/run`` made in a clean clone of commit d3b4b92 on
 eight cores, in which ``signoff run signoff/shalor.toml`` ended SIGNOFF PASS and ``signoff run
 signoff/vco_core.toml`` ended SIGNOFF PASS. They are given as typical / slow / fast where a row
 holds at every corner. The last column names the source and the bench. The oscillator core is
@@ -255,43 +255,43 @@ corner in the same bench run.
      - Source and bench
    * - Lowest frequency (tuning_low)
      - at most 3.90 GHz
-     - 3.469 / 3.369 / 3.554 GHz
+     - 3.453 / 3.354 / 3.537 GHz
      - extracted core, blocks and core
    * - Highest frequency (tuning_high)
      - at least 4.10 GHz
-     - 4.523 / 4.461 / 4.553 GHz
+     - 4.472 / 4.411 / 4.502 GHz
      - extracted core, blocks and core
    * - Band overlap
      - at least 1/3 mean step
-     - 9.68 / 9.19 / 10.30 steps
+     - 9.92 / 9.44 / 10.55 steps
      - extracted core, blocks and core
    * - Amplitude spread over 64 codes
      - at most 15%
-     - 1.58 / 6.35 / 4.25%
+     - 1.85 / 5.85 / 4.42%
      - extracted core, blocks
    * - Band reach after a temperature swing (project row)
      - at least 0 MHz
-     - 28.1 / 33.9 / 23.6 MHz
-     - extracted core, blocks
+     - 19.2 / 30.2 / 20.8 MHz
+     - extracted core, bank
    * - Integrated jitter, slow
      - at most 1.5 ps
      - 0.73 ps
      - estimate on the extracted core through the fitted model, blocks
    * - Reference spur
      - at most -40 dBc
-     - -74.7 / -73.7 / -77.2 dBc
+     - -75.4 / -72.5 / -77.3 dBc
      - schematic with the extracted core's vctrl input and Kvco, blocks
    * - Phase noise at 1 MHz, typical (stretch)
      - at most -110 dBc/Hz
-     - -115.1 dBc/Hz
+     - -114.9 dBc/Hz
      - estimate on the extracted core, blocks
    * - Cold start to lock flag
      - at most 25 µs
-     - 18.5 / 18.5 / 18.5 µs
+     - 18.8 / 18.5 / 19.1 µs
      - model around the RTL, blocks
    * - Relock after a 10 µs loss
      - at most 5 µs
-     - 1.43 / 1.30 / 1.53 µs
+     - 1.30 / 0.99 / 1.48 µs
      - model around the RTL, blocks
    * - Shortest pulse during a select change
      - at least 0.45 of the faster period
@@ -303,27 +303,27 @@ corner in the same bench run.
      - schematic, pump
    * - Lock error after a 100 ps step
      - at most 50 ps
-     - 8.6 / 4.1 / 14.0 ps
+     - 11.2 / 2.7 / 14.2 ps
      - extracted core and schematic blocks, loop
    * - Power with 4.0 GHz out, typical
      - at most 36 mW
-     - 15.5 mW
+     - 15.4 mW
      - extracted core and schematic blocks, loop, whole deck at the preset
    * - Model against transistors on the step
      - at most 20%
-     - 1.6 / 2.6 / 1.9%
+     - 2.4 / 2.3 / 1.5%
      - model and transistor loop, loop
    * - Static phase error (stretch)
      - at most 15 ps
-     - 5.2 / 10.7 / 1.1 ps
+     - 4.6 / 9.0 / 0.8 ps
      - transistor loop less model, loop
    * - Phase margin of the fitted loop (project row)
      - at least 55°
-     - 61.8 / 61.3 / 61.4°
+     - 61.3 / 60.4 / 60.9°
      - model fitted at the corner, blocks
    * - Crossover of the fitted loop (project row)
      - 1.4 to 2.8 MHz
-     - 2.03 / 2.00 / 2.20 MHz
+     - 2.03 / 2.01 / 2.22 MHz
      - model fitted at the corner, blocks
    * - Logic bench failures, cases, unknown outputs after reset
      - 0, at least 5, 0
@@ -340,9 +340,9 @@ The rows that are not met, and the parts not built yet, are listed with their re
 Loop design point
 -----------------
 
-The loop filter is a 9.4 kΩ zero resistor in series with a 52.8 pF integrating capacitor, and it
+The loop filter is a 9.4 kΩ zero resistor in series with a 52.9 pF integrating capacitor, and it
 has no ripple capacitor of its own. The oscillator's varactor feed and the pump's output form C2,
-3.07 / 3.09 / 3.00 pF at the locked vctrl and up to 3.33 pF at vctrl 0.35 V, so C1 is about 17
+3.15 / 3.24 / 3.09 pF at the locked vctrl and up to 3.42 pF at vctrl 0.35 V, so C1 is about 17
 times C2. The table gives the loop at each corner from the same run (blocks bench, model fitted to
 the extracted core and schematic blocks). The noise figures are estimates, integrated from 10 kHz
 to 62.5 MHz at 4.0 GHz with the reference taken as noiseless.
@@ -356,32 +356,32 @@ to 62.5 MHz at 4.0 GHz with the reference taken as noiseless.
      - Fast
    * - Crossover
      - 2.03 MHz
-     - 2.00 MHz
-     - 2.20 MHz
+     - 2.01 MHz
+     - 2.22 MHz
    * - Phase margin
-     - 61.8°
      - 61.3°
-     - 61.4°
+     - 60.4°
+     - 60.9°
    * - Closed-loop peaking
-     - 1.11 dB
-     - 0.95 dB
+     - 1.12 dB
+     - 0.97 dB
      - 1.25 dB
    * - Pump current at the locked vctrl
-     - 109.0 µA
-     - 89.4 µA
-     - 134.5 µA
+     - 108.9 µA
+     - 89.5 µA
+     - 134.4 µA
    * - Jitter
      - 0.51 ps
      - 0.73 ps
      - 0.38 ps
    * - Phase noise at 1 MHz
-     - -115.1 dBc/Hz
-     - -116.7 dBc/Hz
-     - -113.1 dBc/Hz
+     - -114.9 dBc/Hz
+     - -117.1 dBc/Hz
+     - -114.0 dBc/Hz
    * - Normalised in-band floor
-     - -215.1 dBc/Hz
-     - -212.1 dBc/Hz
-     - -217.5 dBc/Hz
+     - -215.0 dBc/Hz
+     - -212.2 dBc/Hz
+     - -217.8 dBc/Hz
    * - Detector reset pulse
      - 474 ps
      - 671 ps
@@ -393,12 +393,12 @@ to 62.5 MHz at 4.0 GHz with the reference taken as noiseless.
 
 The pump takes its current from a leg of the bias generator that holds two fifths of the supply
 across a cell of the zero resistor, so the pump current times the zero resistor holds over process
-and temperature, and the crossover stays within 2.00 to 2.20 MHz over the corners. The oscillator
+and temperature, and the crossover stays within 2.01 to 2.22 MHz over the corners. The oscillator
 and the CML divider stay on the constant-gm bias.
 
 The tail mirror's gates take the diode's voltage through an rhigh low-pass near 10 kHz. At 1 MHz
-the bias path gives -116.7 / -123.2 / -113.7 dBc/Hz of free-running noise, the tank's own devices
--122.1 / -119.6 / -123.9 dBc/Hz and the varactor feed's resistor -125.1 / -122.7 / -126.7 dBc/Hz.
+the bias path gives -116.4 / -126.2 / -114.8 dBc/Hz of free-running noise, the tank's own devices
+-122.2 / -119.4 / -123.7 dBc/Hz and the varactor feed's resistor -125.0 / -122.6 / -126.6 dBc/Hz.
 A switch bypasses the low-pass while the loop filter is precharged, and another bypasses the zero
 resistor, so the tail and the filter both settle before the band search's first count, 1.12 µs
 after enable. The filter's settling comes from the fit's filter deck in the blocks bench, and the
@@ -426,9 +426,9 @@ routing tracks are put on the cells' grid.
 The bench ``flow`` runs the script and reads its figures from the flow's own reports. The slack
 comes from a report of each corner that the flow writes after its final timing, the violations from
 the detailed router's metrics, and the period and derate from the constraints that the flow writes
-with the routed block. The table gives the figures of the whole ``.ci/run`` of commit 5181b8d,
-where the flow ran at the lower priority of the decks that nothing waits on and took 19.6 minutes
-of wall time and 7.9 CPU-minutes. Run by itself with ``signoff sim`` at the lowest priority, while
+with the routed block. The table gives the figures of the whole ``.ci/run`` of commit d3b4b92,
+where the flow ran at the lower priority of the decks that nothing waits on and took 22.7 minutes
+of wall time. Run by itself with ``signoff sim`` at the lowest priority, while
 another whole run used the machine, it took 8.4 minutes.
 
 .. list-table::
@@ -506,8 +506,8 @@ Every DC path carries at most 0.96 of the derated current rule. These figures co
 paths`` on the drawing of the sign-off run named above.
 
 The core's area comes from the sign-off run named above. Every other block is estimated by
-``python3 -m shalor.area`` from its devices, at the fill that the drawn core has (devices on 21%
-of its area). The coil (about 0.05 mm²) is outside the IP.
+``python3 -m shalor.area`` from its devices, at a fill of 21%, the share of its area that the
+drawn core's devices took before its current paths were widened. The widened core is 3% larger. The coil (about 0.05 mm²) is outside the IP.
 
 .. list-table::
    :header-rows: 1
@@ -518,11 +518,11 @@ of its area). The coil (about 0.05 mm²) is outside the IP.
      - Source
    * - vco_core
      - 1
-     - 30,957
-     - drawn, 100.2 × 308.9 µm, signoff run of ``signoff/vco_core.toml``
+     - 31,849
+     - drawn, 100.2 × 317.9 µm, signoff run of ``signoff/vco_core.toml``
    * - loop_filter
      - 1
-     - 167,852
+     - 167,883
      - estimate from the schematic's devices
    * - charge_pump
      - 1
@@ -538,7 +538,7 @@ of its area). The coil (about 0.05 mm²) is outside the IP.
      - estimate from the schematic's devices
    * - pfd
      - 1
-     - 1,887
+     - 1,835
      - estimate from the schematic's devices
    * - bias_gen
      - 1
@@ -554,8 +554,8 @@ of its area). The coil (about 0.05 mm²) is outside the IP.
      - estimate from the schematic's devices
    * - Total
      - 13
-     - 243,158
-     - 0.243 mm², of which 0.031 mm² drawn
+     - 244,029
+     - 0.244 mm², of which 0.032 mm² drawn
 
 The filter is mostly capacitor plates, which pack tighter than the drawn core's devices, so its
 estimate is high. The same holds for the bias generator's 2 pF compensation capacitor. The control

@@ -63,3 +63,27 @@ The bit 5 lump takes the loop through one of its two switch rows, so it overstat
 | core_current_ma | 5.18 | 4.99 | 5.30 | 5.13 | 5.16 | 4.95 |
 
 These are hand runs of the core bench on this drawing's extracted core, outside CI. The tuning rows hardly move. The mean amplitude falls by 9 to 11%, about 4% of it from the tail current that the tail's drop takes and the rest from the tank's loss in the drain, varactor and plate paths. The amplitude spread at slow grows from 5.9 to 10.2%, against the 15% limit, because the highest codes lose most. A first try lumped the whole tail drop, 2.25 Ω, at the mirror's sources, where most of it does not lie, and gave a mean amplitude of 0.705 V at typical. The lumps above split that drop at the mirror.
+
+## Figures that moved in the whole run
+
+The wider trunks and straps add about 29 fF of wiring to each tank node, and the finger merge now splits a varactor group's junction between drain and source where it wrote a zero source area before. Both lower the tank's frequencies, so the figures that rest on the oscillator moved between the whole runs of commits 5181b8d and d3b4b92 (extracted core, typical / slow / fast). The split of the blocks bench moves no figure, because the drift runs widen their sweep from any starting code.
+
+| Figure | Commit 5181b8d | Commit d3b4b92 |
+|---|---|---|
+| fmin_ghz | 3.469 / 3.369 / 3.554 | 3.453 / 3.354 / 3.537 |
+| fmax_ghz | 4.523 / 4.461 / 4.553 | 4.472 / 4.411 / 4.502 |
+| band_overlap | 9.68 / 9.19 / 10.30 | 9.92 / 9.44 / 10.55 |
+| amplitude_spread_pct | 1.58 / 6.35 / 4.25 | 1.85 / 5.85 / 4.42 |
+| drift_reach_mhz | 28.1 / 33.9 / 23.6 | 19.2 / 30.2 / 20.8 |
+| ref_spur_dbc | -74.7 / -73.7 / -77.2 | -75.4 / -72.5 / -77.3 |
+| pn_1mhz_dbc, typical | -115.1 | -114.9 |
+| lock_time_us | 18.5 / 18.5 / 18.5 | 18.8 / 18.5 / 19.1 |
+| relock_time_us | 1.43 / 1.30 / 1.53 | 1.30 / 0.99 / 1.48 |
+| lock_error_ps | 8.6 / 4.1 / 14.0 | 11.2 / 2.7 / 14.2 |
+| agreement_pct | 1.6 / 2.6 / 1.9 | 2.4 / 2.3 / 1.5 |
+| static_phase_error_ps | 5.2 / 10.7 / 1.1 | 4.6 / 9.0 / 0.8 |
+| loop_phase_margin_deg | 61.8 / 61.3 / 61.4 | 61.3 / 60.4 / 60.9 |
+| loop_crossover_mhz | 2.03 / 2.00 / 2.20 | 2.03 / 2.01 / 2.22 |
+| power_mw, typical | 15.5 | 15.4 |
+
+drift_reach moved most, by 8.9 MHz at typical. The bands fell by about 50 MHz, so the searched bands at -40 and 125 °C (codes 23 and 17 at typical) are other codes than before, and the margin moves by up to half a band step with the code, as the three attempts of `doc/failures/vco_core-layout-fault.md` found. The lock and relock times move with the band that the model locks on. Every row stays met, and the jitter, the postdiv rows, the pump's mismatch and the logic and flow figures are unchanged to the printed digit.
