@@ -484,8 +484,9 @@ fix is not built yet, the item stands in ``signoff/pending``.
      - high
      - Choose the band at the corner's measured vmid by the count rule, also take the next code
        down when it lies within one count, with the tail's bypass open as in lock, and report the
-       least margin. Not mended yet.
-     - ``signoff/pending``, row ``drift_band_choice``.
+       least margin (``doc/failures/drift-band-choice.md``).
+     - ``tests/test_drift.py``, a table where vmid moves the choice by a code in both orders, and
+       the project row ``drift_reach`` of the bank bench.
    * - 38
      - NMOS switches that pass mid-rail lose their overdrive at ss, -40 °C and 1.14 V
      - A hand operating point of the tail filter's bypass alone there gives 10 kΩ passing 0.55 V
