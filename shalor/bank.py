@@ -15,26 +15,26 @@ def figure(name, value):
 
 def main():
     header, netlist, folder, _ = spice.signoff_inputs("bank")
-
-    # Run every deck in the background, as the blocks bench's decks run
-    with spice.background():
-        return measure_all(header, netlist, folder)
+    return measure_all(header, netlist, folder)
 
 
 def measure_all(header, netlist, folder):
     """Every figure of the bank bench at this corner."""
 
     # Choose the search's band as the loop bench does, without its nine-point curves
+    # Its decks run at the normal priority, because the loop and blocks benches at this corner
+    # wait on the same decks.
     report("choosing the search's band at vmid")
     code, measured = tuning.search_at_vmid(header, netlist, folder / "tuning")
     figure("band_code", code)
     figure("band_mid_ghz", measured[code] / 1e9)
 
-    # Run the bank's loss and settle decks beside the drift runs around that band
+    # Run the bank's loss and settle decks beside the drift runs, in the background
     report(f"running the bank decks and the temperature drift around code {code}")
     tasks = [lambda: oscillator.bank_figures(header, netlist, folder / "bank"),
              lambda: drift.drift_reach(header, netlist, folder / "drift", code)]
-    bank, reach = spice.run_all(tasks, workers=2)
+    with spice.background():
+        bank, reach = spice.run_all(tasks, workers=2)
     for name, value in bank.items():
         figure(name, value)
     for name, value in reach.items():

@@ -1,5 +1,6 @@
 """Block bench"""
 
+import dataclasses
 import sys
 from pathlib import Path
 
@@ -19,13 +20,11 @@ def figure(name, value):
 # Codes of each of the sweep's transients, run side by side
 SWEEP_PARTS = (range(0, 22), range(22, 43), range(43, 64))
 
-# Simulations of the first stage at once, one a deck
-# The pump deck runs beside the three sweep parts. On three workers it waited for the first part
-# to end, and the stage took 507 s where the longest part took 432 s (signoff sim at typical,
-# extracted core). Four at once with the bank decks in the stage and the noise decks in three
-# chains once made the whole run slower, because every bench's simulations share the eight cores.
-# The fourth now runs only for the pump deck's time.
-WORKERS = 4
+# Simulations at once, one a deck
+# The three sweep parts, the fit and the pump and noise chain run side by side after the band
+# choice. The fit and the noise decks do not wait for the sweep, since they take the band that the
+# loop bench takes, so the sweep parts are the bench's longest chains.
+WORKERS = 5
 
 
 def oscillator_sweep(header, netlist, folder):
@@ -58,35 +57,43 @@ def write_table(path, sweep):
     np.savetxt(path, rows, delimiter=",", header=f"code,{names}", comments="", fmt="%.6f")
 
 
-def locked_vctrl(sweep):
-    """The search's band and where its three-point curve meets 4.0 GHz."""
-    mid = oscillator.VCTRL_POINTS.index(oscillator.VCTRL_MID)
-    code = tuning.search_choice(sweep.frequency[:, mid])
-    order = np.argsort(oscillator.VCTRL_POINTS)
-    vctrl = np.array(oscillator.VCTRL_POINTS)[order]
-    estimate, _ = tuning.crossing(vctrl, sweep.frequency[code, order])
-    return code, estimate
-
-
 def main():
     header, netlist, folder, vdd = spice.signoff_inputs("blocks")
 
-    # Run every deck in the background, since none of them waits on a long serial chain as the
-    # loop bench's closed run does
+    # Choose the band as the loop bench does, at the normal priority, because the loop and bank
+    # benches at this corner wait on the same decks
+    report("choosing the search's band")
+    band = tuning.choose_band_quickly(header, netlist, folder / "tuning")
+    for name, value in band.figures.items():
+        figure(name, value)
+
+    # Run every other deck in the background, since none of them waits on a long serial chain as
+    # the loop bench's closed run does
     with spice.background():
-        return measure_all(header, netlist, folder, vdd)
+        return measure_all(header, netlist, folder, vdd, band)
 
 
-def measure_all(header, netlist, folder, vdd):
-    """Every figure of the blocks bench at this corner."""
+def pump_and_noise(header, netlist, folder, vdd, band):
+    """The detector and pump deck, then the noise decks with its reset pulse."""
+    results = pump_deck(header, netlist, folder / "pump", vdd)
+    measured = noise.simulate(header, netlist, folder / "noise", vdd, band.code, band.estimate,
+                              results.reset_pulse, workers=1)
+    return results, measured
 
-    # Run the oscillator sweep and the pump deck side by side
-    report("running the oscillator sweep and the pump deck")
+
+def measure_all(header, netlist, folder, vdd, band):
+    """Every figure of the blocks bench at this corner, around the chosen band."""
+
+    # Run the sweep beside the fit, the pump deck and the noise decks
+    # The fit's decks are the loop bench's at this corner, which runs them once for both.
+    report("running the oscillator sweep, the fit, the pump deck and the noise decks")
     parts = oscillator_sweep(header, netlist, folder / "oscillator")
     tasks = [lambda deck=deck, wave=wave: spice.run(deck, deck.parent, outputs=[wave])
              for deck, wave, _ in parts]
-    tasks += [lambda: pump_deck(header, netlist, folder / "pump", vdd)]
-    results = spice.run_all(tasks, workers=WORKERS)[-1]
+    tasks += [lambda: fit.measure(header, netlist, folder / "fit", vdd, band=band),
+              lambda: pump_and_noise(header, netlist, folder, vdd, band)]
+    outcomes = spice.run_all(tasks, workers=WORKERS)
+    (parameters, fitted), (results, measured) = outcomes[-2:]
 
     # Oscillator figures
     sweep = oscillator.read_sweeps([(wave, points) for _, wave, points in parts])
@@ -97,10 +104,12 @@ def measure_all(header, netlist, folder, vdd):
         figure(f"reach_below_code{code:02d}", sweep.reach_below[code])
         figure(f"reach_above_code{code:02d}", sweep.reach_above[code])
 
-    # Locked band
-    code, vctrl = locked_vctrl(sweep)
+    # Locked band, and the code that the whole sweep gives at vmid
+    mid = oscillator.VCTRL_POINTS.index(oscillator.VCTRL_MID)
+    code, vctrl = band.code, band.estimate
     figure("locked_code", code)
     figure("locked_vctrl", vctrl)
+    figure("sweep_search_code", tuning.search_choice(sweep.frequency[:, mid]))
 
     # Detector and pump figures
     figure("reset_pulse_ps", results.reset_pulse * 1e12)
@@ -113,14 +122,10 @@ def measure_all(header, netlist, folder, vdd):
         figure(f"bias_{name}_ua", current * 1e6)
     figure("vmid_v", results.vmid)
 
-    # Fit the model, with the detector's window, offset and spur decks, beside the noise decks
-    report("fitting the model, and running the noise decks")
-    mid = oscillator.VCTRL_POINTS.index(oscillator.VCTRL_MID)
-    tasks = [lambda: fit.measure(header, netlist, folder / "fit", vdd,
-                                 bank_hz=sweep.frequency[:, mid], pump_sweep=results),
-             lambda: noise.simulate(header, netlist, folder / "noise", vdd, code, vctrl,
-                                    results.reset_pulse, workers=1)]
-    (parameters, fitted), measured = spice.run_all(tasks, workers=2)
+    # Give the model every code's frequency from the whole sweep
+    # The band choice measured only every eighth code and those between, and the model's start-up
+    # searches over all 64.
+    parameters = dataclasses.replace(parameters, bank_hz=tuple(sweep.frequency[:, mid]))
     fit.print_figures(parameters, fitted)
 
     # Lock and relock around the logic, and the noise through the loop, both on the fitted model

@@ -9,8 +9,6 @@ import sys
 import time
 from pathlib import Path
 
-from shalor import spice
-
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "flow" / "run.sh"
 DESIGN = "shalor_ctrl"
@@ -169,10 +167,9 @@ def run_flow(run):
     report(f"running {SCRIPT.relative_to(ROOT)}, log in {log}")
     with open(log, "w") as stream:
         try:
-            # Run the flow in the background of a whole run, as the blocks bench's decks are,
-            # because nothing waits on it
-            command = ["nice", "-n", str(spice.BACKGROUND_NICENESS), str(SCRIPT)]
-            process = subprocess.Popen(command, stdout=subprocess.PIPE,
+            # Run the flow at the normal priority, because at the lower one its router got
+            # two fifths of a core in a whole run and took three quarters of the flow's limit
+            process = subprocess.Popen([str(SCRIPT)], stdout=subprocess.PIPE,
                                        stderr=subprocess.STDOUT, text=True, cwd=ROOT)
         except OSError as error:
             raise FlowError(f"cannot start {SCRIPT}: {error.strerror}") from error

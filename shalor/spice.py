@@ -12,6 +12,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from shalor import shared_decks
+
 KIT = "ihp-sg13g2"
 
 # Match lines that void a run
@@ -148,6 +150,29 @@ def run(deck_path, folder, outputs=()):
     for path in expected:
         path.unlink(missing_ok=True)
 
+    # Run the deck here, unless another bench of this signoff run shares it
+    share = shared_decks.share_folder()
+    key = None if share is None else shared_decks.deck_key(deck_path, folder, outputs)
+    if key is None:
+        return _run(deck_path, folder, expected)
+    names = shared_decks.relative_outputs(folder, outputs)
+    with shared_decks.Entry(share, key) as entry:
+        record = entry.record()
+        if record is None:
+            text = _run(deck_path, folder, expected)
+            entry.keep(folder, names, text, _last.cpu, folder)
+            return text
+
+        # Take the outputs of the same deck's finished run
+        entry.copy_out(folder, names)
+        (folder / f"{deck_path.stem}.log").write_text(record["text"])
+        _last.cpu = record["cpu"]
+        print(f"ngspice {deck_path.name} in {folder}: the same deck's outputs from "
+              f"{record['origin']}, {record['cpu']:.1f} s of CPU there", file=sys.stderr, flush=True)
+        return record["text"]
+
+
+def _run(deck_path, folder, expected):
     # Run ngspice
     print(f"ngspice {deck_path.name} in {folder}", file=sys.stderr, flush=True)
     environment = dict(os.environ, PDK=KIT)

@@ -5,6 +5,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
+from model.design import DESIGN
 from shalor import blocks, oscillator, spice
 
 
@@ -13,27 +14,6 @@ def sweep_with(f_mid, kvco=300e6):
     vctrl = np.array(oscillator.VCTRL_POINTS)
     frequency = f_mid[:, None] + kvco * (vctrl[None, :] - oscillator.VCTRL_MID)
     return SimpleNamespace(frequency=frequency)
-
-
-def test_locked_vctrl_on_known_bands():
-    print("finding the locked band and vctrl on straight curves")
-    f_mid = 4.5e9 - np.arange(oscillator.CODES) * 15e6
-    code, vctrl = blocks.locked_vctrl(sweep_with(f_mid))
-    assert code == 33
-    assert f_mid[code] == pytest.approx(4.005e9)
-    assert vctrl == pytest.approx(0.6 - 5e6 / 300e6, abs=1e-6)
-
-
-def test_locked_vctrl_fails_when_no_band_reaches():
-    f_mid = 3.9e9 - np.arange(oscillator.CODES) * 15e6
-    with pytest.raises(ValueError):
-        blocks.locked_vctrl(sweep_with(f_mid))
-
-
-def test_locked_vctrl_fails_on_a_falling_curve():
-    f_mid = 4.5e9 - np.arange(oscillator.CODES) * 15e6
-    with pytest.raises(ValueError):
-        blocks.locked_vctrl(sweep_with(f_mid, kvco=-300e6))
 
 
 def test_bench_leaves_the_bank_and_drift_to_the_bank_bench(monkeypatch, capsys, tmp_path):
@@ -57,19 +37,26 @@ def test_bench_leaves_the_bank_and_drift_to_the_bank_bench(monkeypatch, capsys, 
     monkeypatch.setattr(blocks.oscillator, "read_sweeps", lambda parts: sweep)
     monkeypatch.setattr(blocks.oscillator, "bank_figures", refused)
     monkeypatch.setattr("shalor.drift.drift_reach", refused)
-    monkeypatch.setattr(blocks.fit, "measure", lambda *arguments, **keywords: ("parameters", {"loop_crossover_mhz": 2.03}))
+    monkeypatch.setattr(blocks.fit, "measure", lambda *arguments, **keywords: (DESIGN, {"loop_crossover_mhz": 2.03}))
     monkeypatch.setattr(blocks.fit, "print_figures", lambda parameters, fitted: blocks.figure("loop_crossover_mhz", 2.03))
     monkeypatch.setattr(blocks.noise, "simulate", lambda *arguments, **keywords: "measured")
     monkeypatch.setattr(blocks.noise, "shape", lambda measured, folder, figure, parameters: figure("jitter_rms_ps", 0.51))
-    monkeypatch.setattr(blocks.lock_time, "lock_and_relock", lambda parameters, folder: {
+    banks = []
+    monkeypatch.setattr(blocks.lock_time, "lock_and_relock", lambda parameters, folder: banks.append(parameters.bank_hz) or {
         "lock_time_us": 18.5, "relock_time_us": 1.43, "first_count_us": 1.12,
         "first_count_vctrl_v": 0.6, "first_count_offset_mv": -0.05})
-    assert blocks.measure_all("header.sp", "cells.spice", tmp_path, 1.2) == 0
+    band = SimpleNamespace(code=32, estimate=0.58)
+    assert blocks.measure_all("header.sp", "cells.spice", tmp_path, 1.2, band) == 0
 
     # Check the decks run and the figures printed
     printed = spice.figures(capsys.readouterr().out)
     assert sorted(decks) == ["sweep0.sp", "sweep1.sp", "sweep2.sp"]
-    assert printed["locked_code"] == 33
+    assert printed["locked_code"] == 32
+    assert printed["locked_vctrl"] == 0.58
+    assert printed["sweep_search_code"] == 33
+
+    # Check that the model takes every code from the whole sweep
+    assert banks == [tuple(f_mid)]
     assert printed["lock_time_us"] == 18.5
     assert not [name for name in printed
                 if name.startswith(("tank_bias_loss", "code_settle", "drift_"))]
