@@ -33,6 +33,7 @@ OPEN_WINDOW = (20e-9, 30e-9)
 # Supply power over one reference period of a run at the preset with the whole post-divider and
 # 4.0 GHz out
 POWER_WINDOW = (22e-9, 30e-9)
+POWER_CORNER = "typ"
 
 # Post-divider sequencer held as the logic holds it while the loop settles
 # Until lock the logic keeps out_en low, so the sequencer's flip-flops hold every path off and none of
@@ -403,8 +404,11 @@ class Background(threading.Thread):
         return self.result
 
 
-def run(header, netlist, folder, vdd, band, cycles=CYCLES):
-    """Fit, preset, step and closed-loop run, with the model's step beside it; returns the figures."""
+def run(header, netlist, folder, vdd, band, cycles=CYCLES, power=True):
+    """Fit, preset, step and closed-loop run, with the model's step beside it; returns the figures.
+
+    power runs the whole deck with 4.0 GHz out beside the closed run for the supply power.
+    """
     figures = {}
     folder = Path(folder)
     code = band.code
@@ -444,8 +448,9 @@ def run(header, netlist, folder, vdd, band, cycles=CYCLES):
     _, edge, buffer_delay = anchor_edge(data)
 
     # Measure the power beside the closed run, in the background
-    powering = Background(spice.in_background(power_run), header, netlist, folder, code, preset,
-                          vdd)
+    if power:
+        powering = Background(spice.in_background(power_run), header, netlist, folder, code,
+                              preset, vdd)
 
     # Keep the early closed run, or run it again at the preset
     kept = early is not None and early[0] == preset and anchor_holds(early[1], data)
@@ -490,7 +495,8 @@ def run(header, netlist, folder, vdd, band, cycles=CYCLES):
     signed = static_error(errors, ideal)
     figures["static_phase_error_ps"] = abs(signed) * 1e12
     figures["static_phase_error_signed_ps"] = signed * 1e12
-    figures["power_mw"] = powering.value()
+    if power:
+        figures["power_mw"] = powering.value()
     return figures
 
 
@@ -508,7 +514,9 @@ def main():
         print(f"{key} = {value:.6g}", flush=True)
 
     # Run the whole deck and the model
-    figures = run(header, netlist, folder / "loop", vdd, band, cycles=arguments.cycles)
+    # Measure the power only at the typical corner, where the specification states it
+    power = os.environ.get("SIGNOFF_CORNER") == POWER_CORNER
+    figures = run(header, netlist, folder / "loop", vdd, band, cycles=arguments.cycles, power=power)
     for key, value in figures.items():
         print(f"{key} = {value:.6g}", flush=True)
     return 0

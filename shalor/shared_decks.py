@@ -7,10 +7,18 @@ import os
 import re
 import shutil
 import tempfile
+import time
+from contextlib import contextmanager
 from pathlib import Path
 
 # Folder of the shared runs, beside the benches' folders of one signoff run
 FOLDER_NAME = "shared_decks"
+
+# Background decks of one run at once
+# Three closed loop runs need three cores for most of a whole run, and the blocks, bank and loop
+# benches' other decks share the rest. Twenty of them at the lower priority once held each closed
+# run to about half a core.
+BACKGROUND_SLOTS = 5
 
 # Match an absolute path, but not a division such as {vdd/2}
 PATH = re.compile(r"(?<![\w)}\]./])/(?:[\w.+-]+/)*[\w.+-]+")
@@ -34,6 +42,29 @@ def share_folder():
     if "SIGNOFF_DIR" not in os.environ:
         return None
     return Path(os.environ["SIGNOFF_DIR"]).resolve().parent.parent / FOLDER_NAME
+
+
+@contextmanager
+def background_slot(share, slots=BACKGROUND_SLOTS):
+    """Hold one of the run's background slots while a deck runs."""
+    share.mkdir(parents=True, exist_ok=True)
+    while True:
+        for index in range(slots):
+            handle = open(share / f"slot{index}.lock", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+
+        # Wait for a slot to free
+        time.sleep(0.5)
 
 
 def file_digest(path, visiting=()):

@@ -117,6 +117,14 @@ def in_background(function):
     return call
 
 
+def slot():
+    """One of the run's background slots for a deck at the lower priority, or nothing."""
+    share = shared_decks.share_folder()
+    if niceness() == 0 or share is None:
+        return contextlib.nullcontext()
+    return shared_decks.background_slot(share)
+
+
 def command(deck_path):
     """ngspice's command line for a deck, behind nice when this thread runs in the background."""
     line = ["ngspice", "-b", str(deck_path)]
@@ -183,7 +191,7 @@ def _run(deck_path, folder, expected):
     # right while other threads run simulations too.
     try:
         with tempfile.TemporaryFile("w+", errors="replace") as out, \
-                tempfile.TemporaryFile("w+", errors="replace") as err:
+                tempfile.TemporaryFile("w+", errors="replace") as err, slot():
             process = subprocess.Popen(command(deck_path), cwd=folder,
                                        env=environment, stdin=subprocess.DEVNULL, stdout=out,
                                        stderr=err)

@@ -157,3 +157,45 @@ def test_side_by_side_runs_share_one(signoff_dir, capsys):
         thread.join()
     assert capsys.readouterr().err.count("exit 0") == 1
     assert texts[0] == texts[1] == texts[2]
+
+
+# slots
+
+
+def test_background_slots_are_held_apart(tmp_path):
+    held = []
+
+    def take():
+        with shared_decks.background_slot(tmp_path, slots=2) as index:
+            held.append(index)
+
+    # Hold both slots, so that a third deck waits until one frees
+    with shared_decks.background_slot(tmp_path, slots=2) as first:
+        with shared_decks.background_slot(tmp_path, slots=2) as second:
+            waiter = threading.Thread(target=take)
+            waiter.start()
+            waiter.join(timeout=1.5)
+            assert waiter.is_alive()
+            assert held == []
+        waiter.join(timeout=5)
+    assert not waiter.is_alive()
+    assert (first, second, held) == (0, 1, [1])
+
+
+def test_background_decks_take_a_slot(signoff_dir, monkeypatch):
+    folder = bench_folder(signoff_dir, "blocks")
+    taken = []
+    real = shared_decks.background_slot
+
+    def counted(share, slots=shared_decks.BACKGROUND_SLOTS):
+        taken.append(share)
+        return real(share, slots)
+
+    monkeypatch.setattr(shared_decks, "background_slot", counted)
+
+    # Run one deck at the normal priority and one in the background
+    spice.run(write_deck(folder), folder, outputs=["divider.txt"])
+    assert taken == []
+    with spice.background():
+        spice.run(write_deck(folder, "vdd=1.14"), folder, outputs=["divider.txt"])
+    assert taken == [signoff_dir / "spec" / shared_decks.FOLDER_NAME]
