@@ -13,8 +13,17 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+# Limit of the bench in signoff/shalor.toml
+LIMIT_MINUTES = 25
+
+# CPU-minutes of each chain of decks, which sets the order of the run's background decks
+BANK_CHAIN_MINUTES = 3
+DRIFT_CHAIN_MINUTES = 6
+
+
 def main():
     header, netlist, folder, _ = spice.signoff_inputs("bank")
+    spice.set_deadline(LIMIT_MINUTES)
     return measure_all(header, netlist, folder)
 
 
@@ -31,8 +40,10 @@ def measure_all(header, netlist, folder):
 
     # Run the bank's loss and settle decks beside the drift runs, in the background
     report(f"running the bank decks and the temperature drift around code {code}")
-    tasks = [lambda: oscillator.bank_figures(header, netlist, folder / "bank"),
-             lambda: drift.drift_reach(header, netlist, folder / "drift", code)]
+    tasks = [spice.chained(BANK_CHAIN_MINUTES,
+                           lambda: oscillator.bank_figures(header, netlist, folder / "bank")),
+             spice.chained(DRIFT_CHAIN_MINUTES,
+                           lambda: drift.drift_reach(header, netlist, folder / "drift", code))]
     with spice.background():
         bank, reach = spice.run_all(tasks, workers=2)
     for name, value in bank.items():

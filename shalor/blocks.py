@@ -20,6 +20,14 @@ def figure(name, value):
 # Codes of each of the sweep's transients, run side by side
 SWEEP_PARTS = (range(0, 22), range(22, 43), range(43, 64))
 
+# Limit of the bench in signoff/shalor.toml
+LIMIT_MINUTES = 45
+
+# CPU-minutes of each chain of decks, which sets the order of the run's background decks
+FIT_CHAIN_MINUTES = 10
+SWEEP_CHAIN_MINUTES = 7
+NOISE_CHAIN_MINUTES = 6
+
 # Simulations at once, one a deck
 # The three sweep parts, the fit and the pump and noise chain run side by side after the band
 # choice. The fit and the noise decks do not wait for the sweep, since they take the band that the
@@ -59,6 +67,7 @@ def write_table(path, sweep):
 
 def main():
     header, netlist, folder, vdd = spice.signoff_inputs("blocks")
+    spice.set_deadline(LIMIT_MINUTES)
 
     # Choose the band as the loop bench does, at the normal priority, because the loop and bank
     # benches at this corner wait on the same decks
@@ -88,12 +97,14 @@ def measure_all(header, netlist, folder, vdd, band):
     # The fit's decks are the loop bench's at this corner, which runs them once for both.
     report("running the oscillator sweep, the fit, the pump deck and the noise decks")
     parts = oscillator_sweep(header, netlist, folder / "oscillator")
-    tasks = [lambda deck=deck, wave=wave: spice.run(deck, deck.parent, outputs=[wave])
-             for deck, wave, _ in parts]
-    tasks += [lambda: fit.measure(header, netlist, folder / "fit", vdd, band=band),
-              lambda: pump_and_noise(header, netlist, folder, vdd, band)]
-    outcomes = spice.run_all(tasks, workers=WORKERS)
-    (parameters, fitted), (results, measured) = outcomes[-2:]
+    tasks = [spice.chained(FIT_CHAIN_MINUTES, lambda: fit.measure(header, netlist, folder / "fit",
+                                                                   vdd, band=band)),
+             spice.chained(NOISE_CHAIN_MINUTES, lambda: pump_and_noise(header, netlist, folder,
+                                                                        vdd, band))]
+    tasks += [spice.chained(SWEEP_CHAIN_MINUTES,
+                            lambda deck=deck, wave=wave: spice.run(deck, deck.parent, outputs=[wave]))
+              for deck, wave, _ in parts]
+    (parameters, fitted), (results, measured) = spice.run_all(tasks, workers=WORKERS)[:2]
 
     # Oscillator figures
     sweep = oscillator.read_sweeps([(wave, points) for _, wave, points in parts])

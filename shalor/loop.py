@@ -35,6 +35,10 @@ OPEN_WINDOW = (20e-9, 30e-9)
 POWER_WINDOW = (22e-9, 30e-9)
 POWER_CORNER = "typ"
 
+# Limit of the bench in signoff/shalor.toml, and the CPU-minutes of its power run
+LIMIT_MINUTES = 45
+POWER_CHAIN_MINUTES = 4
+
 # Post-divider sequencer held as the logic holds it while the loop settles
 # Until lock the logic keeps out_en low, so the sequencer's flip-flops hold every path off and none of
 # them changes state. The preset and closed runs therefore take the sequencer as its three outputs
@@ -413,12 +417,6 @@ def run(header, netlist, folder, vdd, band, cycles=CYCLES, power=True):
     folder = Path(folder)
     code = band.code
 
-    # Fit the model beside the preset runs, from block decks at this corner
-    # The blocks bench reports the dead zone and the spur, so the fit here leaves their decks out.
-    # The fit runs in the background, since the closed run waits for none of its decks.
-    fitting = Background(spice.in_background(fit.measure), header, netlist, folder / "fit", vdd,
-                         bank_hz=band.bank_hz, band=band, spur_and_dead_zone=False)
-
     # Hold the post-divider's sequencer for the gated runs
     gated = folder / "cells_gated.spice"
     folder.mkdir(parents=True, exist_ok=True)
@@ -429,6 +427,14 @@ def run(header, netlist, folder, vdd, band, cycles=CYCLES, power=True):
     # check lands within the preset tolerance and on the predicted edge, so it is the same run as
     # one started after the check, a whole open-loop run sooner.
     points = first_points(header, gated, folder, code, band.estimate, band.slope)
+
+    # Fit the model beside the preset and closed runs, from block decks at this corner
+    # The blocks bench at this corner runs the same decks from its start and the share gives them
+    # here, so the fit starts only now, behind them. It leaves out the dead-zone and spur decks,
+    # which the blocks bench reports, and runs in the background, since the closed run waits for
+    # none of its decks.
+    fitting = Background(spice.in_background(fit.measure), header, netlist, folder / "fit", vdd,
+                         bank_hz=band.bank_hz, band=band, spur_and_dead_zone=False)
     early = None
     if not within_tolerance(min(points, key=lambda point: abs(point[1] - TARGET_HZ))):
         voltage = secant_voltage(points)
@@ -449,8 +455,8 @@ def run(header, netlist, folder, vdd, band, cycles=CYCLES, power=True):
 
     # Measure the power beside the closed run, in the background
     if power:
-        powering = Background(spice.in_background(power_run), header, netlist, folder, code,
-                              preset, vdd)
+        powering = Background(spice.in_background(spice.chained(POWER_CHAIN_MINUTES, power_run)),
+                              header, netlist, folder, code, preset, vdd)
 
     # Keep the early closed run, or run it again at the preset
     kept = early is not None and early[0] == preset and anchor_holds(early[1], data)
@@ -507,6 +513,7 @@ def main():
 
     # Take the corner's header and cells from signoff
     header, netlist, folder, vdd = spice.signoff_inputs("loop")
+    spice.set_deadline(LIMIT_MINUTES)
 
     # Choose the band and tuning estimate from the oscillator alone
     band = tuning.choose_band_quickly(header, netlist, folder / "tuning")

@@ -7,6 +7,7 @@ import os
 import re
 import shutil
 import tempfile
+import threading
 import time
 from contextlib import contextmanager
 from pathlib import Path
@@ -45,26 +46,52 @@ def share_folder():
 
 
 @contextmanager
-def background_slot(share, slots=BACKGROUND_SLOTS):
-    """Hold one of the run's background slots while a deck runs."""
-    share.mkdir(parents=True, exist_ok=True)
-    while True:
-        for index in range(slots):
-            handle = open(share / f"slot{index}.lock", "a")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
-                continue
-            try:
-                yield index
-            finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                handle.close()
-            return
+def background_slot(share, slots=BACKGROUND_SLOTS, key=0.0):
+    """Hold one of the run's background slots while a deck runs.
 
-        # Wait for a slot to free
-        time.sleep(0.5)
+    Decks wait in the order of key, the time by which each should start, and the first takes the
+    next slot that frees.
+    """
+    queue = Path(share) / "queue"
+    queue.mkdir(parents=True, exist_ok=True)
+    ticket = queue / f"{key:016.3f}-{time.time_ns()}-{os.getpid()}-{threading.get_ident()}"
+    ticket.touch()
+    try:
+        handle, index = _wait_for_slot(Path(share), queue, ticket.name, slots)
+    finally:
+        ticket.unlink(missing_ok=True)
+    try:
+        yield index
+    finally:
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
+
+
+def _wait_for_slot(share, queue, name, slots):
+    # Wait to head the queue, then for a free slot
+    while True:
+        if first_waiting(queue) == name:
+            for index in range(slots):
+                handle = open(share / f"slot{index}.lock", "a")
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    handle.close()
+                    continue
+                return handle, index
+        time.sleep(0.2)
+
+
+def first_waiting(queue):
+    """The first ticket in the queue, with those of ended processes removed."""
+    for name in sorted(path.name for path in Path(queue).iterdir()):
+        try:
+            os.kill(int(name.split("-")[2]), 0)
+        except ProcessLookupError:
+            (Path(queue) / name).unlink(missing_ok=True)
+            continue
+        return name
+    return None
 
 
 def file_digest(path, visiting=()):

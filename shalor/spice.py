@@ -44,6 +44,12 @@ BACKGROUND_NICENESS = 4
 # Niceness of the decks that each thread starts
 _niceness = threading.local()
 
+# Minutes of work that each thread's chain of decks still holds
+_lead = threading.local()
+
+# Time by which the bench should end, at three quarters of its limit
+_deadline = None
+
 
 class SimulationError(RuntimeError):
     """An ngspice run that failed, printed an error or left out a figure."""
@@ -92,17 +98,54 @@ def background():
         _niceness.value = previous
 
 
-def carried(function):
-    """The function, to be run in another thread at this thread's niceness."""
-    level = niceness()
+def set_deadline(limit_minutes, share=0.75):
+    """Set the time by which this bench should end, a share of its limit from now."""
+    global _deadline
+    _deadline = time.time() + share * limit_minutes * 60
+
+
+def lead():
+    """Minutes of work in this thread's chain of decks."""
+    return getattr(_lead, "value", 0.0)
+
+
+@contextlib.contextmanager
+def chain(minutes):
+    """Give this thread's decks a chain of about minutes of work, so that they start sooner."""
+    previous = lead()
+    _lead.value = minutes
+    try:
+        yield
+    finally:
+        _lead.value = previous
+
+
+def chained(minutes, function):
+    """The function, with its decks given a chain of about minutes of work."""
 
     def call(*arguments, **keywords):
-        previous = niceness()
-        _niceness.value = level
+        with chain(minutes):
+            return function(*arguments, **keywords)
+
+    return call
+
+
+def start_by():
+    """Time by which this thread's next background deck should start."""
+    return (_deadline if _deadline is not None else time.time()) - 60 * lead()
+
+
+def carried(function):
+    """The function, to be run in another thread at this thread's niceness and lead."""
+    level, minutes = niceness(), lead()
+
+    def call(*arguments, **keywords):
+        previous = niceness(), lead()
+        _niceness.value, _lead.value = level, minutes
         try:
             return function(*arguments, **keywords)
         finally:
-            _niceness.value = previous
+            _niceness.value, _lead.value = previous
 
     return call
 
@@ -122,7 +165,7 @@ def slot():
     share = shared_decks.share_folder()
     if niceness() == 0 or share is None:
         return contextlib.nullcontext()
-    return shared_decks.background_slot(share)
+    return shared_decks.background_slot(share, key=start_by())
 
 
 def command(deck_path):

@@ -1,10 +1,15 @@
 """Shared deck tests"""
 
+import os
+import subprocess
 import threading
+import time
+import tomllib
+from pathlib import Path
 
 import pytest
 
-from shalor import shared_decks, spice
+from shalor import bank, blocks, loop, shared_decks, spice
 from shalor.spice import SimulationError
 
 DECK = """Divider for the share test
@@ -187,9 +192,9 @@ def test_background_decks_take_a_slot(signoff_dir, monkeypatch):
     taken = []
     real = shared_decks.background_slot
 
-    def counted(share, slots=shared_decks.BACKGROUND_SLOTS):
+    def counted(share, slots=shared_decks.BACKGROUND_SLOTS, key=0.0):
         taken.append(share)
-        return real(share, slots)
+        return real(share, slots, key)
 
     monkeypatch.setattr(shared_decks, "background_slot", counted)
 
@@ -199,3 +204,66 @@ def test_background_decks_take_a_slot(signoff_dir, monkeypatch):
     with spice.background():
         spice.run(write_deck(folder, "vdd=1.14"), folder, outputs=["divider.txt"])
     assert taken == [signoff_dir / "spec" / shared_decks.FOLDER_NAME]
+
+
+def test_waiting_decks_take_slots_by_start_time(tmp_path):
+    order = []
+
+    def take(key):
+        with shared_decks.background_slot(tmp_path, slots=1, key=key):
+            order.append(key)
+
+    # Queue the later deck first, then the sooner one, while the slot is held
+    with shared_decks.background_slot(tmp_path, slots=1, key=100.0):
+        later = threading.Thread(target=take, args=(300.0,))
+        later.start()
+        time.sleep(0.5)
+        sooner = threading.Thread(target=take, args=(200.0,))
+        sooner.start()
+        time.sleep(0.5)
+        assert order == []
+    later.join(timeout=5)
+    sooner.join(timeout=5)
+    assert order == [200.0, 300.0]
+
+
+def test_tickets_of_ended_processes_are_dropped(tmp_path):
+    # Leave a ticket of a process that no longer runs, ahead of a live one
+    ended = subprocess.Popen(["true"])
+    ended.wait()
+    (tmp_path / f"{1.0:016.3f}-1-{ended.pid}-1").touch()
+    live = f"{2.0:016.3f}-2-{os.getpid()}-1"
+    (tmp_path / live).touch()
+    assert shared_decks.first_waiting(tmp_path) == live
+    assert sorted(path.name for path in tmp_path.iterdir()) == [live]
+
+
+def test_chain_moves_the_start_sooner(monkeypatch):
+    monkeypatch.setattr(spice, "_deadline", 10_000.0)
+    assert spice.start_by() == 10_000.0
+    with spice.chain(10):
+        assert spice.start_by() == 10_000.0 - 600.0
+
+        # Carry the lead into another thread
+        found = []
+        worker = threading.Thread(target=spice.carried(lambda: found.append(spice.start_by())))
+        worker.start()
+        worker.join()
+        assert found == [10_000.0 - 600.0]
+    assert spice.start_by() == 10_000.0
+
+
+def test_deadline_is_three_quarters_of_the_limit(monkeypatch):
+    monkeypatch.setattr(spice, "_deadline", None)
+    monkeypatch.setattr(spice.time, "time", lambda: 1000.0)
+    spice.set_deadline(45)
+    assert spice.start_by() == 1000.0 + 0.75 * 45 * 60
+
+
+def test_bench_limits_match_the_configuration():
+    # Read each bench's minutes from the sign-off configuration
+    config = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff" / "shalor.toml").read_text())
+    minutes = {bench["name"]: bench.get("minutes") for bench in config["bench"]}
+    assert minutes["blocks"] == blocks.LIMIT_MINUTES
+    assert minutes["loop"] == loop.LIMIT_MINUTES
+    assert minutes["bank"] == bank.LIMIT_MINUTES
