@@ -216,6 +216,7 @@ class Entry:
     def keep(self, folder, outputs, text, cpu, origin):
         """Keep a finished run's outputs, text, CPU and folder."""
         folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
         for name in outputs:
             target = self.folder / "outputs" / name
             target.parent.mkdir(parents=True, exist_ok=True)

@@ -124,6 +124,19 @@ def test_second_bench_takes_first_run(signoff_dir, capsys):
     assert spice.last_cpu() > 0
 
 
+def test_deck_without_outputs_is_shared(signoff_dir, capsys):
+    first, second = bench_folder(signoff_dir, "bank"), bench_folder(signoff_dir, "loop")
+
+    # Print a figure and write no file
+    for folder in (first, second):
+        (folder / "op.sp").write_text("Divider\nv1 top 0 dc 1.2\nr1 top mid 2k\nr2 mid 0 1k\n"
+                                      ".control\nop\nprint v(mid)\n.endc\n.end\n")
+    text = spice.run(first / "op.sp", first)
+    assert spice.run(second / "op.sp", second) == text
+    assert capsys.readouterr().err.count("exit 0") == 1
+    assert "v(mid) = 4.0" in text
+
+
 def test_changed_deck_runs_again(signoff_dir, capsys):
     first, second = bench_folder(signoff_dir, "blocks"), bench_folder(signoff_dir, "loop")
     spice.run(write_deck(first), first, outputs=["divider.txt"])
