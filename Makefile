@@ -32,11 +32,13 @@ check: install netlists rtl reset test extract paths
 	    [ $$status -eq 0 ] || exit 1; \
 	done
 
-# Lint and synthesise the control logic, with waivers and their reasons in rtl/lint.vlt
+# Lint and synthesise the control logic, with waivers and their reasons in rtl/lint.vlt, and check
+# that every control to the analog blocks comes from flip-flops
 rtl:
 	verilator --lint-only -Wall --top-module shalor_ctrl rtl/lint.vlt rtl/shalor_*.sv
 	mkdir -p build/logic
 	yosys -q -s rtl/synth.ys
+	$(PYTHON) -m shalor.registered_outputs build/logic/shalor_ctrl.json
 
 # Reset test of the control logic in Icarus
 reset:

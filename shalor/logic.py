@@ -12,6 +12,8 @@ import xml.etree.ElementTree as ElementTree
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from shalor import registered_outputs
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("shalor_*.sv"))
 TESTS = ROOT / "tests" / "logic"
@@ -61,6 +63,19 @@ def reset_test(folder):
         if line.startswith("reset:"):
             report(line[len("reset: "):])
     return unknown_outputs(run.stdout, run.returncode)
+
+
+def registered_outputs_check(folder):
+    """Synthesise the logic and count the analog controls that are not taken from flip-flops."""
+    netlist = folder / "shalor_ctrl.json"
+    try:
+        registered_outputs.synthesise(netlist)
+        failing = registered_outputs.check(registered_outputs.read_module(netlist))
+    except registered_outputs.OutputError as error:
+        raise LogicError(str(error)) from None
+    for label, reason in failing.items():
+        report(f"{label} {reason}")
+    return len(failing)
 
 
 def unknown_outputs(text, returncode):
@@ -190,6 +205,12 @@ def main():
     unknown = reset_test(folder)
     failed = [] if unknown == 0 else ["reset_test"]
 
+    # Controls to the analog blocks from flip-flops, on the synthesised netlist
+    report("checking that the controls to the analog blocks come from flip-flops")
+    combinational = registered_outputs_check(folder)
+    if combinational:
+        failed.append("registered_outputs")
+
     # Cases around the model, in three groups side by side, or one case alone
     if arguments.case:
         report(f"running the case {arguments.case}")
@@ -203,10 +224,11 @@ def main():
         print(f"logic: failed case {name}", file=sys.stderr)
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
-    report(f"{len(run) + 1} cases in {cpu:.0f} CPU-seconds")
+    report(f"{len(run) + 2} cases in {cpu:.0f} CPU-seconds")
     print(f"failures = {len(failed)}")
-    print(f"cases = {len(run) + 1}")
+    print(f"cases = {len(run) + 2}")
     print(f"unknown_outputs = {unknown}")
+    print(f"combinational_outputs = {combinational}")
 
 
 if __name__ == "__main__":

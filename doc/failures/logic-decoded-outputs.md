@@ -1,0 +1,13 @@
+# Logic: precharge and pump_en were decoded from the state
+
+## Failure
+
+The sequencer gave precharge, pump_en and the lock detector's enable as gates on its four state bits. The change from SELECT (0111) to LOCKED (1000) flips all four bits on one ref_clk edge, so for a gate delay the decode can pass through a state such as 0000 or 1111, and precharge or pump_en can glitch on their way to the filter's switches and the pump. out_en had a hazard of the same kind. It was the AND of the sequencer's output enable and the lock detector's locked flag, two flops on ref_clk, and the output enable could rise on the same edge where locked fell.
+
+`shalor/registered_outputs.py` shows it on the synthesised netlist. It takes each control that the analog blocks read (band, bias_en, precharge, pump_en, out_en, postdiv_sel and sel_req), walks back through the gates to the flip-flops and input ports that reach it, and fails when two flops on the same clock edge, or any input port, reach one bit. Flops on different clocks may meet in a gate, because that is how a lost reference or a disable forces pump_en and out_en low at once. On the RTL before the change (`yosys` with `read_slang` and `synth -flatten`, then `python3 -m shalor.registered_outputs`), it failed on three controls.
+
+| Control | Flip-flops on the rise of ref_clk that meet in gates |
+|---|---|
+| precharge | the four state bits |
+| pump_en | the four state bits |
+| out_en | the sequencer's output enable and the lock detector's locked flag |
