@@ -48,6 +48,7 @@ module shalor_ctrl (
     logic        loss_ref;
 
     logic        locked;
+    logic        locked_next;
     logic        lock_lost;
     logic        ref_lost_ref;
     logic        locked_ref;
@@ -170,6 +171,7 @@ module shalor_ctrl (
         .up_wide(up_wide),
         .dn_wide(dn_wide),
         .locked(locked),
+        .locked_next(locked_next),
         .lock_lost(lock_lost)
     );
 
@@ -202,6 +204,7 @@ module shalor_ctrl (
         .reference_lost(ref_lost_ref),
         .loss(loss_ref),
         .locked(locked_ref),
+        .locked_next(locked_next),
         .lock_lost(lock_lost_ref),
         .select_done(select_done_ref),
         .band(band),
@@ -304,6 +307,6 @@ module shalor_ctrl (
 
     // Gate the pump and output at once on a lost reference or a disable
     assign pump_en = pump_enable && !ref_lost;
-    assign out_en = output_enable && locked && enable && !ref_lost;
+    assign out_en = output_enable && enable && !ref_lost;
 
 endmodule

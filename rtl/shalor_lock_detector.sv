@@ -7,6 +7,7 @@ module shalor_lock_detector (
     input  logic up_wide,
     input  logic dn_wide,
     output logic locked,
+    output logic locked_next,
     output logic lock_lost
 );
 
@@ -28,6 +29,11 @@ module shalor_lock_detector (
 
     assign in_window = window_synced == 2'b00;
 
+    // Flag after this edge: lock on the 64th cycle inside, loss on the 4th outside
+    assign locked_next = enable && (locked
+        ? in_window || outside_count != LOSS_CYCLES[2:0] - 1'b1
+        : in_window && inside_count == LOCK_CYCLES[6:0] - 1'b1);
+
     // Counters and flag, cleared at once by a lost reference through reset_n
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
@@ -36,28 +42,21 @@ module shalor_lock_detector (
             locked    <= 1'b0;
             lock_lost <= 1'b0;
         end else begin
-            lock_lost <= 1'b0;
+            locked    <= locked_next;
+            lock_lost <= locked && !locked_next && enable;
 
             if (!enable) begin
                 inside_count  <= '0;
                 outside_count <= '0;
-                locked  <= 1'b0;
             end else if (!locked) begin
                 // Count consecutive cycles inside
-                if (!in_window) inside_count <= '0;
-                else if (inside_count == LOCK_CYCLES[6:0] - 1'b1) begin
-                    inside_count <= '0;
-                    locked <= 1'b1;
-                end else inside_count <= inside_count + 1'b1;
+                if (!in_window || inside_count == LOCK_CYCLES[6:0] - 1'b1) inside_count <= '0;
+                else inside_count <= inside_count + 1'b1;
                 outside_count <= '0;
             end else begin
                 // Count consecutive cycles outside
-                if (in_window) outside_count <= '0;
-                else if (outside_count == LOSS_CYCLES[2:0] - 1'b1) begin
-                    outside_count <= '0;
-                    locked    <= 1'b0;
-                    lock_lost <= 1'b1;
-                end else outside_count <= outside_count + 1'b1;
+                if (in_window || outside_count == LOSS_CYCLES[2:0] - 1'b1) outside_count <= '0;
+                else outside_count <= outside_count + 1'b1;
             end
         end
     end

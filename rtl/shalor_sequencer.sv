@@ -12,6 +12,7 @@ module shalor_sequencer (
     input  logic        reference_lost,
     input  logic        loss,
     input  logic        locked,
+    input  logic        locked_next,
     input  logic        lock_lost,
     input  logic        select_done,
     output logic [5:0]  band,
@@ -86,10 +87,19 @@ module shalor_sequencer (
     // Keep the trial bit when the oscillator is still at or above target
     assign kept = window_count >= SEARCH_CYCLES ? band : band & ~(6'd1 << search_bit);
 
-    // Loop controls
-    assign precharge = !closed_loop;
-    assign pump_enable = closed_loop;
-    assign detector_enable = closed_loop;
+    // Loop controls from flops, since the change from SELECT to LOCKED flips all four state bits
+    // and a decode of them could glitch. Each follows the state one reference cycle later.
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n) begin
+            precharge       <= 1'b1;
+            pump_enable     <= 1'b0;
+            detector_enable <= 1'b0;
+        end else begin
+            precharge       <= !closed_loop;
+            pump_enable     <= closed_loop;
+            detector_enable <= closed_loop;
+        end
+    end
 
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
@@ -294,9 +304,13 @@ module shalor_sequencer (
         end
     end
 
-    // Output enable, cleared at once by a lost reference through output_reset_n
+    // Output enable, cleared at once by a lost reference through output_reset_n. It falls on the
+    // edge where the lock detector's flag falls, which it reads before that edge from the detector
+    // itself, so out_en needs no gate with the flag. The detector shares output_reset_n.
     always_ff @(posedge clock or negedge output_reset_n) begin
         if (!output_reset_n) output_enable <= 1'b0;
+        else if (!locked_next)
+            output_enable <= 1'b0;
         else if (select_finished && locked && enable && !restart && !reference_lost)
             output_enable <= 1'b1;
         else if (state != LOCKED || !locked || !enable || restart || reference_lost)
