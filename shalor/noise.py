@@ -58,9 +58,12 @@ RESISTOR_MODELS = ("r", "rppd", "rsil", "rhigh")
 # Pump devices on the replica's path into the sink
 REPLICA_PATH = ("xmrep_", "xmra_", "xrmiller", "xcmiller")
 
-# In-band offset and the normalisation of the in-band floor
+# Fixed in-band offset, and the normalisation of the in-band floor
 INBAND_HZ = 100e3
 DIVISION = 32
+
+# Plan's aim for the normalised floor, held to the floor where the pump's noise is flat
+FLOOR_AIM_DBC_HZ = -220.0
 OSDI_FILES = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 STDCELL_SPICE = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 COIL_PATH = Path(__file__).resolve().parents[1] / "spice" / "coil.sp"
@@ -1336,6 +1339,25 @@ def normalised_floor(inband_dbc, division=DIVISION, reference_hz=REFERENCE_HZ):
     return inband_dbc - 20 * math.log10(division) - 10 * math.log10(reference_hz)
 
 
+def flat_offset(frequency, psd, upper_hz):
+    """Offset below upper_hz where a spectrum is flattest, its log-log slope nearest zero.
+
+    The slope is taken between neighbouring points and placed at their geometric mean.
+    """
+    frequency = measure._vector(frequency, "frequency", minimum=3)
+    psd = measure._vector(psd, "PSD", minimum=3)
+    measure._number(upper_hz, "upper offset")
+    if frequency.size != psd.size or np.any(psd <= 0) or np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise measure.MeasurementError("a flat offset needs rising positive offsets and a positive PSD of one size")
+    middles = np.sqrt(frequency[1:] * frequency[:-1])
+    slopes = np.diff(np.log10(psd)) / np.diff(np.log10(frequency))
+    below = middles < upper_hz
+    if not np.any(below):
+        raise measure.MeasurementError(f"no offset of the spectrum lies below {upper_hz:g} Hz")
+    chosen = int(np.argmin(np.where(below, np.abs(slopes), np.inf)))
+    return float(middles[chosen])
+
+
 def header_temperature(header_path):
     """Simulation temperature in kelvin from the corner header's .temp line."""
     match = re.search(r"^\s*\.temp\s+(\S+)", Path(header_path).read_text(), re.MULTILINE | re.IGNORECASE)
@@ -1568,6 +1590,12 @@ def shape(measured, folder, figure, parameters=None):
     inband, _ = through_loop(np.array([INBAND_HZ]))
     inband_dbc = float(dbc_from_phase_psd(sum(inband.values()))[0])
 
+    # Find where the pump's shaped noise is flat, below the crossover
+    crossover = _transfer().design_point(parameters).crossover_hz
+    flat_hz = flat_offset(grid, spectra["pump"], crossover)
+    flat, _ = through_loop(np.array([flat_hz]))
+    flat_dbc = float(dbc_from_phase_psd(sum(flat.values()))[0])
+
     # Integrate
     variances = {name: integrate_jitter(grid, spectra[name]) ** 2 for name in SOURCES}
     total = math.sqrt(sum(variances.values()))
@@ -1597,7 +1625,10 @@ def shape(measured, folder, figure, parameters=None):
         "feed_pole_mhz": feed_corner / 1e6,
         "feed_kvco_mhz_per_v": kvco / 1e6,
         "pll_inband_100khz_dbc": inband_dbc,
-        "pll_floor_dbc_hz": normalised_floor(inband_dbc),
+        "pll_floor_100khz_dbc_hz": normalised_floor(inband_dbc),
+        "pll_flat_offset_khz": flat_hz / 1e3,
+        "pll_inband_flat_dbc": flat_dbc,
+        "pll_floor_flat_aim_dbc_hz": normalised_floor(flat_dbc),
     })
     for name, share in pump_shares.items():
         results[f"pump_share_{name.removeprefix('x')}_pct"] = share
@@ -1614,6 +1645,8 @@ def shape(measured, folder, figure, parameters=None):
     })
     report("figures below are estimates from .noise and the kicked ISF, with the reference noiseless")
     report("the feed's FM takes vctrl as held, so it is an upper bound where the filter's impedance is not small")
+    report(f"the normalised floor where the pump's noise is flat, {flat_hz / 1e3:.0f} kHz, is the one held to the "
+           f"plan's aim of {FLOOR_AIM_DBC_HZ:g} dBc/Hz, and the floor at {INBAND_HZ / 1e3:g} kHz adds the flicker")
     for name, value in results.items():
         figure(name, value)
     return results

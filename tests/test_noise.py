@@ -506,3 +506,57 @@ def test_normalised_floor_known_value():
         noise.normalised_floor(float("nan"))
     with pytest.raises(measure.MeasurementError):
         noise.normalised_floor(-109.0, division=0)
+
+
+def test_flat_offset_at_the_bottom_of_a_valley():
+    print("noise test: flat offset of a flicker fall meeting a rise, at the geometric mean of their corners")
+    frequency = np.geomspace(1e4, 62.5e6, 121)
+    for flicker, rise, expected in ((1e5, 1e7, 1e6), (4e5, 1e7, 2e6)):
+        psd = 1e-12 * (flicker / frequency + frequency / rise)
+        assert noise.flat_offset(frequency, psd, 2e7) == pytest.approx(expected, rel=0.04)
+
+
+def test_flat_offset_where_a_fall_slows_most():
+    print("noise test: flat offset of a flicker fall into a second-order roll-off")
+    frequency = np.geomspace(1e4, 62.5e6, 241)
+    psd = (1 + 1e4 / frequency) / (1 + (frequency / 1e7) ** 2)
+    slope = -(1e4 / frequency) / (1 + 1e4 / frequency) - 2 * (frequency / 1e7) ** 2 / (1 + (frequency / 1e7) ** 2)
+    expected = frequency[np.argmin(np.abs(slope))]
+    assert noise.flat_offset(frequency, psd, 2e7) == pytest.approx(expected, rel=0.03)
+    assert noise.flat_offset(frequency, psd, 2e7) == pytest.approx((1e4 * 1e14 / 4) ** (1 / 3), rel=0.05)
+
+
+@pytest.mark.parametrize("flatter_first", [True, False])
+def test_flat_offset_takes_the_flatter_of_two_shelves(flatter_first):
+    print(f"noise test: two shelves of slope -0.05 and -0.2, the flatter one {'first' if flatter_first else 'second'}")
+    frequency = np.geomspace(1e4, 1e7, 61)
+    slopes = np.full(60, -1.0)
+    low, high = (-0.05, -0.2) if flatter_first else (-0.2, -0.05)
+    slopes[15:20], slopes[40:45] = low, high
+    psd = 10 ** np.concatenate(([0.0], np.cumsum(slopes * np.diff(np.log10(frequency)))))
+    middles = np.sqrt(frequency[1:] * frequency[:-1])
+    expected = middles[15:20] if flatter_first else middles[40:45]
+    assert expected[0] * 0.999 <= noise.flat_offset(frequency, psd, 2e7) <= expected[-1] * 1.001
+
+
+def test_flat_offset_stays_below_the_upper_offset():
+    print("noise test: a flat stretch above the crossover is left out")
+    frequency = np.geomspace(1e4, 62.5e6, 121)
+    psd = 1e-12 * (1e5 / frequency + frequency / 1e7)
+    assert noise.flat_offset(frequency, psd, 5e5) == pytest.approx(5e5, rel=0.08)
+    assert noise.flat_offset(frequency, psd, 5e5) < 5e5
+
+
+@pytest.mark.parametrize("frequency, psd, upper", [
+    ([1e4, 1e5, 1e6], [1e-12, 1e-13], 1e7),
+    ([1e4, 1e6, 1e5], [1e-12, 1e-13, 1e-14], 1e7),
+    ([1e4, 1e5, 1e6], [1e-12, 0.0, 1e-14], 1e7),
+    ([1e4, 1e5, 1e6], [1e-12, float("nan"), 1e-14], 1e7),
+    ([1e4, 1e5, 1e6], [1e-12, 1e-13, 1e-14], 1e3),
+    ([1e4, 1e5, 1e6], [1e-12, 1e-13, 1e-14], float("nan")),
+    ([1e4, 1e5], [1e-12, 1e-13], 1e7),
+])
+def test_flat_offset_refuses_a_garbled_spectrum(frequency, psd, upper):
+    print(f"noise test: flat offset of {psd} at {frequency} below {upper}")
+    with pytest.raises(measure.MeasurementError):
+        noise.flat_offset(frequency, psd, upper)
