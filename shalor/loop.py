@@ -85,8 +85,14 @@ def buffered(name, node, level):
             f"R{name} {node} {name}_source {CONTROL_OHM}\n")
 
 
-def hold_sequencer(cells):
-    """Cells netlist text with the post-divider's sequencer replaced by its outputs held low."""
+def hold_sequencer(cells, high=()):
+    """Cells netlist text with the post-divider's sequencer replaced by its outputs held.
+
+    Each output is held low, or high when named in high, through a gate's output resistance.
+    """
+    unknown = sorted(set(high) - set(SEQUENCER_OUTPUTS))
+    if unknown:
+        raise LoopError(f"{SEQUENCER} has no output {', '.join(unknown)}")
     lines = cells.splitlines()
     starts = [index for index, line in enumerate(lines)
               if line.split()[:2] == [".subckt", SEQUENCER]]
@@ -100,7 +106,7 @@ def hold_sequencer(cells):
             if lines[index].split()[:1] == [".ends"]]
     if not ends or lines[ends[0]].split()[1:] not in ([], [SEQUENCER]):
         raise LoopError(f"{SEQUENCER} has no .ends of its own")
-    held = [f"R{name} {name} vss {CONTROL_OHM}" for name in SEQUENCER_OUTPUTS]
+    held = [f"R{name} {name} {'vdd' if name in high else 'vss'} {CONTROL_OHM}" for name in SEQUENCER_OUTPUTS]
     return "\n".join(lines[:start + 1] + held + lines[ends[0]:]) + "\n"
 
 

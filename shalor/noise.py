@@ -75,6 +75,13 @@ DETECTOR = "xpfd"
 FREE_NODES = {"0", "vdd", "ibias_div", "enable", "pump_out", "vmid", "precharge"}
 SWITCHING_FRACTION = 0.25
 
+# Post-divider as the logic holds it in lock: out of reset, enabled and on 4.0 GHz, with its
+# sequencer's outputs held so that the 4.0 GHz path runs and the slower paths stay off
+POSTDIV = "xpostdiv"
+POSTDIV_CONTROLS = {"sel0": False, "sel1": False, "sel_req": False, "out_en": True, "rst_n": True}
+POSTDIV_ON = ("on4",)
+PIN_LOAD = "100f"
+
 # Let the divider output's own edge count although its window threshold differs a little from the record's
 TRIGGER_TOLERANCE_S = 20e-12
 OUTPUT_PINS = {"y", "x", "q", "q_n", "vdd", "vss"}
@@ -638,8 +645,38 @@ def _tank(vctrl):
     return lines
 
 
+def _post_divider():
+    # Post-divider with its controls through kit buffers, into the converter's clock pin
+    lines = top_instances(keep={POSTDIV})
+    for name, high in POSTDIV_CONTROLS.items():
+        lines += [f"V{name} drive_{name} 0 {'{vdd}' if high else '0'}",
+                  f"Xdrive_{name} {name} drive_{name} vdd 0 sg13g2_buf_1"]
+    lines += [f"Cpin clk_out 0 {PIN_LOAD}"]
+    return lines
+
+
+def locked_cells(netlist_text):
+    """Cells netlist text with the post-divider's sequencer held as in lock on 4.0 GHz."""
+    from shalor import loop
+    try:
+        return loop.hold_sequencer(netlist_text, high=POSTDIV_ON)
+    except loop.LoopError as error:
+        raise NoiseError(str(error)) from None
+
+
+def post_divider_instance(netlist_text):
+    """The post-divider's top nodes and gate-driving internal nodes, without its held controls."""
+    subcircuits = subcircuit_nodes(netlist_text)
+    fields = top_instances(keep={POSTDIV})[0].split()
+    model = fields[-1].lower()
+    if model not in subcircuits:
+        raise NoiseError(f"the netlist defines no {model} for {POSTDIV}")
+    top = [node.lower() for node in fields[1:-1] if node.lower() not in POSTDIV_CONTROLS]
+    return POSTDIV, top, [f"{POSTDIV}.{node}" for node in subcircuits[model][2]]
+
+
 def _rest_of_loop(leave_out):
-    # Take loads, divider, detector, pump and filter from the analog top, without the post-divider
+    # Take loads, divider, detector, pump and filter from the analog top, the post-divider apart
     lines = top_instances(leave_out={"xbias", "xcoil", "xvco", "xpostdiv"} | set(leave_out))
     lines += ["Vprecharge precharge 0 0"]
     return lines
@@ -787,10 +824,14 @@ def write_isf_deck(deck_path, header_path, netlist_path, wave_path, code, vctrl,
 
 
 def write_divider_deck(deck_path, header_path, netlist_path, wave_path, code, vctrl, vdd, saved, pdk_root=None):
-    """One transient of the locked oscillator driving the divider, detector and pump, for their edges."""
+    """One transient of the locked oscillator driving the divider, detector and pump, for their edges.
+
+    The post-divider loads c4, c2 and c1 as in lock, so netlist_path must hold its sequencer as
+    locked_cells does.
+    """
     pdk_root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
     lines = _preamble("Divider and detector edges", header_path, netlist_path, pdk_root)
-    lines += _tank(vctrl) + _rest_of_loop(()) + _band_bits(code, vdd) + [""]
+    lines += _tank(vctrl) + _rest_of_loop(()) + _post_divider() + _band_bits(code, vdd) + [""]
 
     # Reference through a kit buffer, as in the detector bench
     lines += [f"Vclock clock 0 pulse(0 {vdd:.6g} 2n 30p 30p 3.97n 8n)"]
@@ -857,12 +898,13 @@ def write_edge_deck(deck_path, header_path, netlist_path, raw_folder, vctrl, nam
     """Noise current into each edge node with the divider and detector frozen at that edge's instant.
 
     names lists the held nodes, held gives their voltages at each edge, and edges names each edge's
-    node. Each edge writes a noise rawfile.
+    node. Each edge writes a noise rawfile. The post-divider loads c2 and c1 as in the divider deck,
+    with its nodes and c4 among the held ones.
     """
     pdk_root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
     raw_folder = Path(raw_folder).resolve()
     lines = _preamble("Edge noise of the divider and detector", header_path, netlist_path, pdk_root)
-    lines += _rest_of_loop({"xbuffer4", "xwire_c4"})
+    lines += _rest_of_loop({"xbuffer4", "xwire_c4"}) + _post_divider()
     lines += [f"Vhold_out pump_out 0 {vctrl:.6f}", ""]
 
     # Hold every node at its value in the first edge
@@ -1510,17 +1552,19 @@ def simulate(header, netlist, folder, vdd, code, vctrl, reset_pulse_s, workers=3
         return isf, offsets, classes, feed_offsets, feed_volts
 
     def edge_chain():
-        # Divider and detector edges frozen at their crossings
+        # Divider and detector edges frozen at their crossings, with the post-divider held as in lock
         instances = edge_instances(netlist_text)
-        names = held_nodes(instances)
+        names = held_nodes(instances + [post_divider_instance(netlist_text)])
+        cells = folder / "cells_locked.spice"
+        cells.write_text(locked_cells(netlist_text))
         deck, wave = folder / "divider.sp", folder / "divider.dat"
-        write_divider_deck(deck, header, netlist, wave, code, vctrl, vdd, names)
+        write_divider_deck(deck, header, cells, wave, code, vctrl, vdd, names)
         report("running the divider and detector from the locked oscillator")
         clock.run(deck, folder, outputs=[wave.name])
         data = measure.read_wrdata(wave)
         edges = find_edges(data, instances, vdd)
         deck = folder / "edges.sp"
-        write_edge_deck(deck, header, netlist, raw_folder, vctrl, names, held_values(data, names, edges),
+        write_edge_deck(deck, header, cells, raw_folder, vctrl, names, held_values(data, names, edges),
                         [edge.node for edge in edges])
         counts = {kind: sum(edge.kind == kind for edge in edges) for kind in ("divider", "pfd")}
         report(f"running edge noise at {counts['divider']} divider and {counts['pfd']} detector edges")

@@ -164,6 +164,18 @@ def test_held_sequencer_keeps_its_ports_and_holds_its_outputs_low():
     assert not any(line.startswith("Xon4 ") for line in held)
 
 
+def test_held_sequencer_holds_the_named_outputs_high():
+    print("holding the sequencer as in lock at 4.0 GHz: on4 high, on2 and on1 low")
+    held = loop.hold_sequencer(SEQUENCER_CELLS, high=("on4",)).splitlines()
+    start = held.index(".subckt postdiv_sequencer c1_logic c1_logic_b sel0 sel1 sel_req out_en "
+                       "rst_n on4 on2 on1 vdd vss")
+    assert held[start + 1:start + 4] == ["Ron4 on4 vdd 1k", "Ron2 on2 vss 1k", "Ron1 on1 vss 1k"]
+    held = loop.hold_sequencer(SEQUENCER_CELLS, high=("on1",)).splitlines()
+    assert held[start + 1:start + 4] == ["Ron4 on4 vss 1k", "Ron2 on2 vss 1k", "Ron1 on1 vdd 1k"]
+    with pytest.raises(loop.LoopError):
+        loop.hold_sequencer(SEQUENCER_CELLS, high=("on8",))
+
+
 def test_held_sequencer_of_the_real_post_divider():
     print("holding the sequencer of spice/postdiv.sp leaves no flip-flop in it")
     text = (loop.ROOT / "spice/postdiv.sp").read_text()

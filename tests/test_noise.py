@@ -560,3 +560,52 @@ def test_flat_offset_refuses_a_garbled_spectrum(frequency, psd, upper):
     print(f"noise test: flat offset of {psd} at {frequency} below {upper}")
     with pytest.raises(measure.MeasurementError):
         noise.flat_offset(frequency, psd, upper)
+
+
+def block_cells():
+    # Every block of the IP, as signoff's cells netlist holds them
+    spice = Path(__file__).parents[1] / "spice"
+    return "\n".join(path.read_text() for path in sorted(spice.glob("*.sp")) if path.name != "shalor_analog.sp")
+
+
+def test_post_divider_nodes_leave_out_its_controls():
+    print("noise test: the post-divider's held nodes hold its clocks and output, not its controls")
+    name, top, internal = noise.post_divider_instance(block_cells())
+    assert name == "xpostdiv"
+    assert top == ["c4", "c2", "c1", "clk_out", "vdd", "0"]
+    assert {"xpostdiv.c4b", "xpostdiv.on4", "xpostdiv.c1_logic"} <= set(internal)
+    assert not set(noise.POSTDIV_CONTROLS) & set(top)
+    names = noise.held_nodes([("xpostdiv", top, internal)])
+    assert {"c4", "c2", "c1", "clk_out"} <= set(names) and "vdd" not in names
+    with pytest.raises(noise.NoiseError):
+        noise.post_divider_instance(block_cells().replace(".subckt postdiv ", ".subckt postdiv_other "))
+
+
+def test_locked_cells_run_the_four_gigahertz_path_alone():
+    print("noise test: the post-divider's sequencer held with on4 high and on2 and on1 low")
+    lines = noise.locked_cells(block_cells()).splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith(".subckt postdiv_sequencer "))
+    assert lines[start + 1:start + 4] == ["Ron4 on4 vdd 1k", "Ron2 on2 vss 1k", "Ron1 on1 vss 1k"]
+    with pytest.raises(noise.NoiseError):
+        noise.locked_cells(block_cells().replace("postdiv_sequencer", "postdiv_control"))
+
+
+@pytest.mark.parametrize("deck", ["divider", "edges"])
+def test_divider_and_edge_decks_load_the_clocks_with_the_post_divider(tmp_path, deck):
+    print(f"noise test: the {deck} deck holds the post-divider on c4, c2 and c1 as in lock")
+    path = tmp_path / f"{deck}.sp"
+    if deck == "divider":
+        noise.write_divider_deck(path, "header.spice", "cells.spice", tmp_path / "divider.dat", 20, 0.58, 1.2,
+                                 ["c2", "c1"], pdk_root=tmp_path)
+    else:
+        held = [{"c4": 0.0, "c2": 1.2, "c1": 0.6}]
+        noise.write_edge_deck(path, "header.spice", "cells.spice", tmp_path, 0.58, ["c4", "c2", "c1"], held, ["c1"],
+                              pdk_root=tmp_path)
+    lines = path.read_text().splitlines()
+    assert "Xpostdiv c4 c2 c1 sel0 sel1 sel_req out_en rst_n clk_out vdd 0 postdiv" in lines
+    for name, high in noise.POSTDIV_CONTROLS.items():
+        assert f"V{name} drive_{name} 0 {'{vdd}' if high else '0'}" in lines
+        assert f"Xdrive_{name} {name} drive_{name} vdd 0 sg13g2_buf_1" in lines
+    assert "Cpin clk_out 0 100f" in lines
+    assert any(line.startswith("Xwire_c2 c2 0") for line in lines)
+    assert any(line.startswith("Xwire_c1 c1 0") for line in lines)
