@@ -199,7 +199,10 @@ count is at least 256. A seventh window counts the final band over 512 cycles an
 515, which is 3.977 to 4.031 GHz. It then releases the precharge, enables the pump and waits for
 lock, which is 64 consecutive cycles inside the detector's window. Before it raises out_en, it
 toggles sel_req once more and waits 4 cycles, so a select written while the oscillator was off is
-loaded. Cold start to the lock flag takes about 19 µs (see the results below).
+loaded. Cold start to the lock flag takes about 19 µs (see the results below). precharge and
+pump_en come from flip-flops that follow the sequencer's state one reference cycle later, and
+out_en from a flip-flop that falls on the same edge as the lock flag, so no change of state can
+glitch them on their way to the analog blocks.
 
 If the final count falls outside 510 to 515, or the loop does not lock within 1024 cycles of
 closing, or loses lock within 4096 cycles of locking, the sequencer calibrates once more. A second

@@ -11,3 +11,9 @@ The sequencer gave precharge, pump_en and the lock detector's enable as gates on
 | precharge | the four state bits |
 | pump_en | the four state bits |
 | out_en | the sequencer's output enable and the lock detector's locked flag |
+
+## Change
+
+The sequencer now registers precharge, the pump enable and the lock detector's enable, each loaded from the state on every ref_clk edge and reset to its value in OFF. Each follows the state one reference cycle later than the decode did, so the pump turns on and the precharge lets go one cycle after the final count is accepted. pump_en is still the AND of that flop with ref_lost, which comes from the div_clk domain, so a lost reference still turns the pump off at once.
+
+The lock detector now gives its flag's next value as well, and the sequencer's output enable takes it on the same edge, so the output enable is never high while the flag is low. out_en is then the AND of the output enable with CTRL.enable from pclk and ref_lost from div_clk, three flops on three clocks, and falls on the same edge as before.
