@@ -198,7 +198,7 @@ every figure below is the fitted model's or the noise estimate's from that run.
      - 0.50 ps
    * - Phase noise at 1 MHz
      - -115.7 dBc/Hz
-   * - Normalised in-band floor
+   * - Normalised in-band floor at 100 kHz
      - -215.6 dBc/Hz
    * - Reference spur
      - -77.6 dBc

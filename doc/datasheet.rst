@@ -381,7 +381,7 @@ to 62.5 MHz at 4.0 GHz with the reference taken as noiseless.
      - -114.9 dBc/Hz
      - -117.1 dBc/Hz
      - -114.0 dBc/Hz
-   * - Normalised in-band floor
+   * - Normalised in-band floor at 100 kHz
      - -215.0 dBc/Hz
      - -212.2 dBc/Hz
      - -217.8 dBc/Hz
@@ -407,6 +407,14 @@ resistor, so the tail and the filter both settle before the band search's first 
 after enable. The filter's settling comes from the fit's filter deck in the blocks bench, and the
 tail's, within 0.5 µs of bias_en, from a small deck of the extracted core that is not a bench. The in-band floor is set by the pump's flicker during the detector's reset pulse,
 and it stays short of the plan's -220 dBc/Hz at every corner.
+
+The plan's aim is held to the normalised floor where the pump's shaped noise is flat, which the
+noise estimate finds below the crossover and prints as ``pll_floor_flat_aim_dbc_hz``, because
+normalising by the division and the reference frequency describes a white floor. The floor at
+100 kHz, printed as ``pll_floor_100khz_dbc_hz`` and given in the table, adds the pump's and the
+detector's flicker. In a blocks bench at typical with the post-divider on the noise decks'
+divider clocks, the pump's noise was flat at 426 kHz, where the floor was -216.8 dBc/Hz, against
+-215.1 dBc/Hz at 100 kHz (``signoff sim``, commit 71dd301, extracted core, estimate).
 
 Control logic flow
 ------------------

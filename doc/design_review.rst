@@ -351,9 +351,9 @@ covers each finding in this tree. Where the fix is not built yet, the item stand
      - medium
      - The PMOS units are 3 µm long at the same width ratio. The reset delay is one inverter after
        the AND, which shortens the pulse by about a sixth.
-     - The noise estimate's ``pump_share_*_pct`` and ``pll_floor_dbc_hz`` at every corner, and the
-       detector's ``pfd_deadzone_gain_ratio``. The aim stands in ``signoff/pending`` as
-       ``inband_floor``.
+     - The noise estimate's ``pump_share_*_pct`` and ``pll_floor_flat_aim_dbc_hz`` at every
+       corner, with ``pll_floor_100khz_dbc_hz`` beside it, and the detector's
+       ``pfd_deadzone_gain_ratio``. The aim stands in ``signoff/pending`` as ``inband_floor``.
    * - 28
      - The pump current moves 2.4 times across the crossings
      - The constant-gm bias gives the pump 67 to 161 µA across the crossings, and the crossover
@@ -520,5 +520,9 @@ fix is not built yet, the item stands in ``signoff/pending``.
      - The change from SELECT to LOCKED flips all four state bits, so the decode can glitch for a
        gate delay.
      - low
-     - Register every sequencer output decoded from the state. Not mended yet.
-     - ``signoff/pending``, row ``logic_decoded_outputs``.
+     - precharge, the pump enable and the detector enable come from flops one reference cycle
+       after the state, and the output enable falls on the lock flag's own edge, so out_en needs
+       no gate with the flag (``doc/failures/logic-decoded-outputs.md``).
+     - ``shalor/registered_outputs.py`` on the synthesised logic, in ``make rtl`` and in the
+       logic bench, with its tests in ``tests/test_registered_outputs.py``, and the logic bench's
+       cases.

@@ -56,12 +56,12 @@ The loop filter is sized against the capacitance that the loop has on vctrl. The
 | Free-running noise at 1 MHz from the tank's own devices | -122.2 dBc/Hz | -119.4 dBc/Hz | -123.7 dBc/Hz |
 | Free-running noise at 1 MHz from the bias path | -116.4 dBc/Hz | -126.2 dBc/Hz | -114.8 dBc/Hz |
 | Free-running noise at 1 MHz from the varactor feed's resistor, vctrl held by an ideal source | -125.0 dBc/Hz | -122.6 dBc/Hz | -126.6 dBc/Hz |
-| Normalised in-band floor | -215.0 dBc/Hz | -212.2 dBc/Hz | -217.8 dBc/Hz |
+| Normalised in-band floor at 100 kHz | -215.0 dBc/Hz | -212.2 dBc/Hz | -217.8 dBc/Hz |
 | Detector reset pulse | 474 ps | 671 ps | 345 ps |
 | Precharge to 1% of vmid | 0.54 µs | 0.75 µs | 0.40 µs |
 | vctrl at the search's first count, from vmid | -0.05 mV | -0.63 mV | -0.00 mV |
 
-The tail mirror's gates take the diode's voltage through an rhigh low-pass near 10 kHz, which a switch bypasses while the loop filter is precharged. The bias path now gives -116.4 dBc/Hz of the phase noise at 1 MHz at typical, and its largest single part is the filter resistor's own thermal noise. The jitter estimate is 58 / 56 / 58% pump, 15 / 21 / 10% detector, 13 / 11 / 15% filter resistor and 10 / 10 / 11% divider. The normalised in-band floor stays short of the plan's -220 dBc/Hz at every corner and stands in `signoff/pending` as `inband_floor`. The zero resistor is bypassed while the precharge is on, so the filter settles before the search's first count, 1.12 µs after enable.
+The tail mirror's gates take the diode's voltage through an rhigh low-pass near 10 kHz, which a switch bypasses while the loop filter is precharged. The bias path now gives -116.4 dBc/Hz of the phase noise at 1 MHz at typical, and its largest single part is the filter resistor's own thermal noise. The jitter estimate is 58 / 56 / 58% pump, 15 / 21 / 10% detector, 13 / 11 / 15% filter resistor and 10 / 10 / 11% divider. The plan's aim of -220 dBc/Hz is held to the normalised floor where the pump's shaped noise is flat, which the noise estimate finds below the crossover and prints as `pll_floor_flat_aim_dbc_hz`, because normalising by the division and the reference frequency describes a white floor. The floor at 100 kHz, printed as `pll_floor_100khz_dbc_hz` and given in the table, adds the pump's and the detector's flicker. In a blocks bench at typical with the post-divider on the noise decks' divider clocks, the pump's noise was flat at 426 kHz, where the floor was -216.8 dBc/Hz, against -215.1 dBc/Hz at 100 kHz (`signoff sim`, commit 71dd301, extracted core, estimate). Both stay short of the aim, which stands in `signoff/pending` as `inband_floor`. The zero resistor is bypassed while the precharge is on, so the filter settles before the search's first count, 1.12 µs after enable.
 
 The extracted core is slower than its schematic was. At slow the highest frequency fell from 4.546 to 4.411 GHz. The drawn wiring adds about 121 fF to p and 123 fF to n, and signoff's extraction simulates the pair with the kit's RF gate model. The coverage rows keep at least 310 MHz of margin at every corner. The drift row's margin is least at typical, 19.2 MHz, where the band searched at 125 °C (code 17) reaches 4.0 GHz at -40 °C. The loop bench settles to -10.9 / -2.2 / -13.7 ps over the last 8 cycles, and the model fitted at the same corner to -11.9 / -3.9 / -13.3 ps. The detector and pump decks put the skew of zero net charge at +3.8 / +6.5 / +0.9 ps. The oscillator leaves a 7.3 / 5.4 / 7.7 mV line at twice its frequency on vctrl, which the feed's 300 MHz low-pass divides by about 27 before the varactor.
 
