@@ -506,3 +506,106 @@ def test_normalised_floor_known_value():
         noise.normalised_floor(float("nan"))
     with pytest.raises(measure.MeasurementError):
         noise.normalised_floor(-109.0, division=0)
+
+
+def test_flat_offset_at_the_bottom_of_a_valley():
+    print("noise test: flat offset of a flicker fall meeting a rise, at the geometric mean of their corners")
+    frequency = np.geomspace(1e4, 62.5e6, 121)
+    for flicker, rise, expected in ((1e5, 1e7, 1e6), (4e5, 1e7, 2e6)):
+        psd = 1e-12 * (flicker / frequency + frequency / rise)
+        assert noise.flat_offset(frequency, psd, 2e7) == pytest.approx(expected, rel=0.04)
+
+
+def test_flat_offset_where_a_fall_slows_most():
+    print("noise test: flat offset of a flicker fall into a second-order roll-off")
+    frequency = np.geomspace(1e4, 62.5e6, 241)
+    psd = (1 + 1e4 / frequency) / (1 + (frequency / 1e7) ** 2)
+    slope = -(1e4 / frequency) / (1 + 1e4 / frequency) - 2 * (frequency / 1e7) ** 2 / (1 + (frequency / 1e7) ** 2)
+    expected = frequency[np.argmin(np.abs(slope))]
+    assert noise.flat_offset(frequency, psd, 2e7) == pytest.approx(expected, rel=0.03)
+    assert noise.flat_offset(frequency, psd, 2e7) == pytest.approx((1e4 * 1e14 / 4) ** (1 / 3), rel=0.05)
+
+
+@pytest.mark.parametrize("flatter_first", [True, False])
+def test_flat_offset_takes_the_flatter_of_two_shelves(flatter_first):
+    print(f"noise test: two shelves of slope -0.05 and -0.2, the flatter one {'first' if flatter_first else 'second'}")
+    frequency = np.geomspace(1e4, 1e7, 61)
+    slopes = np.full(60, -1.0)
+    low, high = (-0.05, -0.2) if flatter_first else (-0.2, -0.05)
+    slopes[15:20], slopes[40:45] = low, high
+    psd = 10 ** np.concatenate(([0.0], np.cumsum(slopes * np.diff(np.log10(frequency)))))
+    middles = np.sqrt(frequency[1:] * frequency[:-1])
+    expected = middles[15:20] if flatter_first else middles[40:45]
+    assert expected[0] * 0.999 <= noise.flat_offset(frequency, psd, 2e7) <= expected[-1] * 1.001
+
+
+def test_flat_offset_stays_below_the_upper_offset():
+    print("noise test: a flat stretch above the crossover is left out")
+    frequency = np.geomspace(1e4, 62.5e6, 121)
+    psd = 1e-12 * (1e5 / frequency + frequency / 1e7)
+    assert noise.flat_offset(frequency, psd, 5e5) == pytest.approx(5e5, rel=0.08)
+    assert noise.flat_offset(frequency, psd, 5e5) < 5e5
+
+
+@pytest.mark.parametrize("frequency, psd, upper", [
+    ([1e4, 1e5, 1e6], [1e-12, 1e-13], 1e7),
+    ([1e4, 1e6, 1e5], [1e-12, 1e-13, 1e-14], 1e7),
+    ([1e4, 1e5, 1e6], [1e-12, 0.0, 1e-14], 1e7),
+    ([1e4, 1e5, 1e6], [1e-12, float("nan"), 1e-14], 1e7),
+    ([1e4, 1e5, 1e6], [1e-12, 1e-13, 1e-14], 1e3),
+    ([1e4, 1e5, 1e6], [1e-12, 1e-13, 1e-14], float("nan")),
+    ([1e4, 1e5], [1e-12, 1e-13], 1e7),
+])
+def test_flat_offset_refuses_a_garbled_spectrum(frequency, psd, upper):
+    print(f"noise test: flat offset of {psd} at {frequency} below {upper}")
+    with pytest.raises(measure.MeasurementError):
+        noise.flat_offset(frequency, psd, upper)
+
+
+def block_cells():
+    # Every block of the IP, as signoff's cells netlist holds them
+    spice = Path(__file__).parents[1] / "spice"
+    return "\n".join(path.read_text() for path in sorted(spice.glob("*.sp")) if path.name != "shalor_analog.sp")
+
+
+def test_post_divider_nodes_leave_out_its_controls():
+    print("noise test: the post-divider's held nodes hold its clocks and output, not its controls")
+    name, top, internal = noise.post_divider_instance(block_cells())
+    assert name == "xpostdiv"
+    assert top == ["c4", "c2", "c1", "clk_out", "vdd", "0"]
+    assert {"xpostdiv.c4b", "xpostdiv.on4", "xpostdiv.c1_logic"} <= set(internal)
+    assert not set(noise.POSTDIV_CONTROLS) & set(top)
+    names = noise.held_nodes([("xpostdiv", top, internal)])
+    assert {"c4", "c2", "c1", "clk_out"} <= set(names) and "vdd" not in names
+    with pytest.raises(noise.NoiseError):
+        noise.post_divider_instance(block_cells().replace(".subckt postdiv ", ".subckt postdiv_other "))
+
+
+def test_locked_cells_run_the_four_gigahertz_path_alone():
+    print("noise test: the post-divider's sequencer held with on4 high and on2 and on1 low")
+    lines = noise.locked_cells(block_cells()).splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith(".subckt postdiv_sequencer "))
+    assert lines[start + 1:start + 4] == ["Ron4 on4 vdd 1k", "Ron2 on2 vss 1k", "Ron1 on1 vss 1k"]
+    with pytest.raises(noise.NoiseError):
+        noise.locked_cells(block_cells().replace("postdiv_sequencer", "postdiv_control"))
+
+
+@pytest.mark.parametrize("deck", ["divider", "edges"])
+def test_divider_and_edge_decks_load_the_clocks_with_the_post_divider(tmp_path, deck):
+    print(f"noise test: the {deck} deck holds the post-divider on c4, c2 and c1 as in lock")
+    path = tmp_path / f"{deck}.sp"
+    if deck == "divider":
+        noise.write_divider_deck(path, "header.spice", "cells.spice", tmp_path / "divider.dat", 20, 0.58, 1.2,
+                                 ["c2", "c1"], pdk_root=tmp_path)
+    else:
+        held = [{"c4": 0.0, "c2": 1.2, "c1": 0.6}]
+        noise.write_edge_deck(path, "header.spice", "cells.spice", tmp_path, 0.58, ["c4", "c2", "c1"], held, ["c1"],
+                              pdk_root=tmp_path)
+    lines = path.read_text().splitlines()
+    assert "Xpostdiv c4 c2 c1 sel0 sel1 sel_req out_en rst_n clk_out vdd 0 postdiv" in lines
+    for name, high in noise.POSTDIV_CONTROLS.items():
+        assert f"V{name} drive_{name} 0 {'{vdd}' if high else '0'}" in lines
+        assert f"Xdrive_{name} {name} drive_{name} vdd 0 sg13g2_buf_1" in lines
+    assert "Cpin clk_out 0 100f" in lines
+    assert any(line.startswith("Xwire_c2 c2 0") for line in lines)
+    assert any(line.startswith("Xwire_c1 c1 0") for line in lines)
