@@ -56,33 +56,55 @@ How the loop bench spends its time
 ----------------------------------
 
 The loop bench first chooses its band from three oscillator sweeps, each run as three transients
-side by side. The fit of the model then runs beside everything that follows. Two preset runs of
-30 ns go side by side, and the closed run starts at the first secant point beside the preset run
-that checks it, on a divider edge interpolated between the first two runs. It is kept when the
-check lands within 0.25 MHz and within 1 ps of that edge, and otherwise it runs again after the
-check. The preset runs and the closed run hold the post-divider's sequencer as the logic holds it
-until lock, and the power comes from a run of the whole deck with 4.0 GHz out beside the closed
-run. ``doc/failures/loop-bench-time.md`` gives the bench's time alone before and after each of
+side by side. Two preset runs of 30 ns go side by side, and the closed run starts at the first
+secant point beside the preset run that checks it, on a divider edge interpolated between the
+first two runs. It is kept when the check lands within 0.25 MHz and within 1 ps of that edge, and
+otherwise it runs again after the check. The fit of the model starts after the first two preset
+runs and runs beside the rest. The preset runs and the closed run hold the post-divider's sequencer
+as the logic holds it until lock, and at the typical corner the power comes from a run of the whole
+deck with 4.0 GHz out beside the closed run. ``doc/failures/loop-bench-time.md`` gives the bench's time alone before and after each of
 these steps. Alone on eight cores at typical it takes 16.6 minutes, 13.9 of them in the closed run.
+
+Decks shared between benches
+----------------------------
+
+At each corner the blocks, loop and bank benches start from the same oscillator decks, and the
+blocks and loop benches fit the model from the same block decks. ``shalor/spice.py`` therefore keys
+every deck that a bench runs under signoff by its text, the text of each file that it names (less
+the comment lines) and the names of the files it writes within its run folder. The first bench to
+run a key runs it and keeps its outputs, log and CPU time in ``shared_decks`` beside the benches'
+folders of the run. Every other bench that comes to the same key waits for that run and copies its
+outputs into its own folder, and its log says so. A deck that writes a file it does not list, names
+a file that does not exist or includes a file by a relative path runs in each bench, as before.
+Runs outside signoff, such as the unit tests, share nothing.
+
+The blocks bench chooses its band as the loop bench does, from the same decks, so that its fit
+decks are the loop bench's. Its fit and its noise decks then no longer wait for its 64-code sweep,
+and the model takes every code's frequency from the sweep once it ends. The loop bench starts its
+fit only after its first open-loop runs, behind the blocks bench at the same corner, which has
+started the same decks by then.
 
 Priorities in a whole run
 -------------------------
 
-signoff runs up to eight benches at once in the order of the rows, and the blocks and loop benches
-each run several decks at a time, so about twenty simulations share the eight cores for most of a
-whole run. With every deck at the same priority, the loop bench's closed run, one serial chain of
-14 to 20 CPU-minutes, gets about two thirds of a core. In the whole run of commit 1a403e7 on this
-machine, beside which other work ran, among it several flow runs of about 8 minutes, the closed run at typical took 32
-minutes and the loop bench at typical ended 1.2 minutes short of its 45-minute limit.
+signoff runs up to eight benches at once in the order of the rows. The loop bench's band choice,
+open-loop runs and closed run, the band choices of the other two benches, the postdiv and pump decks
+that signoff runs itself, the logic bench and the flow run at the normal priority. The closed run is
+one serial chain of 19 to 27 CPU-minutes, and needs a core of its own for most of a whole run.
 
-The decks that nothing waits on now run at niceness 4. These are every deck of the blocks and bank
-benches, the loop bench's fit and power run, and the flow. The loop bench's band choice, its open-loop runs and
-its closed run stay at the normal priority, and so do the postdiv and pump decks that signoff runs
-itself and the logic bench. The closed run then gets most of a core, the postdiv benches end within
-9 minutes, and the loop bench at fast starts 8 minutes into the check instead of 15. The blocks
-bench takes the cores that are left and ends last. A first try at niceness 10 starved it. Its sweep
-got a fifth of a core for the first 20 minutes, and that run was stopped there, because at that pace
-the blocks bench at fast would have come to its limit. ``doc/failures/ci-bench-time-out.md`` gives the run that led to the change.
+Every other deck of the blocks, bank and loop benches runs at niceness 4 and waits for one of five
+background slots of the run. The slots go in the order of the time by which each deck should start,
+its bench's start plus three quarters of its limit, less the CPU-minutes that its chain of decks
+still holds (10 for the fit, 7 for a sweep part, 6 for the noise decks and the drift runs, 4 for the
+power run and 3 for the bank's decks). A bench that started later, or has the shorter limit, can
+therefore still go ahead of one that started earlier.
+
+The slots came after a whole run of the shared decks without them, which was stopped after 19
+minutes. About twenty decks ran at niceness 4 there, and each closed run got about half a core,
+which would have taken the loop bench to its limit. The loop bench measures the supply power only
+at the typical corner, where the specification states it, and the flow runs at the normal
+priority, because at niceness 4 its router got two fifths of a core and the flow took three
+quarters of its limit. ``doc/failures/bench-time-shared-decks.md`` gives the runs.
 
 Bench times of the whole run
 ----------------------------

@@ -1,0 +1,50 @@
+# Benches that ran each other's decks
+
+In the whole `.ci/run` of commit f35733b on eight cores, the blocks bench took 37.2 / 35.8 / 39.7 minutes at typical, slow and fast against its 45-minute limit, 88% of it at fast. The loop bench took 31.8 / 26.9 / 32.3 minutes, the bank bench 18.3 / 8.6 / 6.6 against 25 and the flow 21.9 against 30. Every bench passed, but the blocks bench at fast needed only a machine 13% slower to fail.
+
+## Cause
+
+The whole run is bound by its work spread over the eight cores, and part of that work was done twice or three times.
+
+- At each corner the blocks, loop and bank benches each swept the oscillator to choose the band. The loop and bank benches ran the same coarse and between decks, to the byte.
+- The loop bench's fit ran the blocks bench's pump, filter, divider and detector decks again, about 9 CPU-minutes at fast.
+- The blocks bench ran its fit and noise decks only after its 64-code sweep, although they need only the band, so its last 13 minutes at fast were one stage after another at the lower priority.
+- The loop bench measured the supply power at every corner, where the specification states it at the typical corner alone.
+- The flow ran at niceness 4, where its router got two fifths of a core.
+
+## Fix
+
+- Every deck that a bench runs under signoff is keyed by its text, the text of each file that it names and the names of its outputs within its folder. The first bench to run a key runs it, and every other bench at that key waits for the run and copies its outputs. `doc/cpu.rst` says which decks share and which do not.
+- The blocks bench chooses its band as the loop bench does, and runs its fit, pump and noise decks beside the sweep. The model then takes every code's frequency from the sweep.
+- The loop bench starts its fit after its first open-loop runs, so that the blocks bench has started the same decks by then.
+- The background decks of the run wait for one of five slots, in the order of the time by which each should start (its bench's start plus three quarters of its limit, less its chain's CPU-minutes).
+- The loop bench runs its power deck only at the typical corner, and the flow runs at the normal priority.
+
+## Runs on the way
+
+A whole run of commit 6301b1d, with the shared decks, the new order in the blocks bench and the flow at the normal priority but no slots, was stopped after 19 minutes. About twenty decks ran at niceness 4, and `ps` showed each closed run at about half a core, which would have taken the loop bench near its limit.
+
+The whole run of commit 6938f79 added five slots taken in turn as they freed. The blocks bench took 36.2 / 24.2 / 34.7 minutes and the loop bench 32.7 / 21.9 / 30.3. The flow took 9.3 minutes, the postdiv bench 9.1 / 8.5 / 9.2 and the logic bench 2.0. Two faults showed.
+
+- The blocks bench at typical waited 12 minutes for the pump deck, which the loop bench's fit had taken first and which then waited for a slot behind the sweep parts. Its chain of detector decks waited again at each step. Slots now go by the time each deck should start, and the loop bench's fit starts later.
+- The bank bench failed at every corner, because a shared run that writes no file, such as the drift's vmid deck, found no folder to keep its record in. The share now makes the folder first, and a unit test runs such a deck in two benches.
+
+The closed runs took 1391 / 1123 / 1632 s of CPU at typical, slow and fast, 16 to 18% more than in the run of commit f35733b, with the same deck and the same figures. With every core busy, each simulation does less work a second.
+
+## Figures that moved
+
+The loop bench's figures in the run of commit 6938f79 are those of the run of commit f35733b to the printed digit, less the power at slow and fast, which it no longer prints. The blocks bench's fit and noise figures moved, because they now come from the loop bench's band choice, where the band's vctrl comes from nine points of one band in three transients side by side, not from three points of the 64-code sweep. At typical the band is also one code lower, 20 against 21, because code 21 measured just under 4.0 GHz at vmid in the band choice and just over it in the sweep. The blocks bench prints the sweep's code as `sweep_search_code` beside it.
+
+| Figure | typ before | typ after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| Locked code | 21 | 20 | 15 | 15 | 24 | 24 |
+| Locked vctrl (V) | 0.5993 | 0.5774 | 0.5528 | 0.5644 | 0.5740 | 0.5882 |
+| Jitter (ps) | 0.508 | 0.502 | 0.728 | 0.721 | 0.380 | 0.379 |
+| Phase noise at 1 MHz (dBc/Hz) | -114.9 | -115.6 | -117.1 | -117.2 | -114.0 | -113.6 |
+| Reference spur (dBc) | -75.4 | -75.0 | -72.5 | -72.8 | -77.3 | -77.4 |
+| Crossover (MHz) | 2.03 | 1.98 | 2.01 | 1.97 | 2.22 | 2.17 |
+| Phase margin (deg) | 61.3 | 61.4 | 60.4 | 60.6 | 60.9 | 61.1 |
+
+Every row stays met with the margin it had. The tuning figures of the sweep did not move.
+
+## Result
