@@ -109,12 +109,13 @@ quarters of its limit. ``doc/failures/bench-time-shared-decks.md`` gives the run
 Bench times of the whole run
 ----------------------------
 
-These times come from the whole ``.ci/run`` made in a clean clone of commit d3b4b92 on eight
+These times come from the whole ``.ci/run`` made in a clean clone of commit 001e6c1 on eight
 cores, with the oscillator core simulated from its extracted netlist in every bench. Each time runs
 from the bench's first command file to the last file it wrote, as ``python3 -m shalor.bench_times``
-printed them in that run's ``make check``. The spec check of ``signoff/shalor.toml`` took 40.6
-minutes and its fault check 12.5 minutes. ``signoff/vco_core.toml`` followed, and the whole
-``.ci/run`` took 62 minutes, a little over the hour it should stay within.
+printed them in that run's ``make check``. The spec check of ``signoff/shalor.toml`` took 38.8
+minutes and its fault check 9.0 minutes. The ``.ci/run`` then stopped after 48 minutes in the
+bench-time listing, which read the shared decks' folder as a bench. The listing was mended, and it
+and ``signoff run signoff/vco_core.toml`` ran again in the same tree, which gave the core's times.
 
 .. list-table::
    :header-rows: 1
@@ -126,59 +127,59 @@ minutes and its fault check 12.5 minutes. ``signoff/vco_core.toml`` followed, an
      - fast (min)
    * - loop
      - 45
-     - 30.4
-     - 26.0
      - 32.2
+     - 35.4
+     - 29.1
    * - blocks
      - 45
-     - 36.1
-     - 34.3
-     - 38.6
+     - 32.0
+     - 38.7
+     - 34.2
    * - bank
      - 25
-     - 16.8
-     - 8.4
-     - 8.5
+     - 19.2
+     - 17.3
+     - 6.7
    * - postdiv
      - 30
-     - 9.5
-     - 8.3
-     - 10.4
+     - 10.3
+     - 8.8
+     - 10.0
    * - pump, each of 8 samples at typical
      - 30
-     - 0.3
+     - 0.5 to 0.7
      -
      -
    * - logic
      - 15
-     - 2.9
+     - 2.1
      -
      -
    * - flow
      - 30
-     - 22.7
+     - 7.1
      -
      -
    * - core (``signoff/vco_core.toml``)
      - 20
-     - 7.0
-     - 5.6
-     - 8.3
+     - 6.9
+     - 5.7
+     - 8.2
 
-The loop bench's closed run took 20.1, 16.3 and 23.6 CPU-minutes at typical, slow and fast. The
-ngspice runs that the blocks bench's log names used 33.7 / 29.0 / 40.1 CPU-minutes, the bank
-bench's 10.1 / 8.6 / 11.0 and the loop bench's 41.0 / 34.3 / 50.4.
+The loop bench's closed run took 23.2, 19.6 and 26.2 CPU-minutes at typical, slow and fast, 16 to
+18% more than in the run of commit f35733b with the same deck, because the closed runs now get a
+core each while every other core is busy too. The ngspice runs that the blocks bench's log names
+used 39.4 / 29.8 / 48.7 CPU-minutes, the bank bench's 8.8 / 7.4 / 7.9 and the loop bench's 33.8 /
+29.2 / 33.7, each counted where the deck ran. The blocks bench took 4 / 6 / 1 decks from the share
+at typical, slow and fast, the loop bench 13 / 11 / 16 and the bank bench 6 at each corner.
 
-The bank bench took the bank's loss and settle decks and the drift runs out of the blocks bench.
-Alone at typical, beside the bank bench and the core bench, the blocks bench then took 16.1
-minutes (``signoff sim``, extracted core). In the whole run it took 2.0 to 2.5 minutes longer than in the
-run of commit 5181b8d, and the spec check 3.7 minutes longer. The whole run is bound by the work of
-every bench spread over the eight cores, and the blocks bench, whose decks run at the lower
-priority, ends about when that work is done. Moving work from one bench to another of the same
-priority therefore does not shorten it. The bank bench also chooses its own band, three decks side
-by side for about 1.6 minutes a corner (``signoff sim`` at typical), which the blocks bench did not
-run, and the redrawn core and the merged
-junctions move the frequencies a little, so some decks run for other codes.
+The background decks are the limit now. Five slots clear about 5 CPU-minutes a minute, and the
+blocks, bank and loop benches' background decks are about 150 CPU-minutes in all, so the last of
+them cannot end much before 34 minutes into the check, the first four of which go to the band
+choices. At slow the loop bench's fit won the race for the filter,
+divider and detector decks and queued them behind its own later start time, and the blocks bench
+at slow waited for them. A run that ends every bench within three quarters of its limit needs less
+background work, not another order.
 
 The extracted core makes the loop deck slower. A 6 ns hand run of the loop's preset deck at
 typical, one ngspice run at a time on an idle machine, took 26.3 s of CPU with the extracted core,
@@ -189,7 +190,8 @@ points. Two 40 ns hand runs of the blocks bench's sweep deck at typical, side by
 other decks, gave the same picture, 27.8 s of CPU with the RF gate model and 19.2 s with it set
 off.
 
-Every bench finishes within its limit, but the blocks bench at fast took 86% of its limit and the
-flow 76%, and the loop, blocks, bank and flow benches miss the factor of two that a slower machine
-needs. The loop bench at fast cannot reach it even alone, because its closed run is 24 CPU-minutes
-of one ngspice thread. ``signoff/pending`` lists the bench time with these figures.
+Every bench finishes within its limit, but the blocks bench at slow and fast, the loop bench at
+slow and the bank bench at typical took more than three quarters of their limits, and the loop,
+blocks and bank benches miss the factor of two that a slower machine needs. The loop bench at fast
+cannot reach it even alone, because its closed run is 24 to 26 CPU-minutes of one ngspice thread.
+``signoff/pending`` lists the bench time with these figures.

@@ -241,7 +241,7 @@ not return, a fresh calibration starts.
 Results
 -------
 
-The figures below come from the whole ``.ci/run`` made in a clean clone of commit d3b4b92 on
+The figures below come from the whole ``.ci/run`` made in a clean clone of commit 001e6c1 on
 eight cores, in which ``signoff run signoff/shalor.toml`` ended SIGNOFF PASS and ``signoff run
 signoff/vco_core.toml`` ended SIGNOFF PASS. They are given as typical / slow / fast where a row
 holds at every corner. The last column names the source and the bench. The oscillator core is
@@ -274,27 +274,27 @@ corner in the same bench run.
      - extracted core, blocks
    * - Band reach after a temperature swing (project row)
      - at least 0 MHz
-     - 19.2 / 30.2 / 20.8 MHz
+     - 21.7 / 32.8 / 24.2 MHz
      - extracted core, bank
    * - Integrated jitter, slow
      - at most 1.5 ps
-     - 0.73 ps
+     - 0.72 ps
      - estimate on the extracted core through the fitted model, blocks
    * - Reference spur
      - at most -40 dBc
-     - -75.4 / -72.5 / -77.3 dBc
+     - -75.0 / -72.8 / -77.4 dBc
      - schematic with the extracted core's vctrl input and Kvco, blocks
    * - Phase noise at 1 MHz, typical (stretch)
      - at most -110 dBc/Hz
-     - -114.9 dBc/Hz
+     - -115.6 dBc/Hz
      - estimate on the extracted core, blocks
    * - Cold start to lock flag
      - at most 25 µs
-     - 18.8 / 18.5 / 19.1 µs
+     - 18.6 / 18.4 / 18.8 µs
      - model around the RTL, blocks
    * - Relock after a 10 µs loss
      - at most 5 µs
-     - 1.30 / 0.99 / 1.48 µs
+     - 1.45 / 1.26 / 1.46 µs
      - model around the RTL, blocks
    * - Shortest pulse during a select change
      - at least 0.45 of the faster period
@@ -322,11 +322,11 @@ corner in the same bench run.
      - transistor loop less model, loop
    * - Phase margin of the fitted loop (project row)
      - at least 55°
-     - 61.3 / 60.4 / 60.9°
+     - 61.4 / 60.6 / 61.1°
      - model fitted at the corner, blocks
    * - Crossover of the fitted loop (project row)
      - 1.4 to 2.8 MHz
-     - 2.03 / 2.01 / 2.22 MHz
+     - 1.98 / 1.97 / 2.17 MHz
      - model fitted at the corner, blocks
    * - Logic bench failures, cases, unknown outputs after reset
      - 0, at least 5, 0
@@ -334,7 +334,7 @@ corner in the same bench run.
      - RTL around the model, logic
    * - Flow slack, routing, period and derate
      - no negative slack, no violation, 8 ns, 5%
-     - 1.279 and 0.108 ns, 0, 8 ns, 5%
+     - 0.787 and 0.102 ns, 0, 8 ns, 5%
      - routed logic, flow (see the control logic flow)
 
 The rows that are not met, and the parts not built yet, are listed with their reasons in
@@ -437,9 +437,8 @@ routing tracks are put on the cells' grid.
 The bench ``flow`` runs the script and reads its figures from the flow's own reports. The slack
 comes from a report of each corner that the flow writes after its final timing, the violations from
 the detailed router's metrics, and the period and derate from the constraints that the flow writes
-with the routed block. The table gives the figures of the whole ``.ci/run`` of commit d3b4b92,
-where the flow ran at the lower priority of the decks that nothing waits on and took 22.7 minutes
-of wall time. Run by itself with ``signoff sim`` at the lowest priority, while
+with the routed block. The table gives the figures of the whole ``.ci/run`` of commit 001e6c1,
+where the flow ran at the normal priority and took 7.1 minutes of wall time. Run by itself with ``signoff sim`` at the lowest priority, while
 another whole run used the machine, it took 8.4 minutes.
 
 .. list-table::
@@ -450,10 +449,10 @@ another whole run used the machine, it took 8.4 minutes.
      - Result
    * - Worst setup slack, slow and fast
      - at least 0 ns
-     - 1.279 ns, at slow in ref_clk
+     - 0.787 ns, at slow in ref_clk
    * - Worst hold slack, slow and fast
      - at least 0 ns
-     - 0.108 ns, at fast in ref_clk
+     - 0.102 ns, at fast
    * - Violations left by the router
      - 0
      - 0
@@ -464,8 +463,8 @@ another whole run used the machine, it took 8.4 minutes.
      - at least 5%
      - 5%
 
-The routed block holds 1,685 cells, 294 of them flip-flops, on a die of 290.7 µm square
-(0.085 mm²) at 46% utilisation. The flow's LVS step was left out, because it fails as installed, so
+The routed block holds 1,701 cells, 296 of them flip-flops, on a die of 289.7 µm square
+(0.084 mm²) at 47% utilisation. The flow's LVS step was left out, because it fails as installed, so
 the routed block is not compared with its netlist.
 
 To run the flow by hand, type ``flow/run.sh`` from the project's root, or ``python3 -m
@@ -570,7 +569,7 @@ drawn core's devices took before its current paths were widened. The widened cor
 
 The filter is mostly capacitor plates, which pack tighter than the drawn core's devices, so its
 estimate is high. The same holds for the bias generator's 2 pF compensation capacitor. The control
-logic, which the total leaves out, takes 0.085 mm² as the flow places it (see the control logic
+logic, which the total leaves out, takes 0.084 mm² as the flow places it (see the control logic
 flow).
 
 Plots

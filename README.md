@@ -14,9 +14,9 @@ bias_gen feeds the oscillator, the CML divider and the pump, and gives the filte
 
 ## Results
 
-Every figure below comes from the whole `.ci/run` made in a clean clone of commit d3b4b92 on eight cores, with an empty HOME and nothing beside the clone. It ran `signoff run signoff/shalor.toml` (benches `blocks`, `bank`, `loop`, `logic`, `flow`, `postdiv` and `pump`) and then `signoff run signoff/vco_core.toml` (bench `core`). The oscillator core is simulated from its extracted netlist (capacitance only) in every bench of both configurations, and every other block from its schematic. Where a row holds at several corners, the figures are given as typical / slow / fast. Since the run of commit 5181b8d the core's current paths are drawn wide, which adds about 29 fF of wiring to each tank node, and the finger merge no longer writes a zero junction area. Most figures that rest on the oscillator moved a little, and `doc/failures/vco_core-current-paths.md` gives each figure that moved. The bank's decks and the drift runs moved from the blocks bench to the bank bench, which moves no figure, and the flow's, the logic's and the pump's figures are unchanged. The commits since commit d3b4b92 change only the documents and the pending list.
+Every figure below comes from the whole `.ci/run` made in a clean clone of commit 001e6c1 on eight cores, with an empty HOME and nothing beside the clone. It ran `signoff run signoff/shalor.toml` (benches `blocks`, `bank`, `loop`, `logic`, `flow`, `postdiv` and `pump`) and then `signoff run signoff/vco_core.toml` (bench `core`). The oscillator core is simulated from its extracted netlist (capacitance only) in every bench of both configurations, and every other block from its schematic. Where a row holds at several corners, the figures are given as typical / slow / fast. Since the run of commit d3b4b92 the blocks bench takes the loop bench's band choice, so its fit, noise, spur and start-up figures moved a little (`doc/failures/bench-time-shared-decks.md`), the drift row chooses its bands as the search does (`doc/failures/drift-band-choice.md`), the sequencer's loop controls come from flip-flops (`doc/failures/logic-decoded-outputs.md`) and the noise decks' divider clocks carry the post-divider (`doc/failures/noise-postdiv-load.md`). The oscillator's tuning, the loop bench's, the postdiv bench's and the pump's figures are unchanged. The commits since commit 001e6c1 change only the documents and the pending list.
 
-The whole IP ended SIGNOFF PASS. Its spec check passed all 25 items in 40.6 minutes, the five flow rows among them, and its fault check caught all three planted faults (the logic's select re-toggle, the pump's replica sink length and the filter resistor's length) in 12.5 minutes. The drawn core ended SIGNOFF PASS, with DRC clean, LVS matched, its three rows met and its layout fault caught. That fault lands the tail's spine on its trunk through one via, and the project's check of the drawn current paths (`make paths`) fails on it (`doc/failures/vco_core-layout-fault.md`). The core's spec check took 8.4 minutes. The whole run took 62 minutes, and `doc/cpu.rst` gives each bench's time. The parts not met or not built yet are listed in `signoff/pending`.
+The whole IP ended SIGNOFF PASS. Its spec check passed all 25 items in 38.8 minutes, the five flow rows among them, and its fault check caught all three planted faults (the logic's select re-toggle, the pump's replica sink length and the filter resistor's length) in 9.0 minutes. The drawn core ended SIGNOFF PASS, with DRC clean, LVS matched, its three rows met and its layout fault caught. That fault lands the tail's spine on its trunk through one via, and the project's check of the drawn current paths (`make paths`) fails on it (`doc/failures/vco_core-layout-fault.md`). The core's spec check took 8.2 minutes. That `.ci/run` stopped after 48 minutes, after the IP's sign-off had passed, because the bench-time listing read the shared decks' folder as a bench. The listing was mended, and it and `signoff run signoff/vco_core.toml` were run again in the same tree, which gave the core's figures. `doc/cpu.rst` gives each bench's time. The parts not met or not built yet are listed in `signoff/pending`.
 
 | Row | Limit | Figure | Source | State |
 |---|---|---|---|---|
@@ -25,11 +25,11 @@ The whole IP ended SIGNOFF PASS. Its spec check passed all 25 items in 40.6 minu
 | band_overlap | at least 0.333 mean steps | 9.92 / 9.44 / 10.55 | extracted core, bench blocks | met |
 | tuning_low, tuning_high, band_overlap of the drawn core | as above | the same figures | extracted core, bench core of `vco_core.toml` | met |
 | amplitude_flatness (amplitude_spread_pct) | at most 15% | 1.85 / 5.85 / 4.42% | extracted core, bench blocks | met |
-| jitter (jitter_rms_ps, slow) | at most 1.5 ps | 0.73 ps | estimate from .noise and the kicked ISF of the extracted core through the fitted model, bench blocks | met |
-| reference_spur (ref_spur_dbc) | at most -40 dBc | -75.4 / -72.5 / -77.3 dBc | schematic detector, pump and filter with the extracted core's vctrl input and Kvco, bench blocks | met |
-| phase_noise (pn_1mhz_dbc, typical, stretch) | at most -110 dBc/Hz | -114.9 dBc/Hz | estimate on the extracted core, bench blocks | met |
-| cold_start (lock_time_us) | at most 25 µs | 18.8 / 18.5 / 19.1 µs | model fitted at the corner to the extracted core and schematic blocks, around the RTL, bench blocks | met |
-| relock (relock_time_us) | at most 5 µs | 1.30 / 0.99 / 1.48 µs | the same model, worst of 8 phases, bench blocks | met |
+| jitter (jitter_rms_ps, slow) | at most 1.5 ps | 0.72 ps | estimate from .noise and the kicked ISF of the extracted core through the fitted model, bench blocks | met |
+| reference_spur (ref_spur_dbc) | at most -40 dBc | -75.0 / -72.8 / -77.4 dBc | schematic detector, pump and filter with the extracted core's vctrl input and Kvco, bench blocks | met |
+| phase_noise (pn_1mhz_dbc, typical, stretch) | at most -110 dBc/Hz | -115.6 dBc/Hz | estimate on the extracted core, bench blocks | met |
+| cold_start (lock_time_us) | at most 25 µs | 18.6 / 18.4 / 18.8 µs | model fitted at the corner to the extracted core and schematic blocks, around the RTL, bench blocks | met |
+| relock (relock_time_us) | at most 5 µs | 1.45 / 1.26 / 1.46 µs | the same model, worst of 8 phases, bench blocks | met |
 | postdiv_pulse (min_pulse_ratio) | at least 0.45 | 0.478 / 0.460 / 0.480 | schematic, bench postdiv, driven by the real divider chain | met |
 | pump_mismatch (mismatch_pct, 8 samples at typical) | at most 5% | 0.75 to 1.61% | schematic, bench pump | met |
 | lock_typical (lock_error_ps) | at most 50 ps | 11.2 ps | extracted core and schematic blocks, bench loop | met |
@@ -37,35 +37,36 @@ The whole IP ended SIGNOFF PASS. Its spec check passed all 25 items in 40.6 minu
 | power (power_mw, typical) | at most 36 mW | 15.4 mW | extracted core and schematic blocks, bench loop, run at the preset with the whole post-divider and 4.0 GHz out | met |
 | model_agreement (agreement_pct) | at most 20% | 2.4 / 2.3 / 1.5% | model against the transistor loop, bench loop | met |
 | static_phase_error (stretch) | at most 15 ps | 4.6 / 9.0 / 0.8 ps | transistor loop less model, bench loop | met |
-| logic_bench, logic_cases, reset_unknowns | 0 failures, at least 5 cases, 0 unknowns | 0 failures, 39 cases, 0 unknowns | RTL around the model's design values, bench logic | met |
-| logic_setup_slack, logic_hold_slack, logic_routing, logic_period, logic_derate | slack at least 0, no violation, period at most 8 ns, derate at least 5% | 1.279 / 0.108 ns, 0 violations, 8.0 ns (pclk, the slowest clock), 5% | routed logic, kit's stock OpenROAD flow at its slow and fast corners, bench flow | met |
-| drift_reach (project row) | at least 0 MHz | 19.2 / 30.2 / 20.8 MHz | extracted core, bench bank | met |
-| loop_phase_margin (project row) | at least 55° | 61.3 / 60.4 / 60.9° | model fitted at the corner, open loop at the locked band, bench blocks | met |
-| loop_crossover (project row) | 1.4 to 2.8 MHz | 2.03 / 2.01 / 2.22 MHz | the same model, bench blocks | met |
+| logic_bench, logic_cases, reset_unknowns | 0 failures, at least 5 cases, 0 unknowns | 0 failures, 40 cases, 0 unknowns | RTL around the model's design values, bench logic | met |
+| logic_setup_slack, logic_hold_slack, logic_routing, logic_period, logic_derate | slack at least 0, no violation, period at most 8 ns, derate at least 5% | 0.787 / 0.102 ns, 0 violations, 8.0 ns (pclk, the slowest clock), 5% | routed logic, kit's stock OpenROAD flow at its slow and fast corners, bench flow | met |
+| drift_reach (project row) | at least 0 MHz | 21.7 / 32.8 / 24.2 MHz | extracted core, bench bank | met |
+| loop_phase_margin (project row) | at least 55° | 61.4 / 60.6 / 61.1° | model fitted at the corner, open loop at the locked band, bench blocks | met |
+| loop_crossover (project row) | 1.4 to 2.8 MHz | 1.98 / 1.97 / 2.17 MHz | the same model, bench blocks | met |
 
-The loop filter is sized against the capacitance that the loop has on vctrl. The oscillator's varactor feed and the pump's output put 3.15 / 3.24 / 3.09 pF there at the locked vctrl, and 3.32 / 3.42 / 3.19 pF at 0.35 V (fit of the blocks bench), so the filter has no ripple capacitor of its own. C1 is 52.9 pF and the zero resistor 9.4 kΩ at typical. The pump takes its current from a leg of the bias generator that holds two fifths of the supply across a cell of the zero resistor, so the pump current times the zero resistor holds over process and temperature. The table gives the loop's design point and noise at each corner from the same run (blocks bench, model fitted to the extracted core and schematic blocks, noise figures estimates with the reference taken as noiseless).
+The loop filter is sized against the capacitance that the loop has on vctrl. The oscillator's varactor feed and the pump's output put 3.17 / 3.24 / 3.09 pF there at the locked vctrl, and 3.31 / 3.42 / 3.19 pF at 0.35 V (fit of the blocks bench), so the filter has no ripple capacitor of its own. C1 is 52.9 pF and the zero resistor 9.4 kΩ at typical. The pump takes its current from a leg of the bias generator that holds two fifths of the supply across a cell of the zero resistor, so the pump current times the zero resistor holds over process and temperature. The table gives the loop's design point and noise at each corner from the same run (blocks bench, model fitted to the extracted core and schematic blocks, noise figures estimates with the reference taken as noiseless).
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Crossover | 2.03 MHz | 2.01 MHz | 2.22 MHz |
-| Phase margin | 61.3° | 60.4° | 60.9° |
-| Closed-loop peaking | 1.12 dB | 0.97 dB | 1.25 dB |
-| Pump current at the locked vctrl | 108.9 µA | 89.5 µA | 134.4 µA |
-| Jitter, 10 kHz to 62.5 MHz | 0.51 ps | 0.73 ps | 0.38 ps |
-| Phase noise at 1 MHz | -114.9 dBc/Hz | -117.1 dBc/Hz | -114.0 dBc/Hz |
-| Free-running noise at 1 MHz from the tank's own devices | -122.2 dBc/Hz | -119.4 dBc/Hz | -123.7 dBc/Hz |
-| Free-running noise at 1 MHz from the bias path | -116.4 dBc/Hz | -126.2 dBc/Hz | -114.8 dBc/Hz |
-| Free-running noise at 1 MHz from the varactor feed's resistor, vctrl held by an ideal source | -125.0 dBc/Hz | -122.6 dBc/Hz | -126.6 dBc/Hz |
-| Normalised in-band floor at 100 kHz | -215.0 dBc/Hz | -212.2 dBc/Hz | -217.8 dBc/Hz |
+| Crossover | 1.98 MHz | 1.97 MHz | 2.17 MHz |
+| Phase margin | 61.4° | 60.6° | 61.1° |
+| Closed-loop peaking | 1.14 dB | 0.98 dB | 1.27 dB |
+| Pump current at the locked vctrl | 109.0 µA | 89.4 µA | 134.4 µA |
+| Jitter, 10 kHz to 62.5 MHz | 0.50 ps | 0.72 ps | 0.38 ps |
+| Phase noise at 1 MHz | -115.6 dBc/Hz | -117.2 dBc/Hz | -113.6 dBc/Hz |
+| Free-running noise at 1 MHz from the tank's own devices | -121.9 dBc/Hz | -119.4 dBc/Hz | -123.5 dBc/Hz |
+| Free-running noise at 1 MHz from the bias path | -117.5 dBc/Hz | -126.4 dBc/Hz | -114.3 dBc/Hz |
+| Free-running noise at 1 MHz from the varactor feed's resistor, vctrl held by an ideal source | -125.2 dBc/Hz | -122.8 dBc/Hz | -126.8 dBc/Hz |
+| Normalised in-band floor at 100 kHz | -215.1 dBc/Hz | -212.1 dBc/Hz | -217.6 dBc/Hz |
+| Normalised in-band floor where the pump's noise is flat (426 / 426 / 530 kHz) | -216.8 dBc/Hz | -213.8 dBc/Hz | -219.5 dBc/Hz |
 | Detector reset pulse | 474 ps | 671 ps | 345 ps |
 | Precharge to 1% of vmid | 0.54 µs | 0.75 µs | 0.40 µs |
 | vctrl at the search's first count, from vmid | -0.05 mV | -0.63 mV | -0.00 mV |
 
-The tail mirror's gates take the diode's voltage through an rhigh low-pass near 10 kHz, which a switch bypasses while the loop filter is precharged. The bias path now gives -116.4 dBc/Hz of the phase noise at 1 MHz at typical, and its largest single part is the filter resistor's own thermal noise. The jitter estimate is 58 / 56 / 58% pump, 15 / 21 / 10% detector, 13 / 11 / 15% filter resistor and 10 / 10 / 11% divider. The plan's aim of -220 dBc/Hz is held to the normalised floor where the pump's shaped noise is flat, which the noise estimate finds below the crossover and prints as `pll_floor_flat_aim_dbc_hz`, because normalising by the division and the reference frequency describes a white floor. The floor at 100 kHz, printed as `pll_floor_100khz_dbc_hz` and given in the table, adds the pump's and the detector's flicker. In a blocks bench at typical with the post-divider on the noise decks' divider clocks, the pump's noise was flat at 426 kHz, where the floor was -216.8 dBc/Hz, against -215.1 dBc/Hz at 100 kHz (`signoff sim`, commit 71dd301, extracted core, estimate). Both stay short of the aim, which stands in `signoff/pending` as `inband_floor`. The zero resistor is bypassed while the precharge is on, so the filter settles before the search's first count, 1.12 µs after enable.
+The tail mirror's gates take the diode's voltage through an rhigh low-pass near 10 kHz, which a switch bypasses while the loop filter is precharged. The bias path now gives -117.5 dBc/Hz of the phase noise at 1 MHz at typical, and its largest single part is the filter resistor's own thermal noise. The jitter estimate is 58 / 56 / 57% pump, 14 / 21 / 10% detector, 13 / 11 / 14% filter resistor and 10 / 10 / 11% divider. The plan's aim of -220 dBc/Hz is held to the normalised floor where the pump's shaped noise is flat, which the noise estimate finds below the crossover and prints as `pll_floor_flat_aim_dbc_hz`, because normalising by the division and the reference frequency describes a white floor. The floor at 100 kHz, printed as `pll_floor_100khz_dbc_hz` and given in the table, adds the pump's and the detector's flicker. The table gives both, with the post-divider on the noise decks' divider clocks. Both stay short of the aim, which stands in `signoff/pending` as `inband_floor`. The zero resistor is bypassed while the precharge is on, so the filter settles before the search's first count, 1.12 µs after enable.
 
-The extracted core is slower than its schematic was. At slow the highest frequency fell from 4.546 to 4.411 GHz. The drawn wiring adds about 121 fF to p and 123 fF to n, and signoff's extraction simulates the pair with the kit's RF gate model. The coverage rows keep at least 310 MHz of margin at every corner. The drift row's margin is least at typical, 19.2 MHz, where the band searched at 125 °C (code 17) reaches 4.0 GHz at -40 °C. The loop bench settles to -10.9 / -2.2 / -13.7 ps over the last 8 cycles, and the model fitted at the same corner to -11.9 / -3.9 / -13.3 ps. The detector and pump decks put the skew of zero net charge at +3.8 / +6.5 / +0.9 ps. The oscillator leaves a 7.3 / 5.4 / 7.7 mV line at twice its frequency on vctrl, which the feed's 300 MHz low-pass divides by about 27 before the varactor.
+The extracted core is slower than its schematic was. At slow the highest frequency fell from 4.546 to 4.411 GHz. The drawn wiring adds about 121 fF to p and 123 fF to n, and signoff's extraction simulates the pair with the kit's RF gate model. The coverage rows keep at least 310 MHz of margin at every corner. The drift row's margin is least at typical, 21.7 MHz, where the band that the search keeps at 125 °C (code 17) reaches 4.0 GHz at -40 °C. The loop bench settles to -10.9 / -2.2 / -13.7 ps over the last 8 cycles, and the model fitted at the same corner to -11.9 / -3.9 / -13.3 ps. The detector and pump decks put the skew of zero net charge at +3.2 / +6.6 / +1.0 ps. The oscillator leaves a 7.3 / 5.4 / 7.7 mV line at twice its frequency on vctrl, which the feed's 300 MHz low-pass divides by about 27 before the varactor.
 
-In that run the blocks bench took 36.1 / 34.3 / 38.6 minutes and the loop bench 30.4 / 26.0 / 32.2 minutes against their 45-minute limits, the bank bench 16.8 / 8.4 / 8.5 minutes against 25, the postdiv bench 9.5 / 8.3 / 10.4 minutes against 30 and the flow 22.7 minutes against 30. The decks that nothing waits on run at a lower priority, so the loop bench's closed run, one serial chain of 20.1 / 16.3 / 23.6 CPU-minutes, is not stretched by the rest of the run. Moving the bank's decks and the drift runs to a bench of their own did not shorten the blocks bench in a whole run, because the run is bound by the work of every bench on the eight cores. The blocks bench at fast and the flow took more than three quarters of their limits, and the blocks and loop benches are still short of the factor of two wanted (`doc/cpu.rst`). In a 6 ns hand run of the loop's preset deck at typical, the extracted core took 26.3 s of CPU against 17.6 s for the schematic core, and 19.3 s with the pair's RF gate model taken out, so most of the core's cost comes from that model.
+In that run the blocks bench took 32.0 / 38.7 / 34.2 minutes and the loop bench 32.2 / 35.4 / 29.1 minutes against their 45-minute limits, the bank bench 19.2 / 17.3 / 6.7 minutes against 25, the postdiv bench 10.3 / 8.8 / 10.0 minutes against 30, the flow 7.1 minutes against 30 and the logic bench 2.1 against 15. Benches of one run share each deck that two of them would run alike, and the decks off the loop bench's closed run wait for one of five background slots. The blocks bench at slow and fast, the loop bench at slow and the bank bench at typical still took more than three quarters of their limits, because the background decks are more work than five slots clear in that time (`doc/cpu.rst`, `doc/failures/bench-time-shared-decks.md`). In a 6 ns hand run of the loop's preset deck at typical, the extracted core took 26.3 s of CPU against 17.6 s for the schematic core, and 19.3 s with the pair's RF gate model taken out, so most of the core's cost comes from that model.
 
 ## Getting started
 

@@ -48,3 +48,16 @@ The loop bench's figures in the run of commit 6938f79 are those of the run of co
 Every row stays met with the margin it had. The tuning figures of the sweep did not move.
 
 ## Result
+
+The whole `.ci/run` of commit 001e6c1 (clean clone, eight cores, nothing else running) takes the slots by the time each deck should start and starts the loop bench's fit later. The spec check passed all 25 items in 38.8 minutes.
+
+| Bench | Limit (min) | typ (min) | slow (min) | fast (min) |
+|---|---|---|---|---|
+| blocks | 45 | 32.0 | 38.7 | 34.2 |
+| loop | 45 | 32.2 | 35.4 | 29.1 |
+| bank | 25 | 19.2 | 17.3 | 6.7 |
+| postdiv | 30 | 10.3 | 8.8 | 10.0 |
+| flow | 30 | 7.1 | | |
+| logic | 15 | 2.1 | | |
+
+The flow fell from 21.9 to 7.1 minutes and the blocks bench at typical from 37.2 to 32.0, but the blocks bench at slow and fast, the loop bench at slow and the bank bench at typical still took more than three quarters of their limits. At slow the loop bench's fit took the filter, divider and detector decks first after all, queued them behind its own later start time, and the blocks bench at slow waited for them. The background decks are about 150 CPU-minutes in all, and five slots cannot clear them much before 34 minutes into the check, so the order alone cannot bring every bench within three quarters of its limit. The bench time stays in `signoff/pending`, with less background work as the next step: the 64-code sweep and the fit's detector chain are the largest parts.
