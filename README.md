@@ -14,7 +14,7 @@ bias_gen feeds the oscillator, the CML divider and the pump, and gives the filte
 
 ## Results
 
-Every figure below comes from the whole `.ci/run` made in a clean clone of commit 001e6c1 on eight cores, with an empty HOME and nothing beside the clone. It ran `signoff run signoff/shalor.toml` (benches `blocks`, `bank`, `loop`, `logic`, `flow`, `postdiv` and `pump`) and then `signoff run signoff/vco_core.toml` (bench `core`). The oscillator core is simulated from its extracted netlist (capacitance only) in every bench of both configurations, and every other block from its schematic. Where a row holds at several corners, the figures are given as typical / slow / fast. Since the run of commit d3b4b92 the blocks bench takes the loop bench's band choice, so its fit, noise, spur and start-up figures moved a little (`doc/failures/bench-time-shared-decks.md`), the drift row chooses its bands as the search does (`doc/failures/drift-band-choice.md`), the sequencer's loop controls come from flip-flops (`doc/failures/logic-decoded-outputs.md`) and the noise decks' divider clocks carry the post-divider (`doc/failures/noise-postdiv-load.md`). The oscillator's tuning, the loop bench's, the postdiv bench's and the pump's figures are unchanged. The commits since commit 001e6c1 change only the documents and the pending list.
+Every figure below comes from the whole `.ci/run` made in a clean clone of commit 001e6c1 on eight cores, with an empty HOME and nothing beside the clone. It ran `signoff run signoff/shalor.toml` (benches `blocks`, `bank`, `loop`, `logic`, `flow`, `postdiv` and `pump`) and then `signoff run signoff/vco_core.toml` (bench `core`). The oscillator core is simulated from its extracted netlist (capacitance only) in every bench of both configurations, and every other block from its schematic. Where a row holds at several corners, the figures are given as typical / slow / fast. Since the run of commit d3b4b92 the blocks bench takes the loop bench's band choice, so its fit, noise, spur and start-up figures moved a little (`doc/failures/bench-time-shared-decks.md`), the drift row chooses its bands as the search does (`doc/failures/drift-band-choice.md`), the sequencer's loop controls come from flip-flops (`doc/failures/logic-decoded-outputs.md`) and the noise decks' divider clocks carry the post-divider (`doc/failures/noise-postdiv-load.md`). The oscillator's tuning, the loop bench's, the postdiv bench's and the pump's figures are unchanged. The commits since commit 001e6c1 change only the bench-time listing, the documents and the pending list.
 
 The whole IP ended SIGNOFF PASS. Its spec check passed all 25 items in 38.8 minutes, the five flow rows among them, and its fault check caught all three planted faults (the logic's select re-toggle, the pump's replica sink length and the filter resistor's length) in 9.0 minutes. The drawn core ended SIGNOFF PASS, with DRC clean, LVS matched, its three rows met and its layout fault caught. That fault lands the tail's spine on its trunk through one via, and the project's check of the drawn current paths (`make paths`) fails on it (`doc/failures/vco_core-layout-fault.md`). The core's spec check took 8.2 minutes. That `.ci/run` stopped after 48 minutes, after the IP's sign-off had passed, because the bench-time listing read the shared decks' folder as a bench. The listing was mended, and it and `signoff run signoff/vco_core.toml` were run again in the same tree, which gave the core's figures. `doc/cpu.rst` gives each bench's time. The parts not met or not built yet are listed in `signoff/pending`.
 
