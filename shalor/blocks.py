@@ -83,10 +83,12 @@ def main():
 
 
 def pump_and_noise(header, netlist, folder, vdd, band):
-    """The detector and pump deck, then the noise decks with its reset pulse."""
+    """The detector and pump deck, then the noise decks' three chains side by side."""
     results = pump_deck(header, netlist, folder / "pump", vdd)
+
+    # Queue the three chains at once, since the run's slots, not this bench, bound what runs
     measured = noise.simulate(header, netlist, folder / "noise", vdd, band.code, band.estimate,
-                              results.reset_pulse, workers=1)
+                              results.reset_pulse, workers=3)
     return results, measured
 
 

@@ -3,6 +3,7 @@
 import fcntl
 import hashlib
 import json
+import math
 import os
 import re
 import shutil
@@ -20,6 +21,18 @@ FOLDER_NAME = "shared_decks"
 # benches' other decks share the rest. Twenty of them at the lower priority once held each closed
 # run to about half a core.
 BACKGROUND_SLOTS = 5
+
+# Spare slots for the head of the queue while a core stands idle
+# The closed runs start in the first twelve minutes and hold three cores until the last ten, when
+# cores stood idle while decks waited for the five slots. The head of the queue takes a spare slot
+# only after it has seen an idle core at every poll for a second, so a dip between two decks does
+# not count.
+SPARE_SLOTS = 3
+IDLE_POLLS = 5
+POLL_S = 0.2
+
+# Kernel's line of running tasks
+LOAD_LINE = Path("/proc/loadavg")
 
 # Match an absolute path, but not a division such as {vdd/2}
 PATH = re.compile(r"(?<![\w)}\]./])/(?:[\w.+-]+/)*[\w.+-]+")
@@ -46,18 +59,19 @@ def share_folder():
 
 
 @contextmanager
-def background_slot(share, slots=BACKGROUND_SLOTS, key=0.0):
+def background_slot(share, slots=BACKGROUND_SLOTS, key=0.0, hint=None, spare=SPARE_SLOTS):
     """Hold one of the run's background slots while a deck runs.
 
     Decks wait in the order of key, the time by which each should start, and the first takes the
-    next slot that frees.
+    next slot that frees. A sooner time in the hint file, left there by another bench that waits
+    for the same deck, moves the deck up the queue.
     """
     queue = Path(share) / "queue"
     queue.mkdir(parents=True, exist_ok=True)
-    ticket = queue / f"{key:016.3f}-{time.time_ns()}-{os.getpid()}-{threading.get_ident()}"
+    ticket = queue / ticket_name(min(key, read_hint(hint)))
     ticket.touch()
     try:
-        handle, index = _wait_for_slot(Path(share), queue, ticket.name, slots)
+        handle, index, ticket = _wait_for_slot(Path(share), queue, ticket, slots, spare, hint)
     finally:
         ticket.unlink(missing_ok=True)
     try:
@@ -67,19 +81,89 @@ def background_slot(share, slots=BACKGROUND_SLOTS, key=0.0):
         handle.close()
 
 
-def _wait_for_slot(share, queue, name, slots):
-    # Wait to head the queue, then for a free slot
+def ticket_name(key):
+    """A waiting deck's ticket, which sorts by key and then by arrival."""
+    return f"{key:016.3f}-{time.time_ns()}-{os.getpid()}-{threading.get_ident()}"
+
+
+def _wait_for_slot(share, queue, ticket, slots, spare, hint):
+    # Wait to head the queue, then for a free slot, or a spare one beside an idle core
+    idle_polls = 0
     while True:
-        if first_waiting(queue) == name:
-            for index in range(slots):
-                handle = open(share / f"slot{index}.lock", "a")
-                try:
-                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                except BlockingIOError:
-                    handle.close()
-                    continue
-                return handle, index
-        time.sleep(0.2)
+        ticket = _follow_hint(ticket, hint)
+        if first_waiting(queue) == ticket.name:
+            taken = _take_slot(share, range(slots))
+            if taken:
+                return (*taken, ticket)
+            idle_polls = idle_polls + 1 if idle_core() else 0
+            if idle_polls >= IDLE_POLLS:
+                taken = _take_slot(share, range(slots, slots + spare))
+                if taken:
+                    return (*taken, ticket)
+        else:
+            idle_polls = 0
+        time.sleep(POLL_S)
+
+
+def _take_slot(share, indices):
+    # Lock the first free slot of indices
+    for index in indices:
+        handle = open(share / f"slot{index}.lock", "a")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            continue
+        return handle, index
+    return None
+
+
+def _follow_hint(ticket, hint):
+    # Move the ticket to a sooner key that another bench left for the same deck
+    key = float(ticket.name.split("-")[0])
+    sooner = read_hint(hint)
+    if sooner >= key:
+        return ticket
+    moved = ticket.with_name(f"{sooner:016.3f}-" + ticket.name.split("-", 1)[1])
+    os.replace(ticket, moved)
+    return moved
+
+
+def read_hint(hint):
+    """The soonest start time left in a hint file, or infinity without one."""
+    if hint is None:
+        return math.inf
+    try:
+        return float(Path(hint).read_text())
+    except (OSError, ValueError):
+        return math.inf
+
+
+def leave_hint(hint, key):
+    """Keep the sooner of key and the hint file's time in the file."""
+    hint = Path(hint)
+    hint.parent.mkdir(parents=True, exist_ok=True)
+    with open(hint.with_suffix(".hint_lock"), "a") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        if key < read_hint(hint):
+            partial = hint.with_suffix(".partial")
+            partial.write_text(f"{key:.3f}")
+            os.replace(partial, hint)
+
+
+def runnable_tasks(path=LOAD_LINE):
+    """Tasks running or ready to run now, from the kernel's load line, or None when unreadable."""
+    try:
+        return int(Path(path).read_text().split()[3].split("/")[0])
+    except (OSError, IndexError, ValueError):
+        return None
+
+
+def idle_core(cores=None, path=LOAD_LINE):
+    """Whether a core stands idle beside the task that asks, which counts itself as running."""
+    tasks = runnable_tasks(path)
+    cores = cores or os.cpu_count() or 1
+    return tasks is not None and tasks <= cores - 1
 
 
 def first_waiting(queue):

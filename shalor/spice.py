@@ -24,6 +24,9 @@ ERROR_LINE = re.compile(
     r"|Too (?:few|many) parameters"
 )
 
+# Match a transient analysis, in a control block or as a dot card
+TRANSIENT_LINE = re.compile(r"^\s*\.?tran\s", re.IGNORECASE | re.MULTILINE)
+
 # Flag dropped lines too, since ngspice only warns and then simulates the circuit without them
 DROPPED_LINE = re.compile(r"is not a valid .* line, ignored")
 
@@ -160,12 +163,22 @@ def in_background(function):
     return call
 
 
-def slot():
-    """One of the run's background slots for a deck at the lower priority, or nothing."""
+def transient(deck_path):
+    """Whether a deck runs a transient."""
+    return bool(TRANSIENT_LINE.search(Path(deck_path).read_text()))
+
+
+def slot(deck_path, share_key=None):
+    """One of the run's background slots for a transient at the lower priority, or nothing.
+
+    An AC, noise, DC or operating-point deck takes a few seconds of CPU, and once waited 17 minutes
+    for a slot at the head of its bench's chain, so it runs at once.
+    """
     share = shared_decks.share_folder()
-    if niceness() == 0 or share is None:
+    if niceness() == 0 or share is None or not transient(deck_path):
         return contextlib.nullcontext()
-    return shared_decks.background_slot(share, key=start_by())
+    hint = None if share_key is None else share / f"{share_key}.start_by"
+    return shared_decks.background_slot(share, key=start_by(), hint=hint)
 
 
 def command(deck_path):
@@ -207,10 +220,14 @@ def run(deck_path, folder, outputs=()):
     if key is None:
         return _run(deck_path, folder, expected)
     names = shared_decks.relative_outputs(folder, outputs)
+
+    # Leave this bench's start time for the deck, so that a run of it that waits in the queue for
+    # another bench with a later time moves up to this one's
+    shared_decks.leave_hint(share / f"{key}.start_by", start_by() if niceness() else 0.0)
     with shared_decks.Entry(share, key) as entry:
         record = entry.record()
         if record is None:
-            text = _run(deck_path, folder, expected)
+            text = _run(deck_path, folder, expected, key)
             entry.keep(folder, names, text, _last.cpu, folder)
             return text
 
@@ -223,7 +240,7 @@ def run(deck_path, folder, outputs=()):
         return record["text"]
 
 
-def _run(deck_path, folder, expected):
+def _run(deck_path, folder, expected, share_key=None):
     # Run ngspice
     print(f"ngspice {deck_path.name} in {folder}", file=sys.stderr, flush=True)
     environment = dict(os.environ, PDK=KIT)
@@ -234,7 +251,8 @@ def _run(deck_path, folder, expected):
     # right while other threads run simulations too.
     try:
         with tempfile.TemporaryFile("w+", errors="replace") as out, \
-                tempfile.TemporaryFile("w+", errors="replace") as err, slot():
+                tempfile.TemporaryFile("w+", errors="replace") as err, \
+                slot(deck_path, share_key):
             process = subprocess.Popen(command(deck_path), cwd=folder,
                                        env=environment, stdin=subprocess.DEVNULL, stdout=out,
                                        stderr=err)

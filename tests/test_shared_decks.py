@@ -184,12 +184,12 @@ def test_background_slots_are_held_apart(tmp_path):
     held = []
 
     def take():
-        with shared_decks.background_slot(tmp_path, slots=2) as index:
+        with shared_decks.background_slot(tmp_path, slots=2, spare=0) as index:
             held.append(index)
 
     # Hold both slots, so that a third deck waits until one frees
-    with shared_decks.background_slot(tmp_path, slots=2) as first:
-        with shared_decks.background_slot(tmp_path, slots=2) as second:
+    with shared_decks.background_slot(tmp_path, slots=2, spare=0) as first:
+        with shared_decks.background_slot(tmp_path, slots=2, spare=0) as second:
             waiter = threading.Thread(target=take)
             waiter.start()
             waiter.join(timeout=1.5)
@@ -200,34 +200,58 @@ def test_background_slots_are_held_apart(tmp_path):
     assert (first, second, held) == (0, 1, [1])
 
 
-def test_background_decks_take_a_slot(signoff_dir, monkeypatch):
+def transient_deck(folder, parameter="vdd=1.2"):
+    # Swap the sweep for a short transient
+    deck = write_deck(folder, parameter)
+    deck.write_text(deck.read_text().replace("dc v1 0 1.2 0.3", "tran 1n 10n"))
+    return deck
+
+
+def test_background_transients_take_a_slot(signoff_dir, monkeypatch):
     folder = bench_folder(signoff_dir, "blocks")
     taken = []
     real = shared_decks.background_slot
 
-    def counted(share, slots=shared_decks.BACKGROUND_SLOTS, key=0.0):
-        taken.append(share)
-        return real(share, slots, key)
+    def counted(share, key=0.0, hint=None):
+        taken.append((share, hint))
+        return real(share, key=key, hint=hint)
 
     monkeypatch.setattr(shared_decks, "background_slot", counted)
 
-    # Run one deck at the normal priority and one in the background
-    spice.run(write_deck(folder), folder, outputs=["divider.txt"])
+    # Run one transient at the normal priority and one in the background
+    spice.run(transient_deck(folder), folder, outputs=["divider.txt"])
     assert taken == []
     with spice.background():
-        spice.run(write_deck(folder, "vdd=1.14"), folder, outputs=["divider.txt"])
-    assert taken == [signoff_dir / "spec" / shared_decks.FOLDER_NAME]
+        spice.run(transient_deck(folder, "vdd=1.14"), folder, outputs=["divider.txt"])
+    share = signoff_dir / "spec" / shared_decks.FOLDER_NAME
+    assert len(taken) == 1 and taken[0][0] == share
+    assert taken[0][1].parent == share and taken[0][1].name.endswith(".start_by")
+
+    # Run a sweep in the background without a slot
+    with spice.background():
+        spice.run(write_deck(folder, "vdd=1.26"), folder, outputs=["divider.txt"])
+    assert len(taken) == 1
+
+
+def test_transient_is_found(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.control\n  tran 5p 10n\n.endc\n")
+    assert spice.transient(deck)
+    deck.write_text("title\n.tran 5p 10n\n")
+    assert spice.transient(deck)
+    deck.write_text("title\n.control\nac dec 10 1 1g\n* tran in a comment\nop\n.endc\n")
+    assert not spice.transient(deck)
 
 
 def test_waiting_decks_take_slots_by_start_time(tmp_path):
     order = []
 
     def take(key):
-        with shared_decks.background_slot(tmp_path, slots=1, key=key):
+        with shared_decks.background_slot(tmp_path, slots=1, key=key, spare=0):
             order.append(key)
 
     # Queue the later deck first, then the sooner one, while the slot is held
-    with shared_decks.background_slot(tmp_path, slots=1, key=100.0):
+    with shared_decks.background_slot(tmp_path, slots=1, key=100.0, spare=0):
         later = threading.Thread(target=take, args=(300.0,))
         later.start()
         time.sleep(0.5)
@@ -238,6 +262,72 @@ def test_waiting_decks_take_slots_by_start_time(tmp_path):
     later.join(timeout=5)
     sooner.join(timeout=5)
     assert order == [200.0, 300.0]
+
+
+def test_hint_moves_a_waiting_deck_up(tmp_path):
+    order = []
+    hint = tmp_path / "deck.start_by"
+
+    def take(key, hint=None):
+        with shared_decks.background_slot(tmp_path, slots=1, key=key, hint=hint, spare=0):
+            order.append(key)
+
+    # Queue the shared deck behind another, then leave a sooner time for it
+    with shared_decks.background_slot(tmp_path, slots=1, key=100.0, spare=0):
+        other = threading.Thread(target=take, args=(200.0,))
+        other.start()
+        time.sleep(0.5)
+        shared = threading.Thread(target=take, args=(300.0, hint))
+        shared.start()
+        time.sleep(0.5)
+        shared_decks.leave_hint(hint, 150.0)
+        shared_decks.leave_hint(hint, 250.0)
+        assert shared_decks.read_hint(hint) == 150.0
+        time.sleep(0.5)
+    other.join(timeout=5)
+    shared.join(timeout=5)
+    assert order == [300.0, 200.0]
+
+
+def test_spare_slot_only_beside_an_idle_core(tmp_path, monkeypatch):
+    idle = {"now": False}
+    monkeypatch.setattr(shared_decks, "idle_core", lambda: idle["now"])
+    held = []
+
+    def take():
+        with shared_decks.background_slot(tmp_path, slots=1, spare=1) as index:
+            held.append(index)
+
+    # Hold the one slot, so that a second deck waits while no core is idle
+    with shared_decks.background_slot(tmp_path, slots=1, spare=1):
+        waiter = threading.Thread(target=take)
+        waiter.start()
+        waiter.join(timeout=1.5)
+        assert waiter.is_alive()
+
+        # Free a core, and the deck takes the spare slot
+        idle["now"] = True
+        waiter.join(timeout=5)
+        assert not waiter.is_alive()
+    assert held == [1]
+
+
+def test_idle_core_from_the_load_line(tmp_path):
+    line = tmp_path / "loadavg"
+
+    # Count the asking task among the seven running
+    line.write_text("7.95 7.20 6.10 7/612 40211\n")
+    assert shared_decks.runnable_tasks(line) == 7
+    assert shared_decks.idle_core(8, line)
+    for running in (8, 9):
+        line.write_text(f"7.95 7.20 6.10 {running}/612 40211\n")
+        assert not shared_decks.idle_core(8, line)
+
+    # Take a garbled or missing line as no idle core
+    line.write_text("7.95 7.20\n")
+    assert shared_decks.runnable_tasks(line) is None
+    assert not shared_decks.idle_core(8, line)
+    assert not shared_decks.idle_core(8, tmp_path / "missing")
 
 
 def test_tickets_of_ended_processes_are_dropped(tmp_path):
