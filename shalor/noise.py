@@ -459,8 +459,8 @@ def core_classes(netlist_text, name="vco_core"):
     The ports are taken by position (p n vctrl b0..b5 ibias vdd vss bypass), so the drawn core's
     numbered instances sort as the schematic's named ones do. A MOS with its gate on a tank node
     and a channel end on one is the pair, and with neither channel end on one the varactor. The
-    resistor from ibias is the tail filter, and the MOS whose channel joins its two ends is its
-    bypass. A MOS whose gate is ibias or the filter's far end, or whose channel meets the pair's
+    resistor from ibias is the tail filter, and a MOS whose channel joins its two ends is its
+    bypass, or a dummy of the bypass where both channel ends lie on the far end. A MOS whose gate is ibias or the filter's far end, or whose channel meets the pair's
     source or a mirror leg, is the tail, and so is a capacitor on the filter's far end. The
     resistor on vctrl and the capacitors on it or on the node behind it make the feed. The rest,
     capacitors, switches, clamps, resistors and inverters, is the bank.
@@ -494,7 +494,7 @@ def core_classes(netlist_text, name="vco_core"):
             tail_nodes |= {drain, source} - tank
         elif gate in tank:
             classes[element] = "varactor"
-        elif gate in gates or ({drain, source} <= gates and drain != source):
+        elif gate in gates or {drain, source} <= gates:
             classes[element] = "tail"
     if not tail_nodes:
         raise NoiseError(f"{name} has no cross-coupled pair")

@@ -18,7 +18,7 @@ Xvaractor_p tune p tune vss sg13_lv_nmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=
 Xvaractor_n tune n tune vss sg13_lv_nmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=80 rfmode=1 $ same as xvaractor_p
 
 * Fixed tank capacitance
-Xtank p n cap_cmim w=18u l=18u $ about 490 fF, puts code 0 near 4.43 GHz at vctrl 0.6 V
+Xtank p n cap_cmim w=18u l=18u $ about 490 fF, puts code 0 near 4.33 GHz at vctrl 0.6 V at typical
 
 * Bank bit 0
 * An off bit's plates are pulled to vdd through the resistors, so the switch stays off on the negative swing.
@@ -28,11 +28,11 @@ Xtank p n cap_cmim w=18u l=18u $ about 490 fF, puts code 0 near 4.43 GHz at vctr
 * would take much of their step, and their loss is small.
 Xbank_p0 p plate_p0 cap_cmim w=4.29u l=4.29u $ 27.6 fF, more than a binary unit to make up for the plate's parasitic capacitance
 Xbank_n0 n plate_n0 cap_cmim w=4.29u l=4.29u $ same as xbank_p0
-Xswitch0 plate_p0 b0 plate_n0 vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u $ on resistance about 100 ohm, bank Q near 30
+Xswitch0 plate_p0 b0 plate_n0 vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u $ on resistance about 110 ohm at typical, bank Q near 26 at 4 GHz
 Xclamp_p0 plate_p0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ pulls the plates to vss when the bit turns on
 Xclamp_n0 plate_n0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ same as xclamp_p0
 Xinvert0 off0 b0 vdd vss sg13g2_inv_1
-Xbias_p0 plate_p0 off0 vss rppd w=0.5u l=80u b=1 $ about 85 kohm in 2 folds
+Xbias_p0 plate_p0 off0 vss rppd w=0.5u l=80u b=1 $ about 82 kohm in 2 folds
 Xbias_n0 plate_n0 off0 vss rppd w=0.5u l=80u b=1 $ same as xbias_p0
 
 * Bank bit 1
@@ -52,7 +52,7 @@ Xswitch2 plate_p2 b2 plate_n2 vss sg13_lv_nmos w=24u l=0.13u ng=8 ad=4.56p as=5.
 Xclamp_p2 plate_p2 b2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 4 units
 Xclamp_n2 plate_n2 b2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ same as xclamp_p2
 Xinvert2 off2 b2 vdd vss sg13g2_inv_1
-Xbias_p2 plate_p2 off2 vss rppd w=0.5u l=80u b=1 $ about 85 kohm, and the larger bits scale as the inverse of their weight so that they settle alike
+Xbias_p2 plate_p2 off2 vss rppd w=0.5u l=80u b=1 $ about 82 kohm, and the larger bits scale as the inverse of their weight so that they settle alike
 Xbias_n2 plate_n2 off2 vss rppd w=0.5u l=80u b=1 $ same as xbias_p2
 
 * Bank bit 3
@@ -87,14 +87,13 @@ Xbias_n5 plate_n5 off5 vss rppd w=0.5u l=20u b=0 $ same as xbias_p5
 
 * Tail mirror
 * The tail gates take the diode's voltage through a low-pass, so the flicker of the bias generator and
-* the diode stays out of the tank. The low-pass needs about 70 us to settle to 1%, so xbypass shorts it
-* while the loop filter is precharged, which covers the bias wait and the band search. Once it opens, the
-* gates' leakage drops 0.5 to 1.6 mV across xfilter, so the locked tail runs 0.5 to 2.8% below the
-* current of the search.
+* the diode stays out of the tank. The low-pass needs about 140 us to settle to 1%, so a transmission
+* gate shorts it while the loop filter is precharged, which covers the bias wait and the band search.
+* Once it opens, the gates' leakage moves them -0.9 to +0.7 mV from ibias across xfilter, so the
+* locked tail runs within 1.2% of the current of the search.
 Xdiode ibias ibias stack vss sg13_lv_nmos w=44u l=0.5u ng=22 ad=8.36p as=8.96p pd=52.36u ps=56.96u $ two 0.5 um devices in series, 1 um of channel for lower flicker, each with the tail's own length so that it tracks the tail over corners
 Xdiode_foot stack ibias vss vss sg13_lv_nmos w=44u l=0.5u ng=22 ad=8.36p as=8.96p pd=52.36u ps=56.96u $ 22 fingers each, which keep the tail current within 0.7% of a 10-finger 0.5 um diode at typ and fast and 2.0% low at slow
-Xfilter ibias tail_gate vss rhigh w=0.5u l=29u b=19 $ about 1.9 Mohm for a pole near 10 kHz with the tail gates' 8 pF, high because its own noise on the gates falls as 1/R above the pole
-Xbypass tail_gate bypass ibias vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ 260 to 610 ohm over the corners, below the diode's 1.0 to 1.3 kohm, and its charge moves the tail gates by 0.2 mV when it opens
+Xfilter ibias tail_gate vss rhigh w=0.5u l=29u b=19 $ about 1.9 Mohm for a pole near 5 kHz with the tail gates' 15 pF, high because its own noise on the gates falls as 1/R above the pole
 Xtail_fixed tail tail_gate vss vss sg13_lv_nmos w=1260u l=0.5u ng=630 ad=239.4p as=240p pd=1499u ps=1504u $ 630 fingers, sets the current at code 0
 Xtail0 leg0 tail_gate vss vss sg13_lv_nmos w=14u l=0.5u ng=7 ad=2.96p as=2.96p pd=18.96u ps=18.96u $ 7 fingers, a step that holds the amplitude flat over the bank
 Xenable0 tail b0 leg0 vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ wide, so it drops only a few mV
@@ -108,5 +107,17 @@ Xtail4 leg4 tail_gate vss vss sg13_lv_nmos w=224u l=0.5u ng=112 ad=42.56p as=43.
 Xenable4 tail b4 leg4 vss sg13_lv_nmos w=92u l=0.13u ng=23 ad=18.08p as=18.08p pd=105u ps=105u $ 11.5 times xenable0
 Xtail5 leg5 tail_gate vss vss sg13_lv_nmos w=448u l=0.5u ng=224 ad=85.12p as=85.72p pd=533.1u ps=537.7u $ 224 fingers, 32 steps
 Xenable5 tail b5 leg5 vss sg13_lv_nmos w=180u l=0.13u ng=45 ad=34.8p as=34.8p pd=201.4u ps=201.4u $ 22.5 times xenable0
+
+* Tail filter bypass
+* A minimum-length NMOS alone passing mid-rail sits near its threshold at ss, -40 C and 1.14 V, so the
+* bypass is a transmission gate of half-micron devices, sized to pass 0.55 to 0.62 V although the diode
+* sits at 0.34 to 0.44 V with 50 uA. The PMOS's well is on vdd, so its junctions on the tail gates add
+* no path around xfilter. The dummies take back the channel charge on the tail gates' side when the
+* gate opens.
+Xinvert_bypass bypass_b bypass vdd vss sg13g2_inv_1 $ minimum size, the bypass changes only at the end of the search
+Xbypass_n tail_gate bypass ibias vss sg13_lv_nmos w=24u l=0.5u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u $ half-micron, where ss at -40 C leaves more overdrive than at minimum length, and at most 0.6 kohm with xbypass_p passing 0.55 to 0.62 V at the crossings
+Xbypass_p tail_gate bypass_b ibias vdd sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ small, because the gate passes the diode's 0.34 to 0.44 V, where the PMOS barely conducts, and its junctions leak onto the tail gates at 125 C
+Xdummy_n tail_gate bypass_b tail_gate vss sg13_lv_nmos w=12u l=0.5u ng=3 ad=2.88p as=2.88p pd=17.44u ps=17.44u $ half of xbypass_n, takes back its channel charge on the tail gates
+Xdummy_p tail_gate bypass tail_gate vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ half of xbypass_p, as xdummy_n
 
 .ends vco_core

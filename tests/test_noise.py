@@ -331,12 +331,14 @@ def test_core_classes_of_the_schematic_core():
     core = noise.core_classes((Path(__file__).parents[1] / "spice" / "vco_core.sp").read_text())
     assert core.feed_node == "tune"
     chosen = {name: kind for name, kind in core.classes.items() if kind != "bank"}
-    tail = {"xdiode", "xdiode_foot", "xtail_fixed", "xfilter", "xbypass"} | {f"xtail{bit}" for bit in range(6)} \
+    tail = {"xdiode", "xdiode_foot", "xtail_fixed", "xfilter", "xbypass_n", "xbypass_p", "xdummy_n", "xdummy_p"} \
+        | {f"xtail{bit}" for bit in range(6)} \
         | {f"xenable{bit}" for bit in range(6)}
     assert chosen == {"xpair_p": "pair", "xpair_n": "pair", "xvaractor_p": "varactor", "xvaractor_n": "varactor",
                       "xfeed": "feed", "xfeed_cap": "feed", **{name: "tail" for name in tail}}
     assert core.classes["xswitch5"] == "bank"
     assert core.classes["xinvert0"] == "bank"
+    assert core.classes["xinvert_bypass"] == "bank"
     assert core.classes["xtank"] == "bank"
 
 
@@ -346,10 +348,12 @@ def test_core_classes_of_a_drawn_core():
     assert core.feed_node == "tune"
     assert core.classes == {
         "x3": "tail", "x7": "tail", "x8": "tail", "x9": "tail", "x10": "tail", "x11": "tail", "x14": "tail",
+        "x15": "tail", "x16": "tail", "x17": "tail",
         "cw4": "tail",
         "x12": "pair", "x13": "pair",
         "x20": "varactor", "x21": "varactor", "x30": "feed", "x31": "feed", "cw2": "feed", "cw3": "feed",
-        "x40": "bank", "x41": "bank", "x42": "bank", "x43": "bank", "cw1": "bank", "rfloat0": "bank"}
+        "x40": "bank", "x41": "bank", "x42": "bank", "x43": "bank", "x44": "bank", "x45": "bank",
+        "cw1": "bank", "rfloat0": "bank"}
 
 
 def test_core_classes_refuse_a_garbled_core():
