@@ -163,6 +163,9 @@ class Entry:
             target.parent.mkdir(parents=True, exist_ok=True)
             shutil.copyfile(folder / name, target)
         record = {"text": text, "cpu": cpu, "origin": str(origin), "outputs": list(outputs)}
+
+        # Make the entry's folder here too, since a deck that only prints has no outputs to make it
+        self.folder.mkdir(parents=True, exist_ok=True)
         partial = self.folder / "record.json.partial"
         partial.write_text(json.dumps(record))
         os.replace(partial, self.folder / "record.json")

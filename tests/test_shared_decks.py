@@ -119,6 +119,21 @@ def test_second_bench_takes_first_run(signoff_dir, capsys):
     assert spice.last_cpu() > 0
 
 
+def test_deck_without_outputs_is_shared(signoff_dir, capsys):
+    first, second = bench_folder(signoff_dir, "bank"), bench_folder(signoff_dir, "blocks")
+    decks = []
+    for folder in (first, second):
+        deck = write_deck(folder)
+        deck.write_text("\n".join(line for line in deck.read_text().splitlines() if "wrdata" not in line) + "\n")
+        decks.append(deck)
+    text = spice.run(decks[0], first)
+    assert "exit 0" in capsys.readouterr().err
+
+    # Expect the printed text back without a second run
+    assert spice.run(decks[1], second) == text
+    assert "exit 0" not in capsys.readouterr().err
+
+
 def test_changed_deck_runs_again(signoff_dir, capsys):
     first, second = bench_folder(signoff_dir, "blocks"), bench_folder(signoff_dir, "loop")
     spice.run(write_deck(first), first, outputs=["divider.txt"])
