@@ -22,7 +22,7 @@ PATHS_OUTPUT = os.path.join(ROOT, "build", "gds", "vco_core_paths.json")
 STDCELLS = os.path.join(KIT, "libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")
 
 LAYERS = {
-    "activ": (1, 0), "psd": (14, 0), "gatpoly": (5, 0), "cont": (6, 0),
+    "activ": (1, 0), "psd": (14, 0), "nwell": (31, 0), "gatpoly": (5, 0), "cont": (6, 0),
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
     "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
     "topvia1": (125, 0), "topmetal1": (126, 0), "topvia2": (133, 0), "topmetal2": (134, 0),
@@ -167,8 +167,8 @@ def spine(x, y1, y2, width=WIRE):
     rect("metal3", x - width / 2, y1, x + width / 2, y2)
 
 
-# Place one row of nmos devices with their bars
-def mos_row(x, y, devices, gap=1.0, vss_source=True):
+# Place one row of nmos or pmos devices with their bars
+def mos_row(x, y, devices, gap=1.0, vss_source=True, kind="nmos"):
     """Each device is (finger width, length, fingers). Sources strap below on metal1 over a tap,
     gates strap above on metal1 and drains strap on metal2 over the channel."""
     row_top = y + max(device[0] for device in devices)
@@ -177,7 +177,7 @@ def mos_row(x, y, devices, gap=1.0, vss_source=True):
 
         # Align the tops, so that one gate strap serves a row of mixed widths
         y, height = row_top - width, width
-        cell = pcell("nmos", w=f"{width * fingers:.4g}u", l=f"{length:g}u", ng=fingers)
+        cell = pcell(kind, w=f"{width * fingers:.4g}u", l=f"{length:g}u", ng=fingers)
         trans = place(cell, x, y)
         strips = shapes_of(cell, "metal1", trans)
         gates = shapes_of(cell, "gatpoly", trans)
@@ -213,12 +213,24 @@ def mos_row(x, y, devices, gap=1.0, vss_source=True):
         drain = db.DBox(drains[0].left - 0.05, low, drains[-1].right + 0.05, high)
         rect("metal2", drain.left, drain.bottom, drain.right, drain.top)
 
-        found.append({"gate": gate, "source": source, "drain": drain, "left": x, "right": right})
+        found.append({"gate": gate, "source": source, "drain": drain, "left": x, "right": right,
+                      "strips": strips, "band": (low, high)})
         x = right + gap
 
-    # Tap the substrate under the sources
+    # Tap a pmos row's well under its sources, 1 um tall for the buried layer's width rule, and
+    # cover the devices and the tap with one well
     span_left, span_right = found[0]["left"], found[-1]["right"]
     y = min(device["source"].bottom for device in found) + SOURCE_DEPTH
+    if kind == "pmos":
+        tap_top = y - 1.45
+        tap = pcell("ntap1", w=f"{span_right - span_left:.3f}u", l="1u")
+        tap_box = shapes_of(tap, "metal1", place(tap, span_left, tap_top - 1.0))[0]
+        rect("nwell", span_left - 0.31, tap_top - 1.24, span_right, row_top + 0.31)
+        for device in found:
+            device["tap"] = tap_box
+        return found
+
+    # Tap the substrate under the sources
     tap_top = y - 0.43 if vss_source else y - 1.3
     tap = pcell("ptap1", w=f"{span_right - span_left:.3f}u", l="0.78u")
     place(tap, span_left, tap_top - 0.78)
@@ -751,21 +763,111 @@ rect("metal1", LEFT_SPINES["ibias"] - 0.2, ibias_head.bottom, ibias_head.right, 
 point(LEFT_SPINES["ibias"], middle(ibias_head), "metal1", "metal3")
 drop(gate_head.center().x, gate_head.center().y, "metal1", GATE_TRUNK, pad=(0.22, 0.17))
 
-# Bypass switch right of the feed resistor, source to ibias and drain to the tail gates
-row = mos_row(-27.0, -26.0, [(2.0, 0.13, 2)], gap=1.0, vss_source=False)
-switch = row[0]
-bar(switch["source"])
-bar(switch["tap"])
-rect("metal1", switch["source"].left - 1.0, switch["source"].bottom, switch["source"].left, switch["source"].top)
-x_source, x_drain = switch["source"].left - 0.8, switch["drain"].center().x
-drop(x_source, middle(switch["source"]), "metal1", IBIAS_TRUNK)
-drop(x_drain, middle(switch["drain"]), "metal2", GATE_TRUNK)
-point(switch["gate"].center().x, middle(switch["gate"]), "metal1", "metal3")
-label("metal3", "bypass", switch["gate"].center().x, middle(switch["gate"]))
+# Bypass as a transmission gate right of the feed resistor, the NMOS row below and the PMOS row above
+# in a well on vdd. Each switch has ibias on its sources and the tail gates on its drains, and its
+# half-size dummy beside it has both on the tail gates. Sizes as in the schematic, finger width,
+# length and fingers of each switch and dummy.
+BYPASS = {"nmos": ((4.0, 0.5, 6), (4.0, 0.5, 3)), "pmos": ((2.0, 0.5, 2), (2.0, 0.5, 1))}
+BYPASS_AT = {"nmos": (-27.0, -27.5), "pmos": (-24.0, -19.0)}
+CONTROL_TRUNK = {"bypass": -13.0, "bypass_b": -12.3}
+CONTROL_SPINE = {"bypass": TUNE_SPINE - 2.6, "bypass_b": TUNE_SPINE - 1.6, "vdd": TUNE_SPINE - 3.6}
+LANE_SPACE = 0.8
+lanes = []
+
+
+# Choose a riser's x along a strap, clear of the lanes of other nets, since each row's risers pass the other row
+def lane(box, net, from_right=False):
+    candidates = [box.left + 0.3 + 0.05 * step for step in range(int((box.width() - 0.6) / 0.05) + 1)]
+    if box.width() < 0.6:
+        candidates = [box.center().x]
+    for x in reversed(candidates) if from_right else candidates:
+        if all(other == net or abs(x - taken) >= LANE_SPACE for taken, other in lanes):
+            lanes.append((snap(x), net))
+            return snap(x)
+    raise SystemExit(f"no lane for {net} along the bypass strap from {box.left:.2f} to {box.right:.2f} um")
+
+
+for kind, devices in BYPASS.items():
+    switch, dummy = mos_row(*BYPASS_AT[kind], devices, gap=1.0, vss_source=False, kind=kind)
+
+    # Source to ibias at the left
+    source = switch["source"]
+    rect("metal1", source.left - 1.0, source.bottom, source.left, source.top)
+    x_source = source.left - 0.8
+    lanes.append((x_source, "ibias"))
+    drop(x_source, middle(source), "metal1", IBIAS_TRUNK)
+    if kind == "pmos":
+        well_tap = switch["tap"]
+
+    # Tie the dummy's sources to its drains with vias in the drain band, and strap every drain on metal2
+    low, high = dummy["band"]
+    for strip in dummy["strips"][0::2]:
+        cx = (strip.left + strip.right) / 2
+        rect("metal1", cx - 0.105, low, cx + 0.105, high)
+        via_array("via1", 0.19, 0.29, cx - 0.095, low + 0.05, cx + 0.095, high - 0.05)
+    strap = db.DBox(switch["drain"].left, low, dummy["strips"][-1].right + 0.05, high)
+    bar(strap, "metal2")
+
+    # Drop the tail gates from the gap between the nmos switch and its dummy, one lane for both rows
+    if kind == "nmos":
+        x_gate = lane(db.DBox(switch["right"] - 0.3, low, dummy["left"] + 0.3, high), "tail_gate")
+    assert strap.left < x_gate < strap.right, "the pmos row's strap misses the tail gates' lane"
+    drop(x_gate, middle(strap), "metal2", GATE_TRUNK)
+
+    # Raise each gate to its control trunk, the nmos dummy's from its far end
+    controls = ("bypass", "bypass_b") if kind == "nmos" else ("bypass_b", "bypass")
+    for device, net in zip((switch, dummy), controls):
+        x = lane(device["gate"], net, from_right=kind == "nmos" and device is dummy)
+        point(x, middle(device["gate"]), "metal1", "metal3")
+        spine(x, middle(device["gate"]), CONTROL_TRUNK[net])
+        point(x, CONTROL_TRUNK[net], "metal3", "metal4")
+x_drain = max(x for x, net in lanes if net == "tail_gate")
+
+# Lift the pmos row's well tap to a vdd trunk, clear of the risers that cross the tap
+x_tap = lane(db.DBox(well_tap.left, well_tap.bottom, well_tap.right, well_tap.top), "vdd")
+point(x_tap, middle(well_tap), "metal1", "metal4")
+CONTROL_TRUNK["vdd"] = middle(well_tap)
+trunk(CONTROL_TRUNK["vdd"], CONTROL_SPINE["vdd"] - 0.2, x_tap + 0.2)
+
+# Complement of the bypass from an inverter at the left end of the bank's inverter row
+name = "sg13g2_inv_1"
+width = library.cell(name).bbox().to_dtype(library.dbu).width() - 0.48
+x_invert = -8.0 - width
+place(layout.cell(name), x_invert, y_inverter)
+IN_CONTROL = {"bypass": BANK_TOP + 6.0, "bypass_b": BANK_TOP + 6.7}
+for pin_x, net in zip(PINS[name], ("bypass", "bypass_b")):
+
+    # Route the pins as the bank's inverters do, down to their own trunks
+    px, py = x_invert + pin_x, y_inverter + 1.68
+    stack(px - 0.11, py - 0.21, px + 0.11, py + 0.21, "metal1", "metal2")
+    rect("metal2", px - 0.11, py - 0.21, px + 0.11, py + 0.5)
+    via_array("via2", 0.19, 0.29, px - 0.095, py + 0.1, px + 0.095, py + 0.4)
+    rect("metal3", px - 0.11, py, px + 0.11, py + 0.5)
+    rect("metal3", px - 0.11, IN_CONTROL[net], px + 0.11, py)
+    stack(px - 0.11, IN_CONTROL[net] - 0.2, px + 0.11, IN_CONTROL[net] + 0.2, "metal3", "metal4")
+    trunk(IN_CONTROL[net], CONTROL_SPINE[net] - 0.2, px + 0.2)
+
+    # Run each control down the left edge to the bypass
+    x_spine = CONTROL_SPINE[net]
+    spine(x_spine, CONTROL_TRUNK[net], IN_CONTROL[net])
+    point(x_spine, IN_CONTROL[net], "metal3", "metal4")
+    point(x_spine, CONTROL_TRUNK[net], "metal3", "metal4")
+    ends = [x for x, other in lanes if other == net]
+    trunk(CONTROL_TRUNK[net], x_spine - 0.2, max(ends) + 0.2)
+label("metal3", "bypass", CONTROL_SPINE["bypass"], BANK_TOP)
+
+# Bring vdd from the inverter row's rail down the left edge to the well tap
+rail = y_inverter + 3.78
+rect("metal1", x_invert - 1.1, rail - 0.22, x_invert, rail + 0.22)
+stack(x_invert - 0.9, rail - 0.2, x_invert - 0.5, rail + 0.2, "metal1", "metal4")
+trunk(rail, CONTROL_SPINE["vdd"] - 0.2, x_invert - 0.5)
+spine(CONTROL_SPINE["vdd"], CONTROL_TRUNK["vdd"], rail)
+point(CONTROL_SPINE["vdd"], rail, "metal3", "metal4")
+point(CONTROL_SPINE["vdd"], CONTROL_TRUNK["vdd"], "metal3", "metal4")
 
 # Trunks to the spines of the tail mirror
 trunk(GATE_TRUNK, LEFT_SPINES["gate"] - 0.2, x_drain + 0.2)
-trunk(IBIAS_TRUNK, LEFT_SPINES["ibias"] - 0.2, x_source + 0.2)
+trunk(IBIAS_TRUNK, LEFT_SPINES["ibias"] - 0.2, max(x for x, net in lanes if net == "ibias") + 0.2)
 point(LEFT_SPINES["gate"], GATE_TRUNK, "metal3", "metal4")
 point(LEFT_SPINES["ibias"], IBIAS_TRUNK, "metal3", "metal4")
 spine(LEFT_SPINES["gate"], GATE_TRUNK, max(tail_gates))
