@@ -45,9 +45,10 @@ every node to ground through 10 GΩ, without which the operating point fails at 
 Results
 -------
 
-Every figure below is schematic. The bench figures come from ``signoff sim`` on the change bench,
-the chain figures from hand-run chain decks, and the bias figures from hand runs of the bias
-generator alone, each at the crossing named.
+Every figure below is schematic except the oscillator bank's, which runs the extracted core. The
+bench figures come from ``signoff sim`` on the change bench, the bank bench and the blocks bench, the
+chain figures from hand-run chain decks, and the bias figures from hand runs of the bias generator
+alone, each at the crossing named.
 
 .. list-table::
    :header-rows: 1
@@ -80,6 +81,12 @@ generator alone, each at the crossing named.
      - Slow and cold
      - Oscillator and divider outputs 31.1 µA and pump output 43.6 µA, against 50.3 and 50.6 µA
        at typical, vmid 0.564 V
+     - Works
+   * - Oscillator bank, extracted core
+     - Slow and cold
+     - The code changes from 31 to 32 and back settle within 1 MHz in 27 and 28 ns. The search
+       keeps code 21 at 4.0001 GHz, and drift_reach is 32.9 MHz. ``signoff sim
+       signoff/shalor.toml bank --corner slow --at temp=-40 --at vdd=1.14``, run ``bank_cold``
      - Works
    * - Post-divider, with the chain
      - Fast and hot at low supply
@@ -174,6 +181,61 @@ Between the corners most of what is left is the supply, because the leg's refere
 of it. The two crossings share 1.14 V, and there the leg holds 0.45 V across its cell at both. The
 rest is the pump's own gain from its reference to its up current, about 2.05 at slow and cold and
 2.2 at fast and hot.
+
+Mid-rail switches at the crossings
+----------------------------------
+
+The tail filter's bypass in the oscillator core and the loop filter's precharge and zero-resistor
+bypass pass a voltage near mid-rail. Each is a transmission gate of half-micron devices with
+half-size dummies on the side whose charge matters. ``python3 -m shalor.switches --out DIR`` writes
+``benches/switches.sp`` with the kit's models at each crossing and the schematic cells, sweeps the
+passed voltage from 0.3 to 0.9 V with each switch closed and open, and prints each switch's largest
+on-resistance from 0.55 to 0.62 V. It also prints the open filter's leakage at vctrl 0.35 and 0.85 V
+and the capacitance that the open filter puts on vctrl, and fails when a switch is above 1 kΩ.
+``--cells`` takes the two netlists from another folder, which ran the switches that these replaced.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Precharge switch
+     - Zero-resistor bypass
+     - Tail filter bypass
+     - Open filter's leakage at 0.35 / 0.85 V
+   * - Typical
+     - 326 Ω (306 Ω before)
+     - 326 Ω (1.52 kΩ)
+     - 265 Ω (3.06 kΩ)
+     - -0.59 / 0.27 nA
+   * - Slow
+     - 585 Ω (529 Ω)
+     - 585 Ω (2.59 kΩ)
+     - 540 Ω (8.36 kΩ)
+     - -9.29 / -3.41 nA
+   * - Fast
+     - 179 Ω (170 Ω)
+     - 179 Ω (765 Ω)
+     - 137 Ω (1.19 kΩ)
+     - -1.95 / 0.52 nA
+   * - Slow and cold
+     - 651 Ω (591 Ω)
+     - 651 Ω (12.3 kΩ)
+     - 588 Ω (105 kΩ)
+     - -0.06 / 0.06 nA
+
+Every figure is schematic, from ``python3 -m shalor.switches`` on this tree in run ``final``, and
+the figures in brackets come from the same command with ``--cells`` on the netlists of commit
+6301b1d in run ``old``. Each worst case lies at 0.62 V, where the NMOS weakens. The old precharge
+switch already had half-micron devices and met 1 kΩ, while the minimum-length bypasses did not. At a
+length of 0.13 µm the kit's NMOS has a higher threshold at ss and -40 °C than at 0.5 µm, so a hand
+sweep of single devices of equal W/L there, not kept in the tree, gave 2.5 to 22 kΩ at 0.13 µm
+against 190 to 395 Ω at 0.5 µm over 0.55 to 0.62 V.
+
+The open filter now puts 0.27 to 0.32 pF on vctrl, against 0.04 pF before, because the dummies are
+on while the loop runs. That adds about a twelfth to the loop's C2. Its leakage at 125 °C is at most
+9.3 nA, against 3.0 nA before. A hand operating point of the core alone at the locked band with
+50 µA into ibias puts the tail gates -0.9 to +0.7 mV from ibias once the bypass opens, and the diode
+at 0.34 to 0.44 V.
 
 Loop at the crossings
 ---------------------

@@ -396,12 +396,13 @@ across a cell of the zero resistor, so the pump current times the zero resistor 
 and temperature, and the crossover stays within 2.01 to 2.22 MHz over the corners. The oscillator
 and the CML divider stay on the constant-gm bias.
 
-The tail mirror's gates take the diode's voltage through an rhigh low-pass near 10 kHz. At 1 MHz
+The tail mirror's gates take the diode's voltage through an rhigh low-pass near 5 kHz (5.4 kHz at
+typical in a hand AC run of the schematic core, ``doc/failures/switches-cold-slow.md``). At 1 MHz
 the bias path gives -116.4 / -126.2 / -114.8 dBc/Hz of free-running noise, the tank's own devices
 -122.2 / -119.4 / -123.7 dBc/Hz and the varactor feed's resistor -125.0 / -122.6 / -126.6 dBc/Hz.
-A switch bypasses the low-pass while the loop filter is precharged, and another bypasses the zero
-resistor, so the tail and the filter both settle before the band search's first count, 1.12 µs
-after enable. The filter's settling comes from the fit's filter deck in the blocks bench, and the
+A transmission gate bypasses the low-pass while the loop filter is precharged, and others precharge
+the filter and bypass the zero resistor, so the tail and the filter both settle before the band
+search's first count, 1.12 µs after enable. The filter's settling comes from the fit's filter deck in the blocks bench, and the
 tail's, within 0.5 µs of bias_en, from a small deck of the extracted core that is not a bench. The in-band floor is set by the pump's flicker during the detector's reset pulse,
 and it stays short of the plan's -220 dBc/Hz at every corner.
 
@@ -467,7 +468,9 @@ The oscillator core is the one drawn block. ``layout/vco_core.py`` places the ki
 draws the wires: the cross-coupled pair as a common-centroid array, the varactors and their
 low-pass, the bank's capacitors with their switches, clamps and bias resistors mirrored on both
 sides, and the code-weighted tail legs with their enables, the two-device diode and the tail gates'
-low-pass with its bypass switch. The tank nets run on TopMetal2, and the
+low-pass with its bypass. The bypass is a transmission gate with its dummies, its PMOS in a well of
+its own on ibias, and the inverter that gives the gate its complement sits at the end of the bank's
+inverter row. The tank nets run on TopMetal2, and the
 coil's terminals p, n and vdd are pins at the top edge, because the coil stays outside the cell.
 ``make extract`` extracts the cell with capacitance only and merges its parallel fingers into the
 netlist that every bench simulates.
@@ -518,11 +521,12 @@ drawn core's devices took before its current paths were widened. The widened cor
      - Source
    * - vco_core
      - 1
-     - 31,849
-     - drawn, 100.2 × 317.9 µm, signoff run of ``signoff/vco_core.toml``
+     - 32,993
+     - drawn, 103.8 × 317.9 µm, signoff run of ``signoff/vco_core.toml`` with the bypass as a
+       transmission gate
    * - loop_filter
      - 1
-     - 167,883
+     - 168,189
      - estimate from the schematic's devices
    * - charge_pump
      - 1
@@ -554,8 +558,8 @@ drawn core's devices took before its current paths were widened. The widened cor
      - estimate from the schematic's devices
    * - Total
      - 13
-     - 244,029
-     - 0.244 mm², of which 0.032 mm² drawn
+     - 245,479
+     - 0.245 mm², of which 0.033 mm² drawn
 
 The filter is mostly capacitor plates, which pack tighter than the drawn core's devices, so its
 estimate is high. The same holds for the bias generator's 2 pF compensation capacitor. The control

@@ -494,8 +494,10 @@ fix is not built yet, the item stands in ``signoff/pending``.
        over hundreds of nanoseconds. This matches the tank creep that stops the blocks bench at
        that crossing. The filter's bypass and precharge switches pass 0.57 V in the same way.
      - medium
-     - Transmission gates with dummies, under 1 kΩ at that crossing. Not mended yet.
-     - ``signoff/pending``, row ``crossing_blocks_slow_cold``.
+     - Transmission gates of half-micron devices with half-size dummies, 0.59 to 0.65 kΩ at that
+       crossing passing 0.55 to 0.62 V (``doc/failures/switches-cold-slow.md``).
+     - ``tests/test_switches.py``, ``python3 -m shalor.switches`` at the four crossings, and the
+       bank bench's code settle at that crossing in ``doc/crossings.rst``.
    * - 39
      - The CML divider's swing follows the constant-gm current
      - ibias_div runs 31 to 78 µA over the crossings, so c2 rises 205 ps after a fall of c4 at slow

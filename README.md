@@ -61,7 +61,7 @@ The loop filter is sized against the capacitance that the loop has on vctrl. The
 | Precharge to 1% of vmid | 0.54 µs | 0.75 µs | 0.40 µs |
 | vctrl at the search's first count, from vmid | -0.05 mV | -0.63 mV | -0.00 mV |
 
-The tail mirror's gates take the diode's voltage through an rhigh low-pass near 10 kHz, which a switch bypasses while the loop filter is precharged. The bias path now gives -116.4 dBc/Hz of the phase noise at 1 MHz at typical, and its largest single part is the filter resistor's own thermal noise. The jitter estimate is 58 / 56 / 58% pump, 15 / 21 / 10% detector, 13 / 11 / 15% filter resistor and 10 / 10 / 11% divider. The normalised in-band floor stays short of the plan's -220 dBc/Hz at every corner and stands in `signoff/pending` as `inband_floor`. The zero resistor is bypassed while the precharge is on, so the filter settles before the search's first count, 1.12 µs after enable.
+The tail mirror's gates take the diode's voltage through an rhigh low-pass near 5 kHz (5.4 kHz at typical in a hand AC run of the schematic core), which a transmission gate bypasses while the loop filter is precharged. The bias path now gives -116.4 dBc/Hz of the phase noise at 1 MHz at typical, and its largest single part is the filter resistor's own thermal noise. The jitter estimate is 58 / 56 / 58% pump, 15 / 21 / 10% detector, 13 / 11 / 15% filter resistor and 10 / 10 / 11% divider. The normalised in-band floor stays short of the plan's -220 dBc/Hz at every corner and stands in `signoff/pending` as `inband_floor`. The zero resistor is bypassed while the precharge is on, so the filter settles before the search's first count, 1.12 µs after enable.
 
 The extracted core is slower than its schematic was. At slow the highest frequency fell from 4.546 to 4.411 GHz. The drawn wiring adds about 121 fF to p and 123 fF to n, and signoff's extraction simulates the pair with the kit's RF gate model. The coverage rows keep at least 310 MHz of margin at every corner. The drift row's margin is least at typical, 19.2 MHz, where the band searched at 125 °C (code 17) reaches 4.0 GHz at -40 °C. The loop bench settles to -10.9 / -2.2 / -13.7 ps over the last 8 cycles, and the model fitted at the same corner to -11.9 / -3.9 / -13.3 ps. The detector and pump decks put the skew of zero net charge at +3.8 / +6.5 / +0.9 ps. The oscillator leaves a 7.3 / 5.4 / 7.7 mV line at twice its frequency on vctrl, which the feed's 300 MHz low-pass divides by about 27 before the varactor.
 
