@@ -88,6 +88,13 @@ alone, each at the crossing named.
        keeps code 21 at 4.0001 GHz, and drift_reach is 32.9 MHz. ``signoff sim
        signoff/shalor.toml bank --corner slow --at temp=-40 --at vdd=1.14``, run ``bank_cold``
      - Works
+   * - Loop filter, precharge
+     - Slow and cold
+     - vctrl within 1% of vmid (0.564 V) 0.58 µs after enable, the switch and divider 1.97 kΩ and the
+       bypass 124 Ω as the fit reads them, from the fit's filter deck in the blocks bench
+       (``signoff sim signoff/shalor.toml blocks --corner slow --at temp=-40 --at vdd=1.14``, run
+       ``blocks_cold``)
+     - Works
    * - Post-divider, with the chain
      - Fast and hot at low supply
      - min_pulse_ratio 0.4591, gate_setup_c4_ps 61.2
@@ -269,7 +276,13 @@ every figure below is the fitted model's or the noise estimate's from that run.
    * - Drift reach
      - 35.1 MHz
 
-At slow and cold the bench stopped in its first stage. The bank's settle deck steps the code from
+With the switches as transmission gates, the bank bench finishes at slow and cold (see the Results
+table), and the blocks bench there (run ``blocks_cold``, this tree) gets through the fit's filter
+deck, but the fit's divider deck ends in a failed transient, with NaN on the post-divider
+sequencer's latch nodes. That run was stopped by hand at the time limit of the session before its
+sweep and noise decks ended, so the fitted crossover at slow and cold is still not known. The rest
+of this paragraph describes the earlier run of commit 7726fd1. At slow and cold the bench stopped in
+its first stage. The bank's settle deck steps the code from
 31 to 32 and back, and after the step up the tank's frequency was still creeping about 0.1 MHz every
 5 ns at the end of its 80 ns hold, from 3.8598 to 3.8666 GHz, as its amplitude fell from 1.51 to
 1.42 V. The settling measure refuses a final stretch that still moves, so the bench gave no figure

@@ -31,7 +31,11 @@ The switch deck, schematic, on the netlists of commit 6301b1d and on this tree, 
 | Fast | 170 / 179 Ω | 765 / 179 Ω | 1.19 k / 137 Ω |
 | ss, -40 °C, 1.14 V | 591 / 651 Ω | 12.3 k / 651 Ω | 105 k / 588 Ω |
 
-The bank bench at ss, -40 °C and 1.14 V (`signoff sim signoff/shalor.toml bank --corner slow --at temp=-40 --at vdd=1.14`, extracted core, schematic elsewhere) now finishes. The search keeps code 21 at 4.0001 GHz, the code changes settle within 1 MHz in 27 ns from 31 to 32 and 28 ns from 32 to 31, and drift_reach is 32.9 MHz. Before, the settle deck stopped there with no figure (commit 7726fd1).
+The bank bench at ss, -40 °C and 1.14 V (`signoff sim signoff/shalor.toml bank --corner slow --at temp=-40 --at vdd=1.14`, extracted core, schematic elsewhere) now finishes. The search keeps code 21 at 4.0001 GHz, the code changes settle within 1 MHz in 27 ns from 31 to 32 and 28 ns from 32 to 31, and drift_reach is 32.9 MHz. Before, the settle deck stopped there with no figure (commit 7726fd1). The blocks bench at the same crossing (run `blocks_cold`, stopped by hand at the end of the session) put vctrl within 1% of vmid 0.58 µs after enable in the fit's filter deck, with the switch and divider at 1.97 kΩ and the bypass at 124 Ω as the fit reads them. Its divider deck then failed in its transient at the post-divider's sequencer, so the bench gives no fitted loop there, and `signoff/pending` keeps the row `crossing_blocks_slow_cold` for it.
+
+The bank bench at typical (`signoff sim signoff/shalor.toml bank --corner typ`, extracted core) gives the same figures as the whole run of commit f35733b: code 20 searched, code settle 27 and 20 ns, bias network loss 2.41 and -0.0025%, drift_reach 21.7 MHz. None moved.
+
+The drawn core's sign-off run (`signoff run -j 1 signoff/vco_core.toml`, three cores) ended SIGNOFF PASS with DRC clean and LVS matched. Its core bench gives fmin 3.4533 / 3.3544 / 3.5377 GHz, fmax 4.4724 / 4.4111 / 4.5020 GHz and overlap 9.93 / 9.44 / 10.55 at typical, slow and fast, against 3.4533 / 3.3544 / 3.5375, 4.4719 / 4.4108 / 4.5018 and 9.92 / 9.44 / 10.55 in the whole run of commit d3b4b92. A first run with all three corners side by side on three cores passed DRC and LVS but ran out of the bench's 20 minutes at typical and fast.
 
 The open filter puts 0.27 to 0.32 pF on vctrl over the crossings, against 0.04 pF before, because the dummies conduct while the loop runs. That is about a twelfth of the loop's C2. By arithmetic on C1 over C2 the best phase margin falls from about 63.4° to 62.4°, so the fitted margin should fall by about a degree at each corner. The blocks bench was not rerun at the three corners for this. Its leakage at 125 °C is at most 9.3 nA against 3.0 nA before, about 0.8 ps of static offset against the pump's 89 µA at slow. With the bypass open, a hand operating point of the core at the locked band with 50 µA into ibias puts the tail gates -0.9 to +0.7 mV from ibias, so the locked tail runs within 1.2% of the search's current, where it ran 0.5 to 3.0% below with the NMOS alone.
 
