@@ -36,6 +36,7 @@ EDGE_S = 50e-12
 DIVIDER_STOP_S = 13e-9
 DIVIDER_START_S = 4e-9
 EDGE_LEVEL_V = 0.6
+SHUNT_OHM = 1e10
 
 # Divider chain nodes inside the analog top, from the tank to div_clk, with the input edges
 # that move each stage and its own edges that are timed. The buffer is six inversions and so
@@ -300,7 +301,12 @@ def write_divider_deck(deck, header, netlist, data_file, code, vctrl):
 
     # Preset the filter and kick the tank, holding the buffered clocks low through the operating point
     lines += [f".ic v(vctrl)={vctrl:.6f} v(xana.p)={{vdd + 0.02}} v(xana.n)={{vdd - 0.02}}",
-              ".ic v(xana.c4)=0 v(xana.c2)=0", ".options method=trap"]
+              ".ic v(xana.c4)=0 v(xana.c2)=0"]
+
+    # Tie every node to ground through 10 Gohm
+    # At ss and -40 C the dynamic nodes of the TSPC stages and of the post-divider's flip-flops sit
+    # between off devices with almost no conductance, and the operating point fails without it.
+    lines += [f".options method=trap rshunt={SHUNT_OHM:g}"]
     probes = []
     for _, first, second, _, _ in CHAIN:
         probes.append(f"v({first})" if second is None else f"v({first},{second})")

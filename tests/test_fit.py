@@ -289,6 +289,14 @@ def test_divider_deck_runs_the_top_with_the_shared_step(tmp_path):
     assert "shalor_analog" in text and "set num_threads=1" in text
 
 
+def test_divider_deck_ties_every_node_to_ground(tmp_path):
+    deck = tmp_path / "divider.sp"
+    bench_fit.write_divider_deck(deck, tmp_path / "header.spice", tmp_path / "cells.spice",
+                                 tmp_path / "divider.dat", 26, 0.55)
+    options = [line for line in deck.read_text().splitlines() if line.startswith(".options")]
+    assert options == [".options method=trap rshunt=1e+10"]
+
+
 def test_filter_deck_drives_the_second_filter(tmp_path):
     deck = tmp_path / "filter.sp"
     bench_fit.write_filter_deck(deck, tmp_path / "header.spice", tmp_path / "cells.spice",
