@@ -23,14 +23,14 @@ XMkick pg sense vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.7u 
 XMoff_p pg en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u $ minimum size, pulls the PMOS gates to vdd
 XMoff_n n1 enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u $ minimum size, pulls the NMOS gates to vss
 
-* Oscillator and divider outputs, 50 uA each
+* Oscillator output, 50 uA
 XMout_vco ibias_vco pg vdd vdd sg13_lv_pmos w=8u l=2u ng=2 ad=2.72p as=2.72p pd=17u ps=17u m=2 $ twice XM4, 50 uA
-XMout_div ibias_div pg vdd vdd sg13_lv_pmos w=8u l=2u ng=2 ad=2.72p as=2.72p pd=17u ps=17u m=2 $ same as XMout_vco
 
-* Pump reference voltage, two fifths of the supply
-* A ratio of matched resistors leaves only the supply's tolerance in the pump's reference. Every
-* resistor of the leg is the zero resistor's own cell, so head and bend resistance cancel as well.
-* The reference and the pump's current follow the supply, so they move 5% either way over 1.14 to 1.26 V.
+* Reference voltage for the pump and divider legs, two fifths of the supply
+* A ratio of matched resistors leaves only the supply's tolerance in the reference. Every resistor
+* of the divider is the zero resistor's own cell, so head and bend resistance cancel as well. The
+* reference, the pump's current and the CML divider's swing follow the supply, so they move 5%
+* either way over 1.14 to 1.26 V.
 XRref_top1 vdd ref_top1 vss rppd w=1u l=8.1u b=3 $ the zero resistor's cell, about 9.4 kohm
 XRref_top2 ref_top1 ref_top2 vss rppd w=1u l=8.1u b=3 $ same as XRref_top1
 XRref_top3 ref_top2 vref vss rppd w=1u l=8.1u b=3 $ same as XRref_top1
@@ -58,6 +58,31 @@ XMcp_off cp_gate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=
 
 * Pump output, 50 uA
 XMout_cp ibias_cp cp_gate vdd vdd sg13_lv_pmos w=7.8u l=2u ng=2 ad=2.65p as=2.65p pd=16.6u ps=16.6u m=2 $ 2.5% narrower than XMcp_pass, so the 51.6 uA leg gives 50.5 uA into the pump at typical
+
+* Divider reference amplifier
+* The CML divider's swing is its tail current times its load, so its tail comes from a leg that
+* holds the same two fifths of the supply across a string of the divider's own load cells. The
+* swing then follows only the supply, where the constant-gm current starved it when cold. The
+* amplifier and the pass device copy the pump's.
+XMdiv_amp_tail div_amp_tail pg vdd vdd sg13_lv_pmos w=8u l=2u ng=2 ad=2.72p as=2.72p pd=17u ps=17u $ same as XMamp_tail
+XMdiv_amp_ref div_gate vref div_amp_tail vdd sg13_lv_pmos w=16u l=2u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ same as XMamp_ref
+XMdiv_amp_sense div_diode div_sense div_amp_tail vdd sg13_lv_pmos w=16u l=2u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ same as XMamp_ref
+XMdiv_amp_diode div_diode div_diode vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.7u ps=8.7u $ same as XMamp_diode
+XMdiv_amp_mirror div_gate div_diode vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.7u ps=8.7u $ same as XMamp_diode
+XCdiv_amp div_gate vdd cap_cmim w=36.5u l=36.5u $ same as XCamp, the leg reaches 99% of its current within 140 ns of en at every crossing
+
+* Divider reference leg
+XMdiv_pass div_sense div_gate vdd vdd sg13_lv_pmos w=8u l=2u ng=2 ad=2.72p as=2.72p pd=17u ps=17u m=2 $ same as XMcp_pass
+XRdiv_sense1 div_sense div_sense1 vss rppd w=1u l=4u b=0 $ the divider's load cell, about 1.1 kohm
+XRdiv_sense2 div_sense1 div_sense2 vss rppd w=1u l=4u b=0 $ same as XRdiv_sense1
+XRdiv_sense3 div_sense2 div_sense3 vss rppd w=1u l=4u b=0 $ same as XRdiv_sense1
+XRdiv_sense4 div_sense3 div_sense4 vss rppd w=1u l=4u b=0 $ same as XRdiv_sense1
+XRdiv_sense5 div_sense4 div_sense5 vss rppd w=1u l=4u b=0 $ same as XRdiv_sense1
+XRdiv_sense6 div_sense5 vss vss rppd w=1u l=4u b=0 $ six cells, about 6.6 kohm and 72 uA at typical, since nine left c2 12 ps later at slow and the post-divider lost a change
+XMdiv_off div_gate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u $ minimum size, turns the leg and its output off
+
+* Divider output, 72 uA at typical
+XMout_div ibias_div div_gate vdd vdd sg13_lv_pmos w=8u l=2u ng=2 ad=2.72p as=2.72p pd=17u ps=17u m=2 $ same as XMdiv_pass
 
 * Mid-rail divider
 XMmid_p mid_top enb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ on resistance small against the divider

@@ -17,8 +17,8 @@ xdivider_bottom bias vss vss rppd w=0.5u l=60u b=0 $ three times the upper leg
 xbias_bypass bias vss cap_cmim w=10u l=10u $ 150 fF, keeps the two clock phases apart at the bias node
 
 * Mirror the tail current
-xdiode ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ takes the 50 uA from the bias generator
-xtail_master tail_m ibias vss vss sg13_lv_nmos w=32u l=0.5u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u $ 16 diodes, about 0.7 mA at typical
+xdiode ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ takes the bias generator's divider leg, 72 uA at typical
+xtail_master tail_m ibias vss vss sg13_lv_nmos w=32u l=0.5u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u $ 16 diodes, about 0.8 mA at typical
 xtail_slave tail_s ibias vss vss sg13_lv_nmos w=32u l=0.5u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u $ same as xtail_master
 
 * Track in the master while clock_p is high
@@ -28,7 +28,7 @@ xtrack_mp master_n on track_m vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.
 xtrack_mn master_p op track_m vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u $ same as xtrack_mp
 xhold_mp master_n master_p hold_m vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u $ loop gain well above one with the 1.1 kohm load, also at ff and 125 C
 xhold_mn master_p master_n hold_m vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u $ same as xhold_mp
-xload_mp vdd master_p vss rppd w=1u l=4u b=0 $ about 1.1 kohm, so each output still swings 0.45 V at ss and -40 C, where the tail falls to 0.5 mA
+xload_mp vdd master_p vss rppd w=1u l=4u b=0 $ about 1.1 kohm, the cell that the bias generator's divider leg copies, so each output swings 0.54 to 0.75 V over the crossings
 xload_mn vdd master_n vss rppd w=1u l=4u b=0 $ same as xload_mp
 
 * Track in the slave while clock_n is high
