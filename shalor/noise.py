@@ -32,6 +32,7 @@ KICK_SPACING_PERIODS = 8
 KICK_SETTLE_S = 1.0e-9
 STARTUP_S = 8e-9
 DIVIDER_RUN_S = 24e-9
+DIVIDER_SHUNT_OHM = 1e10
 ISF_HARMONICS = 3
 ISF_LARGEST_GAP = 2 * math.pi / 5
 GOLDEN = (math.sqrt(5) - 1) / 2
@@ -796,6 +797,11 @@ def write_divider_deck(deck_path, header_path, netlist_path, wave_path, code, vc
 
     # Hold the buffered clocks low through the operating point, or the TSPC stages have no stable state
     lines += [f".ic v(c4)=0 v(c2)=0 v(pump_out)={vctrl:.6f}", ""]
+
+    # Tie every node to ground through 10 Gohm
+    # At ss and -40 C the TSPC stages' dynamic nodes sit between off devices with almost no
+    # conductance, and the operating point fails without it.
+    lines += [f".options rshunt={DIVIDER_SHUNT_OHM:g}", ""]
     lines += _transient(pdk_root, DIVIDER_RUN_S, wave_path, [f"v({node})" for node in saved])
     Path(deck_path).write_text("\n".join(lines))
 

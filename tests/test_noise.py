@@ -506,3 +506,12 @@ def test_normalised_floor_known_value():
         noise.normalised_floor(float("nan"))
     with pytest.raises(measure.MeasurementError):
         noise.normalised_floor(-109.0, division=0)
+
+
+def test_divider_deck_ties_every_node_to_ground(tmp_path):
+    deck = tmp_path / "divider.sp"
+    noise.write_divider_deck(deck, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "divider.dat",
+                             20, 0.58, 1.14, ["c2", "div_clk"], pdk_root=tmp_path)
+    options = [line for line in deck.read_text().splitlines() if line.startswith(".options")]
+    assert ".options rshunt=1e+10" in options
+    assert ".options method=trap" in options
