@@ -47,7 +47,8 @@ Results
 
 Every figure below is schematic. The bench figures come from ``signoff sim`` on the change bench,
 the chain figures from hand-run chain decks, and the bias figures from hand runs of the bias
-generator alone, each at the crossing named.
+generator alone, each at the crossing named. Every row comes from the divider fed by its own bias
+leg, six of its load cells across two fifths of the supply, and from the five-latch 4.0 GHz enable.
 
 .. list-table::
    :header-rows: 1
@@ -58,11 +59,11 @@ generator alone, each at the crossing named.
      - Result
    * - Post-divider, with the chain
      - Slow and cold
-     - Every change ends at the selected clock. min_pulse_ratio 0.4194, gate_setup_c4_ps -53.3
-     - Fails the row, from the 4.0 GHz enable timing, open
+     - Every change ends at the selected clock. min_pulse_ratio 0.4731, gate_setup_c4_ps -48.5
+     - Meets the row. The 4.0 GHz turn-off lands late, open
    * - cml2cmos, 2.0 GHz copy
      - Slow and cold
-     - c2 duty 46.5% with a 4.0 GHz, 0.863 V tank.
+     - c2 duty 49.7%, rising 127.9 ps after a fall of c4, with a 4.0 GHz, 0.865 V tank
      - Works
    * - cml2cmos, 4.0 GHz
      - Slow and cold
@@ -70,7 +71,7 @@ generator alone, each at the crossing named.
      - Works
    * - cml_div2
      - Slow and cold
-     - Divides at 4.0 GHz, each output swinging from 0.66 to 1.11 V
+     - Divides at 4.0 GHz, each output swinging from 0.39 to 1.05 V
      - Works
    * - tspc_div2
      - Slow and cold
@@ -78,8 +79,8 @@ generator alone, each at the crossing named.
      - Works
    * - bias_gen
      - Slow and cold
-     - Oscillator and divider outputs 31.1 µA and pump output 43.6 µA, against 50.3 and 50.6 µA
-       at typical, vmid 0.564 V
+     - Oscillator output 31.6 µA, divider output 62.8 µA and pump output 43.7 µA, against 50.5,
+       72.6 and 50.5 µA at typical, vmid 0.564 V
      - Works
    * - Post-divider, with the chain
      - Fast and hot at low supply
@@ -87,8 +88,8 @@ generator alone, each at the crossing named.
      - Meets the row
    * - cml_div2
      - Fast and hot at low supply
-     - c2 period 499.8 ps with 49.5% duty from a 4.0 GHz, 0.722 V tank, each output swinging from
-       0.40 to 0.98 V.
+     - c2 duty 49.6%, rising 42.0 ps after a fall of c4, from a 4.0 GHz, 0.722 V tank, each output
+       swinging from 0.41 to 0.99 V
      - Works
    * - cml2cmos, both
      - Fast and hot at low supply
@@ -100,31 +101,57 @@ generator alone, each at the crossing named.
      - Works
    * - bias_gen
      - Fast and hot at low supply
-     - Oscillator and divider outputs 77.5 µA, pump output 52.5 µA, vmid 0.568 V
+     - Oscillator output 77.8 µA, divider output 74.9 µA, pump output 52.5 µA, vmid 0.569 V
      - Works
    * - Post-divider, with the chain
      - Slow transistors, fast passives
-     - min_pulse_ratio 0.4597, gate_setup_c4_ps 10.9
-     - Meets the row
+     - min_pulse_ratio 0.4609, gate_setup_c4_ps -103.9
+     - Meets the row. The 4.0 GHz turn-on lands late, open
+   * - cml_div2
+     - Slow transistors, fast passives
+     - c2 rising 77.9 ps after a fall of c4, each output swinging from 0.48 to 1.02 V
+     - Works
    * - bias_gen
      - Slow transistors, fast passives
-     - Oscillator and divider outputs 66.1 µA, pump output 51.7 µA, vmid 0.564 V
+     - Oscillator output 65.8 µA, divider output 72.0 µA, pump output 51.7 µA, vmid 0.564 V
      - Works
    * - Post-divider, with the chain
      - Fast transistors, slow passives
-     - min_pulse_ratio 0.469, gate_setup_c4_ps 60.2
+     - min_pulse_ratio 0.4797, gate_setup_c4_ps 76.6
      - Meets the row
+   * - cml_div2
+     - Fast transistors, slow passives
+     - c2 rising 57.1 ps after a fall of c4, each output swinging from 0.32 to 1.05 V
+     - Works
    * - bias_gen
      - Fast transistors, slow passives
-     - Oscillator and divider outputs 34.6 µA, pump output 49.3 µA, vmid 0.628 V
+     - Oscillator output 34.7 µA, divider output 71.2 µA, pump output 49.3 µA, vmid 0.628 V
      - Works
 
-The CML divider's loads are now about 1.1 kΩ and the post-divider's 4.0 GHz enable has five latches.
-The slow-and-cold and fast-and-hot rows above come from those circuits. The two passives crossings
-were run before that change and have not been repeated. The note on the post-divider's retiming
-phase gives the change bench's figures at every corner and the open case at slow and cold.
-The bias generator's rows come from its netlist with the pump leg, and were run at all four
-crossings.
+The cml2cmos row for the 4.0 GHz buffer and the tspc_div2 rows come from chain decks run before the
+divider's bias leg. With the leg, the change bench measured c4, c2 and c1 within 0.5% of 250, 500
+and 1000 ps at every crossing and corner, so every clock of the chain was right. The change bench's rows at slow and cold and at
+fast and hot come from ``signoff sim signoff/shalor.toml postdiv --corner slow --at temp=-40`` and
+``--corner fast --at temp=125 --at vdd=1.14``, and the two passives rows from a scratch
+configuration with those corners. At typical, slow and fast the same bench gives 0.4787, 0.4599
+and 0.4797, with gate_setup_c4_ps 56.4, 30.5 and 76.3.
+
+At slow and cold the 4.0 GHz turn-off reaches the output stage 37 to 49 ps into the low phase of
+c4_drive and leaves runts of up to 0.17 V at the clock pin at four of its five turn-offs. It stayed
+between -48 and -56 ps while c2 moved from 204 to 128 ps after c4, so it comes from the enable
+latches at cold and not from the divider, and it stays open in ``signoff/pending``. The note on the
+CML divider's bias swing gives the delay of c2 after c4 at every crossing, before and after the
+leg.
+
+At slow transistors with fast passives every 4.0 GHz turn-on reaches the output stage about 100 ps
+into the low phase of c4_drive and leaves runts of 0.28 to 0.36 V at the pin at five of its six
+turn-ons. The same bench with the constant-gm bias gave -113.7 ps there, and its change to 4.0 GHz
+at 59.855 ns opened only after the bench's next change, so the passives crossing failed before the
+leg as well. It stays open in ``signoff/pending``.
+
+The bias generator's rows come from runs of it alone with the divider's output sunk in a copy of the
+divider's diode and the others in the pump's. The divider's leg reaches 99% of its current within 52
+to 136 ns of ``en`` at every crossing.
 
 Charge pump at the crossings
 ----------------------------
@@ -207,14 +234,30 @@ every figure below is the fitted model's or the noise estimate's from that run.
    * - Drift reach
      - 35.1 MHz
 
-At slow and cold the bench stopped in its first stage. The bank's settle deck steps the code from
-31 to 32 and back, and after the step up the tank's frequency was still creeping about 0.1 MHz every
-5 ns at the end of its 80 ns hold, from 3.8598 to 3.8666 GHz, as its amplitude fell from 1.51 to
-1.42 V. The settling measure refuses a final stretch that still moves, so the bench gave no figure
-there. The fit was then run alone at that crossing by hand, from the same header and cells
-(``python3 -m shalor.fit``), and its divider deck lost its operating point at the bias generator's
-enable node. The fitted crossover at slow and cold is therefore still not known, and both failures
-stay open in ``signoff/pending``.
+At slow and cold the blocks bench was run again with the divider's bias leg, with ``signoff sim
+signoff/shalor.toml blocks --corner slow --at temp=-40`` (extracted core, schematic blocks). The
+bank's settle deck has since moved to the bank bench, whose creep at this crossing is still open.
+The fit's divider deck had lost its operating point there because the TSPC stages' and the
+post-divider's dynamic nodes sit between off devices with almost no conductance at ss and -40 °C,
+and ngspice named the bias generator's enable node only as the first node of the failed solution.
+The bias generator alone converges there. With every node tied to ground through 10 GΩ, as in the
+change bench, the fit finished.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow and cold
+   * - Pump up and down current at the locked vctrl of 0.584 V
+     - 89.4 and 89.4 µA
+   * - Crossover of the fitted model
+     - 2.13 MHz
+   * - Phase margin of the fitted model
+     - 60.8°
+
+The bench then stopped at the noise estimate's divider deck, which had the same missing shunt. That
+deck now has it too and ran by hand at this crossing, but the whole bench was not run again there,
+so the jitter, spur and start-up figures at slow and cold are not known.
 
 At the slow corner, ``signoff sim signoff/shalor.toml blocks --corner slow`` in
 ``build/signoff/pumpbias_blocks_slow`` gave a pump current of 89.4 µA at the locked vctrl, a

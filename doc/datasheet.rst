@@ -393,8 +393,9 @@ to 62.5 MHz at 4.0 GHz with the reference taken as noiseless.
 
 The pump takes its current from a leg of the bias generator that holds two fifths of the supply
 across a cell of the zero resistor, so the pump current times the zero resistor holds over process
-and temperature, and the crossover stays within 2.01 to 2.22 MHz over the corners. The oscillator
-and the CML divider stay on the constant-gm bias.
+and temperature, and the crossover stays within 2.01 to 2.22 MHz over the corners. The CML divider
+takes its current from a second leg that holds the same reference across six of its own load
+cells, so its swing follows only the supply. The oscillator stays on the constant-gm bias.
 
 The tail mirror's gates take the diode's voltage through an rhigh low-pass near 10 kHz. At 1 MHz
 the bias path gives -116.4 / -126.2 / -114.8 dBc/Hz of free-running noise, the tank's own devices
@@ -542,7 +543,7 @@ drawn core's devices took before its current paths were widened. The widened cor
      - estimate from the schematic's devices
    * - bias_gen
      - 1
-     - 9,546
+     - 16,825
      - estimate from the schematic's devices
    * - cml2cmos
      - 2
@@ -554,11 +555,11 @@ drawn core's devices took before its current paths were widened. The widened cor
      - estimate from the schematic's devices
    * - Total
      - 13
-     - 244,029
-     - 0.244 mm², of which 0.032 mm² drawn
+     - 251,308
+     - 0.251 mm², of which 0.032 mm² drawn
 
 The filter is mostly capacitor plates, which pack tighter than the drawn core's devices, so its
-estimate is high. The same holds for the bias generator's 2 pF compensation capacitor. The control
+estimate is high. The same holds for the bias generator's two 2 pF compensation capacitors. The control
 logic, which the total leaves out, takes 0.085 mm² as the flow places it (see the control logic
 flow).
 

@@ -503,8 +503,12 @@ fix is not built yet, the item stands in ``signoff/pending``.
        gives 0.419 there.
      - medium
      - Feed cml_div2 from a leg whose current is a voltage across an rppd matched to its loads, or
-       retime the 4.0 GHz enable on c4 alone. Not mended yet.
-     - ``signoff/pending``, row ``crossing_postdiv_slow_cold``.
+       retime the 4.0 GHz enable on c4 alone. The bias generator now has that leg, two fifths of the
+       supply across six of the divider's load cells, and c2 rises 128 ps after a fall of c4 at
+       slow and cold, against 99 ps at slow. The change bench there gives 0.4731. The 4.0 GHz
+       turn-off still lands late there, from the enable latches at cold.
+     - The change bench at the slow and cold crossing, ``doc/failures/cml_div2-bias-swing.md``,
+       and ``signoff/pending``, row ``crossing_postdiv_slow_cold``.
    * - 40
      - The finger merge wrote a zero source junction
      - One merged varactor line read ``as=0p ps=0u``, and the kit's model recomputes a junction
