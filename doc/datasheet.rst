@@ -396,8 +396,9 @@ to 62.5 MHz at 4.0 GHz with the reference taken as noiseless.
 
 The pump takes its current from a leg of the bias generator that holds two fifths of the supply
 across a cell of the zero resistor, so the pump current times the zero resistor holds over process
-and temperature, and the crossover stays within 2.01 to 2.22 MHz over the corners. The oscillator
-and the CML divider stay on the constant-gm bias.
+and temperature, and the crossover stays within 2.01 to 2.22 MHz over the corners. The CML divider
+takes its current from a second leg that holds the same reference across six of its own load
+cells, so its swing follows only the supply. The oscillator stays on the constant-gm bias.
 
 The tail mirror's gates take the diode's voltage through an rhigh low-pass near 5 kHz (5.4 kHz at
 typical in a hand AC run of the schematic core, ``doc/failures/switches-cold-slow.md``). At 1 MHz
@@ -556,7 +557,7 @@ drawn core's devices took before its current paths were widened. The widened cor
      - estimate from the schematic's devices
    * - bias_gen
      - 1
-     - 9,546
+     - 16,825
      - estimate from the schematic's devices
    * - cml2cmos
      - 2
@@ -568,11 +569,11 @@ drawn core's devices took before its current paths were widened. The widened cor
      - estimate from the schematic's devices
    * - Total
      - 13
-     - 245,479
-     - 0.245 mm², of which 0.033 mm² drawn
+     - 252,758
+     - 0.253 mm², of which 0.033 mm² drawn
 
 The filter is mostly capacitor plates, which pack tighter than the drawn core's devices, so its
-estimate is high. The same holds for the bias generator's 2 pF compensation capacitor. The control
+estimate is high. The same holds for the bias generator's two 2 pF compensation capacitors. The control
 logic, which the total leaves out, takes 0.084 mm² as the flow places it (see the control logic
 flow).
 

@@ -613,3 +613,12 @@ def test_divider_and_edge_decks_load_the_clocks_with_the_post_divider(tmp_path, 
     assert "Cpin clk_out 0 100f" in lines
     assert any(line.startswith("Xwire_c2 c2 0") for line in lines)
     assert any(line.startswith("Xwire_c1 c1 0") for line in lines)
+
+
+def test_divider_deck_ties_every_node_to_ground(tmp_path):
+    deck = tmp_path / "divider.sp"
+    noise.write_divider_deck(deck, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "divider.dat",
+                             20, 0.58, 1.14, ["c2", "div_clk"], pdk_root=tmp_path)
+    options = [line for line in deck.read_text().splitlines() if line.startswith(".options")]
+    assert ".options rshunt=1e+10" in options
+    assert ".options method=trap" in options
