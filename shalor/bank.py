@@ -17,8 +17,10 @@ def figure(name, value):
 LIMIT_MINUTES = 25
 
 # CPU-minutes of each chain of decks, which sets the order of the run's background decks
+# The drift's chain counts more than its CPU, because each of its three steps waits for a slot
+# again. With 6 minutes the bench at slow took 76% of its limit in a whole run.
 BANK_CHAIN_MINUTES = 3
-DRIFT_CHAIN_MINUTES = 6
+DRIFT_CHAIN_MINUTES = 8
 
 
 def main():

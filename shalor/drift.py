@@ -175,14 +175,14 @@ def drift_reach(header, netlist, folder, code):
     chosen = {}
     kept = {}
 
-    # Sweep the codes near the target at both ends, widening until the choice lies inside
-    for temperature in (COLD_C, HOT_C):
-        vmid[temperature] = vmid_at(header, netlist, folder, temperature)
+    # Sweep the codes near the target at each end, widening until the choice lies inside
+    def search_at(temperature):
+        here_vmid = vmid_at(header, netlist, folder, temperature)
         codes = list(range(low, high + 1))
         table = {}
         for _ in range(ATTEMPTS):
-            table.update(run_at(header, netlist, folder, temperature, codes, vmid[temperature]).frequency)
-            found = choice(table, vmid[temperature])
+            table.update(run_at(header, netlist, folder, temperature, codes, here_vmid).frequency)
+            found = choice(table, here_vmid)
             if found is None:
                 raise DriftError(f"no band reaches {tuning.TARGET_HZ / 1e9:g} GHz at {temperature:g} C")
             if not isinstance(found, str):
@@ -195,9 +195,16 @@ def drift_reach(header, netlist, folder, code):
             report(f"widening to codes {codes[0]} to {codes[-1]} at {temperature:g} C")
         else:
             raise DriftError(f"the search's band at {temperature:g} C was not found in {ATTEMPTS} runs")
+        return here_vmid, table, found
+
+    # Run both ends side by side
+    ends = spice.run_all([lambda temperature=temperature: search_at(temperature)
+                          for temperature in (COLD_C, HOT_C)], workers=2)
+    for temperature, (here_vmid, table, found) in zip((COLD_C, HOT_C), ends):
+        vmid[temperature] = here_vmid
         frequency[temperature] = table
         chosen[temperature] = found
-        kept[temperature] = candidates(table, found, vmid[temperature])
+        kept[temperature] = candidates(table, found, here_vmid)
         report(f"search keeps code {found} at {temperature:g} C, and may keep codes {kept[temperature]}")
 
     # Measure each code that may be kept at the other end, one code a deck with the bypass open
