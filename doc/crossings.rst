@@ -85,14 +85,13 @@ six of its load cells across two fifths of the supply, and from the five-latch 4
      - Works
    * - Oscillator bank, extracted core
      - Slow and cold
-     - The code changes from 31 to 32 and back settle within 1 MHz in 27 and 28 ns. The search
-       keeps code 21 at 4.0001 GHz, and drift_reach is 32.9 MHz. ``signoff sim
+     - The code changes from 31 to 32 and back settle within 1 MHz in 28 and 27 ns. The search
+       keeps code 20 at 4.0128 GHz, and drift_reach is 33.6 MHz. ``signoff sim
        signoff/shalor.toml bank --corner slow --at temp=-40 --at vdd=1.14``, run ``bank_cold``
      - Works
    * - Loop filter, precharge
      - Slow and cold
-     - vctrl within 1% of vmid (0.564 V) 0.58 µs after enable, the switch and divider 1.97 kΩ and the
-       bypass 124 Ω as the fit reads them, from the fit's filter deck in the blocks bench
+     - vctrl within 1% of vmid 0.58 µs after enable, from the fit's filter deck in the blocks bench
        (``signoff sim signoff/shalor.toml blocks --corner slow --at temp=-40 --at vdd=1.14``, run
        ``blocks_cold``)
      - Works
@@ -274,72 +273,103 @@ at 0.34 to 0.44 V.
 Loop at the crossings
 ---------------------
 
-The blocks bench was run by hand at the same two crossings, on the extracted core and schematic
-blocks of commit 7726fd1, with ``signoff sim signoff/shalor.toml blocks --corner fast --at temp=125
---at vdd=1.14`` and ``--corner slow --at temp=-40``. At fast, hot and low supply it finished, and
-every figure below is the fitted model's or the noise estimate's from that run.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Fast and hot at low supply
-   * - Pump up and down current at the locked vctrl
-     - 114.9 and 114.9 µA
-   * - Crossover of the fitted model
-     - 1.87 MHz
-   * - Phase margin of the fitted model
-     - 62.4°
-   * - Jitter, 10 kHz to 62.5 MHz
-     - 0.50 ps
-   * - Phase noise at 1 MHz
-     - -115.7 dBc/Hz
-   * - Normalised in-band floor at 100 kHz
-     - -215.6 dBc/Hz
-   * - Reference spur
-     - -77.6 dBc
-   * - Cold start and relock
-     - 18.6 and 1.30 µs
-   * - Drift reach
-     - 35.1 MHz
-
-With the switches as transmission gates, the bank bench finishes at slow and cold (see the Results
-table). The blocks bench there (run ``blocks_cold``, with the switches but before the divider's bias
-leg) got through the fit's filter deck, but the fit's divider deck ended in a failed transient, with
-NaN on the post-divider sequencer's latch nodes. That run was stopped by hand before its sweep and
-noise decks ended.
-
-The blocks bench was also run there with the divider's bias leg but with the earlier switches, with
-``signoff sim signoff/shalor.toml blocks --corner slow --at temp=-40`` (extracted core, schematic
-blocks). The fit's divider deck had lost its operating point because the TSPC stages' and the
-post-divider's dynamic nodes sit between off devices with almost no conductance at ss and -40 °C,
-and ngspice named the bias generator's enable node only as the first node of the failed solution.
-The bias generator alone converges there. With every node tied to ground through 10 GΩ, as in the
-change bench, the fit finished.
+The blocks and bank benches were run by hand at all four crossings on this tree, with the
+extracted core, the schematic blocks, the mid-rail switches as transmission gates and the CML
+divider on its own bias leg. The blocks bench covers the oscillator's sweep, the detector, the
+pump, the loop filter and its precharge, the fitted loop, the noise estimate and start-up on the
+fitted model, and the bank bench the bank's loss, its code settling and the drift. The two
+temperature crossings ran with ``signoff sim signoff/shalor.toml blocks --corner slow --at temp=-40
+--at vdd=1.14`` and ``--corner fast --at temp=125 --at vdd=1.14``, and the two passives crossings
+from a scratch configuration with those corners and the same two benches.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Slow and cold
-   * - Pump up and down current at the locked vctrl of 0.584 V
-     - 89.4 and 89.4 µA
-   * - Crossover of the fitted model
-     - 2.13 MHz
-   * - Phase margin of the fitted model
-     - 60.8°
+     - Fast and hot at low supply
+     - Slow transistors, fast passives
+     - Fast transistors, slow passives
+   * - Lowest and highest frequency (GHz)
+     - 3.391 and 4.512
+     - 3.526 and 4.478
+     - 3.598 and 4.616
+     - 3.329 and 4.329
+   * - Least band overlap (band steps)
+     - 11.48
+     - 10.60
+     - 10.83
+     - 8.79
+   * - Amplitude spread over the bank
+     - 7.9%
+     - 4.1%
+     - 1.5%
+     - 1.6%
+   * - Locked code and vctrl
+     - 20, 0.584 V
+     - 23, 0.565 V
+     - 32, 0.597 V
+     - 10, 0.602 V
+   * - Pump up current at the locked vctrl
+     - 89.4 µA
+     - 114.9 µA
+     - 106.2 µA
+     - 113.0 µA
+   * - Crossover and phase margin of the fitted model
+     - 2.12 MHz, 59.4°
+     - 1.83 MHz, 60.7°
+     - 1.72 MHz, 61.5°
+     - 2.39 MHz, 56.0°
+   * - Precharge within 1% of vmid
+     - 0.58 µs
+     - 0.42 µs
+     - 0.46 µs
+     - 0.50 µs
+   * - Jitter, 10 kHz to 62.5 MHz
+     - 0.62 ps
+     - 0.50 ps
+     - 0.64 ps
+     - 0.42 ps
+   * - Phase noise at 1 MHz
+     - -116.8 dBc/Hz
+     - -116.1 dBc/Hz
+     - -115.7 dBc/Hz
+     - -116.7 dBc/Hz
+   * - Reference spur
+     - -72.1 dBc
+     - -78.2 dBc
+     - -77.0 dBc
+     - -77.1 dBc
+   * - Cold start and relock
+     - 18.6 and 1.29 µs
+     - 18.5 and 1.45 µs
+     - 18.4 and 1.42 µs
+     - 18.4 and 1.72 µs
+   * - Code settle, 31 to 32 and back
+     - 28 and 27 ns
+     - 18 and 17 ns
+     - 23 and 19 ns
+     - no figure, see below
+   * - Drift reach
+     - 33.6 MHz
+     - 29.3 MHz
+     - 23.6 MHz
+     - no figure, see below
 
-The bench then stopped at the noise estimate's divider deck, which had the same missing shunt. That
-deck now has it too and ran by hand at this crossing, but the whole bench was not run again there,
-so the jitter, spur and start-up figures at slow and cold are not known.
+Every figure that a row of the specification judges at the corners meets that row at all four
+crossings. The least phase margin, 56.0° with fast transistors and slow passives, lies 1° above the
+row, and the open loop filter's transmission gates take about 1° of it by the 0.27 to 0.32 pF that
+their dummies put on vctrl. At slow and cold the margin is 59.4°, against 60.8° in the earlier run
+with the NMOS-only switches and the divider's bias leg.
 
-At the slow corner, ``signoff sim signoff/shalor.toml blocks --corner slow`` in
-``build/signoff/pumpbias_blocks_slow`` gave a pump current of 89.4 µA at the locked vctrl, a
-crossover of 1.98 MHz and a phase margin of 61.5°, where the whole run of commit 994e174 gave
-115.8 µA, 2.47 MHz and 58.2° (model fitted to the extracted core and schematic blocks).
+With fast transistors and slow passives, the bank bench stopped at its code settle. The tank came
+within 1 MHz of its final frequency 28 ns after the step from 31 to 32, but the two halves of the
+last 10 ns of the 80 ns hold differed by 0.126 MHz, just over the 0.125 MHz that the settle measure
+allows a settled stretch, and the 5 ns readings still rose about 0.37 MHz from 40 to 80 ns after the
+step. The measure therefore gave no figure, and the bench printed no drift reach either, although
+its drift runs finished and the search kept codes 11 and 12 at -40 °C and code 7 at 125 °C. It
+stays open in ``signoff/pending``.
 
-Blocks not run
---------------
-
-This note covers only the blocks above. The oscillator core and coil, the phase detector, the
-charge pump and the loop filter are run at these crossings with their own benches.
+Each run is named by its ``--out`` folder, ``blocks_cold``, ``blocks_fast_hot``, ``blocks_ss_bcs``,
+``blocks_ff_wcs``, ``bank_cold``, ``bank_fast_hot``, ``bank_ss_bcs`` and ``bank_ff_wcs``. The folders
+are not kept.

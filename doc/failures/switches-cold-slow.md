@@ -40,3 +40,7 @@ The drawn core's sign-off run (`signoff run -j 1 signoff/vco_core.toml`, three c
 The open filter puts 0.27 to 0.32 pF on vctrl over the crossings, against 0.04 pF before, because the dummies conduct while the loop runs. That is about a twelfth of the loop's C2. By arithmetic on C1 over C2 the best phase margin falls from about 63.4° to 62.4°, so the fitted margin should fall by about a degree at each corner. The blocks bench was not rerun at the three corners for this. Its leakage at 125 °C is at most 9.3 nA against 3.0 nA before, about 0.8 ps of static offset against the pump's 89 µA at slow. With the bypass open, a hand operating point of the core at the locked band with 50 µA into ibias puts the tail gates -0.9 to +0.7 mV from ibias, so the locked tail runs within 1.2% of the search's current, where it ran 0.5 to 3.0% below with the NMOS alone.
 
 The same hand AC run gives the tail filter's pole at 5.4 kHz at typical, 4.6 to 6.4 kHz over the crossings, with the kit's 1.92 MΩ rhigh and about 15 pF of tail gates. The netlist said 10 kHz and 8 pF, and its comments now give the measured figures.
+
+## Blocks bench at the crossings
+
+With the divider's bias leg merged as well, the blocks bench at ss, -40 °C and 1.14 V (`signoff sim signoff/shalor.toml blocks --corner slow --at temp=-40 --at vdd=1.14`, run `blocks_cold`, extracted core, schematic elsewhere) runs to its end and meets every row that it judges at the corners. It locks code 20 at 0.584 V with 89.4 µA of pump current, and the fitted loop gives 2.12 MHz and 59.4°, where the run with the NMOS-only switches and the bias leg gave 2.13 MHz and 60.8°. The loss of 1.4° is the open filter's added capacitance, as the arithmetic above foresaw. The bank bench there gives code settles of 28 and 27 ns and a drift reach of 33.6 MHz. `doc/crossings.rst` gives both benches at all four crossings.
