@@ -61,3 +61,25 @@ The whole `.ci/run` of commit 001e6c1 (clean clone, eight cores, nothing else ru
 | logic | 15 | 2.1 | | |
 
 The flow fell from 21.9 to 7.1 minutes and the blocks bench at typical from 37.2 to 32.0, but the blocks bench at slow and fast, the loop bench at slow and the bank bench at typical still took more than three quarters of their limits. At slow the loop bench's fit took the filter, divider and detector decks first after all, queued them behind its own later start time, and the blocks bench at slow waited for them. The background decks are about 150 CPU-minutes in all, and five slots cannot clear them much before 34 minutes into the check, so the order alone cannot bring every bench within three quarters of its limit. The bench time stays in `signoff/pending`, with less background work as the next step: the 64-code sweep and the fit's detector chain are the largest parts.
+
+## Idle cores and decks queued behind another bench
+
+The run of commit 001e6c1 left cores idle in its last ten minutes, once the first closed runs had ended, while decks still waited for the five slots. The bank bench's AC loss deck, 1.7 s of CPU, waited 17 minutes for a slot at the head of its chain. At slow the blocks bench waited for the loop bench's fit, whose decks sat in the queue under the loop bench's later start time.
+
+- The head of the queue now takes one of three spare slots when it has seen an idle core at every poll for a second, read from the kernel's count of running tasks.
+- A bench that comes to a shared deck leaves its start time beside the deck, and the run of that deck waiting in the queue moves up to the soonest time left there.
+- A deck without a transient, such as an AC, noise or operating-point deck, runs at once and takes no slot.
+- The blocks bench queues its three noise chains at once.
+
+A spec check of commit 2174f50 alone (`signoff run signoff/shalor.toml --only spec` in a clean clone after the build, nothing else running) took about 34 minutes.
+
+| Bench | Limit (min) | typ (min) | slow (min) | fast (min) |
+|---|---|---|---|---|
+| blocks | 45 | 31.6 | 28.9 | 31.1 |
+| loop | 45 | 31.3 | 21.0 | 29.0 |
+| bank | 25 | 8.7 | 18.9 | 16.6 |
+| postdiv | 30 | 8.2 | 7.3 | 8.8 |
+| flow | 30 | 6.4 | | |
+| logic | 15 | 1.9 | | |
+
+Every bench but the bank bench at slow ended within three quarters of its limit. The bank bench at slow started 15 minutes into the check, and its first drift runs waited there for a slot until 31 minutes, behind the blocks bench's sweep parts, before three more steps of its chain ran one after another. The drift now runs its two ends side by side, and its chain counts 8 minutes in the queue's order, not 6, because each of its steps waits for a slot again.
