@@ -92,12 +92,20 @@ open-loop runs and closed run, the band choices of the other two benches, the po
 that signoff runs itself, the logic bench and the flow run at the normal priority. The closed run is
 one serial chain of 19 to 27 CPU-minutes, and needs a core of its own for most of a whole run.
 
-Every other deck of the blocks, bank and loop benches runs at niceness 4 and waits for one of five
-background slots of the run. The slots go in the order of the time by which each deck should start,
-its bench's start plus three quarters of its limit, less the CPU-minutes that its chain of decks
-still holds (10 for the fit, 7 for a sweep part, 6 for the noise decks and the drift runs, 4 for the
-power run and 3 for the bank's decks). A bench that started later, or has the shorter limit, can
-therefore still go ahead of one that started earlier.
+Every other transient of the blocks, bank and loop benches runs at niceness 4 and waits for one of
+five background slots of the run. The slots go in the order of the time by which each deck should
+start, its bench's start plus three quarters of its limit, less the CPU-minutes that its chain of
+decks still holds (10 for the fit, 8 for the drift runs, 7 for a sweep part, 6 for the noise decks,
+4 for the power run and 3 for the bank's decks). A bench that started later, or has the shorter
+limit, can therefore still go ahead of one that started earlier.
+
+Three more slots serve the head of the queue while a core stands idle, which it reads from the
+kernel's count of running tasks at each poll, five times a second, and takes only after a whole
+second of idle polls. They fill the cores that the closed runs leave once they end. A bench that
+comes to a shared deck leaves its start time beside the deck's key, and a run of that deck still
+waiting in the queue moves up to the soonest time left there, so a deck queued by a bench with time
+to spare cannot hold back one without. AC, noise, DC and operating-point decks take a few seconds of
+CPU and run at once, without a slot.
 
 The slots came after a whole run of the shared decks without them, which was stopped after 19
 minutes. About twenty decks ran at niceness 4 there, and each closed run got about half a core,
