@@ -163,6 +163,15 @@ turn-ons. The same bench with the constant-gm bias gave -113.7 ps there, and its
 at 59.855 ns opened only after the bench's next change, so the passives crossing failed before the
 leg as well. It stays open in ``signoff/pending``.
 
+Hand-run probe decks of the change bench, which write the output of each enable latch, show the
+cause at both crossings. Each latch is one clocked inverter, and there its edge reaches the rail
+only near the end of a c4 phase. A latch that closes on a half-swung node leaves it to its minimum
+keeper, which finishes the edge a cycle late or pulls it back.
+``doc/failures/postdiv-enable-latch-hops.md`` gives the waveforms and the sizings and latch types
+tried. The best of them met both crossings in the probes and gave gate_setup_c4_ps 32.4 at slow
+transistors with fast passives in the whole bench, but it failed the row at slow (0.4289) and left a
+0.15 V runt at slow and cold, so the netlist is unchanged and both figures above still stand.
+
 The bias generator's rows come from runs of it alone with the divider's output sunk in a copy of the
 divider's diode and the others in the pump's. The divider's leg reaches 99% of its current within 52
 to 136 ns of ``en`` at every crossing.
