@@ -16,16 +16,9 @@ def figure(name, value):
 # Limit of the bench in signoff/shalor.toml
 LIMIT_MINUTES = 25
 
-# CPU-minutes of each chain of decks, which sets the order of the run's background decks
-# The drift's chain counts more than its CPU, because each of its three steps waits for a slot
-# again. With 6 minutes the bench at slow took 76% of its limit in a whole run.
-BANK_CHAIN_MINUTES = 3
-DRIFT_CHAIN_MINUTES = 8
-
 
 def main():
     header, netlist, folder, _ = spice.signoff_inputs("bank")
-    spice.set_deadline(LIMIT_MINUTES)
     return measure_all(header, netlist, folder)
 
 
@@ -40,14 +33,13 @@ def measure_all(header, netlist, folder):
     figure("band_code", code)
     figure("band_mid_ghz", measured[code] / 1e9)
 
-    # Run the bank's loss and settle decks beside the drift runs, in the background
+    # Run the bank's loss and settle decks beside the drift runs, at the normal priority
+    # The bench has the shortest limit and about 8 CPU-minutes of decks, and in a whole run on a
+    # machine 1.5 times slower its settle deck waited in the background queue past the limit.
     report(f"running the bank decks and the temperature drift around code {code}")
-    tasks = [spice.chained(BANK_CHAIN_MINUTES,
-                           lambda: oscillator.bank_figures(header, netlist, folder / "bank")),
-             spice.chained(DRIFT_CHAIN_MINUTES,
-                           lambda: drift.drift_reach(header, netlist, folder / "drift", code))]
-    with spice.background():
-        bank, reach = spice.run_all(tasks, workers=2)
+    tasks = [lambda: oscillator.bank_figures(header, netlist, folder / "bank"),
+             lambda: drift.drift_reach(header, netlist, folder / "drift", code)]
+    bank, reach = spice.run_all(tasks, workers=2)
     for name, value in bank.items():
         figure(name, value)
     for name, value in reach.items():
