@@ -92,11 +92,13 @@ open-loop runs and closed run, the band choices of the other two benches, the po
 that signoff runs itself, the logic bench and the flow run at the normal priority. The closed run is
 one serial chain of 19 to 27 CPU-minutes, and needs a core of its own for most of a whole run.
 
-Every other transient of the blocks, bank and loop benches runs at niceness 4 and waits for one of
-five background slots of the run. The slots go in the order of the time by which each deck should
+Every other transient of the blocks and loop benches runs at niceness 4 and waits for one of five
+background slots of the run. The slots go in the order of the time by which each deck should
 start, its bench's start plus three quarters of its limit, less the CPU-minutes that its chain of
-decks still holds (10 for the fit, 8 for the drift runs, 7 for a sweep part, 6 for the noise decks,
-4 for the power run and 3 for the bank's decks). A bench that started later, or has the shorter
+decks still holds (10 for the fit, 7 for a sweep part, 6 for the noise decks and 4 for the power
+run). The bank bench runs all its decks at the normal priority, because its limit is the shortest
+and its decks are about 8 CPU-minutes at a corner. In the whole run of commit f44d794, on a machine
+1.5 times slower than usual, its settle deck at typical waited in the queue past its limit. A bench that started later, or has the shorter
 limit, can therefore still go ahead of one that started earlier.
 
 Three more slots serve the head of the queue while a core stands idle, which it reads from the
@@ -117,77 +119,50 @@ quarters of its limit. ``doc/failures/bench-time-shared-decks.md`` gives the run
 Bench times of the whole run
 ----------------------------
 
-These times come from the whole ``.ci/run`` made in a clean clone of commit 001e6c1 on eight
-cores, with the oscillator core simulated from its extracted netlist in every bench. Each time runs
-from the bench's first command file to the last file it wrote, as ``python3 -m shalor.bench_times``
-printed them in that run's ``make check``. The spec check of ``signoff/shalor.toml`` took 38.8
-minutes and its fault check 9.0 minutes. The ``.ci/run`` then stopped after 48 minutes in the
-bench-time listing, which read the shared decks' folder as a bench. The listing was mended, and it
-and ``signoff run signoff/vco_core.toml`` ran again in the same tree, which gave the core's times.
+These times come from two whole ``.ci/run`` runs made one after the other in clean clones on eight
+cores, with the oscillator core simulated from its extracted netlist in every bench. The first ran
+commit 556ddcb and stopped in its fault check on a stale planted patch, after its spec check had
+passed. The second ran commit f44d794, which only rebased that patch. Each time runs from the
+bench's first command file to the last file it wrote, as ``python3 -m shalor.bench_times`` printed
+them in that run's ``make check``.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Limit (min)
-     - typ (min)
-     - slow (min)
-     - fast (min)
-   * - loop
-     - 45
-     - 32.2
-     - 35.4
-     - 29.1
+     - 556ddcb, typ / slow / fast (min)
+     - f44d794, typ / slow / fast (min)
    * - blocks
      - 45
-     - 32.0
-     - 38.7
-     - 34.2
+     - 31.9 / 28.9 / 31.6
+     - 39.3 / 39.7 / 38.8
+   * - loop
+     - 45
+     - 32.2 / 19.2 / 28.3
+     - 39.1 / 27.3 / 34.9
    * - bank
      - 25
-     - 19.2
-     - 17.3
-     - 6.7
+     - 8.3 / 18.2 / 16.2
+     - stopped at its 25-minute limit / 22.2 / 13.2
    * - postdiv
      - 30
-     - 10.3
-     - 8.8
-     - 10.0
-   * - pump, each of 8 samples at typical
-     - 30
-     - 0.5 to 0.7
-     -
-     -
-   * - logic
-     - 15
-     - 2.1
-     -
-     -
+     - 7.8 / 7.3 / 8.5
+     - 12.0 / 11.6 / 13.2
    * - flow
      - 30
-     - 7.1
-     -
-     -
-   * - core (``signoff/vco_core.toml``)
-     - 20
-     - 6.9
-     - 5.7
-     - 8.2
+     - 5.5
+     - 7.2
+   * - logic
+     - 15
+     - 1.9
+     - 2.3
 
-The loop bench's closed run took 23.2, 19.6 and 26.2 CPU-minutes at typical, slow and fast, 16 to
-18% more than in the run of commit f35733b with the same deck, because the closed runs now get a
-core each while every other core is busy too. The ngspice runs that the blocks bench's log names
-used 39.4 / 29.8 / 48.7 CPU-minutes, the bank bench's 8.8 / 7.4 / 7.9 and the loop bench's 33.8 /
-29.2 / 33.7, each counted where the deck ran. The blocks bench took 4 / 6 / 1 decks from the share
-at typical, slow and fast, the loop bench 13 / 11 / 16 and the bank bench 6 at each corner.
-
-The background decks are the limit now. Five slots clear about 5 CPU-minutes a minute, and the
-blocks, bank and loop benches' background decks are about 150 CPU-minutes in all, so the last of
-them cannot end much before 34 minutes into the check, the first four of which go to the band
-choices. At slow the loop bench's fit won the race for the filter,
-divider and detector decks and queued them behind its own later start time, and the blocks bench
-at slow waited for them. A run that ends every bench within three quarters of its limit needs less
-background work, not another order.
+In the first run every bench ended within three quarters of its limit. The second ran on a machine
+about 1.5 times slower, as the postdiv bench shows, since it is one deck a corner that no scheduling
+touches. There the blocks bench and the bank bench at slow came near nine tenths of their limits,
+and the bank bench at typical was stopped at its limit while its settle deck still waited in the
+background queue, which is why the bank bench now runs at the normal priority. The loop bench's closed run took 19.8 / 16.0 / 25.7 CPU-minutes in the first run.
 
 The extracted core makes the loop deck slower. A 6 ns hand run of the loop's preset deck at
 typical, one ngspice run at a time on an idle machine, took 26.3 s of CPU with the extracted core,
@@ -198,8 +173,8 @@ points. Two 40 ns hand runs of the blocks bench's sweep deck at typical, side by
 other decks, gave the same picture, 27.8 s of CPU with the RF gate model and 19.2 s with it set
 off.
 
-Every bench finishes within its limit, but the blocks bench at slow and fast, the loop bench at
-slow and the bank bench at typical took more than three quarters of their limits, and the loop,
-blocks and bank benches miss the factor of two that a slower machine needs. The loop bench at fast
-cannot reach it even alone, because its closed run is 24 to 26 CPU-minutes of one ngspice thread.
-``signoff/pending`` lists the bench time with these figures.
+The order of the decks now fills every core while work waits, so a run is bound by its total work.
+Every bench ends within its limit, but neither run gives the 60% of every limit that a slower
+machine needs, and the loop bench at fast cannot reach it even alone, because its closed run is
+about 26 CPU-minutes of one ngspice thread. ``signoff/pending`` lists the bench time with these
+figures.

@@ -241,9 +241,11 @@ not return, a fresh calibration starts.
 Results
 -------
 
-The figures below come from the whole ``.ci/run`` made in a clean clone of commit 001e6c1 on
-eight cores, in which ``signoff run signoff/shalor.toml`` ended SIGNOFF PASS and ``signoff run
-signoff/vco_core.toml`` ended SIGNOFF PASS. They are given as typical / slow / fast where a row
+The figures below come from the spec check of the whole ``.ci/run`` made in a clean clone of commit
+556ddcb on eight cores, which passed all 25 items of ``signoff/shalor.toml``. That run's fault
+check stopped on a planted patch that no longer applied, and the README says what followed. The
+drawn core's figures come from the sign-off run of ``signoff/vco_core.toml`` that
+``doc/failures/switches-cold-slow.md`` records, which ended SIGNOFF PASS. They are given as typical / slow / fast where a row
 holds at every corner. The last column names the source and the bench. The oscillator core is
 simulated from its extracted netlist (capacitance only) in every bench, and every other block from
 its schematic. Every model figure uses the parameters fitted from block simulations at the same
@@ -266,35 +268,35 @@ corner in the same bench run.
      - extracted core, blocks and core
    * - Band overlap
      - at least 1/3 mean step
-     - 9.92 / 9.44 / 10.55 steps
+     - 9.94 / 9.44 / 10.54 steps
      - extracted core, blocks and core
    * - Amplitude spread over 64 codes
      - at most 15%
-     - 1.85 / 5.85 / 4.42%
+     - 1.83 / 5.78 / 4.41%
      - extracted core, blocks
    * - Band reach after a temperature swing (project row)
      - at least 0 MHz
-     - 21.7 / 32.8 / 24.2 MHz
+     - 22.8 / 33.6 / 17.5 MHz
      - extracted core, bank
    * - Integrated jitter, slow
      - at most 1.5 ps
-     - 0.72 ps
+     - 0.70 ps
      - estimate on the extracted core through the fitted model, blocks
    * - Reference spur
      - at most -40 dBc
-     - -75.0 / -72.8 / -77.4 dBc
+     - -75.8 / -73.5 / -78.4 dBc
      - schematic with the extracted core's vctrl input and Kvco, blocks
    * - Phase noise at 1 MHz, typical (stretch)
      - at most -110 dBc/Hz
-     - -115.6 dBc/Hz
+     - -115.7 dBc/Hz
      - estimate on the extracted core, blocks
    * - Cold start to lock flag
      - at most 25 µs
-     - 18.6 / 18.4 / 18.8 µs
+     - 18.6 / 18.4 / 19.1 µs
      - model around the RTL, blocks
    * - Relock after a 10 µs loss
      - at most 5 µs
-     - 1.45 / 1.26 / 1.46 µs
+     - 1.50 / 1.30 / 1.50 µs
      - model around the RTL, blocks
    * - Shortest pulse during a select change
      - at least 0.45 of the faster period
@@ -302,35 +304,35 @@ corner in the same bench run.
      - schematic, postdiv
    * - Pump mismatch, 8 samples at typical
      - at most 5%
-     - 0.75 to 1.61%
+     - 0.21 to 1.90%
      - schematic, pump
    * - Lock error after a 100 ps step
      - at most 50 ps
-     - 11.2 / 2.7 / 14.2 ps
+     - 12.7 / 4.1 / 14.9 ps
      - extracted core and schematic blocks, loop
    * - Power with 4.0 GHz out, typical
      - at most 36 mW
-     - 15.4 mW
+     - 16.0 mW
      - extracted core and schematic blocks, loop, whole deck at the preset
    * - Model against transistors on the step
      - at most 20%
-     - 2.4 / 2.3 / 1.5%
+     - 2.9 / 2.8 / 1.1%
      - model and transistor loop, loop
    * - Static phase error (stretch)
      - at most 15 ps
-     - 4.6 / 9.0 / 0.8 ps
+     - 3.9 / 8.7 / 1.2 ps
      - transistor loop less model, loop
    * - Phase margin of the fitted loop (project row)
      - at least 55°
-     - 61.4 / 60.6 / 61.1°
+     - 60.2 / 60.2 / 59.9°
      - model fitted at the corner, blocks
    * - Crossover of the fitted loop (project row)
      - 1.4 to 2.8 MHz
-     - 1.98 / 1.97 / 2.17 MHz
+     - 1.96 / 1.82 / 2.11 MHz
      - model fitted at the corner, blocks
    * - Logic bench failures, cases, unknown outputs after reset
      - 0, at least 5, 0
-     - 0, 39, 0
+     - 0, 40, 0
      - RTL around the model, logic
    * - Flow slack, routing, period and derate
      - no negative slack, no violation, 8 ns, 5%
@@ -344,9 +346,9 @@ Loop design point
 -----------------
 
 The loop filter is a 9.4 kΩ zero resistor in series with a 52.9 pF integrating capacitor, and it
-has no ripple capacitor of its own. The oscillator's varactor feed and the pump's output form C2,
-3.15 / 3.24 / 3.09 pF at the locked vctrl and up to 3.42 pF at vctrl 0.35 V, so C1 is about 17
-times C2. The table gives the loop at each corner from the same run (blocks bench, model fitted to
+has no ripple capacitor of its own. The oscillator's varactor feed, the pump's output and the open
+filter's switches form C2, 3.43 / 3.48 / 3.38 pF at the locked vctrl and up to 3.58 pF at vctrl
+0.35 V, so C1 is about 15 times C2. The table gives the loop at each corner from the same run (blocks bench, model fitted to
 the extracted core and schematic blocks). The noise figures are estimates, integrated from 10 kHz
 to 62.5 MHz at 4.0 GHz with the reference taken as noiseless.
 
@@ -358,52 +360,56 @@ to 62.5 MHz at 4.0 GHz with the reference taken as noiseless.
      - Slow
      - Fast
    * - Crossover
-     - 2.03 MHz
-     - 2.01 MHz
-     - 2.22 MHz
+     - 1.96 MHz
+     - 1.82 MHz
+     - 2.11 MHz
    * - Phase margin
-     - 61.3°
-     - 60.4°
-     - 60.9°
+     - 60.2°
+     - 60.2°
+     - 59.9°
    * - Closed-loop peaking
-     - 1.12 dB
-     - 0.97 dB
-     - 1.25 dB
+     - 1.18 dB
+     - 1.06 dB
+     - 1.33 dB
    * - Pump current at the locked vctrl
-     - 108.9 µA
-     - 89.5 µA
+     - 109.0 µA
+     - 89.4 µA
      - 134.4 µA
    * - Jitter
-     - 0.51 ps
-     - 0.73 ps
-     - 0.38 ps
+     - 0.49 ps
+     - 0.70 ps
+     - 0.37 ps
    * - Phase noise at 1 MHz
-     - -114.9 dBc/Hz
-     - -117.1 dBc/Hz
-     - -114.0 dBc/Hz
+     - -115.7 dBc/Hz
+     - -117.4 dBc/Hz
+     - -113.1 dBc/Hz
    * - Normalised in-band floor at 100 kHz
-     - -215.0 dBc/Hz
-     - -212.2 dBc/Hz
-     - -217.8 dBc/Hz
+     - -215.3 dBc/Hz
+     - -212.1 dBc/Hz
+     - -217.7 dBc/Hz
+   * - Normalised in-band floor where the pump's noise is flat
+     - -216.9 dBc/Hz
+     - -213.8 dBc/Hz
+     - -219.6 dBc/Hz
    * - Detector reset pulse
      - 474 ps
      - 671 ps
      - 345 ps
    * - Precharge to 1% of vmid
-     - 0.54 µs
-     - 0.75 µs
-     - 0.40 µs
+     - 0.47 µs
+     - 0.65 µs
+     - 0.35 µs
 
 The pump takes its current from a leg of the bias generator that holds two fifths of the supply
 across a cell of the zero resistor, so the pump current times the zero resistor holds over process
-and temperature, and the crossover stays within 2.01 to 2.22 MHz over the corners. The CML divider
+and temperature, and the crossover stays within 1.82 to 2.11 MHz over the corners. The CML divider
 takes its current from a second leg that holds the same reference across six of its own load
 cells, so its swing follows only the supply. The oscillator stays on the constant-gm bias.
 
 The tail mirror's gates take the diode's voltage through an rhigh low-pass near 5 kHz (5.4 kHz at
 typical in a hand AC run of the schematic core, ``doc/failures/switches-cold-slow.md``). At 1 MHz
-the bias path gives -116.4 / -126.2 / -114.8 dBc/Hz of free-running noise, the tank's own devices
--122.2 / -119.4 / -123.7 dBc/Hz and the varactor feed's resistor -125.0 / -122.6 / -126.6 dBc/Hz.
+the bias path gives -117.5 / -126.2 / -113.7 dBc/Hz of free-running noise, the tank's own devices
+-122.0 / -119.5 / -123.3 dBc/Hz and the varactor feed's resistor -125.3 / -123.4 / -127.0 dBc/Hz.
 A transmission gate bypasses the low-pass while the loop filter is precharged, and others precharge
 the filter and bypass the zero resistor, so the tail and the filter both settle before the band
 search's first count, 1.12 µs after enable. The filter's settling comes from the fit's filter deck in the blocks bench, and the
@@ -414,9 +420,8 @@ The plan's aim is held to the normalised floor where the pump's shaped noise is 
 noise estimate finds below the crossover and prints as ``pll_floor_flat_aim_dbc_hz``, because
 normalising by the division and the reference frequency describes a white floor. The floor at
 100 kHz, printed as ``pll_floor_100khz_dbc_hz`` and given in the table, adds the pump's and the
-detector's flicker. In a blocks bench at typical with the post-divider on the noise decks'
-divider clocks, the pump's noise was flat at 426 kHz, where the floor was -216.8 dBc/Hz, against
--215.1 dBc/Hz at 100 kHz (``signoff sim``, commit 71dd301, extracted core, estimate).
+detector's flicker. The pump's noise is flat at 426 / 426 / 530 kHz, where the table gives the
+floor (blocks bench of the same run, extracted core, estimate).
 
 Control logic flow
 ------------------
@@ -439,7 +444,7 @@ routing tracks are put on the cells' grid.
 The bench ``flow`` runs the script and reads its figures from the flow's own reports. The slack
 comes from a report of each corner that the flow writes after its final timing, the violations from
 the detailed router's metrics, and the period and derate from the constraints that the flow writes
-with the routed block. The table gives the figures of the whole ``.ci/run`` of commit 001e6c1,
+with the routed block. The table gives the figures of the whole ``.ci/run`` of commit 556ddcb,
 where the flow ran at the normal priority and took 7.1 minutes of wall time. Run by itself with ``signoff sim`` at the lowest priority, while
 another whole run used the machine, it took 8.4 minutes.
 
@@ -533,8 +538,7 @@ drawn core's devices took before its current paths were widened. The widened cor
    * - vco_core
      - 1
      - 32,993
-     - drawn, 103.8 × 317.9 µm, signoff run of ``signoff/vco_core.toml`` with the bypass as a
-       transmission gate
+     - drawn, 103.8 × 317.9 µm, sign-off run of ``signoff/vco_core.toml`` named above
    * - loop_filter
      - 1
      - 168,189
@@ -589,6 +593,6 @@ Plots
 .. image:: plots/layout.png
 
 The plots are drawn by ``shalor/plots.py``, which ``make plots`` runs. The tuning, lock and
-phase-noise plots come from the whole run named in the results, at the corner that each title
-gives, and the layout plot from ``build/gds/vco_core.gds``. The lock plot shows the transistor loop
+phase-noise plots come from the whole run of commit 556ddcb named in the results, at the corner
+that each title gives, and the layout plot from ``build/gds/vco_core.gds`` of that run. The lock plot shows the transistor loop
 and the model fitted at the same corner, and the phase-noise plot is an estimate.

@@ -14,59 +14,59 @@ bias_gen feeds the oscillator, the CML divider and the pump, and gives the filte
 
 ## Results
 
-Every figure below comes from the whole `.ci/run` made in a clean clone of commit 001e6c1 on eight cores, with an empty HOME and nothing beside the clone. It ran `signoff run signoff/shalor.toml` (benches `blocks`, `bank`, `loop`, `logic`, `flow`, `postdiv` and `pump`) and then `signoff run signoff/vco_core.toml` (bench `core`). The oscillator core is simulated from its extracted netlist (capacitance only) in every bench of both configurations, and every other block from its schematic. Where a row holds at several corners, the figures are given as typical / slow / fast. Since the run of commit d3b4b92 the blocks bench takes the loop bench's band choice, so its fit, noise, spur and start-up figures moved a little (`doc/failures/bench-time-shared-decks.md`), the drift row chooses its bands as the search does (`doc/failures/drift-band-choice.md`), the sequencer's loop controls come from flip-flops (`doc/failures/logic-decoded-outputs.md`) and the noise decks' divider clocks carry the post-divider (`doc/failures/noise-postdiv-load.md`). The oscillator's tuning, the loop bench's, the postdiv bench's and the pump's figures are unchanged. The commits since commit 001e6c1 change only the bench-time listing, the documents and the pending list.
+Every figure below comes from the spec check of the whole `.ci/run` made in a clean clone of commit 556ddcb on eight cores, with an empty HOME and nothing beside the clone, which ran `signoff run signoff/shalor.toml` (benches `blocks`, `bank`, `loop`, `logic`, `flow`, `postdiv` and `pump`). The oscillator core is simulated from its extracted netlist (capacitance only) in every bench, and every other block from its schematic. Where a row holds at several corners, the figures are given as typical / slow / fast. Since the run of commit 001e6c1 the tail filter's bypass and the loop filter's precharge and bypass are transmission gates with dummies (`doc/failures/switches-cold-slow.md`), and the CML divider takes its current from a bias leg of its own (`doc/failures/cml_div2-bias-swing.md`). The open filter's dummies add about 0.3 pF to the loop's C2, so the phase margin fell by about a degree at each corner, and the divider's leg adds about 0.6 mW. The oscillator's range and the postdiv bench's figures are unchanged to the printed digit, and the overlap and the amplitude spread moved in their last digit. The pump bench's eight mismatch samples give 0.21 to 1.90%, against 0.75 to 1.61%, with the bias generator's new leg in its deck.
 
-The whole IP ended SIGNOFF PASS. Its spec check passed all 25 items in 38.8 minutes, the five flow rows among them, and its fault check caught all three planted faults (the logic's select re-toggle, the pump's replica sink length and the filter resistor's length) in 9.0 minutes. The drawn core ended SIGNOFF PASS, with DRC clean, LVS matched, its three rows met and its layout fault caught. That fault lands the tail's spine on its trunk through one via, and the project's check of the drawn current paths (`make paths`) fails on it (`doc/failures/vco_core-layout-fault.md`). The core's spec check took 8.2 minutes. That `.ci/run` stopped after 48 minutes, after the IP's sign-off had passed, because the bench-time listing read the shared decks' folder as a bench. The listing was mended, and it and `signoff run signoff/vco_core.toml` were run again in the same tree, which gave the core's figures. `doc/cpu.rst` gives each bench's time. The parts not met or not built yet are listed in `signoff/pending`.
+That spec check passed all 25 items, the five flow rows among them. Its fault check then stopped, because the filter resistor's planted patch no longer applied to the loop filter's new comment, so `make check` ended there and `signoff/vco_core.toml` was not run. Commit f44d794 rebased the patch. A whole run of commit f44d794, made next on the same machine while it ran about 1.5 times slower, gave every figure to the same digit, but its bank bench at typical waited for its settle deck in the background queue until its 25-minute limit, so that run failed the drift row. The bank bench now runs its decks at the normal priority (`doc/failures/bench-time-shared-decks.md`). No whole run of the latest commit has been made. The drawn core's rows come from the sign-off run of `signoff/vco_core.toml` on the same drawing that `doc/failures/switches-cold-slow.md` records, which ended SIGNOFF PASS with DRC clean, LVS matched and its three rows met. Its layout fault lands the tail's spine on its trunk through one via, and the project's check of the drawn current paths (`make paths`) fails on it (`doc/failures/vco_core-layout-fault.md`). `doc/cpu.rst` gives each bench's time. The parts not met or not built yet are listed in `signoff/pending`.
 
 | Row | Limit | Figure | Source | State |
 |---|---|---|---|---|
 | tuning_low (fmin_ghz) | at most 3.90 GHz | 3.453 / 3.354 / 3.537 GHz | extracted core, bench blocks | met |
 | tuning_high (fmax_ghz) | at least 4.10 GHz | 4.472 / 4.411 / 4.502 GHz | extracted core, bench blocks | met |
-| band_overlap | at least 0.333 mean steps | 9.92 / 9.44 / 10.55 | extracted core, bench blocks | met |
-| tuning_low, tuning_high, band_overlap of the drawn core | as above | the same figures | extracted core, bench core of `vco_core.toml` | met |
-| amplitude_flatness (amplitude_spread_pct) | at most 15% | 1.85 / 5.85 / 4.42% | extracted core, bench blocks | met |
-| jitter (jitter_rms_ps, slow) | at most 1.5 ps | 0.72 ps | estimate from .noise and the kicked ISF of the extracted core through the fitted model, bench blocks | met |
-| reference_spur (ref_spur_dbc) | at most -40 dBc | -75.0 / -72.8 / -77.4 dBc | schematic detector, pump and filter with the extracted core's vctrl input and Kvco, bench blocks | met |
-| phase_noise (pn_1mhz_dbc, typical, stretch) | at most -110 dBc/Hz | -115.6 dBc/Hz | estimate on the extracted core, bench blocks | met |
-| cold_start (lock_time_us) | at most 25 µs | 18.6 / 18.4 / 18.8 µs | model fitted at the corner to the extracted core and schematic blocks, around the RTL, bench blocks | met |
-| relock (relock_time_us) | at most 5 µs | 1.45 / 1.26 / 1.46 µs | the same model, worst of 8 phases, bench blocks | met |
-| postdiv_pulse (min_pulse_ratio) | at least 0.45 | 0.478 / 0.460 / 0.480 | schematic, bench postdiv, driven by the real divider chain | met |
-| pump_mismatch (mismatch_pct, 8 samples at typical) | at most 5% | 0.75 to 1.61% | schematic, bench pump | met |
-| lock_typical (lock_error_ps) | at most 50 ps | 11.2 ps | extracted core and schematic blocks, bench loop | met |
-| lock (lock_error_ps) | at most 50 ps | 11.2 / 2.7 / 14.2 ps | extracted core and schematic blocks, bench loop | met |
-| power (power_mw, typical) | at most 36 mW | 15.4 mW | extracted core and schematic blocks, bench loop, run at the preset with the whole post-divider and 4.0 GHz out | met |
-| model_agreement (agreement_pct) | at most 20% | 2.4 / 2.3 / 1.5% | model against the transistor loop, bench loop | met |
-| static_phase_error (stretch) | at most 15 ps | 4.6 / 9.0 / 0.8 ps | transistor loop less model, bench loop | met |
+| band_overlap | at least 0.333 mean steps | 9.94 / 9.44 / 10.54 | extracted core, bench blocks | met |
+| tuning_low, tuning_high, band_overlap of the drawn core | as above | fmin 3.453 / 3.354 / 3.538 GHz, fmax 4.472 / 4.411 / 4.502 GHz, overlap 9.93 / 9.44 / 10.55 | extracted core, bench core of `vco_core.toml` | met |
+| amplitude_flatness (amplitude_spread_pct) | at most 15% | 1.83 / 5.78 / 4.41% | extracted core, bench blocks | met |
+| jitter (jitter_rms_ps, slow) | at most 1.5 ps | 0.70 ps | estimate from .noise and the kicked ISF of the extracted core through the fitted model, bench blocks | met |
+| reference_spur (ref_spur_dbc) | at most -40 dBc | -75.8 / -73.5 / -78.4 dBc | schematic detector, pump and filter with the extracted core's vctrl input and Kvco, bench blocks | met |
+| phase_noise (pn_1mhz_dbc, typical, stretch) | at most -110 dBc/Hz | -115.7 dBc/Hz | estimate on the extracted core, bench blocks | met |
+| cold_start (lock_time_us) | at most 25 µs | 18.6 / 18.4 / 19.1 µs | model fitted at the corner to the extracted core and schematic blocks, around the RTL, bench blocks | met |
+| relock (relock_time_us) | at most 5 µs | 1.50 / 1.30 / 1.50 µs | the same model, worst of 8 phases, bench blocks | met |
+| postdiv_pulse (min_pulse_ratio) | at least 0.45 | 0.479 / 0.460 / 0.480 | schematic, bench postdiv, driven by the real divider chain | met |
+| pump_mismatch (mismatch_pct, 8 samples at typical) | at most 5% | 0.21 to 1.90% | schematic, bench pump | met |
+| lock_typical (lock_error_ps) | at most 50 ps | 12.7 ps | extracted core and schematic blocks, bench loop | met |
+| lock (lock_error_ps) | at most 50 ps | 12.7 / 4.1 / 14.9 ps | extracted core and schematic blocks, bench loop | met |
+| power (power_mw, typical) | at most 36 mW | 16.0 mW | extracted core and schematic blocks, bench loop, run at the preset with the whole post-divider and 4.0 GHz out | met |
+| model_agreement (agreement_pct) | at most 20% | 2.9 / 2.8 / 1.1% | model against the transistor loop, bench loop | met |
+| static_phase_error (stretch) | at most 15 ps | 3.9 / 8.7 / 1.2 ps | transistor loop less model, bench loop | met |
 | logic_bench, logic_cases, reset_unknowns | 0 failures, at least 5 cases, 0 unknowns | 0 failures, 40 cases, 0 unknowns | RTL around the model's design values, bench logic | met |
 | logic_setup_slack, logic_hold_slack, logic_routing, logic_period, logic_derate | slack at least 0, no violation, period at most 8 ns, derate at least 5% | 0.787 / 0.102 ns, 0 violations, 8.0 ns (pclk, the slowest clock), 5% | routed logic, kit's stock OpenROAD flow at its slow and fast corners, bench flow | met |
-| drift_reach (project row) | at least 0 MHz | 21.7 / 32.8 / 24.2 MHz | extracted core, bench bank | met |
-| loop_phase_margin (project row) | at least 55° | 61.4 / 60.6 / 61.1° | model fitted at the corner, open loop at the locked band, bench blocks | met |
-| loop_crossover (project row) | 1.4 to 2.8 MHz | 1.98 / 1.97 / 2.17 MHz | the same model, bench blocks | met |
+| drift_reach (project row) | at least 0 MHz | 22.8 / 33.6 / 17.5 MHz | extracted core, bench bank | met |
+| loop_phase_margin (project row) | at least 55° | 60.2 / 60.2 / 59.9° | model fitted at the corner, open loop at the locked band, bench blocks | met |
+| loop_crossover (project row) | 1.4 to 2.8 MHz | 1.96 / 1.82 / 2.11 MHz | the same model, bench blocks | met |
 
-The loop filter is sized against the capacitance that the loop has on vctrl. The oscillator's varactor feed and the pump's output put 3.17 / 3.24 / 3.09 pF there at the locked vctrl, and 3.31 / 3.42 / 3.19 pF at 0.35 V (fit of the blocks bench), so the filter has no ripple capacitor of its own. C1 is 52.9 pF and the zero resistor 9.4 kΩ at typical. The pump takes its current from a leg of the bias generator that holds two fifths of the supply across a cell of the zero resistor, so the pump current times the zero resistor holds over process and temperature. The table gives the loop's design point and noise at each corner from the same run (blocks bench, model fitted to the extracted core and schematic blocks, noise figures estimates with the reference taken as noiseless).
+The loop filter is sized against the capacitance that the loop has on vctrl. The oscillator's varactor feed, the pump's output and the open filter's switches put 3.43 / 3.48 / 3.38 pF there at the locked vctrl, and 3.47 / 3.58 / 3.36 pF at 0.35 V (fit of the blocks bench), so the filter has no ripple capacitor of its own. C1 is 52.9 pF and the zero resistor 9.4 kΩ at typical. The pump takes its current from a leg of the bias generator that holds two fifths of the supply across a cell of the zero resistor, so the pump current times the zero resistor holds over process and temperature. The table gives the loop's design point and noise at each corner from the same run (blocks bench, model fitted to the extracted core and schematic blocks, noise figures estimates with the reference taken as noiseless).
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Crossover | 1.98 MHz | 1.97 MHz | 2.17 MHz |
-| Phase margin | 61.4° | 60.6° | 61.1° |
-| Closed-loop peaking | 1.14 dB | 0.98 dB | 1.27 dB |
+| Crossover | 1.96 MHz | 1.82 MHz | 2.11 MHz |
+| Phase margin | 60.2° | 60.2° | 59.9° |
+| Closed-loop peaking | 1.18 dB | 1.06 dB | 1.33 dB |
 | Pump current at the locked vctrl | 109.0 µA | 89.4 µA | 134.4 µA |
-| Jitter, 10 kHz to 62.5 MHz | 0.50 ps | 0.72 ps | 0.38 ps |
-| Phase noise at 1 MHz | -115.6 dBc/Hz | -117.2 dBc/Hz | -113.6 dBc/Hz |
-| Free-running noise at 1 MHz from the tank's own devices | -121.9 dBc/Hz | -119.4 dBc/Hz | -123.5 dBc/Hz |
-| Free-running noise at 1 MHz from the bias path | -117.5 dBc/Hz | -126.4 dBc/Hz | -114.3 dBc/Hz |
-| Free-running noise at 1 MHz from the varactor feed's resistor, vctrl held by an ideal source | -125.2 dBc/Hz | -122.8 dBc/Hz | -126.8 dBc/Hz |
-| Normalised in-band floor at 100 kHz | -215.1 dBc/Hz | -212.1 dBc/Hz | -217.6 dBc/Hz |
-| Normalised in-band floor where the pump's noise is flat (426 / 426 / 530 kHz) | -216.8 dBc/Hz | -213.8 dBc/Hz | -219.5 dBc/Hz |
+| Jitter, 10 kHz to 62.5 MHz | 0.49 ps | 0.70 ps | 0.37 ps |
+| Phase noise at 1 MHz | -115.7 dBc/Hz | -117.4 dBc/Hz | -113.1 dBc/Hz |
+| Free-running noise at 1 MHz from the tank's own devices | -122.0 dBc/Hz | -119.5 dBc/Hz | -123.3 dBc/Hz |
+| Free-running noise at 1 MHz from the bias path | -117.5 dBc/Hz | -126.2 dBc/Hz | -113.7 dBc/Hz |
+| Free-running noise at 1 MHz from the varactor feed's resistor, vctrl held by an ideal source | -125.3 dBc/Hz | -123.4 dBc/Hz | -127.0 dBc/Hz |
+| Normalised in-band floor at 100 kHz | -215.3 dBc/Hz | -212.1 dBc/Hz | -217.7 dBc/Hz |
+| Normalised in-band floor where the pump's noise is flat (426 / 426 / 530 kHz) | -216.9 dBc/Hz | -213.8 dBc/Hz | -219.6 dBc/Hz |
 | Detector reset pulse | 474 ps | 671 ps | 345 ps |
-| Precharge to 1% of vmid | 0.54 µs | 0.75 µs | 0.40 µs |
-| vctrl at the search's first count, from vmid | -0.05 mV | -0.63 mV | -0.00 mV |
+| Precharge to 1% of vmid | 0.47 µs | 0.65 µs | 0.35 µs |
+| vctrl at the search's first count, from vmid | -0.01 mV | -0.21 mV | -0.00 mV |
 
-The tail mirror's gates take the diode's voltage through an rhigh low-pass near 5 kHz, which a transmission gate bypasses while the loop filter is precharged. The bias path now gives -117.5 dBc/Hz of the phase noise at 1 MHz at typical, and its largest single part is the filter resistor's own thermal noise. The jitter estimate is 58 / 56 / 57% pump, 14 / 21 / 10% detector, 13 / 11 / 14% filter resistor and 10 / 10 / 11% divider. The plan's aim of -220 dBc/Hz is held to the normalised floor where the pump's shaped noise is flat, which the noise estimate finds below the crossover and prints as `pll_floor_flat_aim_dbc_hz`, because normalising by the division and the reference frequency describes a white floor. The floor at 100 kHz, printed as `pll_floor_100khz_dbc_hz` and given in the table, adds the pump's and the detector's flicker. The table gives both, with the post-divider on the noise decks' divider clocks. Both stay short of the aim, which stands in `signoff/pending` as `inband_floor`. The zero resistor is bypassed while the precharge is on, so the filter settles before the search's first count, 1.12 µs after enable.
+The tail mirror's gates take the diode's voltage through an rhigh low-pass near 5 kHz, which a transmission gate bypasses while the loop filter is precharged. The bias path gives -117.5 dBc/Hz of the phase noise at 1 MHz at typical, and its largest single part is the filter resistor's own thermal noise. The jitter estimate is 60 / 56 / 59% pump, 14 / 21 / 9% detector, 13 / 10 / 14% filter resistor and 9 / 11 / 7% divider. The plan's aim of -220 dBc/Hz is held to the normalised floor where the pump's shaped noise is flat, which the noise estimate finds below the crossover and prints as `pll_floor_flat_aim_dbc_hz`, because normalising by the division and the reference frequency describes a white floor. The floor at 100 kHz, printed as `pll_floor_100khz_dbc_hz` and given in the table, adds the pump's and the detector's flicker. The table gives both, with the post-divider on the noise decks' divider clocks. Both stay short of the aim, which stands in `signoff/pending` as `inband_floor`. The zero resistor is bypassed while the precharge is on, so the filter settles before the search's first count, 1.12 µs after enable.
 
-The extracted core is slower than its schematic was. At slow the highest frequency fell from 4.546 to 4.411 GHz. The drawn wiring adds about 121 fF to p and 123 fF to n, and signoff's extraction simulates the pair with the kit's RF gate model. The coverage rows keep at least 310 MHz of margin at every corner. The drift row's margin is least at typical, 21.7 MHz, where the band that the search keeps at 125 °C (code 17) reaches 4.0 GHz at -40 °C. The loop bench settles to -10.9 / -2.2 / -13.7 ps over the last 8 cycles, and the model fitted at the same corner to -11.9 / -3.9 / -13.3 ps. The detector and pump decks put the skew of zero net charge at +3.2 / +6.6 / +1.0 ps. The oscillator leaves a 7.3 / 5.4 / 7.7 mV line at twice its frequency on vctrl, which the feed's 300 MHz low-pass divides by about 27 before the varactor.
+The extracted core is slower than its schematic was. At slow the highest frequency fell from 4.546 to 4.411 GHz. The drawn wiring adds about 121 fF to p and 123 fF to n, and signoff's extraction simulates the pair with the kit's RF gate model. The coverage rows keep at least 310 MHz of margin at every corner. The drift row's margin is least at fast, 17.5 MHz, where the band that the search may keep at -40 °C (code 25 or 26) reaches 4.0 GHz at 125 °C. The loop bench settles to -12.0 / -3.4 / -14.2 ps over the last 8 cycles, and the model fitted at the same corner to -12.3 / -4.7 / -13.9 ps. The detector and pump decks put the skew of zero net charge at +3.1 / +6.6 / +1.3 ps. The oscillator leaves a 5.7 / 4.2 / 6.4 mV line at twice its frequency on vctrl, which the feed's 300 MHz low-pass divides by about 27 before the varactor.
 
-In that run the blocks bench took 32.0 / 38.7 / 34.2 minutes and the loop bench 32.2 / 35.4 / 29.1 minutes against their 45-minute limits, the bank bench 19.2 / 17.3 / 6.7 minutes against 25, the postdiv bench 10.3 / 8.8 / 10.0 minutes against 30, the flow 7.1 minutes against 30 and the logic bench 2.1 against 15. Benches of one run share each deck that two of them would run alike, and the decks off the loop bench's closed run wait for one of five background slots. The blocks bench at slow and fast, the loop bench at slow and the bank bench at typical still took more than three quarters of their limits, because the background decks are more work than five slots clear in that time (`doc/cpu.rst`, `doc/failures/bench-time-shared-decks.md`). In a 6 ns hand run of the loop's preset deck at typical, the extracted core took 26.3 s of CPU against 17.6 s for the schematic core, and 19.3 s with the pair's RF gate model taken out, so most of the core's cost comes from that model.
+In that run the blocks bench took 31.9 / 28.9 / 31.6 minutes and the loop bench 32.2 / 19.2 / 28.3 minutes against their 45-minute limits, the bank bench 8.3 / 18.2 / 16.2 minutes against 25, the postdiv bench 7.8 / 7.3 / 8.5 minutes against 30, the flow 5.5 minutes against 30 and the logic bench 1.9 against 15, each within three quarters of its limit. In the run of commit f44d794 on the slower machine the blocks bench took 39.3 / 39.7 / 38.8 minutes and the bank bench at typical reached its limit, so the bench time stays open in `signoff/pending`. Benches of one run share each deck that two of them would run alike. The decks off the loop bench's closed run wait for one of five background slots, or for one of three more while a core stands idle, and AC and operating-point decks run at once (`doc/cpu.rst`, `doc/failures/bench-time-shared-decks.md`). In a 6 ns hand run of the loop's preset deck at typical, the extracted core took 26.3 s of CPU against 17.6 s for the schematic core, and 19.3 s with the pair's RF gate model taken out, so most of the core's cost comes from that model.
 
 ## Getting started
 

@@ -83,3 +83,18 @@ A spec check of commit 2174f50 alone (`signoff run signoff/shalor.toml --only sp
 | logic | 15 | 1.9 | | |
 
 Every bench but the bank bench at slow ended within three quarters of its limit. The bank bench at slow started 15 minutes into the check, and its first drift runs waited there for a slot until 31 minutes, behind the blocks bench's sweep parts, before three more steps of its chain ran one after another. The drift now runs its two ends side by side, and its chain counts 8 minutes in the queue's order, not 6, because each of its steps waits for a slot again.
+
+## Result of the spare slots
+
+The whole `.ci/run` of commit 556ddcb (clean clone, eight cores, nothing else running), with the spare slots, the hints, the drift's two ends side by side, the mid-rail transmission gates and the divider's bias leg, passed its spec check with every bench within three quarters of its limit. Its fault check then stopped, because the filter resistor's planted patch no longer matched the loop filter's new comment. Commit f44d794 rebased the patch.
+
+| Bench | Limit (min) | typ (min) | slow (min) | fast (min) |
+|---|---|---|---|---|
+| blocks | 45 | 31.9 | 28.9 | 31.6 |
+| loop | 45 | 32.2 | 19.2 | 28.3 |
+| bank | 25 | 8.3 | 18.2 | 16.2 |
+| postdiv | 30 | 7.8 | 7.3 | 8.5 |
+| flow | 30 | 5.5 | | |
+| logic | 15 | 1.9 | | |
+
+The whole `.ci/run` of commit f44d794 started on the same machine a minute after that run ended. Its postdiv bench, one ngspice deck a corner that no scheduling touches, took 12.0 / 11.6 / 13.2 minutes against 7.8 / 7.3 / 8.5, and the loop bench's closed run at typical took 1588 s of CPU against 1187 s for the same deck, so the machine ran about 1.5 times slower. There the blocks bench took 39.3 / 39.7 / 38.8 minutes, the loop bench at typical 39.1 and the bank bench at slow 22.2, near nine tenths of their limits. The bank bench at typical was stopped at its 25-minute limit, because its settle deck waited in the background queue from its start behind the blocks and loop benches' decks, whose times to start came sooner, and that run failed the drift row. The bank bench's decks are about 8 CPU-minutes at a corner, and its limit is the shortest, so they now run at the normal priority without a slot. No whole run has measured that yet. The order of the decks holds every bench within three quarters of its limit on this machine at its usual speed, but not with the factor of two that a slower machine needs, which only less work gives. The bench time stays in `signoff/pending`.
