@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from model import fit as model_fit, transfer
-from shalor import MAX_STEP_S, measure as waveform, oscillator, pump, spice, tuning
+from shalor import MAX_STEP_S, NODE_SHUNT_OHM, measure as waveform, oscillator, pump, spice, tuning
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice" / "shalor_analog.sp"
@@ -36,7 +36,6 @@ EDGE_S = 50e-12
 DIVIDER_STOP_S = 13e-9
 DIVIDER_START_S = 4e-9
 EDGE_LEVEL_V = 0.6
-SHUNT_OHM = 1e10
 
 # Divider chain nodes inside the analog top, from the tank to div_clk, with the input edges
 # that move each stage and its own edges that are timed. The buffer is six inversions and so
@@ -306,7 +305,7 @@ def write_divider_deck(deck, header, netlist, data_file, code, vctrl):
     # Tie every node to ground through 10 Gohm
     # At ss and -40 C the dynamic nodes of the TSPC stages and of the post-divider's flip-flops sit
     # between off devices with almost no conductance, and the operating point fails without it.
-    lines += [f".options method=trap rshunt={SHUNT_OHM:g}"]
+    lines += [f".options method=trap rshunt={NODE_SHUNT_OHM:g}"]
     probes = []
     for _, first, second, _, _ in CHAIN:
         probes.append(f"v({first})" if second is None else f"v({first},{second})")

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from shalor import MAX_STEP_S, measure, spice
+from shalor import MAX_STEP_S, NODE_SHUNT_OHM, measure, spice
 
 # Frequency plan and integration band
 REFERENCE_HZ = 125e6
@@ -32,7 +32,6 @@ KICK_SPACING_PERIODS = 8
 KICK_SETTLE_S = 1.0e-9
 STARTUP_S = 8e-9
 DIVIDER_RUN_S = 24e-9
-DIVIDER_SHUNT_OHM = 1e10
 ISF_HARMONICS = 3
 ISF_LARGEST_GAP = 2 * math.pi / 5
 GOLDEN = (math.sqrt(5) - 1) / 2
@@ -845,7 +844,7 @@ def write_divider_deck(deck_path, header_path, netlist_path, wave_path, code, vc
     # Tie every node to ground through 10 Gohm
     # At ss and -40 C the TSPC stages' dynamic nodes sit between off devices with almost no
     # conductance, and the operating point fails without it.
-    lines += [f".options rshunt={DIVIDER_SHUNT_OHM:g}", ""]
+    lines += [f".options rshunt={NODE_SHUNT_OHM:g}", ""]
     lines += _transient(pdk_root, DIVIDER_RUN_S, wave_path, [f"v({node})" for node in saved])
     Path(deck_path).write_text("\n".join(lines))
 
