@@ -4,8 +4,6 @@ import argparse
 import sys
 from pathlib import Path
 
-from shalor import shared_decks
-
 
 class BenchTimeError(RuntimeError):
     """A run folder whose bench times cannot be read."""
@@ -34,9 +32,7 @@ def run_times(run_folder):
     spec = Path(run_folder) / "spec"
     if not spec.is_dir():
         raise BenchTimeError(f"{spec} does not exist, so the spec check left no benches")
-    # Leave out the decks shared between benches, which is no bench
-    benches = sorted(path for path in spec.iterdir()
-                     if path.is_dir() and path.name != shared_decks.FOLDER_NAME)
+    benches = sorted(path for path in spec.iterdir() if path.is_dir())
     if not benches:
         raise BenchTimeError(f"{spec} holds no bench folder")
     times = []

@@ -12,7 +12,7 @@ import xml.etree.ElementTree as ElementTree
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from shalor import registered_outputs
+from shalor import registered_outputs, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("shalor_*.sv"))
@@ -144,8 +144,8 @@ def run_cocotb(folder, module, testcase=None, extra_env=None):
                           extra_env=extra_env)
 
 
-def run_groups(folder, module, groups):
-    """Build the RTL once and run each group of cases side by side, one simulator each.
+def run_groups(folder, module, groups, workers):
+    """Build the RTL once and run the groups of cases side by side, workers simulators at once.
 
     groups maps a folder name to a cocotb test filter. Returns the results files in that order.
     """
@@ -153,7 +153,7 @@ def run_groups(folder, module, groups):
     folder = Path(folder).resolve()
     with output_to_stderr():
         built = build_rtl(folder / "sim")
-        with ThreadPoolExecutor(max_workers=len(groups)) as pool:
+        with ThreadPoolExecutor(max_workers=workers) as pool:
             futures = [pool.submit(run_module, built, folder / "sim", folder / name, module,
                                    test_filter=pattern) for name, pattern in groups.items()]
             return [future.result() for future in futures]
@@ -195,6 +195,8 @@ def gathered_results(files):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--workers", type=spice.worker_count, required=True,
+                        help="groups of cases simulated at once")
     parser.add_argument("--case", help="run one case by name")
     arguments = parser.parse_args()
     folder = work_folder()
@@ -216,8 +218,9 @@ def main():
         report(f"running the case {arguments.case}")
         files = [run_cocotb(folder, "cases", testcase=arguments.case)]
     else:
-        report(f"running the cases around the model in {len(CASE_GROUPS)} groups side by side")
-        files = run_groups(folder, "cases", CASE_GROUPS)
+        report(f"running the cases around the model in {len(CASE_GROUPS)} groups, "
+               f"{arguments.workers} at once")
+        files = run_groups(folder, "cases", CASE_GROUPS, arguments.workers)
     run, missed = gathered_results(files)
     failed += missed
     for name in missed:

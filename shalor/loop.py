@@ -1,6 +1,6 @@
 """Closed-loop bench"""
 
-import argparse
+import contextlib
 import os
 import sys
 import threading
@@ -34,10 +34,6 @@ OPEN_WINDOW = (20e-9, 30e-9)
 # 4.0 GHz out
 POWER_WINDOW = (22e-9, 30e-9)
 POWER_CORNER = "typ"
-
-# Limit of the bench in signoff/shalor.toml, and the CPU-minutes of its power run
-LIMIT_MINUTES = 45
-POWER_CHAIN_MINUTES = 4
 
 # Post-divider sequencer held as the logic holds it while the loop settles
 # Until lock the logic keeps out_en low, so the sequencer's flip-flops hold every path off and none of
@@ -393,17 +389,22 @@ def static_error(transistor, ideal, count=SETTLED_CYCLES):
 
 
 class Background(threading.Thread):
-    """A function run beside the main work, whose result or error is taken when joined."""
+    """A function run beside the main work, whose result or error is taken when joined.
 
-    def __init__(self, function, *arguments, **keywords):
+    foremost gives its decks the bench's next free worker first, as for the closed run.
+    """
+
+    def __init__(self, function, *arguments, foremost=False, **keywords):
         super().__init__(daemon=True)
-        self.function, self.arguments, self.keywords = spice.carried(function), arguments, keywords
+        self.function, self.arguments, self.keywords = function, arguments, keywords
+        self.foremost = foremost
         self.result, self.error = None, None
         self.start()
 
     def run(self):
         try:
-            self.result = self.function(*self.arguments, **self.keywords)
+            with spice.foremost() if self.foremost else contextlib.nullcontext():
+                self.result = self.function(*self.arguments, **self.keywords)
         except Exception as error:  # raised again by value()
             self.error = error
 
@@ -435,11 +436,9 @@ def run(header, netlist, folder, vdd, band, cycles=CYCLES, power=True):
     points = first_points(header, gated, folder, code, band.estimate, band.slope)
 
     # Fit the model beside the preset and closed runs, from block decks at this corner
-    # The blocks bench at this corner runs the same decks from its start and the share gives them
-    # here, so the fit starts only now, behind them. It leaves out the dead-zone and spur decks,
-    # which the blocks bench reports, and runs in the background, since the closed run waits for
-    # none of its decks.
-    fitting = Background(spice.in_background(fit.measure), header, netlist, folder / "fit", vdd,
+    # It leaves out the dead-zone and spur decks, which the blocks bench reports, and its decks take
+    # a worker only after the preset and closed runs, since the closed run waits for none of them.
+    fitting = Background(fit.measure, header, netlist, folder / "fit", vdd,
                          bank_hz=band.bank_hz, band=band, spur_and_dead_zone=False)
     early = None
     if not within_tolerance(min(points, key=lambda point: abs(point[1] - TARGET_HZ))):
@@ -448,7 +447,8 @@ def run(header, netlist, folder, vdd, band, cycles=CYCLES, power=True):
         if prediction is not None:
             _, edge, delay = prediction
             early = (voltage, prediction,
-                     Background(closed_run, header, gated, folder, code, voltage, edge, delay, cycles))
+                     Background(closed_run, header, gated, folder, code, voltage, edge, delay, cycles,
+                                foremost=True))
         frequency, data = open_loop(header, gated, folder, code, voltage, len(points))
         points.append((voltage, frequency, data))
 
@@ -459,10 +459,9 @@ def run(header, netlist, folder, vdd, band, cycles=CYCLES, power=True):
     figures["preset_offset_mhz"] = (frequency - TARGET_HZ) / 1e6
     _, edge, buffer_delay = anchor_edge(data)
 
-    # Measure the power beside the closed run, in the background
+    # Measure the power beside the closed run
     if power:
-        powering = Background(spice.in_background(spice.chained(POWER_CHAIN_MINUTES, power_run)),
-                              header, netlist, folder, code, preset, vdd)
+        powering = Background(power_run, header, netlist, folder, code, preset, vdd)
 
     # Keep the early closed run, or run it again at the preset
     kept = early is not None and early[0] == preset and anchor_holds(early[1], data)
@@ -512,14 +511,14 @@ def run(header, netlist, folder, vdd, band, cycles=CYCLES, power=True):
     return figures
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+def main(argv=None):
+    parser = spice.bench_parser(__doc__)
     parser.add_argument("--cycles", type=int, default=CYCLES)
-    arguments = parser.parse_args()
+    arguments = parser.parse_args(argv)
+    spice.set_workers(arguments.workers)
 
     # Take the corner's header and cells from signoff
     header, netlist, folder, vdd = spice.signoff_inputs("loop")
-    spice.set_deadline(LIMIT_MINUTES)
 
     # Choose the band and tuning estimate from the oscillator alone
     band = tuning.choose_band_quickly(header, netlist, folder / "tuning")
@@ -528,8 +527,12 @@ def main():
 
     # Run the whole deck and the model
     # Measure the power only at the typical corner, where the specification states it
+    # The preset and closed runs take the next free worker first, since they are the bench's
+    # critical path.
     power = os.environ.get("SIGNOFF_CORNER") == POWER_CORNER
-    figures = run(header, netlist, folder / "loop", vdd, band, cycles=arguments.cycles, power=power)
+    with spice.foremost():
+        figures = run(header, netlist, folder / "loop", vdd, band, cycles=arguments.cycles,
+                      power=power)
     for key, value in figures.items():
         print(f"{key} = {value:.6g}", flush=True)
     return 0

@@ -1,5 +1,6 @@
 """ngspice runner"""
 
+import argparse
 import contextlib
 import math
 import os
@@ -12,8 +13,6 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from shalor import shared_decks
-
 KIT = "ihp-sg13g2"
 
 # Match lines that void a run
@@ -23,9 +22,6 @@ ERROR_LINE = re.compile(
     r"|no such vector|no such command|Unable to open|Undefined parameter|can't find model"
     r"|Too (?:few|many) parameters"
 )
-
-# Match a transient analysis, in a control block or as a dot card
-TRANSIENT_LINE = re.compile(r"^\s*\.?tran\s", re.IGNORECASE | re.MULTILINE)
 
 # Flag dropped lines too, since ngspice only warns and then simulates the circuit without them
 DROPPED_LINE = re.compile(r"is not a valid .* line, ignored")
@@ -37,25 +33,102 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.()\[\]#]*)\s*=\s*(\S+)")
 # CPU seconds of the last run in each thread
 _last = threading.local()
 
-# Niceness of the decks off a bench's critical path
-# A whole run shares the eight cores among about twenty simulations. The loop bench's closed run is
-# one long serial chain, so the decks that can wait run at a lower priority and fill the cores
-# around it, instead of stretching it. At niceness 10 the blocks bench's sweep got a fifth of a core
-# for the first 20 minutes of a whole run and would have passed its limit, so the step is milder.
-BACKGROUND_NICENESS = 4
+# Whether this thread's decks take the next free worker first
+_foremost = threading.local()
 
-# Niceness of the decks that each thread starts
-_niceness = threading.local()
-
-# Minutes of work that each thread's chain of decks still holds
-_lead = threading.local()
-
-# Time by which the bench should end, at three quarters of its limit
-_deadline = None
+# Workers of this bench, or None outside a bench
+_workers = None
 
 
 class SimulationError(RuntimeError):
     """An ngspice run that failed, printed an error or left out a figure."""
+
+
+class Workers:
+    """A fixed number of ngspice runs at once, taken first by the decks of a foremost thread."""
+
+    def __init__(self, count):
+        if count < 1:
+            raise ValueError("a bench needs at least one worker")
+        self.count = count
+        self.busy = 0
+        self.foremost_waiting = 0
+        self.condition = threading.Condition()
+
+    @contextlib.contextmanager
+    def taken(self, foremost=False):
+        """Hold one worker while the block runs."""
+        with self.condition:
+            self.foremost_waiting += foremost
+            try:
+                self.condition.wait_for(
+                    lambda: self.busy < self.count and (foremost or not self.foremost_waiting))
+            finally:
+                self.foremost_waiting -= foremost
+            self.busy += 1
+
+            # Wake the others, since a foremost thread no longer waits
+            self.condition.notify_all()
+        try:
+            yield
+        finally:
+            with self.condition:
+                self.busy -= 1
+                self.condition.notify_all()
+
+
+def set_workers(count):
+    """Run at most count decks of this bench at once."""
+    global _workers
+    _workers = Workers(count)
+
+
+def worker():
+    """One of the bench's workers for a deck, or nothing outside a bench."""
+    if _workers is None:
+        return contextlib.nullcontext()
+    return _workers.taken(getattr(_foremost, "value", False))
+
+
+@contextlib.contextmanager
+def foremost():
+    """Give this thread's decks the next free worker before the decks of other threads.
+
+    A bench whose critical path is one serial chain, such as the loop bench's preset and closed
+    runs, marks that chain, so that it never waits behind a queue of decks off the path.
+    """
+    previous = getattr(_foremost, "value", False)
+    _foremost.value = True
+    try:
+        yield
+    finally:
+        _foremost.value = previous
+
+
+def worker_count(text):
+    """A count of workers from the command line, at least 1."""
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"workers must be a whole number, not {text!r}") from None
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"workers must be at least 1, not {count}")
+    return count
+
+
+def bench_parser(description):
+    """A parser of a bench's command line, which must give the bench's number of workers."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--workers", type=worker_count, required=True,
+                        help="decks of this bench run at once, one ngspice thread each")
+    return parser
+
+
+def bench_arguments(description, argv=None):
+    """Parse a bench's command line and set its workers."""
+    arguments = bench_parser(description).parse_args(argv)
+    set_workers(arguments.workers)
+    return arguments
 
 
 def errors(text):
@@ -85,109 +158,6 @@ def copy_start_up(init, folder):
     os.replace(handle.name, target)
 
 
-def niceness():
-    """Niceness of the decks that this thread starts."""
-    return getattr(_niceness, "value", 0)
-
-
-@contextlib.contextmanager
-def background():
-    """Start this thread's decks at the lower priority within the block."""
-    previous = niceness()
-    _niceness.value = BACKGROUND_NICENESS
-    try:
-        yield
-    finally:
-        _niceness.value = previous
-
-
-def set_deadline(limit_minutes, share=0.75):
-    """Set the time by which this bench should end, a share of its limit from now."""
-    global _deadline
-    _deadline = time.time() + share * limit_minutes * 60
-
-
-def lead():
-    """Minutes of work in this thread's chain of decks."""
-    return getattr(_lead, "value", 0.0)
-
-
-@contextlib.contextmanager
-def chain(minutes):
-    """Give this thread's decks a chain of about minutes of work, so that they start sooner."""
-    previous = lead()
-    _lead.value = minutes
-    try:
-        yield
-    finally:
-        _lead.value = previous
-
-
-def chained(minutes, function):
-    """The function, with its decks given a chain of about minutes of work."""
-
-    def call(*arguments, **keywords):
-        with chain(minutes):
-            return function(*arguments, **keywords)
-
-    return call
-
-
-def start_by():
-    """Time by which this thread's next background deck should start."""
-    return (_deadline if _deadline is not None else time.time()) - 60 * lead()
-
-
-def carried(function):
-    """The function, to be run in another thread at this thread's niceness and lead."""
-    level, minutes = niceness(), lead()
-
-    def call(*arguments, **keywords):
-        previous = niceness(), lead()
-        _niceness.value, _lead.value = level, minutes
-        try:
-            return function(*arguments, **keywords)
-        finally:
-            _niceness.value, _lead.value = previous
-
-    return call
-
-
-def in_background(function):
-    """The function, to be run in another thread with its decks at the lower priority."""
-
-    def call(*arguments, **keywords):
-        with background():
-            return function(*arguments, **keywords)
-
-    return call
-
-
-def transient(deck_path):
-    """Whether a deck runs a transient."""
-    return bool(TRANSIENT_LINE.search(Path(deck_path).read_text()))
-
-
-def slot(deck_path, share_key=None):
-    """One of the run's background slots for a transient at the lower priority, or nothing.
-
-    An AC, noise, DC or operating-point deck takes a few seconds of CPU, and once waited 17 minutes
-    for a slot at the head of its bench's chain, so it runs at once.
-    """
-    share = shared_decks.share_folder()
-    if niceness() == 0 or share is None or not transient(deck_path):
-        return contextlib.nullcontext()
-    hint = None if share_key is None else share / f"{share_key}.start_by"
-    return shared_decks.background_slot(share, key=start_by(), hint=hint)
-
-
-def command(deck_path):
-    """ngspice's command line for a deck, behind nice when this thread runs in the background."""
-    line = ["ngspice", "-b", str(deck_path)]
-    level = niceness()
-    return ["nice", "-n", str(level), *line] if level else line
-
-
 def run(deck_path, folder, outputs=()):
     """Run `ngspice -b` on a deck in folder and return its text output.
 
@@ -214,33 +184,12 @@ def run(deck_path, folder, outputs=()):
     for path in expected:
         path.unlink(missing_ok=True)
 
-    # Run the deck here, unless another bench of this signoff run shares it
-    share = shared_decks.share_folder()
-    key = None if share is None else shared_decks.deck_key(deck_path, folder, outputs)
-    if key is None:
+    # Wait for one of the bench's workers
+    with worker():
         return _run(deck_path, folder, expected)
-    names = shared_decks.relative_outputs(folder, outputs)
-
-    # Leave this bench's start time for the deck, so that a run of it that waits in the queue for
-    # another bench with a later time moves up to this one's
-    shared_decks.leave_hint(share / f"{key}.start_by", start_by() if niceness() else 0.0)
-    with shared_decks.Entry(share, key) as entry:
-        record = entry.record()
-        if record is None:
-            text = _run(deck_path, folder, expected, key)
-            entry.keep(folder, names, text, _last.cpu, folder)
-            return text
-
-        # Take the outputs of the same deck's finished run
-        entry.copy_out(folder, names)
-        (folder / f"{deck_path.stem}.log").write_text(record["text"])
-        _last.cpu = record["cpu"]
-        print(f"ngspice {deck_path.name} in {folder}: the same deck's outputs from "
-              f"{record['origin']}, {record['cpu']:.1f} s of CPU there", file=sys.stderr, flush=True)
-        return record["text"]
 
 
-def _run(deck_path, folder, expected, share_key=None):
+def _run(deck_path, folder, expected):
     # Run ngspice
     print(f"ngspice {deck_path.name} in {folder}", file=sys.stderr, flush=True)
     environment = dict(os.environ, PDK=KIT)
@@ -251,9 +200,8 @@ def _run(deck_path, folder, expected, share_key=None):
     # right while other threads run simulations too.
     try:
         with tempfile.TemporaryFile("w+", errors="replace") as out, \
-                tempfile.TemporaryFile("w+", errors="replace") as err, \
-                slot(deck_path, share_key):
-            process = subprocess.Popen(command(deck_path), cwd=folder,
+                tempfile.TemporaryFile("w+", errors="replace") as err:
+            process = subprocess.Popen(["ngspice", "-b", str(deck_path)], cwd=folder,
                                        env=environment, stdin=subprocess.DEVNULL, stdout=out,
                                        stderr=err)
             _, status, usage = os.wait4(process.pid, 0)
@@ -296,16 +244,17 @@ def last_cpu():
 
 
 def run_all(tasks, workers=2):
-    """Run independent tasks, each a function that calls run, a few at a time.
+    """Run independent tasks, each a function that calls run, up to workers at a time.
 
-    Results come back in the order of tasks. Every task runs to its end, and the first failure is
+    The bench's own workers still bound the decks that run at once across every such call. Results
+    come back in the order of tasks. Every task runs to its end, and the first failure is
     raised after all have finished, so no simulation is left running behind an error.
     """
     tasks = list(tasks)
     if workers < 1:
         raise ValueError("workers must be at least 1")
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(carried(task)) for task in tasks]
+        futures = [pool.submit(task) for task in tasks]
         outcomes = []
         for future in futures:
             try:

@@ -84,15 +84,3 @@ def test_main_prints_and_fails(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr("sys.argv", ["bench_times", str(tmp_path / "spec" / "pump")])
     assert main() == 1
 
-
-def test_run_times_leave_out_the_shared_decks(tmp_path):
-    corner = tmp_path / "spec" / "blocks" / "typ"
-    corner.mkdir(parents=True)
-    (corner / "command.log.cmd").write_text("python3 -m shalor.blocks\n")
-    (corner / "command.log").write_text("done\n")
-
-    # Keep a shared run beside the bench, with no command file of its own
-    shared = tmp_path / "spec" / "shared_decks" / "0123abcd"
-    shared.mkdir(parents=True)
-    (shared / "record.json").write_text("{}\n")
-    assert [(bench, name) for bench, name, _ in run_times(tmp_path)] == [("blocks", "typ")]

@@ -1,5 +1,6 @@
 """ngspice runner tests"""
 
+import threading
 import time
 from pathlib import Path
 
@@ -224,27 +225,108 @@ def test_last_cpu_belongs_to_the_thread_that_ran(tmp_path):
         spice.run_all([spice.last_cpu], workers=1)
 
 
-def test_decks_run_behind_nice_only_in_the_background():
-    print("building the command line in the foreground and in the background")
-    assert spice.command("deck.sp") == ["ngspice", "-b", "deck.sp"]
-    with spice.background():
-        assert spice.command("deck.sp") == ["nice", "-n", str(spice.BACKGROUND_NICENESS), "ngspice",
-                                            "-b", "deck.sp"]
-    assert spice.niceness() == 0
+# workers
 
 
-def test_side_by_side_tasks_keep_the_callers_priority():
-    print("reading the niceness inside tasks run side by side, from either priority")
-    tasks = [spice.niceness, spice.niceness, spice.niceness]
-    assert spice.run_all(tasks, workers=3) == [0, 0, 0]
-    with spice.background():
-        assert spice.run_all(tasks, workers=3) == [spice.BACKGROUND_NICENESS] * 3
+def wait_until(condition, seconds=5.0):
+    # Poll a condition until it holds
+    end = time.monotonic() + seconds
+    while not condition():
+        if time.monotonic() > end:
+            raise AssertionError("the condition never held")
+        time.sleep(0.005)
 
 
-def test_a_function_sent_to_the_background_runs_there():
-    print("running a function in the background from the foreground, and one carried from it")
-    assert spice.in_background(spice.niceness)() == spice.BACKGROUND_NICENESS
-    with spice.background():
-        carried = spice.carried(spice.niceness)
-    assert carried() == spice.BACKGROUND_NICENESS
-    assert spice.niceness() == 0
+def most_at_once(workers, tasks):
+    # Run tasks that each hold a worker for a moment, and count the most held at once
+    lock = threading.Lock()
+    held = {"now": 0, "most": 0}
+
+    def task():
+        with workers.taken():
+            with lock:
+                held["now"] += 1
+                held["most"] = max(held["most"], held["now"])
+            time.sleep(0.05)
+            with lock:
+                held["now"] -= 1
+
+    spice.run_all([task] * tasks, workers=tasks)
+    return held["most"]
+
+
+@pytest.mark.parametrize("count", [1, 2, 3])
+def test_workers_bound_the_tasks_at_once(count):
+    print(f"running six tasks side by side on {count} workers")
+    assert most_at_once(spice.Workers(count), 6) == count
+
+
+def test_workers_refuse_a_count_below_one():
+    with pytest.raises(ValueError, match="at least one worker"):
+        spice.Workers(0)
+
+
+@pytest.mark.parametrize("first", [False, True])
+def test_a_foremost_thread_takes_the_next_free_worker(first):
+    print(f"queueing a foremost and a plain thread, the foremost one {'first' if first else 'second'}")
+    workers = spice.Workers(1)
+    order = []
+
+    def take(name, foremost):
+        with workers.taken(foremost):
+            order.append(name)
+
+    # Hold the one worker while both threads queue
+    with workers.taken():
+        waiting = []
+        for name, foremost in sorted([("foremost", True), ("plain", False)],
+                                     key=lambda item: item[1] != first):
+            thread = threading.Thread(target=take, args=(name, foremost))
+            thread.start()
+            waiting.append(thread)
+            time.sleep(0.05)
+        wait_until(lambda: workers.foremost_waiting == 1)
+        assert order == []
+    for thread in waiting:
+        thread.join(5)
+    assert order == ["foremost", "plain"]
+
+
+def test_run_waits_for_a_worker_of_the_bench(tmp_path, monkeypatch):
+    print("running a divider deck while the bench's one worker is held")
+    monkeypatch.setattr(spice, "_workers", None)
+    spice.set_workers(1)
+    done = []
+    with spice._workers.taken():
+        thread = threading.Thread(target=lambda: done.append(
+            run(CASES / "divider.sp", tmp_path, outputs=["divider.txt"])))
+        thread.start()
+        time.sleep(0.5)
+        assert done == []
+    thread.join(60)
+    assert len(done) == 1 and "vmid" in done[0]
+
+
+def test_foremost_marks_only_its_own_thread():
+    print("marking the main thread foremost and reading the mark in a task beside it")
+    with spice.foremost():
+        assert spice._foremost.value is True
+        assert spice.run_all([lambda: getattr(spice._foremost, "value", False)], workers=1) == [False]
+    assert spice._foremost.value is False
+
+
+@pytest.mark.parametrize("argv, count", [(["--workers", "3"], 3), (["--workers=1"], 1)])
+def test_bench_arguments_set_the_workers(argv, count, monkeypatch):
+    monkeypatch.setattr(spice, "_workers", None)
+    assert spice.bench_arguments("bench", argv).workers == count
+    assert spice._workers.count == count
+
+
+@pytest.mark.parametrize("argv", [[], ["--workers"], ["--workers", "0"], ["--workers", "-2"],
+                                  ["--workers", "two"], ["--workers", "2.5"]])
+def test_bench_arguments_fail_on_a_missing_or_bad_count(argv, monkeypatch):
+    print(f"parsing {argv}")
+    monkeypatch.setattr(spice, "_workers", None)
+    with pytest.raises(SystemExit):
+        spice.bench_arguments("bench", argv)
+    assert spice._workers is None
