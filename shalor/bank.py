@@ -13,33 +13,26 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-# Limit of the bench in signoff/shalor.toml
-LIMIT_MINUTES = 25
-
-
-def main():
+def main(argv=None):
+    arguments = spice.bench_arguments(__doc__, argv)
     header, netlist, folder, _ = spice.signoff_inputs("bank")
-    return measure_all(header, netlist, folder)
+    return measure_all(header, netlist, folder, arguments.workers)
 
 
-def measure_all(header, netlist, folder):
+def measure_all(header, netlist, folder, workers):
     """Every figure of the bank bench at this corner."""
 
     # Choose the search's band as the loop bench does, without its nine-point curves
-    # Its decks run at the normal priority, because the loop and blocks benches at this corner
-    # wait on the same decks.
     report("choosing the search's band at vmid")
     code, measured = tuning.search_at_vmid(header, netlist, folder / "tuning")
     figure("band_code", code)
     figure("band_mid_ghz", measured[code] / 1e9)
 
-    # Run the bank's loss and settle decks beside the drift runs, at the normal priority
-    # The bench has the shortest limit and about 8 CPU-minutes of decks, and in a whole run on a
-    # machine 1.5 times slower its settle deck waited in the background queue past the limit.
+    # Run the bank's loss and settle decks beside the drift runs
     report(f"running the bank decks and the temperature drift around code {code}")
     tasks = [lambda: oscillator.bank_figures(header, netlist, folder / "bank"),
              lambda: drift.drift_reach(header, netlist, folder / "drift", code)]
-    bank, reach = spice.run_all(tasks, workers=2)
+    bank, reach = spice.run_all(tasks, workers=workers)
     for name, value in bank.items():
         figure(name, value)
     for name, value in reach.items():

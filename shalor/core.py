@@ -2,27 +2,38 @@
 
 import sys
 
-from shalor import blocks, oscillator, spice
+from shalor import measure, oscillator, spice
+
+# Code and vctrl of the core's one row, the top of the tuning bench's sweep
+CODE = 0
+VCTRL = max(oscillator.VCTRL_POINTS)
 
 
 def report(text):
     print(f"core: {text}", file=sys.stderr, flush=True)
 
 
-def main():
+def top_frequency(wave_path, points):
+    """Frequency of the one point of the core's deck, in GHz."""
+    (point,) = points
+    frequency = oscillator.read_points(wave_path, points)[(point.code, point.vctrl)]
+    if not frequency > 0:
+        raise measure.MeasurementError(f"{wave_path} gives no frequency for code {point.code}")
+    return frequency / 1e9
+
+
+def main(argv=None):
+    spice.bench_arguments(__doc__, argv)
     header, netlist, folder, _ = spice.signoff_inputs("core")
 
-    # Sweep 64 codes at three vctrl values, three transients side by side
-    report("running the 64-code sweep on the core with the coil, its loads and the bias")
-    parts = blocks.oscillator_sweep(header, netlist, folder / "oscillator")
-    spice.run_all([lambda deck=deck, wave=wave: spice.run(deck, deck.parent, outputs=[wave])
-                   for deck, wave, _ in parts], workers=len(parts))
-
-    # Print the coverage figures and the band's shape
-    sweep = oscillator.read_sweeps([(wave, points) for _, wave, points in parts])
-    blocks.write_table(folder / "tuning_table.csv", sweep)
-    for name, value in sweep.figures.items():
-        blocks.figure(name, value)
+    # Run code 0 at the top of vctrl, with the sweep's schedule and measure
+    report(f"running code {CODE} at vctrl {VCTRL:g} V on the core with the coil, its loads and the bias")
+    folder.mkdir(parents=True, exist_ok=True)
+    deck, wave = folder / "top.sp", folder / "top.dat"
+    points = oscillator.write_deck(deck, header, netlist, wave,
+                                   points=oscillator.schedule([CODE], (VCTRL,)))
+    spice.run(deck, folder, outputs=[wave.name])
+    print(f"fmax_ghz = {top_frequency(wave, points):.6g}", flush=True)
     return 0
 
 

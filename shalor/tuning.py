@@ -1,4 +1,4 @@
-"""Band choice"""
+"""Oscillator tuning and band choice"""
 
 import sys
 from dataclasses import dataclass
@@ -15,6 +15,9 @@ NINE_POINTS = tuple(round(0.35 + 0.0625 * index, 4) for index in range(9))
 # Transients side by side in the quick band choice, which stands before the loop bench's first run
 # and the bank bench's decks
 QUICK_PARTS = 3
+
+# Tuning table of the tuning bench, which the datasheet's plot reads
+TABLE_NAME = "tuning_table.csv"
 
 
 @dataclass
@@ -37,7 +40,7 @@ def sweep(header, netlist, folder, name, codes, vctrl_points, parts=1):
     """Frequency of each code at each vctrl value, from one transient of the oscillator a part.
 
     The codes are split in order into parts, each run from its own start-up side by side, as the
-    blocks bench splits its 64-code sweep.
+    tuning bench splits its 64-code sweep.
     """
     folder.mkdir(parents=True, exist_ok=True)
     codes = [int(code) for code in codes]
@@ -186,3 +189,70 @@ def choose_band_quickly(header, netlist, folder):
         "band_codes_measured": len(measured),
     }
     return Band(code, estimate, slope, curves, figures, bank_hz)
+
+
+# Tuning bench
+
+def sweep_parts(workers, codes=oscillator.CODES):
+    """The codes of each of the sweep's transients, in order, one part a worker."""
+    if workers < 1:
+        raise ValueError("a sweep needs at least one part")
+    return [range(int(group[0]), int(group[-1]) + 1)
+            for group in np.array_split(np.arange(codes), min(workers, codes))]
+
+
+def every_code(header, netlist, folder, workers):
+    """All 64 codes at three vctrl values, one transient a worker, run side by side."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Write one deck a part
+    parts = []
+    for index, codes in enumerate(sweep_parts(workers)):
+        deck, wave = folder / f"sweep{index}.sp", folder / f"sweep{index}.dat"
+        points = oscillator.write_deck(deck, header, netlist, wave,
+                                       points=oscillator.schedule(codes))
+        parts.append((deck, wave, points))
+
+    # Run the parts and read them as one sweep
+    spice.run_all([lambda deck=deck, wave=wave: spice.run(deck, deck.parent, outputs=[wave])
+                   for deck, wave, _ in parts], workers=len(parts))
+    return oscillator.read_sweeps([(wave, points) for _, wave, points in parts])
+
+
+def write_table(path, sweep):
+    """Keep every code's frequency at each vctrl point for the datasheet's plot."""
+    names = ",".join(f"f_{v:g}" for v in oscillator.VCTRL_POINTS)
+    rows = np.column_stack([np.arange(oscillator.CODES), sweep.frequency])
+    np.savetxt(path, rows, delimiter=",", header=f"code,{names}", comments="", fmt="%.6f")
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def main(argv=None):
+    arguments = spice.bench_arguments(__doc__, argv)
+    header, netlist, folder, _ = spice.signoff_inputs("tuning")
+
+    # Sweep every code
+    report(f"sweeping 64 codes at vctrl {', '.join(f'{v:g}' for v in oscillator.VCTRL_POINTS)} V "
+           f"in {arguments.workers} transients")
+    sweep = every_code(header, netlist, folder / "oscillator", arguments.workers)
+    write_table(folder / TABLE_NAME, sweep)
+
+    # Print the coverage figures and each band's reach
+    for name, value in sweep.figures.items():
+        figure(name, value)
+    for code in range(oscillator.CODES):
+        figure(f"reach_below_code{code:02d}", sweep.reach_below[code])
+        figure(f"reach_above_code{code:02d}", sweep.reach_above[code])
+
+    # Print the code that the search keeps at vmid
+    mid = oscillator.VCTRL_POINTS.index(oscillator.VCTRL_MID)
+    figure("sweep_search_code", search_choice(sweep.frequency[:, mid]))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -35,7 +35,7 @@ def test_bench_prints_the_band_bank_and_drift_figures(monkeypatch, capsys, tmp_p
         return dict(REACH)
 
     plant(monkeypatch, lambda header, netlist, folder: dict(BANK), drift_reach)
-    assert bank.measure_all("header.sp", "cells.spice", tmp_path) == 0
+    assert bank.measure_all("header.sp", "cells.spice", tmp_path, 2) == 0
     printed = spice.figures(capsys.readouterr().out)
     assert codes == [21]
     assert printed["band_code"] == 21
@@ -57,7 +57,7 @@ def test_bench_fails_on_a_bank_deck_failure_after_the_drift_ends(monkeypatch, tm
 
     plant(monkeypatch, bank_figures, drift_reach)
     with pytest.raises(spice.SimulationError, match="settle.sp"):
-        bank.measure_all("header.sp", "cells.spice", tmp_path)
+        bank.measure_all("header.sp", "cells.spice", tmp_path, 2)
     assert finished == [21]
 
 
@@ -69,7 +69,7 @@ def test_bench_fails_when_the_drift_finds_no_band(monkeypatch, capsys, tmp_path)
 
     plant(monkeypatch, lambda header, netlist, folder: dict(BANK), drift_reach)
     with pytest.raises(drift.DriftError):
-        bank.measure_all("header.sp", "cells.spice", tmp_path)
+        bank.measure_all("header.sp", "cells.spice", tmp_path, 2)
     assert "drift_reach_mhz" not in capsys.readouterr().out
 
 
@@ -85,4 +85,20 @@ def test_every_row_names_a_bench_of_the_configuration():
     assert {figure.split(".")[0] for figure in rows.values()} <= set(benches)
     assert rows["drift_reach"] == "bank.drift_reach_mhz"
     assert benches["bank"]["cell"] == benches["blocks"]["cell"]
-    assert benches["bank"]["command"] == "python3 -m shalor.bank"
+    assert benches["bank"]["command"].startswith("python3 -m shalor.bank --workers ")
+    assert benches["tuning"]["cell"] == benches["blocks"]["cell"]
+    assert {row: figure for row, figure in rows.items() if figure.startswith("tuning.")} == {
+        "tuning_low": "tuning.fmin_ghz", "tuning_high": "tuning.fmax_ghz",
+        "band_overlap": "tuning.band_overlap", "amplitude_flatness": "tuning.amplitude_spread_pct"}
+
+
+def test_every_command_bench_gives_its_workers():
+    print("checking that each bench running decks names a fixed count of workers")
+    for name in ("shalor", "vco_core"):
+        configuration = tomllib.loads((ROOT / f"signoff/{name}.toml").read_text())
+        for entry in configuration["bench"]:
+            if "command" not in entry or entry["name"] == "flow":
+                continue
+            words = entry["command"].split()
+            assert words[-2] == "--workers", entry["name"]
+            assert int(words[-1]) >= 1, entry["name"]

@@ -171,3 +171,118 @@ def test_quick_band_takes_the_search_and_adds_the_nine_points(monkeypatch, tmp_p
     assert band.figures["band_code"] == 33
     assert band.figures["band_codes_measured"] == 16
     assert band.bank_hz == pytest.approx(frequency, rel=1e-3)
+
+
+# Tuning bench
+
+STEP_S = 5e-12
+
+
+def falling_table():
+    # Bands 15 MHz apart, each 40 MHz below and 55 MHz above its middle
+    f_mid = 4.5e9 - np.arange(oscillator.CODES) * 15e6
+    return np.column_stack([f_mid - 40e6, f_mid, f_mid + 55e6])
+
+
+def write_points_wave(path, points, table, amplitude=0.8):
+    # Hold each point's frequency from its change to the next, with continuous phase
+    time = np.arange(0.0, oscillator.stop_time(points), STEP_S)
+    f_now = np.empty_like(time)
+    for point in points:
+        f_now[time >= point.change] = table[point.code, oscillator.VCTRL_POINTS.index(point.vctrl)]
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(f_now[:-1] * STEP_S)))
+    with open(path, "w") as handle:
+        handle.write("time vdiff icore\n")
+        np.savetxt(handle, np.column_stack([time, amplitude * np.sin(phase), np.full_like(time, 5e-3)]),
+                   fmt="%.9e")
+
+
+def stand_in_decks(monkeypatch, table):
+    # Write each deck's wave from the table instead of running ngspice
+    written, run = {}, []
+    real = oscillator.write_deck
+
+    def write_deck(deck, header, netlist, wave, points=None, **keywords):
+        written[Path(deck).name] = (Path(wave), points)
+        return real(deck, header, netlist, wave, points=points, **keywords)
+
+    def simulate(deck, folder, outputs=()):
+        run.append(Path(deck).name)
+        wave, points = written[Path(deck).name]
+        write_points_wave(wave, points, table)
+        return ""
+
+    monkeypatch.setattr(oscillator, "write_deck", write_deck)
+    monkeypatch.setattr(tuning.spice, "run", simulate)
+    return run
+
+
+@pytest.mark.parametrize("workers, firsts", [(1, [0]), (2, [0, 32]), (3, [0, 22, 43]),
+                                             (4, [0, 16, 32, 48])])
+def test_sweep_parts_split_every_code_in_order(workers, firsts):
+    parts = tuning.sweep_parts(workers)
+    assert [part[0] for part in parts] == firsts
+    assert [code for part in parts for code in part] == list(range(oscillator.CODES))
+
+
+def test_sweep_parts_refuse_no_worker_and_stop_at_one_code_a_part():
+    with pytest.raises(ValueError):
+        tuning.sweep_parts(0)
+    assert len(tuning.sweep_parts(100)) == oscillator.CODES
+
+
+def test_bench_prints_the_known_figures_and_writes_the_table(monkeypatch, capsys, tmp_path):
+    print("running the tuning bench on four stand-in transients of a known bank")
+    table = falling_table()
+    run = stand_in_decks(monkeypatch, table)
+    monkeypatch.setattr(tuning.spice, "signoff_inputs",
+                        lambda bench: (Path("header.sp"), Path("cells.spice"), tmp_path, 1.2))
+    monkeypatch.setattr(tuning.spice, "_workers", None)
+    assert tuning.main(["--workers", "4"]) == 0
+    assert sorted(run) == ["sweep0.sp", "sweep1.sp", "sweep2.sp", "sweep3.sp"]
+
+    # Check the figures against the bank
+    printed = tuning.spice.figures(capsys.readouterr().out)
+    assert printed["fmin_ghz"] == pytest.approx(table.min() / 1e9, rel=2e-4)
+    assert printed["fmax_ghz"] == pytest.approx(table.max() / 1e9, rel=2e-4)
+    assert printed["band_overlap"] == pytest.approx(95 / 15 - 1, rel=2e-2)
+    assert printed["amplitude_spread_pct"] == pytest.approx(0.0, abs=0.1)
+    assert printed["reach_below_code00"] == pytest.approx(40 / 15, rel=2e-2)
+    assert printed["reach_above_code63"] == pytest.approx(55 / 15, rel=2e-2)
+    assert len([name for name in printed if name.startswith("reach_") and "_code" in name]) == 2 * oscillator.CODES
+    assert printed["sweep_search_code"] == 33
+
+    # Check the table that the plot reads
+    lines = (tmp_path / tuning.TABLE_NAME).read_text().splitlines()
+    assert lines[0] == "code,f_0.35,f_0.6,f_0.85"
+    rows = np.loadtxt(tmp_path / tuning.TABLE_NAME, delimiter=",", skiprows=1)
+    assert rows.shape == (oscillator.CODES, 4)
+    assert rows[:, 0] == pytest.approx(np.arange(oscillator.CODES))
+    assert rows[:, 1:] == pytest.approx(table, rel=2e-4)
+
+
+def test_bench_fails_on_a_part_that_writes_no_wave(monkeypatch, tmp_path):
+    print("running the tuning bench with one part's wave missing")
+    table = falling_table()
+    stand_in_decks(monkeypatch, table)
+    real = tuning.spice.run
+
+    def lose_part(deck, folder, outputs=()):
+        if Path(deck).name != "sweep1.sp":
+            return real(deck, folder, outputs)
+        return ""
+
+    monkeypatch.setattr(tuning.spice, "run", lose_part)
+    monkeypatch.setattr(tuning.spice, "signoff_inputs",
+                        lambda bench: (Path("header.sp"), Path("cells.spice"), tmp_path, 1.2))
+    monkeypatch.setattr(tuning.spice, "_workers", None)
+    with pytest.raises(Exception, match="sweep1.dat"):
+        tuning.main(["--workers", "2"])
+    assert not (tmp_path / tuning.TABLE_NAME).exists()
+
+
+@pytest.mark.parametrize("argv", [[], ["--workers", "0"], ["--workers", "x"]])
+def test_bench_fails_without_a_good_worker_count(argv, monkeypatch):
+    monkeypatch.setattr(tuning.spice, "_workers", None)
+    with pytest.raises(SystemExit):
+        tuning.main(argv)
