@@ -27,10 +27,12 @@ def main(argv=None):
     header, netlist, folder, _ = spice.signoff_inputs("core")
 
     # Run code 0 at the top of vctrl, with the sweep's schedule and measure
+    # Hold the tail filter's bypass on as the sweep does, because a deck of one code otherwise keeps
+    # the filter in, as in lock, which put code 0 at 0.85 V 5 MHz lower at typical.
     report(f"running code {CODE} at vctrl {VCTRL:g} V on the core with the coil, its loads and the bias")
     folder.mkdir(parents=True, exist_ok=True)
     deck, wave = folder / "top.sp", folder / "top.dat"
-    points = oscillator.write_deck(deck, header, netlist, wave,
+    points = oscillator.write_deck(deck, header, netlist, wave, bypass=True,
                                    points=oscillator.schedule([CODE], (VCTRL,)))
     spice.run(deck, folder, outputs=[wave.name])
     print(f"fmax_ghz = {top_frequency(wave, points):.6g}", flush=True)

@@ -116,12 +116,15 @@ def _vctrl_source(points):
 
 
 def write_deck(deck_path, header_path, netlist_path, wave_path, coil_path=COIL_PATH,
-               loads="blocks", bias="block", pdk_root=None, points=None, thermometer=False):
+               loads="blocks", bias="block", pdk_root=None, points=None, thermometer=False,
+               bypass=None):
     """Write the one-transient sweep deck over all codes and vctrl points.
 
     loads is 'blocks' for one cml_div2 and one cml2cmos on the tank, or 'estimate' for 30 fF on each
     side for each of them. bias is 'block' for bias_gen or 'source' for a 50 uA bench source.
-    thermometer adds a column 'temperature' with the temperature that the simulator ran at.
+    thermometer adds a column 'temperature' with the temperature that the simulator ran at. bypass
+    holds the tail filter's bypass on (True) or off (False), and by default it is on while the code
+    steps and off at one code.
     """
     if loads not in ("blocks", "estimate"):
         raise ValueError(f"loads must be 'blocks' or 'estimate', got {loads!r}")
@@ -146,8 +149,9 @@ def write_deck(deck_path, header_path, netlist_path, wave_path, coil_path=COIL_P
     lines += ["Xcore p n vctrl b0 b1 b2 b3 b4 b5 ibias_vco vdd_core 0 bypass vco_core"]
 
     # Bypass the tail filter while the code steps, as the search does, and keep it in at one code as in lock
-    stepped = len({point.code for point in points}) > 1
-    lines += [f"Vbypass bypass_source 0 {'{vdd}' if stepped else '0'}",
+    if bypass is None:
+        bypass = len({point.code for point in points}) > 1
+    lines += [f"Vbypass bypass_source 0 {'{vdd}' if bypass else '0'}",
               "Xbypass_buffer bypass bypass_source vdd 0 sg13g2_buf_1", ""]
 
     # Bias, with the pump's share sunk in a diode

@@ -56,6 +56,7 @@ def test_bench_prints_fmax_from_one_deck(monkeypatch, capsys, tmp_path):
         run.append(Path(deck).name)
         text = Path(deck).read_text()
         assert "wrdata" in text
+        assert "Vbypass bypass_source 0 {vdd}" in text
         write_wave(Path(folder) / "top.dat", top_points(), 4.472e9)
         return ""
 

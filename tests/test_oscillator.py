@@ -209,6 +209,17 @@ def test_deck_keeps_the_tail_filter_in_at_one_code(tmp_path):
     assert levels == {(31,): "0", (31, 32): "{vdd}", (32, 31): "{vdd}"}
 
 
+@pytest.mark.parametrize("codes, bypass, level", [((0,), True, "{vdd}"), ((31, 32), False, "0")])
+def test_deck_holds_the_bypass_as_asked(tmp_path, codes, bypass, level):
+    print(f"holding the bypass {'on' if bypass else 'off'} at codes {codes}")
+    points = oscillator.schedule(list(codes), (0.85,))
+    oscillator.write_deck(tmp_path / "sweep.sp", tmp_path / "header.sp", tmp_path / "cells.sp",
+                          tmp_path / "wave.txt", points=points, bypass=bypass)
+    sources = [line for line in (tmp_path / "sweep.sp").read_text().splitlines()
+               if line.startswith("Vbypass ")]
+    assert [source.split()[-1] for source in sources] == [level]
+
+
 def test_deck_rejects_unknown_options(tmp_path):
     print("checking unknown deck options")
     with pytest.raises(ValueError):
