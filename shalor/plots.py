@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from shalor import measure
+from shalor import measure, tuning
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build/signoff/shalor/spec"
@@ -26,7 +26,7 @@ def pyplot():
 
 
 def tuning_curves(table_path, output):
-    """Frequency against vctrl for every code, from the blocks bench's table."""
+    """Frequency against vctrl for every code, from the tuning bench's table."""
     plt = pyplot()
     table = np.loadtxt(table_path, delimiter=",", skiprows=1)
     if table.ndim != 2 or table.shape[1] < 4:
@@ -158,7 +158,7 @@ def layout_image(gds, output, height=600):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--blocks", type=Path, default=RUNS / "blocks/typ/tuning_table.csv")
+    parser.add_argument("--tuning", type=Path, default=RUNS / "tuning/typ" / tuning.TABLE_NAME)
     parser.add_argument("--loop", type=Path, default=RUNS / "loop/typ/loop")
     parser.add_argument("--noise", type=Path, default=RUNS / "blocks/slow/noise/phase_noise.csv")
     parser.add_argument("--gds", type=Path, default=GDS)
@@ -173,7 +173,7 @@ def main():
         return 0
 
     # Draw every plot
-    tuning_curves(arguments.blocks, arguments.output / "tuning_typ.png")
+    tuning_curves(arguments.tuning, arguments.output / "tuning_typ.png")
     lock_transient(arguments.loop, arguments.output / "lock_typ.png")
     phase_noise(arguments.noise, arguments.output / "phase_noise_slow.png")
     layout_image(arguments.gds, arguments.output / "layout.png")
