@@ -55,72 +55,112 @@ its flip-flops changes state. A 6 ns run of the preset deck at typical, by hand 
 How the loop bench spends its time
 ----------------------------------
 
-The loop bench first chooses its band from three oscillator sweeps, each run as three transients
-side by side. Two preset runs of 30 ns go side by side, and the closed run starts at the first
-secant point beside the preset run that checks it, on a divider edge interpolated between the
-first two runs. It is kept when the check lands within 0.25 MHz and within 1 ps of that edge, and
-otherwise it runs again after the check. The fit of the model starts after the first two preset
-runs and runs beside the rest. The preset runs and the closed run hold the post-divider's sequencer
-as the logic holds it until lock, and at the typical corner the power comes from a run of the whole
-deck with 4.0 GHz out beside the closed run. ``doc/failures/loop-bench-time.md`` gives the bench's time alone before and after each of
-these steps. Alone on eight cores at typical it takes 16.6 minutes, 13.9 of them in the closed run.
+The loop bench first chooses its band from three oscillator sweeps, each run as three transients.
+Two preset runs of 30 ns go side by side, and the closed run starts at the first secant point beside
+the preset run that checks it, on a divider edge interpolated between the first two runs. It is kept
+when the check lands within 0.25 MHz and within 1 ps of that edge, and otherwise it runs again after
+the check. The fit of the model starts after the first two preset runs and runs beside the rest. The
+preset runs and the closed run hold the post-divider's sequencer as the logic holds it until lock,
+and at the typical corner the power comes from a run of the whole deck with 4.0 GHz out beside the
+closed run. ``doc/failures/loop-bench-time.md`` gives the bench's time alone before and after each of
+these steps. Alone on eight cores at typical it took 16.6 minutes, 13.9 of them in the closed run,
+before each bench had a fixed number of workers. It has not been timed alone on its two workers.
 
-Decks shared between benches
-----------------------------
+Workers of each bench
+---------------------
 
-At each corner the blocks, loop and bank benches start from the same oscillator decks, and the
-blocks and loop benches fit the model from the same block decks. ``shalor/spice.py`` therefore keys
-every deck that a bench runs under signoff by its text, the text of each file that it names (less
-the comment lines) and the names of the files it writes within its run folder. The first bench to
-run a key runs it and keeps its outputs, log and CPU time in ``shared_decks`` beside the benches'
-folders of the run. Every other bench that comes to the same key waits for that run and copies its
-outputs into its own folder, and its log says so. A deck that writes a file it does not list, names
-a file that does not exist or includes a file by a relative path runs in each bench, as before.
-Runs outside signoff, such as the unit tests, share nothing.
+Each bench runs only its own decks, in its own folder, and reads no file that another bench wrote.
+No deck is shared between benches, nothing is cached, and no bench reads the machine's load or
+changes its priority. signoff runs the benches side by side, and each command bench runs at most a
+fixed number of ngspice runs at once, one thread each. You set that number with ``--workers`` on the
+bench's command line in ``signoff/shalor.toml``, and a bench stops at once on a missing count or
+one below 1.
 
-The blocks bench chooses its band as the loop bench does, from the same decks, so that its fit
-decks are the loop bench's. Its fit and its noise decks then no longer wait for its 64-code sweep,
-and the model takes every code's frequency from the sweep once it ends. The loop bench starts its
-fit only after its first open-loop runs, behind the blocks bench at the same corner, which has
-started the same decks by then.
+``shalor/spice.py`` holds the count for the whole bench, so that decks started from nested groups
+of tasks, such as the fit's detector chain beside the noise decks, still share the same workers. A
+thread may mark its decks foremost, and these take the next free worker before any other deck that
+waits. The loop bench marks its preset and closed runs, so that the closed run, one serial chain of
+16 to 26 CPU-minutes a corner, never waits behind the fit's queue.
 
-Priorities in a whole run
--------------------------
+.. list-table::
+   :header-rows: 1
 
-signoff runs up to eight benches at once in the order of the rows. The loop bench's band choice,
-open-loop runs and closed run, the band choices of the other two benches, the postdiv and pump decks
-that signoff runs itself, the logic bench and the flow run at the normal priority. The closed run is
-one serial chain of 19 to 27 CPU-minutes, and needs a core of its own for most of a whole run.
+   * - Bench
+     - Workers
+     - What runs side by side
+   * - loop
+     - 2
+     - The three transients of each band-choice sweep, the first two preset runs, then the preset and
+       closed runs on one worker and the fit and power run on the other
+   * - blocks
+     - 1
+     - Nothing. The band choice, the pump deck, the fit's decks and the noise decks' three chains run
+       one after another
+   * - tuning
+     - 3
+     - The 64-code sweep as three transients, codes 0 to 21, 22 to 42 and 43 to 63
+   * - bank
+     - 2
+     - The band choice's transients, then the bank's loss and settle decks beside the drift runs
+   * - logic
+     - 3
+     - The three groups of cases around the model
+   * - core (``vco_core.toml``)
+     - 1
+     - One deck a corner
 
-Every other transient of the blocks and loop benches runs at niceness 4 and waits for one of five
-background slots of the run. The slots go in the order of the time by which each deck should
-start, its bench's start plus three quarters of its limit, less the CPU-minutes that its chain of
-decks still holds (10 for the fit, 7 for a sweep part, 6 for the noise decks and 4 for the power
-run). The bank bench runs all its decks at the normal priority, because its limit is the shortest
-and its decks are about 8 CPU-minutes at a corner. In the whole run of commit f44d794, on a machine
-1.5 times slower than usual, its settle deck at typical waited in the queue past its limit. A bench that started later, or has the shorter
-limit, can therefore still go ahead of one that started earlier.
+The postdiv and pump benches are decks that signoff runs itself, one ngspice run each, and the flow
+runs one thread. signoff starts up to about eight bench runs (bench and corner) at once in the order
+of the rows, so the first eight are the loop and blocks benches at every corner and the tuning bench
+at typical and slow. Their workers add up to 15,
+but each loop bench's second worker stands idle once its fit and power run end, a third of the
+way through its closed run, and the tuning benches end first. The blocks bench runs on one worker to
+leave the closed runs their cores.
 
-Three more slots serve the head of the queue while a core stands idle, which it reads from the
-kernel's count of running tasks at each poll, five times a second, and takes only after a whole
-second of idle polls. They fill the cores that the closed runs leave once they end. A bench that
-comes to a shared deck leaves its start time beside the deck's key, and a run of that deck still
-waiting in the queue moves up to the soonest time left there, so a deck queued by a bench with time
-to spare cannot hold back one without. AC, noise, DC and operating-point decks take a few seconds of
-CPU and run at once, without a slot.
+The tuning sweep and the core's row
+-----------------------------------
 
-The slots came after a whole run of the shared decks without them, which was stopped after 19
-minutes. About twenty decks ran at niceness 4 there, and each closed run got about half a core,
-which would have taken the loop bench to its limit. The loop bench measures the supply power only
-at the typical corner, where the specification states it, and the flow runs at the normal
-priority, because at niceness 4 its router got two fifths of a core and the flow took three
-quarters of its limit. ``doc/failures/bench-time-shared-decks.md`` gives the runs.
+The bench ``tuning`` sweeps every code and gives the four tuning rows. Its three transients split
+the codes where the blocks bench split them before, and its figures at typical are those of the
+last whole run to the printed digit. A first run with two transients, codes 0 to 31 and 32 to 63,
+gave fmin 3.45333 GHz, fmax 4.47209 GHz, overlap 9.945 and amplitude spread 1.760%, against 3.45312
+GHz, 4.47209 GHz, 9.935 and 1.834% from three. The first code of each transient runs from the
+tank's start-up rather than from a code step, and its amplitude at vmid moved by up to 0.8% (codes
+22, 32 and 43) and its frequency by up to 1.1 MHz with the split. Code 63 is swept down in one split
+and up in the other, which moved its amplitude by 0.08% and the spread that it sets by 0.07 points.
+
+The core bench of ``signoff/vco_core.toml`` runs code 0 at vctrl 0.85 V alone, one transient of
+about 16 ns, with the sweep's schedule and measure. A deck of one code keeps the tail filter in, as
+in lock, so the bench holds its bypass on as the sweep does. With the filter in, the point gave
+4.4657 GHz at typical, and with the bypass on 4.4709 GHz, against 4.4721 GHz for the same point in
+the sweep, where it comes 9 ns later after the codes' lower vctrl points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run, typical, extracted core
+     - Wall (min)
+     - CPU (min)
+   * - ``signoff sim`` tuning, 3 workers
+     - 5.5
+     - 15.3
+   * - ``signoff sim`` tuning, 2 workers
+     - 8.2
+     - 15.9
+   * - ``signoff sim`` core, 1 worker
+     - 0.35
+     - 0.34
+
+These runs were made in a worktree while other simulations used three to four of the eight cores.
 
 Bench times of the whole run
 ----------------------------
 
 These times come from two whole ``.ci/run`` runs made one after the other in clean clones on eight
-cores, with the oscillator core simulated from its extracted netlist in every bench. The first ran
+cores, with the oscillator core simulated from its extracted netlist in every bench. Both ran before
+each bench had a fixed number of workers. Their benches shared decks, the decks off the closed runs
+waited for background slots at a lower priority, and the blocks bench also ran the 64-code sweep.
+No whole run of the benches as they are now has been made. The first ran
 commit 556ddcb and stopped in its fault check on a stale planted patch, after its spec check had
 passed. The second ran commit f44d794, which only rebased that patch. Each time runs from the
 bench's first command file to the last file it wrote, as ``python3 -m shalor.bench_times`` printed
@@ -162,19 +202,17 @@ In the first run every bench ended within three quarters of its limit. The secon
 about 1.5 times slower, as the postdiv bench shows, since it is one deck a corner that no scheduling
 touches. There the blocks bench and the bank bench at slow came near nine tenths of their limits,
 and the bank bench at typical was stopped at its limit while its settle deck still waited in the
-background queue, which is why the bank bench now runs at the normal priority. The loop bench's closed run took 19.8 / 16.0 / 25.7 CPU-minutes in the first run.
+background queue. The loop bench's closed run took 19.8 / 16.0 / 25.7 CPU-minutes in the first run.
 
 The extracted core makes the loop deck slower. A 6 ns hand run of the loop's preset deck at
 typical, one ngspice run at a time on an idle machine, took 26.3 s of CPU with the extracted core,
 17.6 s with the schematic core, 19.3 s with the extracted core less the RF gate model that
 signoff's extraction gives the cross-coupled pair, and 24.2 s with every coupling capacitor of the
 extraction put to ground. The RF gate model costs more per time point and takes 10% more time
-points. Two 40 ns hand runs of the blocks bench's sweep deck at typical, side by side with three
+points. Two 40 ns hand runs of the sweep deck at typical, side by side with three
 other decks, gave the same picture, 27.8 s of CPU with the RF gate model and 19.2 s with it set
 off.
 
-The order of the decks now fills every core while work waits, so a run is bound by its total work.
-Every bench ends within its limit, but neither run gives the 60% of every limit that a slower
-machine needs, and the loop bench at fast cannot reach it even alone, because its closed run is
-about 26 CPU-minutes of one ngspice thread. ``signoff/pending`` lists the bench time with these
-figures.
+Neither whole run gives the 60% of every limit that a slower machine needs, and the loop bench at
+fast cannot reach it even alone, because its closed run is about 26 CPU-minutes of one ngspice
+thread. ``signoff/pending`` lists the bench time.

@@ -244,12 +244,15 @@ Results
 The figures below come from the spec check of the whole ``.ci/run`` made in a clean clone of commit
 556ddcb on eight cores, which passed all 25 items of ``signoff/shalor.toml``. That run's fault
 check stopped on a planted patch that no longer applied, and the README says what followed. The
-drawn core's figures come from the sign-off run of ``signoff/vco_core.toml`` that
-``doc/failures/switches-cold-slow.md`` records, which ended SIGNOFF PASS. They are given as typical / slow / fast where a row
+drawn core's row, code 0 at the top of vctrl, comes from a sign-off run of ``signoff/vco_core.toml``
+on the drawing that ``doc/failures/switches-cold-slow.md`` records, which ended SIGNOFF PASS with
+4.471 / 4.411 / 4.500 GHz. Figures are given as typical / slow / fast where a row
 holds at every corner. The last column names the source and the bench. The oscillator core is
 simulated from its extracted netlist (capacitance only) in every bench, and every other block from
 its schematic. Every model figure uses the parameters fitted from block simulations at the same
-corner in the same bench run.
+corner in the same bench run. In that run the blocks bench also swept every code for the tuning
+rows, which now come from the bench tuning, and gave the model every code's frequency from that
+sweep.
 
 .. list-table::
    :header-rows: 1
@@ -261,19 +264,19 @@ corner in the same bench run.
    * - Lowest frequency (tuning_low)
      - at most 3.90 GHz
      - 3.453 / 3.354 / 3.537 GHz
-     - extracted core, blocks and core
+     - extracted core, 64-code sweep, now bench tuning
    * - Highest frequency (tuning_high)
      - at least 4.10 GHz
      - 4.472 / 4.411 / 4.502 GHz
-     - extracted core, blocks and core
+     - extracted core, 64-code sweep, now bench tuning
    * - Band overlap
      - at least 1/3 mean step
      - 9.94 / 9.44 / 10.54 steps
-     - extracted core, blocks and core
+     - extracted core, 64-code sweep, now bench tuning
    * - Amplitude spread over 64 codes
      - at most 15%
      - 1.83 / 5.78 / 4.41%
-     - extracted core, blocks
+     - extracted core, 64-code sweep, now bench tuning
    * - Band reach after a temperature swing (project row)
      - at least 0 MHz
      - 22.8 / 33.6 / 17.5 MHz

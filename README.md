@@ -16,15 +16,15 @@ bias_gen feeds the oscillator, the CML divider and the pump, and gives the filte
 
 Every figure below comes from the spec check of the whole `.ci/run` made in a clean clone of commit 556ddcb on eight cores, with an empty HOME and nothing beside the clone, which ran `signoff run signoff/shalor.toml` (benches `blocks`, `bank`, `loop`, `logic`, `flow`, `postdiv` and `pump`). The oscillator core is simulated from its extracted netlist (capacitance only) in every bench, and every other block from its schematic. Where a row holds at several corners, the figures are given as typical / slow / fast. Since the run of commit 001e6c1 the tail filter's bypass and the loop filter's precharge and bypass are transmission gates with dummies (`doc/failures/switches-cold-slow.md`), and the CML divider takes its current from a bias leg of its own (`doc/failures/cml_div2-bias-swing.md`). The open filter's dummies add about 0.3 pF to the loop's C2, so the phase margin fell by about a degree at each corner, and the divider's leg adds about 0.6 mW. The oscillator's range and the postdiv bench's figures are unchanged to the printed digit, and the overlap and the amplitude spread moved in their last digit. The pump bench's eight mismatch samples give 0.21 to 1.90%, against 0.75 to 1.61%, with the bias generator's new leg in its deck.
 
-That spec check passed all 25 items, the five flow rows among them. Its fault check then stopped, because the filter resistor's planted patch no longer applied to the loop filter's new comment, so `make check` ended there and `signoff/vco_core.toml` was not run. Commit f44d794 rebased the patch. A whole run of commit f44d794, made next on the same machine while it ran about 1.5 times slower, gave every figure to the same digit and its fault check caught all three planted faults (the logic's select re-toggle, the pump's replica sink length and the filter resistor's length), but its bank bench at typical waited for its settle deck in the background queue until its 25-minute limit, so that run failed the drift row. The bank bench now runs its decks at the normal priority (`doc/failures/bench-time-shared-decks.md`). No whole run of the latest commit has been made. The drawn core's rows come from the sign-off run of `signoff/vco_core.toml` on the same drawing that `doc/failures/switches-cold-slow.md` records, which ended SIGNOFF PASS with DRC clean, LVS matched and its three rows met. Its layout fault lands the tail's spine on its trunk through one via, and the project's check of the drawn current paths (`make paths`) fails on it (`doc/failures/vco_core-layout-fault.md`). `doc/cpu.rst` gives each bench's time. The parts not met or not built yet are listed in `signoff/pending`.
+That spec check passed all 25 items, the five flow rows among them. Its fault check then stopped, because the filter resistor's planted patch no longer applied to the loop filter's new comment, so `make check` ended there and `signoff/vco_core.toml` was not run. Commit f44d794 rebased the patch. A whole run of commit f44d794, made next on the same machine while it ran about 1.5 times slower, gave every figure to the same digit and its fault check caught all three planted faults (the logic's select re-toggle, the pump's replica sink length and the filter resistor's length), but its bank bench at typical waited for its settle deck in the background queue until its 25-minute limit, so that run failed the drift row. Since then the benches share no deck and take no priority or slot from the machine's load. Each runs its own decks on a fixed number of workers, and the 64-code sweep runs in a bench `tuning` of its own, apart from the fitted model's bench `blocks` (`doc/cpu.rst`). No whole run of the latest commit has been made. The drawn core's configuration now holds one row, the highest frequency of code 0 at the top of vctrl, from one short deck a corner. Its figure comes from a `signoff run signoff/vco_core.toml` of the drawing that `doc/failures/switches-cold-slow.md` records, made in a worktree of this change beside other simulations, which ended SIGNOFF PASS with DRC clean, LVS matched, the row met and its layout fault caught, in 28 s of wall time. Its layout fault lands the tail's spine on its trunk through one via, and the project's check of the drawn current paths (`make paths`) fails on it (`doc/failures/vco_core-layout-fault.md`). `doc/cpu.rst` gives each bench's time. The parts not met or not built yet are listed in `signoff/pending`.
 
 | Row | Limit | Figure | Source | State |
 |---|---|---|---|---|
-| tuning_low (fmin_ghz) | at most 3.90 GHz | 3.453 / 3.354 / 3.537 GHz | extracted core, bench blocks | met |
-| tuning_high (fmax_ghz) | at least 4.10 GHz | 4.472 / 4.411 / 4.502 GHz | extracted core, bench blocks | met |
-| band_overlap | at least 0.333 mean steps | 9.94 / 9.44 / 10.54 | extracted core, bench blocks | met |
-| tuning_low, tuning_high, band_overlap of the drawn core | as above | fmin 3.453 / 3.354 / 3.538 GHz, fmax 4.472 / 4.411 / 4.502 GHz, overlap 9.93 / 9.44 / 10.55 | extracted core, bench core of `vco_core.toml` | met |
-| amplitude_flatness (amplitude_spread_pct) | at most 15% | 1.83 / 5.78 / 4.41% | extracted core, bench blocks | met |
+| tuning_low (fmin_ghz) | at most 3.90 GHz | 3.453 / 3.354 / 3.537 GHz | extracted core, 64-code sweep (bench blocks in that run, now bench tuning) | met |
+| tuning_high (fmax_ghz) | at least 4.10 GHz | 4.472 / 4.411 / 4.502 GHz | extracted core, 64-code sweep (bench blocks in that run, now bench tuning) | met |
+| band_overlap | at least 0.333 mean steps | 9.94 / 9.44 / 10.54 | extracted core, 64-code sweep (bench blocks in that run, now bench tuning) | met |
+| tuning_high of the drawn core (fmax_ghz) | at least 4.10 GHz | 4.471 / 4.411 / 4.500 GHz | extracted core, code 0 at vctrl 0.85 V, bench core of `vco_core.toml` | met |
+| amplitude_flatness (amplitude_spread_pct) | at most 15% | 1.83 / 5.78 / 4.41% | extracted core, 64-code sweep (bench blocks in that run, now bench tuning) | met |
 | jitter (jitter_rms_ps, slow) | at most 1.5 ps | 0.70 ps | estimate from .noise and the kicked ISF of the extracted core through the fitted model, bench blocks | met |
 | reference_spur (ref_spur_dbc) | at most -40 dBc | -75.8 / -73.5 / -78.4 dBc | schematic detector, pump and filter with the extracted core's vctrl input and Kvco, bench blocks | met |
 | phase_noise (pn_1mhz_dbc, typical, stretch) | at most -110 dBc/Hz | -115.7 dBc/Hz | estimate on the extracted core, bench blocks | met |
@@ -66,7 +66,7 @@ The tail mirror's gates take the diode's voltage through an rhigh low-pass near 
 
 The extracted core is slower than its schematic was. At slow the highest frequency fell from 4.546 to 4.411 GHz. The drawn wiring adds about 121 fF to p and 123 fF to n, and signoff's extraction simulates the pair with the kit's RF gate model. The coverage rows keep at least 310 MHz of margin at every corner. The drift row's margin is least at fast, 17.5 MHz, where the band that the search may keep at -40 °C (code 25 or 26) reaches 4.0 GHz at 125 °C. The loop bench settles to -12.0 / -3.4 / -14.2 ps over the last 8 cycles, and the model fitted at the same corner to -12.3 / -4.7 / -13.9 ps. The detector and pump decks put the skew of zero net charge at +3.1 / +6.6 / +1.3 ps. The oscillator leaves a 5.7 / 4.2 / 6.4 mV line at twice its frequency on vctrl, which the feed's 300 MHz low-pass divides by about 27 before the varactor.
 
-In that run the blocks bench took 31.9 / 28.9 / 31.6 minutes and the loop bench 32.2 / 19.2 / 28.3 minutes against their 45-minute limits, the bank bench 8.3 / 18.2 / 16.2 minutes against 25, the postdiv bench 7.8 / 7.3 / 8.5 minutes against 30, the flow 5.5 minutes against 30 and the logic bench 1.9 against 15, each within three quarters of its limit. In the run of commit f44d794 on the slower machine the blocks bench took 39.3 / 39.7 / 38.8 minutes and the bank bench at typical reached its limit, so the bench time stays open in `signoff/pending`. Benches of one run share each deck that two of them would run alike. The decks off the loop bench's closed run wait for one of five background slots, or for one of three more while a core stands idle, and AC and operating-point decks run at once (`doc/cpu.rst`, `doc/failures/bench-time-shared-decks.md`). In a 6 ns hand run of the loop's preset deck at typical, the extracted core took 26.3 s of CPU against 17.6 s for the schematic core, and 19.3 s with the pair's RF gate model taken out, so most of the core's cost comes from that model.
+In that run the blocks bench took 31.9 / 28.9 / 31.6 minutes and the loop bench 32.2 / 19.2 / 28.3 minutes against their 45-minute limits, the bank bench 8.3 / 18.2 / 16.2 minutes against 25, the postdiv bench 7.8 / 7.3 / 8.5 minutes against 30, the flow 5.5 minutes against 30 and the logic bench 1.9 against 15, each within three quarters of its limit. In the run of commit f44d794 on the slower machine the blocks bench took 39.3 / 39.7 / 38.8 minutes and the bank bench at typical reached its limit, so the bench time stays open in `signoff/pending`. Those runs shared decks between benches and ran the decks off the loop bench's closed run at a lower priority. Each bench now runs only its own decks, on the number of workers that its command line in `signoff/shalor.toml` gives, and no whole run of that has been made (`doc/cpu.rst`). In a 6 ns hand run of the loop's preset deck at typical, the extracted core took 26.3 s of CPU against 17.6 s for the schematic core, and 19.3 s with the pair's RF gate model taken out, so most of the core's cost comes from that model.
 
 ## Getting started
 
@@ -96,7 +96,7 @@ Other targets are `make swaps STAGE=N` for one stage of the block swaps in the d
 | `flow/` | The script, settings and constraints that take the control logic through the kit's stock OpenROAD flow |
 | `model/` | The event-driven loop model, its design values, its z-domain reduction and its fit |
 | `benches/` | The postdiv and pump decks, and the behavioural models of the development loop |
-| `shalor/` | The command benches (`blocks`, `bank`, `loop`, `logic`, `flow`), the measurements and the post scripts |
+| `shalor/` | The command benches (`loop`, `blocks`, `tuning`, `bank`, `logic`, `flow`, and `core` of `vco_core.toml`), the measurements and the post scripts |
 | `signoff/` | The configurations `shalor.toml` (the whole IP, kind models) and `vco_core.toml` (the drawn core, kind analog), the locked limits and the pending list |
 | `tests/` | Unit tests of every measurement, the logic bench and its reset test in `tests/logic/`, the planted faults in `tests/faults/`, and inputs in `tests/cases/` |
 | `doc/` | The datasheet, the design review, the crossings, the swap record, the CPU timing and a note on each design failure |

@@ -98,3 +98,7 @@ The whole `.ci/run` of commit 556ddcb (clean clone, eight cores, nothing else ru
 | logic | 15 | 1.9 | | |
 
 The whole `.ci/run` of commit f44d794 started on the same machine a minute after that run ended. Its postdiv bench, one ngspice deck a corner that no scheduling touches, took 12.0 / 11.6 / 13.2 minutes against 7.8 / 7.3 / 8.5, and the loop bench's closed run at typical took 1588 s of CPU against 1187 s for the same deck, so the machine ran about 1.5 times slower. There the blocks bench took 39.3 / 39.7 / 38.8 minutes, the loop bench at typical 39.1 and the bank bench at slow 22.2, near nine tenths of their limits. The bank bench at typical was stopped at its 25-minute limit, because its settle deck waited in the background queue from its start behind the blocks and loop benches' decks, whose times to start came sooner, and that run failed the drift row. The bank bench's decks are about 8 CPU-minutes at a corner, and its limit is the shortest, so they now run at the normal priority without a slot. No whole run has measured that yet. The order of the decks holds every bench within three quarters of its limit on this machine at its usual speed, but not with the factor of two that a slower machine needs, which only less work gives. The bench time stays in `signoff/pending`.
+
+## Removed
+
+The shared decks, the background slots, the spare slots beside idle cores and the lower priority were later removed. A bench that copies another bench's outputs, or whose decks wait on the machine's load, no longer shows that its figures come from its own decks in that run (design review, finding 56). Each bench now runs only its own decks on a fixed number of workers, and the 64-code sweep runs once a corner in the bench `tuning` (`doc/cpu.rst`).
