@@ -193,12 +193,12 @@ def gathered_results(files):
     return run, failed
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--workers", type=spice.worker_count, required=True,
                         help="groups of cases simulated at once")
     parser.add_argument("--case", help="run one case by name")
-    arguments = parser.parse_args()
+    arguments = parser.parse_args(argv)
     folder = work_folder()
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 

@@ -136,3 +136,10 @@ def test_every_case_falls_in_one_group(name, group):
     print(f"matching {name} against the case groups")
     matched = [key for key, pattern in logic.CASE_GROUPS.items() if re.search(pattern, name)]
     assert matched == [group]
+
+
+@pytest.mark.parametrize("argv", [[], ["--workers", "0"], ["--workers", "three"]])
+def test_bench_fails_without_a_good_worker_count(argv):
+    print(f"starting the logic bench with {argv}")
+    with pytest.raises(SystemExit):
+        logic.main(argv)

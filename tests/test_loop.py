@@ -252,3 +252,18 @@ def test_anchor_holds_within_a_picosecond_either_side():
     assert not loop.anchor_holds((3, 25.5e-9 + 3e-12, 67.5e-12), record)
     assert not loop.anchor_holds((3, 25.5e-9 - 3e-12, 67.5e-12), record)
     assert not loop.anchor_holds((2, 25.5e-9, 67.5e-12), record)
+
+
+@pytest.mark.parametrize("argv", [[], ["--cycles", "40"], ["--workers", "0"], ["--workers", "2x"]])
+def test_bench_fails_without_a_good_worker_count(argv, monkeypatch):
+    print(f"starting the loop bench with {argv}")
+    monkeypatch.setattr(loop.spice, "_workers", None)
+    with pytest.raises(SystemExit):
+        loop.main(argv)
+
+
+def test_background_marks_its_decks_foremost_only_when_asked():
+    print("reading the foremost mark inside a plain and a foremost background thread")
+    read = lambda: getattr(loop.spice._foremost, "value", False)
+    assert loop.Background(read).value() is False
+    assert loop.Background(read, foremost=True).value() is True
