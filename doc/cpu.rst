@@ -150,8 +150,16 @@ the sweep, where it comes 9 ns later after the codes' lower vctrl points.
    * - ``signoff sim`` core, 1 worker
      - 0.35
      - 0.34
+   * - ``signoff sim`` blocks, 1 worker
+     - 17.7
+     - 17.8
+   * - ``signoff run signoff/vco_core.toml``, three corners, DRC, LVS, extraction and fault
+     - 0.47
+     - 1.2
 
-These runs were made in a worktree while other simulations used three to four of the eight cores.
+These runs were made in a worktree while other simulations used three to five of the eight cores.
+The blocks bench's 23 decks took 17.5 CPU-minutes of ngspice, 4.5 of them in the band choice, and
+its fit and noise decks took turns on the one worker for 12 minutes.
 
 Bench times of the whole run
 ----------------------------

@@ -16,7 +16,7 @@ bias_gen feeds the oscillator, the CML divider and the pump, and gives the filte
 
 Every figure below comes from the spec check of the whole `.ci/run` made in a clean clone of commit 556ddcb on eight cores, with an empty HOME and nothing beside the clone, which ran `signoff run signoff/shalor.toml` (benches `blocks`, `bank`, `loop`, `logic`, `flow`, `postdiv` and `pump`). The oscillator core is simulated from its extracted netlist (capacitance only) in every bench, and every other block from its schematic. Where a row holds at several corners, the figures are given as typical / slow / fast. Since the run of commit 001e6c1 the tail filter's bypass and the loop filter's precharge and bypass are transmission gates with dummies (`doc/failures/switches-cold-slow.md`), and the CML divider takes its current from a bias leg of its own (`doc/failures/cml_div2-bias-swing.md`). The open filter's dummies add about 0.3 pF to the loop's C2, so the phase margin fell by about a degree at each corner, and the divider's leg adds about 0.6 mW. The oscillator's range and the postdiv bench's figures are unchanged to the printed digit, and the overlap and the amplitude spread moved in their last digit. The pump bench's eight mismatch samples give 0.21 to 1.90%, against 0.75 to 1.61%, with the bias generator's new leg in its deck.
 
-That spec check passed all 25 items, the five flow rows among them. Its fault check then stopped, because the filter resistor's planted patch no longer applied to the loop filter's new comment, so `make check` ended there and `signoff/vco_core.toml` was not run. Commit f44d794 rebased the patch. A whole run of commit f44d794, made next on the same machine while it ran about 1.5 times slower, gave every figure to the same digit and its fault check caught all three planted faults (the logic's select re-toggle, the pump's replica sink length and the filter resistor's length), but its bank bench at typical waited for its settle deck in the background queue until its 25-minute limit, so that run failed the drift row. Since then the benches share no deck and take no priority or slot from the machine's load. Each runs its own decks on a fixed number of workers, and the 64-code sweep runs in a bench `tuning` of its own, apart from the fitted model's bench `blocks` (`doc/cpu.rst`). No whole run of the latest commit has been made. The drawn core's configuration now holds one row, the highest frequency of code 0 at the top of vctrl, from one short deck a corner. Its figure comes from a `signoff run signoff/vco_core.toml` of the drawing that `doc/failures/switches-cold-slow.md` records, made in a worktree of this change beside other simulations, which ended SIGNOFF PASS with DRC clean, LVS matched, the row met and its layout fault caught, in 28 s of wall time. Its layout fault lands the tail's spine on its trunk through one via, and the project's check of the drawn current paths (`make paths`) fails on it (`doc/failures/vco_core-layout-fault.md`). `doc/cpu.rst` gives each bench's time. The parts not met or not built yet are listed in `signoff/pending`.
+That spec check passed all 25 items, the five flow rows among them. Its fault check then stopped, because the filter resistor's planted patch no longer applied to the loop filter's new comment, so `make check` ended there and `signoff/vco_core.toml` was not run. Commit f44d794 rebased the patch. A whole run of commit f44d794, made next on the same machine while it ran about 1.5 times slower, gave every figure to the same digit and its fault check caught all three planted faults (the logic's select re-toggle, the pump's replica sink length and the filter resistor's length), but its bank bench at typical waited for its settle deck in the background queue until its 25-minute limit, so that run failed the drift row. Since then the benches share no deck and take no priority or slot from the machine's load. Each runs its own decks on a fixed number of workers, and the 64-code sweep runs in a bench `tuning` of its own, apart from the fitted model's bench `blocks` (`doc/cpu.rst`). Run alone at typical (`signoff sim`), the bench `tuning` gives the table's tuning figures to the printed digit, and the bench `blocks`, whose model now takes every code's frequency from its band choice, gives a cold start of 18.5 µs against 18.6 and every other figure of the typical column to the printed digit (`doc/failures/blocks-model-bank.md`). No whole run of the latest commit has been made. The drawn core's configuration now holds one row, the highest frequency of code 0 at the top of vctrl, from one short deck a corner. Its figure comes from a `signoff run signoff/vco_core.toml` of the drawing that `doc/failures/switches-cold-slow.md` records, made in a worktree of this change beside other simulations, which ended SIGNOFF PASS with DRC clean, LVS matched, the row met and its layout fault caught, in 28 s of wall time. Its layout fault lands the tail's spine on its trunk through one via, and the project's check of the drawn current paths (`make paths`) fails on it (`doc/failures/vco_core-layout-fault.md`). `doc/cpu.rst` gives each bench's time. The parts not met or not built yet are listed in `signoff/pending`.
 
 | Row | Limit | Figure | Source | State |
 |---|---|---|---|---|
