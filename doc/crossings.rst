@@ -284,9 +284,10 @@ Loop at the crossings
 
 The blocks and bank benches were run by hand at all four crossings on this tree, with the
 extracted core, the schematic blocks, the mid-rail switches as transmission gates and the CML
-divider on its own bias leg. The blocks bench covers the oscillator's sweep, the detector, the
-pump, the loop filter and its precharge, the fitted loop, the noise estimate and start-up on the
-fitted model, and the bank bench the bank's loss, its code settling and the drift. The two
+divider on its own bias leg. The blocks bench then covered the oscillator's sweep, which the bench
+tuning runs now, the detector, the pump, the loop filter and its precharge, the fitted loop, the
+noise estimate and start-up on the fitted model, and the bank bench the bank's loss, its code
+settling and the drift. The two
 temperature crossings ran with ``signoff sim signoff/shalor.toml blocks --corner slow --at temp=-40
 --at vdd=1.14`` and ``--corner fast --at temp=125 --at vdd=1.14``, and the two passives crossings
 from a scratch configuration with those corners and the same two benches.
