@@ -64,7 +64,9 @@ preset runs and the closed run hold the post-divider's sequencer as the logic ho
 and at the typical corner the power comes from a run of the whole deck with 4.0 GHz out beside the
 closed run. ``doc/failures/loop-bench-time.md`` gives the bench's time alone before and after each of
 these steps. Alone on eight cores at typical it took 16.6 minutes, 13.9 of them in the closed run,
-before each bench had a fixed number of workers. It has not been timed alone on its two workers.
+before each bench had a fixed number of workers. On its two workers it took 23.5 minutes at typical
+(``signoff sim``, beside other simulations), 18.4 CPU-minutes of them in the closed run, which ran
+at a whole core, and its figures were those of the last whole run to the printed digit.
 
 Workers of each bench
 ---------------------
@@ -138,7 +140,7 @@ the sweep, where it comes 9 ns later after the codes' lower vctrl points.
 .. list-table::
    :header-rows: 1
 
-   * - Run, typical, extracted core
+   * - Run on the extracted core, at typical unless named
      - Wall (min)
      - CPU (min)
    * - ``signoff sim`` tuning, 3 workers
@@ -153,6 +155,12 @@ the sweep, where it comes 9 ns later after the codes' lower vctrl points.
    * - ``signoff sim`` blocks, 1 worker
      - 17.7
      - 17.8
+   * - ``signoff sim`` loop, 2 workers
+     - 23.5
+     - 38.4
+   * - ``signoff sim`` bank, 2 workers
+     - 6.1
+     - 11.3
    * - ``signoff run signoff/vco_core.toml``, three corners, DRC, LVS, extraction and fault
      - 0.47
      - 1.2
