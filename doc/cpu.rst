@@ -117,7 +117,9 @@ of the rows, so the first eight are the loop and blocks benches at every corner 
 at typical and slow. Their workers add up to 15,
 but each loop bench's second worker stands idle once its fit and power run end, a third of the
 way through its closed run, and the tuning benches end first. The blocks bench runs on one worker to
-leave the closed runs their cores.
+leave the closed runs their cores. The planted filter-resistor fault reruns the blocks bench at every
+corner, so on one worker it takes about as long as the bench alone, 17.7 minutes at typical, which
+is more than the 10 minutes that the plan allows a fault bench.
 
 The tuning sweep and the core's row
 -----------------------------------
