@@ -20,13 +20,18 @@ netlists:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Bench runs that signoff keeps going at once
+# Six, each on the one or two workers that signoff/shalor.toml gives it, keep eight cores near full
+# without stretching the loop bench's closed run, a serial chain that needs a core of its own.
+SIGNOFF_CORES ?= 6
+
 # Build, test, then sign off every configuration
 check: install netlists rtl reset test extract paths
 	@echo "check: open items in signoff/pending"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
 	    echo "check: signoff run $$config"; \
-	    status=0; signoff run $$config || status=$$?; \
+	    status=0; signoff run -j $(SIGNOFF_CORES) $$config || status=$$?; \
 	    echo "check: bench times of $$config"; \
 	    $(PYTHON) -m shalor.bench_times build/signoff/$$(basename $$config .toml) || exit 1; \
 	    [ $$status -eq 0 ] || exit 1; \

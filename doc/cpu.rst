@@ -95,31 +95,34 @@ waits. The loop bench marks its preset and closed runs, so that the closed run, 
      - The three transients of each band-choice sweep, the first two preset runs, then the preset and
        closed runs on one worker and the fit and power run on the other
    * - blocks
-     - 1
-     - Nothing. The band choice, the pump deck, the fit's decks and the noise decks' three chains run
-       one after another
-   * - tuning
-     - 3
-     - The 64-code sweep as three transients, codes 0 to 21, 22 to 42 and 43 to 63
-   * - bank
      - 2
-     - The band choice's transients, then the bank's loss and settle decks beside the drift runs
+     - The band choice's transients, then the fit's decks beside the noise decks' three chains
+   * - tuning
+     - 1
+     - Nothing. The 64-code sweep's three transients, codes 0 to 21, 22 to 42 and 43 to 63, run one
+       after another
+   * - bank
+     - 1
+     - Nothing. The band choice, the bank's loss and settle decks and the drift runs run one after
+       another
    * - logic
-     - 3
-     - The three groups of cases around the model
+     - 1
+     - Nothing. The three groups of cases around the model run one after another
    * - core (``vco_core.toml``)
      - 1
      - One deck a corner
 
 The postdiv and pump benches are decks that signoff runs itself, one ngspice run each, and the flow
-runs one thread. signoff starts up to about eight bench runs (bench and corner) at once in the order
-of the rows, so the first eight are the loop and blocks benches at every corner and the tuning bench
-at typical and slow. Their workers add up to 15,
-but each loop bench's second worker stands idle once its fit and power run end, a third of the
-way through its closed run, and the tuning benches end first. The blocks bench runs on one worker to
-leave the closed runs their cores. The planted filter-resistor fault reruns the blocks bench at every
-corner, so on one worker it takes about as long as the bench alone, 17.7 minutes at typical, which
-is more than the 10 minutes that the plan allows a fault bench.
+runs one thread. ``make check`` runs ``signoff run -j 6``, so signoff keeps six bench runs (bench
+and corner) going at once. With the workers above, at most nine ngspice runs share the eight cores,
+three of them while two loop benches run their fits beside their closed runs.
+
+A first whole run of the shared-nothing benches started eight bench runs at once, with three
+workers for the tuning bench, two for the bank bench and one for the blocks bench. On this machine,
+beside four hand simulations, the load stood at 14 to 18 for the first 40 minutes, and the blocks
+bench at typical was still in its fit after 45 minutes, its limit. That run was stopped and its
+figures are not used. The tuning bench's three transients, the bank bench and the logic bench then
+went to one worker, the blocks bench to two, and signoff to six bench runs at once.
 
 The tuning sweep and the core's row
 -----------------------------------

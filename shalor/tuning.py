@@ -193,22 +193,29 @@ def choose_band_quickly(header, netlist, folder):
 
 # Tuning bench
 
-def sweep_parts(workers, codes=oscillator.CODES):
-    """The codes of each of the sweep's transients, in order, one part a worker."""
-    if workers < 1:
+# Transients of the 64-code sweep
+# The first code of each transient starts from the tank's start-up rather than a code step, and
+# moves by up to 0.8% in amplitude, so the split stays at codes 22 and 43, where every earlier
+# figure came from, whatever the bench's workers.
+SWEEP_PARTS = 3
+
+
+def sweep_parts(count, codes=oscillator.CODES):
+    """The codes of each of the sweep's transients, in order."""
+    if count < 1:
         raise ValueError("a sweep needs at least one part")
     return [range(int(group[0]), int(group[-1]) + 1)
-            for group in np.array_split(np.arange(codes), min(workers, codes))]
+            for group in np.array_split(np.arange(codes), min(count, codes))]
 
 
-def every_code(header, netlist, folder, workers):
-    """All 64 codes at three vctrl values, one transient a worker, run side by side."""
+def every_code(header, netlist, folder, count=SWEEP_PARTS):
+    """All 64 codes at three vctrl values, in count transients, as many at once as the bench's workers."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
     # Write one deck a part
     parts = []
-    for index, codes in enumerate(sweep_parts(workers)):
+    for index, codes in enumerate(sweep_parts(count)):
         deck, wave = folder / f"sweep{index}.sp", folder / f"sweep{index}.dat"
         points = oscillator.write_deck(deck, header, netlist, wave,
                                        points=oscillator.schedule(codes))
@@ -237,8 +244,8 @@ def main(argv=None):
 
     # Sweep every code
     report(f"sweeping 64 codes at vctrl {', '.join(f'{v:g}' for v in oscillator.VCTRL_POINTS)} V "
-           f"in {arguments.workers} transients")
-    sweep = every_code(header, netlist, folder / "oscillator", arguments.workers)
+           f"in {SWEEP_PARTS} transients on {arguments.workers} workers")
+    sweep = every_code(header, netlist, folder / "oscillator")
     write_table(folder / TABLE_NAME, sweep)
 
     # Print the coverage figures and each band's reach

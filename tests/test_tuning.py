@@ -217,29 +217,29 @@ def stand_in_decks(monkeypatch, table):
     return run
 
 
-@pytest.mark.parametrize("workers, firsts", [(1, [0]), (2, [0, 32]), (3, [0, 22, 43]),
-                                             (4, [0, 16, 32, 48])])
-def test_sweep_parts_split_every_code_in_order(workers, firsts):
-    parts = tuning.sweep_parts(workers)
+@pytest.mark.parametrize("count, firsts", [(1, [0]), (2, [0, 32]), (3, [0, 22, 43]),
+                                           (4, [0, 16, 32, 48])])
+def test_sweep_parts_split_every_code_in_order(count, firsts):
+    parts = tuning.sweep_parts(count)
     assert [part[0] for part in parts] == firsts
     assert [code for part in parts for code in part] == list(range(oscillator.CODES))
 
 
-def test_sweep_parts_refuse_no_worker_and_stop_at_one_code_a_part():
+def test_sweep_parts_refuse_no_part_and_stop_at_one_code_a_part():
     with pytest.raises(ValueError):
         tuning.sweep_parts(0)
     assert len(tuning.sweep_parts(100)) == oscillator.CODES
 
 
 def test_bench_prints_the_known_figures_and_writes_the_table(monkeypatch, capsys, tmp_path):
-    print("running the tuning bench on four stand-in transients of a known bank")
+    print("running the tuning bench on its three stand-in transients of a known bank, one worker")
     table = falling_table()
     run = stand_in_decks(monkeypatch, table)
     monkeypatch.setattr(tuning.spice, "signoff_inputs",
                         lambda bench: (Path("header.sp"), Path("cells.spice"), tmp_path, 1.2))
     monkeypatch.setattr(tuning.spice, "_workers", None)
-    assert tuning.main(["--workers", "4"]) == 0
-    assert sorted(run) == ["sweep0.sp", "sweep1.sp", "sweep2.sp", "sweep3.sp"]
+    assert tuning.main(["--workers", "1"]) == 0
+    assert sorted(run) == ["sweep0.sp", "sweep1.sp", "sweep2.sp"]
 
     # Check the figures against the bank
     printed = tuning.spice.figures(capsys.readouterr().out)
