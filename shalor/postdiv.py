@@ -47,10 +47,11 @@ def half_supply(record):
     return level
 
 
-def clock_periods(record, level):
-    """Period of each divider clock in s, keyed by select code."""
+def clock_periods(record, level, start=None):
+    """Period of each divider clock in s, keyed by select code, from start to the end of the record."""
     t = record["time"]
-    return {code: 1.0 / frequency(t, record[name], level, t[0], t[-1]) for code, name in CLOCKS.items()}
+    start = t[0] if start is None else start
+    return {code: 1.0 / frequency(t, record[name], level, start, t[-1]) for code, name in CLOCKS.items()}
 
 
 def change_events(record, level):

@@ -1,0 +1,102 @@
+"""Post-divider figures on the oscillator core"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from shalor import postdiv
+from shalor.measure import MeasurementError, crossings, read_wrdata
+
+COLUMNS = ["v(clk_out)", "v(sel0)", "v(sel1)", "v(sel_req)", "v(out_en)", "v(vdd)", "v(c4)", "v(c2)",
+           "v(c1)", "v(p)", "v(n)"]
+
+
+def load(path):
+    """Read the bench's waveforms and check that every column is there."""
+    record = read_wrdata(path)
+    missing = [name for name in ["time"] + COLUMNS if name not in record]
+    if missing:
+        raise MeasurementError(f"{path} lacks the columns {missing}")
+    return record
+
+
+def duty(t, v, level, start, stop):
+    """Mean high time over the mean period of a clock inside [start, stop], from whole cycles."""
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    falls = falls[(falls >= start) & (falls <= stop)]
+    if rises.size < 3:
+        raise MeasurementError(f"{rises.size} rising crossings of {level:g} after {start:g} s, at least 3 needed")
+
+    # Pair each rise with the next fall inside the same period
+    highs = []
+    for rise, next_rise in zip(rises, rises[1:]):
+        inside = falls[(falls > rise) & (falls < next_rise)]
+        if inside.size != 1:
+            raise MeasurementError(f"{inside.size} falls between the rises at {rise:g} and {next_rise:g} s")
+        highs.append(inside[0] - rise)
+    period = (rises[-1] - rises[0]) / (rises.size - 1)
+    return float(np.mean(highs) / period)
+
+
+def tank_swing(record, start, stop):
+    """Half the peak-to-peak differential tank voltage inside [start, stop]."""
+    t = record["time"]
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"no samples of the tank between {start:g} and {stop:g} s")
+    differential = record["v(p)"][inside] - record["v(n)"][inside]
+    return float(np.max(differential) - np.min(differential)) / 2.0
+
+
+def figures(record, tail=2.5e-9):
+    """Every figure of the bench, as (name, value) pairs."""
+    level = postdiv.half_supply(record)
+    events = postdiv.change_events(record, level)
+
+    # Take the periods from the clocks once the output is enabled, since the core's differ from 4.0 GHz
+    periods = postdiv.clock_periods(record, level, events[0])
+    spans = postdiv.windows(record, events, level)
+    print(f"postdiv_core: {len(events)} changes, clock periods {[round(p * 1e12, 1) for p in periods.values()]} ps")
+
+    # Show the post-divider's input before the function check
+    t = record["time"]
+    c4_duty = duty(t, record["v(c4)"], level, events[0], t[-1])
+    swing = tank_swing(record, events[0], t[-1])
+    print(f"postdiv_core: tank {swing:.3f} V peak differential, c4 duty {c4_duty * 100:.1f}%")
+
+    # Check the function before any figure
+    postdiv.check_settled(record, level, periods, spans, tail)
+    print("postdiv_core: every change ends at the selected clock")
+
+    ratio, begin, width, state = postdiv.min_pulse_ratio(record, level, periods, spans)
+    print(f"postdiv_core: shortest pulse {width * 1e12:.1f} ps {state} at {begin * 1e9:.3f} ns")
+    return [("min_pulse_ratio", ratio), ("c4_duty_pct", c4_duty * 100), ("tank_swing_v", swing)]
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+
+    # Find the record
+    if argv:
+        path = Path(argv[0])
+    else:
+        path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "postdiv_core.dat"
+    print(f"postdiv_core: reading {path}")
+
+    try:
+        record = load(path)
+        result = figures(record)
+    except MeasurementError as error:
+        print(f"postdiv_core: {error}", file=sys.stderr)
+        return 1
+    for name, value in result:
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
