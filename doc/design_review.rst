@@ -532,3 +532,9 @@ fix is not built yet, the item stands in ``signoff/pending``.
      - ``shalor/registered_outputs.py`` on the synthesised logic, in ``make rtl`` and in the
        logic bench, with its tests in ``tests/test_registered_outputs.py``, and the logic bench's
        cases.
+   * - 42
+     - The change bench's drive outswung the core
+     - At slow and cold the core swung 0.714 V and select 0 gave no clock.
+     - high
+     - Oscillator biased from the pump's leg.
+     - The ``postdiv_core`` bench and its row.

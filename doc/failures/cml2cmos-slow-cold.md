@@ -6,7 +6,7 @@ A larger first stage (3 um NMOS, 54 fF coupling) toggled with 52.8% duty in the 
 
 ## With the oscillator's own amplitude
 
-The oscillator was run at ss, -40 °C and 1.14 V with code 0, the top of the bank, in a hand-run deck of the blocks bench's sweep (schematic). It gave 4.653 GHz with 0.822 V peak differential at vctrl 0.85 V, and 4.291 GHz with 0.699 V at vctrl 0.35 V, so the 0.6 V case above is pessimistic for the tank side. The chain deck was then driven with those amplitudes (hand runs, schematic).
+The oscillator was run at ss, -40 °C and 1.14 V with code 0, the top of the bank, in a hand-run deck of the blocks bench's sweep (schematic). It gave 4.653 GHz with 0.822 V peak differential at vctrl 0.85 V, and 4.291 GHz with 0.699 V at vctrl 0.35 V. At band 20, which the search keeps there, and 4.0 GHz, the extracted core on the constant-gm bias swung only 0.71 to 0.75 V, so the 0.6 V case above is not far below the tank's own swing. The chain deck was then driven with those amplitudes (hand runs, schematic).
 
 | Tank | c4 duty | CML output, peak differential | c2 |
 |---|---|---|---|
@@ -20,3 +20,7 @@ With the CML loads raised to about 1.1 kohm, the 2.0 GHz copy gave c2 46.5% duty
 ## Fix
 
 The divider now has the 1.1 kohm loads for good, and the post-divider's enable path was rebuilt to take the later c2, as the notes on the CML divider when fast and hot and on the post-divider's retiming phase describe. The buffer itself is unchanged. In a hand-run chain deck at this crossing with a 4.0 GHz, 0.863 V tank (schematic), each divider output swings from 0.66 to 1.11 V, against 0.865 to 1.142 V with the old loads, and c2 has 46.5% duty, 232.6 ps high. In the change bench at this crossing every change now ends at the selected clock, so the 2.0 GHz copy no longer breaks the chain (`signoff sim --corner slow --at temp=-40`, schematic). The bench still misses its row there, at 0.4194, from the 4.0 GHz enable timing that the note on the post-divider's retiming phase describes.
+
+## With the core driving the chain
+
+The change bench driven by the extracted core at band 20 and 4.0 GHz lost every 4.0 GHz selection at this crossing. The tank swung 0.714 V and c4 reached the post-divider with 69.6% duty, as the note on the post-divider driven by the core describes. The oscillator now takes its current from the pump's reference leg, 55.9 µA at this crossing against 31.6 µA from the constant-gm core. The tank then swings 1.015 V and c4 has 53.7% duty at the post-divider's input, and the bench meets the row with 0.4647 (`signoff sim signoff/shalor.toml postdiv_core --corner slow --at temp=-40`, extracted core). The buffer itself is unchanged.
