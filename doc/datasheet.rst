@@ -405,7 +405,7 @@ across a cell of the zero resistor, so the pump current times the zero resistor 
 and temperature, and the crossover stays within 1.82 to 2.11 MHz over the corners. The CML divider
 takes its current from a second leg that holds the same reference across six of its own load
 cells, so its swing follows only the supply. The oscillator mirrors the pump's leg as well, with an
-output 25% wider than the pump's, 64.8 µA at typical and 55.9 µA at ss, wcs, -40 °C and 1.14 V.
+output a quarter wider than the leg's pass device, 64.8 µA at typical and 55.9 µA at ss, wcs, -40 °C and 1.14 V.
 There the constant-gm bias gave 31.6 µA, a 0.714 V tank, and no 4.0 GHz clock at clk_out
 (``doc/failures/postdiv-core-slow-cold.md``). The oscillator, noise and loop figures on this page
 come from whole runs made before that change.

@@ -8,7 +8,7 @@ The cause is the oscillator's current. The constant-gm core gives 31.6 µA there
 
 ## Fix
 
-The oscillator's output of the bias generator now mirrors the pump's reference leg, which holds two fifths of the supply across a cell of the zero resistor, so its current moves only with the supply and the resistor. It is five of the leg's 4 µm fingers, 25% wider than the pump's output, so the current at slow and cold is above the 45 µA where the clock pin's duty came near the row. The core-driven bench then meets the row with min_pulse_ratio 0.4647, c4 duty 53.7% at the post-divider's input and a 1.015 V tank, and every change ends at the selected clock, including both changes to 2.0 and 1.0 GHz (run `core_cold_after`, extracted core).
+The oscillator's output of the bias generator now mirrors the pump's reference leg, which holds two fifths of the supply across a cell of the zero resistor, so its current moves only with the supply and the resistor. It is five of the leg's 4 µm fingers, a quarter wider than the leg's own pass device, so the current at slow and cold is above the 45 µA where the clock pin's duty came near the row. The core-driven bench then meets the row with min_pulse_ratio 0.4647, c4 duty 53.7% at the post-divider's input and a 1.015 V tank, and every change ends at the selected clock, including the two changes each to 2.0 and 1.0 GHz (run `core_cold_after`, extracted core).
 
 Hand runs of the bias generator alone (schematic), with the oscillator's output sunk in a copy of the core's diode, give these currents.
 
