@@ -51,7 +51,7 @@ XCamp cp_gate vdd cap_cmim w=36.5u l=36.5u $ 2 pF to vdd, puts the leg's unity g
 * Pump reference leg
 XMcp_pass cp_sense cp_gate vdd vdd sg13_lv_pmos w=8u l=2u ng=2 ad=2.72p as=2.72p pd=17u ps=17u m=2 $ twice XM4, carries the reference current through the sense resistor
 XRcp_sense cp_sense vss vss rppd w=1u l=8.1u b=3 $ the zero resistor's cell, so the pump's current times the zero resistor holds
-XMcp_off cp_gate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u $ minimum size, turns the leg and its output off
+XMcp_off cp_gate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u $ minimum size, turns the leg and both its outputs off
 
 * Pump output, 50 uA
 XMout_cp ibias_cp cp_gate vdd vdd sg13_lv_pmos w=7.8u l=2u ng=2 ad=2.65p as=2.65p pd=16.6u ps=16.6u m=2 $ 2.5% narrower than XMcp_pass, so the 51.6 uA leg gives 50.5 uA into the pump at typical

@@ -10,6 +10,8 @@ The cause is the oscillator's current. The constant-gm core gives 31.6 µA there
 
 The oscillator's output of the bias generator now mirrors the pump's reference leg, which holds two fifths of the supply across a cell of the zero resistor, so its current moves only with the supply and the resistor. It is five of the leg's 4 µm fingers, a quarter wider than the leg's own pass device, so the current at slow and cold is above the 45 µA where the clock pin's duty came near the row. The core-driven bench then meets the row with min_pulse_ratio 0.4647, c4 duty 53.7% at the post-divider's input and a 1.015 V tank, and every change ends at the selected clock, including the two changes each to 2.0 and 1.0 GHz (run `core_cold_after`, extracted core).
 
+The new gate adds about a tenth to the 2 pF on the leg's gate node, and the leg is slower to start than the constant-gm core. After en rises, the oscillator's current reaches 99% of its final value in 85 ns at typical and 127 ns at slow and cold, against 20 ns before, and the pump's in 85 and 127 ns, against 75 and 111 ns. Both are well inside the 1.12 µs before the band search's first count. The leg's loop gain was not measured again.
+
 Hand runs of the bias generator alone (schematic), with the oscillator's output sunk in a copy of the core's diode, give these currents.
 
 | Crossing | Constant-gm core | Pump's leg, five fingers |
@@ -36,7 +38,7 @@ Hand-run chain decks at slow and cold (20 ns, extracted core, schematic blocks) 
 
 The buffer's own duty error settles near 53.5% once the tank passes about 0.9 V, and the clock pin's high phase then sets min_pulse_ratio. A copy of the pump's leg at its own width would give about 44 µA there, and 45 µA gave the clock pin only 45.8% duty in the deck above, little above the row's 0.45. The leg was therefore widened to five fingers rather than kept at the old typical current.
 
-Fed from the pump's leg alone, the oscillator loses current at slow, where the constant-gm core gave it more. The same chain deck at slow with band 20 gave c4 duties of 50.6%, 51.1% and 51.4% with 42, 48 and 57 µA and tanks of 0.624, 0.701 and 0.799 V, so the buffer keeps the clock there with less swing.
+Fed from the pump's leg alone, the oscillator loses current at slow, where the constant-gm core gave it more. The same chain deck at slow with band 20 gave c4 duties of 50.6%, 51.1% and 51.4% with 42, 48 and 57 µA and tanks of 0.624, 0.701 and 0.799 V, so the buffer keeps the clock there with less swing. At fast and hot at low supply, where the oscillator's current falls from 78.0 to 67.3 µA, the chain deck at band 23 and vctrl 0.565 V, the locked point there, gave a 0.913 V tank against 0.999 V, with c4 at 50.1% duty both times, the bias generator in place.
 
 ## Oscillator range and amplitude
 
