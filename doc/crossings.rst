@@ -40,7 +40,7 @@ folder given by ``--out``.
 
 The change bench drives the tank with a current through the coil, which swings it more at slow and
 cold than the oscillator core does. The ``postdiv_core`` bench takes the clocks from the extracted
-core instead, at band 20 and vctrl 0.575 V, biased from the bias generator. It has its own row at
+core instead, at band 18 and vctrl 0.582 V, biased from the bias generator. It has its own row at
 that crossing alone, and you run it with ``signoff sim signoff/shalor.toml postdiv_core --corner slow
 --at temp=-40``.
 
@@ -71,12 +71,12 @@ six of its load cells across two fifths of the supply, and from the five-latch 4
      - Meets the row. The 4.0 GHz turn-off lands late, open
    * - Post-divider, driven by the core
      - Slow and cold
-     - Every change ends at the selected clock. min_pulse_ratio 0.4647 from a 1.015 V tank. On the
+     - Every change ends at the selected clock. min_pulse_ratio 0.4610 from a 1.016 V tank. On the
        constant-gm bias select 0 gave no clock after out_en or after either change back to it
      - Meets the row
    * - cml2cmos, 4.0 GHz, driven by the core
      - Slow and cold
-     - c4 duty 53.7% at the post-divider's input, against 69.6% from a 0.714 V tank on the
+     - c4 duty 53.9% at the post-divider's input, against 69.6% from a 0.714 V tank on the
        constant-gm bias
      - Works
    * - cml2cmos, 2.0 GHz copy
@@ -159,8 +159,9 @@ six of its load cells across two fifths of the supply, and from the five-latch 4
      - Works
 
 The two rows driven by the core come from ``signoff sim signoff/shalor.toml postdiv_core --corner
-slow --at temp=-40``, run ``core_cold_after``, with the extracted core, and the figures on the
-constant-gm bias from run ``core_cold_before`` of the same bench. The other cml2cmos row for the
+slow --at temp=-40``, run ``core_cold_band18``, with the extracted core at band 18, and the figures
+on the constant-gm bias from run ``core_cold_before`` of the same bench at band 20, which the search
+kept on that bias. The other cml2cmos row for the
 4.0 GHz buffer and the tspc_div2 rows come from chain decks run before the divider's bias leg. With the leg, the change bench measured c4, c2 and c1 within 0.5% of 250, 500
 and 1000 ps at every crossing and corner, so every clock of the chain was right. The change bench's rows at slow and cold and at
 fast and hot come from ``signoff sim signoff/shalor.toml postdiv --corner slow --at temp=-40`` and

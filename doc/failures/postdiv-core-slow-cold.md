@@ -1,6 +1,6 @@
 # Post-divider lost the 4.0 GHz clock on the oscillator's own swing at slow and cold
 
-The change bench drives the tank with a 4.0 GHz current through the coil, which swings 0.865 V peak differential at ss, wcs, -40 °C and 1.14 V. The core's own swing there is smaller. A change bench driven by the extracted core (`benches/postdiv_core.sp`) runs the core at band 20, the code that the search keeps at that crossing, with vctrl held at 0.575 V for 4.0 GHz, the tail filter bypassed and the bias from bias_gen. The real chain, the post-divider and 100 fF on clk_out follow, and minimum kit inverters drive the controls. out_en rises at 100 ns with select 0, and six changes follow 30 ns apart through select 0, 1, 2, 0, 2, 1 and 0.
+The change bench drives the tank with a 4.0 GHz current through the coil, which swings 0.865 V peak differential at ss, wcs, -40 °C and 1.14 V. The core's own swing there is smaller. A change bench driven by the extracted core (`benches/postdiv_core.sp`) ran the core at band 20, the code that the search kept at that crossing on the constant-gm bias, with vctrl held at 0.575 V for 4.0 GHz, the tail filter bypassed and the bias from bias_gen. The real chain, the post-divider and 100 fF on clk_out follow, and minimum kit inverters drive the controls. out_en rises at 100 ns with select 0, and six changes follow 30 ns apart through select 0, 1, 2, 0, 2, 1 and 0.
 
 With the oscillator on the constant-gm bias, the tank swung 0.714 V and c4 reached the post-divider with 69.6% duty and a low level of 0.17 V. The post-divider's c4 inverter rose only to 0.72 V, c4_drive stayed between 0.89 and 1.22 V, and clk_out gave no pulse after out_en rose or after either change back to select 0. The changes to 2.0 and 1.0 GHz worked (`signoff sim signoff/shalor.toml postdiv_core --corner slow --at temp=-40`, run `core_cold_before`, extracted core).
 
@@ -8,7 +8,7 @@ The cause is the oscillator's current. The constant-gm core gives 31.6 µA there
 
 ## Fix
 
-The oscillator's output of the bias generator now mirrors the pump's reference leg, which holds two fifths of the supply across a cell of the zero resistor, so its current moves only with the supply and the resistor. It is five of the leg's 4 µm fingers, a quarter wider than the leg's own pass device, so the current at slow and cold is above the 45 µA where the clock pin's duty came near the row. The core-driven bench then meets the row with min_pulse_ratio 0.4647, c4 duty 53.7% at the post-divider's input and a 1.015 V tank, and every change ends at the selected clock, including the two changes each to 2.0 and 1.0 GHz (run `core_cold_after`, extracted core).
+The oscillator's output of the bias generator now mirrors the pump's reference leg, which holds two fifths of the supply across a cell of the zero resistor, so its current moves only with the supply and the resistor. It is five of the leg's 4 µm fingers, a quarter wider than the leg's own pass device, so the current at slow and cold is above the 45 µA where the clock pin's duty came near the row. With the new bias the search keeps band 18 there, and vctrl 0.582 V gives 4.0 GHz (hand sweep of codes 16 to 21 at 0.5 to 0.65 V, extracted core), so the bench now runs that band. It meets the row with min_pulse_ratio 0.4610, c4 duty 53.9% at the post-divider's input and a 1.016 V tank, and every change ends at the selected clock, including the two changes each to 2.0 and 1.0 GHz (run `core_cold_band18`, extracted core). At band 20 and 0.575 V the new bias gave 3.967 GHz, min_pulse_ratio 0.4647, 53.7% and 1.015 V (run `core_cold_after`).
 
 The new gate adds about a tenth to the 2 pF on the leg's gate node, and the leg is slower to start than the constant-gm core. After en rises, the oscillator's current reaches 99% of its final value in 85 ns at typical and 127 ns at slow and cold, against 20 ns before, and the pump's in 85 and 127 ns, against 75 and 111 ns. Both are well inside the 1.12 µs before the band search's first count. The leg's loop gain was not measured again.
 
