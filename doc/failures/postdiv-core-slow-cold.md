@@ -10,6 +10,8 @@ The cause is the oscillator's current. The constant-gm core gives 31.6 µA there
 
 The oscillator's output of the bias generator now mirrors the pump's reference leg, which holds two fifths of the supply across a cell of the zero resistor, so its current moves only with the supply and the resistor. It is five of the leg's 4 µm fingers, a quarter wider than the leg's own pass device, so the current at slow and cold is above the 45 µA where the clock pin's duty came near the row. With the new bias the search keeps band 18 there, and vctrl 0.582 V gives 4.0 GHz (hand sweep of codes 16 to 21 at 0.5 to 0.65 V, extracted core), so the bench now runs that band. It meets the row with min_pulse_ratio 0.4610, c4 duty 53.9% at the post-divider's input and a 1.016 V tank, and every change ends at the selected clock, including the two changes each to 2.0 and 1.0 GHz (run `core_cold_band18`, extracted core). At band 20 and 0.575 V the new bias gave 3.967 GHz, min_pulse_ratio 0.4647, 53.7% and 1.015 V (run `core_cold_after`).
 
+The change bench, whose oscillator output is sunk in a diode, gives 0.4787, 0.4599 and 0.4797 at typical, slow and fast after the change, as before (`signoff sim signoff/shalor.toml postdiv --corner typ`, `slow` and `fast`, schematic).
+
 The new gate adds about a tenth to the 2 pF on the leg's gate node, and the leg is slower to start than the constant-gm core. After en rises, the oscillator's current reaches 99% of its final value in 85 ns at typical and 127 ns at slow and cold, against 20 ns before, and the pump's in 85 and 127 ns, against 75 and 111 ns. Both are well inside the 1.12 µs before the band search's first count. The leg's loop gain was not measured again.
 
 Hand runs of the bias generator alone (schematic), with the oscillator's output sunk in a copy of the core's diode, give these currents.
