@@ -1,7 +1,9 @@
 * Post-divider start-up bench, 4.0 GHz path powered up open
 
-* Supply, up from time 0 with every node at rest
-Vdd vdd 0 {vdd}
+* Supply, ramped up over 5 ns with every node at rest
+* An ideal step couples about a quarter of the supply into clk_out through the output stage's
+* junctions before any device can conduct, which no real supply does.
+Vdd vdd 0 PWL(0 0 5n {vdd})
 Vss vss 0 0
 
 * Oscillator at band 20, vctrl held near vmid
@@ -29,12 +31,13 @@ Xwire_c1 c1 vss cparasitic c=15f
 Xwire_div div_clk vss cparasitic c=10f
 
 * Controls, each from a minimum kit inverter
-* Every source gives the inverse of its pin. rst_n rises at 12 ns and bias_en at 200 ns. sel_req
-* toggles at 250 ns, as the logic's reload before out_en, and out_en rises at 260 ns.
+* Every source gives the inverse of its pin. rst_n rises at 12 ns and bias_en at 200 ns. The
+* clocks run from about 280 ns at ss and -40 C. sel_req toggles at 285 ns, as the logic's reload
+* before out_en, and out_en rises at 295 ns.
 Vrst_n rst_n_source 0 PWL(0 {vdd} 12n {vdd} 12.04n 0)
 Vbias_en bias_en_source 0 PWL(0 {vdd} 200n {vdd} 200.04n 0)
-Vsel_req sel_req_source 0 PWL(0 {vdd} 250n {vdd} 250.04n 0)
-Vout_en out_en_source 0 PWL(0 {vdd} 260n {vdd} 260.04n 0)
+Vsel_req sel_req_source 0 PWL(0 {vdd} 285n {vdd} 285.04n 0)
+Vout_en out_en_source 0 PWL(0 {vdd} 295n {vdd} 295.04n 0)
 Vlow low_source 0 {vdd}
 Vhigh high_source 0 0
 Xrst_n rst_n rst_n_source vdd vss sg13g2_inv_1
@@ -67,7 +70,7 @@ Cpin clk_out vss 100f
 
 * Tie every node to ground through 10 Gohm, as the change bench does
 .options method=trap rshunt=1e10
-.tran 5p 285n 0 5p uic
+.tran 5p 320n 0 5p uic
 
 .control
 set num_threads=1
