@@ -13,6 +13,9 @@ COLUMNS = ["time", "v(clk_out)", "v(out_en)", "v(vdd)"]
 # A full pulse crosses half supply both ways and reaches nine tenths of it
 FULL_PULSE = 0.9
 
+# The supply counts as up within its 5% tolerance of the final value
+SUPPLY_UP = 0.95
+
 
 def load(path):
     """Read the bench's waveforms and check that every column is there."""
@@ -31,6 +34,15 @@ def supply(record):
     return level
 
 
+def supply_up_time(record, level):
+    """First time the supply reaches its tolerance of the final value, in s."""
+    t = record["time"]
+    up = np.flatnonzero(record["v(vdd)"] >= SUPPLY_UP * level)
+    if not up.size:
+        raise MeasurementError(f"the supply never reaches {SUPPLY_UP * level:.3f} V")
+    return float(t[up[0]])
+
+
 def enable_time(record, level):
     """Time of the one rise of out_en, in s."""
     rises = crossings(record["time"], record["v(out_en)"], level / 2.0, "rise")
@@ -39,12 +51,12 @@ def enable_time(record, level):
     return float(rises[0])
 
 
-def quiet_ratio(record, level, enabled):
-    """Highest clk_out over the supply before out_en rises, with its time."""
+def quiet_ratio(record, level, powered, enabled):
+    """Highest clk_out over the supply from supply-up until out_en rises, with its time."""
     t = record["time"]
-    before = t < enabled
+    before = (t >= powered) & (t < enabled)
     if np.count_nonzero(before) < 2:
-        raise MeasurementError("the record holds no samples before out_en rises")
+        raise MeasurementError("the record holds no samples between supply-up and the rise of out_en")
     index = int(np.argmax(record["v(clk_out)"][before]))
     return float(record["v(clk_out)"][before][index]) / level, float(t[before][index])
 
@@ -66,11 +78,12 @@ def full_pulses(record, level, enabled):
 def figures(record, name="postdiv_start"):
     """Every figure of the bench, as (name, value) pairs."""
     level = supply(record)
+    powered = supply_up_time(record, level)
     enabled = enable_time(record, level)
-    print(f"{name}: supply {level:.3f} V, out_en rises at {enabled * 1e9:.3f} ns")
+    print(f"{name}: supply {level:.3f} V from {powered * 1e9:.3f} ns, out_en rises at {enabled * 1e9:.3f} ns")
 
-    # Judge the pin before out_en
-    ratio, at = quiet_ratio(record, level, enabled)
+    # Judge the pin from supply-up until out_en
+    ratio, at = quiet_ratio(record, level, powered, enabled)
     print(f"{name}: clk_out peaks at {ratio * level:.3f} V at {at * 1e9:.3f} ns before out_en")
 
     # Count what reaches the pin after it

@@ -24,15 +24,15 @@ def pulse(time, start, width, height=VDD, edge=10e-12):
     return height * np.minimum(rise, fall)
 
 
-def record(clk_out, enable=ENABLE):
-    """A bench record with one rise of out_en."""
+def record(clk_out, enable=ENABLE, ramp=2e-9):
+    """A bench record with the supply ramped up from zero and one rise of out_en."""
     time = np.arange(0.0, STOP, STEP)
     out_en = VDD * np.clip((time - enable) / 40e-12 + 0.5, 0.0, 1.0)
     return {
         "time": time,
         "v(clk_out)": clk_out(time),
         "v(out_en)": out_en,
-        "v(vdd)": np.full(time.shape, VDD),
+        "v(vdd)": VDD * np.clip(time / ramp, 0.0, 1.0),
     }
 
 
@@ -55,6 +55,20 @@ def test_quiet_start_gives_known_figures():
     result = dict(postdiv_start.figures(data))
     assert result["quiet_ratio"] == pytest.approx(0.05 / VDD, abs=2e-4)
     assert result["enabled_pulses"] == 5
+
+
+def test_pin_is_judged_from_supply_up():
+    # Ramp the supply to 0.95 of its value at 1.9 ns
+    data = record(lambda t: bump(t, 1.5e-9, 0.5) + bump(t, 1.95e-9, 0.06, 50e-12) + enabled_clock(t))
+    result = dict(postdiv_start.figures(data))
+    assert result["quiet_ratio"] == pytest.approx(0.06 / VDD, abs=2e-3)
+
+
+def test_dead_supply_raises():
+    data = record(lambda t: np.zeros_like(t))
+    data["v(vdd)"][:] = 0.0
+    with pytest.raises(MeasurementError):
+        postdiv_start.figures(data)
 
 
 def test_leaked_pulse_fails_the_row():
