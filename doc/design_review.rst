@@ -532,3 +532,9 @@ fix is not built yet, the item stands in ``signoff/pending``.
      - ``shalor/registered_outputs.py`` on the synthesised logic, in ``make rtl`` and in the
        logic bench, with its tests in ``tests/test_registered_outputs.py``, and the logic bench's
        cases.
+   * - 42
+     - clk_out not held low from power-up
+     - At ss and -40 °C, uncleared stages power up open and pass clocks with out_en low.
+     - high
+     - Clear every stage under rst_n and AND each retimed enable with its static one.
+     - Benches postdiv_start and postdiv_open
