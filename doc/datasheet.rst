@@ -39,20 +39,15 @@ bank code ``band[5:0]`` drives ``b0`` to ``b5`` and ``postdiv_sel[1:0]`` drives 
      - in
      - Band code, b0 the least significant. A higher code adds bank capacitance and tail current,
        so the frequency falls as the code rises
-   * - bias_en, precharge, pump_en
+   * - bias_en, precharge, pump_en, out_en
      - in
      - From the control logic
-   * - out_en
-     - in
-     - From the control logic. Lets the selected clock reach clk_out. While it is low after a
-       reset, clk_out stays low, and a fall closes the gate while the clocks run
    * - sel0, sel1, sel_req
      - in
      - Output select and its toggle, from the control logic
    * - rst_n
      - in
-     - Clears the whole post-divider with every path off, active low, whatever state it powered
-       up in and whether or not its clocks run. Hold it low while the supply comes up
+     - Clears the post-divider's sequencer with every path off, active low
    * - div_clk
      - out
      - Divided clock, 125 MHz in lock
@@ -195,18 +190,6 @@ last values while the reference is absent. The ref_lost and locked flags do not.
 
 Power-up and calibration
 ------------------------
-
-You hold rst_n low while the supply comes up. It clears every stage of the post-divider from its
-sequencer to the output stage, so clk_out stays low through reset and afterwards until out_en is
-sampled high, even while the divider's clocks start one after another. In the start-up benches,
-which power the part up from rest under rst_n with out_en low and raise out_en once every clock
-runs, clk_out stayed below 0.028 of the supply from supply-up until out_en rose. That is 0.025 at
-ss, wcs, -40 °C and 1.14 V (``postdiv_start``) and 0.028 at typical with the 4.0 GHz path powered
-up open (``postdiv_open``). After out_en rose, 82 full 4.0 GHz pulses reached clk_out in 25 ns at
-typical. At ss and -40 °C none did, because the 4.0 GHz buffer's swing there is still open. These
-figures come from ``signoff sim`` on the schematic post-divider with the extracted core. The
-typical one is of commit b116e28. The one at ss and -40 °C is of the same post-divider before its
-2.0 GHz qualifier was made to hold while the gate is open, a step that was not committed.
 
 You set CTRL.enable, and the bias turns on at once, so the oscillator and the watchdog run even
 with no reference. The sequencer then waits 128 reference cycles with the filter held at vmid and

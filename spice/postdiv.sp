@@ -25,14 +25,11 @@ XNC out clkb ndrain vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34e-6} as={wn*
 XND ndrain in vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34e-6} as={wn*0.34e-6} pd={2*wn+0.68e-6} ps={2*wn+0.68e-6}
 .ends postdiv_clocked_inv
 
-* Static latch, transparent while clk is low, cleared while rst_n is low
-.subckt postdiv_latch d q clk clkb rst_n vdd vss
+* Static latch, transparent while clk is low
+.subckt postdiv_latch d q clk clkb vdd vss
 
 * Input stage
 Xinput d store clk clkb vdd vss postdiv_clocked_inv wn=1u wp=2u
-
-* Clear
-XPclear store rst_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ overpowers the minimum keeper, and meets no fight once d is cleared
 
 * Output
 Xoutput store q vdd vss postdiv_inv wn=0.6u wp=1.2u
@@ -68,17 +65,14 @@ Xslave_copy slave qb vdd vss postdiv_inv wn=0.6u wp=1.2u
 Xoutput qb q vdd vss postdiv_inv wn=1u wp=2u
 .ends postdiv_dynamic_flop
 
-* True single-phase clock gate latch, open while clk is low, cleared while rst_n is low
+* True single-phase clock gate latch, open while clk is low
 * A rising enable reaches q one stage after the fall of clk and a falling one two stages after, which gives the gate NAND setup and hold margin on the same clock.
-.subckt postdiv_gate_latch d q clk rst_n vdd vss
+.subckt postdiv_gate_latch d q clk vdd vss
 
 * Input stage, pulled down by d at any time, wide enough to clear x within the high phase
 XP1 p1 d vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XP2 x clk p1 vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XN1 x d vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-
-* Clear, which holds q low through XN3 at either level of clk
-XPclear x rst_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ the cleared d leaves x no pull-down, so a small device does
 
 * Output stage into the 10 um gate NAND
 * It is wide so that the enable is at the rail when the first pulse arrives. With 3 um devices the enable had reached only 0.9 V by then at the slow corner, and the first pulse came out short.
@@ -87,10 +81,9 @@ XP4 q x p3 vdd sg13_lv_pmos w=10u l=0.13u ng=4 ad=1.7p as=2.55p pd=4.68u ps=7.02
 XN3 q x vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 .ends postdiv_gate_latch
 
-* True single-phase flip-flop for the fast enables, cleared while rst_n is low
+* True single-phase flip-flop for the fast enables
 * Its output can dip just after the clock rises when d is low. Only latches that are closed while the clock is high, or flip-flops that sample a whole cycle later, may follow it.
-* The clear holds both dynamic nodes high, so q is low whichever level the clock has stopped at.
-.subckt postdiv_tspc_flop d q clk rst_n vdd vss
+.subckt postdiv_tspc_flop d q clk vdd vss
 
 * Input stage, open while clk is low, at the width of one kit gate input
 XP1 p1 d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -108,10 +101,6 @@ XP4 qb b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.
 XN4 qb clk n4 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XN5 n4 b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 
-* Clear
-XPclear_a a rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u $ minimum drain on the input node, since the cleared d leaves it no pull-down
-XPclear_q qb rst_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ overpowers the output stage until a high a has emptied b
-
 * Output
 Xoutput qb q vdd vss postdiv_inv wn=1u wp=2u
 .ends postdiv_tspc_flop
@@ -123,10 +112,6 @@ Xoutput qb q vdd vss postdiv_inv wn=1u wp=2u
 Xmaster d master clk clkb vdd vss postdiv_clocked_inv wn=0.3u wp=0.6u
 Xmaster_copy master master_bar vdd vss postdiv_inv wn=0.15u wp=0.3u
 Xmaster_keeper master_bar master clkb clk vdd vss postdiv_clocked_inv wn=0.15u wp=0.15u
-
-* Clear the master too
-* With the clock stopped high the slave follows the master, so a master left in its power-up state would set q as soon as rst_n rises.
-XPclear master rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u $ overpowers the minimum keeper
 
 * Slave, cleared through its NAND
 Xslave master slave clkb clk vdd vss postdiv_clocked_inv wn=0.3u wp=0.6u
@@ -145,7 +130,7 @@ Xoutput qb q vdd vss postdiv_inv wn=0.3u wp=0.6u
 * at the rise of c4, so the output stage sees it change only while c4_drive is high. The fifth runs
 * on c4 and a lightly loaded copy of its inverse, two stages ahead of c4_drive, because opened by c4b
 * it let the turn-off land too late.
-.subckt postdiv_enable4 d enable_n clk clkb early earlyb rst_n vdd vss
+.subckt postdiv_enable4 d enable_n clk clkb early earlyb vdd vss
 
 * First latch, open while clk is low
 * Each latch drives the next at a fan-out near one and a half, because a clocked inverter is a
@@ -173,16 +158,6 @@ Xfourth_keeper fourth_bar fourth clk clkb vdd vss postdiv_clocked_inv wn=0.15u w
 Xfifth fourth fifth earlyb early vdd vss postdiv_clocked_inv wn=6u wp=12u
 Xfifth_copy fifth fifth_bar vdd vss postdiv_inv wn=0.15u wp=0.3u
 Xfifth_keeper fifth_bar fifth early earlyb vdd vss postdiv_clocked_inv wn=0.15u wp=0.15u
-
-* Clear every latch while rst_n is low
-* Each pulls high the node that is high when the path is off, the latch itself where q is inverted
-* and its copy where q follows d. A closed latch then holds the clear through its keeper, and an
-* open one passes the cleared latch before it, at either level of a stopped clock.
-XPclear_first first rst_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ overpowers the minimum keeper
-XPclear_second second_bar rst_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.2p as=0.2p pd=1.88u ps=1.88u $ overpowers the copy's 0.15 um NMOS
-XPclear_third third rst_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ same as XPclear_first
-XPclear_fourth fourth_bar rst_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.2p as=0.2p pd=1.88u ps=1.88u $ same as XPclear_second
-XPclear_fifth fifth rst_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ same as XPclear_first
 
 * Drive the output stage
 * The enable carries about 150 fF of output-stage gates and must settle within a high phase of
@@ -218,10 +193,8 @@ XPC out slower_n vdd vdd sg13_lv_pmos w=28u l=0.13u ng=8 ad=5.95p as=5.95p pd=20
 Xrequest1 sel_req request1 request1_n c1_logic c1_logic_b vdd vss postdiv_flop
 Xrequest2 request1 request2 request2_n c1_logic c1_logic_b vdd vss postdiv_dynamic_flop
 Xrequest3 request2 request3 request3_n c1_logic c1_logic_b vdd vss postdiv_dynamic_flop
-
-* Clear both enable stages, so that no path is wanted from power-up until out_en is sampled high
-Xenable1 out_en enable1 enable1_n c1_logic c1_logic_b rst_n vdd vss postdiv_flop_clear
-Xenable2 enable1 enable2 enable2_n c1_logic c1_logic_b rst_n vdd vss postdiv_flop_clear
+Xenable1 out_en enable1 enable1_n c1_logic c1_logic_b vdd vss postdiv_flop
+Xenable2 enable1 enable2 enable2_n c1_logic c1_logic_b vdd vss postdiv_dynamic_flop
 
 * Load both select bits at once, after the toggle is synchronised
 * The register follows the bits throughout reset, so it starts from the code that the logic holds.
@@ -266,8 +239,8 @@ Xsequencer c1_logic c1_logic_b sel0 sel1 sel_req out_en rst_n on4 on2 on1 vdd vs
 
 * Hand the fast enables over while c1 is low
 * The enables leave the latch only at the fall of c1, which follows a rise of c2 by one divider delay, so the 2.0 GHz flip-flops sample them about 300 ps after they settle.
-Xhold4 on4 held4 c1 c1b rst_n vdd vss postdiv_latch
-Xhold2 on2 held2 c1 c1b rst_n vdd vss postdiv_latch
+Xhold4 on4 held4 c1 c1b vdd vss postdiv_latch
+Xhold2 on2 held2 c1 c1b vdd vss postdiv_latch
 
 * Invert c4 for the 4.0 GHz path
 * Every c2 edge follows a fall of c4 by the CML divider's delay, so the 2.0 GHz flip-flop's output
@@ -282,29 +255,14 @@ Xc4_drive c4b c4_drive vdd vss postdiv_inv wn=13u wp=24u ng=8 $ NMOS just over h
 Xwire_c4_drive c4_drive vss cparasitic c=5f
 
 * Retime each enable on its own clock, 4.0 GHz by way of 2.0 GHz
-* Every stage from the sequencer to the output stage clears under rst_n. c4 may run tens of ns
-* before c2 and c1 start, and a stage left in its power-up state would open the gate meanwhile.
-Xbridge4 held4 bridge4 c2 rst_n vdd vss postdiv_tspc_flop
-Xretime2 held2 retimed2 c2 rst_n vdd vss postdiv_tspc_flop
-Xretime1 on1 retimed1 c1 rst_n vdd vss postdiv_tspc_flop
-
-* Pass each retimed enable only while its static enable is high
-* A TSPC flop's output node floats while its clock stands still. At typical it drifted to 0.79 V
-* in 100 ns, and the slow first edge of c2 as the CML divider started then sent out a pulse that
-* opened the 2.0 GHz gate with out_en low. The 4.0 and 1.0 GHz paths then close a cycle early.
-Xqualify4 qualified4 bridge4 held4 vdd vss sg13g2_and2_2
-Xqualify1 qualified1 retimed1 on1 vdd vss sg13g2_and2_2
-
-* Hold the 2.0 GHz qualifier while its gate is open
-* held2 falls late in a high phase of c2, and gating on it alone moved every turn-off of this path
-* to 10 to 12 ps after a rise of c2 at typical. An open gate now closes on retimed2 as before.
-Xkeep2 kept2 held2 gate2 vdd vss sg13g2_or2_1
-Xqualify2 qualified2 retimed2 kept2 vdd vss sg13g2_and2_2
-Xenable4 qualified4 gate4_n c4b c4 c4 c4_early_b rst_n vdd vss postdiv_enable4
+Xbridge4 held4 bridge4 c2 vdd vss postdiv_tspc_flop
+Xenable4 bridge4 gate4_n c4b c4 c4 c4_early_b vdd vss postdiv_enable4
+Xretime2 held2 retimed2 c2 vdd vss postdiv_tspc_flop
+Xretime1 on1 retimed1 c1 vdd vss postdiv_tspc_flop
 
 * Clock gate latches, open while their clock is low
-Xgate2 qualified2 gate2 c2 rst_n vdd vss postdiv_gate_latch
-Xgate1 qualified1 gate1 c1 rst_n vdd vss postdiv_gate_latch
+Xgate2 retimed2 gate2 c2 vdd vss postdiv_gate_latch
+Xgate1 retimed1 gate1 c1 vdd vss postdiv_gate_latch
 
 * Gate the slower clocks, clock input next to the output
 Xgated2 c2 gate2 gated2_n vdd vss postdiv_nand2 wn=1.5u wp=1.5u

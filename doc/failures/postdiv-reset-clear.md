@@ -27,11 +27,11 @@ The start-up figures below are quiet_ratio, run with `signoff sim` on the decks 
 |---|---|---|---|---|
 | Clears only | quiet_ratio 1.038, 2.0 GHz leak at 221 to 227 ns | 0.025 | slow 0.4599, gate_setup_c4_ps 28.8 | Left out |
 | Clears and AND with held4, held2, on1 | 0.028 | 0.025 | typical gate_setup_c2_ps -12.0 | Left out |
-| Clears, AND, 2.0 GHz qualifier held while open | 0.028 | see below | see below | Kept |
+| Clears, AND, 2.0 GHz qualifier held while open | 0.028 | not finished | slow and cold gate_setup_c4_ps -55.2 | Left out |
 
-## Results
+## Results of the last attempt
 
-The kept design, commit b116e28, gave the figures below (`signoff sim`, schematic post-divider, extracted core in the start-up benches). Before the change the change bench gave min_pulse_ratio 0.4787 / 0.4599 / 0.4797 and gate_setup_c4_ps 56.4 / 30.5 / 76.3 at typical, slow and fast.
+The last attempt, commit b116e28, since reverted, gave the figures below (`signoff sim`, schematic post-divider, extracted core in the start-up benches). Before the change the change bench gave min_pulse_ratio 0.4787 / 0.4599 / 0.4797 and gate_setup_c4_ps 56.4 / 30.5 / 76.3 at typical, slow and fast.
 
 | Bench | Typical | Slow | Fast |
 |---|---|---|---|
@@ -41,6 +41,8 @@ The kept design, commit b116e28, gave the figures below (`signoff sim`, schemati
 | postdiv gate_setup_c1_ps / gate_hold_c1_ps | 353.4 / 31.2 | 131.7 / 43.5 | 396.2 / 22.0 |
 | postdiv_open quiet_ratio, full pulses after out_en | 0.028, 82 | | |
 
-Every change of the change bench still ends at the selected clock, and no clk_out peak between 0.05 V and half supply was found after the first change at any of the three corners. With the clears alone, the 2.0 GHz gate at slow gave setup 72.8 ps and hold 37.1 ps, so the AND takes about 16 ps of its setup there. <!-- cold -->
+Every change of the change bench still ends at the selected clock, and no clk_out peak between 0.05 V and half supply was found after the first change at any of the three corners. With the clears alone, the 2.0 GHz gate at slow gave setup 72.8 ps and hold 37.1 ps, so the AND takes about 16 ps of its setup there.
+
+At ss, wcs, -40 °C and 1.14 V this design gave min_pulse_ratio 0.4731 but gate_setup_c4_ps -55.2 and a largest clk_out peak below half supply of 0.226 V, against -48.5 and 0.167 V from the netlist before the change in the same hour (`signoff sim`, schematic). That worsens a listed miss by more than a tenth, so the change was left out and spice/postdiv.sp is as before. The likely cause is the drain capacitance of the clear devices on the five c4 latches, which reach the rail only near the end of a phase there. The start-up rows stay in signoff/pending.
 
 At ss and -40 °C no 4.0 GHz pulse reaches clk_out after out_en in either start-up run, because c4's low level stays near 0.2 V there. That is the 4.0 GHz buffer's swing at slow and cold, not the gate.
