@@ -537,4 +537,4 @@ fix is not built yet, the item stands in ``signoff/pending``.
      - At ss and -40 °C, uncleared stages power up open and pass clocks with out_en low.
      - high
      - Clear every stage under rst_n and AND each retimed enable with its static one.
-     - Benches postdiv_start and postdiv_open
+     - Benches postdiv_start and postdiv_open, open in ``signoff/pending``

@@ -13,13 +13,13 @@ On the netlist as it was, both failed (`signoff sim`, schematic post-divider, ex
 
 rst_n cleared only the flops that hold on4, on2, on1 and the quiet flag, and only their slave, so a clock that stood high passed the master's power-up state once rst_n rose. The flops that sample out_en had no clear, and neither had any stage from the sequencer to the output stage: the hold latches, the TSPC retiming flops, the clock gate latches and the five c4 latches. Each kept its power-up state until its own clock ran, and at slow and cold c4 runs tens of ns before c2 and c1.
 
-## Fix
+## Attempted fix
 
-Every stage from the out_en flops to the output stage now clears while rst_n is low, at either level of a stopped clock. Small PMOS devices gated by rst_n pull high the node that is high when the path is off: the master of each sequencer flop, the store of each hold latch, both dynamic nodes of each TSPC flop, the input node of each gate latch, and each c4 latch or its copy. Both out_en flops are now clearing flops.
+In the attempt, every stage from the out_en flops to the output stage cleared while rst_n was low, at either level of a stopped clock. Small PMOS devices gated by rst_n pull high the node that is high when the path is off: the master of each sequencer flop, the store of each hold latch, both dynamic nodes of each TSPC flop, the input node of each gate latch, and each c4 latch or its copy. Both out_en flops are now clearing flops.
 
 With the clears alone, the slow and cold case passed, but the typical case with the 4.0 GHz path open still gave quiet_ratio 1.038. A probe deck of the same case showed the cause. While c2 stood low for 100 ns, the 2.0 GHz TSPC flop's output node floated and drifted from 1.2 to 0.79 V. At 220 ns, before the tank started, c2's first edge from the starting CML divider took about 3 ns to rise. The TSPC flop then sent out a 1.2 V pulse, the gate latch took it, and clk_out stayed high for 6 ns while c2 was high.
 
-Each retimed enable now passes through a kit AND gate before the gate latch or the first c4 latch, so a glitch from a TSPC flop cannot open a path that the sequencer holds off. The 4.0 and 1.0 GHz paths take their static enables, held4 and on1, and now close one cycle of their clock earlier through the same latches. Gating the 2.0 GHz path on held2 alone moved every turn-off of that path to 10.4 to 12.0 ps after a rise of c2 at typical (gate_setup_c2_ps -12.0, run `v2/postdiv_typ`), because held2 falls late in a high phase of c2. Its qualifier is now held2 or the gate's own output, so an open gate closes on retimed2 as before.
+Each retimed enable then passed through a kit AND gate before the gate latch or the first c4 latch, so a glitch from a TSPC flop cannot open a path that the sequencer holds off. The 4.0 and 1.0 GHz paths take their static enables, held4 and on1, and now close one cycle of their clock earlier through the same latches. Gating the 2.0 GHz path on held2 alone moved every turn-off of that path to 10.4 to 12.0 ps after a rise of c2 at typical (gate_setup_c2_ps -12.0, run `v2/postdiv_typ`), because held2 falls late in a high phase of c2. Its qualifier is now held2 or the gate's own output, so an open gate closes on retimed2 as before.
 
 The start-up figures below are quiet_ratio, run with `signoff sim` on the decks of commit 378bbcc (supply ramped over 5 ns, out_en at 295 ns), schematic post-divider with the extracted core. The clears-only runs were made before the pin was judged from supply-up, and their records were measured again with the committed script.
 
