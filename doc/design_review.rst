@@ -538,3 +538,9 @@ fix is not built yet, the item stands in ``signoff/pending``.
      - high
      - Oscillator biased from the pump's leg.
      - The ``postdiv_core`` bench and its row.
+   * - 43
+     - clk_out not held low from power-up
+     - At ss and -40 °C, uncleared stages power up open and pass clocks with out_en low.
+     - high
+     - Not built. Clears on every stage held the pin quiet but cut the 4.0 GHz enable's setup at slow and cold.
+     - Benches postdiv_start and postdiv_open, open in ``signoff/pending``
