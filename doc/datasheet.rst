@@ -47,7 +47,9 @@ bank code ``band[5:0]`` drives ``b0`` to ``b5`` and ``postdiv_sel[1:0]`` drives 
      - Output select and its toggle, from the control logic
    * - rst_n
      - in
-     - Clears the post-divider's sequencer with every path off, active low
+     - Clears the flops that hold the post-divider's path enables, active low. It does not clear
+       the out_en and select samplers or the stages from those flops to the output, so clk_out can
+       pass a clock from power-up before out_en rises (open in ``signoff/pending``)
    * - div_clk
      - out
      - Divided clock, 125 MHz in lock
@@ -91,7 +93,9 @@ bank code ``band[5:0]`` drives ``b0`` to ``b5`` and ``postdiv_sel[1:0]`` drives 
      - Enables the charge pump once the loop closes
    * - out_en
      - out
-     - Lets the clock reach clk_out, only while locked
+     - Lets the clock reach clk_out, raised only while locked. After a power-up with out_en low,
+       clk_out may still carry a clock until the post-divider's stages have run
+       (``doc/failures/postdiv-reset-clear.md``)
    * - postdiv_sel[1:0], sel_req
      - out
      - Output select, 0 for 4.0 GHz, 1 for 2.0 GHz, 2 for 1.0 GHz, and a toggle after each change
