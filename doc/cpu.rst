@@ -98,9 +98,8 @@ waits. The loop bench marks its preset and closed runs, so that the closed run, 
      - 2
      - The band choice's transients, then the fit's decks beside the noise decks' three chains
    * - tuning
-     - 1
-     - Nothing. The 64-code sweep's three transients, codes 0 to 21, 22 to 42 and 43 to 63, run one
-       after another
+     - 3
+     - The 64-code sweep's three transients, codes 0 to 21, 22 to 42 and 43 to 63
    * - bank
      - 1
      - Nothing. The band choice, the bank's loss and settle decks and the drift runs run one after
@@ -114,15 +113,20 @@ waits. The loop bench marks its preset and closed runs, so that the closed run, 
 
 The postdiv and pump benches are decks that signoff runs itself, one ngspice run each, and the flow
 runs one thread. ``make check`` runs ``signoff run -j 6``, so signoff keeps six bench runs (bench
-and corner) going at once. With the workers above, at most nine ngspice runs share the eight cores,
-three of them while two loop benches run their fits beside their closed runs.
+and corner) going at once. In the whole runs here it started them in the order in which the rows
+first name them, the tuning bench first and the loop bench after the postdiv and pump benches. The
+tuning bench's three workers end its sweep in about a third of the time of one, so the loop benches
+start sooner. While the loop benches run, at most nine ngspice runs share the eight cores.
 
 A first whole run of the shared-nothing benches started eight bench runs at once, with three
 workers for the tuning bench, two for the bank bench and one for the blocks bench. On this machine,
 beside four hand simulations, the load stood at 14 to 18 for the first 40 minutes, and the blocks
 bench at typical was still in its fit after 45 minutes, its limit. That run was stopped and its
-figures are not used. The tuning bench's three transients, the bank bench and the logic bench then
-went to one worker, the blocks bench to two, and signoff to six bench runs at once.
+figures are not used. The bank bench and the logic bench then went to one worker, the blocks bench
+to two, and signoff to six bench runs at once. A second whole run of that setting, with the tuning
+bench on one worker, was made beside the last hand simulations. Its tuning bench held its three
+slots for 25 to 35 minutes, and the loop benches started only 30 minutes into the run, so the
+tuning bench went back to three workers.
 
 The tuning sweep and the core's row
 -----------------------------------
