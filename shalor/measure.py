@@ -1,5 +1,6 @@
 """Waveform measurements"""
 
+import sys
 import warnings
 from pathlib import Path
 
@@ -102,6 +103,28 @@ def read_wrdata(path):
     if not np.all(np.isfinite(table)):
         raise MeasurementError(f"{path} holds NaN or infinite values")
     return {name: table[:, column].copy() for column, name in enumerate(names)}
+
+
+def read_columns(path, columns):
+    """Read a wrdata file and check that it holds every named column."""
+    record = read_wrdata(path)
+    missing = [name for name in dict.fromkeys(columns) if name not in record]
+    if missing:
+        raise MeasurementError(f"{path} lacks the columns {missing}")
+    return record
+
+
+def post_script(label, path, figures):
+    """Run a bench's post script on one record: print its figures, or the error and exit code 1."""
+    print(f"{label}: reading {path}")
+    try:
+        result = figures(path)
+    except MeasurementError as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    for name, value in result:
+        print(f"{name} = {value:.4g}")
+    return 0
 
 
 def _find_bad_row(path, columns):

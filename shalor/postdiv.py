@@ -11,8 +11,9 @@ from shalor.measure import (
     average_power,
     crossings,
     frequency,
+    post_script,
     pulse_widths,
-    read_wrdata,
+    read_columns,
 )
 
 CLOCKS = {0: "v(c4)", 1: "v(c2)", 2: "v(c1)"}
@@ -30,13 +31,8 @@ POWER_SPAN = 5e-9
 
 def load(path):
     """Read the bench's waveforms and check that every column is there."""
-    record = read_wrdata(path)
-    needed = ["time"] + CONTROLS + list(CLOCKS.values()) + list(GATES.values()) + list(GATE_CLOCKS.values())
-    needed = list(dict.fromkeys(needed))
-    missing = [name for name in needed if name not in record]
-    if missing:
-        raise MeasurementError(f"{path} lacks the columns {missing}")
-    return record
+    return read_columns(path, ["time"] + CONTROLS + list(CLOCKS.values()) + list(GATES.values())
+                        + list(GATE_CLOCKS.values()))
 
 
 def half_supply(record):
@@ -272,17 +268,7 @@ def main(argv=None):
         path = Path(argv[0])
     else:
         path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "postdiv.dat"
-    print(f"postdiv: reading {path}")
-
-    try:
-        record = load(path)
-        result = figures(record)
-    except MeasurementError as error:
-        print(f"postdiv: {error}", file=sys.stderr)
-        return 1
-    for name, value in result:
-        print(f"{name} = {value:.4g}")
-    return 0
+    return post_script("postdiv", path, lambda found: figures(load(found)))
 
 
 if __name__ == "__main__":

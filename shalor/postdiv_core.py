@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from shalor import postdiv
-from shalor.measure import MeasurementError, crossings, read_wrdata
+from shalor.measure import MeasurementError, crossings, post_script, read_columns
 
 COLUMNS = ["v(clk_out)", "v(sel0)", "v(sel1)", "v(sel_req)", "v(out_en)", "v(vdd)", "v(c4)", "v(c2)",
            "v(c1)", "v(p)", "v(n)"]
@@ -15,11 +15,7 @@ COLUMNS = ["v(clk_out)", "v(sel0)", "v(sel1)", "v(sel_req)", "v(out_en)", "v(vdd
 
 def load(path):
     """Read the bench's waveforms and check that every column is there."""
-    record = read_wrdata(path)
-    missing = [name for name in ["time"] + COLUMNS if name not in record]
-    if missing:
-        raise MeasurementError(f"{path} lacks the columns {missing}")
-    return record
+    return read_columns(path, ["time"] + COLUMNS)
 
 
 def duty(t, v, level, start, stop):
@@ -85,17 +81,7 @@ def main(argv=None):
         path = Path(argv[0])
     else:
         path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "postdiv_core.dat"
-    print(f"postdiv_core: reading {path}")
-
-    try:
-        record = load(path)
-        result = figures(record)
-    except MeasurementError as error:
-        print(f"postdiv_core: {error}", file=sys.stderr)
-        return 1
-    for name, value in result:
-        print(f"{name} = {value:.4g}")
-    return 0
+    return post_script("postdiv_core", path, lambda found: figures(load(found)))
 
 
 if __name__ == "__main__":

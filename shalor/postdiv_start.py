@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from shalor.measure import MeasurementError, crossings, pulse_widths, read_wrdata
+from shalor.measure import MeasurementError, crossings, post_script, pulse_widths, read_columns
 
 COLUMNS = ["time", "v(clk_out)", "v(out_en)", "v(vdd)"]
 
@@ -19,11 +19,7 @@ SUPPLY_UP = 0.95
 
 def load(path):
     """Read the bench's waveforms and check that every column is there."""
-    record = read_wrdata(path)
-    missing = [name for name in COLUMNS if name not in record]
-    if missing:
-        raise MeasurementError(f"{path} lacks the columns {missing}")
-    return record
+    return read_columns(path, COLUMNS)
 
 
 def supply(record):
@@ -98,17 +94,7 @@ def main(argv=None):
     # Find the record
     name = argv[0] if argv else "postdiv_start"
     path = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", ".")) / f"{name}.dat"
-    print(f"{name}: reading {path}")
-
-    try:
-        record = load(path)
-        result = figures(record, name)
-    except MeasurementError as error:
-        print(f"{name}: {error}", file=sys.stderr)
-        return 1
-    for figure, value in result:
-        print(f"{figure} = {value:.4g}")
-    return 0
+    return post_script(name, path, lambda found: figures(load(found), name))
 
 
 if __name__ == "__main__":

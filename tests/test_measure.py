@@ -17,7 +17,9 @@ from shalor.measure import (
     frequency,
     mean_step,
     phase_errors,
+    post_script,
     pulse_widths,
+    read_columns,
     read_wrdata,
 )
 
@@ -387,3 +389,43 @@ def test_amplitude_spread_largest_deviation(amplitudes, expected):
 def test_amplitude_spread_garbled(amplitudes):
     with pytest.raises(MeasurementError):
         amplitude_spread_pct(amplitudes)
+
+
+# read_columns and post_script
+
+
+def write_record(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_read_columns_gives_the_named_columns(tmp_path):
+    path = write_record(tmp_path / "run.dat", "time v(out) v(vdd)\n0 0.1 1.2\n1e-9 1.1 1.2\n")
+    record = read_columns(path, ["time", "v(out)", "v(out)"])
+    assert record["v(out)"] == pytest.approx([0.1, 1.1])
+
+
+@pytest.mark.parametrize("text", ["time v(vdd)\n0 1.2\n1e-9 1.2\n", "time v(out)\n0 x\n1e-9 1.1\n", ""])
+def test_read_columns_fails_on_a_missing_column_or_a_garbled_file(tmp_path, text):
+    path = write_record(tmp_path / "run.dat", text)
+    with pytest.raises(MeasurementError):
+        read_columns(path, ["time", "v(out)"])
+
+
+def test_post_script_prints_each_figure_and_exits_zero(tmp_path, capsys):
+    path = write_record(tmp_path / "run.dat", "time v(out)\n0 0.25\n1e-9 0.75\n")
+    def figures(found):
+        return [("peak_v", read_columns(found, ["v(out)"])["v(out)"].max()), ("count", 2)]
+
+    assert post_script("bench", path, figures) == 0
+    printed = capsys.readouterr().out
+    assert "peak_v = 0.75\n" in printed and "count = 2\n" in printed
+
+
+def test_post_script_fails_on_a_missing_record(tmp_path, capsys):
+    def figures(found):
+        return [("peak_v", read_columns(found, ["v(out)"])["v(out)"].max())]
+
+    assert post_script("bench", tmp_path / "absent.dat", figures) == 1
+    captured = capsys.readouterr()
+    assert "peak_v" not in captured.out and "cannot read" in captured.err
