@@ -181,53 +181,59 @@ its fit and noise decks took turns on the one worker for 12 minutes.
 Bench times of the whole run
 ----------------------------
 
-These times come from two whole ``.ci/run`` runs made one after the other in clean clones on eight
-cores, with the oscillator core simulated from its extracted netlist in every bench. Both ran before
-each bench had a fixed number of workers. Their benches shared decks, the decks off the closed runs
-waited for background slots at a lower priority, and the blocks bench also ran the 64-code sweep.
-No whole run of the benches as they are now has been made. The first ran
-commit 556ddcb and stopped in its fault check on a stale planted patch, after its spec check had
-passed. The second ran commit f44d794, which only rebased that patch. Each time runs from the
-bench's first command file to the last file it wrote, as ``python3 -m shalor.bench_times`` printed
-them in that run's ``make check``.
+The times below come from the whole ``.ci/run`` of commit 49936b7, made in a clean clone on eight
+cores with an empty HOME and nothing else running, as ``python3 -m shalor.bench_times`` printed
+them. That run had the benches as they are now, six bench runs at a time, no deck shared and no
+priority set. Its oscillator took its current from the pump's leg, which the netlist no longer
+does (``doc/failures/postdiv-core-slow-cold.md``), and that bias made the loop bench's closed runs
+28.0 / 21.4 / 33.0 CPU-minutes against 19.8 / 16.0 / 25.7 on the constant-gm bias. The spec check
+took 70.9 minutes. Each time runs from the bench's first command file to the last file it wrote.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Limit (min)
-     - 556ddcb, typ / slow / fast (min)
-     - f44d794, typ / slow / fast (min)
-   * - blocks
-     - 45
-     - 31.9 / 28.9 / 31.6
-     - 39.3 / 39.7 / 38.8
+     - typ / slow / fast (min)
    * - loop
      - 45
-     - 32.2 / 19.2 / 28.3
-     - 39.1 / 27.3 / 34.9
+     - 38.2 / 29.2 / 44.5
+   * - blocks
+     - 45
+     - 25.8 / 23.1 / 29.0
+   * - tuning
+     - 45
+     - 14.7 / 10.2 / 17.4
    * - bank
      - 25
-     - 8.3 / 18.2 / 16.2
-     - stopped at its 25-minute limit / 22.2 / 13.2
+     - 13.4 / 11.8 / 15.4
    * - postdiv
      - 30
-     - 7.8 / 7.3 / 8.5
-     - 12.0 / 11.6 / 13.2
+     - 12.1 / 10.3 / 11.5
+   * - postdiv_core, slow at -40 °C
+     - 90
+     - 40.6
+   * - postdiv_start, slow at -40 °C
+     - 30
+     - 18.0
+   * - postdiv_open, typ
+     - 30
+     - 18.3
    * - flow
      - 30
-     - 5.5
-     - 7.2
+     - 8.3
    * - logic
      - 15
-     - 1.9
-     - 2.3
+     - 5.3
+   * - pump, 8 samples at typ
+     - 30
+     - 0.3 to 0.7
 
-In the first run every bench ended within three quarters of its limit. The second ran on a machine
-about 1.5 times slower, as the postdiv bench shows, since it is one deck a corner that no scheduling
-touches. There the blocks bench and the bank bench at slow came near nine tenths of their limits,
-and the bank bench at typical was stopped at its limit while its settle deck still waited in the
-background queue. The loop bench's closed run took 19.8 / 16.0 / 25.7 CPU-minutes in the first run.
+The loop bench at fast ended half a minute inside its limit. It spent about 10 minutes on its band
+choice and first preset runs before its closed run started, and the closed run then ran at 0.97 of a
+core. On the constant-gm bias its closed run is about 7 CPU-minutes shorter. The earlier whole runs,
+of commits 556ddcb and f44d794, shared decks between benches and gave the loop bench 32.2 / 19.2 /
+28.3 and 39.1 / 27.3 / 34.9 minutes.
 
 The extracted core makes the loop deck slower. A 6 ns hand run of the loop's preset deck at
 typical, one ngspice run at a time on an idle machine, took 26.3 s of CPU with the extracted core,
@@ -238,6 +244,6 @@ points. Two 40 ns hand runs of the sweep deck at typical, side by side with thre
 other decks, gave the same picture, 27.8 s of CPU with the RF gate model and 19.2 s with it set
 off.
 
-Neither whole run gives the 60% of every limit that a slower machine needs, and the loop bench at
-fast cannot reach it even alone, because its closed run is about 26 CPU-minutes of one ngspice
-thread. ``signoff/pending`` lists the bench time.
+No whole run gives the 60% of every limit that a slower machine needs, and the loop bench at fast
+cannot reach it even alone, because its closed run is about 26 CPU-minutes of one ngspice thread.
+``signoff/pending`` lists the bench time.

@@ -102,3 +102,7 @@ The whole `.ci/run` of commit f44d794 started on the same machine a minute after
 ## Removed
 
 The shared decks, the background slots, the spare slots beside idle cores and the lower priority were later removed. A bench that copies another bench's outputs, or whose decks wait on the machine's load, no longer shows that its figures come from its own decks in that run (design review, finding 56). Each bench now runs only its own decks on a fixed number of workers, and the 64-code sweep runs once a corner in the bench `tuning` (`doc/cpu.rst`).
+
+## Fixed workers
+
+The first whole run of the shared-nothing benches started eight bench runs at once, with three workers for the tuning bench, two for the loop and bank benches and one for the blocks bench. Beside four hand simulations the load stood at 14 to 18, and the blocks bench at typical was still in its fit after 45 minutes, so the run was stopped. A second run, with signoff at six bench runs and the tuning bench on one worker, held the tuning bench's slots for 25 to 35 minutes, and the loop benches started 30 minutes in, so it was stopped too. The tuning bench then went back to three workers, the blocks bench to two and the bank and logic benches to one, and the project's long post-divider rows moved ahead of the bank bench's. The whole run of commit 49936b7 with that setting passed its spec check in 70.9 minutes, but its loop bench at fast took 44.5 of its 45 minutes, with the oscillator on a bias that made the closed runs about a third longer (`doc/cpu.rst`).
