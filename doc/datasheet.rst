@@ -309,6 +309,18 @@ sweep.
      - at least 0.45 of the faster period
      - 0.478 / 0.460 / 0.480
      - schematic, postdiv
+   * - The same with the clocks from the oscillator core, ss, wcs, -40 °C, 1.14 V (project row)
+     - at least 0.45 of the faster period
+     - open: select 0 gives no 4.0 GHz clock
+     - extracted core and schematic chain, postdiv_core, run core_cold_before (``signoff sim``)
+   * - clk_out before out_en after a power-up under rst_n, ss, wcs, -40 °C, 1.14 V (project row)
+     - at most 0.1 of the supply
+     - open: 1.011
+     - extracted core and schematic chain, postdiv_start, whole run of commit 49936b7
+   * - The same with the 4.0 GHz path powered up open, typical (project row)
+     - at most 0.1 of the supply
+     - open: 1.039
+     - extracted core and schematic chain, postdiv_open, whole run of commit 49936b7
    * - Pump mismatch, 8 samples at typical
      - at most 5%
      - 0.21 to 1.90%
