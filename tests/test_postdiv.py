@@ -6,9 +6,10 @@ import pytest
 from shalor import postdiv
 from shalor.measure import MeasurementError
 
+from logic_waves import logic_wave
+
 VDD = 1.2
 STEP = 1e-12
-EDGE = 10e-12
 STOP = 40e-9
 PERIODS = {"v(c4)": 250e-12, "v(c2)": 500e-12, "v(c1)": 1e-9}
 
@@ -21,19 +22,8 @@ def square(time, period, start=0.0, stop=None):
 
 
 def wave(time, edges, initial=0):
-    """Sample a logic signal with linear edges of 10 ps."""
-    points_t = [time[0]]
-    points_v = [initial * VDD]
-    level = initial
-    for at, value in sorted(edges):
-        if value == level:
-            continue
-        points_t += [at - EDGE / 2, at + EDGE / 2]
-        points_v += [level * VDD, value * VDD]
-        level = value
-    points_t.append(time[-1])
-    points_v.append(level * VDD)
-    return np.interp(time, points_t, points_v)
+    """Sample a logic signal at this file's supply."""
+    return logic_wave(time, edges, VDD, initial)
 
 
 def record(output_edges, sel_edges=(), enable_edges=(), request_edges=(), gate_edges=None):

@@ -6,27 +6,17 @@ import pytest
 from shalor import postdiv, postdiv_core
 from shalor.measure import MeasurementError
 
+from logic_waves import logic_wave
+
 VDD = 1.14
 STEP = 1e-12
-EDGE = 10e-12
 STOP = 40e-9
 FAST = 1 / 4.1e9
 
 
 def wave(time, edges, initial=0):
-    """Sample a logic signal with linear edges of 10 ps."""
-    points_t = [time[0]]
-    points_v = [initial * VDD]
-    level = initial
-    for at, value in sorted(edges):
-        if value == level:
-            continue
-        points_t += [at - EDGE / 2, at + EDGE / 2]
-        points_v += [level * VDD, value * VDD]
-        level = value
-    points_t.append(time[-1])
-    points_v.append(level * VDD)
-    return np.interp(time, points_t, points_v)
+    """Sample a logic signal at this file's supply."""
+    return logic_wave(time, edges, VDD, initial)
 
 
 def clock(period, start=0.0, stop=STOP, high=0.5):
