@@ -229,6 +229,10 @@ took 70.9 minutes. Each time runs from the bench's first command file to the las
      - 30
      - 0.3 to 0.7
 
+The fault check took 14.0 minutes, and its longest bench, the blocks bench rerun at slow under the
+filter resistor's planted fault, 13.9. The whole ``.ci/run`` took 86.4 minutes and ended with
+``signoff/shalor.toml`` OPEN on the two start-up rows and ``signoff/vco_core.toml`` PASS.
+
 The loop bench at fast ended half a minute inside its limit. It spent about 10 minutes on its band
 choice and first preset runs before its closed run started, and the closed run then ran at 0.97 of a
 core. On the constant-gm bias its closed run is about 7 CPU-minutes shorter. The earlier whole runs,
