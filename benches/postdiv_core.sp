@@ -8,16 +8,16 @@ Vss vss 0 0
 Xbias vdd ibias_vco ibias_div ibias_cp vmid vdd vss bias_gen
 Xsink_cp ibias_cp ibias_cp vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* Oscillator at band 20 and 4.0 GHz
-* Band 20 is the code that the search keeps at ss, wcs, -40 C and 1.14 V, and vctrl 0.575 V puts
-* the tank near 4.0 GHz there. The tail filter stays bypassed, as while the loop filter precharges,
-* so the tail reaches its current within the first nanoseconds.
+* Oscillator at band 18 and 4.0 GHz
+* Band 18 is the code that the search keeps at ss, wcs, -40 C and 1.14 V, and vctrl 0.582 V puts
+* the tank at 4.0 GHz there, in a hand sweep of codes 16 to 21. The tail filter stays bypassed, as
+* while the loop filter precharges, so the tail reaches its current within the first nanoseconds.
 Xcoil p n vdd coil
 Xvco p n vctrl b0 b1 b2 b3 b4 b5 ibias_vco vdd vss precharge vco_core
-Vctrl vctrl 0 0.575
+Vctrl vctrl 0 0.582
 Vb0 b0 0 0
-Vb1 b1 0 0
-Vb2 b2 0 {vdd}
+Vb1 b1 0 {vdd}
+Vb2 b2 0 0
 Vb3 b3 0 0
 Vb4 b4 0 {vdd}
 Vb5 b5 0 0

@@ -184,10 +184,10 @@ Bench times of the whole run
 The times below come from the whole ``.ci/run`` of commit 49936b7, made in a clean clone on eight
 cores with an empty HOME and nothing else running, as ``python3 -m shalor.bench_times`` printed
 them. That run had the benches as they are now, six bench runs at a time, no deck shared and no
-priority set. Its oscillator took its current from the pump's leg, which the netlist no longer
-does (``doc/failures/postdiv-core-slow-cold.md``), and that bias made the loop bench's closed runs
-28.0 / 21.4 / 33.0 CPU-minutes against 19.8 / 16.0 / 25.7 on the constant-gm bias. The spec check
-took 70.9 minutes. Each time runs from the bench's first command file to the last file it wrote.
+priority set. The loop bench's closed runs took 28.0 / 21.4 / 33.0 CPU-minutes there, against
+19.8 / 16.0 / 25.7 in the run of commit 556ddcb. A hand run of the loop bench at fast on the
+constant-gm bias afterwards, with nothing else running, took over 33 CPU-minutes in its closed run
+too, so the oscillator's new bias does not account for that. The spec check took 70.9 minutes. Each time runs from the bench's first command file to the last file it wrote.
 
 .. list-table::
    :header-rows: 1
@@ -235,7 +235,7 @@ filter resistor's planted fault, 13.9. The whole ``.ci/run`` took 86.4 minutes a
 
 The loop bench at fast ended half a minute inside its limit. It spent about 10 minutes on its band
 choice and first preset runs before its closed run started, and the closed run then ran at 0.97 of a
-core. On the constant-gm bias its closed run is about 7 CPU-minutes shorter. The earlier whole runs,
+core. The earlier whole runs,
 of commits 556ddcb and f44d794, shared decks between benches and gave the loop bench 32.2 / 19.2 /
 28.3 and 39.1 / 27.3 / 34.9 minutes.
 

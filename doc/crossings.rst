@@ -40,7 +40,7 @@ folder given by ``--out``.
 
 The change bench drives the tank with a current through the coil, which swings it more at slow and
 cold than the oscillator core does. The ``postdiv_core`` bench takes the clocks from the extracted
-core instead, at band 20 and vctrl 0.575 V, biased from the bias generator. It has its own row at
+core instead, at band 18 and vctrl 0.582 V, biased from the bias generator. It has its own row at
 that crossing alone, and you run it with ``signoff sim signoff/shalor.toml postdiv_core --corner slow
 --at temp=-40``.
 
@@ -71,13 +71,14 @@ six of its load cells across two fifths of the supply, and from the five-latch 4
      - Meets the row. The 4.0 GHz turn-off lands late, open
    * - Post-divider, driven by the core
      - Slow and cold
-     - Select 0 gives no clock at clk_out after out_en rises or after either change back to it,
-       from a 0.714 V tank. The changes to 2.0 and 1.0 GHz work
-     - Fails, open
+     - Every change ends at the selected clock. min_pulse_ratio 0.4610 from a 1.016 V tank. On the
+       constant-gm bias select 0 gave no clock after out_en or after either change back to it
+     - Meets the row
    * - cml2cmos, 4.0 GHz, driven by the core
      - Slow and cold
-     - c4 duty 69.6% at the post-divider's input, with its low level at 0.17 V
-     - Fails, open
+     - c4 duty 53.9% at the post-divider's input, against 69.6% from a 0.714 V tank on the
+       constant-gm bias
+     - Works
    * - cml2cmos, 2.0 GHz copy
      - Slow and cold
      - c2 duty 49.7%, rising 127.9 ps after a fall of c4, with a 4.0 GHz, 0.865 V tank
@@ -96,7 +97,7 @@ six of its load cells across two fifths of the supply, and from the five-latch 4
      - Works
    * - bias_gen
      - Slow and cold
-     - Oscillator output 31.6 µA, divider output 62.8 µA and pump output 43.7 µA, against 50.5,
+     - Oscillator output 55.9 µA, divider output 62.8 µA and pump output 43.7 µA, against 64.8,
        72.6 and 50.5 µA at typical, vmid 0.564 V
      - Works
    * - Oscillator bank, extracted core
@@ -130,7 +131,7 @@ six of its load cells across two fifths of the supply, and from the five-latch 4
      - Works
    * - bias_gen
      - Fast and hot at low supply
-     - Oscillator output 77.8 µA, divider output 74.9 µA, pump output 52.5 µA, vmid 0.569 V
+     - Oscillator output 67.3 µA, divider output 74.9 µA, pump output 52.5 µA, vmid 0.569 V
      - Works
    * - Post-divider, with the chain
      - Slow transistors, fast passives
@@ -142,7 +143,7 @@ six of its load cells across two fifths of the supply, and from the five-latch 4
      - Works
    * - bias_gen
      - Slow transistors, fast passives
-     - Oscillator output 65.8 µA, divider output 72.0 µA, pump output 51.7 µA, vmid 0.564 V
+     - Oscillator output 66.4 µA, divider output 72.0 µA, pump output 51.7 µA, vmid 0.564 V
      - Works
    * - Post-divider, with the chain
      - Fast transistors, slow passives
@@ -154,14 +155,14 @@ six of its load cells across two fifths of the supply, and from the five-latch 4
      - Works
    * - bias_gen
      - Fast transistors, slow passives
-     - Oscillator output 34.7 µA, divider output 71.2 µA, pump output 49.3 µA, vmid 0.628 V
+     - Oscillator output 63.1 µA, divider output 71.2 µA, pump output 49.3 µA, vmid 0.628 V
      - Works
 
 The two rows driven by the core come from ``signoff sim signoff/shalor.toml postdiv_core --corner
-slow --at temp=-40``, run ``core_cold_before``, with the extracted core at band 20. At this crossing
-select 0 gives no 4.0 GHz clock at clk_out, and the row stands in ``signoff/pending``. An oscillator
-bias mirrored from the pump's leg mended it, but it was left out, as
-``doc/failures/postdiv-core-slow-cold.md`` describes. The other cml2cmos row for the 4.0 GHz buffer and the tspc_div2 rows come from chain decks run before the divider's bias leg. With the leg, the change bench measured c4, c2 and c1 within 0.5% of 250, 500
+slow --at temp=-40``, run ``core_cold_band18``, with the extracted core at band 18, and the figures
+on the constant-gm bias from run ``core_cold_before`` of the same bench at band 20, which the search
+kept on that bias. The other cml2cmos row for the
+4.0 GHz buffer and the tspc_div2 rows come from chain decks run before the divider's bias leg. With the leg, the change bench measured c4, c2 and c1 within 0.5% of 250, 500
 and 1000 ps at every crossing and corner, so every clock of the chain was right. The change bench's rows at slow and cold and at
 fast and hot come from ``signoff sim signoff/shalor.toml postdiv --corner slow --at temp=-40`` and
 ``--corner fast --at temp=125 --at vdd=1.14``, and the two passives rows from a scratch
@@ -191,7 +192,10 @@ transistors with fast passives in the whole bench, but it failed the row at slow
 0.15 V runt at slow and cold, so the netlist is unchanged and both figures above still stand.
 
 The bias generator's rows come from runs of it alone with the divider's output sunk in a copy of the
-divider's diode and the others in the pump's. The divider's leg reaches 99% of its current within 52
+divider's diode and the pump's output in the pump's. The oscillator's output now mirrors the pump's
+leg, and its figures come from later hand runs with that output sunk in a copy of the core's diode.
+On the constant-gm core it gave 31.6, 78.0, 66.0 and 34.8 µA at the four crossings in the same runs
+(``doc/failures/postdiv-core-slow-cold.md``). The divider's leg reaches 99% of its current within 52
 to 136 ns of ``en`` at every crossing.
 
 Charge pump at the crossings
@@ -303,7 +307,8 @@ Loop at the crossings
 
 The blocks and bank benches were run by hand at all four crossings on this tree, with the
 extracted core, the schematic blocks, the mid-rail switches as transmission gates and the CML
-divider on its own bias leg. The blocks bench then covered the
+divider on its own bias leg, but before the oscillator took its current from the pump's leg, so
+they have not been run with the oscillator's present bias. The blocks bench then covered the
 oscillator's sweep, which the bench tuning runs now, the detector, the pump, the loop filter and its
 precharge, the fitted loop, the noise estimate and start-up on the fitted model, and the bank bench
 the bank's loss, its code settling and the drift. The two

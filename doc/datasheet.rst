@@ -311,8 +311,8 @@ sweep.
      - schematic, postdiv
    * - The same with the clocks from the oscillator core, ss, wcs, -40 °C, 1.14 V (project row)
      - at least 0.45 of the faster period
-     - open: select 0 gives no 4.0 GHz clock
-     - extracted core and schematic chain, postdiv_core, run core_cold_before (``signoff sim``)
+     - 0.461
+     - extracted core and schematic chain, postdiv_core, whole run of commit 49936b7
    * - clk_out before out_en after a power-up under rst_n, ss, wcs, -40 °C, 1.14 V (project row)
      - at most 0.1 of the supply
      - open: 1.011
@@ -423,11 +423,12 @@ The pump takes its current from a leg of the bias generator that holds two fifth
 across a cell of the zero resistor, so the pump current times the zero resistor holds over process
 and temperature, and the crossover stays within 1.82 to 2.11 MHz over the corners. The CML divider
 takes its current from a second leg that holds the same reference across six of its own load
-cells, so its swing follows only the supply. The oscillator stays on the constant-gm bias, which
-gives it 31.6 µA at ss, wcs, -40 °C and 1.14 V against 50.5 µA at typical. There the tank swings
-0.714 V and select 0 gives no 4.0 GHz clock at clk_out, which ``signoff/pending`` lists. An
-oscillator bias mirrored from the pump's leg mended it but made the loop bench's closed runs about a
-third longer, so it is left out (``doc/failures/postdiv-core-slow-cold.md``).
+cells, so its swing follows only the supply. The oscillator mirrors the pump's leg as well, with an
+output a quarter wider than the leg's pass device, 64.8 µA at typical and 55.9 µA at ss, wcs, -40 °C
+and 1.14 V. There the constant-gm bias gave 31.6 µA, a 0.714 V tank, and no 4.0 GHz clock at
+clk_out (``doc/failures/postdiv-core-slow-cold.md``). The oscillator, noise and loop figures on this
+page come from whole runs made before that change, and that note gives those of the whole run of
+commit 49936b7 with it.
 
 The tail mirror's gates take the diode's voltage through an rhigh low-pass near 5 kHz (5.4 kHz at
 typical in a hand AC run of the schematic core, ``doc/failures/switches-cold-slow.md``). At 1 MHz

@@ -536,8 +536,8 @@ fix is not built yet, the item stands in ``signoff/pending``.
      - The change bench's drive outswung the core
      - At slow and cold the core swung 0.714 V and select 0 gave no clock.
      - high
-     - Not kept. A bias from the pump's leg met the row but made the loop's closed runs a third longer.
-     - The ``postdiv_core`` bench and its row, open in ``signoff/pending``
+     - Oscillator biased from the pump's leg.
+     - The ``postdiv_core`` bench and its row.
    * - 43
      - clk_out not held low from power-up
      - At ss and -40 °C, uncleared stages power up open and pass clocks with out_en low.

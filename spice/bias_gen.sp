@@ -23,9 +23,6 @@ XMkick pg sense vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.7u 
 XMoff_p pg en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u $ minimum size, pulls the PMOS gates to vdd
 XMoff_n n1 enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u $ minimum size, pulls the NMOS gates to vss
 
-* Oscillator output, 50 uA
-XMout_vco ibias_vco pg vdd vdd sg13_lv_pmos w=8u l=2u ng=2 ad=2.72p as=2.72p pd=17u ps=17u m=2 $ twice XM4, 50 uA
-
 * Reference voltage for the pump and divider legs, two fifths of the supply
 * A ratio of matched resistors leaves only the supply's tolerance in the reference. Every resistor
 * of the divider is the zero resistor's own cell, so head and bend resistance cancel as well. The
@@ -54,10 +51,16 @@ XCamp cp_gate vdd cap_cmim w=36.5u l=36.5u $ 2 pF to vdd, puts the leg's unity g
 * Pump reference leg
 XMcp_pass cp_sense cp_gate vdd vdd sg13_lv_pmos w=8u l=2u ng=2 ad=2.72p as=2.72p pd=17u ps=17u m=2 $ twice XM4, carries the reference current through the sense resistor
 XRcp_sense cp_sense vss vss rppd w=1u l=8.1u b=3 $ the zero resistor's cell, so the pump's current times the zero resistor holds
-XMcp_off cp_gate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u $ minimum size, turns the leg and its output off
+XMcp_off cp_gate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u $ minimum size, turns the leg and both its outputs off
 
 * Pump output, 50 uA
 XMout_cp ibias_cp cp_gate vdd vdd sg13_lv_pmos w=7.8u l=2u ng=2 ad=2.65p as=2.65p pd=16.6u ps=16.6u m=2 $ 2.5% narrower than XMcp_pass, so the 51.6 uA leg gives 50.5 uA into the pump at typical
+
+* Oscillator output, 64 uA at typical
+* The tank's swing follows this current. Copy the pump's leg, not the constant-gm core, whose current
+* falls to 63% of typical with ss, wcs, -40 C and 1.14 V, where the 4.0 GHz buffer then loses the
+* clock. The leg's current moves only with the supply and the resistor.
+XMout_vco ibias_vco cp_gate vdd vdd sg13_lv_pmos w=20u l=2u ng=5 ad=4.32p as=4.32p pd=26.16u ps=26.16u $ five of XMcp_pass's 4 um fingers, 64 uA at typical and 55 uA at slow and cold, for a tank of about 1 V there
 
 * Divider reference amplifier
 * The CML divider's swing is its tail current times its load, so its tail comes from a leg that

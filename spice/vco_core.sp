@@ -111,12 +111,12 @@ Xenable5 tail b5 leg5 vss sg13_lv_nmos w=180u l=0.13u ng=45 ad=34.8p as=34.8p pd
 * Tail filter bypass
 * A minimum-length NMOS alone passing mid-rail sits near its threshold at ss, -40 C and 1.14 V, so the
 * bypass is a transmission gate of half-micron devices, sized to pass 0.55 to 0.62 V although the diode
-* sits at 0.34 to 0.44 V with 50 uA. The PMOS's well is on vdd, so its junctions on the tail gates add
-* no path around xfilter. The dummies take back the channel charge on the tail gates' side when the
+* sits at 0.27 to 0.44 V over the corners and crossings. The PMOS's well is on vdd, so its junctions on
+* the tail gates add no path around xfilter. The dummies take back the channel charge on the tail gates' side when the
 * gate opens.
 Xinvert_bypass bypass_b bypass vdd vss sg13g2_inv_1 $ minimum size, the bypass changes only at the end of the search
 Xbypass_n tail_gate bypass ibias vss sg13_lv_nmos w=24u l=0.5u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u $ half-micron, where ss at -40 C leaves more overdrive than at minimum length, and at most 0.6 kohm with xbypass_p passing 0.55 to 0.62 V at the crossings
-Xbypass_p tail_gate bypass_b ibias vdd sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ small, because the gate passes the diode's 0.34 to 0.44 V, where the PMOS barely conducts, and its junctions leak onto the tail gates at 125 C
+Xbypass_p tail_gate bypass_b ibias vdd sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ small, because the gate passes the diode's 0.27 to 0.44 V, where the PMOS barely conducts, and its junctions leak onto the tail gates at 125 C
 Xdummy_n tail_gate bypass_b tail_gate vss sg13_lv_nmos w=12u l=0.5u ng=3 ad=2.88p as=2.88p pd=17.44u ps=17.44u $ half of xbypass_n, takes back its channel charge on the tail gates
 Xdummy_p tail_gate bypass tail_gate vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ half of xbypass_p, as xdummy_n
 

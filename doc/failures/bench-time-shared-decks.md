@@ -105,4 +105,4 @@ The shared decks, the background slots, the spare slots beside idle cores and th
 
 ## Fixed workers
 
-The first whole run of the shared-nothing benches started eight bench runs at once, with three workers for the tuning bench, two for the loop and bank benches and one for the blocks bench. Beside four hand simulations the load stood at 14 to 18, and the blocks bench at typical was still in its fit after 45 minutes, so the run was stopped. A second run, with signoff at six bench runs and the tuning bench on one worker, held the tuning bench's slots for 25 to 35 minutes, and the loop benches started 30 minutes in, so it was stopped too. The tuning bench then went back to three workers, the blocks bench to two and the bank and logic benches to one, and the project's long post-divider rows moved ahead of the bank bench's. The whole run of commit 49936b7 with that setting passed its spec check in 70.9 minutes, but its loop bench at fast took 44.5 of its 45 minutes, with the oscillator on a bias that made the closed runs about a third longer (`doc/cpu.rst`).
+The first whole run of the shared-nothing benches started eight bench runs at once, with three workers for the tuning bench, two for the loop and bank benches and one for the blocks bench. Beside four hand simulations the load stood at 14 to 18, and the blocks bench at typical was still in its fit after 45 minutes, so the run was stopped. A second run, with signoff at six bench runs and the tuning bench on one worker, held the tuning bench's slots for 25 to 35 minutes, and the loop benches started 30 minutes in, so it was stopped too. The tuning bench then went back to three workers, the blocks bench to two and the bank and logic benches to one, and the project's long post-divider rows moved ahead of the bank bench's. The whole run of commit 49936b7 with that setting passed its spec check in 70.9 minutes, but its loop bench at fast took 44.5 of its 45 minutes, its closed run 33.0 CPU-minutes against 25.7 in the run of commit 556ddcb (`doc/cpu.rst`).

@@ -23,4 +23,4 @@ The divider now has the 1.1 kohm loads for good, and the post-divider's enable p
 
 ## With the core driving the chain
 
-The change bench driven by the extracted core at band 20 and 4.0 GHz loses every 4.0 GHz selection at this crossing. The tank swings 0.714 V and c4 reaches the post-divider with 69.6% duty, as the note on the post-divider driven by the core describes. That note also gives the oscillator bias that mended it and why it is not in the netlist. The buffer itself is unchanged.
+The change bench driven by the extracted core at band 20 and 4.0 GHz lost every 4.0 GHz selection at this crossing. The tank swung 0.714 V and c4 reached the post-divider with 69.6% duty, as the note on the post-divider driven by the core describes. The oscillator now takes its current from the pump's reference leg, 55.9 µA at this crossing against 31.6 µA from the constant-gm core. At band 18, which the search then keeps, the tank swings 1.016 V and c4 has 53.9% duty at the post-divider's input, and the bench meets the row with 0.4610 (`signoff sim signoff/shalor.toml postdiv_core --corner slow --at temp=-40`, extracted core). The buffer itself is unchanged.

@@ -6,17 +6,15 @@ With the oscillator on the constant-gm bias, the tank swung 0.714 V and c4 reach
 
 The cause is the oscillator's current. The constant-gm core gives 31.6 µA there against 50.5 µA at typical, because its current goes inversely with mobility and with the square of its resistor. At that swing the self-biased 4.0 GHz buffer has a gain near one a stage, as the note on the CML-to-CMOS buffer at slow and cold describes, and the duty error of its inverters builds up along the chain.
 
-## Fix tried
+## Fix
 
-The fix below mended the case, and the whole run of commit 49936b7 met every row with it, but it is not in the netlist. It made the loop bench's closed runs about a third longer, and the loop bench at fast ended 44.5 minutes into its 45-minute limit, so a landing run could fail on time. The oscillator stays on the constant-gm bias, the bench stays at band 20 and vctrl 0.575 V, and its row stands in `signoff/pending` until the closed run is cheaper.
+The oscillator's output of the bias generator now mirrors the pump's reference leg, which holds two fifths of the supply across a cell of the zero resistor, so its current moves only with the supply and the resistor. It is five of the leg's 4 µm fingers, a quarter wider than the leg's own pass device, so the current at slow and cold is above the 45 µA where the clock pin's duty came near the row. With the new bias the search keeps band 18 there, and vctrl 0.582 V gives 4.0 GHz (hand sweep of codes 16 to 21 at 0.5 to 0.65 V, extracted core), so the bench now runs that band. It meets the row with min_pulse_ratio 0.4610, c4 duty 53.9% at the post-divider's input and a 1.016 V tank, and every change ends at the selected clock, including the two changes each to 2.0 and 1.0 GHz (run `core_cold_band18`, extracted core). At band 20 and 0.575 V the new bias gave 3.967 GHz, min_pulse_ratio 0.4647, 53.7% and 1.015 V (run `core_cold_after`).
 
-The oscillator's output of the bias generator mirrored the pump's reference leg, which holds two fifths of the supply across a cell of the zero resistor, so its current moved only with the supply and the resistor. It was five of the leg's 4 µm fingers, a quarter wider than the leg's own pass device, so the current at slow and cold stayed above the 45 µA where the clock pin's duty came near the row. With that bias the search kept band 18 there, and vctrl 0.582 V gave 4.0 GHz (hand sweep of codes 16 to 21 at 0.5 to 0.65 V, extracted core). The bench at that band met the row with min_pulse_ratio 0.4610, c4 duty 53.9% at the post-divider's input and a 1.016 V tank, and every change ended at the selected clock, including the two changes each to 2.0 and 1.0 GHz (run `core_cold_band18`, extracted core). At band 20 and 0.575 V it gave 3.967 GHz, min_pulse_ratio 0.4647, 53.7% and 1.015 V (run `core_cold_after`).
+The change bench, whose oscillator output is sunk in a diode, gives 0.4787, 0.4599 and 0.4797 at typical, slow and fast after the change, as before (`signoff sim signoff/shalor.toml postdiv --corner typ`, `slow` and `fast`, schematic).
 
-The change bench, whose oscillator output is sunk in a diode, gave 0.4787, 0.4599 and 0.4797 at typical, slow and fast with the change, as before (`signoff sim signoff/shalor.toml postdiv --corner typ`, `slow` and `fast`, schematic).
+The new gate adds about a tenth to the 2 pF on the leg's gate node, and the leg is slower to start than the constant-gm core. After en rises, the oscillator's current reaches 99% of its final value in 85 ns at typical and 127 ns at slow and cold, against 20 ns before, and the pump's in 85 and 127 ns, against 75 and 111 ns. Both are well inside the 1.12 µs before the band search's first count. The leg's loop gain was not measured again.
 
-The new gate added about a tenth to the 2 pF on the leg's gate node, and the leg was slower to start than the constant-gm core. After en rose, the oscillator's current reached 99% of its final value in 85 ns at typical and 127 ns at slow and cold, against 20 ns before, and the pump's in 85 and 127 ns, against 75 and 111 ns. Both are well inside the 1.12 µs before the band search's first count. The leg's loop gain was not measured again.
-
-Hand runs of the bias generator alone (schematic), with the oscillator's output sunk in a copy of the core's diode, gave these currents.
+Hand runs of the bias generator alone (schematic), with the oscillator's output sunk in a copy of the core's diode, give these currents.
 
 | Crossing | Constant-gm core | Pump's leg, five fingers |
 |---|---|---|
@@ -59,9 +57,9 @@ A reduced hand run of the blocks bench's sweep (extracted core, schematic bias g
 
 The same eight codes were also run at the other end of the temperature range of each corner, -40 and 125 °C at typical. Between -40 and 125 °C the tank at vctrl 0.6 V moved 54 to 81 MHz at typical, 61 to 87 MHz at slow and 40 to 68 MHz at fast before the change, and 17 to 31, 33 to 39 and 3 to 18 MHz after it, because the swing no longer grows with temperature. Read from those eight codes with straight lines between them, the least margin of the band kept at vmid beyond 4.0 GHz at the other end rose from 4.1, 21.4 and 5.2 MHz to 47.3, 44.8 and 47.3 MHz. That is a rough estimate with the tail filter bypassed, not the bank bench's drift_reach.
 
-The core drew 4.95 to 7.77 mA at typical over those codes with the change, against 3.88 to 6.65 mA before, about 1.3 mW more. The tank at fast reached 1.352 V at code 63.
+The core draws 4.95 to 7.77 mA at typical over those codes after the change, against 3.88 to 6.65 mA before, about 1.3 mW more. The tank at fast reaches 1.352 V at code 63. The whole run below has every bench on the new bias.
 
-## The whole run with the fix
+## The whole run
 
 The whole `.ci/run` of commit 49936b7, made in a clean clone on eight cores with an empty HOME, ran every bench with the oscillator on the pump's leg. Its spec check passed 26 of 28 items, and the two that failed were the start-up rows that `signoff/pending` lists. The figures below are typical / slow / fast, extracted core and schematic blocks, against those of the whole run of commit 556ddcb on the constant-gm bias.
 
@@ -79,4 +77,4 @@ The whole `.ci/run` of commit 49936b7, made in a clean clone on eight cores with
 | postdiv_core min_pulse_ratio at slow and cold | no 4.0 GHz clock | 0.461 |
 | Closed run of the loop bench | 19.8 / 16.0 / 25.7 CPU-minutes | 28.0 / 21.4 / 33.0 CPU-minutes |
 
-The closed runs took 28 to 41% more CPU with the larger tank, and the loop bench at fast, which starts its closed run about 10 minutes after its band choice and preset runs, took 44.5 of its 45 minutes. The bench limits are not raised, so the fix waits until the closed run costs less, after which it can go back in with the bench at band 18 and vctrl 0.582 V.
+The closed runs took 28 to 41% more CPU than in the run of commit 556ddcb, and the loop bench at fast took 44.5 of its 45 minutes. That growth is not the bias's. A hand run of the loop bench at fast on the constant-gm bias, made afterwards with nothing else running (`signoff sim`, extracted core), took over 33 CPU-minutes in its closed run too.
