@@ -48,6 +48,26 @@ def tank_swing(record, start, stop):
     return float(np.max(differential) - np.min(differential)) / 2.0
 
 
+# Chain that the bench must show before any figure
+# The core runs at the searched band and the vctrl for 4.0 GHz, within a band step or two, and the
+# divider halves each clock exactly.
+TARGET_PERIOD = 250e-12
+TARGET_TOLERANCE = 0.03
+DIVIDER_TOLERANCE = 0.01
+
+
+def check_chain(periods):
+    """Fail unless c4 is near 4.0 GHz and c2 and c1 are its halves."""
+    fast = periods[0]
+    if abs(fast / TARGET_PERIOD - 1) > TARGET_TOLERANCE:
+        raise MeasurementError(f"c4 period {fast * 1e12:.1f} ps is not within {TARGET_TOLERANCE:.0%} of "
+                               f"{TARGET_PERIOD * 1e12:.0f} ps")
+    for code, ratio in ((1, 2), (2, 4)):
+        if abs(periods[code] / (ratio * fast) - 1) > DIVIDER_TOLERANCE:
+            raise MeasurementError(f"{postdiv.CLOCKS[code]} period {periods[code] * 1e12:.1f} ps is not "
+                                   f"{ratio} times c4's {fast * 1e12:.1f} ps")
+
+
 def figures(record, tail=2.5e-9):
     """Every figure of the bench, as (name, value) pairs."""
     level = postdiv.half_supply(record)
@@ -57,6 +77,7 @@ def figures(record, tail=2.5e-9):
     periods = postdiv.clock_periods(record, level, events[0])
     spans = postdiv.windows(record, events, level)
     print(f"postdiv_core: {len(events)} changes, clock periods {[round(p * 1e12, 1) for p in periods.values()]} ps")
+    check_chain(periods)
 
     # Show the post-divider's input before the function check
     t = record["time"]

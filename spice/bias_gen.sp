@@ -46,7 +46,7 @@ XMamp_ref cp_gate vref amp_tail vdd sg13_lv_pmos w=16u l=2u ng=4 ad=3.04p as=4.2
 XMamp_sense amp_diode cp_sense amp_tail vdd sg13_lv_pmos w=16u l=2u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ same as XMamp_ref
 XMamp_diode amp_diode amp_diode vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.7u ps=8.7u $ long for low offset and flicker
 XMamp_mirror cp_gate amp_diode vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.7u ps=8.7u $ same as XMamp_diode
-XCamp cp_gate vdd cap_cmim w=36.5u l=36.5u $ 2 pF to vdd, puts the leg's unity gain near 14 MHz with about 75 degrees of margin at typical
+XCamp cp_gate vdd cap_cmim w=36.5u l=36.5u $ 2 pF to vdd, put the leg's unity gain near 14 MHz with about 75 degrees of margin at typical before xmout_vco joined the node with about a tenth more gate, which was not measured again
 
 * Pump reference leg
 XMcp_pass cp_sense cp_gate vdd vdd sg13_lv_pmos w=8u l=2u ng=2 ad=2.72p as=2.72p pd=17u ps=17u m=2 $ twice XM4, carries the reference current through the sense resistor

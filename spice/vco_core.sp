@@ -112,8 +112,8 @@ Xenable5 tail b5 leg5 vss sg13_lv_nmos w=180u l=0.13u ng=45 ad=34.8p as=34.8p pd
 * A minimum-length NMOS alone passing mid-rail sits near its threshold at ss, -40 C and 1.14 V, so the
 * bypass is a transmission gate of half-micron devices, sized to pass 0.55 to 0.62 V although the diode
 * sits at 0.27 to 0.44 V over the corners and crossings. The PMOS's well is on vdd, so its junctions on
-* the tail gates add no path around xfilter. The dummies take back the channel charge on the tail gates' side when the
-* gate opens.
+* the tail gates add no path around xfilter. The dummies take back the channel charge on the tail
+* gates' side when the gate opens.
 Xinvert_bypass bypass_b bypass vdd vss sg13g2_inv_1 $ minimum size, the bypass changes only at the end of the search
 Xbypass_n tail_gate bypass ibias vss sg13_lv_nmos w=24u l=0.5u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u $ half-micron, where ss at -40 C leaves more overdrive than at minimum length, and at most 0.6 kohm with xbypass_p passing 0.55 to 0.62 V at the crossings
 Xbypass_p tail_gate bypass_b ibias vdd sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ small, because the gate passes the diode's 0.27 to 0.44 V, where the PMOS barely conducts, and its junctions leak onto the tail gates at 125 C

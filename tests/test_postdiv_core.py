@@ -91,6 +91,31 @@ def test_duty_known_and_swapped():
     assert swapped == pytest.approx(0.7, abs=0.005)
 
 
+def test_chain_at_half_the_frequency_fails():
+    print("checking that a chain at 2.05 GHz, with every clock halved, raises")
+    data = four_then_two()
+    time = data["time"]
+    for name, period in (("v(c4)", 2 * FAST), ("v(c2)", 4 * FAST), ("v(c1)", 8 * FAST)):
+        data[name] = wave(time, clock(period))
+    with pytest.raises(MeasurementError, match="c4 period"):
+        postdiv_core.figures(data)
+
+
+@pytest.mark.parametrize("name, period", [("v(c2)", 1.5 * FAST), ("v(c1)", 2 * FAST)])
+def test_divider_that_does_not_halve_fails(name, period):
+    print(f"checking that {name} at {period * 1e12:.0f} ps raises")
+    data = four_then_two()
+    data[name] = wave(data["time"], clock(period))
+    with pytest.raises(MeasurementError, match="times c4"):
+        postdiv_core.figures(data)
+
+
+def test_checked_chain_accepts_the_target():
+    print("checking that a 4.0 GHz chain divided by 2 and 4 passes the chain check")
+    postdiv_core.check_chain({0: 250e-12, 1: 500e-12, 2: 1000e-12})
+    postdiv_core.check_chain({0: 1 / 4.1e9, 1: 2 / 4.1e9, 2: 4 / 4.1e9})
+
+
 def test_output_at_twice_the_period_fails():
     print("checking that an output on c2 with c4 selected raises")
     output = clock(2 * FAST, 10e-9 + 4 * FAST)
